@@ -25,9 +25,13 @@ CODES = 127
 MID_CODE = 64
 TRIM_CODE = 64
 RESET_END = 6e-9
-SEARCH_BITS = 64
-LANE_BITS = 240
+SEARCH_BITS = 40
+SEARCH_STOP = 24e-9
+SEARCH_SETTLE = 12e-9
+LANE_BITS = 190
 SETTLE = 20e-9
+STEP_CODES = (48, 80)
+STEP = 10e-12
 TOP_LEVELS = ["wires", "serialiser", "lane_tx", "lane_rx", "clock_rx"]
 
 SUPPLIES = {
@@ -89,7 +93,7 @@ def clock_source(name, period, vdd):
             f"r_{name} {name}_source {name} {SOURCE_OHMS}\n")
 
 
-def deck(settings, bits, code, vmid, stop, probe, vectors, output):
+def deck(settings, bits, code, vmid, stop, vectors, output):
     """Return the whole transistor lane deck."""
     vdd = settings["vdd"]
     words = len(bits) // 8
@@ -132,18 +136,13 @@ def deck(settings, bits, code, vmid, stop, probe, vectors, output):
     # Load each word output with the lane FIFO's input
     lines += [f"c_{name} {name} 0 5f" for group in WORD_OUTPUTS.values() for name in group]
 
-    # Probe line at the top code, used only by the search to learn the step
-    if probe:
-        all_on = "\n+ ".join(" ".join(["rx_vdd"] * min(16, CODES - start)) for start in range(0, CODES, 16))
-        lines += [f"xprobe fclk {all_on} probe_sclk probe_sclk_b rxclk_vdd 0 deskew_line",
-                  "cprobe probe_sclk 0 60f", "cprobe_b probe_sclk_b 0 45f"]
-
     lines += [f".ic v(vmid)={vmid:.6g}",
+              ".option method=gear",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=10",
-              f"tran 2p {stop:.6g} 0 5p",
+              f"tran {STEP:.3g} {stop:.6g}",
               f"wrdata {output} {' '.join(vectors)}",
               "quit",
               ".endc",
@@ -174,62 +173,105 @@ def fold(value, period):
     return (value + period / 2) % period - period / 2
 
 
-def search(settings, bits):
+def deskew_step(settings):
+    """Return the deskew line's delay step per code from two lines 32 codes apart."""
+    folder = settings["folder"] / "step"
+    vdd = settings["vdd"]
+    lines = [f"Purlin deskew step at {settings['corner']}",
+             f".include {settings['header']}",
+             f".include {settings['netlist']}",
+             f".include {ROOT / 'spice' / 'top' / 'wires.spice'}",
+             "v_supply supply 0 {vdd}",
+             "v_inp inp 0 0.40",
+             "v_inn inn 0 0.39",
+             f"v_ck ck_source 0 pulse(0 {vdd} 1n {EDGE:.3g} {EDGE:.3g} {UI - EDGE:.6g} {2 * UI:.6g})",
+             f"r_ck ck_source ck {SOURCE_OHMS}"]
+
+    # Load both lines as lane_rx loads its own
+    for code in STEP_CODES:
+        enables = "\n+ ".join(" ".join("supply" if index < code else "0"
+                                       for index in range(begin, min(begin + 16, CODES)))
+                              for begin in range(0, CODES, 16))
+        lines += [f"xline{code} ck {enables} sclk{code} sclk_b{code} supply 0 deskew_line",
+                  f"xeven{code} inp inn sclk{code} qe{code} qe_b{code} supply 0 slicer",
+                  f"xodd{code} inp inn sclk_b{code} qo{code} qo_b{code} supply 0 slicer",
+                  f"xdiv{code} sclk{code} 0 lclk{code} supply 0 div4",
+                  f"c_sclk{code} sclk{code} 0 {{c_slicer_clock + 10f}}",
+                  f"c_sclk_b{code} sclk_b{code} 0 {{c_slicer_clock + 10f}}"]
+    vectors = ["v(ck)"] + [f"v(sclk{code})" for code in STEP_CODES]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP:.3g} 12n",
+              f"wrdata step.txt {' '.join(vectors)}", "quit", ".endc", ".end"]
+    seconds = simulate(folder, "\n".join(lines) + "\n", "deskew step")
+    wave = measure.read_wrdata(folder / "step.txt", vectors)
+    time = wave["time"]
+
+    # Measure both delays on late edges, because the first pulses can be swallowed at start-up
+    clock = measure.crossings(time, wave["v(ck)"], vdd / 2, "rise")
+    late = clock[clock > 6e-9]
+    delays = {}
+    for code in STEP_CODES:
+        edges = measure.crossings(time, wave[f"v(sclk{code})"], vdd / 2, "rise")
+        if len(late) < 2 or len(edges) < 2:
+            raise LaneError(f"the deskew step run shows no clock at code {code}")
+        delays[code] = float(np.median([((edges[edges > edge] - edge)[0]) for edge in late[:-1]
+                                        if np.any(edges > edge)]))
+    low, high = STEP_CODES
+    step = ((delays[high] - delays[low]) % (2 * UI)) / (high - low)
+    if not 2e-12 < step < 40e-12:
+        raise LaneError(f"the deskew step of {step * 1e12:.1f} ps a code is implausible")
+    return step, seconds
+
+
+def search(settings, bits, step):
     """Pick the deskew code that puts the slicer clock at the centre of the preamp's eye."""
     folder = settings["folder"] / "search"
-    stop = SEARCH_BITS * UI + 12e-9
+    stop = SEARCH_STOP
     vmid_guess = settings["vddq_tx"] / 4
-    vectors = ["v(rx_clock_pad)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.sclk)", "v(probe_sclk)", "v(fclk)"]
-    text = deck(settings, bits, MID_CODE, vmid_guess, stop, True, vectors, "search.txt")
+    vectors = ["v(rx_clock_pad)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.sclk)"]
+    text = deck(settings, bits, MID_CODE, vmid_guess, stop, vectors, "search.txt")
     seconds = simulate(folder, text, "search")
     wave = measure.read_wrdata(folder / "search.txt", vectors)
     time = wave["time"]
     half = settings["vdd"] / 2
 
-    # Take vmid from whole clock periods after the filter's start
+    # Take vmid from whole clock periods at the end of the run
     window = time > stop - 8e-9
     steps = np.diff(time[window])
     clock_pad = wave["v(rx_clock_pad)"][window]
     vmid = float(np.sum(0.5 * (clock_pad[1:] + clock_pad[:-1]) * steps) / np.sum(steps))
 
-    # Learn the step per code from the probe line at the top code
-    mid_edges = measure.crossings(time, wave["v(xrx.sclk)"], half, "rise")
-    top_edges = measure.crossings(time, wave["v(probe_sclk)"], half, "rise")
-    late = mid_edges[mid_edges > SETTLE]
-    if len(late) < 4 or len(top_edges) < 4:
-        raise LaneError("the search run shows too few slicer clock edges")
-    lags = [top_edges[top_edges > edge][0] - edge for edge in late[:-2] if np.any(top_edges > edge)]
-    step = float(np.median(lags)) / (CODES - MID_CODE)
-    if not 1e-12 < step < 60e-12:
-        raise LaneError(f"the deskew step of {step * 1e12:.1f} ps a code is implausible")
-
     # Find where the preamp eye is centred and how far the slicer clock sits from it
+    keep = time > SEARCH_SETTLE
+    edges = measure.crossings(time, wave["v(xrx.sclk)"], half, "rise")
+    edges = edges[edges > SEARCH_SETTLE]
+    if len(edges) < 4:
+        raise LaneError("the search run shows too few slicer clock edges")
     differential = wave["v(xrx.outp)"] - wave["v(xrx.outn)"]
-    keep = time > SETTLE
-    coarse = measure.eye_opening(time[keep], differential[keep], bits, UI, 0.0, 30e-9, step=10e-12)
+    coarse = measure.eye_opening(time[keep], differential[keep], bits, UI, 0.0, stop, step=10e-12)
     fine = measure.eye_opening(time[keep], differential[keep], bits, UI,
-                               coarse.centre - 0.3e-9, coarse.centre + 0.3e-9, step=1e-12)
-    errors = [fold(edge - fine.centre, UI) for edge in late]
-    offset = float(np.median(errors))
-    shift = int(round(-offset / step))
-    code = MID_CODE + shift
-    per_ui = UI / step
+                               coarse.centre - UI, coarse.centre + UI, step=1e-12)
+    if fine.height <= 0 or fine.at_range_end:
+        raise LaneError(f"the preamp eye in the search run is closed or clipped ({fine.height * 1e3:.1f} mV)")
+    offset = float(np.median([fold(edge - fine.middle, UI) for edge in edges]))
+
+    # Move the clock onto the centre, a whole UI of codes at a time back into range
+    code = MID_CODE + int(round(-offset / step))
+    per_ui = int(round(UI / step))
     while code < 8:
-        code += int(round(per_ui))
+        code += per_ui
     while code > CODES - 8:
-        code -= int(round(per_ui))
-    return {"code": code, "vmid": vmid, "step": step, "offset": offset, "seconds": seconds,
-            "preamp_eye": fine.height}
+        code -= per_ui
+    return {"code": code, "vmid": vmid, "offset": offset, "seconds": seconds, "preamp_eye": fine.height, "preamp_width": fine.width_ui}
 
 
 def run_lane(settings, bits, code, vmid):
     folder = settings["folder"] / "lane"
-    stop = LANE_BITS * UI + 14e-9
+    stop = LANE_BITS * UI + 6e-9
     words = [f"v({name})" for group in WORD_OUTPUTS.values() for name in group]
     supplies = [f"v({name})" for name in SUPPLIES] + [f"i(v_{name})" for name in SUPPLIES]
     inputs = [f"v({name})" for name in INPUTS] + [f"i(v_{name})" for name in INPUTS]
     vectors = ["v(rx_pad)", "v(lclk)"] + words + supplies + inputs
-    text = deck(settings, bits, code, vmid, stop, False, vectors, "lane.txt")
+    text = deck(settings, bits, code, vmid, stop, vectors, "lane.txt")
     seconds = simulate(folder, text, "lane")
     return measure.read_wrdata(folder / "lane.txt", vectors), stop, seconds
 
@@ -254,7 +296,9 @@ def figures(settings, bits, wave, stop):
     keep = time > SETTLE
     pad = wave["v(rx_pad)"]
     coarse = measure.eye_opening(time[keep], pad[keep], bits, UI, 0.0, 30e-9, step=10e-12)
-    eye = measure.eye_opening(time[keep], pad[keep], bits, UI, coarse.centre - 0.3e-9, coarse.centre + 0.3e-9)
+    eye = measure.eye_opening(time[keep], pad[keep], bits, UI, coarse.centre - UI, coarse.centre + UI)
+    if eye.at_range_end:
+        raise LaneError("the receiver pad eye reaches the end of its delay range")
 
     # Energy over whole words in steady state
     start, end = 30e-9, stop - 2e-9
@@ -274,10 +318,13 @@ def main():
         bits = measure.prbs7(LANE_BITS + 16)
         print(f"lane: corner {settings['corner']}, {LANE_BITS} bits at 2 Gb/s", flush=True)
         if args.code is None:
-            found = search(settings, bits[: SEARCH_BITS + 8])
-            code, vmid, search_seconds = found["code"], found["vmid"], found["seconds"]
-            print(f"lane: search gives code {code} from a clock offset of {found['offset'] * 1e12:.0f} ps "
-                  f"at {found['step'] * 1e12:.1f} ps a code, vmid {vmid * 1e3:.1f} mV", flush=True)
+            step, step_seconds = deskew_step(settings)
+            print(f"lane: deskew step {step * 1e12:.1f} ps a code", flush=True)
+            found = search(settings, bits[: SEARCH_BITS + 8], step)
+            code, vmid = found["code"], found["vmid"]
+            search_seconds = step_seconds + found["seconds"]
+            print(f"lane: search gives code {code} from a clock offset of {found['offset'] * 1e12:.0f} ps, "
+                  f"vmid {vmid * 1e3:.1f} mV", flush=True)
         else:
             if not 0 <= args.code <= CODES:
                 raise LaneError(f"code {args.code} is outside 0 to {CODES}")

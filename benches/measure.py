@@ -38,6 +38,13 @@ class Eye:
     centre: float
     threshold: float
     at_range_end: bool = False
+    open_from: float = math.nan
+    open_to: float = math.nan
+
+    @property
+    def middle(self):
+        """Return the delay halfway across the open stretch, the timing centre of the eye."""
+        return 0.5 * (self.open_from + self.open_to)
 
 
 class Energy(NamedTuple):
@@ -391,6 +398,7 @@ def eye_opening(time, voltage, bits, ui, delay_min, delay_max, step=1e-12):
     # Measure the open stretch around the best tau, interpolating its ends
     width = 0.0
     at_range_end = False
+    left = right = math.nan
     if height > 0:
         low, high = _stretch(opening > 0, best)
         if low > 0:
@@ -403,7 +411,8 @@ def eye_opening(time, voltage, bits, ui, delay_min, delay_max, step=1e-12):
             right, clipped_right = taus[-1], True
         width = float(right - left) / ui
         at_range_end = clipped_left or clipped_right
-    return Eye(height=height, width_ui=width, centre=centre, threshold=threshold, at_range_end=at_range_end)
+    return Eye(height=height, width_ui=width, centre=centre, threshold=threshold, at_range_end=at_range_end,
+               open_from=float(left), open_to=float(right))
 
 
 # Energy

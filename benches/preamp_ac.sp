@@ -1,5 +1,7 @@
 Preamp gain and bandwidth at trim code 64
 .include spice/preamp.spice
+.include spice/slicer.spice
+.include spice/top/wires.spice
 
 * Supplies
 vdd vdd 0 {vdd}
@@ -21,11 +23,19 @@ vtrim0 trim0 0 0
 
 xpreamp inp inn trim6 trim5 trim4 trim3 trim2 trim1 trim0 outp outn vdd 0 preamp
 
+* Estimated wires at the inputs and outputs
+cwire_inp inp 0 {c_rx_input}
+cwire_inn inn 0 {c_rx_input}
+cwire_outp outp 0 {c_preamp_out}
+cwire_outn outn 0 {c_preamp_out}
+
 * Slicer load
-* The slicer netlist is not written yet, so each output carries 20 fF for the inputs of both slicers.
-* Replace these with two slicer instances, clock held low, once spice/slicer.spice exists.
-cload_p outp 0 20f
-cload_n outn 0 20f
+* The two slicers decide on opposite clock edges, so at any moment one is in its evaluation phase
+* and the other resets. Hold one clock high and one low to load the outputs as the lane does.
+vclock_high clock_high 0 {vdd}
+vclock_low clock_low 0 0
+xslicer_even outp outn clock_high q_even q_even_b vdd 0 slicer
+xslicer_odd outp outn clock_low q_odd q_odd_b vdd 0 slicer
 
 .control
 set num_threads=1

@@ -12,69 +12,69 @@
 + sclk sclk_b vdd vss
 
 * loaded chain, ck drives the first stage directly
-xchain1_n n1 ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain1_n n1 ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain1_p n1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain2_n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain2_n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain2_p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain3_n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain3_n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain3_p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain4_n n4 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain4_n n4 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain4_p n4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain5_n n5 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain5_n n5 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain5_p n5 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain6_n n6 n5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain6_n n6 n5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain6_p n6 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain7_n n7 n6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain7_n n7 n6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain7_p n7 n6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain8_n n8 n7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain8_n n8 n7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain8_p n8 n7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain9_n n9 n8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain9_n n9 n8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain9_p n9 n8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain10_n n10 n9 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain10_n n10 n9 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain10_p n10 n9 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain11_n n11 n10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain11_n n11 n10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain11_p n11 n10 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain12_n n12 n11 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain12_n n12 n11 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain12_p n12 n11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain13_n n13 n12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain13_n n13 n12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain13_p n13 n12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain14_n n14 n13 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain14_n n14 n13 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain14_p n14 n13 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain15_n n15 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain15_n n15 n14 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain15_p n15 n14 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain16_n n16 n15 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain16_n n16 n15 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain16_p n16 n15 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain17_n n17 n16 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain17_n n17 n16 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain17_p n17 n16 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain18_n n18 n17 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain18_n n18 n17 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain18_p n18 n17 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain19_n n19 n18 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain19_n n19 n18 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain19_p n19 n18 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain20_n n20 n19 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain20_n n20 n19 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain20_p n20 n19 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain21_n n21 n20 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain21_n n21 n20 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain21_p n21 n20 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain22_n n22 n21 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain22_n n22 n21 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain22_p n22 n21 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain23_n n23 n22 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain23_n n23 n22 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain23_p n23 n22 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain24_n n24 n23 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain24_n n24 n23 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain24_p n24 n23 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain25_n n25 n24 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain25_n n25 n24 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain25_p n25 n24 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain26_n n26 n25 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain26_n n26 n25 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain26_p n26 n25 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain27_n n27 n26 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain27_n n27 n26 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain27_p n27 n26 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain28_n n28 n27 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain28_n n28 n27 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain28_p n28 n27 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain29_n n29 n28 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain29_n n29 n28 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain29_p n29 n28 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain30_n n30 n29 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain30_n n30 n29 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain30_p n30 n29 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain31_n n31 n30 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain31_n n31 n30 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain31_p n31 n30 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
-xchain32_n n32 n31 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 ps/fF with the unit load at tt
+xchain32_n n32 n31 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2.9 ps/fF at tt, 1/2 um row of tables/inverter_slope_tt.csv scaled
 xchain32_p n32 n31 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice wn, odd and even nodes pair up
 
 * thermometer loads, enable j on node j mod 32 plus 1
@@ -339,7 +339,7 @@ xload126_switch plate126 en126 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 xtaper1_n taper n32 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as a chain stage, last node sees a normal load
 xtaper1_p taper n32 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as a chain stage
 xtaper2_n split taper vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives both output paths
-xtaper2_p split taper vdd vdd sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ sets the sclk duty cycle, see note
+xtaper2_p split taper vdd vdd sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ slow rise cancels the first chain stage, sets the sclk duty cycle
 
 * true path
 xtrue1_n true_mid split vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay matched by the pass gate

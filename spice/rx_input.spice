@@ -36,7 +36,7 @@ xswapped_gate_p2 pick_swapped swap_b swapped_stack vdd sky130_fd_pr__pfet_01v8 w
 
 * Pass gates to inp
 * Each pass gate is two 3 um fingers with inp or inn on the shared middle stripe, so both inputs carry equal junctions.
-xpass_pad inp cal_b pad vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 6 um for Ron under 300 ohm at ss with margin (ron runs, 312 ohm at 4 um)
+xpass_pad inp cal_b pad vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 6 um for Ron under 300 ohm with margin, 218 ohm at ss (rx_input runs)
 xpass_hi_p inp pick_straight vref_hi vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as the pad gate, inp on the middle stripe
 xpass_lo_p inp pick_swapped vref_lo vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as the pad gate, inp on the middle stripe
 xpass_dummy inp vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ always off, gives inp the same four gates of junction and overlap as inn

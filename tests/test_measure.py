@@ -244,6 +244,7 @@ def test_eye_ideal_trapezoid():
 
     # Every edge crosses mid-level at k*UI + DELAY, so the inner eye is open for one whole UI
     assert abs(eye.width_ui - 1.0) < 0.01 and not eye.at_range_end
+    assert abs(eye.middle - (DELAY + UI / 2)) < 2e-12
 
 
 @pytest.mark.parametrize("order", [(0.03, 0.01), (0.01, 0.03)])
@@ -290,12 +291,14 @@ def test_eye_width_takes_the_worst_edges(first):
     eye = measure.eye_opening(*nrz(bits, 200e-12, shifts=shifts), bits, UI, 0.0, 1.5e-9)
     print(f"eye with a late rise: {eye}")
     assert abs(eye.width_ui - 0.85) < 0.01
+    assert abs(eye.middle - (DELAY + UI / 2 + 37.5e-12)) < 3e-12
 
     # Move one fall 100 ps early too, which closes the right side to 450 ps
     shifts[early] = -100e-12
     eye = measure.eye_opening(*nrz(bits, 200e-12, shifts=shifts), bits, UI, 0.0, 1.5e-9)
     print(f"eye with a late rise and an early fall ({first} first): {eye}")
     assert abs(eye.width_ui - 0.75) < 0.01
+    assert abs(eye.middle - (DELAY + 262.5e-12)) < 3e-12
     assert abs(eye.height - AMPLITUDE) < 1e-3
 
 

@@ -36,133 +36,133 @@ vck ck_source 0 pwl(
 rck ck_source ck 300
 
 * thermometer code
-ven0 en0 0 {vdd*(code>0)}
-ven1 en1 0 {vdd*(code>1)}
-ven2 en2 0 {vdd*(code>2)}
-ven3 en3 0 {vdd*(code>3)}
-ven4 en4 0 {vdd*(code>4)}
-ven5 en5 0 {vdd*(code>5)}
-ven6 en6 0 {vdd*(code>6)}
-ven7 en7 0 {vdd*(code>7)}
-ven8 en8 0 {vdd*(code>8)}
-ven9 en9 0 {vdd*(code>9)}
-ven10 en10 0 {vdd*(code>10)}
-ven11 en11 0 {vdd*(code>11)}
-ven12 en12 0 {vdd*(code>12)}
-ven13 en13 0 {vdd*(code>13)}
-ven14 en14 0 {vdd*(code>14)}
-ven15 en15 0 {vdd*(code>15)}
-ven16 en16 0 {vdd*(code>16)}
-ven17 en17 0 {vdd*(code>17)}
-ven18 en18 0 {vdd*(code>18)}
-ven19 en19 0 {vdd*(code>19)}
-ven20 en20 0 {vdd*(code>20)}
-ven21 en21 0 {vdd*(code>21)}
-ven22 en22 0 {vdd*(code>22)}
-ven23 en23 0 {vdd*(code>23)}
-ven24 en24 0 {vdd*(code>24)}
-ven25 en25 0 {vdd*(code>25)}
-ven26 en26 0 {vdd*(code>26)}
-ven27 en27 0 {vdd*(code>27)}
-ven28 en28 0 {vdd*(code>28)}
-ven29 en29 0 {vdd*(code>29)}
-ven30 en30 0 {vdd*(code>30)}
-ven31 en31 0 {vdd*(code>31)}
-ven32 en32 0 {vdd*(code>32)}
-ven33 en33 0 {vdd*(code>33)}
-ven34 en34 0 {vdd*(code>34)}
-ven35 en35 0 {vdd*(code>35)}
-ven36 en36 0 {vdd*(code>36)}
-ven37 en37 0 {vdd*(code>37)}
-ven38 en38 0 {vdd*(code>38)}
-ven39 en39 0 {vdd*(code>39)}
-ven40 en40 0 {vdd*(code>40)}
-ven41 en41 0 {vdd*(code>41)}
-ven42 en42 0 {vdd*(code>42)}
-ven43 en43 0 {vdd*(code>43)}
-ven44 en44 0 {vdd*(code>44)}
-ven45 en45 0 {vdd*(code>45)}
-ven46 en46 0 {vdd*(code>46)}
-ven47 en47 0 {vdd*(code>47)}
-ven48 en48 0 {vdd*(code>48)}
-ven49 en49 0 {vdd*(code>49)}
-ven50 en50 0 {vdd*(code>50)}
-ven51 en51 0 {vdd*(code>51)}
-ven52 en52 0 {vdd*(code>52)}
-ven53 en53 0 {vdd*(code>53)}
-ven54 en54 0 {vdd*(code>54)}
-ven55 en55 0 {vdd*(code>55)}
-ven56 en56 0 {vdd*(code>56)}
-ven57 en57 0 {vdd*(code>57)}
-ven58 en58 0 {vdd*(code>58)}
-ven59 en59 0 {vdd*(code>59)}
-ven60 en60 0 {vdd*(code>60)}
-ven61 en61 0 {vdd*(code>61)}
-ven62 en62 0 {vdd*(code>62)}
-ven63 en63 0 {vdd*(code>63)}
-ven64 en64 0 {vdd*(code>64)}
-ven65 en65 0 {vdd*(code>65)}
-ven66 en66 0 {vdd*(code>66)}
-ven67 en67 0 {vdd*(code>67)}
-ven68 en68 0 {vdd*(code>68)}
-ven69 en69 0 {vdd*(code>69)}
-ven70 en70 0 {vdd*(code>70)}
-ven71 en71 0 {vdd*(code>71)}
-ven72 en72 0 {vdd*(code>72)}
-ven73 en73 0 {vdd*(code>73)}
-ven74 en74 0 {vdd*(code>74)}
-ven75 en75 0 {vdd*(code>75)}
-ven76 en76 0 {vdd*(code>76)}
-ven77 en77 0 {vdd*(code>77)}
-ven78 en78 0 {vdd*(code>78)}
-ven79 en79 0 {vdd*(code>79)}
-ven80 en80 0 {vdd*(code>80)}
-ven81 en81 0 {vdd*(code>81)}
-ven82 en82 0 {vdd*(code>82)}
-ven83 en83 0 {vdd*(code>83)}
-ven84 en84 0 {vdd*(code>84)}
-ven85 en85 0 {vdd*(code>85)}
-ven86 en86 0 {vdd*(code>86)}
-ven87 en87 0 {vdd*(code>87)}
-ven88 en88 0 {vdd*(code>88)}
-ven89 en89 0 {vdd*(code>89)}
-ven90 en90 0 {vdd*(code>90)}
-ven91 en91 0 {vdd*(code>91)}
-ven92 en92 0 {vdd*(code>92)}
-ven93 en93 0 {vdd*(code>93)}
-ven94 en94 0 {vdd*(code>94)}
-ven95 en95 0 {vdd*(code>95)}
-ven96 en96 0 {vdd*(code>96)}
-ven97 en97 0 {vdd*(code>97)}
-ven98 en98 0 {vdd*(code>98)}
-ven99 en99 0 {vdd*(code>99)}
-ven100 en100 0 {vdd*(code>100)}
-ven101 en101 0 {vdd*(code>101)}
-ven102 en102 0 {vdd*(code>102)}
-ven103 en103 0 {vdd*(code>103)}
-ven104 en104 0 {vdd*(code>104)}
-ven105 en105 0 {vdd*(code>105)}
-ven106 en106 0 {vdd*(code>106)}
-ven107 en107 0 {vdd*(code>107)}
-ven108 en108 0 {vdd*(code>108)}
-ven109 en109 0 {vdd*(code>109)}
-ven110 en110 0 {vdd*(code>110)}
-ven111 en111 0 {vdd*(code>111)}
-ven112 en112 0 {vdd*(code>112)}
-ven113 en113 0 {vdd*(code>113)}
-ven114 en114 0 {vdd*(code>114)}
-ven115 en115 0 {vdd*(code>115)}
-ven116 en116 0 {vdd*(code>116)}
-ven117 en117 0 {vdd*(code>117)}
-ven118 en118 0 {vdd*(code>118)}
-ven119 en119 0 {vdd*(code>119)}
-ven120 en120 0 {vdd*(code>120)}
-ven121 en121 0 {vdd*(code>121)}
-ven122 en122 0 {vdd*(code>122)}
-ven123 en123 0 {vdd*(code>123)}
-ven124 en124 0 {vdd*(code>124)}
-ven125 en125 0 {vdd*(code>125)}
-ven126 en126 0 {vdd*(code>126)}
+ven0 en0 0 dc {vdd*(code>0)}
+ven1 en1 0 dc {vdd*(code>1)}
+ven2 en2 0 dc {vdd*(code>2)}
+ven3 en3 0 dc {vdd*(code>3)}
+ven4 en4 0 dc {vdd*(code>4)}
+ven5 en5 0 dc {vdd*(code>5)}
+ven6 en6 0 dc {vdd*(code>6)}
+ven7 en7 0 dc {vdd*(code>7)}
+ven8 en8 0 dc {vdd*(code>8)}
+ven9 en9 0 dc {vdd*(code>9)}
+ven10 en10 0 dc {vdd*(code>10)}
+ven11 en11 0 dc {vdd*(code>11)}
+ven12 en12 0 dc {vdd*(code>12)}
+ven13 en13 0 dc {vdd*(code>13)}
+ven14 en14 0 dc {vdd*(code>14)}
+ven15 en15 0 dc {vdd*(code>15)}
+ven16 en16 0 dc {vdd*(code>16)}
+ven17 en17 0 dc {vdd*(code>17)}
+ven18 en18 0 dc {vdd*(code>18)}
+ven19 en19 0 dc {vdd*(code>19)}
+ven20 en20 0 dc {vdd*(code>20)}
+ven21 en21 0 dc {vdd*(code>21)}
+ven22 en22 0 dc {vdd*(code>22)}
+ven23 en23 0 dc {vdd*(code>23)}
+ven24 en24 0 dc {vdd*(code>24)}
+ven25 en25 0 dc {vdd*(code>25)}
+ven26 en26 0 dc {vdd*(code>26)}
+ven27 en27 0 dc {vdd*(code>27)}
+ven28 en28 0 dc {vdd*(code>28)}
+ven29 en29 0 dc {vdd*(code>29)}
+ven30 en30 0 dc {vdd*(code>30)}
+ven31 en31 0 dc {vdd*(code>31)}
+ven32 en32 0 dc {vdd*(code>32)}
+ven33 en33 0 dc {vdd*(code>33)}
+ven34 en34 0 dc {vdd*(code>34)}
+ven35 en35 0 dc {vdd*(code>35)}
+ven36 en36 0 dc {vdd*(code>36)}
+ven37 en37 0 dc {vdd*(code>37)}
+ven38 en38 0 dc {vdd*(code>38)}
+ven39 en39 0 dc {vdd*(code>39)}
+ven40 en40 0 dc {vdd*(code>40)}
+ven41 en41 0 dc {vdd*(code>41)}
+ven42 en42 0 dc {vdd*(code>42)}
+ven43 en43 0 dc {vdd*(code>43)}
+ven44 en44 0 dc {vdd*(code>44)}
+ven45 en45 0 dc {vdd*(code>45)}
+ven46 en46 0 dc {vdd*(code>46)}
+ven47 en47 0 dc {vdd*(code>47)}
+ven48 en48 0 dc {vdd*(code>48)}
+ven49 en49 0 dc {vdd*(code>49)}
+ven50 en50 0 dc {vdd*(code>50)}
+ven51 en51 0 dc {vdd*(code>51)}
+ven52 en52 0 dc {vdd*(code>52)}
+ven53 en53 0 dc {vdd*(code>53)}
+ven54 en54 0 dc {vdd*(code>54)}
+ven55 en55 0 dc {vdd*(code>55)}
+ven56 en56 0 dc {vdd*(code>56)}
+ven57 en57 0 dc {vdd*(code>57)}
+ven58 en58 0 dc {vdd*(code>58)}
+ven59 en59 0 dc {vdd*(code>59)}
+ven60 en60 0 dc {vdd*(code>60)}
+ven61 en61 0 dc {vdd*(code>61)}
+ven62 en62 0 dc {vdd*(code>62)}
+ven63 en63 0 dc {vdd*(code>63)} ac 0
+ven64 en64 0 dc {vdd*(code>64)} ac 0
+ven65 en65 0 dc {vdd*(code>65)}
+ven66 en66 0 dc {vdd*(code>66)}
+ven67 en67 0 dc {vdd*(code>67)}
+ven68 en68 0 dc {vdd*(code>68)}
+ven69 en69 0 dc {vdd*(code>69)}
+ven70 en70 0 dc {vdd*(code>70)}
+ven71 en71 0 dc {vdd*(code>71)}
+ven72 en72 0 dc {vdd*(code>72)}
+ven73 en73 0 dc {vdd*(code>73)}
+ven74 en74 0 dc {vdd*(code>74)}
+ven75 en75 0 dc {vdd*(code>75)}
+ven76 en76 0 dc {vdd*(code>76)}
+ven77 en77 0 dc {vdd*(code>77)}
+ven78 en78 0 dc {vdd*(code>78)}
+ven79 en79 0 dc {vdd*(code>79)}
+ven80 en80 0 dc {vdd*(code>80)}
+ven81 en81 0 dc {vdd*(code>81)}
+ven82 en82 0 dc {vdd*(code>82)}
+ven83 en83 0 dc {vdd*(code>83)}
+ven84 en84 0 dc {vdd*(code>84)}
+ven85 en85 0 dc {vdd*(code>85)}
+ven86 en86 0 dc {vdd*(code>86)}
+ven87 en87 0 dc {vdd*(code>87)}
+ven88 en88 0 dc {vdd*(code>88)}
+ven89 en89 0 dc {vdd*(code>89)}
+ven90 en90 0 dc {vdd*(code>90)}
+ven91 en91 0 dc {vdd*(code>91)}
+ven92 en92 0 dc {vdd*(code>92)}
+ven93 en93 0 dc {vdd*(code>93)}
+ven94 en94 0 dc {vdd*(code>94)}
+ven95 en95 0 dc {vdd*(code>95)}
+ven96 en96 0 dc {vdd*(code>96)}
+ven97 en97 0 dc {vdd*(code>97)}
+ven98 en98 0 dc {vdd*(code>98)}
+ven99 en99 0 dc {vdd*(code>99)}
+ven100 en100 0 dc {vdd*(code>100)}
+ven101 en101 0 dc {vdd*(code>101)}
+ven102 en102 0 dc {vdd*(code>102)}
+ven103 en103 0 dc {vdd*(code>103)}
+ven104 en104 0 dc {vdd*(code>104)}
+ven105 en105 0 dc {vdd*(code>105)}
+ven106 en106 0 dc {vdd*(code>106)}
+ven107 en107 0 dc {vdd*(code>107)}
+ven108 en108 0 dc {vdd*(code>108)}
+ven109 en109 0 dc {vdd*(code>109)}
+ven110 en110 0 dc {vdd*(code>110)}
+ven111 en111 0 dc {vdd*(code>111)}
+ven112 en112 0 dc {vdd*(code>112)}
+ven113 en113 0 dc {vdd*(code>113)}
+ven114 en114 0 dc {vdd*(code>114)}
+ven115 en115 0 dc {vdd*(code>115)}
+ven116 en116 0 dc {vdd*(code>116)}
+ven117 en117 0 dc {vdd*(code>117)}
+ven118 en118 0 dc {vdd*(code>118)}
+ven119 en119 0 dc {vdd*(code>119)}
+ven120 en120 0 dc {vdd*(code>120)}
+ven121 en121 0 dc {vdd*(code>121)}
+ven122 en122 0 dc {vdd*(code>122)}
+ven123 en123 0 dc {vdd*(code>123)}
+ven124 en124 0 dc {vdd*(code>124)}
+ven125 en125 0 dc {vdd*(code>125)}
+ven126 en126 0 dc {vdd*(code>126)}
 
 * device under test
 xline ck
@@ -193,6 +193,7 @@ cdeser_even_clock even_bit_b 0 14f
 cdeser_odd_clock odd_bit_b 0 14f
 
 .control
+option noinit
 let codes = 128
 let rise_delay = vector(codes)
 let fall_delay = vector(codes)
@@ -204,10 +205,10 @@ let supply_current = vector(codes)
 let ck_charge = 0
 let rail = 0
 let c = 0
-while c < codes
+while c lt codes
   alterparam code = $&c
   reset
-  tran 2p 9.6n 0 4p
+  tran 2p 10n 0 4p
   let rail[0] = v(supply)[0]
   let half = v(supply)[0]/2
   let low = v(supply)[0]*0.1
@@ -223,11 +224,11 @@ while c < codes
   * count whole periods from the missing pulse, the latest quiet window wins
   let periods = 0
   let m = 0
-  while m < 7
+  while m lt 7
     let window_start = 1.3e-9 + phase + m*1e-9
     let window_stop = window_start + 0.3e-9
     meas tran window_mean avg v(sclk) from=$&window_start to=$&window_stop
-    if window_mean < low
+    if window_mean lt low
       let periods = m
     end
     let m = m + 1
@@ -250,14 +251,14 @@ while c < codes
   meas tran n31_low when v(xline.n31)=$&low fall=1 td=7.5n
   meas tran n31_high when v(xline.n31)=$&high fall=1 td=7.5n
   let slew_max[c] = n16_high - n16_low
-  if n31_low - n31_high > slew_max[c]
+  if n31_low - n31_high gt slew_max[c]
     let slew_max[c] = n31_low - n31_high
   end
 
   * average the line's supply current over four cycles
-  meas tran line_current avg i(vline) from=5.6n to=9.6n
+  meas tran line_current avg i(vline) from=6n to=10n
   let supply_current[c] = -line_current
-  if c = 64
+  if c eq 64
     meas tran ck_in integ i(vck) from=8.1n to=8.6n
     let ck_charge[0] = -ck_in
   end
@@ -278,7 +279,7 @@ end
 let steps_rise = vector(codes - 1)
 let steps_fall = vector(codes - 1)
 let k = 0
-while k < codes - 1
+while k lt codes - 1
   let steps_rise[k] = rise_delay[k+1] - rise_delay[k]
   let steps_fall[k] = fall_delay[k+1] - fall_delay[k]
   let k = k + 1
@@ -293,7 +294,7 @@ let min_step_fall_ps = vecmin(steps_fall)*1e12
 let duty_min_pct = vecmin(high_time)/1e-9*100
 let duty_max_pct = vecmax(high_time)/1e-9*100
 let skew_max_ps = vecmax(abs(skew_rise))*1e12
-if vecmax(abs(skew_fall))*1e12 > skew_max_ps
+if vecmax(abs(skew_fall))*1e12 gt skew_max_ps
   let skew_max_ps = vecmax(abs(skew_fall))*1e12
 end
 let slew_worst_ps = vecmax(slew_max)*1e12
@@ -310,5 +311,17 @@ echo "sclk_b_edge_skew_ps max $&skew_max_ps"
 echo "chain_edge_10_90_ps max $&slew_worst_ps"
 echo "line_supply_current_ua code0 $&current_code0_ua code64 $&current_code64_ua code127 $&current_code127_ua"
 echo "ck_input_charge_cap_ff $&ck_cap_ff"
+
+* measure an enable pin at code 64, switched on (en63) and off (en64)
+alterparam code = 64
+reset
+alter @ven64[acmag] = 1
+ac lin 1 100meg 100meg
+let en_off_ff = abs(imag(i(ven64)))/(2*pi*1e8)*1e15
+alter @ven64[acmag] = 0
+alter @ven63[acmag] = 1
+ac lin 1 100meg 100meg
+let en_on_ff = abs(imag(i(ven63)))/(2*pi*1e8)*1e15
+echo "en_pin_cap_ff on $&en_on_ff off $&en_off_ff"
 .endc
 .end

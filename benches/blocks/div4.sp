@@ -27,17 +27,23 @@ xdeser_odd 0 ck lclk odd0 odd1 odd2 odd3 supply 0 deser4
 cwire_lclk lclk 0 10f
 
 .control
-let rail = 0
+* loop variables live in the constant plot so that they survive each reset
+let f = 1.4e9
+let fmax = 0
+let p = 0
+let tstop = 0
+let from = 0
+let sweep_ratio = 0
+let f_ghz = 0
 tran 2p 40n 0 4p
-let rail[0] = v(supply)[0]
-let half = rail[0]/2
-let low = rail[0]*0.1
+let half = v(supply)[0]/2
+let low = v(supply)[0]*0.1
 let t = 714.2857e-12
 
 * check the ratio over four output periods after the first reset
 meas tran q_rise_a when v(lclk)=$&half rise=2
 meas tran q_rise_b when v(lclk)=$&half rise=6
-meas tran q_fall_a when v(lclk)=$&half fall=2 td=$&q_rise_a
+meas tran q_fall_a when v(lclk)=$&half fall=1 td=$&q_rise_a
 let ratio = (q_rise_b - q_rise_a)/(4*t)
 let duty_pct = (q_fall_a - q_rise_a)/(4*t)*100
 
@@ -69,21 +75,21 @@ echo "div4_ck_to_q_ps rise $&tcq_rise_ps fall $&tcq_fall_ps"
 echo "div4_q_max_in_reset_v $&q_max_in_reset"
 echo "div4_periods_from_reset_to_low $&reset_periods"
 echo "div4_ck_edge_of_first_rise_after_release $&release_edges"
-if abs(ratio - 4) < 0.01 & q_max_in_reset < low & release_edges = 2
+if abs(ratio - 4) lt 0.01 and q_max_in_reset lt low and release_edges eq 2
   echo "div4_check pass"
 else
   echo "div4_check FAIL"
 end
 
-* find the highest clock that still divides by four, in 200 MHz steps
-let fmax = 0
-let f = 1.4e9
-while f < 3.01e9
+* find the highest clock that still divides by four, in 400 MHz steps
+while f lt 3.01e9
   let p = 1/f
   alterparam period = $&p
   reset
   let tstop = 48*p
   tran 2p $&tstop 0 4p
+  let half = v(supply)[0]/2
+  let low = v(supply)[0]*0.1
   let from = 38*p
   meas tran sweep_a when v(lclk)=$&half rise=1 td=$&from
   meas tran sweep_b when v(lclk)=$&half rise=2 td=$&from
@@ -92,12 +98,12 @@ while f < 3.01e9
   let sweep_ratio = (sweep_b - sweep_a)/p
   let f_ghz = f/1e9
   echo "div4_sweep f_ghz $&f_ghz ratio $&sweep_ratio"
-  if abs(sweep_ratio - 4) < 0.02 & sweep_max > rail[0]*0.9 & sweep_min < low
+  if abs(sweep_ratio - 4) lt 0.02 and sweep_max gt 9*low and sweep_min lt low
     let fmax = f
   else
     break
   end
-  let f = f + 0.2e9
+  let f = f + 0.4e9
 end
 let fmax_ghz = fmax/1e9
 echo "div4_highest_clock_ghz $&fmax_ghz"

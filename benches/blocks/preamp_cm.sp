@@ -61,16 +61,15 @@ let gain = response[0]
 echo "gain = $&gain"
 
 * Resistor-only comparison
-* Turn the sinks off and scale both loads by 1/6.7, which is the load that would put the output at 0.37 V at ss
+* Turn the sinks off and scale both loads by 1/6.1, which is the load that would put the output at 0.38 V at ss
 * with the whole pair current in it. The kit resistor keeps its res corner because head and body scale together.
 echo "preamp_cm: sinks off, loads sized for 0.37 V at ss"
 alter m.xpreamp.xsink_p.msky130_fd_pr__nfet_01v8 m = 1e-9
 alter m.xpreamp.xsink_n.msky130_fd_pr__nfet_01v8 m = 1e-9
-alter m.xpreamp.xcm_sink.msky130_fd_pr__nfet_01v8 m = 1e-9
-alter r.xpreamp.xload_p.rbody m = 6.7
-alter r.xpreamp.xload_p.rhead m = 6.7
-alter r.xpreamp.xload_n.rbody m = 6.7
-alter r.xpreamp.xload_n.rhead m = 6.7
+alter r.xpreamp.xload_p.rbody m = 6.1
+alter r.xpreamp.xload_p.rhead m = 6.1
+alter r.xpreamp.xload_n.rbody m = 6.1
+alter r.xpreamp.xload_n.rhead m = 6.1
 op
 let resistive_output_cm = (v(outp) + v(outn))/2
 let resistive_tail_ma = 1000*abs(@m.xpreamp.xtail.msky130_fd_pr__pfet_01v8[id])

@@ -45,9 +45,12 @@ meas tran cm_after_min min output_cm from=960n to=980n
 meas tran swing_after pp output_diff from=960n to=980n
 let cm_ripple_after = cm_after_max - cm_after_min
 
-* Largest disturbance after the step
+* Largest disturbance after the step and the time to come back within 2 mV
 meas tran cm_step_max max output_cm from=600n to=960n
 meas tran cm_step_min min output_cm from=600n to=960n
+let cm_error = abs(output_cm - cm_after)
+meas tran cm_back when cm_error=2m cross=last from=601n to=960n
+let cm_settle_ns = (cm_back - 601n)*1e9
 
 echo "cm_before = $&cm_before"
 echo "cm_ripple_before = $&cm_ripple_before"
@@ -57,6 +60,7 @@ echo "cm_ripple_after = $&cm_ripple_after"
 echo "swing_after = $&swing_after"
 echo "cm_step_max = $&cm_step_max"
 echo "cm_step_min = $&cm_step_min"
+echo "cm_settle_ns = $&cm_settle_ns"
 if cm_ripple_before > 0.01 | cm_ripple_after > 0.01
   echo "preamp_startup: FAIL the output common mode still moves by more than 10 mV"
 else

@@ -50,7 +50,8 @@ c_clock_driver clock_q 0 30f
 
 * Setup sweep at 500 MHz
 * Each data edge comes 20 ps later against its clock edge than the one before, from 500 ps
-* of setup at the first edge down to none at the 26th.
+* of setup at the first edge down to none at the 26th. The flop is timed on rising edges and the
+* muxes on the falling edges where they sample d1, one mux for each direction of q.
 v_ck_sweep ck_sweep_source 0 pulse(0 {vdd} 0 40p 40p 0.96n 2n)
 r_ck_sweep ck_sweep_source ck_sweep 100
 v_flop_d flop_d_source 0 pulse(0 {vdd} 1.48n 40p 40p 1.98n 4.04n)
@@ -87,6 +88,12 @@ let latency_ui = latency/500p
 let d0_width_ps = (d0_fall - d0_rise)*1e12
 echo "serialiser: word 1 captured at $&capture s, d0 centred $&latency_ns ns ($&latency_ui UI) later"
 
+* Time the lone d0 at the last mux's input against the ck1g fall that samples it
+meas tran stage2_rise when v(xserialiser.even)=$&half rise=1 from=$&start
+let after_capture = capture + 3n
+meas tran sample_edge when v(ck1g)=$&half fall=1 from=$&after_capture
+let stage2_slack_ps = (sample_edge - stage2_rise)*1e12
+
 * Sample every bit of words 1 to 11 at its centre
 compose expect values 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0
 let bits = length(expect)
@@ -96,6 +103,8 @@ let eye_one = supply
 let eye_zero = 0
 let bit = 0
 echo "serialiser: checking $&bits bits in order d0 to d7"
+* Keep the lowest one and the highest zero inside each bit, over the whole bit where a neighbour
+* is equal, so that a glitch closes the eye
 while bit < bits
   let centre = capture + latency + 4n*floor(bit/8) + 500p*(bit - 8*floor(bit/8))
   meas tran level find v(q) at=$&centre
@@ -153,7 +162,7 @@ let last = capture + latency + 4n*floor((bits - 1)/8) + 500p*7 + 125p
 let above = (v(q) gt half)*(time gt first)*(time lt last)
 let points = length(above)
 let top = points - 1
-let crossings = mean(abs(above[1,$&top] - above[0,$&top - 1]))*top
+let crossings = floor(mean(abs(above[1,$&top] - above[0,$&top - 1]))*top + 0.5)
 
 * Measure edges and duty over the steady 0101 run of word 5
 let run_start = capture + latency + 16n
@@ -179,6 +188,7 @@ while cycle le 4
   let cycle = cycle + 1
 end
 meas tran last_up when v(q)=$&half rise=5 td=$&run_start
+* Take the duty error as the high time's share of four periods less 50%
 let duty_error_pct = 100*(high_time/(last_up - first_up) - 0.5)
 let rise_ps = worst_rise*1e12
 let fall_ps = worst_fall*1e12
@@ -213,6 +223,7 @@ let clock_pin_uw = clock_pin_power*1e6
 
 * Find the shortest data-to-q delay as setup falls by 20 ps a cycle
 * Start at the second edge (480 ps) because the first still holds the power-up state.
+echo "serialiser: setup sweep at 500 MHz"
 let flop_best = 1
 let flop_setup = 1
 let rise_best = 1
@@ -291,11 +302,12 @@ end
 * Report
 echo "serialiser: RESULT bit_errors $&errors of $&bits"
 echo "serialiser: RESULT crossings $&crossings, expected $&expected_crossings"
-echo "serialiser: RESULT eye_mv $&eye_mv at the bit centres, glitch windows included"
+echo "serialiser: RESULT eye_mv $&eye_mv"
 echo "serialiser: RESULT capture_s $&capture (ck250 rise 2)"
 echo "serialiser: RESULT latency_ns $&latency_ns"
 echo "serialiser: RESULT latency_ui $&latency_ui"
 echo "serialiser: RESULT d0_width_ps $&d0_width_ps"
+echo "serialiser: RESULT stage2_setup_slack_ps $&stage2_slack_ps"
 echo "serialiser: RESULT edge_rise_ps $&rise_ps"
 echo "serialiser: RESULT edge_fall_ps $&fall_ps"
 echo "serialiser: RESULT duty_error_pct $&duty_error_pct"
@@ -305,5 +317,29 @@ echo "serialiser: RESULT supply_power_uw $&power_uw"
 echo "serialiser: RESULT clock_pin_power_uw $&clock_pin_uw"
 echo "serialiser: RESULT flop_setup_plus_clock_to_q_ps $&flop_dq_ps at setup $&flop_setup_ps"
 echo "serialiser: RESULT mux_setup_plus_clock_to_q_ps $&mux_dq_ps at setup $&mux_setup_ps"
+
+* Hold each figure to its budget, so that run_deck fails on a miss
+let misses = 0
+if (errors ne 0) or (crossings ne expected_crossings)
+  echo "serialiser: check of bit order and glitches failed"
+  let misses = misses + 1
+end
+if (rise_ps ge 120) or (fall_ps ge 120) or (clock_rise_ps ge 120) or (clock_fall_ps ge 120)
+  echo "serialiser: check of 20-80% edges under 120 ps failed"
+  let misses = misses + 1
+end
+if (abs(duty_error_pct) ge 1) or (abs(clock_duty_error_pct) ge 1)
+  echo "serialiser: check of duty error under 1% failed"
+  let misses = misses + 1
+end
+if (flop_dq_ps ge 600) or (mux_dq_ps ge 600)
+  echo "serialiser: check of setup plus clock-to-q under 600 ps failed"
+  let misses = misses + 1
+end
+if power_uw ge 1000
+  echo "serialiser: check of supply power under 1 mW failed"
+  let misses = misses + 1
+end
+echo "serialiser: $&misses budget checks missed"
 .endc
 .end
