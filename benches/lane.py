@@ -339,7 +339,6 @@ def main():
     print(f"lane: energy split in pJ/bit: " + ", ".join(f"{k} {v:.2f}" for k, v in split.items()), flush=True)
     print(f"errors = {compare.errors}")
     print(f"bits = {compare.compared}")
-    print(f"latency_bits = {compare.latency}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.width_ui:.3f}")
     print(f"energy_pj_per_bit = {energy:.3f}")

@@ -40,7 +40,7 @@ def main():
     grid = np.arange(time[keep][0], time[-1], 2e-12)
     level = np.interp(grid, time, pad)
     phase = (grid - eye.middle + UI) % (2 * UI) - UI
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     order = np.argsort(grid)
     breaks = np.where(np.diff(phase[order]) < 0)[0] + 1
     for segment in np.split(order, breaks):

@@ -204,6 +204,8 @@ let slew_max = vector(codes)
 let supply_current = vector(codes)
 let ck_charge = 0
 let rail = 0
+let en_on_ff = 0
+let en_off_ff = 0
 let c = 0
 while c lt codes
   alterparam code = $&c
