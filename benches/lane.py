@@ -281,7 +281,8 @@ def figures(settings, bits, wave, stop):
     time = wave["time"]
     half = settings["vdd"] / 2
 
-    # Compare the deserialised bits with those sent
+    # Compare the deserialised bits with the whole words sent
+    sent = bits[: len(bits) // 8 * 8]
     streams = {}
     for name, outputs in WORD_OUTPUTS.items():
         streams[name] = measure.sample_words(time, wave["v(lclk)"], [wave[f"v({q})"] for q in outputs],
@@ -289,7 +290,7 @@ def figures(settings, bits, wave, stop):
     results = []
     for even_first in (True, False):
         received = measure.interleave(streams["even"], streams["odd"], even_first)
-        results.append(measure.compare_bits(received, bits, lock_bits=16))
+        results.append(measure.compare_bits(received, sent, lock_bits=16))
     compare = min(results, key=lambda result: (result.compared == 0, result.errors))
 
     # Eye at the receiver pad after the start-up

@@ -26,12 +26,12 @@ The plan was reviewed twice before design work. The first review found ten fault
      - A ladder Vref on the receiver's rail is up to 36 mV away from the received midpoint when the two dies' rails and resistors sit at opposite ends, more than the half eye at 80 mV.
      - Fatal at opposite corners
      - The mission threshold ``vmid`` is the clock pad's own RC mean, and the ladder gives only Vref and the calibration taps.
-     - The lane bench at ss and ff, whose corners put the two 0.5 V rails at opposite ends, with ``vmid`` from the clock pad. The model scenario with the dies at opposite corners waits for the model.
+     - The lane bench at ss and ff, whose corners put the two 0.5 V rails at opposite ends, with ``vmid`` from the clock pad, carries PRBS7 with no error. The model scenario with the dies at opposite corners waits for the model.
    * - R4
      - With 63 deskew codes, a step of 25 ps at ss leaves only 305 to 550 ps of range at ff.
      - Serious
      - 127 thermometer-switched MIM loads, about 12.5 ps a code at tt.
-     - The deskew line is built with 127 loads and its block deck ``benches/blocks/deskew_steps.sp`` records range and steps at tt, ss and ff. The sign-off deskew bench is not built yet.
+     - The deskew line is built with 127 loads. Its block deck ``benches/blocks/deskew_steps.sp`` gives 958 ps of range at ff and a largest step of 22.4 ps at ss, monotonic at tt, ss and ff. The sign-off deskew bench is not built yet.
    * - R5
      - A range near 1 UI puts most eyes across both ends, and the centre of the longest run can be 0.19 UI off.
      - Serious
@@ -46,7 +46,7 @@ The plan was reviewed twice before design work. The first review found ten fault
      - At the first budget the preamp gain is 2 to 2.6 at 1.4 GHz, and its 0.4 V output common mode is too low for NMOS-input slicers.
      - Serious
      - A tail of about 1 mA, long-L low trim segments, PMOS-input slicers, and an energy budget of 4.9 pJ/bit.
-     - The preamp deck ``benches/preamp_ac.sp`` at tt and ss in ``signoff/purlin.toml`` (rows ``preamp_gain`` and ``preamp_bandwidth``).
+     - The preamp deck ``benches/preamp_ac.sp`` at tt and ss in ``signoff/purlin.toml`` (rows ``preamp_gain`` and ``preamp_bandwidth``). The gain is 5.4 at ss, but the bandwidth with both StrongARM slicers loading the outputs is 1.15 GHz, so that row stands in ``signoff/pending``.
    * - R8
      - Counting the five-cycle receive pipeline, the first training plan took 16.6 to 18.5 us, and 127 deskew codes would pass 20 us.
      - Serious
@@ -75,5 +75,5 @@ The plan was reviewed twice before design work. The first review found ten fault
    * - S3
      - At slow process, 1.71 V and -40 C, a constant-overdrive tail raises the preamp's load drop toward 0.75 V and can starve the PMOS slicer, a corner the locked sign-off corners miss.
      - Serious
-     - Hold the preamp's output common mode against the slicer's headroom at every temperature.
-     - The review configuration ``signoff/review.toml`` runs the preamp and the lane at the corner ``ss_cold``.
+     - The preamp carries most of its current in NMOS sinks beside the load resistors, driven from the sensed output common mode, so the outputs stay between 0.36 and 0.43 V at every corner. ``benches/blocks/preamp_cm.sp`` keeps the run with the sinks off, which reaches 0.50 V at ``ss_cold``.
+     - The review configuration ``signoff/review.toml`` runs the preamp deck and the whole lane at the corner ``ss_cold`` (slow process, 1.71 V, -40 C). Its rows hold the output common mode at 0.377 V, the gain at 7.5 and the lane at 0 errors in 156 bits.

@@ -84,14 +84,19 @@ def test_bench_refuses_to_run_without_signoff(tmp_path):
     assert result.returncode == 1 and "missing SIGNOFF_HEADER" in result.stderr
 
 
-def test_bench_refuses_a_missing_header(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
-    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "none.spice"), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8",
+def run_bench(folder, header):
+    """Run the lane bench with signoff's variables pointing at a header and an empty cell netlist."""
+    netlist = folder / "cells.spice"
+    netlist.write_text("* no cells\n")
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8",
                        SIGNOFF_VDDQ_TX="0.5", SIGNOFF_VDDQ_RX="0.5")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py")], cwd=tmp_path,
-                            env=environment, capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py")], cwd=folder,
+                          env=environment, capture_output=True, text=True)
+
+
+def test_bench_refuses_a_missing_header(tmp_path):
+    result = run_bench(tmp_path, tmp_path / "none.spice")
     print(f"lane bench with a missing header: {result.stderr.strip()}")
     assert result.returncode == 1 and "SIGNOFF_HEADER names no file" in result.stderr
 
@@ -99,13 +104,7 @@ def test_bench_refuses_a_missing_header(tmp_path):
 def test_bench_reports_a_failed_simulation(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* empty header\n.param vdd=1.8 vddq_tx=0.5 vddq_rx=0.5\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8",
-                       SIGNOFF_VDDQ_TX="0.5", SIGNOFF_VDDQ_RX="0.5")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py")], cwd=tmp_path,
-                            env=environment, capture_output=True, text=True)
+    result = run_bench(tmp_path, header)
     print(f"lane bench with no cells: {result.stderr.strip()}")
     assert result.returncode == 1 and "ngspice failed in the deskew step run" in result.stderr
     assert "errors =" not in result.stdout

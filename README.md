@@ -24,7 +24,69 @@ The leaf blocks and their ports are listed in `spice/README.md`. The levels abov
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (kit transistors, no extraction), from the `.ci/run` of this commit on a clean clone with 8 cores. The lane figures come from `signoff run signoff/purlin.toml` (bench `lane`, one run a corner) and the `ss_cold` column from `signoff run signoff/review.toml`. Rows marked not built have no bench yet and stand in `signoff/pending`.
+
+| row of the specification | limit | tt | ss | ff | ss_cold | from |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors at 2 Gb/s (`prbs_tt`, `prbs`) | 0 | 0 | 0 | 0 | 0 | schematic, bench `lane` |
+| bits compared after the checker locked (`prbs_bits`) | at least 127 | 161 | 158 | 161 | 156 | schematic, bench `lane` |
+| eye height at the receiver pad (`eye_height`, judged at ss) | at least 80 mV | 166 mV | 162 mV | 167 mV | 163 mV | schematic, bench `lane`, front end not extracted |
+| eye width at the receiver pad (`eye_width`, judged at ss) | at least 0.65 UI | 0.97 UI | 0.98 UI | 0.97 UI | 0.96 UI | schematic, bench `lane`, front end not extracted |
+| energy with serialiser, deserialisers and whole clock path (`energy`, judged at tt) | at most 24 pJ/bit | 7.35 pJ/bit | 5.86 pJ/bit | 9.36 pJ/bit | 6.18 pJ/bit | schematic, bench `lane` |
+| stretch energy (`energy_stretch`) | at most 12 pJ/bit | 7.35 pJ/bit, met | | | | schematic, bench `lane` |
+| input offset after trim (`offset_trimmed`) | at most 12 mV | not built | not built | not built | | offset bench not built |
+| return loss at both pads (`return_loss_tx`, `return_loss_rx`) | at least 10 dB | not built | | | | return-loss bench not built |
+| deskew range, largest and smallest step (`deskew_range`, `deskew_step`, `deskew_monotonic`) | at least 500 ps, at most 25 ps, at least 0 ps | not built | | | | sign-off bench not built, see the block table |
+| model eye against the transistors (`model_agreement`) | within 20% | not built | | | | link model not built |
+| training time (`training_time`) | at most 20 us | not built | | | | link model not built |
+| stretch error rate (`error_rate`) | below 1e-12 | not built | | | | link model not built |
+| logic bench, reset test, routing, slack and derate (`logic_*`) | as locked | not built | | | | logic not built |
+
+The project adds rows of its own from the plan's preamp budget and from the second review of the plan.
+
+| project row | limit | tt | ss | ff | ss_cold | from |
+|---|---|---|---|---|---|---|
+| preamp gain at code 64, loaded by both slicers (`preamp_gain`) | at least 5 | 6.06 | 5.38 | 6.16 | 7.47 | schematic, deck `benches/preamp_ac.sp` |
+| preamp -3 dB bandwidth (`preamp_bandwidth`) | at least 1.4 GHz | 1.62 GHz | 1.15 GHz, missed | 2.39 GHz | 1.34 GHz | schematic, deck `benches/preamp_ac.sp` |
+| preamp output common mode (`preamp_output_cm_ss_cold`) | at most 0.45 V | 0.399 V | 0.379 V | 0.419 V | 0.377 V | schematic, deck `benches/preamp_ac.sp` |
+
+The preamp misses its bandwidth at ss. Its gain at 1.4 GHz there is 3.4 rather than 5, with both StrongARM slicers loading its outputs. The lane still carries PRBS7 without error at ss, and the row stays in `signoff/pending` with this figure. The ff column of the preamp rows and the tt and ff columns of the common mode come from `python3 tools/run_deck.py benches/preamp_ac.sp --corner X`, which signoff does not run at those corners.
+
+The lane costs 3.6 CPU seconds a simulated bit at ss and 3.8 at tt (all three ngspice runs of the bench, one thread each). A lane corner takes about 12 minutes.
+
+### Blocks
+
+These figures come from the block decks in `benches/blocks/`, run with `python3 tools/run_deck.py DECK --corner X` on the schematic. The deskew step is the lane bench's own step run.
+
+| block | figure | tt | ss | ff | deck |
+|---|---|---|---|---|---|
+| serialiser | latency from the capturing ck250 edge to d0 at q | 3.97 ns | 4.04 ns | 3.92 ns | `serialiser.sp` |
+| serialiser | 20-80% rise and fall at q, 30 fF | 39, 37 ps | 48, 50 ps | 32, 30 ps | `serialiser.sp` |
+| serialiser | duty error of mux2_hr, budget 1% | 0.39% | 0.43% | 0.39% | `serialiser.sp` |
+| sst_driver | output impedance high and low, 50 ohm +- 20% | 48.9, 49.2 ohm | 58.4, 58.0 ohm | 41.5, 41.6 ohm | `driver_impedance.sp` |
+| sst_driver | 20-80% rise and fall at the pad | 19, 27 ps | 25, 36 ps | 14, 20 ps | `driver_edges.sp` |
+| term50 | resistance, 50 ohm +- 15% | 49.7 ohm | 56.4 ohm | 43.5 ohm | `term50.sp` |
+| pad_esd | diode capacitance at 0.125 V | 74 fF | 88 fF | 61 fF | `pad_esd.sp` |
+| preamp | offset at code 0 and 127 | +62.7, -61.4 mV | +60.4, -59.1 mV | +68.3, -66.9 mV | `preamp_trim.sp` |
+| preamp | LSB | 0.98 mV | 0.94 mV | 1.06 mV | `preamp_trim.sp` |
+| preamp | supply current | 2.76 mA | 1.79 mA | 4.31 mA | `preamp_ac.sp` |
+| rx_input | worst on-resistance at 0.13 V, budget 300 ohm | 141 ohm | 218 ohm | 97 ohm | `rx_input.sp` |
+| vref_ladder | vref and tap spacing | 125.0 mV, 3.00 mV | 131.3 mV, 3.17 mV | 118.8 mV, 2.82 mV | `vref_ladder.sp` |
+| vmid_filter | ripple, and settling to 1 mV | 0.013 mV, 360 ns | 0.014 mV, 467 ns | 0.022 mV, 276 ns | `vmid_filter.sp` |
+| slicer | time to resolve 5 mV at 0.35 V common mode, budget 200 ps | 193 ps | 236 ps, missed | 147 ps | `slicer_resolve.sp` |
+| slicer | offset sigma over ten samples, budget 6 mV | 4.5 mV | 4.8 mV | 4.4 mV | `slicer_offset.sp` |
+| clk_rx | duty cycle and delay | 50.4%, 193 ps | 50.7%, 250 ps | 49.9%, 135 ps | `clk_rx.sp` |
+| deskew_line | range, largest and smallest step | 1587, 14.1, 9.2 ps | 2585, 22.4, 15.4 ps | 958, 9.2, 5.1 ps | `deskew_steps.sp` |
+| deskew_line | mean step in the lane's step run | 12.6 ps | 20.9 ps | 7.6 ps | bench `lane` |
+| div4 | clock to output at 1.4 GHz | 248 ps | 329 ps | 194 ps | `div4.sp` |
+| deser4 | smallest setup margin into the shift register | 329 ps | 219 ps | 407 ps | `deser_chain.sp` |
+
+The slicer is a StrongARM with PMOS inputs, as the specification names it. It misses the plan's 200 ps budget at ss by about 35 ps. Its decision still lands well inside the 1 ns period before the deserialiser samples it, and `doc/notes/slicer_strongarm_speed.md` records the faster double-tail comparator that was tried and set aside. The driver draws 2.1 mW against the plan's 1.6 mW, and the preamp about 5 mW against its share of 2.5 mW, and both are recorded in `doc/notes/`. The lane's energy stays well inside the specification.
+
+![Receiver pad eye at tt](doc/plots/eye_tt.png)
+
+![Package insertion loss](doc/plots/channel_loss.png)
+
 
 ## Tools you need
 
@@ -61,7 +123,7 @@ make lane CORNER=tt && make test
 
 The deskew code comes from this search, not from the logic running on the model, because the logic is not built yet. The trim code is 64 and the receiver runs in mission mode against `vmid`. Clocks and data come from sources with 100 ohm of source resistance and 40 ps edges, and the three transmit clocks rise together.
 
-The bench compares the deserialised bits with the bits sent. A self-synchronising PRBS7 checker locks after 16 correct predictions, and every later bit is compared with the transmitted sequence at the latency found at lock. The even and odd deserialisers' words are interleaved in the order in which the checker locks. The eye is the inner opening at the receiver pad against the transmitted bits, taken after 20 ns. Energy counts every supply of the data lane, the clock lane, the clock receiver with its divider, the reference ladder, and the charge that the bench's clock and data sources deliver into the serialiser, over whole words from 30 ns on.
+The bench compares the deserialised bits with the bits sent. A self-synchronising PRBS7 checker locks after 16 correct predictions, and every later bit is compared with the transmitted sequence at the latency found at lock. The even and odd deserialisers' words are interleaved in the order in which the checker locks. The eye is the inner opening at the receiver pad against the transmitted bits, taken after 20 ns. Its height is the largest gap between the lowest one and the highest zero at any sampling phase, and its width is the stretch of phase over which that gap stays open. `python3 benches/plot_eye.py RUN --corner tt --output doc/plots/eye_tt.png` draws the eye of a lane run folder. Energy counts every supply of the data lane, the clock lane, the clock receiver with its divider, the reference ladder, and the charge that the bench's clock and data sources deliver into the serialiser, over whole words from 30 ns on.
 
 | figure | meaning |
 |---|---|
@@ -76,7 +138,7 @@ The bench compares the deserialised bits with the bits sent. A self-synchronisin
 
 `.ci/run` installs the packages it uses, confirms that the generated tables and netlist are their generators' output, runs `make test`, and then runs `signoff run` on each configuration in `signoff/`: `purlin.toml`, which includes the locked limits, and `review.toml`, which holds the cases of the second design review at their own corner. It prints `signoff/pending` at the end.
 
-CI_TIME
+CI_TIME_PLACEHOLDER
 
 ## Design notes
 
