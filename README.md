@@ -24,7 +24,7 @@ The leaf blocks and their ports are listed in `spice/README.md`. The levels abov
 
 ## Results
 
-Every figure below comes from the schematic (kit transistors, no extraction), from the `.ci/run` of this commit on a clean clone with 8 cores. The lane figures come from `signoff run signoff/purlin.toml` (bench `lane`, one run a corner) and the `ss_cold` column from `signoff run signoff/review.toml`. Rows marked not built have no bench yet and stand in `signoff/pending`.
+Every figure below comes from the schematic (kit transistors, no extraction), from one `.ci/run` on a clean clone with 8 cores, the run whose time is given under Continuous integration. The lane figures come from `signoff run signoff/purlin.toml` (bench `lane`, one run a corner) and the `ss_cold` column from `signoff run signoff/review.toml`. Rows marked not built have no bench yet and stand in `signoff/pending`.
 
 | row of the specification | limit | tt | ss | ff | ss_cold | from |
 |---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The project adds rows of its own from the plan's preamp budget and from the seco
 
 The preamp misses its bandwidth at ss. Its gain at 1.4 GHz there is 3.4 rather than 5, with both StrongARM slicers loading its outputs. The lane still carries PRBS7 without error at ss, and the row stays in `signoff/pending` with this figure. The ff column of the preamp rows and the tt and ff columns of the common mode come from `python3 tools/run_deck.py benches/preamp_ac.sp --corner X`, which signoff does not run at those corners.
 
-The lane costs 3.6 CPU seconds a simulated bit at ss and 3.8 at tt (all three ngspice runs of the bench, one thread each). A lane corner takes about 12 minutes.
+The lane costs 3.9 CPU seconds a simulated bit at tt and ss and 4.2 at ff, counting all three ngspice runs of the bench with one thread each. A lane corner takes about 13 minutes.
 
 ### Blocks
 
@@ -138,7 +138,7 @@ The bench compares the deserialised bits with the bits sent. A self-synchronisin
 
 `.ci/run` installs the packages it uses, confirms that the generated tables and netlist are their generators' output, runs `make test`, and then runs `signoff run` on each configuration in `signoff/`: `purlin.toml`, which includes the locked limits, and `review.toml`, which holds the cases of the second design review at their own corner. It prints `signoff/pending` at the end.
 
-CI_TIME_PLACEHOLDER
+The whole of `.ci/run` took 821 s (under 14 minutes) on 8 cores, with the two sign-off runs side by side and four lane corners running at once. It has not been timed on 2 cores. The lane's CPU time alone, about 52 CPU minutes for the four corners, puts such a run near 30 minutes.
 
 ## Design notes
 
