@@ -50,7 +50,7 @@ The project adds rows of its own from the plan's preamp budget and from the seco
 | preamp -3 dB bandwidth (`preamp_bandwidth`) | at least 1.4 GHz | 1.62 GHz | 1.15 GHz, missed | 2.39 GHz | 1.34 GHz | schematic, deck `benches/preamp_ac.sp` |
 | preamp output common mode (`preamp_output_cm_ss_cold`) | at most 0.45 V | 0.399 V | 0.379 V | 0.419 V | 0.377 V | schematic, deck `benches/preamp_ac.sp` |
 
-The preamp misses its bandwidth at ss. Its gain at 1.4 GHz there is 3.4 rather than 5, with both StrongARM slicers loading its outputs. The lane still carries PRBS7 without error at ss, and the row stays in `signoff/pending` with this figure. The ff column of the preamp rows and the tt and ff columns of the common mode come from `python3 tools/run_deck.py benches/preamp_ac.sp --corner X`, which signoff does not run at those corners.
+The preamp misses its bandwidth at ss. Its gain at 1.4 GHz there is 3.4 rather than 5, with both StrongARM slicers loading its outputs. The lane still carries PRBS7 without error at ss. Three recorded attempts to raise the bandwidth, in `doc/notes/preamp_bandwidth_sink_conductance.md`, did not reach both limits together, so the row stays in `signoff/pending` with this figure. The ff column of the preamp rows and the tt and ff columns of the common mode come from `python3 tools/run_deck.py benches/preamp_ac.sp --corner X`, which signoff does not run at those corners.
 
 The lane costs 3.9 CPU seconds a simulated bit at tt and ss and 4.2 at ff, counting all three ngspice runs of the bench with one thread each. A lane corner takes about 13 minutes.
 
