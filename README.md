@@ -52,7 +52,7 @@ The project adds rows of its own from the plan's preamp budget and from the seco
 
 The preamp misses its bandwidth at ss. Its gain at 1.4 GHz there is 3.4 rather than 5, with both StrongARM slicers loading its outputs. The lane still carries PRBS7 without error at ss. Three recorded attempts to raise the bandwidth, in `doc/notes/preamp_bandwidth_sink_conductance.md`, did not reach both limits together, so the row stays in `signoff/pending` with this figure. The ff column of the preamp rows and the tt and ff columns of the common mode come from `python3 tools/run_deck.py benches/preamp_ac.sp --corner X`, which signoff does not run at those corners.
 
-The lane costs 3.9 CPU seconds a simulated bit at tt and ss and 4.2 at ff, counting all three ngspice runs of the bench with one thread each. A lane corner takes about 13 minutes.
+The lane costs 3.9 CPU seconds a simulated bit at tt and ss and 4.2 at ff, counting all three ngspice runs of the bench with one thread each. A second CI run of the same netlists on the same machine took 6.2 to 6.8 CPU seconds a bit with identical figures, so the cost moves with the host. A lane corner takes 13 to 21 minutes.
 
 ### Blocks
 
@@ -138,7 +138,7 @@ The bench compares the deserialised bits with the bits sent. A self-synchronisin
 
 `.ci/run` installs the packages it uses, confirms that the generated tables and netlist are their generators' output, runs `make test`, and then runs `signoff run` on each configuration in `signoff/`: `purlin.toml`, which includes the locked limits, and `review.toml`, which holds the cases of the second design review at their own corner. It prints `signoff/pending` at the end.
 
-The whole of `.ci/run` took 821 s (under 14 minutes) on 8 cores, with the two sign-off runs side by side and four lane corners running at once. It has not been timed on 2 cores. The lane's CPU time alone, about 52 CPU minutes for the four corners, puts such a run near 30 minutes.
+The whole of `.ci/run` took 821 s in one run and 1314 s in another on 8 cores, with the two sign-off runs side by side and four lane corners running at once. It has not been timed on 2 cores. The lane's CPU time alone, 52 to 85 CPU minutes for the four corners, puts such a run between 30 and 50 minutes.
 
 ## Design notes
 
