@@ -72,6 +72,12 @@ def environment():
     }
 
 
+def thermometer(code, high):
+    """Tie the first code of the 127 deskew enables to high and the rest to ground, 16 to a line."""
+    return "\n+ ".join(" ".join(high if index < code else "0" for index in range(begin, min(begin + 16, CODES)))
+                       for begin in range(0, CODES, 16))
+
+
 def pwl(times, levels):
     points = " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, levels))
     return f"pwl({points})"
@@ -126,8 +132,7 @@ def deck(settings, bits, code, vmid, stop, vectors, output):
 
     # Receiver die in mission mode at the chosen codes
     trim = " ".join("rx_vdd" if (TRIM_CODE >> bit) & 1 else "0" for bit in range(6, -1, -1))
-    enables = "\n+ ".join(" ".join("rx_vdd" if index < code else "0" for index in range(start, min(start + 16, CODES)))
-                          for start in range(0, CODES, 16))
+    enables = thermometer(code, "rx_vdd")
     lines += ["xclock_rx rx_clock_pad vmid fclk rst rclk250 rxclk_vdd 0 clock_rx",
               "xladder vref vref_hi vref_lo rx_vddq 0 vref_ladder",
               f"xrx rx_pad vmid vref vref_hi vref_lo 0 0 0 {trim} fclk {enables} rst lclk "
@@ -189,10 +194,7 @@ def deskew_step(settings):
 
     # Load both lines as lane_rx loads its own
     for code in STEP_CODES:
-        enables = "\n+ ".join(" ".join("supply" if index < code else "0"
-                                       for index in range(begin, min(begin + 16, CODES)))
-                              for begin in range(0, CODES, 16))
-        lines += [f"xline{code} ck {enables} sclk{code} sclk_b{code} supply 0 deskew_line",
+        lines += [f"xline{code} ck {thermometer(code, 'supply')} sclk{code} sclk_b{code} supply 0 deskew_line",
                   f"xeven{code} inp inn sclk{code} qe{code} qe_b{code} supply 0 slicer",
                   f"xodd{code} inp inn sclk_b{code} qo{code} qo_b{code} supply 0 slicer",
                   f"xdiv{code} sclk{code} 0 lclk{code} supply 0 div4",
@@ -247,9 +249,7 @@ def search(settings, bits, step):
     if len(edges) < 4:
         raise LaneError("the search run shows too few slicer clock edges")
     differential = wave["v(xrx.outp)"] - wave["v(xrx.outn)"]
-    coarse = measure.eye_opening(time[keep], differential[keep], bits, UI, 0.0, stop, step=10e-12)
-    fine = measure.eye_opening(time[keep], differential[keep], bits, UI,
-                               coarse.centre - UI, coarse.centre + UI, step=1e-12)
+    fine = measure.locate_eye(time[keep], differential[keep], bits, UI, stop)
     if fine.height <= 0 or fine.at_range_end:
         raise LaneError(f"the preamp eye in the search run is closed or clipped ({fine.height * 1e3:.1f} mV)")
     offset = float(np.median([fold(edge - fine.middle, UI) for edge in edges]))
@@ -261,7 +261,7 @@ def search(settings, bits, step):
         code += per_ui
     while code > CODES - 8:
         code -= per_ui
-    return {"code": code, "vmid": vmid, "offset": offset, "seconds": seconds, "preamp_eye": fine.height, "preamp_width": fine.width_ui}
+    return {"code": code, "vmid": vmid, "offset": offset, "seconds": seconds}
 
 
 def run_lane(settings, bits, code, vmid):
@@ -296,8 +296,7 @@ def figures(settings, bits, wave, stop):
     # Eye at the receiver pad after the start-up
     keep = time > SETTLE
     pad = wave["v(rx_pad)"]
-    coarse = measure.eye_opening(time[keep], pad[keep], bits, UI, 0.0, 30e-9, step=10e-12)
-    eye = measure.eye_opening(time[keep], pad[keep], bits, UI, coarse.centre - UI, coarse.centre + UI)
+    eye = measure.locate_eye(time[keep], pad[keep], bits, UI, 30e-9)
     if eye.at_range_end:
         raise LaneError("the receiver pad eye reaches the end of its delay range")
 
@@ -337,7 +336,7 @@ def main():
         return 1
     if compare.compared == 0:
         print(f"lane: the checker never locked ({compare.reason})", flush=True)
-    print(f"lane: energy split in pJ/bit: " + ", ".join(f"{k} {v:.2f}" for k, v in split.items()), flush=True)
+    print("lane: energy split in pJ/bit: " + ", ".join(f"{k} {v:.2f}" for k, v in split.items()), flush=True)
     print(f"errors = {compare.errors}")
     print(f"bits = {compare.compared}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")

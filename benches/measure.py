@@ -415,6 +415,12 @@ def eye_opening(time, voltage, bits, ui, delay_min, delay_max, step=1e-12):
                open_from=float(left), open_to=float(right))
 
 
+def locate_eye(time, voltage, bits, ui, delay_max, coarse_step=10e-12):
+    """Find the eye over delays from 0 to delay_max on a coarse grid, then measure it at 1 ps within a UI."""
+    coarse = eye_opening(time, voltage, bits, ui, 0.0, delay_max, step=coarse_step)
+    return eye_opening(time, voltage, bits, ui, coarse.centre - ui, coarse.centre + ui)
+
+
 # Energy
 
 def energy_pj_per_bit(time, rails, start, stop, bits):

@@ -9,8 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-
-UI = 500e-12
+from lane import LANE_BITS, UI  # noqa: E402
 
 
 def main():
@@ -31,19 +30,17 @@ def main():
         print(f"plot_eye: {error}", file=sys.stderr)
         return 1
     time, pad = wave["time"], wave["v(rx_pad)"]
-    bits = measure.prbs7(len(time))
+    bits = measure.prbs7(LANE_BITS + 16)
     keep = time > args.settle
-    coarse = measure.eye_opening(time[keep], pad[keep], bits, UI, 0.0, 30e-9, step=10e-12)
-    eye = measure.eye_opening(time[keep], pad[keep], bits, UI, coarse.centre - UI, coarse.centre + UI)
+    eye = measure.locate_eye(time[keep], pad[keep], bits, UI, 30e-9)
 
     # Fold two UI around the eye centre on a uniform grid
     grid = np.arange(time[keep][0], time[-1], 2e-12)
     level = np.interp(grid, time, pad)
     phase = (grid - eye.middle + UI) % (2 * UI) - UI
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
-    order = np.argsort(grid)
-    breaks = np.where(np.diff(phase[order]) < 0)[0] + 1
-    for segment in np.split(order, breaks):
+    breaks = np.where(np.diff(phase) < 0)[0] + 1
+    for segment in np.split(np.arange(grid.size), breaks):
         axes.plot(phase[segment] / UI, level[segment] * 1e3, color="tab:blue", linewidth=0.5, alpha=0.5)
     axes.axvline(0, color="gray", linewidth=0.5)
     axes.set_xlabel("time from eye centre (UI)")

@@ -302,6 +302,19 @@ def test_eye_width_takes_the_worst_edges(first):
     assert abs(eye.height - AMPLITUDE) < 1e-3
 
 
+def test_locate_eye_matches_a_direct_fine_search():
+    bits = measure.prbs7(250)
+    time, voltage = nrz(bits, 50e-12)
+    found = measure.locate_eye(time, voltage, bits, UI, 1.5e-9)
+    coarse = measure.eye_opening(time, voltage, bits, UI, 0.0, 1.5e-9, step=10e-12)
+    direct = measure.eye_opening(time, voltage, bits, UI, coarse.centre - UI, coarse.centre + UI)
+    print(f"locate_eye: {found}")
+    assert abs(found.height - AMPLITUDE) < 1e-3 and abs(found.middle - (DELAY + UI / 2)) < 2e-12
+    assert found == direct
+    with pytest.raises(MeasureError):
+        measure.locate_eye(time, voltage, np.zeros_like(bits), UI, 1.5e-9)
+
+
 def test_eye_closed_reports_negative_height():
     bits = measure.prbs7(250)
     time, voltage = nrz(bits, 50e-12)
