@@ -1,0 +1,405 @@
+// Purlin receiver logic
+
+// Control, time-outs and registers run on the local clk125. The lane FIFO read
+// sides, gearboxes, checkers, word delays and rx_data run on rclk250. The two
+// meet only through the handshake and the synchronisers below. Lane settings
+// (slip, word delay, expected lane number, the map) are static while they are
+// used: the control changes them only between measurements, and every
+// measurement waits out its settle time first.
+module purlin_rx (
+  input  logic          clk125,
+  input  logic          rst_n,
+  input  logic          rclk250,
+  input  logic [17:0]   lclk,
+  input  logic [71:0]   deser_even,
+  input  logic [71:0]   deser_odd,
+  output logic [125:0]  trim,
+  output logic [2285:0] deskew_en,
+  output logic [125:0]  deskew_code,
+  output logic [17:0]   lane_rst,
+  output logic          cal,
+  output logic          swap,
+  output logic          refsel,
+  output logic [6:0]    replica_code,
+  input  logic          replica_rise,
+  input  logic          replica_fall,
+  output logic [255:0]  rx_data,
+  output logic          rx_valid,
+  input  logic          psel,
+  input  logic          penable,
+  input  logic          pwrite,
+  input  logic [11:0]   paddr,
+  input  logic [31:0]   pwdata,
+  output logic [31:0]   prdata,
+  output logic          pready,
+  output logic          pslverr
+);
+
+  localparam int LANES   = 18;
+  localparam int LOGICAL = 16;
+
+  // Local control signals
+  logic                 local_rst_n;
+  logic                 datapath_reset;
+  logic                 start_training, track, framed_ready, map_written;
+  logic                 clock_enable, clock_clean, clock_dead, divided_sync;
+  logic                 offset_start, offset_done, offset_request;
+  logic                 deskew_start, deskew_done, deskew_request;
+  logic [2:0]           deskew_command;
+  logic                 align_start, align_done, align_request, align_no_common;
+  logic [2:0]           align_command;
+  logic [LANES-1:0]     align_mask;
+  logic                 meas_request, meas_ack;
+  logic [2:0]           meas_command;
+  logic [LANES-1:0]     cal_fail, cal_opposite;
+  logic [LANES-1:0]     no_run, no_complete_run, deskew_lane_rst, lane_hold;
+  logic [LANES-1:0]     align_frame_fail, align_wrong_lane, frame_fail, wrong_lane;
+  logic [LANES-1:0]     flagged, in_use, trained;
+  logic [7*LANES-1:0]   first_pass, last_pass, trained_code, track_target;
+  logic [4*LANES-1:0]   slip;
+  logic [2*LANES-1:0]   word_delay;
+  logic [5*LANES-1:0]   expect_lane, received_lane, repair_logical;
+  logic [5*LOGICAL-1:0] map, repair_map;
+  logic [LANES-1:0]     repair_in_use;
+  logic                 repair_too_many;
+  logic                 replica_enable, replica_capture, tracking, target_valid;
+  logic [1:0]           replica_sync;
+  logic [6:0]           r, r_prime, r_trained, r_prime_trained;
+  logic [3:0]           state, timeout_state;
+  logic                 busy, link_up, failed, clock_dead_flag, want_framed, want_map;
+  logic                 too_many_bad, timeout;
+  logic [31:0]          train_cycles;
+
+  // Data path signals
+  logic                 detect_rst_n, rclk_rst_n, rclk_reset_request_n;
+  logic [2:0]           divider;
+  logic                 word_phase;
+  logic [2:0]           frame_count;
+  logic                 restart_pending, fifo_restart, handshake_restart;
+  logic                 meas_start;
+  logic [1:0]           meas_mode;
+  logic                 link_up_rclk;
+  logic [LANES-1:0]     meas_done, even_major, odd_major, prbs_pass;
+  logic [LANES-1:0]     frame_pass, lane_match, marker_found;
+  logic [5*LANES-1:0]   frame_lane;
+  logic [3*LANES-1:0]   marker_phase;
+  logic [4*LANES-1:0]   marker_slip;
+  logic [16*LANES-1:0]  lane_word;
+
+  // Reset the local domain
+  rx_reset_sync u_local_reset (.clk(clk125), .rst_n(rst_n), .rst_sync_n(local_rst_n));
+
+  // Divide rclk250 for the clock detector
+  rx_reset_sync u_detect_reset (.clk(rclk250), .rst_n(rst_n), .rst_sync_n(detect_rst_n));
+
+  always_ff @(posedge rclk250 or negedge detect_rst_n) begin
+    if (!detect_rst_n) divider <= '0;
+    else               divider <= divider + 3'd1;
+  end
+
+  rx_sync2 u_divided_sync (.clk(clk125), .rst_n(local_rst_n), .d(divider[2]), .q(divided_sync));
+
+  rx_clock_detect u_clock_detect (
+    .clk         (clk125),
+    .rst_n       (local_rst_n),
+    .enable      (clock_enable),
+    .toggle_sync (divided_sync),
+    .clean       (clock_clean),
+    .dead        (clock_dead)
+  );
+
+  // Release the data path after the clean clock count
+  assign rclk_reset_request_n = rst_n && !datapath_reset;
+
+  rx_reset_sync u_rclk_reset (.clk(rclk250), .rst_n(rclk_reset_request_n), .rst_sync_n(rclk_rst_n));
+
+  // Restart every FIFO once the data path leaves reset
+  always_ff @(posedge rclk250 or negedge rclk_rst_n) begin
+    if (!rclk_rst_n) restart_pending <= 1'b1;
+    else             restart_pending <= 1'b0;
+  end
+
+  assign fifo_restart = restart_pending || handshake_restart;
+
+  // Count words and frames for the whole slice
+  always_ff @(posedge rclk250 or negedge rclk_rst_n) begin
+    if (!rclk_rst_n) begin
+      word_phase  <= 1'b0;
+      frame_count <= '0;
+    end else begin
+      word_phase <= !word_phase;
+      if (word_phase) frame_count <= frame_count + 3'd1;
+    end
+  end
+
+  // Lanes
+  for (genvar p = 0; p < LANES; p++) begin : g_lane
+    rx_lane u_lane (
+      .lclk         (lclk[p]),
+      .deser_even   (deser_even[4*p +: 4]),
+      .deser_odd    (deser_odd[4*p +: 4]),
+      .rclk         (rclk250),
+      .rst          (!rclk_rst_n),
+      .fifo_restart (fifo_restart),
+      .word_phase   (word_phase),
+      .frame_count  (frame_count),
+      .slip         (slip[4*p +: 4]),
+      .word_delay   (word_delay[2*p +: 2]),
+      .expect_lane  (expect_lane[5*p +: 5]),
+      .meas_start   (meas_start),
+      .meas_mode    (meas_mode),
+      .meas_done    (meas_done[p]),
+      .even_major   (even_major[p]),
+      .odd_major    (odd_major[p]),
+      .prbs_pass    (prbs_pass[p]),
+      .frame_pass   (frame_pass[p]),
+      .lane_match   (lane_match[p]),
+      .frame_lane   (frame_lane[5*p +: 5]),
+      .marker_phase (marker_phase[3*p +: 3]),
+      .marker_found (marker_found[p]),
+      .marker_slip  (marker_slip[4*p +: 4]),
+      .word         (lane_word[16*p +: 16])
+    );
+  end
+
+  // Deliver logical lanes through the map
+  rx_sync2 u_link_sync (.clk(rclk250), .rst_n(rclk_rst_n), .d(link_up), .q(link_up_rclk));
+
+  always_ff @(posedge rclk250 or negedge rclk_rst_n) begin
+    if (!rclk_rst_n) begin
+      rx_data  <= '0;
+      rx_valid <= 1'b0;
+    end else begin
+      rx_valid <= word_phase && link_up_rclk;
+      if (word_phase)
+        for (int k = 0; k < LOGICAL; k++) rx_data[16*k +: 16] <= lane_word[16*map[5*k +: 5] +: 16];
+    end
+  end
+
+  // Measurement handshake
+  assign meas_request = offset_request || deskew_request || align_request;
+  assign meas_command = offset_request ? 3'd0 : deskew_request ? deskew_command : align_command;
+
+  rx_handshake #(.LANES(LANES)) u_handshake (
+    .clk          (clk125),
+    .rst_n        (local_rst_n),
+    .clear        (datapath_reset),
+    .request      (meas_request),
+    .command      (meas_command),
+    .ack          (meas_ack),
+    .rclk         (rclk250),
+    .rrst_n       (rclk_rst_n),
+    .meas_done    (meas_done),
+    .meas_start   (meas_start),
+    .meas_mode    (meas_mode),
+    .fifo_restart (handshake_restart)
+  );
+
+  // Training steps
+  rx_offset_loop #(.LANES(LANES)) u_offset (
+    .clk          (clk125),
+    .rst_n        (local_rst_n),
+    .start        (offset_start),
+    .meas_ack     (meas_ack),
+    .even_major   (even_major),
+    .odd_major    (odd_major),
+    .meas_request (offset_request),
+    .swap         (swap),
+    .trim         (trim),
+    .cal_fail     (cal_fail),
+    .cal_opposite (cal_opposite),
+    .done         (offset_done)
+  );
+
+  rx_deskew_train #(.LANES(LANES)) u_deskew (
+    .clk             (clk125),
+    .rst_n           (local_rst_n),
+    .start           (deskew_start),
+    .skip            (cal_fail | cal_opposite),
+    .meas_ack        (meas_ack),
+    .prbs_pass       (prbs_pass),
+    .track_enable    (tracking && target_valid),
+    .track_target    (track_target),
+    .meas_request    (deskew_request),
+    .meas_command    (deskew_command),
+    .code            (deskew_code),
+    .lane_rst        (deskew_lane_rst),
+    .no_run          (no_run),
+    .no_complete_run (no_complete_run),
+    .first_pass      (first_pass),
+    .last_pass       (last_pass),
+    .trained_code    (trained_code),
+    .done            (deskew_done)
+  );
+
+  rx_align #(.LANES(LANES)) u_align (
+    .clk             (clk125),
+    .rst_n           (local_rst_n),
+    .start           (align_start),
+    .mask            (align_mask),
+    .meas_ack        (meas_ack),
+    .marker_found    (marker_found),
+    .marker_slip     (marker_slip),
+    .frame_pass      (frame_pass),
+    .lane_match      (lane_match),
+    .frame_lane      (frame_lane),
+    .marker_phase    (marker_phase),
+    .meas_request    (align_request),
+    .meas_command    (align_command),
+    .slip            (slip),
+    .word_delay      (word_delay),
+    .frame_fail      (align_frame_fail),
+    .wrong_lane      (align_wrong_lane),
+    .received_lane   (received_lane),
+    .no_common_cycle (align_no_common),
+    .done            (align_done)
+  );
+
+  rx_repair #(.LANES(LANES), .LOGICAL(LOGICAL)) u_repair (
+    .flagged      (flagged),
+    .map          (repair_map),
+    .in_use       (repair_in_use),
+    .logical_of   (repair_logical),
+    .too_many_bad (repair_too_many)
+  );
+
+  // Replica lock and tracking
+  rx_sync2 #(.WIDTH(2)) u_replica_sync (
+    .clk   (clk125),
+    .rst_n (local_rst_n),
+    .d     ({replica_fall, replica_rise}),
+    .q     (replica_sync)
+  );
+
+  rx_replica_track #(.LANES(LANES)) u_replica (
+    .clk             (clk125),
+    .rst_n           (local_rst_n),
+    .enable          (replica_enable),
+    .capture         (replica_capture),
+    .track           (tracking),
+    .rise_sync       (replica_sync[0]),
+    .fall_sync       (replica_sync[1]),
+    .trained_code    (trained_code),
+    .replica_code    (replica_code),
+    .r               (r),
+    .r_prime         (r_prime),
+    .r_trained       (r_trained),
+    .r_prime_trained (r_prime_trained),
+    .target          (track_target),
+    .target_valid    (target_valid)
+  );
+
+  // Sequencer
+  rx_sequencer #(.LANES(LANES), .LOGICAL(LOGICAL)) u_sequencer (
+    .clk              (clk125),
+    .rst_n            (local_rst_n),
+    .start_training   (start_training),
+    .track            (track),
+    .framed_ready     (framed_ready),
+    .map_written      (map_written),
+    .clock_clean      (clock_clean),
+    .clock_dead       (clock_dead),
+    .clock_enable     (clock_enable),
+    .offset_start     (offset_start),
+    .offset_done      (offset_done),
+    .cal_fail         (cal_fail),
+    .cal_opposite     (cal_opposite),
+    .deskew_start     (deskew_start),
+    .deskew_done      (deskew_done),
+    .no_run           (no_run),
+    .align_start      (align_start),
+    .align_mask       (align_mask),
+    .align_done       (align_done),
+    .align_no_common  (align_no_common),
+    .align_frame_fail (align_frame_fail),
+    .align_wrong_lane (align_wrong_lane),
+    .repair_map       (repair_map),
+    .repair_in_use    (repair_in_use),
+    .repair_logical   (repair_logical),
+    .repair_too_many  (repair_too_many),
+    .datapath_reset   (datapath_reset),
+    .lane_hold        (lane_hold),
+    .cal              (cal),
+    .replica_enable   (replica_enable),
+    .replica_capture  (replica_capture),
+    .tracking         (tracking),
+    .link_up          (link_up),
+    .expect_lane      (expect_lane),
+    .map              (map),
+    .in_use           (in_use),
+    .frame_fail       (frame_fail),
+    .wrong_lane       (wrong_lane),
+    .flagged          (flagged),
+    .state            (state),
+    .busy             (busy),
+    .failed           (failed),
+    .clock_dead_flag  (clock_dead_flag),
+    .want_framed      (want_framed),
+    .want_map         (want_map),
+    .too_many_bad     (too_many_bad),
+    .timeout          (timeout),
+    .timeout_state    (timeout_state),
+    .train_cycles     (train_cycles)
+  );
+
+  assign lane_rst = lane_hold | deskew_lane_rst;
+  assign trained  = link_up ? in_use : '0;
+
+  // Thermometer deskew enables
+  always_comb begin
+    for (int p = 0; p < LANES; p++)
+      for (int i = 0; i < 127; i++) deskew_en[127*p + i] = i < int'(deskew_code[7*p +: 7]);
+  end
+
+  // Registers
+  rx_registers #(.LANES(LANES), .LOGICAL(LOGICAL)) u_registers (
+    .clk             (clk125),
+    .rst_n           (local_rst_n),
+    .psel            (psel),
+    .penable         (penable),
+    .pwrite          (pwrite),
+    .paddr           (paddr),
+    .pwdata          (pwdata),
+    .prdata          (prdata),
+    .pready          (pready),
+    .pslverr         (pslverr),
+    .start_training  (start_training),
+    .refsel          (refsel),
+    .track           (track),
+    .framed_ready    (framed_ready),
+    .map_written     (map_written),
+    .state           (state),
+    .busy            (busy),
+    .link_up         (link_up),
+    .failed          (failed),
+    .clock_dead      (clock_dead_flag),
+    .want_framed     (want_framed),
+    .want_map        (want_map),
+    .too_many_bad    (too_many_bad),
+    .timeout         (timeout),
+    .timeout_state   (timeout_state),
+    .train_cycles    (train_cycles),
+    .flagged         (flagged),
+    .r               (r),
+    .r_prime         (r_prime),
+    .r_trained       (r_trained),
+    .r_prime_trained (r_prime_trained),
+    .trim            (trim),
+    .deskew_code     (deskew_code),
+    .slip            (slip),
+    .word_delay      (word_delay),
+    .cal_fail        (cal_fail),
+    .cal_opposite    (cal_opposite),
+    .no_run          (no_run),
+    .no_complete_run (no_complete_run),
+    .frame_fail      (frame_fail),
+    .wrong_lane      (wrong_lane),
+    .trained         (trained),
+    .trained_code    (trained_code),
+    .first_pass      (first_pass),
+    .last_pass       (last_pass),
+    .received_lane   (received_lane),
+    .map             (map)
+  );
+
+endmodule

@@ -1,0 +1,295 @@
+// Deskew training
+
+// Codes move one step a cycle toward their targets, never in a jump, because
+// switching many loads at once squeezes the clock half period. A measurement is
+// only requested once every lane sits at its target.
+module rx_deskew_train #(
+  parameter int LANES = 18
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               start,             // one cycle
+  input  logic [LANES-1:0]   skip,              // flagged lanes take no part
+  input  logic               meas_ack,
+  input  logic [LANES-1:0]   prbs_pass,
+  input  logic               track_enable,
+  input  logic [7*LANES-1:0] track_target,
+  output logic               meas_request,
+  output logic [2:0]         meas_command,      // 1 PRBS, 4 FIFO restart
+  output logic [7*LANES-1:0] code,
+  output logic [LANES-1:0]   lane_rst,
+  output logic [LANES-1:0]   no_run,
+  output logic [LANES-1:0]   no_complete_run,
+  output logic [7*LANES-1:0] first_pass,
+  output logic [7*LANES-1:0] last_pass,
+  output logic [7*LANES-1:0] trained_code,
+  output logic               done               // codes final, dividers and FIFOs restarted
+);
+
+  localparam logic [6:0] TOP_CODE       = 7'd126;
+  localparam logic [2:0] COMMAND_PRBS    = 3'd1;
+  localparam logic [2:0] COMMAND_RESTART = 3'd4;
+
+  typedef enum logic [3:0] {
+    IDLE, SWEEP_MOVE, SWEEP_WAIT, SWEEP_NEXT, CHOOSE, LOW_MOVE, LOW_WAIT,
+    HIGH_MOVE, HIGH_WAIT, CENTRE, RESET_LANES, RELEASE_LANES, RESTART_WAIT, FINISHED
+  } state_t;
+
+  state_t           state;
+  logic [6:0]       point;
+  logic [3:0]       timer;
+  logic [6:0]       now    [LANES];
+  logic [6:0]       target [LANES];
+  logic [6:0]       first  [LANES];
+  logic [6:0]       last   [LANES];
+  logic [6:0]       c0     [LANES];
+  // Run trackers
+  logic [LANES-1:0] in_run, run_bottom, have_complete, have_longest;
+  logic [6:0]       run_first     [LANES];
+  logic [6:0]       run_last      [LANES];
+  logic [6:0]       complete_first[LANES];
+  logic [6:0]       complete_last [LANES];
+  logic [6:0]       longest_first [LANES];
+  logic [6:0]       longest_last  [LANES];
+  logic [LANES-1:0] refining;
+
+  logic             all_at_target, all_complete;
+  logic [LANES-1:0] longer, open_longer;
+
+  always_comb begin
+    all_at_target = 1'b1;
+    all_complete  = 1'b1;
+    for (int p = 0; p < LANES; p++) begin
+      if (now[p] != target[p]) all_at_target = 1'b0;
+      if (!skip[p] && !have_complete[p]) all_complete = 1'b0;
+      // Compare the current run with the longest so far
+      longer[p]      = !have_longest[p] || run_last[p] - run_first[p] > longest_last[p] - longest_first[p];
+      open_longer[p] = in_run[p] && longer[p];
+      code[7*p +: 7]         = now[p];
+      first_pass[7*p +: 7]   = first[p];
+      last_pass[7*p +: 7]    = last[p];
+      trained_code[7*p +: 7] = c0[p];
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= IDLE;
+      point           <= '0;
+      timer           <= '0;
+      meas_request    <= 1'b0;
+      meas_command    <= COMMAND_PRBS;
+      lane_rst        <= '0;
+      no_run          <= '0;
+      no_complete_run <= '0;
+      done            <= 1'b0;
+      in_run          <= '0;
+      run_bottom      <= '0;
+      have_complete   <= '0;
+      have_longest    <= '0;
+      refining        <= '0;
+      for (int p = 0; p < LANES; p++) begin
+        now[p]            <= '0;
+        target[p]         <= '0;
+        first[p]          <= '0;
+        last[p]           <= '0;
+        c0[p]             <= '0;
+        run_first[p]      <= '0;
+        run_last[p]       <= '0;
+        complete_first[p] <= '0;
+        complete_last[p]  <= '0;
+        longest_first[p]  <= '0;
+        longest_last[p]   <= '0;
+      end
+    end else begin
+      meas_request <= 1'b0;
+
+      // Step each code one code toward its target
+      for (int p = 0; p < LANES; p++) begin
+        if (now[p] < target[p]) now[p] <= now[p] + 7'd1;
+        else if (now[p] > target[p]) now[p] <= now[p] - 7'd1;
+      end
+
+      if (start) begin
+        state           <= SWEEP_MOVE;
+        point           <= '0;
+        lane_rst        <= '0;
+        no_run          <= '0;
+        no_complete_run <= '0;
+        done            <= 1'b0;
+        in_run          <= '0;
+        run_bottom      <= '0;
+        have_complete   <= '0;
+        have_longest    <= '0;
+        for (int p = 0; p < LANES; p++) begin
+          if (!skip[p]) target[p] <= '0;
+          first[p] <= '0;
+          last[p]  <= '0;
+        end
+      end else begin
+        case (state)
+          IDLE: ;
+
+          // Coarse sweep over every second code
+          SWEEP_MOVE: if (all_at_target) begin
+            meas_request <= 1'b1;
+            meas_command <= COMMAND_PRBS;
+            state        <= SWEEP_WAIT;
+          end
+          SWEEP_WAIT: if (meas_ack) begin
+            for (int p = 0; p < LANES; p++) begin
+              if (!skip[p]) begin
+                if (prbs_pass[p]) begin
+                  if (!in_run[p]) begin
+                    in_run[p]     <= 1'b1;
+                    run_first[p]  <= point;
+                    run_bottom[p] <= point == 7'd0;
+                  end
+                  run_last[p] <= point;
+                end else if (in_run[p]) begin
+                  // Close a run that ended at a fail
+                  in_run[p] <= 1'b0;
+                  if (!run_bottom[p] && !have_complete[p]) begin
+                    have_complete[p]  <= 1'b1;
+                    complete_first[p] <= run_first[p];
+                    complete_last[p]  <= run_last[p];
+                  end
+                  if (longer[p]) begin
+                    have_longest[p]  <= 1'b1;
+                    longest_first[p] <= run_first[p];
+                    longest_last[p]  <= run_last[p];
+                  end
+                end
+              end
+            end
+            state <= SWEEP_NEXT;
+          end
+          SWEEP_NEXT: begin
+            if (all_complete || point == TOP_CODE) begin
+              state <= CHOOSE;
+            end else begin
+              point <= point + 7'd2;
+              for (int p = 0; p < LANES; p++) if (!skip[p]) target[p] <= point + 7'd2;
+              state <= SWEEP_MOVE;
+            end
+          end
+
+          // Take the lowest complete run, else the longest run
+          CHOOSE: begin
+            for (int p = 0; p < LANES; p++) begin
+              refining[p] <= 1'b0;
+              if (!skip[p]) begin
+                if (have_complete[p]) begin
+                  first[p]    <= complete_first[p];
+                  last[p]     <= complete_last[p];
+                  refining[p] <= 1'b1;
+                end else if (open_longer[p]) begin
+                  first[p]           <= run_first[p];
+                  last[p]            <= run_last[p];
+                  refining[p]        <= 1'b1;
+                  no_complete_run[p] <= 1'b1;
+                end else if (have_longest[p]) begin
+                  first[p]           <= longest_first[p];
+                  last[p]            <= longest_last[p];
+                  refining[p]        <= 1'b1;
+                  no_complete_run[p] <= 1'b1;
+                end else begin
+                  no_run[p] <= 1'b1;
+                end
+              end
+            end
+            state <= LOW_MOVE;
+          end
+
+          // Try the code below the first pass
+          LOW_MOVE: begin
+            for (int p = 0; p < LANES; p++)
+              if (refining[p] && first[p] != 7'd0) target[p] <= first[p] - 7'd1;
+            state <= LOW_WAIT;
+            timer <= '0;
+          end
+          LOW_WAIT: begin
+            if (timer == 4'd0) begin
+              if (all_at_target) begin
+                meas_request <= 1'b1;
+                meas_command <= COMMAND_PRBS;
+                timer        <= 4'd1;
+              end
+            end else if (meas_ack) begin
+              for (int p = 0; p < LANES; p++)
+                if (refining[p] && first[p] != 7'd0 && prbs_pass[p]) first[p] <= first[p] - 7'd1;
+              state <= HIGH_MOVE;
+            end
+          end
+
+          // Try the code above the last pass
+          HIGH_MOVE: begin
+            for (int p = 0; p < LANES; p++)
+              if (refining[p] && last[p] < TOP_CODE) target[p] <= last[p] + 7'd1;
+            state <= HIGH_WAIT;
+            timer <= '0;
+          end
+          HIGH_WAIT: begin
+            if (timer == 4'd0) begin
+              if (all_at_target) begin
+                meas_request <= 1'b1;
+                meas_command <= COMMAND_PRBS;
+                timer        <= 4'd1;
+              end
+            end else if (meas_ack) begin
+              for (int p = 0; p < LANES; p++)
+                if (refining[p] && last[p] < TOP_CODE && prbs_pass[p]) last[p] <= last[p] + 7'd1;
+              state <= CENTRE;
+              timer <= '0;
+            end
+          end
+
+          // Ramp each lane to the centre of its run
+          CENTRE: begin
+            if (timer == 4'd0) begin
+              for (int p = 0; p < LANES; p++)
+                if (refining[p]) target[p] <= 7'(({1'b0, first[p]} + {1'b0, last[p]}) >> 1);
+              timer <= 4'd1;
+            end else if (all_at_target) begin
+              for (int p = 0; p < LANES; p++) c0[p] <= now[p];
+              lane_rst <= ~skip & ~no_run;
+              timer    <= '0;
+              state    <= RESET_LANES;
+            end
+          end
+
+          // Reset the dividers, then restart the FIFOs
+          RESET_LANES: begin
+            timer <= timer + 4'd1;
+            if (timer == 4'd3) begin
+              lane_rst <= '0;
+              timer    <= '0;
+              state    <= RELEASE_LANES;
+            end
+          end
+          RELEASE_LANES: begin
+            timer <= timer + 4'd1;
+            if (timer == 4'd7) begin
+              meas_request <= 1'b1;
+              meas_command <= COMMAND_RESTART;
+              state        <= RESTART_WAIT;
+            end
+          end
+          RESTART_WAIT: if (meas_ack) begin
+            done  <= 1'b1;
+            state <= FINISHED;
+          end
+
+          // Follow tracking in service
+          FINISHED: if (track_enable) begin
+            for (int p = 0; p < LANES; p++)
+              if (!skip[p] && !no_run[p]) target[p] <= track_target[7*p +: 7];
+          end
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,172 @@
+// Replica lock and lane tracking
+
+// The replica code visits the probe points one step a cycle. At each probe it
+// waits SETTLE_CYCLES for the line, the asynchronous sampling flop and the
+// synchroniser, then reads one sample.
+//   R   lowest code whose rising-sampled flop reads 1 above a code reading 0
+//   R'  next such code above R for the falling-sampled flop
+// Once locked, each point moves by one code toward its transition: up when
+// the point reads 0, down when the code below it already reads 1.
+module rx_replica_track #(
+  parameter int LANES         = 18,
+  parameter int SETTLE_CYCLES = 6
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               enable,            // lock runs while set
+  input  logic               capture,           // one cycle: R0, R'0 take R, R'
+  input  logic               track,             // rescale the lanes
+  input  logic               rise_sync,
+  input  logic               fall_sync,
+  input  logic [7*LANES-1:0] trained_code,
+  output logic [6:0]         replica_code,
+  output logic [6:0]         r,
+  output logic [6:0]         r_prime,
+  output logic [6:0]         r_trained,
+  output logic [6:0]         r_prime_trained,
+  output logic [7*LANES-1:0] target,
+  output logic               target_valid
+);
+
+  typedef enum logic [1:0] {IDLE, MOVE, SETTLE, DECIDE} state_t;
+  typedef enum logic [2:0] {ACQUIRE_RISE, ACQUIRE_FALL, PROBE_R, PROBE_BELOW_R, PROBE_P, PROBE_BELOW_P} step_t;
+
+  state_t     state;
+  step_t      step;
+  logic [6:0] probe;
+  logic [3:0] wait_count;
+  logic       previous, previous_valid, sample, locked;
+
+  assign sample = (step == ACQUIRE_FALL || step == PROBE_P || step == PROBE_BELOW_P) ? fall_sync : rise_sync;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= IDLE;
+      step            <= ACQUIRE_RISE;
+      probe           <= '0;
+      wait_count      <= '0;
+      previous        <= 1'b0;
+      previous_valid  <= 1'b0;
+      replica_code    <= '0;
+      locked          <= 1'b0;
+      r               <= '0;
+      r_prime         <= '0;
+      r_trained       <= '0;
+      r_prime_trained <= '0;
+    end else begin
+      // Capture zeros when unlocked so that the lanes stay at c0
+      if (capture) begin
+        r_trained       <= locked ? r : 7'd0;
+        r_prime_trained <= locked ? r_prime : 7'd0;
+      end
+      if (!enable) begin
+        state          <= IDLE;
+        locked         <= 1'b0;
+        previous_valid <= 1'b0;
+      end else begin
+        case (state)
+          IDLE: begin
+            step           <= ACQUIRE_RISE;
+            probe          <= '0;
+            previous_valid <= 1'b0;
+            state          <= MOVE;
+          end
+          MOVE: begin
+            if (replica_code < probe) replica_code <= replica_code + 7'd1;
+            else if (replica_code > probe) replica_code <= replica_code - 7'd1;
+            else begin
+              wait_count <= '0;
+              state      <= SETTLE;
+            end
+          end
+          SETTLE: begin
+            wait_count <= wait_count + 4'd1;
+            if (wait_count == 4'(SETTLE_CYCLES - 1)) state <= DECIDE;
+          end
+          DECIDE: begin
+            state <= MOVE;
+            case (step)
+              // Scan upward for each transition
+              ACQUIRE_RISE, ACQUIRE_FALL: begin
+                if (previous_valid && !previous && sample) begin
+                  previous_valid <= 1'b0;
+                  if (step == ACQUIRE_RISE) begin
+                    r    <= probe;
+                    step <= ACQUIRE_FALL;
+                  end else begin
+                    r_prime <= probe;
+                    locked  <= 1'b1;
+                    step    <= PROBE_R;
+                  end
+                  probe <= step == ACQUIRE_RISE ? probe + 7'd1 : r;
+                end else if (probe == 7'd127) begin
+                  previous_valid <= 1'b0;
+                  step           <= ACQUIRE_RISE;
+                  probe          <= '0;
+                end else begin
+                  previous       <= sample;
+                  previous_valid <= 1'b1;
+                  probe          <= probe + 7'd1;
+                end
+              end
+              // Hold R on its transition
+              PROBE_R: begin
+                if (!sample && r + 7'd1 < r_prime) begin
+                  r     <= r + 7'd1;
+                  step  <= PROBE_P;
+                  probe <= r_prime;
+                end else if (sample && r != 7'd0) begin
+                  step  <= PROBE_BELOW_R;
+                  probe <= r - 7'd1;
+                end else begin
+                  step  <= PROBE_P;
+                  probe <= r_prime;
+                end
+              end
+              PROBE_BELOW_R: begin
+                if (sample) r <= r - 7'd1;
+                step  <= PROBE_P;
+                probe <= r_prime;
+              end
+              // Hold R' on its transition
+              PROBE_P: begin
+                if (!sample && r_prime != 7'd127) begin
+                  r_prime <= r_prime + 7'd1;
+                  step    <= PROBE_R;
+                  probe   <= r;
+                end else if (sample && r_prime - 7'd1 > r) begin
+                  step  <= PROBE_BELOW_P;
+                  probe <= r_prime - 7'd1;
+                end else begin
+                  step  <= PROBE_R;
+                  probe <= r;
+                end
+              end
+              PROBE_BELOW_P: begin
+                if (sample) r_prime <= r_prime - 7'd1;
+                step  <= PROBE_R;
+                probe <= r;
+              end
+              default: step <= ACQUIRE_RISE;
+            endcase
+          end
+          default: state <= IDLE;
+        endcase
+      end
+    end
+  end
+
+  rx_rescale #(.LANES(LANES)) u_rescale (
+    .clk             (clk),
+    .rst_n           (rst_n),
+    .enable          (track),
+    .r_now           (r),
+    .r_prime_now     (r_prime),
+    .r_trained       (r_trained),
+    .r_prime_trained (r_prime_trained),
+    .trained_code    (trained_code),
+    .target          (target),
+    .valid           (target_valid)
+  );
+
+endmodule

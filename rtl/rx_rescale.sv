@@ -1,0 +1,126 @@
+// Tracking rescale
+
+// Computes, one lane at a time with a shared sequential divider,
+//   c = R + (c0 - R0)(R' - R) / (R'0 - R0)
+// rounded to the nearest code (halves away from zero) and clamped to 0..126.
+// A replica that never locked (R'0 <= R0) leaves every lane at c0.
+module rx_rescale #(
+  parameter int LANES = 18
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               enable,
+  input  logic [6:0]         r_now,
+  input  logic [6:0]         r_prime_now,
+  input  logic [6:0]         r_trained,
+  input  logic [6:0]         r_prime_trained,
+  input  logic [7*LANES-1:0] trained_code,
+  output logic [7*LANES-1:0] target,
+  output logic               valid              // every lane has a target since enable rose
+);
+
+  localparam int INDEX_BITS = $clog2(LANES);
+
+  typedef enum logic [1:0] {LOAD, DIVIDE, STORE} state_t;
+
+  state_t                 state;
+  logic [INDEX_BITS-1:0]  lane;
+  logic [4:0]             count;
+  logic                   negative;
+  logic [15:0]            quotient;
+  logic [7:0]             remainder;
+  logic [7:0]             divisor;
+  logic [6:0]             base;
+  logic [6:0]             c0;
+  logic                   updated;
+
+  assign c0 = trained_code[7*lane +: 7];
+
+  // Form the signed product and the divisor
+  logic signed [7:0]  code_offset, span_now, span_trained;
+  logic signed [15:0] product;
+  logic        [15:0] magnitude;
+  logic        [8:0]  shifted;
+  logic signed [9:0]  value;
+
+  always_comb begin
+    code_offset  = $signed({1'b0, c0}) - $signed({1'b0, r_trained});
+    span_now     = $signed({1'b0, r_prime_now}) - $signed({1'b0, r_now});
+    span_trained = $signed({1'b0, r_prime_trained}) - $signed({1'b0, r_trained});
+    product      = code_offset * span_now;
+    magnitude    = product[15] ? 16'(-product) : product;
+    shifted      = {remainder, quotient[15]};
+    value        = $signed({3'b000, base}) + (negative ? -$signed({1'b0, quotient[8:0]}) : $signed({1'b0, quotient[8:0]}));
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state     <= LOAD;
+      lane      <= '0;
+      count     <= '0;
+      negative  <= 1'b0;
+      quotient  <= '0;
+      remainder <= '0;
+      divisor   <= '0;
+      base      <= '0;
+      target    <= '0;
+      updated   <= 1'b0;
+      valid     <= 1'b0;
+    end else if (!enable) begin
+      state   <= LOAD;
+      lane    <= '0;
+      updated <= 1'b0;
+      valid   <= 1'b0;
+    end else begin
+      updated <= 1'b0;
+      if (updated) valid <= 1'b1;
+      case (state)
+        LOAD: begin
+          if (span_trained <= 0) begin
+            target[7*lane +: 7] <= c0 > 7'd126 ? 7'd126 : c0;
+            if (32'(lane) == LANES - 1) begin
+              lane    <= '0;
+              updated <= 1'b1;
+            end else begin
+              lane <= lane + 1'b1;
+            end
+          end else begin
+            // Add half the divisor so that the quotient rounds
+            negative  <= product[15];
+            quotient  <= magnitude + 16'(span_trained >>> 1);
+            remainder <= '0;
+            divisor   <= span_trained;
+            base      <= r_now;
+            count     <= 5'd16;
+            state     <= DIVIDE;
+          end
+        end
+        DIVIDE: begin
+          if ({1'b0, shifted} >= {2'b00, divisor}) begin
+            remainder <= 8'(shifted - {1'b0, divisor});
+            quotient  <= {quotient[14:0], 1'b1};
+          end else begin
+            remainder <= shifted[7:0];
+            quotient  <= {quotient[14:0], 1'b0};
+          end
+          count <= count - 5'd1;
+          if (count == 5'd1) state <= STORE;
+        end
+        STORE: begin
+          if (quotient[15:9] != 0 || value > 10'sd126) target[7*lane +: 7] <= negative ? 7'd0 : 7'd126;
+          else if (value < 0)                           target[7*lane +: 7] <= 7'd0;
+          else                                          target[7*lane +: 7] <= value[6:0];
+          state <= LOAD;
+          if (32'(lane) == LANES - 1) begin
+            lane    <= '0;
+            updated <= 1'b1;
+          end else begin
+            lane <= lane + 1'b1;
+          end
+        end
+        default: state <= LOAD;
+      endcase
+    end
+  end
+
+endmodule
