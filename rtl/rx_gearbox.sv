@@ -1,0 +1,47 @@
+// Receive gearbox, 8 bits to 16 with slip and word delay
+
+// stream holds the last four chunks in time order, stream[31:24] being the chunk read from
+// the FIFO in this cycle. In a word_phase cycle the word with slip s is stream[s +: 16],
+// and word delay d gives the word of d word_phase cycles earlier. word is combinational
+// from registers and is valid in word_phase cycles.
+module rx_gearbox (
+  input  logic        clk,
+  input  logic [7:0]  chunk,
+  input  logic        word_phase,
+  input  logic [3:0]  slip,
+  input  logic [1:0]  word_delay,
+  output logic [31:0] stream,
+  output logic [15:0] word
+);
+
+  logic [23:0] history;
+  logic [15:0] slipped;
+  logic [15:0] delayed [3];
+
+  // Keep the last three chunks
+  always_ff @(posedge clk) begin
+    history <= stream[31:8];
+  end
+
+  assign stream  = {chunk, history};
+  assign slipped = stream[{1'b0, slip} +: 16];
+
+  // Delay by whole words
+  always_ff @(posedge clk) begin
+    if (word_phase) begin
+      delayed[0] <= slipped;
+      delayed[1] <= delayed[0];
+      delayed[2] <= delayed[1];
+    end
+  end
+
+  always_comb begin
+    case (word_delay)
+      2'd0:    word = slipped;
+      2'd1:    word = delayed[0];
+      2'd2:    word = delayed[1];
+      default: word = delayed[2];
+    endcase
+  end
+
+endmodule

@@ -1,0 +1,213 @@
+// Receive data path of one lane
+
+module rx_lane (
+  input  logic        lclk,
+  input  logic [3:0]  deser_even,
+  input  logic [3:0]  deser_odd,
+  input  logic        rclk,
+  input  logic        rst,
+  input  logic        fifo_restart,
+  input  logic        word_phase,
+  input  logic [2:0]  frame_count,
+  input  logic [3:0]  slip,
+  input  logic [1:0]  word_delay,
+  input  logic [4:0]  expect_lane,
+  input  logic        meas_start,
+  input  logic [1:0]  meas_mode,
+  output logic        meas_done,
+  output logic        even_major,
+  output logic        odd_major,
+  output logic        prbs_pass,
+  output logic        frame_pass,
+  output logic        lane_match,
+  output logic [4:0]  frame_lane,
+  output logic [2:0]  marker_phase,
+  output logic        marker_found,
+  output logic [3:0]  marker_slip,
+  output logic [15:0] word
+);
+
+`include "bit_order.svh"
+
+  localparam logic [1:0] CAL = 2'd0;
+  localparam logic [1:0] PRBS = 2'd1;
+  localparam logic [1:0] FRAME = 2'd2;
+  localparam logic [1:0] SEARCH = 2'd3;
+  localparam int SETTLE = 8;
+  localparam int CAL_CHUNKS = 4;
+  localparam int PRBS_CHUNKS = 16;
+  localparam int FRAME_WORDS = 24;
+  localparam int SEARCH_WORDS = 9;
+
+  logic [7:0]  fifo_data;
+  logic        fifo_valid;
+  logic [7:0]  chunk;
+  logic [31:0] stream;
+  logic [1:0]  mode;
+  logic        settling;
+  logic        window;
+  logic        finishing;
+  logic [4:0]  count;
+  logic        last;
+  logic        step;
+  logic [3:0]  even_ones, odd_ones;
+  logic [2:0]  chunk_even_ones, chunk_odd_ones;
+  logic        prbs_error;
+  logic        chunk_error;
+  logic        frame_complete, frame_ok;
+  logic [4:0]  checked_lane;
+  logic [2:0]  checked_phase;
+  logic        search_found;
+  logic [3:0]  search_slip;
+
+  lane_fifo fifo (
+    .wclk(lclk), .wdata({deser_odd, deser_even}), .rclk(rclk), .rst(rst), .restart(fifo_restart),
+    .rdata(fifo_data), .rvalid(fifo_valid)
+  );
+
+  // Put the chunk in time order
+  always_comb begin
+    for (int k = 0; k < 8; k++) chunk[k] = fifo_data[BIT_ORDER_DESERIALISER_INDEX[3 * k +: 3]];
+  end
+
+  rx_gearbox gearbox (
+    .clk(rclk), .chunk(chunk), .word_phase(word_phase), .slip(slip), .word_delay(word_delay),
+    .stream(stream), .word(word)
+  );
+
+  // Count the ones of each slicer in a chunk
+  // The last bit of each slicer in the fourth chunk is left out, so 15 decisions count.
+  function automatic logic [5:0] slicer_ones(input logic [7:0] bits, input logic fourth);
+    logic [2:0] even_count, odd_count;
+    int         last_even, last_odd;
+    even_count = '0;
+    odd_count  = '0;
+    last_even  = 0;
+    last_odd   = 0;
+    for (int k = 0; k < 8; k++) begin
+      if (BIT_ORDER_ODD[k]) last_odd = k;
+      else                  last_even = k;
+    end
+    for (int k = 0; k < 8; k++) begin
+      if (!(fourth && (k == last_even || k == last_odd))) begin
+        if (BIT_ORDER_ODD[k]) odd_count = odd_count + 3'(bits[k]);
+        else                  even_count = even_count + 3'(bits[k]);
+      end
+    end
+    return {even_count, odd_count};
+  endfunction
+
+  assign {chunk_even_ones, chunk_odd_ones} = slicer_ones(stream[31:24], count == 5'(CAL_CHUNKS - 1));
+
+  // Predict each bit from the seven before it
+  function automatic logic prbs_check(input logic [14:0] bits);
+    prbs_check = 1'b0;
+    for (int i = 7; i < 15; i++) prbs_check = prbs_check | (bits[i] ^ bits[i - 6] ^ bits[i - 7]);
+  endfunction
+
+  assign chunk_error = prbs_check(stream[31:17]);
+
+  // Sequence the measurement
+  always_comb begin
+    case (mode)
+      CAL:     last = count == 5'(CAL_CHUNKS - 1);
+      PRBS:    last = count == 5'(PRBS_CHUNKS - 1);
+      FRAME:   last = word_phase && count == 5'(FRAME_WORDS - 1);
+      default: last = word_phase && count == 5'(SEARCH_WORDS - 1);
+    endcase
+  end
+
+  assign step = window && word_phase;
+
+  always_ff @(posedge rclk) begin
+    if (rst) begin
+      mode      <= CAL;
+      settling  <= 1'b0;
+      window    <= 1'b0;
+      finishing <= 1'b0;
+      count     <= '0;
+      meas_done <= 1'b0;
+    end else if (meas_start) begin
+      mode      <= meas_mode;
+      settling  <= 1'b1;
+      window    <= 1'b0;
+      finishing <= 1'b0;
+      count     <= '0;
+      meas_done <= 1'b0;
+    end else if (settling) begin
+      count <= count + 5'd1;
+      if (count == 5'(SETTLE - 1)) begin
+        settling <= 1'b0;
+        window   <= 1'b1;
+        count    <= '0;
+      end
+    end else if (window) begin
+      if (mode == CAL || mode == PRBS || word_phase) count <= count + 5'd1;
+      if (last) begin
+        window    <= 1'b0;
+        finishing <= 1'b1;
+      end
+    end else if (finishing) begin
+      finishing <= 1'b0;
+      meas_done <= 1'b1;
+    end
+  end
+
+  // Accumulate CAL and PRBS counts
+  always_ff @(posedge rclk) begin
+    if (meas_start) begin
+      even_ones  <= '0;
+      odd_ones   <= '0;
+      prbs_error <= 1'b0;
+    end else if (window) begin
+      even_ones  <= even_ones + 4'(chunk_even_ones);
+      odd_ones   <= odd_ones + 4'(chunk_odd_ones);
+      prbs_error <= prbs_error | chunk_error;
+    end
+  end
+
+  frame_check framed (
+    .clk(rclk), .start(meas_start), .step(step && mode == FRAME), .word(word),
+    .frame_count(frame_count), .complete(frame_complete), .pass(frame_ok),
+    .lane(checked_lane), .marker_phase(checked_phase)
+  );
+
+  marker_search search (
+    .clk(rclk), .start(meas_start), .step(step && mode == SEARCH), .stream(stream[25:0]),
+    .found(search_found), .slip(search_slip)
+  );
+
+  // Hold the results of the finished mode
+  always_ff @(posedge rclk) begin
+    if (rst) begin
+      even_major   <= 1'b0;
+      odd_major    <= 1'b0;
+      prbs_pass    <= 1'b0;
+      frame_pass   <= 1'b0;
+      lane_match   <= 1'b0;
+      frame_lane   <= '0;
+      marker_phase <= '0;
+      marker_found <= 1'b0;
+      marker_slip  <= '0;
+    end else if (finishing) begin
+      case (mode)
+        CAL: begin
+          even_major <= even_ones >= 4'd8;
+          odd_major  <= odd_ones >= 4'd8;
+        end
+        PRBS: prbs_pass <= !prbs_error && fifo_valid;
+        FRAME: begin
+          frame_pass   <= frame_complete && frame_ok;
+          lane_match   <= frame_complete && frame_ok && checked_lane == expect_lane;
+          frame_lane   <= checked_lane;
+          marker_phase <= checked_phase;
+        end
+        default: begin
+          marker_found <= search_found;
+          marker_slip  <= search_slip;
+        end
+      endcase
+    end
+  end
+
+endmodule
