@@ -1,0 +1,52 @@
+# Link model build
+
+ROOT := ..
+BUILD := $(ROOT)/build/model
+VERILATOR ?= verilator
+CXX ?= g++
+OPT := -O2
+VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+
+RTL := $(wildcard $(ROOT)/rtl/*.sv)
+RTL_HEADERS := $(wildcard $(ROOT)/rtl/*.svh)
+EQUATIONS := params.cpp link.cpp
+HEADERS := params.h link.h bit_order.h
+VERILATOR_FLAGS := --cc -O2 -Wno-fatal -I$(ROOT)/rtl
+SUBMAKE_FLAGS := OPT_FAST=$(OPT) OPT_SLOW=-O1 OPT_GLOBAL=$(OPT) CXX=$(CXX)
+CXXFLAGS := -std=c++17 $(OPT) -Wall -I. -I$(BUILD)/tx -I$(BUILD)/rx \
+            -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
+
+.PHONY: all test clean
+
+all: $(BUILD)/purlin_model $(BUILD)/model_test
+
+test: $(BUILD)/model_test
+
+# Verilate each die into its own folder and library
+$(BUILD)/tx/Vpurlin_tx__ALL.a: $(RTL) $(RTL_HEADERS) Makefile
+	rm -rf $(BUILD)/tx && mkdir -p $(BUILD)/tx
+	$(VERILATOR) $(VERILATOR_FLAGS) --top-module purlin_tx --prefix Vpurlin_tx -Mdir $(BUILD)/tx $(RTL)
+	$(MAKE) -C $(BUILD)/tx -f Vpurlin_tx.mk $(SUBMAKE_FLAGS) Vpurlin_tx__ALL.a libverilated.a
+
+$(BUILD)/rx/Vpurlin_rx__ALL.a: $(RTL) $(RTL_HEADERS) Makefile
+	rm -rf $(BUILD)/rx && mkdir -p $(BUILD)/rx
+	$(VERILATOR) $(VERILATOR_FLAGS) --top-module purlin_rx --prefix Vpurlin_rx -Mdir $(BUILD)/rx $(RTL)
+	$(MAKE) -C $(BUILD)/rx -f Vpurlin_rx.mk $(SUBMAKE_FLAGS) Vpurlin_rx__ALL.a
+
+# Compile the equations once for the model and the test program
+$(BUILD)/%.o: %.cpp $(HEADERS) Makefile
+	@mkdir -p $(BUILD)
+	$(CXX) $(CXXFLAGS) -c -o $@ $<
+
+$(BUILD)/main.o: main.cpp $(HEADERS) Makefile $(BUILD)/tx/Vpurlin_tx__ALL.a $(BUILD)/rx/Vpurlin_rx__ALL.a
+	$(CXX) $(CXXFLAGS) -c -o $@ $<
+
+$(BUILD)/purlin_model: $(BUILD)/main.o $(EQUATIONS:%.cpp=$(BUILD)/%.o) $(BUILD)/tx/Vpurlin_tx__ALL.a \
+                       $(BUILD)/rx/Vpurlin_rx__ALL.a
+	$(CXX) $(OPT) -o $@ $^ $(BUILD)/tx/libverilated.a -pthread -latomic
+
+$(BUILD)/model_test: $(BUILD)/test_main.o $(EQUATIONS:%.cpp=$(BUILD)/%.o)
+	$(CXX) $(OPT) -o $@ $^
+
+clean:
+	rm -rf $(BUILD)

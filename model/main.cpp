@@ -1,0 +1,1176 @@
+// Purlin link model
+
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <deque>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <memory>
+#include <queue>
+#include <random>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "Vpurlin_rx.h"
+#include "Vpurlin_tx.h"
+#include "link.h"
+#include "params.h"
+#include "verilated.h"
+
+using namespace purlin;
+
+namespace {
+
+constexpr int kLanes = 18;
+constexpr int kLogical = 16;
+constexpr int64_t kTxPeriod = 4000;          // clk250
+constexpr int64_t kForwardedPeriod = 1000;   // ck1g and fclk
+constexpr double kLocalPeriod = 8001.3;      // RX clk125, its own oscillator
+constexpr int64_t kTxStart = 1000;
+constexpr int64_t kResetRelease = 200000;
+constexpr double kTraceStep = 100000;        // trace sample spacing in ps
+constexpr double kDriftStep = 50000;         // parameter update spacing in ps while walking
+
+// RX register map
+constexpr uint32_t kId = 0x000, kCtrl = 0x004, kStatus = 0x008, kTrainCycles = 0x00C, kFlagged = 0x010,
+                   kReplica = 0x014, kLaneBase = 0x040, kCodesBase = 0x0C0, kMapBase = 0x100;
+constexpr uint32_t kStart = 1u << 0, kRefsel = 1u << 1, kTrack = 1u << 2, kFramedReady = 1u << 3,
+                   kMapWritten = 1u << 4;
+constexpr uint32_t kLinkUp = 1u << 5, kFailed = 1u << 6, kClockDead = 1u << 7, kWantFramed = 1u << 8,
+                   kWantMap = 1u << 9, kTooManyBad = 1u << 10, kTimeout = 1u << 11;
+constexpr uint32_t kCalFail = 1u << 24, kCalOpposite = 1u << 25, kNoRun = 1u << 26, kNoCompleteRun = 1u << 27,
+                   kFrameFail = 1u << 28, kWrongLane = 1u << 29, kTrained = 1u << 30;
+constexpr uint32_t kRxId = 0x50524C52, kTxId = 0x50524C54;
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+template <class Wide>
+uint32_t field(const Wide &w, int lsb, int width) {
+    uint32_t v = 0;
+    for (int i = 0; i < width; ++i) {
+        int b = lsb + i;
+        v |= ((uint32_t(w[b >> 5]) >> (b & 31)) & 1u) << i;
+    }
+    return v;
+}
+
+template <class Wide>
+void set_field(Wide &w, int lsb, int width, uint32_t value) {
+    for (int i = 0; i < width; ++i) {
+        int b = lsb + i;
+        uint32_t mask = 1u << (b & 31);
+        if ((value >> i) & 1) w[b >> 5] |= mask;
+        else w[b >> 5] &= ~mask;
+    }
+}
+
+std::string flag_names(uint32_t lane) {
+    std::string s;
+    auto add = [&](uint32_t bit, const char *name) {
+        if (lane & bit) s += (s.empty() ? "" : ",") + std::string(name);
+    };
+    add(kCalFail, "CAL_FAIL");
+    add(kCalOpposite, "CAL_OPPOSITE");
+    add(kNoRun, "NO_RUN");
+    add(kNoCompleteRun, "NO_COMPLETE_RUN");
+    add(kFrameFail, "FRAME_FAIL");
+    add(kWrongLane, "WRONG_LANE");
+    add(kTrained, "TRAINED");
+    return s.empty() ? "-" : s;
+}
+
+std::string status_names(uint32_t status) {
+    std::ostringstream s;
+    s << "state " << (status & 15);
+    auto add = [&](uint32_t bit, const char *name) {
+        if (status & bit) s << " " << name;
+    };
+    add(1u << 4, "BUSY");
+    add(kLinkUp, "LINK_UP");
+    add(kFailed, "FAILED");
+    add(kClockDead, "CLOCK_DEAD");
+    add(kWantFramed, "WANT_FRAMED");
+    add(kWantMap, "WANT_MAP");
+    add(kTooManyBad, "TOO_MANY_BAD");
+    if (status & kTimeout) s << " TIMEOUT(state " << ((status >> 12) & 15) << ")";
+    return s.str();
+}
+
+// What makes each physical lane differ
+struct LaneStimulus {
+    double skew_ps = 0;
+    double mismatch_mv = 0;
+    double residue_mv[2] = {0, 0};   // even, odd, at the slicer input
+    bool stuck = false;
+    int extra_bits = 0;
+};
+
+struct Setup {
+    std::string scenario;
+    std::array<LaneStimulus, kLanes> lanes;
+    bool clock_dead = false;
+    bool wrong_map = false;
+    std::array<int, kLanes> forced_phase;
+    long mission_words = 4000;
+    double walk_us = 0, hold_us = 0;
+    double limit_us = 80;
+    Setup() { forced_phase.fill(-1); }
+};
+
+struct Result {
+    bool link_up = false, failed = false, latency_found = false;
+    uint32_t status = 0, id = 0, tx_id = 0, train_cycles = 0, flagged = 0, replica = 0;
+    double training_us = 0, failed_us = 0;
+    std::array<uint32_t, kLanes> lane{}, codes{};
+    std::array<uint32_t, kLogical> map{};
+    std::array<int, kLanes> trim{}, code{};
+    std::array<int, kLanes> chunk_start{};
+    std::vector<int> phases_used;
+    long errors = 0, bits = 0, words = 0;
+    int latency = 0;
+    int deskew_mismatches = 0;
+    std::string latency_report;
+    Params final_params;
+};
+
+class Link {
+  public:
+    Link(const Params &near, const Params *far, const Setup &setup, uint64_t seed, std::ostream *trace)
+        : near_(near), far_(far), params_(near), setup_(setup), trace_(trace), rng_(seed * 7919 + 17) {
+        context_ = std::make_unique<VerilatedContext>();
+        tx_ = std::make_unique<Vpurlin_tx>(context_.get(), "tx");
+        rx_ = std::make_unique<Vpurlin_rx>(context_.get(), "rx");
+        for (int p = 0; p < kLanes; ++p) {
+            lanes_[p].rng.seed(seed * 1000003 + p * 7 + 1);
+            lanes_[p].stream.first_slot_ps = kTxStart + 3500;
+        }
+        std::uniform_int_distribution<int> four(0, 3);
+        rclk_phase_ = four(rng_);
+        std::uniform_real_distribution<double> local(0, kLocalPeriod);
+        local_start_ = 500 + local(rng_);
+        for (int p = 0; p < kLanes; ++p) lanes_[p].deser.restart(next_phase(p));
+    }
+
+    Result run();
+
+  private:
+    enum Kind { TxRise, TxFall, LocalRise, LocalFall, Fclk, FclkFall, Sclk, SclkB, Lclk, LclkFall, Rclk, RclkFall,
+                Release, Trace, Drift };
+    struct Event {
+        int64_t t;
+        uint64_t seq;
+        int kind, lane;
+        int64_t index;
+        bool operator>(const Event &o) const { return t != o.t ? t > o.t : seq > o.seq; }
+    };
+    struct Lane {
+        BitStream stream;
+        Deserialiser deser;
+        std::mt19937_64 rng;
+        bool in_reset = false;
+        uint8_t even_word = 0, odd_word = 0;
+        long last_even_index = 0;   // stream index of the even q0 of the latest load
+    };
+    struct ApbOp {
+        bool rx, write;
+        uint32_t addr, data;
+        std::function<void(uint32_t, bool)> done;
+    };
+
+    void at(int64_t t, int kind, int lane = 0, int64_t index = 0) {
+        queue_.push(Event{t, seq_++, kind, lane, index});
+    }
+    double gauss(std::mt19937_64 &r, double sigma) { return std::normal_distribution<double>(0, sigma)(r); }
+    int next_phase(int p) {
+        int phase = setup_.forced_phase[p] >= 0 ? setup_.forced_phase[p]
+                                                 : std::uniform_int_distribution<int>(0, 3)(lanes_[p].rng);
+        result_.phases_used.push_back(phase);
+        return phase;
+    }
+
+    void eval_tx() {
+        tx_->eval();
+        tx_clocks_ = (tx_->clk250 ? 1 : 0) | (tx_->clk125 ? 2 : 0);
+        tx_dirty_ = false;
+    }
+    void eval_rx();
+    void settle() {
+        if (tx_dirty_) eval_tx();
+        if (rx_dirty_) eval_rx();
+    }
+
+    void on_tx_rise(int64_t k);
+    void on_local_rise();
+    void on_fclk(int64_t m);
+    void on_sclk(int p, int64_t m, bool odd);
+    void on_lclk(int p, int64_t m);
+    void on_rclk();
+    void apb_edge(bool rx, bool before);
+    void host_step();
+    void finish_readback();
+    void write_trace();
+    double decide(int p, int slicer);
+
+    const Params &near_;
+    const Params *far_;
+    Params params_;
+    Setup setup_;
+    std::ostream *trace_;
+    std::mt19937_64 rng_;
+    std::unique_ptr<VerilatedContext> context_;
+    std::unique_ptr<Vpurlin_tx> tx_;
+    std::unique_ptr<Vpurlin_rx> rx_;
+    std::priority_queue<Event, std::vector<Event>, std::greater<Event>> queue_;
+    uint64_t seq_ = 0;
+    int64_t now_ = 0;
+    std::array<Lane, kLanes> lanes_;
+    bool tx_dirty_ = true, rx_dirty_ = true;
+    int tx_clocks_ = 0;
+    uint32_t rx_lclk_seen_ = 0;
+    bool rx_local_seen_ = false, rx_rclk_seen_ = false;
+    int rclk_phase_ = 0;
+    double local_start_ = 0;
+    int64_t local_count_ = 0;
+
+    // Receiver outputs as last evaluated
+    std::array<int, kLanes> trim_{}, code_{};
+    uint32_t lane_rst_ = 0;
+    bool cal_ = false, swap_ = false, refsel_ = false;
+    int replica_code_ = 0;
+    bool replica_rise_ = false, replica_fall_ = false;
+    std::mt19937_64 replica_rng_{12345};
+
+    // Host
+    std::deque<ApbOp> ops_;
+    int apb_phase_ = 0;   // 0 idle, 1 setup, 2 access
+    enum HostState { Waiting, Polling, Mission, Readback, Done } host_ = Waiting;
+    uint32_t rx_ctrl_ = kTrack;
+    bool framed_done_ = false, map_done_ = false;
+    int trace_lane_index_ = 0;
+    std::array<uint32_t, kLanes> trace_flags_{};
+    std::array<uint32_t, kLogical> rx_map_{};
+    int64_t end_time_ = -1;
+
+    // Data
+    std::vector<std::array<uint16_t, kLogical>> tx_words_;
+    std::vector<std::array<uint16_t, kLogical>> rx_words_;
+    std::mt19937_64 data_rng_{0xC0FFEE};
+    bool mission_ = false;
+    long mission_rx_start_ = 0;
+    bool locked_ = false;
+    long latency_ = 0;
+    bool walking_ = false;
+    int64_t walk_start_ = 0;
+    Result result_;
+};
+
+void Link::eval_rx() {
+    rx_->eval();
+    rx_dirty_ = false;
+    rx_lclk_seen_ = rx_->lclk;
+    rx_local_seen_ = rx_->clk125;
+    rx_rclk_seen_ = rx_->rclk250;
+
+    // Read the receiver's controls of the analogue front end
+    cal_ = rx_->cal;
+    swap_ = rx_->swap;
+    refsel_ = rx_->refsel;
+    replica_code_ = rx_->replica_code;
+    lane_rst_ = rx_->lane_rst;
+    for (int p = 0; p < kLanes; ++p) {
+        trim_[p] = int(field(rx_->trim, 7 * p, 7));
+
+        // Take the code the loads see, the thermometer, and hold it against the binary code
+        int ones = 0;
+        for (int i = 0; i < 127; i += 32) {
+            int width = std::min(32, 127 - i);
+            ones += __builtin_popcount(field(rx_->deskew_en, 127 * p + i, width));
+        }
+        code_[p] = ones;
+        int binary = int(field(rx_->deskew_code, 7 * p, 7));
+        bool thermometer = ones == 0 || field(rx_->deskew_en, 127 * p + ones - 1, 1);
+        if ((binary != ones || !thermometer) && result_.deskew_mismatches++ < 3)
+            std::printf("model: FAIL lane %d deskew_en holds %d ones%s but deskew_code is %d at %.3f us\n", p, ones,
+                        thermometer ? "" : " not as a thermometer", binary, now_ * 1e-6);
+    }
+}
+
+double Link::decide(int p, int slicer) {
+    // Sample the receiver input at the slicer's instant, with jitter and noise
+    Lane &lane = lanes_[p];
+    const LaneStimulus &s = setup_.lanes[p];
+    double input;
+    if (cal_) {
+        input = (swap_ ? -2.0 : 2.0) * params_.vref_step_mv;
+    } else {
+        double t = double(now_) - params_.front_end_ps + gauss(lane.rng, kJitterPs);
+        double pad = s.stuck ? params_.pulse_low_mv : pad_mv(params_, lane.stream, t, s.skew_ps + s.extra_bits * params_.ui_ps);
+        input = pad - (refsel_ ? params_.vref_mv : params_.vmid_mv);
+    }
+    double offset = slicer_offset_mv(params_, trim_[p], s.mismatch_mv, s.residue_mv[slicer]);
+    return input - offset + gauss(lane.rng, noise_sigma_mv(params_));
+}
+
+void Link::on_tx_rise(int64_t k) {
+    settle();
+
+    // Capture ser_d, then launch each chunk bit in its slot
+    for (int p = 0; p < kLanes; ++p) {
+        uint32_t chunk = field(tx_->ser_d, 8 * p, 8);
+        auto &bits = lanes_[p].stream.bits;
+        if (int64_t(bits.size()) != 8 * k) bits.resize(8 * k, 0);
+        for (int b = 0; b < 8; ++b) bits.push_back(uint8_t((chunk >> serialiser_input(b)) & 1));
+    }
+    bool word_edge = (k % 2) == 0;
+    if (word_edge) apb_edge(false, true);
+    tx_->clk250 = 1;
+    tx_->clk125 = word_edge ? 1 : 0;
+    eval_tx();
+    at(now_ + kTxPeriod / 2, TxFall);
+    at(now_ + kTxPeriod, TxRise, 0, k + 1);
+    if (!word_edge) return;
+
+    // Drive the next words and the bus just after the edge
+    std::array<uint16_t, kLogical> words;
+    for (auto &w : words) w = uint16_t(data_rng_());
+    tx_words_.push_back(words);
+    for (int l = 0; l < kLogical; ++l) set_field(tx_->tx_data, 16 * l, 16, words[l]);
+    apb_edge(false, false);
+    tx_dirty_ = true;
+}
+
+void Link::on_local_rise() {
+    settle();
+    if (rx_local_seen_) {
+        rx_->clk125 = 0;
+        eval_rx();
+    }
+    // Present the replica flops as last sampled
+    rx_->replica_rise = replica_rise_;
+    rx_->replica_fall = replica_fall_;
+    eval_rx();
+    apb_edge(true, true);
+    rx_->clk125 = 1;
+    eval_rx();
+    apb_edge(true, false);
+    if (ops_.empty()) host_step();
+    rx_dirty_ = true;
+    ++local_count_;
+    at(int64_t(std::llround(local_start_ + kLocalPeriod * local_count_ - kLocalPeriod / 2)), LocalFall);
+    at(int64_t(std::llround(local_start_ + kLocalPeriod * local_count_)), LocalRise);
+}
+
+void Link::on_fclk(int64_t m) {
+    // Schedule each lane's slicer clocks through its deskew line at its present code
+    for (int p = 0; p < kLanes; ++p) {
+        at(now_ + std::llround(params_.deskew_sclk.at(code_[p])), Sclk, p, m);
+        at(now_ + std::llround(params_.deskew_sclk_b.at(code_[p])), SclkB, p, m);
+    }
+    if ((m & 3) == rclk_phase_) {
+        int64_t t = now_ + std::llround(params_.div4_ps);
+        at(t, Rclk);
+        at(t + 2 * kForwardedPeriod, RclkFall);
+    }
+
+    // Sample the replica's delayed clock on this rising edge and the next falling one
+    double delay = params_.replica.at(replica_code_);
+    double high = params_.clock_duty * kForwardedPeriod;
+    auto sampled = [&](double offset) {
+        double phase = std::fmod(offset - delay + gauss(replica_rng_, kJitterPs), double(kForwardedPeriod));
+        if (phase < 0) phase += kForwardedPeriod;
+        return phase < high;
+    };
+    replica_rise_ = sampled(0.0);
+    replica_fall_ = sampled(high);
+
+    // Next edge of the forwarded clock
+    int64_t next = kTxStart + kForwardedPeriod * (m + 1) + std::llround(params_.clock_pad_ps + params_.clock_rx_ps);
+    at(std::max(next, now_ + 1), Fclk, 0, m + 1);
+}
+
+void Link::on_sclk(int p, int64_t m, bool odd) {
+    Lane &lane = lanes_[p];
+    uint8_t bit = decide(p, odd ? 1 : 0) > 0 ? 1 : 0;
+    if (odd) {
+        lane.deser.odd_decision(m, bit);
+        return;
+    }
+    lane.deser.even_decision(m, bit);
+
+    // Hold the divider while the logic resets it, and restart it at a random phase
+    if ((lane_rst_ >> p) & 1) {
+        lane.deser.hold_reset();
+        lane.in_reset = true;
+    } else if (lane.in_reset) {
+        lane.in_reset = false;
+        lane.deser.restart(next_phase(p));
+    }
+    if (lane.deser.sclk_rise(m)) {
+        int64_t t = now_ + std::llround(params_.div4_ps);
+        at(t, Lclk, p, m);
+        at(t + 2 * kForwardedPeriod, LclkFall, p, m);
+
+        // Note which stream bit the even q0 of this load decided
+        const LaneStimulus &s = setup_.lanes[p];
+        double instant = double(now_) - 4 * kForwardedPeriod - params_.front_end_ps - lane.stream.first_slot_ps -
+                         s.skew_ps - s.extra_bits * params_.ui_ps;
+        lane.last_even_index = decided_index(params_, instant);
+    }
+}
+
+void Link::on_lclk(int p, int64_t m) {
+    settle();
+    if ((rx_lclk_seen_ >> p) & 1) {
+        rx_->lclk &= ~(1u << p);
+        eval_rx();
+    }
+    // Let the logic sample the old words, then load the new ones
+    rx_->lclk |= 1u << p;
+    eval_rx();
+    Lane &lane = lanes_[p];
+    set_field(rx_->deser_even, 4 * p, 4, lane.deser.even_word(m));
+    set_field(rx_->deser_odd, 4 * p, 4, lane.deser.odd_word(m));
+    rx_dirty_ = true;
+}
+
+void Link::on_rclk() {
+    settle();
+    if (rx_rclk_seen_) {
+        rx_->rclk250 = 0;
+        eval_rx();
+    }
+    rx_->rclk250 = 1;
+    eval_rx();
+    if (!rx_->rx_valid || !mission_) return;
+
+    // Record the word and compare it once the common latency is known
+    std::array<uint16_t, kLogical> word;
+    for (int l = 0; l < kLogical; ++l) word[l] = uint16_t(field(rx_->rx_data, 16 * l, 16));
+    rx_words_.push_back(word);
+    long r = long(rx_words_.size()) - 1;
+    if (!locked_) {
+        if (r < mission_rx_start_ + 8) return;
+        long from = std::max(0L, long(tx_words_.size()) - 400);
+        for (long i = from; i < long(tx_words_.size()); ++i) {
+            if (tx_words_[i] != word) continue;
+            latency_ = i - r;
+            locked_ = true;
+            result_.latency_found = true;
+            result_.latency = int(tx_words_.size() - i);
+            std::printf("model: common latency found, rx word %ld is tx word %ld (%d words behind) at %.3f us\n", r,
+                        i, result_.latency, now_ * 1e-6);
+            if (far_ && setup_.walk_us > 0) {
+                walking_ = true;
+                walk_start_ = now_;
+                at(now_ + int64_t(kDriftStep), Drift);
+                std::printf("model: walking every parameter to %s over %.0f us\n", far_->source.c_str(),
+                            setup_.walk_us);
+            }
+            break;
+        }
+        if (!locked_ && r > mission_rx_start_ + 400) {
+            // Report each lane's own latency, which shows a lane aligned to another word
+            std::ostringstream s;
+            for (int l = 0; l < kLogical; ++l) {
+                long found = -1;
+                for (long i = from; i < long(tx_words_.size()) && found < 0; ++i) {
+                    bool all = true;
+                    for (long j = 0; j < 4 && all; ++j) {
+                        long rr = r - 3 + j, ii = i - 3 + j;
+                        all = ii >= 0 && ii < long(tx_words_.size()) && tx_words_[ii][l] == rx_words_[rr][l];
+                    }
+                    if (all) found = long(tx_words_.size()) - i;
+                }
+                s << " " << l << ":" << found;
+            }
+            result_.latency_report = s.str();
+            end_time_ = now_;
+        }
+        return;
+    }
+    long i = r + latency_;
+    if (i < 0 || i >= long(tx_words_.size())) return;
+    for (int l = 0; l < kLogical; ++l) result_.errors += __builtin_popcount(uint32_t(word[l] ^ tx_words_[i][l]));
+    result_.bits += 16 * kLogical;
+    ++result_.words;
+    bool walked = !walking_ || now_ - walk_start_ >= int64_t((setup_.walk_us + setup_.hold_us) * 1e6);
+    if (result_.words >= setup_.mission_words && walked && end_time_ < 0) end_time_ = now_;
+}
+
+void Link::apb_edge(bool rx, bool before) {
+    if (ops_.empty() || ops_.front().rx != rx) {
+        if (!before) {
+            if (rx) rx_->psel = rx_->penable = 0;
+            else tx_->psel = tx_->penable = 0;
+        }
+        return;
+    }
+    ApbOp &op = ops_.front();
+    if (before) {
+        // Complete the access phase at this edge
+        if (apb_phase_ == 2) {
+            uint32_t data = rx ? rx_->prdata : tx_->prdata;
+            bool error = rx ? rx_->pslverr : tx_->pslverr;
+            auto done = op.done;
+            ops_.pop_front();
+            apb_phase_ = 0;
+            if (done) done(data, error);
+        }
+        return;
+    }
+    if (ops_.empty() || ops_.front().rx != rx) {
+        if (rx) rx_->psel = rx_->penable = 0;
+        else tx_->psel = tx_->penable = 0;
+        return;
+    }
+    ApbOp &next = ops_.front();
+    auto drive = [&](auto &die) {
+        if (apb_phase_ == 0) {
+            die.psel = 1;
+            die.penable = 0;
+            die.pwrite = next.write;
+            die.paddr = next.addr;
+            die.pwdata = next.data;
+            apb_phase_ = 1;
+        } else if (apb_phase_ == 1) {
+            die.penable = 1;
+            apb_phase_ = 2;
+        }
+    };
+    if (rx) drive(*rx_);
+    else drive(*tx_);
+    (void)op;
+}
+
+void Link::host_step() {
+    auto rx_write = [&](uint32_t addr, uint32_t data) { ops_.push_back({true, true, addr, data, nullptr}); };
+    auto tx_write = [&](uint32_t addr, uint32_t data) { ops_.push_back({false, true, addr, data, nullptr}); };
+    auto rx_read = [&](uint32_t addr, std::function<void(uint32_t, bool)> done) {
+        ops_.push_back({true, false, addr, 0, done});
+    };
+    switch (host_) {
+    case Waiting:
+        if (now_ < kResetRelease + 40000) return;
+        std::printf("model: host sets the transmitters to PRBS7 and starts training\n");
+        tx_write(0x004, 1);
+        rx_ctrl_ |= kStart;
+        rx_write(kCtrl, rx_ctrl_);
+        host_ = Polling;
+        return;
+    case Polling: {
+        // Poll the status, and one traced lane's register in turn
+        static const int traced[] = {0, 3, 5, 7, 9};
+        int lane = traced[trace_lane_index_++ % 5];
+        rx_read(kLaneBase + 4 * lane, [this, lane](uint32_t v, bool) { trace_flags_[lane] = v; });
+        rx_read(kStatus, [this](uint32_t status, bool) {
+            if (host_ != Polling) return;
+            result_.status = status;
+            if (status & kLinkUp) {
+                result_.link_up = true;
+                result_.training_us = (now_ - kResetRelease) * 1e-6;
+                std::printf("model: LINK_UP at %.3f us after reset release, host sets mission data\n",
+                            result_.training_us);
+                ops_.push_back({false, true, 0x004, 0, [this](uint32_t, bool) {
+                                    mission_ = true;
+                                    mission_rx_start_ = long(rx_words_.size());
+                                }});
+                for (int p = 0; p < kLanes; ++p) result_.code[p] = code_[p];
+                host_ = Mission;
+                return;
+            }
+            if (status & kFailed) {
+                result_.failed = true;
+                result_.failed_us = (now_ - kResetRelease) * 1e-6;
+                std::printf("model: training FAILED at %.3f us (%s)\n", result_.failed_us,
+                            status_names(status).c_str());
+                host_ = Mission;
+                end_time_ = now_ + 2000000;
+                return;
+            }
+            if ((status & kWantFramed) && !framed_done_) {
+                framed_done_ = true;
+                std::printf("model: WANT_FRAMED at %.3f us, host sets the framed pattern\n",
+                            (now_ - kResetRelease) * 1e-6);
+                ops_.push_back({false, true, 0x004, 2, nullptr});
+                rx_ctrl_ |= kFramedReady;
+                ops_.push_back({true, true, kCtrl, rx_ctrl_, nullptr});
+            }
+            if ((status & kWantMap) && !map_done_) {
+                map_done_ = true;
+                std::printf("model: WANT_MAP at %.3f us, host copies the map to the transmitter\n",
+                            (now_ - kResetRelease) * 1e-6);
+                for (int k = 0; k < kLogical; ++k)
+                    ops_.push_back({true, false, kMapBase + 4 * uint32_t(k), 0,
+                                    [this, k](uint32_t v, bool) { rx_map_[k] = v & 31; }});
+                ops_.push_back({true, false, kId, 0, [this](uint32_t, bool) {
+                                    // Write the map read back, or a wrong one on purpose
+                                    auto map = rx_map_;
+                                    if (setup_.wrong_map) {
+                                        std::swap(map[2], map[3]);
+                                        std::printf("model: host writes a wrong map, logical lanes 2 and 3 swapped\n");
+                                    }
+                                    std::deque<ApbOp> writes;
+                                    for (int k = 0; k < kLogical; ++k)
+                                        writes.push_back({false, true, 0x100 + 4 * uint32_t(k), map[k], nullptr});
+                                    rx_ctrl_ |= kMapWritten;
+                                    writes.push_back({true, true, kCtrl, rx_ctrl_, nullptr});
+                                    ops_.insert(ops_.begin(), writes.begin(), writes.end());
+                                }});
+            }
+        });
+        return;
+    }
+    default:
+        return;
+    }
+}
+
+void Link::finish_readback() {
+    auto read = [&](uint32_t addr, uint32_t *into) {
+        ops_.push_back({true, false, addr, 0, [into](uint32_t v, bool) { *into = v; }});
+    };
+    read(kId, &result_.id);
+    read(kStatus, &result_.status);
+    read(kTrainCycles, &result_.train_cycles);
+    read(kFlagged, &result_.flagged);
+    read(kReplica, &result_.replica);
+    for (int p = 0; p < kLanes; ++p) {
+        read(kLaneBase + 4 * p, &result_.lane[p]);
+        read(kCodesBase + 4 * p, &result_.codes[p]);
+    }
+    for (int k = 0; k < kLogical; ++k) read(kMapBase + 4 * k, &result_.map[k]);
+    ops_.push_back({false, false, 0x000, 0, [this](uint32_t v, bool) { result_.tx_id = v; }});
+}
+
+void Link::write_trace() {
+    static const int traced[] = {0, 3, 5, 7, 9};
+    for (int lane : traced)
+        *trace_ << std::fixed << (now_ * 1e-6) << "," << lane << "," << trim_[lane] << "," << code_[lane] << ","
+                << ((trace_flags_[lane] >> 24) & 0x7F) << "\n";
+}
+
+Result Link::run() {
+    // Start every clock and hold both dies in reset
+    tx_->rst_n = 0;
+    rx_->rst_n = 0;
+    tx_->clk125 = tx_->clk250 = 0;
+    rx_->clk125 = rx_->rclk250 = 0;
+    rx_->lclk = 0;
+    eval_tx();
+    eval_rx();
+    at(kTxStart, TxRise, 0, 0);
+    at(int64_t(std::llround(local_start_)), LocalRise);
+    at(kResetRelease, Release);
+    if (!setup_.clock_dead)
+        at(kTxStart + std::llround(params_.clock_pad_ps + params_.clock_rx_ps), Fclk, 0, 0);
+    if (trace_) {
+        *trace_ << "time_us,lane,trim,deskew_code,flags\n";
+        at(0, Trace);
+    }
+
+    int64_t limit = kResetRelease + int64_t(setup_.limit_us * 1e6);
+    bool readback = false;
+    while (!queue_.empty()) {
+        Event e = queue_.top();
+        queue_.pop();
+        now_ = e.t;
+        switch (e.kind) {
+        case TxRise: on_tx_rise(e.index); break;
+        case TxFall:
+            tx_->clk250 = 0;
+            tx_dirty_ = true;
+            break;
+        case LocalRise: on_local_rise(); break;
+        case LocalFall:
+            rx_->clk125 = 0;
+            rx_dirty_ = true;
+            break;
+        case Fclk: on_fclk(e.index); break;
+        case Sclk: on_sclk(e.lane, e.index, false); break;
+        case SclkB: on_sclk(e.lane, e.index, true); break;
+        case Lclk: on_lclk(e.lane, e.index); break;
+        case LclkFall:
+            rx_->lclk &= ~(1u << e.lane);
+            rx_dirty_ = true;
+            break;
+        case Rclk: on_rclk(); break;
+        case RclkFall:
+            rx_->rclk250 = 0;
+            rx_dirty_ = true;
+            break;
+        case Release:
+            std::printf("model: reset released at %.3f us\n", now_ * 1e-6);
+            tx_->rst_n = 1;
+            rx_->rst_n = 1;
+            tx_dirty_ = rx_dirty_ = true;
+            break;
+        case Trace:
+            write_trace();
+            at(now_ + int64_t(kTraceStep), Trace);
+            break;
+        case Drift: {
+            double fraction = std::min(1.0, (now_ - walk_start_) / (setup_.walk_us * 1e6));
+            params_ = blend(near_, *far_, fraction);
+            if (fraction < 1.0) at(now_ + int64_t(kDriftStep), Drift);
+            else std::printf("model: walk ended at %s, holding for %.0f us\n", far_->source.c_str(), setup_.hold_us);
+            break;
+        }
+        }
+
+        // Stop at the end of the run or the limit, then read every register back
+        if (!readback && (now_ >= limit || (end_time_ >= 0 && now_ >= end_time_))) {
+            if (now_ >= limit && !result_.link_up && !result_.failed)
+                std::printf("model: training neither reached LINK_UP nor FAILED within %.0f us (%s)\n",
+                            setup_.limit_us, status_names(result_.status).c_str());
+            readback = true;
+            host_ = Readback;
+            mission_ = false;
+            finish_readback();
+        }
+        if (readback && ops_.empty()) break;
+        if (readback && now_ > limit + 50000000) break;
+    }
+    for (int p = 0; p < kLanes; ++p) {
+        result_.trim[p] = trim_[p];
+        result_.code[p] = code_[p];
+        result_.chunk_start[p] = int(((lanes_[p].last_even_index % 16) + 16) % 16);
+    }
+    result_.final_params = params_;
+    tx_->final();
+    rx_->final();
+    return result_;
+}
+
+// Scenarios
+
+std::array<LaneStimulus, kLanes> base_lanes(uint64_t seed) {
+    std::mt19937_64 rng(seed * 104729 + 3);
+    std::normal_distribution<double> skew(0, 20), mismatch(0, 15), residue(0, 4.5);
+    std::array<LaneStimulus, kLanes> lanes;
+    for (int p = 1; p < kLanes; ++p) {
+        lanes[p].skew_ps = skew(rng);
+        lanes[p].mismatch_mv = mismatch(rng);
+        lanes[p].residue_mv[0] = residue(rng);
+        lanes[p].residue_mv[1] = residue(rng);
+    }
+    return lanes;
+}
+
+const std::vector<std::string> kScenarios = {"normal", "repair", "calfail", "slicer_gap", "skew",
+                                             "slip", "align", "deadclock", "opposite", "drift"};
+
+struct Options {
+    std::string params, far_params, scenario, report, trace, bathtub;
+    uint64_t seed = 1;
+};
+
+Options parse_options(int argc, char **argv) {
+    Options o;
+    for (int i = 1; i < argc; ++i) {
+        std::string arg = argv[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= argc) throw UsageError(arg + " needs a value");
+            return argv[++i];
+        };
+        if (arg == "--params") o.params = value();
+        else if (arg == "--far-params") o.far_params = value();
+        else if (arg == "--scenario") o.scenario = value();
+        else if (arg == "--report") o.report = value();
+        else if (arg == "--trace") o.trace = value();
+        else if (arg == "--bathtub") o.bathtub = value();
+        else if (arg == "--seed") {
+            std::string v = value();
+            char *end = nullptr;
+            o.seed = std::strtoull(v.c_str(), &end, 10);
+            if (v.empty() || *end) throw UsageError("--seed needs a whole number, got '" + v + "'");
+        } else throw UsageError("unknown option '" + arg + "'");
+    }
+    if (o.params.empty()) throw UsageError("--params FILE is required");
+    if (o.scenario.empty()) throw UsageError("--scenario NAME is required");
+    if (std::find(kScenarios.begin(), kScenarios.end(), o.scenario) == kScenarios.end())
+        throw UsageError("unknown scenario '" + o.scenario + "'");
+    if (o.scenario == "drift" && o.far_params.empty()) throw UsageError("scenario drift needs --far-params FILE");
+    return o;
+}
+
+// Scale the transmitter's levels and the receiver's ladder by their rails
+Params rails(const Params &p, double tx, double rx) {
+    Params s = p;
+    s.pulse_low_mv *= tx;
+    for (auto &v : s.pulse_mv) v *= tx;
+    s.vmid_mv *= tx;
+    s.vref_mv *= rx;
+    s.vref_step_mv *= rx;
+    return s;
+}
+
+class Checker {
+  public:
+    int failures = 0;
+    void expect(bool ok, const std::string &what) {
+        if (ok) return;
+        ++failures;
+        std::printf("model: FAIL %s\n", what.c_str());
+    }
+};
+
+// Sampling phase of a lane's slicer after its decided bit's slot start
+double lane_phase(const Params &p, const LaneStimulus &s, double code, int slicer) {
+    double clock = p.clock_pad_ps + p.clock_rx_ps + 10 * kForwardedPeriod;
+    double line = slicer ? p.deskew_sclk_b.at(code) : p.deskew_sclk.at(code);
+    return decided_phase_ps(p, clock + line - p.front_end_ps - 3500 - s.skew_ps);
+}
+
+struct LaneEye {
+    double log10_ber, margin_ps, margin_mv, threshold[2], phase[2];
+};
+
+LaneEye lane_eye(const Params &p, const LaneStimulus &s, int trim, int code, bool ladder) {
+    LaneEye eye{};
+    double reference = ladder ? p.vref_mv : p.vmid_mv;
+    double sum = 0;
+    eye.margin_ps = eye.margin_mv = 1e9;
+    for (int k = 0; k < 2; ++k) {
+        eye.phase[k] = lane_phase(p, s, code, k);
+        eye.threshold[k] = reference + slicer_offset_mv(p, trim, s.mismatch_mv, s.residue_mv[k]);
+        EyePoint point = eye_point(p, eye.phase[k], eye.threshold[k], noise_sigma_mv(p), kJitterPs);
+        sum += 0.5 * point.ber;
+        Margin m = margin_at(p, eye.phase[k], eye.threshold[k]);
+        eye.margin_ps = std::min(eye.margin_ps, m.ps);
+        eye.margin_mv = std::min(eye.margin_mv, m.mv);
+    }
+    eye.log10_ber = sum > 0 ? std::log10(sum) : -400;
+    // Keep the far tail finite where both slicers underflow
+    if (sum <= 0) {
+        double worst = -400;
+        for (int k = 0; k < 2; ++k)
+            worst = std::max(worst, eye_point(p, eye.phase[k], eye.threshold[k], noise_sigma_mv(p), kJitterPs).log10_ber);
+        eye.log10_ber = worst + std::log10(0.5);
+    }
+    return eye;
+}
+
+// Centre of the lowest complete run of codes at which both slicers see an open eye without noise
+double true_centre(const Params &p, const LaneStimulus &s, int trim) {
+    std::vector<double> codes;
+    std::vector<bool> pass;
+    for (int i = 0; i <= 1260; ++i) {
+        double code = i * 0.1;
+        bool ok = true;
+        for (int k = 0; k < 2 && ok; ++k) {
+            double threshold = p.vmid_mv + slicer_offset_mv(p, trim, s.mismatch_mv, s.residue_mv[k]);
+            ok = eye_slack_mv(p, lane_phase(p, s, code, k), threshold) > 0;
+        }
+        codes.push_back(code);
+        pass.push_back(ok);
+    }
+    for (size_t i = 1; i < pass.size(); ++i) {
+        if (!pass[i] || pass[i - 1]) continue;
+        size_t j = i;
+        while (j + 1 < pass.size() && pass[j + 1]) ++j;
+        if (j + 1 < pass.size()) return 0.5 * (codes[i] + codes[j]);
+        break;
+    }
+    return -1;
+}
+
+struct Figures {
+    std::vector<std::pair<std::string, double>> list;
+    void add(const std::string &name, double value) { list.emplace_back(name, value); }
+};
+
+int run_model(const Options &o) {
+    Params near = read_params(o.params);
+    std::unique_ptr<Params> far;
+    if (o.scenario == "drift") far = std::make_unique<Params>(read_params(o.far_params));
+    std::printf("model: scenario %s at %s (%s, %.0f C, vdd %.2f V), seed %llu\n", o.scenario.c_str(),
+                near.corner.c_str(), o.params.c_str(), near.temp_c, near.vdd_v, (unsigned long long)o.seed);
+
+    Setup setup;
+    setup.scenario = o.scenario;
+    setup.lanes = base_lanes(o.seed);
+    const std::string &sc = o.scenario;
+    std::mt19937_64 rng(o.seed * 31 + 5);
+    Params params = near;
+    std::vector<int> expect_flagged;
+    if (sc == "repair") {
+        setup.lanes[5].stuck = true;
+        expect_flagged = {5};
+    } else if (sc == "calfail") {
+        setup.lanes[9].mismatch_mv = 90;
+        expect_flagged = {9};
+    } else if (sc == "slicer_gap") {
+        double g = near.preamp_gain;
+        setup.lanes[3].residue_mv[0] = +2 * g;
+        setup.lanes[3].residue_mv[1] = -2 * g;
+        setup.lanes[7].mismatch_mv = 0;
+        setup.lanes[7].residue_mv[0] = +20 * g;
+        setup.lanes[7].residue_mv[1] = -20 * g;
+        expect_flagged = {7};
+    } else if (sc == "skew") {
+        std::uniform_real_distribution<double> jiggle(-5, 5);
+        for (int p = 1; p < kLanes; ++p) setup.lanes[p].skew_ps = (p - 1) * near.ui_ps / 17 + jiggle(rng);
+    } else if (sc == "slip") {
+        std::vector<int> slips(16);
+        for (int i = 0; i < 16; ++i) slips[i] = i;
+        std::shuffle(slips.begin(), slips.end(), rng);
+        for (int p = 1; p <= 16; ++p) setup.lanes[p].extra_bits = slips[p - 1];
+        setup.lanes[17].extra_bits = int(rng() % 16);
+    } else if (sc == "align") {
+        for (int p = 0; p < kLanes; ++p) setup.forced_phase[p] = p % 4;
+    } else if (sc == "deadclock") {
+        setup.clock_dead = true;
+        setup.limit_us = 20;
+    } else if (sc == "opposite") {
+        params = rails(near, 1.05, 0.95);
+        std::printf("model: transmitter rail +5%% (pulse and vmid x 1.05), receiver rail -5%% (ladder x 0.95)\n");
+    } else if (sc == "drift") {
+        setup.lanes[5].stuck = true;
+        setup.lanes[9].mismatch_mv = 90;
+        expect_flagged = {5, 9};
+        setup.walk_us = 100;
+        setup.hold_us = 10;
+        setup.limit_us = 200;
+        setup.mission_words = 1000;
+    }
+
+    std::unique_ptr<std::ofstream> trace;
+    if (!o.trace.empty()) {
+        trace = std::make_unique<std::ofstream>(o.trace);
+        if (!*trace) throw UsageError("cannot write " + o.trace);
+        *trace << "# " << sc << " at " << near.corner << " (" << o.params << "), seed " << o.seed << "\n";
+    }
+
+    Checker check;
+    Link link(params, far.get(), setup, o.seed, trace.get());
+    Result r = link.run();
+    const Params &final_params = r.final_params;
+
+    // Lane table
+    std::array<int, kLanes> logical;
+    logical.fill(-1);
+    for (int k = 0; k < kLogical; ++k)
+        if (r.map[k] < kLanes) logical[r.map[k]] = k;
+    std::printf("\n lane logical trim deskew slip delay trained first  last centre flags\n");
+    for (int p = 0; p < kLanes; ++p) {
+        uint32_t v = r.lane[p], c = r.codes[p];
+        std::printf(" %4d %7s %4u %6u %4u %5u %7u %5u %5u %6.1f %s\n", p,
+                    logical[p] < 0 ? "-" : std::to_string(logical[p]).c_str(), v & 0x7F, (v >> 8) & 0x7F,
+                    (v >> 16) & 15, (v >> 20) & 3, c & 0x7F, (c >> 8) & 0x7F, (c >> 16) & 0x7F,
+                    true_centre(params, setup.lanes[p], int(v & 0x7F)), flag_names(v).c_str());
+    }
+    std::printf("\nmodel: map");
+    for (int k = 0; k < kLogical; ++k) std::printf(" %d:%u", k, r.map[k]);
+    std::printf("\nmodel: status %s, flagged 0x%05x, train cycles %u, replica R %u R' %u R0 %u R'0 %u\n",
+                status_names(r.status).c_str(), r.flagged, r.train_cycles, r.replica & 0x7F, (r.replica >> 8) & 0x7F,
+                (r.replica >> 16) & 0x7F, (r.replica >> 24) & 0x7F);
+
+    // Assertions that hold in every scenario
+    check.expect(r.id == kRxId, "RX ID reads 0x" + [&] { char b[16]; std::snprintf(b, 16, "%08x", r.id); return std::string(b); }() +
+                                   ", expected 0x50524c52");
+    check.expect(r.tx_id == kTxId, "TX ID did not read 0x50524c54");
+    check.expect(r.deskew_mismatches == 0, "deskew_en and deskew_code disagreed");
+
+    std::vector<int> in_use;
+    for (int k = 0; k < kLogical; ++k) in_use.push_back(int(r.map[k]));
+    uint32_t expected_mask = 0;
+    for (int p : expect_flagged) expected_mask |= 1u << p;
+    int timeouts_flagged = 0;
+    for (int p = 0; p < kLanes; ++p)
+        if (r.lane[p] & kCalFail) ++timeouts_flagged;
+
+    auto link_checks = [&](const Result &res, const std::string &label) {
+        check.expect(res.link_up, label + ": expected LINK_UP, saw " + status_names(res.status));
+        check.expect(!(res.status & kTimeout), label + ": a state timed out (" + status_names(res.status) + ")");
+        check.expect(res.flagged == expected_mask, label + ": expected flagged lanes 0x" +
+                                                       [&] { char b[16]; std::snprintf(b, 16, "%05x", expected_mask); return std::string(b); }() +
+                                                       ", saw 0x" + [&] { char b[16]; std::snprintf(b, 16, "%05x", res.flagged); return std::string(b); }());
+        check.expect(res.latency_found, label + ": rx_data never matched tx_data on all 16 lanes at one latency;"
+                                                " each lane's own latency in words (-1 none):" + res.latency_report);
+        check.expect(res.bits >= long(setup.mission_words) * 256, label + ": expected at least " +
+                                                                     std::to_string(setup.mission_words * 256) +
+                                                                     " bits compared, saw " + std::to_string(res.bits));
+        check.expect(res.errors == 0, label + ": expected zero errors, saw " + std::to_string(res.errors) + " in " +
+                                          std::to_string(res.bits) + " bits");
+        for (int p : in_use)
+            check.expect((res.lane[p] & kTrained) && !(res.lane[p] & (kFrameFail | kWrongLane)),
+                         label + ": lane " + std::to_string(p) + " in use is not trained cleanly (" +
+                             flag_names(res.lane[p]) + ")");
+        for (int p : expect_flagged) {
+            bool mapped = std::find(in_use.begin(), in_use.end(), p) != in_use.end();
+            check.expect(!mapped, label + ": flagged lane " + std::to_string(p) + " is still in the map");
+        }
+    };
+
+    Figures f;
+    if (sc == "deadclock") {
+        check.expect(!r.link_up, "deadclock: LINK_UP without a forwarded clock");
+        check.expect((r.status & kClockDead) && (r.status & kFailed),
+                     "deadclock: expected CLOCK_DEAD and FAILED, saw " + status_names(r.status));
+        check.expect(r.failed && r.failed_us < setup.limit_us,
+                     "deadclock: FAILED not seen within " + std::to_string(int(setup.limit_us)) + " us");
+        f.add("training_us", r.failed_us);
+    } else {
+        link_checks(r, sc);
+        f.add("training_us", r.training_us);
+        if (sc == "normal" || sc == "align" || sc == "skew" || sc == "opposite")
+            check.expect(r.training_us <= 20.0, sc + ": training took " + std::to_string(r.training_us) +
+                                                   " us, the specification allows 20 us");
+    }
+
+    // Scenario checks
+    if (sc == "repair") {
+        check.expect(r.lane[5] & kNoRun, "repair: stuck lane 5 should show NO_RUN, shows " + flag_names(r.lane[5]));
+    } else if (sc == "calfail") {
+        check.expect(r.lane[9] & kCalFail, "calfail: lane 9 at +90 mV should show CAL_FAIL, shows " + flag_names(r.lane[9]));
+        check.expect(timeouts_flagged == 1, "calfail: expected one CAL_FAIL lane, saw " + std::to_string(timeouts_flagged));
+    } else if (sc == "slicer_gap") {
+        check.expect(!(r.lane[3] & (kCalFail | kCalOpposite)) && (r.lane[3] & kTrained),
+                     "slicer_gap: lane 3 should train, shows " + flag_names(r.lane[3]));
+        double window = 2 * params.vref_step_mv + 1.0;
+        for (int k = 0; k < 2; ++k) {
+            double residual = slicer_offset_mv(params, int(r.lane[3] & 0x7F), setup.lanes[3].mismatch_mv,
+                                               setup.lanes[3].residue_mv[k]);
+            std::printf("model: lane 3 %s slicer residual offset %+.2f mV at trim %u\n", k ? "odd" : "even", residual,
+                        r.lane[3] & 0x7F);
+            check.expect(std::fabs(residual) < window, "slicer_gap: lane 3 slicer " + std::to_string(k) +
+                                                           " left " + std::to_string(residual) + " mV, outside the window");
+        }
+        check.expect(r.lane[7] & kCalOpposite, "slicer_gap: lane 7 should show CAL_OPPOSITE, shows " + flag_names(r.lane[7]));
+        check.expect((r.lane[7] & 0x7F) == 64, "slicer_gap: lane 7 should be flagged at once at code 64, left at " +
+                                                   std::to_string(r.lane[7] & 0x7F));
+    } else if (sc == "skew") {
+        for (int p : in_use) {
+            int chosen = int(r.codes[p] & 0x7F);
+            double centre = true_centre(near, setup.lanes[p], int(r.lane[p] & 0x7F));
+            std::printf("model: lane %2d skew %6.1f ps, chosen code %3d, eye centre %6.1f (run %u..%u)\n", p,
+                        setup.lanes[p].skew_ps, chosen, centre, (r.codes[p] >> 8) & 0x7F, (r.codes[p] >> 16) & 0x7F);
+            check.expect(centre >= 0 && std::fabs(chosen - centre) <= 2.0,
+                         "skew: lane " + std::to_string(p) + " chose code " + std::to_string(chosen) +
+                             ", the eye centre is " + std::to_string(centre));
+            check.expect(!(r.lane[p] & kNoCompleteRun), "skew: lane " + std::to_string(p) + " shows NO_COMPLETE_RUN");
+        }
+    } else if (sc == "slip") {
+        bool plus = true, minus = true;
+        int base_plus = -1, base_minus = -1;
+        for (int p : in_use) {
+            int slip = int((r.lane[p] >> 16) & 15);
+            int a = r.chunk_start[p];
+            std::printf("model: lane %2d extra delay %2d UI, slip %2d, word delay %u\n", p, setup.lanes[p].extra_bits,
+                        slip, (r.lane[p] >> 20) & 3);
+            int sp = (a + slip) % 8, sm = ((a - slip) % 8 + 8) % 8;
+            if (base_plus < 0) base_plus = sp, base_minus = sm;
+            plus = plus && sp == base_plus;
+            minus = minus && sm == base_minus;
+        }
+        check.expect(plus || minus, "slip: the slips found do not follow each lane's bit delay");
+
+        // Run again with a wrong transmitter map, which must not come up
+        std::printf("model: second run with a wrong transmitter map\n");
+        Setup wrong = setup;
+        wrong.wrong_map = true;
+        Link again(params, nullptr, wrong, o.seed, nullptr);
+        Result w = again.run();
+        bool caught = (w.status & kFailed) || std::any_of(w.lane.begin(), w.lane.end(), [](uint32_t v) { return v & kWrongLane; });
+        check.expect(!w.link_up, "slip: a wrong transmitter map reached LINK_UP");
+        check.expect(caught, "slip: a wrong transmitter map ended without WRONG_LANE or FAILED (" +
+                                 status_names(w.status) + ")");
+        std::printf("model: wrong map ended with %s\n", status_names(w.status).c_str());
+    } else if (sc == "align") {
+        std::vector<int> seen(4, 0);
+        for (int phase : r.phases_used) seen[phase] = 1;
+        check.expect(seen[0] && seen[1] && seen[2] && seen[3], "align: the dividers did not restart at all four phases");
+    }
+
+    // Statistical eye of every lane in use
+    double worst = -1e9;
+    int worst_lane = -1;
+    for (int p : in_use) {
+        LaneEye e = lane_eye(final_params, setup.lanes[p], r.trim[p], r.code[p], false);
+        if (e.log10_ber > worst) worst = e.log10_ber, worst_lane = p;
+    }
+    LaneEye lane0 = lane_eye(final_params, setup.lanes[0], r.trim[0], r.code[0], false);
+    PadEye pad = pad_eye(final_params);
+    std::printf("model: statistical eye with slicer noise %.1f mV rms at the slicer input, preamp noise %.0f uV rms, "
+                "jitter %.1f ps rms; worst lane %d\n",
+                kSlicerNoiseMv, final_params.preamp_noise_uv, kJitterPs, worst_lane);
+    if (sc == "opposite") {
+        LaneEye ladder = lane_eye(final_params, setup.lanes[0], r.trim[0], r.code[0], true);
+        std::printf("model: with the ladder Vref (%.1f mV) for vmid (%.1f mV), lane 0 keeps %.1f of %.1f mV and "
+                    "log10 BER %.1f\n",
+                    final_params.vref_mv, final_params.vmid_mv, ladder.margin_mv, lane0.margin_mv, ladder.log10_ber);
+        f.add("margin_mv_ladder", ladder.margin_mv);
+        f.add("log10_ber_ladder", ladder.log10_ber);
+    }
+    if (!o.bathtub.empty()) {
+        std::ofstream tub(o.bathtub);
+        if (!tub) throw UsageError("cannot write " + o.bathtub);
+        tub << "# lane 0 bathtub, " << sc << " at " << near.corner << " (" << o.params << "), seed " << o.seed
+            << ", slicer noise " << kSlicerNoiseMv << " mV rms, jitter " << kJitterPs << " ps rms\n";
+        tub << "# trained phases even " << lane0.phase[0] << " ps odd " << lane0.phase[1] << " ps after the slot start\n";
+        tub << "phase_ps,log10_ber_even,log10_ber_odd\n";
+        double centre = lane0.phase[0];
+        for (int i = -int(final_params.ui_ps); i <= int(final_params.ui_ps); i += 2) {
+            double phase = centre + i;
+            double b0 = eye_point(final_params, phase, lane0.threshold[0], noise_sigma_mv(final_params), kJitterPs).log10_ber;
+            double b1 = eye_point(final_params, phase, lane0.threshold[1], noise_sigma_mv(final_params), kJitterPs).log10_ber;
+            tub << phase << "," << b0 << "," << b1 << "\n";
+        }
+    }
+
+    f.add("log10_ber", worst);
+    f.add("eye_height_mv", pad.height_mv);
+    f.add("eye_width_ui", pad.width_ui);
+    f.add("margin_ps", lane0.margin_ps);
+    f.add("margin_mv", lane0.margin_mv);
+    f.add("lane0_trim", r.trim[0]);
+    f.add("lane0_deskew", r.code[0]);
+    f.add("lane0_deskew_trained", r.codes[0] & 0x7F);
+    f.add("errors", double(r.errors));
+    f.add("bits", double(r.bits));
+    f.add("timeouts_flagged", timeouts_flagged);
+    f.add("failures", check.failures);
+
+    std::printf("\n");
+    for (auto &[name, value] : f.list) {
+        if (name == "log10_ber")
+            std::printf("%s = %.2f   (slicer noise %.1f mV rms at the slicer input, jitter %.1f ps rms)\n",
+                        name.c_str(), value, kSlicerNoiseMv, kJitterPs);
+        else std::printf("%s = %g\n", name.c_str(), value);
+    }
+    if (!o.report.empty()) {
+        std::ofstream report(o.report);
+        if (!report) throw UsageError("cannot write " + o.report);
+        report << "# " << sc << " at " << near.corner << " (" << o.params << "), seed " << o.seed << "\n";
+        for (auto &[name, value] : f.list) report << name << " " << value << "\n";
+    }
+    std::printf("model: %s %s with %d failures\n", sc.c_str(), check.failures ? "finished" : "passed",
+                check.failures);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    std::setvbuf(stdout, nullptr, _IOLBF, 0);
+    try {
+        Options o = parse_options(argc, argv);
+        return run_model(o);
+    } catch (const UsageError &e) {
+        std::fprintf(stderr, "model: error: %s\n", e.what());
+        std::fprintf(stderr, "usage: purlin_model --params FILE [--far-params FILE] --scenario NAME [--report FILE] "
+                             "[--trace FILE] [--bathtub FILE] [--seed N]\n");
+        return 2;
+    } catch (const ParamsError &e) {
+        std::fprintf(stderr, "model: error: %s\n", e.what());
+        return 2;
+    }
+}
