@@ -66,6 +66,7 @@ module lane_fifo (
 
   // Read one entry every cycle once the first one is seen
   always_ff @(posedge rclk) begin
+    if (rst) rdata <= '0;
     if (rst || restart || hold != 0) begin
       read_address <= '0;
       rvalid       <= 1'b0;
