@@ -1,0 +1,119 @@
+# Purlin link model
+
+The link model runs the Verilated logic of both dies, `purlin_tx` and `purlin_rx`, around 18 physical lanes and a forwarded clock whose analogue behaviour comes from the block characterisation at one corner. A host drives both register blocks through the training sequence, then sends random mission words and compares what the receiver delivers. At the end the model estimates each lane's error rate from a statistical eye.
+
+## Building and running
+
+```
+make -C model
+build/model/purlin_model --params FILE --scenario NAME [--far-params FILE] [--report FILE] [--trace FILE] [--bathtub FILE] [--seed N]
+```
+
+`make -C model` Verilates every `rtl/*.sv` once per die into `build/model/tx` and `build/model/rx`, and builds `build/model/purlin_model` and the equation test program `build/model/model_test`. It rebuilds when any RTL file or model source changes. A run takes 1 to 20 seconds.
+
+| option | meaning |
+|---|---|
+| `--params FILE` | characterisation parameters, the `params.txt` written by `benches/characterise.py` |
+| `--far-params FILE` | the far end of the drift walk, needed by `drift` only |
+| `--scenario NAME` | one of the scenarios below |
+| `--report FILE` | writes the figures as `name value` lines |
+| `--trace FILE` | writes a CSV of time, lane, trim, deskew code and flags for lanes 0, 3, 5, 7 and 9 every 0.1 µs |
+| `--bathtub FILE` | writes lane 0's log10 error rate against sampling phase |
+| `--seed N` | seeds the lane stimuli, divider phases, noise and jitter (default 1) |
+
+An unknown scenario, a missing or garbled parameter file, or `drift` without `--far-params` stops the model with exit code 2. A scenario that runs to the end exits with 0 and counts its failed assertions in the `failures` figure, and each failed assertion prints a line starting `model: FAIL` with what it expected and what it saw.
+
+`python3 model/plot.py --trace FILE --output trace.png` draws a training trace and `python3 model/plot.py --bathtub FILE --output bathtub.png` a bathtub. Each plot names the run that made it in its title.
+
+## Scenarios
+
+Every scenario starts from the same stimuli. Physical lanes 1 to 17 get a skew of 20 ps rms, a preamp mismatch of 15 mV rms and a residue of 4.5 mV rms at each slicer input, all from the seed. Physical lane 0 has none of them, because it is the twin of the transistor lane.
+
+| scenario | what changes | what it asserts |
+|---|---|---|
+| `normal` | nothing | LINK_UP, no lane flagged, zero errors over 4000 words a lane, training within 20 µs |
+| `repair` | lane 5 stuck at 0 | lane 5 flagged and mapped out, every lane in use trained and clean |
+| `calfail` | lane 9 offset +90 mV, beyond the trim range | lane 9 flagged with CAL_FAIL and mapped out, link clean |
+| `slicer_gap` | lane 3 slicer residues 4 mV apart input-referred, lane 7 residues ±20 mV | lane 3 trains with both slicers inside the window, lane 7 flagged CAL_OPPOSITE at code 64 |
+| `skew` | lanes 1 to 17 skewed across one UI | each lane's trained code within 2 codes of the eye centre the model computes, no NO_COMPLETE_RUN |
+| `slip` | lanes 1 to 16 delayed by 0 to 15 whole bits | link clean and slips consistent with each lane's delay, then a second run with logical lanes 2 and 3 swapped in the transmitter map must end in WRONG_LANE or FAILED |
+| `align` | lane p's divider always restarts at phase p mod 4 | every lane delivers its word in the same cycle, seen through rx_data at one latency |
+| `deadclock` | no forwarded clock | CLOCK_DEAD and FAILED within 20 µs, registers still readable |
+| `opposite` | transmitter rail +5% (pulse and vmid), receiver rail -5% (ladder) | link clean with vmid, and reports what the ladder threshold leaves |
+| `drift` | lane 5 stuck and lane 9 beyond trim, so both spares carry data; every parameter walks linearly to `--far-params` over 100 µs in service, then holds 10 µs | zero errors with tracking on |
+
+The model's eye centre for `skew` is the middle of the lowest run of codes, scanned every 0.1 code, at which both slicers see an open eye without noise at their own thresholds. That is the run the logic's rule should find.
+
+## Equations
+
+**Transmitter.** The TX logic's `ser_d` is captured on every clk250 rising edge. Chunk bit k of the capture leaves from serialiser input `d` named by the bit-order table, and its slot starts 3500 ps + 500 ps × k after the capture. ck1g rises with every clk250 rise and every 1 ns after it, and the forwarded clock pad crosses vmid `clock_pad_ps` after each ck1g rise.
+
+**Channel.** The pad of physical lane p is
+
+    v_p(t) = pulse_low_mv + Σ_n b_n · pulse(t - slot_n - skew_p)
+
+where `pulse` is read from `pulse_mv` by linear interpolation, starting `pulse_start_ps` after the slot start in steps of `pulse_step_ps`, and is zero outside the samples. A stuck lane stays at `pulse_low_mv`.
+
+**Receiver input.** In mission mode the input is v_p - vmid_mv, or v_p - vref_mv while REFSEL is set. With `cal` set it is +2 × vref_step_mv straight and -2 × vref_step_mv swapped.
+
+**Slicers.** Slicer k of lane p decides 1 when
+
+    input - (preamp_offset_mv[trim] + mismatch_p + residue_k / preamp_gain) + noise > 0
+
+The noise is Gaussian with σ = sqrt(preamp_noise² + (slicer noise / preamp_gain)²).
+
+**Clock path.** fclk rises `clock_rx_ps` after each pad crossing. Lane p's even slicer samples the pad at fclk + deskew_sclk_ps(code) - front_end_ps and its odd slicer at fclk + deskew_sclk_b_ps(code) - front_end_ps, each interpolated over `deskew_codes`, with the code read from the logic's `deskew_en` at the fclk edge. The model checks that `deskew_en` is a thermometer of `deskew_code`.
+
+**Deserialisers.** The even deserialiser holds the decisions of the last four sclk rises before the lclk edge, the odd one those of the last four sclk_b rises, q0 the oldest. lclk rises `div4_ps` after every fourth sclk rise. When `lane_rst` falls the divider restarts at a random one of the four sclk phases. At each lclk rise the logic samples the old words and then the new ones appear. rclk250 is fclk divided by four at a random fixed phase, also `div4_ps` late. The receiver's local clk125 is a separate oscillator of 8001.3 ps with a random phase.
+
+**Replica.** The replica delay is `replica_ps` at `replica_code`. The rising-sampled flop reads 1 when the delayed fclk is high at the fclk rising edge, the falling-sampled flop when it is high at the falling edge, `clock_duty` of a period later. Both samples carry the assumed jitter, so a sample right at a transition is random.
+
+**Drift.** In `drift` every parameter is the linear blend of `--params` and `--far-params`, recomputed every 50 ns of the walk. The far pulse is resampled on the near pulse's grid.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| `training_us` | reset release to the host's first read of LINK_UP (to FAILED in `deadclock`) |
+| `log10_ber` | the worst lane in use, from its statistical eye |
+| `eye_height_mv`, `eye_width_ui` | lane 0's eye at the pad over one PRBS7 period, as `benches/measure.py` measures the transistor lane |
+| `margin_ps`, `margin_mv` | lane 0's distance from its final sampling instants to where its eye closes at its own threshold, and from that threshold to the nearest level, the worse of its two slicers |
+| `lane0_trim`, `lane0_deskew` | lane 0's final trim and deskew codes |
+| `lane0_deskew_trained` | lane 0's trained deskew code c0 |
+| `errors`, `bits` | mission bits compared after the common latency was found, and those that differed |
+| `timeouts_flagged` | lanes flagged with CAL_FAIL, at the end of the trim range or the step limit |
+| `failures` | failed assertions of the scenario |
+| `margin_mv_ladder`, `log10_ber_ladder` | `opposite` only: lane 0's margin and error rate had the ladder Vref been the threshold |
+
+The statistical eye takes each lane's final sampling instants. The decided bit at an instant is the one with the largest cursor there. Over the 127 PRBS7 patterns of the cursors, each pattern's distance from the slicer's threshold is divided by its total noise, sqrt(σ² + (slope × jitter)²) with the local slope of that pattern's waveform, and the lane's error rate is the mean of the Q function over the patterns and both slicers.
+
+## Noise and jitter assumed
+
+The characterisation gives the preamp's input-referred noise (`preamp_noise_uv`). Two figures are assumed and printed beside every result that uses them.
+
+| quantity | assumed value |
+|---|---|
+| slicer noise at the slicer input | 2.0 mV rms |
+| random jitter on every sampling instant and replica sample | 2.0 ps rms |
+
+## Where each parameter comes from
+
+| parameter | used for | source |
+|---|---|---|
+| `pulse_start_ps`, `pulse_step_ps`, `pulse_low_mv`, `pulse_mv` | every pad voltage, eye and error rate | the lane's driver, package and termination at the corner |
+| `vmid_mv` | mission threshold | the clock pad's mean |
+| `clock_pad_ps`, `clock_duty`, `clock_rx_ps` | fclk timing and replica sampling | the clock lane and clock receiver |
+| `deskew_codes`, `deskew_sclk_ps`, `deskew_sclk_b_ps` | each slicer's sampling instant | the lane-loaded deskew line |
+| `replica_codes`, `replica_ps` | replica flops | two replica lines in series |
+| `front_end_ps` | sampling instant on the pad's time base | the front end's delay to the slicer decision |
+| `div4_ps` | lclk and rclk250 timing | the divider |
+| `preamp_gain`, `preamp_offset_mv`, `preamp_noise_uv` | slicer decisions and noise | the preamp at code 64 and its offset at all 128 codes |
+| `vref_mv`, `vref_step_mv` | REFSEL threshold and calibration input | the reference ladder |
+| `ui_ps` | must be 500 | the plan |
+| `corner`, `process`, `temp_c`, `vdd_v`, `vddq_tx_v`, `vddq_rx_v`, `preamp_bandwidth_ghz` | printed and carried, not used in the equations | the corner |
+
+The model treats the front end as a pure delay. The slicers see the pad waveform itself, so the eye they decide on is the pad eye, which is wider than the eye at the preamp output.
+
+## Tests
+
+`tests/test_model.py` builds the model and its test program and checks the equations against known answers: pulse interpolation and superposition, the eye of a trapezoid pulse (80 mV high and 0.98 UI wide by hand), agreement with `benches/measure.py` on a PRBS7 waveform, the Q function, the error rate over the 127 PRBS7 patterns with and without jitter, and the deserialisers' bit order and lclk timing at all four divider phases. It also checks that garbled parameters, a missing file, an unknown scenario and `drift` without `--far-params` fail with exit code 2. `tests/cases/tt_hand.txt` and `tests/cases/tt_hand_far.txt` are hand-made inputs at plausible tt values, not characterisations.
