@@ -40,6 +40,10 @@ constexpr double kDriftStep = 50000;         // parameter update spacing in ps w
 // RX register map
 constexpr uint32_t kId = 0x000, kCtrl = 0x004, kStatus = 0x008, kTrainCycles = 0x00C, kFlagged = 0x010,
                    kReplica = 0x014, kLaneBase = 0x040, kCodesBase = 0x0C0, kMapBase = 0x100;
+
+// LANE_CODES 16 and 17 at 0x0C0 + 4p would overlap MAP 0 and 1, so the logic puts them at 0x140 and 0x144
+constexpr uint32_t kCodesSpareBase = 0x140;
+uint32_t codes_address(int p) { return p < 16 ? kCodesBase + 4 * p : kCodesSpareBase + 4 * (p - 16); }
 constexpr uint32_t kStart = 1u << 0, kRefsel = 1u << 1, kTrack = 1u << 2, kFramedReady = 1u << 3,
                    kMapWritten = 1u << 4;
 constexpr uint32_t kLinkUp = 1u << 5, kFailed = 1u << 6, kClockDead = 1u << 7, kWantFramed = 1u << 8,
@@ -644,7 +648,7 @@ void Link::finish_readback() {
     read(kReplica, &result_.replica);
     for (int p = 0; p < kLanes; ++p) {
         read(kLaneBase + 4 * p, &result_.lane[p]);
-        read(kCodesBase + 4 * p, &result_.codes[p]);
+        read(codes_address(p), &result_.codes[p]);
     }
     for (int k = 0; k < kLogical; ++k) read(kMapBase + 4 * k, &result_.map[k]);
     ops_.push_back({false, false, 0x000, 0, [this](uint32_t v, bool) { result_.tx_id = v; }});
