@@ -2,7 +2,8 @@
 
 // The rclk250 side divides by eight into a toggle that changes every four
 // rclk250 cycles (16 ns), so the local 125 MHz clock sees each change through
-// its synchroniser without aliasing. Each change seen counts four rclk250 cycles.
+// its synchroniser without aliasing. Each interval between two changes counts
+// four rclk250 cycles, so the first change only starts the count.
 module rx_clock_detect #(
   parameter int CLEAN_CYCLES = 64,    // rclk250 cycles before the data path leaves reset
   parameter int DEAD_CYCLES  = 256,   // local cycles without a change that mean a dead clock
@@ -39,7 +40,7 @@ module rx_clock_detect #(
       end else if (toggle_sync != last) begin
         quiet <= '0;
         if (!clean) changes <= changes + 6'd1;
-        if (!clean && changes == 6'(CHANGES - 1)) clean <= 1'b1;
+        if (!clean && changes == 6'(CHANGES)) clean <= 1'b1;
       end else begin
         // Restart the clean count after a long gap
         if (!dead) quiet <= quiet + 9'd1;

@@ -1,0 +1,183 @@
+// Deskew training bench
+
+// Each lane passes the PRBS check inside its own code windows. The first
+// training sweeps the whole range; the second stops early.
+`timescale 1ns / 1ps
+
+module tb_deskew_train;
+
+  localparam int LANES = 4;
+
+  logic               clk = 1'b0;
+  logic               rst_n = 1'b0;
+  logic               start = 1'b0;
+  logic [LANES-1:0]   skip = '0;
+  logic               meas_ack = 1'b0;
+  logic [LANES-1:0]   prbs_pass = '0;
+  logic               meas_request, done;
+  logic [2:0]         meas_command;
+  logic [7*LANES-1:0] code, first_pass, last_pass, trained_code;
+  logic [LANES-1:0]   lane_rst, no_run, no_complete_run;
+
+  rx_deskew_train #(.LANES(LANES)) dut (
+    .clk, .rst_n, .start, .skip, .meas_ack, .prbs_pass,
+    .track_enable (1'b0),
+    .track_target ('0),
+    .meas_request, .meas_command, .code, .lane_rst, .no_run, .no_complete_run,
+    .first_pass, .last_pass, .trained_code, .done
+  );
+
+  always #4 clk = !clk;
+
+  // Passing windows, two per lane, [low, high] inclusive, low > high for none
+  int low_a [LANES], high_a [LANES], low_b [LANES], high_b [LANES];
+
+  int errors = 0;
+  int measurements = 0;
+  int highest = 0;
+  bit restarted = 1'b0;
+  bit reset_seen = 1'b0;
+
+  function automatic int code_of(int p);
+    return int'(code[7*p +: 7]);
+  endfunction
+
+  function automatic bit passes(int p, int c);
+    return (c >= low_a[p] && c <= high_a[p]) || (c >= low_b[p] && c <= high_b[p]);
+  endfunction
+
+  // Answer each request, holding the codes still meanwhile
+  always @(posedge clk) begin
+    meas_ack <= 1'b0;
+    if (meas_request) begin
+      logic [7*LANES-1:0] held;
+      held = code;
+      if (meas_command == 3'd4) begin
+        if (!reset_seen) begin
+          $display("tb_deskew_train: FAIL FIFO restart before the divider reset");
+          errors++;
+        end
+        restarted = 1'b1;
+        repeat (3) @(posedge clk);
+      end else begin
+        measurements++;
+        repeat (10) @(posedge clk);
+        if (code != held) begin
+          $display("tb_deskew_train: FAIL codes moved during a measurement");
+          errors++;
+        end
+        for (int p = 0; p < LANES; p++) begin
+          prbs_pass[p] <= passes(p, code_of(p));
+          if (!skip[p] && code_of(p) > highest) highest = code_of(p);
+        end
+      end
+      meas_ack <= 1'b1;
+    end
+  end
+
+  // Check one step a cycle
+  logic [7*LANES-1:0] previous;
+
+  always @(posedge clk) begin
+    if (rst_n) begin
+      for (int p = 0; p < LANES; p++) begin
+        int delta;
+        delta = code_of(p) - int'(previous[7*p +: 7]);
+        if (delta > 1 || delta < -1) begin
+          $display("tb_deskew_train: FAIL lane %0d jumped by %0d", p, delta);
+          errors++;
+        end
+      end
+      if (lane_rst != '0) reset_seen = 1'b1;
+    end
+    previous <= code;
+  end
+
+  task automatic train();
+    measurements = 0;
+    highest      = 0;
+    restarted    = 1'b0;
+    reset_seen   = 1'b0;
+    @(posedge clk);
+    start <= 1'b1;
+    @(posedge clk);
+    start <= 1'b0;
+    @(posedge clk);
+    fork
+      wait (done);
+      begin
+        repeat (20000) @(posedge clk);
+        $display("tb_deskew_train: FAIL training never finished");
+        errors++;
+      end
+    join_any
+    disable fork;
+    @(posedge clk);
+    for (int p = 0; p < LANES; p++)
+      $display("tb_deskew_train: lane %0d code %0d trained %0d first %0d last %0d no_run %0d no_complete %0d",
+               p, code_of(p), trained_code[7*p +: 7], first_pass[7*p +: 7], last_pass[7*p +: 7],
+               no_run[p], no_complete_run[p]);
+    $display("tb_deskew_train: %0d measurements, highest code measured %0d", measurements, highest);
+    if (!restarted) begin
+      $display("tb_deskew_train: FAIL no FIFO restart");
+      errors++;
+    end
+  endtask
+
+  task automatic expect_lane(int p, int first, int last, int centre, bit none, bit incomplete);
+    if (int'(first_pass[7*p +: 7]) != first || int'(last_pass[7*p +: 7]) != last ||
+        int'(trained_code[7*p +: 7]) != centre || code_of(p) != centre ||
+        no_run[p] != none || no_complete_run[p] != incomplete) begin
+      $display("tb_deskew_train: FAIL lane %0d expected first %0d last %0d centre %0d no_run %0d no_complete %0d",
+               p, first, last, centre, none, incomplete);
+      errors++;
+    end
+  endtask
+
+  initial begin
+    repeat (3) @(posedge clk);
+    rst_n = 1'b1;
+
+    // Lane 0: a run touching code 0 is skipped for the complete run above it
+    low_a[0] = 0;  high_a[0] = 20;  low_b[0] = 61; high_b[0] = 99;
+    // Lane 1: the lowest complete run wins over a longer one above
+    low_a[1] = 31; high_a[1] = 51;  low_b[1] = 80; high_b[1] = 126;
+    // Lane 2: no complete run, so the longest run and the status bit
+    low_a[2] = 0;  high_a[2] = 40;  low_b[2] = 90; high_b[2] = 126;
+    // Lane 3: never passes
+    low_a[3] = 1;  high_a[3] = 0;   low_b[3] = 1;  high_b[3] = 0;
+    $display("tb_deskew_train: full sweep");
+    train();
+    expect_lane(0, 61, 99, 80, 1'b0, 1'b0);
+    expect_lane(1, 31, 51, 41, 1'b0, 1'b0);
+    expect_lane(2, 0, 40, 20, 1'b0, 1'b1);
+    expect_lane(3, 0, 0, code_of(3), 1'b1, 1'b0);
+    if (measurements != 64 + 2) begin
+      $display("tb_deskew_train: FAIL expected 66 measurements");
+      errors++;
+    end
+
+    // Every lane finds a complete run by code 42: the sweep stops there
+    low_a[0] = 10; high_a[0] = 30; low_b[0] = 1; high_b[0] = 0;
+    low_a[1] = 20; high_a[1] = 40; low_b[1] = 1; high_b[1] = 0;
+    low_a[2] = 6;  high_a[2] = 12; low_b[2] = 70; high_b[2] = 126;
+    skip = 4'b1000;
+    $display("tb_deskew_train: early stop");
+    train();
+    expect_lane(0, 10, 30, 20, 1'b0, 1'b0);
+    expect_lane(1, 20, 40, 30, 1'b0, 1'b0);
+    expect_lane(2, 6, 12, 9, 1'b0, 1'b0);
+    if (measurements != 22 + 2 || highest > 43) begin
+      $display("tb_deskew_train: FAIL sweep did not stop at code 42");
+      errors++;
+    end
+    if (no_run[3] || lane_rst[3]) begin
+      $display("tb_deskew_train: FAIL skipped lane took part");
+      errors++;
+    end
+
+    $display("tb_deskew_train: errors = %0d", errors);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,186 @@
+"""Receiver control logic tests: offset loop, deskew training, rescale, clock detector, top, reset test"""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+RESET_TEST = ROOT / "benches" / "reset_test.py"
+ERRORS = re.compile(r"^(tb_\w+): errors = (\d+)$", re.MULTILINE)
+UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
+
+
+def report(message):
+    print(f"test_rtl_control: {message}", flush=True)
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH, so this check cannot run"
+    return path
+
+
+def run(command, cwd=ROOT):
+    report("run " + " ".join(str(part) for part in command))
+    return subprocess.run([str(part) for part in command], cwd=cwd, capture_output=True, text=True)
+
+
+def copy_rtl(folder):
+    """Copy the design and its benches into folder and return the copy."""
+    copy = folder / "rtl"
+    shutil.copytree(RTL, copy)
+    return copy
+
+
+def patch(rtl, module, old, new):
+    """Plant a bug in the copy of one module."""
+    path = rtl / module
+    text = path.read_text()
+    assert old in text, f"{module} no longer holds the line the planted bug replaces"
+    path.write_text(text.replace(old, new, 1))
+
+
+def bench_errors(bench, modules, folder, rtl=RTL):
+    """Compile and run one bench and return its error count."""
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / f"{bench}.vvp"
+    result = run([tool("iverilog"), "-g2012", "-I", rtl, "-s", bench, "-o", output, rtl / "tb" / f"{bench}.sv"]
+                 + [rtl / module for module in modules])
+    assert result.returncode == 0, result.stdout + result.stderr
+    result = run([tool("vvp"), "-n", output])
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    found = ERRORS.search(result.stdout)
+    assert found and found.group(1) == bench, f"{bench} did not report its error count"
+    report(f"{bench}: errors = {found.group(2)}")
+    return int(found.group(2))
+
+
+def all_modules(rtl=RTL):
+    return [path.name for path in sorted(rtl.glob("*.sv"))]
+
+
+# Offset loop
+
+def test_offset_loop(tmp_path):
+    assert bench_errors("tb_offset_loop", ["rx_offset_loop.sv"], tmp_path) == 0
+
+
+def test_offset_loop_bench_catches_a_reversed_step(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_offset_loop.sv", "even_up || odd_up};", "even_down || odd_down};")
+    assert bench_errors("tb_offset_loop", ["rx_offset_loop.sv"], tmp_path, rtl) > 0
+
+
+def test_offset_loop_bench_catches_a_late_opposite_flag(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_offset_loop.sv", "(even_up && odd_down) || (even_down && odd_up)", "1'b0")
+    assert bench_errors("tb_offset_loop", ["rx_offset_loop.sv"], tmp_path, rtl) > 0
+
+
+# Deskew training
+
+def test_deskew_train(tmp_path):
+    assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path) == 0
+
+
+def test_deskew_bench_catches_a_run_at_the_bottom(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_deskew_train.sv", "if (!run_bottom[p] && !have_complete[p]) begin",
+          "if (!have_complete[p]) begin")
+    assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path, rtl) > 0
+
+
+def test_deskew_bench_catches_a_missing_status_bit(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_deskew_train.sv", "no_complete_run[p] <= 1'b1;\n                end else begin",
+          "no_complete_run[p] <= 1'b0;\n                end else begin")
+    assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path, rtl) > 0
+
+
+# Rescale
+
+def test_rescale(tmp_path):
+    assert bench_errors("tb_rescale", ["rx_rescale.sv"], tmp_path) == 0
+
+
+@pytest.mark.parametrize("old, new", [
+    ("product      = code_offset * span_now;", "product      = code_offset * span_trained;"),
+    ("quotient  <= magnitude + 16'(span_trained >>> 1);", "quotient  <= magnitude;"),
+])
+def test_rescale_bench_catches_a_wrong_formula(tmp_path, old, new):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_rescale.sv", old, new)
+    assert bench_errors("tb_rescale", ["rx_rescale.sv"], tmp_path, rtl) > 0
+
+
+# Clock detector
+
+def test_clock_detect(tmp_path):
+    assert bench_errors("tb_clock_detect", ["rx_clock_detect.sv", "rx_sync2.sv"], tmp_path) == 0
+
+
+def test_clock_detect_bench_catches_a_short_dead_count(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_clock_detect.sv", "DEAD_CYCLES  = 256", "DEAD_CYCLES  = 128")
+    assert bench_errors("tb_clock_detect", ["rx_clock_detect.sv", "rx_sync2.sv"], tmp_path, rtl) > 0
+
+
+def test_receiver_top_with_a_dead_clock(tmp_path):
+    assert bench_errors("tb_rx_dead_clock", all_modules(), tmp_path) == 0
+
+
+# Lint
+
+def test_receiver_top_lints_clean():
+    result = run([tool("verilator"), "--lint-only", "-Wall", "-y", RTL, "--top-module", "purlin_rx",
+                  RTL / "purlin_rx.sv"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "%Warning" not in result.stderr
+
+
+# Reset test
+
+def reset_test(rtl):
+    result = run([sys.executable, RESET_TEST, "--rtl", rtl, "--seed", "7"])
+    print(result.stdout)
+    return result
+
+
+def test_reset_test_leaves_no_unknown_output():
+    result = reset_test(RTL)
+    assert result.returncode == 0, result.stderr
+    found = UNKNOWN.search(result.stdout)
+    assert found, "the reset test printed no count"
+    assert int(found.group(1)) == 0
+
+
+def test_reset_test_catches_an_uninitialised_register(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_replica_track.sv", "      replica_code    <= '0;\n", "")
+    result = reset_test(rtl)
+    assert result.returncode == 0, result.stderr
+    found = UNKNOWN.search(result.stdout)
+    assert found, "the reset test printed no count"
+    assert int(found.group(1)) >= 7
+
+
+def test_reset_test_fails_without_a_top(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    (rtl / "purlin_tx.sv").unlink()
+    result = reset_test(rtl)
+    assert result.returncode != 0
+    assert "missing purlin_tx.sv" in result.stderr
+
+
+def test_reset_test_fails_on_a_compile_error(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_sync2.sv", "endmodule", "")
+    result = reset_test(rtl)
+    assert result.returncode != 0
+    assert "compile failed" in result.stderr
