@@ -65,6 +65,8 @@ module purlin_rx (
   logic                 replica_enable, replica_capture, tracking, target_valid;
   logic [1:0]           replica_sync;
   logic [6:0]           r, r_prime, r_trained, r_prime_trained;
+  logic [6:0]           fine_run;
+  logic [7:0]           replica_span;
   logic [3:0]           state, timeout_state;
   logic                 busy, link_up, failed, clock_dead_flag, want_framed, want_map;
   logic                 too_many_bad, timeout;
@@ -218,6 +220,7 @@ module purlin_rx (
     .skip            (cal_fail | cal_opposite),
     .meas_ack        (meas_ack),
     .prbs_pass       (prbs_pass),
+    .fine_run        (fine_run),
     .track_enable    (tracking && target_valid),
     .track_target    (track_target),
     .meas_request    (deskew_request),
@@ -262,6 +265,13 @@ module purlin_rx (
     .logical_of   (repair_logical),
     .too_many_bad (repair_too_many)
   );
+
+  // Step deskew by single codes once a run is 0.75 UI long. R' - R is half a
+  // period of two lines in series, so one UI is 2(R' - R) lane codes. An
+  // unlocked replica falls back to 30 codes, 0.75 UI at the typical step.
+  assign replica_span = {1'b0, r_prime} - {1'b0, r};
+  assign fine_run     = r_prime <= r ? 7'd30 :
+                        replica_span > 8'd84 ? 7'd126 : 7'(replica_span + (replica_span >> 1));
 
   // Replica lock and tracking
   rx_sync2 #(.WIDTH(2)) u_replica_sync (

@@ -3,6 +3,10 @@
 // Codes move one step a cycle toward their targets, never in a jump, because
 // switching many loads at once squeezes the clock half period. A measurement is
 // only requested once every lane sits at its target.
+// Each lane sweeps on its own codes: every second code, but every code while its
+// current run is between fine_run and 1.5 fine_run codes long (0.75 to 1.1 UI),
+// so that a fail band between two eyes only one code wide cannot hide between
+// two tested codes. A lane stops once it has a complete run or has tested 126.
 module rx_deskew_train #(
   parameter int LANES = 18
 ) (
@@ -12,6 +16,7 @@ module rx_deskew_train #(
   input  logic [LANES-1:0]   skip,              // flagged lanes take no part
   input  logic               meas_ack,
   input  logic [LANES-1:0]   prbs_pass,
+  input  logic [6:0]         fine_run,          // run length in codes after which a lane steps by one
   input  logic               track_enable,
   input  logic [7*LANES-1:0] track_target,
   output logic               meas_request,
@@ -36,7 +41,8 @@ module rx_deskew_train #(
   } state_t;
 
   state_t           state;
-  logic [6:0]       point;
+  logic [6:0]       point  [LANES];
+  logic [LANES-1:0] finished;
   logic [3:0]       timer;
   logic [6:0]       now    [LANES];
   logic [6:0]       target [LANES];
@@ -53,13 +59,26 @@ module rx_deskew_train #(
   logic [6:0]       longest_last  [LANES];
   logic [LANES-1:0] refining;
 
-  logic             all_at_target, all_complete;
+  logic             all_at_target, all_complete, all_finished;
   logic [LANES-1:0] longer, open_longer;
+  logic [6:0]       next_point [LANES];
+  logic [7:0]       run_length [LANES];
+  logic [7:0]       fine_limit;
+
+  assign fine_limit = {1'b0, fine_run} + {2'b00, fine_run[6:1]};
 
   always_comb begin
     all_at_target = 1'b1;
     all_complete  = 1'b1;
+    all_finished  = 1'b1;
     for (int p = 0; p < LANES; p++) begin
+      if (!finished[p] && !have_complete[p] && point[p] != TOP_CODE) all_finished = 1'b0;
+      // Step by one code where the next eye may begin
+      run_length[p] = {1'b0, point[p] - run_first[p]};
+      if (in_run[p] && run_length[p] >= {1'b0, fine_run} && run_length[p] < fine_limit)
+        next_point[p] = point[p] + 7'd1;
+      else if (point[p] >= TOP_CODE - 7'd2)                 next_point[p] = TOP_CODE;
+      else                                                  next_point[p] = point[p] + 7'd2;
       if (now[p] != target[p]) all_at_target = 1'b0;
       if (!skip[p] && !have_complete[p]) all_complete = 1'b0;
       // Compare the current run with the longest so far
@@ -75,7 +94,7 @@ module rx_deskew_train #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state           <= IDLE;
-      point           <= '0;
+      finished        <= '0;
       timer           <= '0;
       meas_request    <= 1'b0;
       meas_command    <= COMMAND_PRBS;
@@ -90,6 +109,7 @@ module rx_deskew_train #(
       refining        <= '0;
       for (int p = 0; p < LANES; p++) begin
         now[p]            <= '0;
+        point[p]          <= '0;
         target[p]         <= '0;
         first[p]          <= '0;
         last[p]           <= '0;
@@ -112,7 +132,7 @@ module rx_deskew_train #(
 
       if (start) begin
         state           <= SWEEP_MOVE;
-        point           <= '0;
+        finished        <= skip;
         lane_rst        <= '0;
         no_run          <= '0;
         no_complete_run <= '0;
@@ -122,6 +142,7 @@ module rx_deskew_train #(
         have_complete   <= '0;
         have_longest    <= '0;
         for (int p = 0; p < LANES; p++) begin
+          point[p] <= '0;
           if (!skip[p]) target[p] <= '0;
           first[p] <= '0;
           last[p]  <= '0;
@@ -138,14 +159,14 @@ module rx_deskew_train #(
           end
           SWEEP_WAIT: if (meas_ack) begin
             for (int p = 0; p < LANES; p++) begin
-              if (!skip[p]) begin
+              if (!finished[p]) begin
                 if (prbs_pass[p]) begin
                   if (!in_run[p]) begin
                     in_run[p]     <= 1'b1;
-                    run_first[p]  <= point;
-                    run_bottom[p] <= point == 7'd0;
+                    run_first[p]  <= point[p];
+                    run_bottom[p] <= point[p] == 7'd0;
                   end
-                  run_last[p] <= point;
+                  run_last[p] <= point[p];
                 end else if (in_run[p]) begin
                   // Close a run that ended at a fail
                   in_run[p] <= 1'b0;
@@ -165,11 +186,19 @@ module rx_deskew_train #(
             state <= SWEEP_NEXT;
           end
           SWEEP_NEXT: begin
-            if (all_complete || point == TOP_CODE) begin
+            if (all_complete || all_finished) begin
               state <= CHOOSE;
             end else begin
-              point <= point + 7'd2;
-              for (int p = 0; p < LANES; p++) if (!skip[p]) target[p] <= point + 7'd2;
+              for (int p = 0; p < LANES; p++) begin
+                if (!finished[p]) begin
+                  if (have_complete[p] || point[p] == TOP_CODE) begin
+                    finished[p] <= 1'b1;
+                  end else begin
+                    point[p]  <= next_point[p];
+                    target[p] <= next_point[p];
+                  end
+                end
+              end
               state <= SWEEP_MOVE;
             end
           end

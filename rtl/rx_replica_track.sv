@@ -3,13 +3,22 @@
 // The replica code visits the probe points one step a cycle. At each probe it
 // waits SETTLE_CYCLES for the line, the asynchronous sampling flop and the
 // synchroniser, then reads one sample.
-//   R   lowest code whose rising-sampled flop reads 1 above a code reading 0
+//   R   lowest code from LOW_CODE up whose rising-sampled flop reads 1 above a
+//       code reading 0
 //   R'  next such code above R for the falling-sampled flop
-// Once locked, each point moves by one code toward its transition: up when
-// the point reads 0, down when the code below it already reads 1.
+// R starts at least LOW_CODE codes above code 0 so that the insertion delay can
+// grow in service without pushing the transition out of the range.
+// Once locked, the loop probes R, R - 1, R', R' - 1 in turn for VOTES rounds.
+// A point moves up one code when it read 0 in every round, and down one code
+// when the code below it read 1 in every round. A transition whose sample
+// flickers therefore holds still instead of dithering, which would move every
+// lane through the rescale. A round takes about 70 cycles, so a point follows
+// drift at about one code in 1,100 cycles (9 us).
 module rx_replica_track #(
   parameter int LANES         = 18,
-  parameter int SETTLE_CYCLES = 6
+  parameter int SETTLE_CYCLES = 6,
+  parameter int LOW_CODE      = 15,
+  parameter int VOTES         = 16
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -31,12 +40,17 @@ module rx_replica_track #(
   typedef enum logic [1:0] {IDLE, MOVE, SETTLE, DECIDE} state_t;
   typedef enum logic [2:0] {ACQUIRE_RISE, ACQUIRE_FALL, PROBE_R, PROBE_BELOW_R, PROBE_P, PROBE_BELOW_P} step_t;
 
+  localparam logic [4:0] ALL = 5'(VOTES);
+
   state_t     state;
   step_t      step;
   logic [6:0] probe;
   logic [3:0] wait_count;
   logic       previous, previous_valid, sample, locked;
+  logic [4:0] round;
+  logic [4:0] ones_r, ones_below_r, ones_p, ones_below_p, ones_below_p_now;
 
+  assign ones_below_p_now = ones_below_p + {4'd0, sample};
   assign sample = (step == ACQUIRE_FALL || step == PROBE_P || step == PROBE_BELOW_P) ? fall_sync : rise_sync;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -49,6 +63,11 @@ module rx_replica_track #(
       previous_valid  <= 1'b0;
       replica_code    <= '0;
       locked          <= 1'b0;
+      round           <= '0;
+      ones_r          <= '0;
+      ones_below_r    <= '0;
+      ones_p          <= '0;
+      ones_below_p    <= '0;
       r               <= '0;
       r_prime         <= '0;
       r_trained       <= '0;
@@ -67,7 +86,7 @@ module rx_replica_track #(
         case (state)
           IDLE: begin
             step           <= ACQUIRE_RISE;
-            probe          <= '0;
+            probe          <= 7'(LOW_CODE - 1);
             previous_valid <= 1'b0;
             state          <= MOVE;
           end
@@ -91,61 +110,64 @@ module rx_replica_track #(
                 if (previous_valid && !previous && sample) begin
                   previous_valid <= 1'b0;
                   if (step == ACQUIRE_RISE) begin
-                    r    <= probe;
-                    step <= ACQUIRE_FALL;
+                    r     <= probe;
+                    step  <= ACQUIRE_FALL;
+                    probe <= probe;
                   end else begin
-                    r_prime <= probe;
-                    locked  <= 1'b1;
-                    step    <= PROBE_R;
+                    r_prime      <= probe;
+                    locked       <= 1'b1;
+                    step         <= PROBE_R;
+                    probe        <= r;
+                    round        <= '0;
+                    ones_r       <= '0;
+                    ones_below_r <= '0;
+                    ones_p       <= '0;
+                    ones_below_p <= '0;
                   end
-                  probe <= step == ACQUIRE_RISE ? probe + 7'd1 : r;
                 end else if (probe == 7'd127) begin
                   previous_valid <= 1'b0;
                   step           <= ACQUIRE_RISE;
-                  probe          <= '0;
+                  probe          <= 7'(LOW_CODE - 1);
                 end else begin
                   previous       <= sample;
                   previous_valid <= 1'b1;
                   probe          <= probe + 7'd1;
                 end
               end
-              // Hold R on its transition
+              // Count the samples at each point and below it
               PROBE_R: begin
-                if (!sample && r + 7'd1 < r_prime) begin
-                  r     <= r + 7'd1;
-                  step  <= PROBE_P;
-                  probe <= r_prime;
-                end else if (sample && r != 7'd0) begin
-                  step  <= PROBE_BELOW_R;
-                  probe <= r - 7'd1;
-                end else begin
-                  step  <= PROBE_P;
-                  probe <= r_prime;
-                end
+                ones_r <= ones_r + {4'd0, sample};
+                step   <= PROBE_BELOW_R;
+                probe  <= r - 7'd1;
               end
               PROBE_BELOW_R: begin
-                if (sample) r <= r - 7'd1;
-                step  <= PROBE_P;
-                probe <= r_prime;
+                ones_below_r <= ones_below_r + {4'd0, sample};
+                step         <= PROBE_P;
+                probe        <= r_prime;
               end
-              // Hold R' on its transition
               PROBE_P: begin
-                if (!sample && r_prime != 7'd127) begin
-                  r_prime <= r_prime + 7'd1;
-                  step    <= PROBE_R;
-                  probe   <= r;
-                end else if (sample && r_prime - 7'd1 > r) begin
-                  step  <= PROBE_BELOW_P;
-                  probe <= r_prime - 7'd1;
-                end else begin
-                  step  <= PROBE_R;
-                  probe <= r;
-                end
+                ones_p <= ones_p + {4'd0, sample};
+                step   <= PROBE_BELOW_P;
+                probe  <= r_prime - 7'd1;
               end
               PROBE_BELOW_P: begin
-                if (sample) r_prime <= r_prime - 7'd1;
                 step  <= PROBE_R;
                 probe <= r;
+                if (round == 5'(VOTES - 1)) begin
+                  // Nudge each point one code toward its transition
+                  round        <= '0;
+                  ones_r       <= '0;
+                  ones_below_r <= '0;
+                  ones_p       <= '0;
+                  ones_below_p <= '0;
+                  if (ones_r == 5'd0 && r + 7'd2 < r_prime)               r <= r + 7'd1;
+                  else if (ones_below_r == ALL && r > 7'd1)                r <= r - 7'd1;
+                  if (ones_p == 5'd0 && r_prime != 7'd127)                 r_prime <= r_prime + 7'd1;
+                  else if (ones_below_p_now == ALL && r_prime > r + 7'd2)  r_prime <= r_prime - 7'd1;
+                end else begin
+                  round        <= round + 5'd1;
+                  ones_below_p <= ones_below_p_now;
+                end
               end
               default: step <= ACQUIRE_RISE;
             endcase

@@ -103,6 +103,12 @@ def test_deskew_bench_catches_a_missing_status_bit(tmp_path):
     assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path, rtl) > 0
 
 
+def test_deskew_bench_catches_a_hidden_fail_band(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_deskew_train.sv", "next_point[p] = point[p] + 7'd1;", "next_point[p] = point[p] + 7'd2;")
+    assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path, rtl) > 0
+
+
 # Rescale
 
 def test_rescale(tmp_path):
@@ -117,6 +123,25 @@ def test_rescale_bench_catches_a_wrong_formula(tmp_path, old, new):
     rtl = copy_rtl(tmp_path)
     patch(rtl, "rx_rescale.sv", old, new)
     assert bench_errors("tb_rescale", ["rx_rescale.sv"], tmp_path, rtl) > 0
+
+
+# Replica lock
+
+REPLICA = ["rx_replica_track.sv", "rx_rescale.sv"]
+
+
+def test_replica_track(tmp_path):
+    assert bench_errors("tb_replica_track", REPLICA, tmp_path) == 0
+
+
+@pytest.mark.parametrize("old, new", [
+    ("parameter int LOW_CODE      = 15", "parameter int LOW_CODE      = 1"),
+    ("parameter int VOTES         = 16", "parameter int VOTES         = 1"),
+])
+def test_replica_bench_catches_a_low_lock_or_dither(tmp_path, old, new):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_replica_track.sv", old, new)
+    assert bench_errors("tb_replica_track", REPLICA, tmp_path, rtl) > 0
 
 
 # Clock detector

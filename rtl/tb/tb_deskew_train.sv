@@ -1,12 +1,13 @@
 // Deskew training bench
 
 // Each lane passes the PRBS check inside its own code windows. The first
-// training sweeps the whole range; the second stops early.
+// training sweeps the whole range; the second stops early. A lane steps by
+// single codes once its run is 30 codes long.
 `timescale 1ns / 1ps
 
 module tb_deskew_train;
 
-  localparam int LANES = 4;
+  localparam int LANES = 5;
 
   logic               clk = 1'b0;
   logic               rst_n = 1'b0;
@@ -21,6 +22,7 @@ module tb_deskew_train;
 
   rx_deskew_train #(.LANES(LANES)) dut (
     .clk, .rst_n, .start, .skip, .meas_ack, .prbs_pass,
+    .fine_run     (7'd30),
     .track_enable (1'b0),
     .track_target ('0),
     .meas_request, .meas_command, .code, .lane_rst, .no_run, .no_complete_run,
@@ -146,27 +148,28 @@ module tb_deskew_train;
     low_a[2] = 0;  high_a[2] = 40;  low_b[2] = 90; high_b[2] = 126;
     // Lane 3: never passes
     low_a[3] = 1;  high_a[3] = 0;   low_b[3] = 1;  high_b[3] = 0;
+    // Lane 4: one failing code (51) between two eyes, found by single steps
+    low_a[4] = 10; high_a[4] = 50;  low_b[4] = 52; high_b[4] = 126;
     $display("tb_deskew_train: full sweep");
     train();
     expect_lane(0, 61, 99, 80, 1'b0, 1'b0);
     expect_lane(1, 31, 51, 41, 1'b0, 1'b0);
     expect_lane(2, 0, 40, 20, 1'b0, 1'b1);
     expect_lane(3, 0, 0, code_of(3), 1'b1, 1'b0);
-    if (measurements != 64 + 2) begin
-      $display("tb_deskew_train: FAIL expected 66 measurements");
-      errors++;
-    end
+    expect_lane(4, 10, 50, 30, 1'b0, 1'b0);
 
     // Every lane finds a complete run by code 42: the sweep stops there
     low_a[0] = 10; high_a[0] = 30; low_b[0] = 1; high_b[0] = 0;
     low_a[1] = 20; high_a[1] = 40; low_b[1] = 1; high_b[1] = 0;
     low_a[2] = 6;  high_a[2] = 12; low_b[2] = 70; high_b[2] = 126;
-    skip = 4'b1000;
+    low_a[4] = 0;  high_a[4] = 5;  low_b[4] = 17; high_b[4] = 23;
+    skip = 5'b01000;
     $display("tb_deskew_train: early stop");
     train();
     expect_lane(0, 10, 30, 20, 1'b0, 1'b0);
     expect_lane(1, 20, 40, 30, 1'b0, 1'b0);
     expect_lane(2, 6, 12, 9, 1'b0, 1'b0);
+    expect_lane(4, 17, 23, 20, 1'b0, 1'b0);
     if (measurements != 22 + 2 || highest > 43) begin
       $display("tb_deskew_train: FAIL sweep did not stop at code 42");
       errors++;

@@ -1,0 +1,105 @@
+// Replica lock bench
+
+// The replica output is fclk delayed by insertion + 25 ps a code (two lines in
+// series at 12.5 ps). A flop on fclk rising reads 1 when the delay modulo the
+// 1000 ps period lies in (500, 1000]; one on fclk falling when it lies in
+// (0, 500]. Within 5 ps of a transition both read at random. R must lock at
+// the first rising transition from code 15, R' at the next falling one, hold
+// still under the flicker, and follow a growing insertion delay.
+`timescale 1ns / 1ps
+
+module tb_replica_track;
+
+  localparam int LANES = 2;
+
+  logic               clk = 1'b0;
+  logic               rst_n;
+  logic               enable = 1'b0, capture = 1'b0, track = 1'b0;
+  logic               rise_sync = 1'b0, fall_sync = 1'b0;
+  logic [7*LANES-1:0] trained_code;
+  logic [6:0]         replica_code, r, r_prime, r_trained, r_prime_trained;
+  logic [7*LANES-1:0] target;
+  logic               target_valid;
+
+  rx_replica_track #(.LANES(LANES)) dut (
+    .clk, .rst_n, .enable, .capture, .track, .rise_sync, .fall_sync, .trained_code,
+    .replica_code, .r, .r_prime, .r_trained, .r_prime_trained, .target, .target_valid
+  );
+
+  always #4 clk = !clk;
+
+  int insertion_ps = 1210;
+  int errors = 0;
+
+  // Sample the replica at its present code
+  always @(posedge clk) begin
+    int delay, phase;
+    delay = insertion_ps + 25 * int'(replica_code);
+    phase = delay % 1000;
+    rise_sync <= (phase > 495 && phase < 505) || (phase > 995 || phase < 5) ? 1'($urandom) : phase > 500;
+    fall_sync <= (phase > 495 && phase < 505) || (phase > 995 || phase < 5) ? 1'($urandom) : phase > 0 && phase <= 500;
+  end
+
+  // Count moves of R and R' once locked
+  int moves = 0;
+  bit counting = 1'b0;
+  logic [6:0] last_r, last_r_prime;
+
+  always @(posedge clk) begin
+    if (counting && (r != last_r || r_prime != last_r_prime)) moves++;
+    last_r       <= r;
+    last_r_prime <= r_prime;
+  end
+
+  initial begin
+    rst_n = 1'b0;
+    trained_code = {7'd80, 7'd40};
+    repeat (3) @(posedge clk);
+    rst_n = 1'b1;
+
+    // Lock: transitions at delay 2500 (code 51.6) and 3000 (code 71.6)
+    $display("tb_replica_track: locking with 1210 ps insertion");
+    enable <= 1'b1;
+    repeat (3000) @(posedge clk);
+    $display("tb_replica_track: R %0d R' %0d", r, r_prime);
+    if (r != 7'd52 || r_prime != 7'd72) begin
+      $display("tb_replica_track: FAIL expected R 52 and R' 72");
+      errors++;
+    end
+    capture <= 1'b1;
+    @(posedge clk);
+    capture <= 1'b0;
+
+    // Flicker at the transition: hold still
+    $display("tb_replica_track: flicker at the transition");
+    insertion_ps = 1200;
+    counting = 1'b1;
+    repeat (20000) @(posedge clk);
+    counting = 1'b0;
+    $display("tb_replica_track: R %0d R' %0d, %0d moves", r, r_prime, moves);
+    if (moves > 0 || r != 7'd52 || r_prime != 7'd72) begin
+      $display("tb_replica_track: FAIL points moved under flicker");
+      errors++;
+    end
+
+    // Insertion delay grows by 150 ps: transitions move down six codes
+    $display("tb_replica_track: insertion grows to 1360 ps");
+    insertion_ps = 1360;
+    track <= 1'b1;
+    repeat (40000) @(posedge clk);
+    $display("tb_replica_track: R %0d R' %0d, lanes at %0d and %0d", r, r_prime, target[6:0], target[13:7]);
+    if (r != 7'd46 || r_prime != 7'd66) begin
+      $display("tb_replica_track: FAIL expected R 46 and R' 66");
+      errors++;
+    end
+    // c = R + (c0 - R0)(R' - R)/(R'0 - R0) with an unchanged span: c0 - 6
+    if (!target_valid || target[6:0] != 7'd34 || target[13:7] != 7'd74) begin
+      $display("tb_replica_track: FAIL expected lane targets 34 and 74");
+      errors++;
+    end
+
+    $display("tb_replica_track: errors = %0d", errors);
+    $finish;
+  end
+
+endmodule
