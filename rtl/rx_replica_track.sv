@@ -12,8 +12,8 @@
 // A point moves up one code when it read 0 in every round, and down one code
 // when the code below it read 1 in every round. A transition whose sample
 // flickers therefore holds still instead of dithering, which would move every
-// lane through the rescale. A round takes about 70 cycles, so a point follows
-// drift at about one code in 1,100 cycles (9 us).
+// lane through the rescale. A round takes about 75 cycles, so a point follows
+// drift at about one code in 1,200 cycles (10 us).
 module rx_replica_track #(
   parameter int LANES         = 18,
   parameter int SETTLE_CYCLES = 6,

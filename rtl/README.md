@@ -1,6 +1,74 @@
 # Purlin logic
 
-The logic is synthesisable SystemVerilog, one plain module a file. It builds with Icarus 13 (`iverilog -g2012 -I rtl`), lints clean with Verilator 5 (`--lint-only -Wall`) and reads into Yosys with `read_slang`. This section covers the data path: the bit order, the transmit die and the receive lane that `purlin_rx` instantiates once for each physical lane.
+The logic is synthesisable SystemVerilog, one plain module a file. It builds with Icarus 13 (`iverilog -g2012 -I rtl`), lints clean with Verilator 5 (`--lint-only -Wall`) and reads into Yosys with `read_slang`. This guide gives the two tops and their registers, then the data path (the bit order, the transmit die and the receive lane that `purlin_rx` instantiates once for each physical lane), then the receiver's training control.
+
+## The two tops
+
+You build the transmit die from `purlin_tx` and the receive die from `purlin_rx`. Every clock is a plain input port. There is no clock gating, no `initial` block and no delay in the design, so Verilator and Icarus see the same logic. Each reset input is asserted asynchronously and released through a two-flop synchroniser in each clock domain.
+
+### purlin_tx
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| `clk125` | in | 1 | word clock |
+| `clk250` | in | 1 | chunk clock, rising edges aligned with `clk125` rising |
+| `rst_n` | in | 1 | reset, active low |
+| `psel`, `penable`, `pwrite` | in | 1 each | APB control |
+| `paddr` | in | 12 | APB byte address |
+| `pwdata` | in | 32 | APB write data |
+| `prdata` | out | 32 | APB read data |
+| `pready`, `pslverr` | out | 1 each | always ready, error on an unmapped address |
+| `tx_data` | in | 256 | logical lane k at [16k +: 16], on `clk125` |
+| `ser_d` | out | 144 | physical lane p at [8p +: 8] = d0..d7, on `clk250` |
+
+### purlin_rx
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| `clk125` | in | 1 | the die's local clock, which runs the control and the registers |
+| `rst_n` | in | 1 | power-on reset, active low |
+| `rclk250` | in | 1 | forwarded clock divided by four, which runs the data path |
+| `lclk` | in | 18 | each lane's divided slicer clock, FIFO write side only |
+| `deser_even`, `deser_odd` | in | 72 each | lane p at [4p +: 4] = q0..q3 |
+| `trim` | out | 126 | offset trim, lane p at [7p +: 7] |
+| `deskew_en` | out | 2286 | thermometer, lane p at [127p +: 127], en[i] = (i < code) |
+| `deskew_code` | out | 126 | the same codes in binary, lane p at [7p +: 7] |
+| `lane_rst` | out | 18 | each lane's div4 reset, active high |
+| `cal`, `swap`, `refsel` | out | 1 each | receiver input mode for the whole slice |
+| `replica_code` | out | 7 | code of both series replica lines |
+| `replica_rise`, `replica_fall` | in | 1 each | replica output sampled on fclk and on its complement, asynchronous |
+| `rx_data` | out | 256 | logical lane k at [16k +: 16], on `rclk250` |
+| `rx_valid` | out | 1 | one `rclk250` cycle in two while the link is up |
+| `psel` .. `pslverr` | | | APB, as on `purlin_tx` |
+
+### Transmit registers
+
+| address | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x000 | ID | RO | 0x50524C54 | |
+| 0x004 | CTRL | RW | 0x1 | [1:0] MODE: 0 mission data, 1 PRBS7 on every lane, 2 framed pattern |
+| 0x100 + 4k | MAP k (k = 0..15) | RW | k | [4:0] physical lane that carries logical lane k |
+
+### Receive registers
+
+Every register answers with zero wait states. An unmapped address, or one whose two low bits are not zero, sets `pslverr`. Writes to read-only registers are ignored.
+
+| address | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x000 | ID | RO | 0x50524C52 | |
+| 0x004 | CTRL | RW | 0x4 | bit0 START, bit1 REFSEL, bit2 TRACK, bit3 FRAMED_READY, bit4 MAP_WRITTEN |
+| 0x008 | STATUS | RO | 0 | [3:0] STATE, bit4 BUSY, bit5 LINK_UP, bit6 FAILED, bit7 CLOCK_DEAD, bit8 WANT_FRAMED, bit9 WANT_MAP, bit10 TOO_MANY_BAD, bit11 TIMEOUT, [15:12] state that timed out |
+| 0x00C | TRAIN_CYCLES | RO | 0 | local cycles from START to LINK_UP or FAILED |
+| 0x010 | FLAGGED | RO | 0 | [17:0] physical lanes mapped out |
+| 0x014 | REPLICA | RO | 0 | [6:0] R, [14:8] R', [22:16] R0, [30:24] R'0 |
+| 0x040 + 4p | LANE p (p = 0..17) | RO | 0 | [6:0] trim, [14:8] deskew code now, [19:16] slip, [21:20] word delay, bit24 CAL_FAIL, bit25 CAL_OPPOSITE, bit26 NO_RUN, bit27 NO_COMPLETE_RUN, bit28 FRAME_FAIL, bit29 WRONG_LANE, bit30 TRAINED |
+| 0x0C0 + 4p | LANE_CODES p (p = 0..15) | RO | 0 | [6:0] trained code c0, [14:8] first passing code, [22:16] last passing code, [28:24] received lane number |
+| 0x100 + 4k | MAP k (k = 0..15) | RO | k | [4:0] physical lane that carries logical lane k |
+| 0x140, 0x144 | LANE_CODES 16, 17 | RO | 0 | as LANE_CODES p |
+
+The plan puts LANE_CODES p at 0x0C0 + 4p for all 18 lanes, but for lanes 16 and 17 that is 0x100 and 0x104, the addresses of MAP 0 and MAP 1. MAP keeps its addresses, which match the transmitter's, and you read the two spares' LANE_CODES at 0x140 and 0x144.
+
+CAL_FAIL means the trim reached code 0 or 127 or took 40 steps. TRAINED is set for each lane in use while the link is up. After a retrain the registers show the new training.
 
 ## Bit order
 
@@ -82,6 +150,72 @@ The gearbox keeps the last four chunks as a 32-bit stream in time order, whose t
 | FRAME | 24 words | 57th or 58th |
 | SEARCH | 9 words | 27th or 28th |
 
+## Receiver control
+
+The control runs on the local `clk125`, so a dead forwarded clock cannot stop it. It talks to the data path through one toggle handshake. A request carries a command, 0 to 3 for a CAL, PRBS, FRAME or SEARCH measurement in every lane and 4 for a restart of every lane FIFO. The data path pulses `meas_start`, waits until every lane shows `meas_done` and toggles the acknowledge back. Each toggle crosses through a two-flop synchroniser, and the results stay stable until the next request, so the control reads them after the acknowledge without synchronising them. A measurement takes 16 local cycles from request to acknowledge on average. Slip, word delay, the expected lane number and the map cross as static settings, because the control changes them only between measurements and every measurement waits 8 `rclk250` cycles first.
+
+| module | what it does |
+|---|---|
+| `rx_sync2`, `rx_reset_sync` | two-flop synchroniser, reset synchroniser |
+| `rx_clock_detect` | forwarded-clock detector on the local clock |
+| `rx_handshake` | request and acknowledge toggles between the two domains |
+| `rx_offset_loop` | offset trim of every lane |
+| `rx_deskew_train` | deskew sweep, run choice, ramp, divider and FIFO restart, and tracking steps in service |
+| `rx_replica_track` | replica lock at R and R', with `rx_rescale` |
+| `rx_rescale` | each lane's tracking code, one lane at a time through a shared divider |
+| `rx_align` | marker search, slip, framed checks and word delays |
+| `rx_repair` | shift repair map |
+| `rx_sequencer` | training states and time-outs |
+| `rx_registers` | APB registers |
+
+### Training sequence
+
+You set START in CTRL to train, and clear it and set it again to retrain. The sequencer walks through the states below. Each state from CLOCK to RECHECK has its own time-out in local cycles, and when it runs out, TIMEOUT and FAILED are set and STATUS[15:12] records the state. A dead clock in any state sets CLOCK_DEAD and FAILED.
+
+| STATE | name | what happens | ends when | time-out |
+|---|---|---|---|---|
+| 0 | IDLE | data path in reset, `lane_rst` high | START is set | none |
+| 1 | CLOCK | counts `rclk250` through a divide-by-eight toggle | 64 clean cycles, then 8 cycles for the data path to leave reset and restart its FIFOs | 1,024 |
+| 2 | TRIM | `cal` = 1, offset loop, replica lock starts | every lane done or flagged | 4,096 |
+| 3 | DESKEW | `cal` = 0, sweep, refine, ramp, `lane_rst`, FIFO restart | every lane restarted | 8,192 |
+| 4 | WAIT_FRAMED | WANT_FRAMED | you set FRAMED_READY | 65,535 |
+| 5 | ALIGN | search, framed check, word delays, confirm | alignment done | 2,048 |
+| 6 | REPAIR | map latched, WANT_MAP, or TOO_MANY_BAD and FAILED | you set MAP_WRITTEN | 65,535 |
+| 7 | RECHECK | alignment again on the lanes in use with their logical numbers | every lane in use passes, or FAILED | 2,048 |
+| 8 | LINK_UP | `rx_valid`, tracking while TRACK is set | START is cleared | none |
+| 9 | FAILED | registers keep the results | START is cleared | none |
+
+**Clock.** The data path counts `rclk250` into a three-bit divider whose top bit changes every 16 ns. The local clock samples it through a synchroniser and counts the intervals between changes. Sixteen intervals in a row, none longer than 7 local cycles, make 64 clean cycles. The first change only starts the count, because the interval before it may be partial. No change for 256 local cycles is a dead clock.
+
+**Trim.** Every lane starts at code 64. The loop takes a CAL measurement with `swap` = 0 and one with `swap` = 1, then decides each lane. When both majorities of a slicer are 0 the offset is too positive and the code goes up, and when both are 1 it goes down. When both slicers read different majorities the lane is done. When one slicer wants up and the other down, the lane gets CAL_OPPOSITE at once. Otherwise the lane steps for the saturated slicer by 4 codes, and by 1 code after any reversal. Reaching code 0 or 127, or needing a 41st step, sets CAL_FAIL. Flagged lanes keep their code.
+
+**Deskew.** Codes move one code a cycle toward their targets, and a measurement starts only when every lane sits at its target. Each lane sweeps its own codes from 0, testing every second code, and every code while its current run is 0.75 to 1.1 UI long, so that a fail band between two eyes one code wide cannot hide between two tested codes. The control takes one UI as 2(R' - R) lane codes from the replica, or 40 codes when the replica is not locked. A lane stops once it has a complete run (it starts after a fail and ends at a fail, so it touches neither end) or has tested code 126, and the sweep ends when every lane has stopped. Each lane then takes its lowest complete run, or else its longest run with NO_COMPLETE_RUN, or NO_RUN and a flag when nothing passed. One measurement tests every lane's code below its first pass and one tests the code above its last pass. Each lane ramps to (first + last) / 2, its `lane_rst` is held for 4 cycles, and 8 cycles later every FIFO restarts.
+
+**Alignment.** A SEARCH gives each lane its slip. A FRAME check with word delay 0 flags FRAME_FAIL or WRONG_LANE and gives the word cycle of each lane's marker. The control picks the latest of those cycles that lies at most three words after every other, delays each lane by the difference, and a second FRAME check confirms that every marker now comes out in that one cycle. In ALIGN every lane expects its physical number, and in RECHECK each lane in use expects its logical number and the word delays are worked out again, so markers still leave in one word cycle after repair. A failure in RECHECK flags the lane and ends in FAILED, so a wrong transmitter map cannot reach LINK_UP.
+
+**Repair.** Logical lanes 0 to 15 take the unflagged physical lanes in order. More than two flagged lanes set TOO_MANY_BAD and FAILED. `rx_data` then carries logical lane k from physical lane MAP k.
+
+### Tracking
+
+The replica lock starts with TRIM. The replica code moves one step a cycle between probe points, waits 6 cycles at each and reads one sample. R is the first code from 15 up where the rising-sampled flop reads 1 above a code that reads 0, and R' is the next code above R where the falling-sampled flop does the same. Starting at 15 leaves room for the insertion delay to grow in service. Once locked, the loop probes R, R - 1, R' and R' - 1 for 16 rounds and moves a point by one code only when all 16 samples agree, so a point whose sample flickers holds still instead of moving every lane. A round takes about 75 cycles, so a point follows drift at about one code in 1,200 cycles (10 us). R0 and R'0 are taken when deskew training ends, or zeros when the replica never locked.
+
+In LINK_UP with TRACK set, each lane steps one code a cycle toward c = R + (c0 - R0)(R' - R)/(R'0 - R0), rounded half away from zero and clamped to 0..126. One divider serves all lanes, 18 cycles a lane. When R'0 is not above R0 every lane stays at c0.
+
+### Training time
+
+The figures below are local cycles at 8 ns. Measured in a full run with random data: 40 cycles in CLOCK, and 1,535 cycles for a DESKEW that tests all 64 even codes.
+
+| step | typical | worst case |
+|---|---|---|
+| CLOCK | 45 | 45 |
+| TRIM, 2 measurements of 16 cycles and a decision a step | 20 steps, 750 | 40 steps, 1,520 |
+| DESKEW sweep, about 24 cycles a code | 40 codes, 960 | 64 even codes and three fine stretches, 2,100 |
+| refinement, ramp to the centre, restart | 150 | 250 |
+| ALIGN and RECHECK, 3 measurements each | 200 | 220 |
+| total without the host's replies | 2,100 (17 us) | 4,100 (33 us) |
+
+The worst case needs a lane that creeps the whole 40 trim steps and a lane that finds no complete run, both of which end in a flag. A slice whose lanes all train normally stays near the typical figure.
+
 ## Tests
 
 `tests/test_rtl_datapath.py` compiles the benches in `rtl/tb/` with Icarus, runs them, lints both tops with Verilator and reads them into Yosys.
@@ -95,3 +229,18 @@ The gearbox keeps the last four chunks as a 32-bit stream in time order, whose t
 | `tb_round_trip` | `purlin_tx` through a bit-serial serialiser, slicer and deserialiser model to `rx_lane`, at 16 channel offsets: the marker at every slip, frames at every word delay, a slip one bit off, wrong lane numbers, PRBS7 and single flipped bits |
 
 The round trip's serialiser and deserialiser models follow the circuits, not the table, so a regenerated table with two rows swapped makes it fail, and the tests show that for whole rows and for single columns.
+
+`tests/test_rtl_control.py` runs the control benches with Icarus. Each bench prints its progress and `errors = N`, and for each one the test also plants a bug in a copy of the module and checks that the bench then reports errors.
+
+| bench | what it checks | planted bug it catches |
+|---|---|---|
+| `tb_offset_loop` | behavioural slicers, decision = (input - offset(code)) > 0, residues 4 mV apart in both orders: every step's direction, strides of 4 then 1 after a reversal, both slicers end inside; opposite saturation flagged by the first decision; code 0 and 127 flagged | reversed step, late opposite flag |
+| `tb_deskew_train` | a run touching code 0 skipped, the lowest complete run taken, the longest run with NO_COMPLETE_RUN, NO_RUN, a one-code fail band, refined edges, one step a cycle, codes still during measurements, early stop at code 42, a skipped lane | bottom run accepted, missing status bit, no single steps |
+| `tb_rescale` | the formula in both orders (span grown and shrunk, c0 above and below R0), halves, clamps, an unlocked replica, 200 random cases | factors swapped, no rounding |
+| `tb_replica_track` | lock at the first transition from code 15, no movement under a flickering sample, R and R' and the lane targets following a 150 ps growth | lock from code 1, no vote |
+| `tb_clock_detect` | clean after 64 to 80 `rclk250` cycles, dead 256 local cycles after the last edge, dead from the start, a slow clock neither clean nor dead | dead count of 128 |
+| `tb_rx_dead_clock` | `purlin_rx` with no forwarded clock: ID and reset values, `pslverr`, FAILED with CLOCK_DEAD after 257 cycles, back to IDLE | |
+
+`python3 benches/reset_test.py [--seed N] [--cycles N]` compiles `purlin_rx` and `purlin_tx` with `rtl/tb/tb_reset.sv`. The bench holds reset with every input unknown, runs the clocks with seeded random inputs, releases reset, runs 400 local cycles and counts every output bit of both tops that is still x or z. The script prints `unknown_outputs = N` and exits with 1 when the compile or the run fails. The design gives 0, and a copy with the reset of `replica_code` removed gives 7 or more, which `tests/test_rtl_control.py` checks.
+
+Icarus prints "sorry: constant selects in always_* processes are not fully supported" for some of the control modules. The note only says that those processes wake on every bit of the vector, which changes nothing in the result.
