@@ -1,0 +1,1056 @@
+#!/usr/bin/env python3
+"""Link model characterisation"""
+
+import argparse
+import concurrent.futures
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import measure  # noqa: E402
+from run_deck import SPICEINIT  # noqa: E402
+
+UI = 500e-12
+PERIOD = 1e-9
+WORD = 4e-9
+EDGE = 40e-12
+SOURCE_OHMS = 100
+CODES = 127
+TRIM_CODE = 64
+STEP = 10e-12
+TOP_LEVELS = ["wires", "serialiser", "lane_tx", "lane_rx", "clock_rx"]
+CELLS = ["ser_flop", "ser_mux2", "mux2_hr", "sst_driver", "pad_esd", "term50", "vref_ladder", "vmid_filter",
+         "rx_input", "preamp", "slicer", "clk_rx", "div4", "deskew_line", "deser4"]
+BIT_ORDER = ROOT / "tables" / "bit_order.csv"
+
+# Pulse response
+PULSE_WORDS = 6
+PULSE_FIRST_BIT = 4
+PULSE_CURSORS = 16
+PULSE_PRE_CURSORS = 1
+PULSE_STEP = 10e-12
+PULSE_RESIDUAL_LIMIT = 3e-3
+CAPTURE_OFFSET = 3.5e-9
+
+# Clock lane
+CLOCK_MEAN_STOP = 14e-9
+CLOCK_MEAN_WINDOW = 8e-9
+CLOCK_PATH_STOP = 16e-9
+CLOCK_SETTLE = 8e-9
+RESET_END = 6e-9
+
+# Deskew lines, started from a clock with pulse 2 missing as a marker
+DESKEW_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 126]
+REPLICA_CODES = [0, 42, 84, 126]
+MARKER_PULSE = 2
+CLOCK_START = 0.2e-9
+LINE_DELAY_BOUND = 1.6e-9
+CODE_DELAY_BOUND = 26e-12
+LATE_PERIODS = 3
+
+# Front end timing
+FRONT_STEP = 50e-3
+FRONT_EDGE = 3.5e-9
+FRONT_STOP = 4.2e-9
+FRONT_READ = 0.4e-9
+FRONT_EARLY = 600e-12
+FRONT_LATE = 200e-12
+FRONT_POINTS = 3
+FRONT_TOLERANCE = 1e-12
+
+# Preamp
+OFFSET_SWEEP = 0.09
+OFFSET_SWEEP_STEP = 3e-3
+NOISE_START = 1e6
+NOISE_STOP = 20e9
+
+KEYS = ["corner", "process", "temp_c", "vdd_v", "vddq_tx_v", "vddq_rx_v", "ui_ps", "pulse_start_ps",
+        "pulse_step_ps", "pulse_low_mv", "pulse_mv", "vmid_mv", "clock_pad_ps", "clock_duty", "clock_rx_ps",
+        "deskew_codes", "deskew_sclk_ps", "deskew_sclk_b_ps", "replica_codes", "replica_ps", "front_end_ps",
+        "div4_ps", "preamp_gain", "preamp_bandwidth_ghz", "preamp_offset_mv", "preamp_noise_uv", "vref_mv",
+        "vref_step_mv"]
+NAMES = {"corner", "process"}
+LISTS = {"pulse_mv", "deskew_codes", "deskew_sclk_ps", "deskew_sclk_b_ps", "replica_codes", "replica_ps",
+         "preamp_offset_mv"}
+HEADER_LINES = {
+    "temp": r"^[ \t]*\.temp[ \t]+(\S+)[ \t]*$",
+    "vdd": r"^[ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*(\S+)[ \t]*$",
+    "vddq_tx": r"^[ \t]*\.param[ \t]+vddq_tx[ \t]*=[ \t]*(\S+)[ \t]*$",
+    "vddq_rx": r"^[ \t]*\.param[ \t]+vddq_rx[ \t]*=[ \t]*(\S+)[ \t]*$",
+}
+
+PRINT_LOCK = threading.Lock()
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def say(message):
+    with PRINT_LOCK:
+        print(f"characterise: {message}", flush=True)
+
+
+# Header and netlist
+
+def header_settings(text):
+    """Return temp, vdd, vddq_tx and vddq_rx from a corner header, refusing one that lacks a line."""
+    settings = {}
+    for name, pattern in HEADER_LINES.items():
+        found = re.findall(pattern, text, re.M | re.I)
+        if len(found) != 1:
+            raise CharacteriseError(f"the header holds {len(found)} {name} lines, expected one")
+        try:
+            settings[name] = float(found[0])
+        except ValueError:
+            raise CharacteriseError(f"the header's {name} value {found[0]!r} is not a number") from None
+    process = re.findall(r"corners/(\w+?)(?:_mm)?\.spice", text)
+    if process:
+        settings["process"] = process[0]
+    first = text.splitlines()[0].strip() if text.strip() else ""
+    if re.fullmatch(r"\*\s*\w+", first):
+        settings["corner"] = first[1:].strip()
+    return settings
+
+
+def rewrite_header(text, temp=None, vdd=None, vddq_tx=None, vddq_rx=None):
+    """Return the header with its .temp and supply .param lines replaced by the values given."""
+    header_settings(text)
+    values = {"temp": temp, "vdd": vdd, "vddq_tx": vddq_tx, "vddq_rx": vddq_rx}
+    for name, value in values.items():
+        if value is None:
+            continue
+        line = f".temp {value:g}" if name == "temp" else f".param {name}={value:g}"
+        text = re.sub(HEADER_LINES[name], line, text, count=1, flags=re.M | re.I)
+    return text
+
+
+def check_inputs(header, netlist):
+    """Refuse a header or cell netlist that is missing or cannot serve the decks."""
+    header, netlist = Path(header), Path(netlist)
+    for label, path in (("header", header), ("netlist", netlist)):
+        if not path.is_file():
+            raise CharacteriseError(f"the {label} {path} is not a file")
+    try:
+        header_text = header.read_text()
+        netlist_text = netlist.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacteriseError(f"cannot read the header or netlist ({error})") from None
+    if not re.search(r"^\s*\.(include|lib)\s", header_text, re.M | re.I):
+        raise CharacteriseError(f"the header {header} includes no kit models")
+    found = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+    missing = [cell for cell in CELLS if cell not in found]
+    if missing:
+        raise CharacteriseError(f"the netlist {netlist} defines no subcircuit {', '.join(missing)}")
+    return dict(header_settings(header_text), path=header.resolve())
+
+
+def bit_order(path=BIT_ORDER):
+    """Return the serialiser input that carries each bit of a chunk, bit 0 first in time."""
+    path = Path(path)
+    if not path.is_file():
+        return [f"d{index}" for index in range(8)]
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    try:
+        order = {int(row["bit"]): row["serialiser_input"].strip() for row in rows}
+    except (KeyError, ValueError, AttributeError):
+        raise CharacteriseError(f"{path} lacks integer bit and serialiser_input columns") from None
+    inputs = [order.get(index) for index in range(8)]
+    if sorted(order) != list(range(8)) or sorted(inputs) != [f"d{index}" for index in range(8)]:
+        raise CharacteriseError(f"{path} does not map bits 0 to 7 onto d0 to d7 once each")
+    return inputs
+
+
+# Params file
+
+def format_value(value):
+    if isinstance(value, str):
+        return value
+    return f"{value:.6g}"
+
+
+def write_params(path, params, comments=()):
+    """Write every key of the model's params file, one a line."""
+    missing = [key for key in KEYS if key not in params]
+    unknown = [key for key in params if key not in KEYS]
+    if missing or unknown:
+        raise CharacteriseError(f"params lack {missing} or hold unknown {unknown}")
+    lines = [f"# {comment}" for comment in comments]
+    for key in KEYS:
+        value = params[key]
+        values = value if key in LISTS else [value]
+        lines.append(f"{key} " + " ".join(format_value(item) for item in values))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def read_params(path):
+    """Read a params file, refusing a missing, unknown, repeated or garbled key."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacteriseError(f"cannot read params file {path} ({error})") from None
+    params = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        key, *words = line.split()
+        where = f"{path} line {number}"
+        if key not in KEYS:
+            raise CharacteriseError(f"{where}: unknown key {key!r}")
+        if key in params:
+            raise CharacteriseError(f"{where}: {key} given twice")
+        if not words:
+            raise CharacteriseError(f"{where}: {key} has no value")
+        if key in NAMES:
+            if len(words) != 1:
+                raise CharacteriseError(f"{where}: {key} takes one name")
+            params[key] = words[0]
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise CharacteriseError(f"{where}: {key} holds a value that is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise CharacteriseError(f"{where}: {key} holds a non-finite value")
+        if key not in LISTS and len(values) != 1:
+            raise CharacteriseError(f"{where}: {key} takes one value, got {len(values)}")
+        params[key] = values if key in LISTS else values[0]
+    missing = [key for key in KEYS if key not in params]
+    if missing:
+        raise CharacteriseError(f"{path}: missing {', '.join(missing)}")
+
+    # Check the lengths that the model relies on
+    lengths = {
+        "deskew_sclk_ps": len(params["deskew_codes"]),
+        "deskew_sclk_b_ps": len(params["deskew_codes"]),
+        "replica_ps": len(params["replica_codes"]),
+        "preamp_offset_mv": CODES + 1,
+    }
+    for key, length in lengths.items():
+        if len(params[key]) != length:
+            raise CharacteriseError(f"{path}: {key} holds {len(params[key])} values, expected {length}")
+    if params["deskew_codes"][0] != 0 or params["deskew_codes"][-1] != CODES - 1:
+        raise CharacteriseError(f"{path}: deskew_codes must run from 0 to {CODES - 1}")
+    if params["pulse_step_ps"] <= 0 or len(params["pulse_mv"]) * params["pulse_step_ps"] < 14 * params["ui_ps"]:
+        raise CharacteriseError(f"{path}: pulse_mv covers less than 14 UI")
+    return params
+
+
+# Sources, as the lane bench drives its deck
+
+def pwl(times, levels):
+    points = " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, levels))
+    return f"pwl({points})"
+
+
+def data_source(name, word_bits, vdd):
+    """Drive one serialiser input: a new word each 4 ns, changing 2 ns after each ck250 rise."""
+    times, levels = [0.0], [vdd * word_bits[0]]
+    for index in range(1, len(word_bits)):
+        change = 2e-9 + (index - 1) * WORD
+        times += [change, change + EDGE]
+        levels += [vdd * word_bits[index - 1], vdd * word_bits[index]]
+    return (f"v_{name} {name}_source 0 {pwl(times, levels)}\n"
+            f"r_{name} {name}_source {name} {SOURCE_OHMS}\n")
+
+
+def clock_source(name, period, vdd):
+    return (f"v_{name} {name}_source 0 pulse(0 {vdd} 0 {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})\n"
+            f"r_{name} {name}_source {name} {SOURCE_OHMS}\n")
+
+
+def thermometer(code, high):
+    """Tie the first code of the 127 deskew enables to high and the rest to ground, 16 to a line."""
+    return "\n+ ".join(" ".join(high if index < code else "0" for index in range(begin, min(begin + 16, CODES)))
+                       for begin in range(0, CODES, 16))
+
+
+# Simulation
+
+@dataclass
+class Result:
+    name: str
+    folder: Path
+    log: str
+    seconds: float
+
+
+def simulate(folder, name, text):
+    """Run one ngspice deck in its own folder and return its log and CPU seconds."""
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    (run / "deck.sp").write_text(text)
+    with open(run / "ngspice.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = (run / "ngspice.log").read_text(errors="replace")
+    seconds = usage.ru_utime + usage.ru_stime
+    problems = [line for line in log.splitlines()
+                if re.search(r"error|aborted|timestep too small|singular matrix", line, re.I)]
+    if process.returncode != 0 or problems:
+        detail = "; ".join(problems[-3:]) or f"exit code {process.returncode}"
+        raise CharacteriseError(f"ngspice failed in run {name}: {detail} (log in {run / 'ngspice.log'})")
+    say(f"run {name} took {seconds:.1f} CPU s")
+    return Result(name, run, log, seconds)
+
+
+def preamble(title, settings):
+    lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
+    lines += [f".include {ROOT / 'spice' / 'top' / (name + '.spice')}" for name in TOP_LEVELS]
+    lines.append(f".include {ROOT / 'channel' / 'package.spice'}")
+    return lines
+
+
+def transient(stop, vectors, output="out.txt", step=STEP):
+    return [".option method=gear", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+            f"tran {step:.3g} {stop:.6g}", f"wrdata {output} {' '.join(vectors)}", "quit", ".endc", ".end"]
+
+
+def trim_nodes(code, high):
+    return " ".join(high if (code >> bit) & 1 else "0" for bit in range(6, -1, -1))
+
+
+def echoed(log, name):
+    """Return the number that a deck echoed as 'name = value'."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise CharacteriseError(f"the run did not report {name}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise CharacteriseError(f"the run reported {name} as {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise CharacteriseError(f"the run reported {name} as {found[0]}")
+    return value
+
+
+def read_table(path, count):
+    """Read an ngspice wrdata table of any scale, returning its columns."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines()[1:] if line.strip()]
+        data = np.array(rows, dtype=float)
+    except (OSError, ValueError) as error:
+        raise CharacteriseError(f"cannot read {path} ({error})") from None
+    if data.ndim != 2 or data.shape[1] != count or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise CharacteriseError(f"{path} is not a table of {count} finite columns")
+    return data.T
+
+
+def check(value, low, high, label, unit=""):
+    if not low <= value <= high:
+        raise CharacteriseError(f"{label} of {value:.4g}{unit} is implausible (expected {low:g} to {high:g}{unit})")
+    return value
+
+
+# Pulse response
+
+@dataclass
+class PulseFit:
+    start: float
+    step: float
+    low: float
+    pulse: np.ndarray
+    residual: float
+    pre_cursor: float
+    low_spread: float
+
+
+def fit_pulse(time, voltage, bits, origin, first, last, ui=UI, step=PULSE_STEP, cursors=PULSE_CURSORS,
+              pre=PULSE_PRE_CURSORS, history=None):
+    """Fit the waveform at each phase of the UI as a constant plus the cursors of the recent bits.
+
+    Bit n's slot starts at origin + n ui. Pulse sample j lies j step after a bit's slot start.
+    With history set, every bit before the first is taken to have that value."""
+    time = measure._time_base(time)
+    voltage = measure._signal(voltage, time, "voltage")
+    bits = measure._bits(bits, "bits")
+    per_ui = int(round(ui / step))
+    if abs(per_ui * step - ui) > 1e-15 or per_ui < 1:
+        raise CharacteriseError("the pulse step must divide the UI")
+    if history is None and first < cursors - 1:
+        raise CharacteriseError(f"bit {first} has fewer than {cursors - 1} bits before it")
+    if first < 0 or last + pre >= bits.size or last - first + 1 < 2 * (cursors + pre + 1):
+        raise CharacteriseError(f"bits {first} to {last} leave too few equations for {cursors + pre} cursors")
+    rows = np.arange(first, last + 1)
+    padded = np.concatenate((np.full(cursors, 0 if history is None else history), bits))
+
+    # Build the bit matrix, newest bit first
+    shifts = np.arange(-pre, cursors)
+    design = np.column_stack([np.ones(rows.size)] +
+                             [padded[rows - shift + cursors] for shift in shifts]).astype(float)
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise CharacteriseError("the bit pattern cannot separate the cursors")
+
+    pulse = np.zeros(cursors * per_ui)
+    lows, errors, pre_cursors = [], [], [0.0]
+    for phase in range(per_ui):
+        moments = origin + rows * ui + phase * step
+        if moments[0] < time[0] or moments[-1] > time[-1]:
+            raise CharacteriseError("the fitted bits reach outside the waveform")
+        target = np.interp(moments, time, voltage)
+        solution, _, _, _ = np.linalg.lstsq(design, target, rcond=None)
+        errors.append(target - design @ solution)
+        lows.append(solution[0])
+        pre_cursors += list(solution[1:1 + pre])
+        pulse[phase + per_ui * np.arange(cursors)] = solution[1 + pre:]
+    residual = float(np.sqrt(np.mean(np.concatenate(errors) ** 2)))
+    return PulseFit(start=0.0, step=step, low=float(np.mean(lows)), pulse=pulse, residual=residual,
+                    pre_cursor=float(np.max(np.abs(pre_cursors))), low_spread=float(np.ptp(lows)))
+
+
+def stream_bits():
+    return measure.prbs7(PULSE_WORDS * 8)
+
+
+def data_sources(bits, vdd, order):
+    """Drive the serialiser inputs as the lane bench does, bit k of each chunk on its input."""
+    words = np.asarray(bits).reshape(-1, 8)
+    return "".join(data_source(name, words[:, index], vdd) for index, name in enumerate(order))
+
+
+def pulse_deck(settings, bits, order):
+    vdd = settings["vdd"]
+    lines = preamble(f"Purlin pulse response at {settings['corner']}", settings)
+    lines += ["v_tx_vdd tx_vdd 0 {vdd}", "v_tx_vddq tx_vddq 0 {vddq_tx}", "v_rx_vdd rx_vdd 0 {vdd}",
+              "v_rx_vddq rx_vddq 0 {vddq_rx}", "v_vmid vmid 0 {vddq_tx/4}"]
+    sources = clock_source("ck250", 4e-9, vdd) + clock_source("ck500", 2e-9, vdd)
+    sources += clock_source("ck1g", 1e-9, vdd) + data_sources(bits, vdd, order)
+    lines.append(sources.rstrip())
+
+    # Transmitter, package and the receiver front end in mission mode with its slicers idle
+    lines += ["xtx d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck500 ck1g tx_pad tx_vddq tx_vdd 0 lane_tx",
+              "xpackage tx_pad rx_pad 0 package"]
+    lines += front_end_lines("", "rx_pad", "clock_high", "0", "rx_vdd")
+    lines += ["v_clock_high clock_high 0 {vdd}",
+              "xesd rx_pad rx_vdd 0 pad_esd", "xterm rx_pad 0 term50", "cpad rx_pad 0 {c_pad_metal}",
+              "xladder vref vref_hi vref_lo rx_vddq 0 vref_ladder"]
+    stop = CAPTURE_OFFSET + len(bits) * UI + UI
+    lines += transient(stop, ["v(rx_pad)"])
+    return "\n".join(lines) + "\n", stop
+
+
+def front_end_lines(suffix, pad, clock, clock_b, supply):
+    """Return rx_input, the preamp at code 64 and both slicers with the lane's wire loads."""
+    s = suffix
+    return [f"xinput{s} {pad} vmid vref vref_hi vref_lo 0 0 0 inp{s} inn{s} {supply} 0 rx_input",
+            f"xpreamp{s} inp{s} inn{s} {trim_nodes(TRIM_CODE, supply)} outp{s} outn{s} {supply} 0 preamp",
+            f"xeven{s} outp{s} outn{s} {clock} qe{s} qe_b{s} {supply} 0 slicer",
+            f"xodd{s} outp{s} outn{s} {clock_b} qo{s} qo_b{s} {supply} 0 slicer",
+            f"cinp{s} inp{s} 0 {{c_rx_input}}", f"cinn{s} inn{s} 0 {{c_rx_input}}",
+            f"coutp{s} outp{s} 0 {{c_preamp_out}}", f"coutn{s} outn{s} 0 {{c_preamp_out}}",
+            f"cqe{s} qe{s} 0 {{c_slicer_out}}", f"cqo{s} qo{s} 0 {{c_slicer_out}}"]
+
+
+def pulse_response(settings, folder, order):
+    bits = stream_bits()
+    text, _ = pulse_deck(settings, bits, order)
+    result = simulate(folder, "pulse", text)
+    wave = measure.read_wrdata(result.folder / "out.txt", ["v(rx_pad)"])
+    last = len(bits) - PULSE_PRE_CURSORS - 1
+    fit = fit_pulse(wave["time"], wave["v(rx_pad)"], bits, CAPTURE_OFFSET, PULSE_FIRST_BIT, last, history=0)
+    peak = float(np.max(fit.pulse))
+    say(f"pulse fit over bits {PULSE_FIRST_BIT} to {last}: rms residual {fit.residual * 1e3:.2f} mV, "
+        f"low {fit.low * 1e3:.1f} mV (spread {fit.low_spread * 1e3:.2f} mV), peak {peak * 1e3:.1f} mV at "
+        f"{np.argmax(fit.pulse) * PULSE_STEP * 1e12:.0f} ps, largest pre-cursor {fit.pre_cursor * 1e3:.2f} mV")
+    if fit.residual > PULSE_RESIDUAL_LIMIT:
+        raise CharacteriseError(f"the pulse fit leaves {fit.residual * 1e3:.2f} mV rms, more than "
+                                f"{PULSE_RESIDUAL_LIMIT * 1e3:.0f} mV")
+    if fit.pre_cursor > 0.05 * peak:
+        raise CharacteriseError(f"the pad answers a bit {fit.pre_cursor * 1e3:.1f} mV before its slot starts, "
+                                "so the stream's time base is wrong")
+    check(peak * 1e3, 30, 500, "the pulse peak", " mV")
+    check(fit.low * 1e3, -50, 100, "the pad low level", " mV")
+    return fit, result.seconds
+
+
+def step_shape(pulse, per_ui):
+    """Return the normalised step response built from a pulse response, and its 50% sample time."""
+    pulse = np.asarray(pulse, dtype=float)
+    step = np.array([pulse[index::-per_ui].sum() for index in range(pulse.size)])
+    if step[-1] <= 0:
+        raise CharacteriseError("the pulse response gives a step that never rises")
+    step = step / step[-1]
+    above = np.flatnonzero(step >= 0.5)
+    if above.size == 0 or above[0] == 0:
+        raise CharacteriseError("the step shape never crosses its middle")
+    index = above[0]
+    half = index - 1 + (0.5 - step[index - 1]) / (step[index] - step[index - 1])
+    return step, half
+
+
+# Clock lane
+
+def clock_source_marked(name, vdd, stop):
+    """Drive a 1 GHz clock through the source resistance with one pulse left out as a marker."""
+    times, levels = [0.0], [0.0]
+    pulse = 0
+    while CLOCK_START + pulse * PERIOD < stop:
+        if pulse != MARKER_PULSE:
+            rise = CLOCK_START + pulse * PERIOD
+            times += [rise, rise + EDGE, rise + PERIOD / 2, rise + PERIOD / 2 + EDGE]
+            levels += [0.0, vdd, vdd, 0.0]
+        pulse += 1
+    return (f"v_{name} {name}_source 0 {pwl(times, levels)}\n"
+            f"r_{name} {name}_source {name} {SOURCE_OHMS}")
+
+
+def marker_time():
+    return CLOCK_START + MARKER_PULSE * PERIOD
+
+
+def clock_tx_lines():
+    return ["v_txclk_vdd txclk_vdd 0 {vdd}", "v_txclk_vddq txclk_vddq 0 {vddq_tx}",
+            "xtx_clock ck1g_clock tx_clock_pad txclk_vddq txclk_vdd 0 clock_tx",
+            "xpackage_clock tx_clock_pad rx_clock_pad 0 package"]
+
+
+def clock_mean(settings, folder):
+    """Return the clock pad's mean over whole periods, the settled vmid."""
+    vdd = settings["vdd"]
+    guess = settings["vddq_tx"] / 4
+    lines = preamble(f"Purlin clock pad mean at {settings['corner']}", settings)
+    lines += clock_tx_lines() + [clock_source("ck1g_clock", PERIOD, vdd).rstrip(),
+                                 "v_rxclk_vdd rxclk_vdd 0 {vdd}",
+                                 "xesd rx_clock_pad rxclk_vdd 0 pad_esd", "xterm rx_clock_pad 0 term50",
+                                 "xfilter rx_clock_pad vmid 0 vmid_filter", "cpad rx_clock_pad 0 {c_pad_metal}",
+                                 f".ic v(vmid)={guess:.6g} v(xfilter.middle)={guess:.6g}"]
+    lines += transient(CLOCK_MEAN_STOP, ["v(rx_clock_pad)"])
+    result = simulate(folder, "clock_mean", "\n".join(lines) + "\n")
+    wave = measure.read_wrdata(result.folder / "out.txt", ["v(rx_clock_pad)"])
+    vmid = window_mean(wave["time"], wave["v(rx_clock_pad)"], CLOCK_MEAN_STOP - CLOCK_MEAN_WINDOW, CLOCK_MEAN_STOP)
+    say(f"vmid {vmid * 1e3:.2f} mV")
+    check(vmid / settings["vddq_tx"], 0.15, 0.35, "vmid against vddq_tx")
+    return vmid, result.seconds
+
+
+def window_mean(time, voltage, start, stop):
+    inside = (time >= start) & (time <= stop)
+    moments = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(moments, time, voltage)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(moments)) / (stop - start))
+
+
+def rising_after(edges, moments):
+    """Return, for each moment, the first edge after it (nan where there is none)."""
+    index = np.searchsorted(edges, moments, side="right")
+    found = np.full(len(moments), np.nan)
+    inside = index < len(edges)
+    found[inside] = edges[index[inside]]
+    return found
+
+
+def clock_path(settings, folder, vmid):
+    vdd = settings["vdd"]
+    half = vdd / 2
+    lines = preamble(f"Purlin clock path at {settings['corner']}", settings)
+    lines += clock_tx_lines() + [clock_source("ck1g_clock", PERIOD, vdd).rstrip(),
+                                 "v_rxclk_vdd rxclk_vdd 0 {vdd}",
+                                 f"v_rst rst_source 0 pwl(0 {vdd} {RESET_END:.6g} {vdd} {RESET_END + EDGE:.6g} 0)",
+                                 f"r_rst rst_source rst {SOURCE_OHMS}",
+                                 "xclock_rx rx_clock_pad vmid_filtered fclk rst rclk250 rxclk_vdd 0 clock_rx"]
+    lines += ["v_rx_vdd rx_vdd 0 {vdd}"] + slicer_inputs() + loaded_line("", "fclk", 0)
+    lines += [f".ic v(vmid_filtered)={vmid:.6g} v(xclock_rx.xfilter.middle)={vmid:.6g}"]
+    vectors = ["v(ck1g_clock)", "v(rx_clock_pad)", "v(vmid_filtered)", "v(fclk)", "v(sclk)", "v(lclk)"]
+    lines += transient(CLOCK_PATH_STOP, vectors)
+    result = simulate(folder, "clock_path", "\n".join(lines) + "\n")
+    wave = measure.read_wrdata(result.folder / "out.txt", vectors)
+    time = wave["time"]
+    pad = wave["v(rx_clock_pad)"]
+
+    # Pad crossings of vmid and the transmitter clock edges they follow
+    source = measure.crossings(time, wave["v(ck1g_clock)"], half, "rise")
+    pad_rise = measure.crossings(time, pad, vmid, "rise")
+    pad_fall = measure.crossings(time, pad, vmid, "fall")
+    fclk = measure.crossings(time, wave["v(fclk)"], half, "rise")
+    sclk = measure.crossings(time, wave["v(sclk)"], half, "rise")
+    lclk = measure.crossings(time, wave["v(lclk)"], half, "rise")
+    late = source[(source > CLOCK_SETTLE) & (source < CLOCK_PATH_STOP - 2 * PERIOD)]
+    if len(late) < 3:
+        raise CharacteriseError("the clock path run shows too few transmitter clock edges")
+    pad_edges = rising_after(pad_rise, late)
+    clock_pad = float(np.median(pad_edges - late))
+    falls = rising_after(pad_fall, pad_edges)
+    nexts = rising_after(pad_rise, pad_edges)
+    duty = float(np.median((falls - pad_edges) / (nexts - pad_edges)))
+    clock_rx = float(np.median(rising_after(fclk, pad_edges) - pad_edges))
+    fclk_late = fclk[(fclk > CLOCK_SETTLE) & (fclk < CLOCK_PATH_STOP - 3 * PERIOD)]
+    line_code0 = float(np.median(rising_after(sclk, fclk_late) - fclk_late))
+
+    # Divider delay from the sclk edge that clocks each lclk edge
+    lclk_late = lclk[lclk > CLOCK_SETTLE]
+    if len(lclk_late) < 1:
+        raise CharacteriseError("the clock path run shows no late lclk edge")
+    previous = np.array([sclk[sclk < edge][-1] for edge in lclk_late])
+    div4 = float(np.median(lclk_late - previous))
+    vmid_drift = float(np.ptp(wave["v(vmid_filtered)"][time > CLOCK_SETTLE]))
+    if np.any(np.isnan([clock_pad, duty, clock_rx, line_code0])):
+        raise CharacteriseError("the clock path run is missing an edge")
+    say(f"clock pad {clock_pad * 1e12:.0f} ps after ck1g, duty {duty:.3f}, receiver {clock_rx * 1e12:.0f} ps, "
+        f"div4 {div4 * 1e12:.0f} ps, fclk to sclk at code 0 {line_code0 * 1e12:.0f} ps (within one period), "
+        f"vmid moved {vmid_drift * 1e3:.2f} mV")
+    check(clock_pad * 1e12, 0, 1000, "clock_pad_ps")
+    check(duty, 0.4, 0.6, "the clock duty")
+    check(clock_rx * 1e12, 30, 800, "clock_rx_ps")
+    check(div4 * 1e12, 50, 500, "div4_ps")
+    return {"clock_pad_ps": clock_pad * 1e12, "clock_duty": duty, "clock_rx_ps": clock_rx * 1e12,
+            "div4_ps": div4 * 1e12, "line_code0_ps": line_code0 * 1e12}, result.seconds
+
+
+# Deskew lines
+
+def marked_delay(time, reference, output, threshold, marker, settle_periods=1, period=PERIOD):
+    """Return the delay from reference rises to output rises, whole periods counted from the marker.
+
+    The reference clock leaves out its rise at marker. The output's gap shows which of its rises
+    answers which reference rise, and the delay itself is the median over the rises after the gap."""
+    ref = measure.crossings(time, reference, threshold, "rise")
+    out = measure.crossings(time, output, threshold, "rise")
+    spacing = np.diff(out)
+    gaps = np.flatnonzero((spacing > 1.5 * period) & (out[:-1] > marker - period))
+    if gaps.size == 0:
+        raise CharacteriseError("the output shows no gap for the missing reference pulse")
+    missing = out[gaps[0]] + period
+    coarse = missing - marker
+    late = ref[(ref > missing + settle_periods * period - coarse) & (ref + coarse + period / 2 < time[-1])]
+    if late.size < 2:
+        raise CharacteriseError("too few reference rises after the gap; the run is too short")
+    index = np.clip(np.searchsorted(out, late + coarse), 1, len(out) - 1)
+    nearest = np.where(np.abs(out[index] - late - coarse) < np.abs(out[index - 1] - late - coarse),
+                       out[index], out[index - 1])
+    delay = float(np.median(nearest - late))
+    if abs(delay - coarse) > period / 4:
+        raise CharacteriseError(f"the late delay {delay * 1e12:.0f} ps disagrees with the gap's "
+                                f"{coarse * 1e12:.0f} ps")
+    return delay, late + delay
+
+
+def loaded_line(suffix, fclk, code):
+    """Return a deskew line loaded as in lane_rx: both slicers, div4, both deser4 and the wire loads."""
+    s = suffix
+    return [f"xline{s} {fclk} {thermometer(code, 'rx_vdd')} sclk{s} sclk_b{s} rx_vdd 0 deskew_line",
+            f"xeven{s} slicer_p slicer_n sclk{s} qe{s} qe_b{s} rx_vdd 0 slicer",
+            f"xodd{s} slicer_p slicer_n sclk_b{s} qo{s} qo_b{s} rx_vdd 0 slicer",
+            f"xdiv{s} sclk{s} rst lclk{s} rx_vdd 0 div4",
+            f"xdeser_even{s} qe{s} sclk{s} lclk{s} q0e{s} q1e{s} q2e{s} q3e{s} rx_vdd 0 deser4",
+            f"xdeser_odd{s} qo{s} sclk_b{s} lclk{s} q0o{s} q1o{s} q2o{s} q3o{s} rx_vdd 0 deser4",
+            f"csclk{s} sclk{s} 0 {{c_slicer_clock}}", f"csclk_b{s} sclk_b{s} 0 {{c_slicer_clock}}",
+            f"cqe{s} qe{s} 0 {{c_slicer_out}}", f"cqo{s} qo{s} 0 {{c_slicer_out}}",
+            f"clclk{s} lclk{s} 0 {{c_lclk}}"]
+
+
+def slicer_inputs():
+    return ["v_slicer_p slicer_p 0 0.40", "v_slicer_n slicer_n 0 0.39"]
+
+
+def line_stop(code, lines=1):
+    """Return a run length that shows the marker gap and a few late edges at any corner."""
+    return marker_time() + lines * (LINE_DELAY_BOUND + code * CODE_DELAY_BOUND) + LATE_PERIODS * PERIOD
+
+
+def deskew_run(settings, folder, code):
+    """Measure fclk rising to sclk rising and to sclk_b rising of one lane-loaded line."""
+    vdd = settings["vdd"]
+    stop = line_stop(code)
+    lines = preamble(f"Purlin deskew line at {settings['corner']}, code {code}", settings)
+    lines += ["v_rx_vdd rx_vdd 0 {vdd}", "v_rst rst 0 0"] + slicer_inputs()
+    lines += [clock_source_marked("fclk", vdd, stop), "c_fclk fclk 0 {c_fclk}"] + loaded_line("", "fclk", code)
+    vectors = ["v(fclk)", "v(sclk)", "v(sclk_b)"]
+    lines += transient(stop, vectors)
+    result = simulate(folder, f"deskew_{code:03d}", "\n".join(lines) + "\n")
+    wave = measure.read_wrdata(result.folder / "out.txt", vectors)
+    time, half = wave["time"], vdd / 2
+    try:
+        delay, edges = marked_delay(time, wave["v(fclk)"], wave["v(sclk)"], half, marker_time())
+    except CharacteriseError as error:
+        raise CharacteriseError(f"deskew code {code}: {error}") from None
+    sclk_b = measure.crossings(time, wave["v(sclk_b)"], half, "rise")
+    after = rising_after(sclk_b, edges)
+    if np.all(np.isnan(after)):
+        raise CharacteriseError(f"sclk_b never rises after sclk at code {code}")
+    delay_b = delay + float(np.nanmedian(after - edges))
+    rise = rise_time(time, wave["v(sclk)"], vdd, edges)
+    return (delay, delay_b, rise), result.seconds
+
+
+def replica_run(settings, folder, code):
+    """Measure fclk rising to the second series replica line's sclk rising."""
+    vdd = settings["vdd"]
+    stop = line_stop(code, lines=2)
+    enables = thermometer(code, "rx_vdd")
+    lines = preamble(f"Purlin series replica at {settings['corner']}, code {code}", settings)
+    lines += ["v_rx_vdd rx_vdd 0 {vdd}", clock_source_marked("fclk", vdd, stop), "c_fclk fclk 0 {c_fclk}",
+              f"xfirst fclk {enables} middle middle_b rx_vdd 0 deskew_line",
+              f"xsecond middle {enables} replica replica_b rx_vdd 0 deskew_line",
+              "xflop 0 replica flop rx_vdd 0 ser_flop"]
+    vectors = ["v(fclk)", "v(replica)"]
+    lines += transient(stop, vectors)
+    result = simulate(folder, f"replica_{code:03d}", "\n".join(lines) + "\n")
+    wave = measure.read_wrdata(result.folder / "out.txt", vectors)
+    try:
+        delay, _ = marked_delay(wave["time"], wave["v(fclk)"], wave["v(replica)"], vdd / 2, marker_time())
+    except CharacteriseError as error:
+        raise CharacteriseError(f"replica code {code}: {error}") from None
+    return delay, result.seconds
+
+
+def rise_time(time, voltage, vdd, edges):
+    """Return the median 10-90% rise time of the edges whose 50% crossings are given."""
+    low = measure.crossings(time, voltage, 0.1 * vdd, "rise")
+    high = measure.crossings(time, voltage, 0.9 * vdd, "rise")
+    starts = np.array([low[low < edge][-1] for edge in edges if np.any(low < edge)])
+    ends = rising_after(high, starts)
+    return float(np.nanmedian(ends - starts))
+
+
+def check_table(codes, delays, label, step_low=2e-12, step_high=45e-12):
+    steps = np.diff(delays) / np.diff(codes)
+    if np.any(steps < step_low) or np.any(steps > step_high):
+        raise CharacteriseError(f"{label} steps of {np.round(steps * 1e12, 1)} ps a code are implausible")
+
+
+# Front end timing
+
+def find_flip(decide, early, late, tolerance, points=1):
+    """Return the time where decide turns from True (early) to False (late).
+
+    Each round asks decide for points times spread inside the bracket, so points = 1 is a bisection."""
+    ends = decide([early, late])
+    if list(ends) != [True, False]:
+        raise CharacteriseError(f"the decision does not flip between {early * 1e12:.0f} and {late * 1e12:.0f} ps "
+                                f"(gives {list(ends)})")
+    while late - early > tolerance:
+        times = list(np.linspace(early, late, points + 2)[1:-1])
+        answers = list(decide(times))
+        for moment, answer in zip(times, answers):
+            if answer:
+                early = moment
+            else:
+                late = moment
+                break
+    return 0.5 * (early + late)
+
+
+def front_end_deck(settings, vmid, steps, rising, shape, half_sample, clock_rise):
+    """Return a deck of one front end copy for each pad step time, all sampled at one sclk edge."""
+    vdd = settings["vdd"]
+    old, new = (vmid - FRONT_STEP, vmid + FRONT_STEP) if rising else (vmid + FRONT_STEP, vmid - FRONT_STEP)
+    lines = preamble(f"Purlin front end timing at {settings['corner']}", settings)
+    lines += ["v_rx_vdd rx_vdd 0 {vdd}", "v_rx_vddq rx_vddq 0 {vddq_rx}", f"v_vmid vmid 0 {vmid:.6g}",
+              "xladder vref vref_hi vref_lo rx_vddq 0 vref_ladder"]
+
+    # Slicer clocks with the deskew line's edge, rising at FRONT_EDGE
+    ramp = clock_rise / 0.8
+    times, levels, times_b, levels_b = [0.0], [0.0], [0.0], [vdd]
+    for rise in np.arange(FRONT_EDGE - 3 * PERIOD, FRONT_STOP, PERIOD):
+        start = rise - ramp / 2
+        fall = start + PERIOD / 2
+        times += [start, start + ramp, fall, fall + ramp]
+        levels += [0.0, vdd, vdd, 0.0]
+        times_b += [start, start + ramp, fall, fall + ramp]
+        levels_b += [vdd, 0.0, 0.0, vdd]
+    lines += [f"v_sclk sclk 0 {pwl(times, levels)}", f"v_sclk_b sclk_b 0 {pwl(times_b, levels_b)}"]
+
+    # Pad steps with the shape of the real pad edge, 50% at each step time
+    for index, moment in enumerate(steps):
+        begin = moment - half_sample * PULSE_STEP
+        times = [0.0] + list(begin + PULSE_STEP * np.arange(shape.size))
+        levels = [old] + list(old + (new - old) * shape)
+        keep = [0] + [k for k in range(1, len(times)) if times[k] > 0]
+        lines.append(f"v_pad{index} pad{index} 0 {pwl([times[k] for k in keep], [levels[k] for k in keep])}")
+        lines += front_end_lines(f"_{index}", f"pad{index}", "sclk", "sclk_b", "rx_vdd")
+        lines.append(f"csclk_{index} sclk 0 {{c_slicer_clock}}")
+    vectors = [f"v(qe_{index})" for index in range(len(steps))]
+    lines += transient(FRONT_STOP, vectors, step=5e-12)
+    return "\n".join(lines) + "\n"
+
+
+def front_end_search(settings, folder, vmid, rising, shape, half_sample, clock_rise):
+    """Find the pad step time at which the even slicer's decision at the sclk edge flips."""
+    label = "rise" if rising else "fall"
+    rounds = [0]
+    seconds = [0.0]
+
+    def decide(steps):
+        rounds[0] += 1
+        text = front_end_deck(settings, vmid, steps, rising, shape, half_sample, clock_rise)
+        result = simulate(folder, f"front_{label}_{rounds[0]}", text)
+        seconds[0] += result.seconds
+        vectors = [f"v(qe_{index})" for index in range(len(steps))]
+        wave = measure.read_wrdata(result.folder / "out.txt", vectors)
+        moment = FRONT_EDGE + FRONT_READ
+        decisions = [np.interp(moment, wave["time"], wave[name]) > settings["vdd"] / 2 for name in vectors]
+        return [decision == rising for decision in decisions]
+
+    flip = find_flip(decide, FRONT_EDGE - FRONT_EARLY, FRONT_EDGE + FRONT_LATE, FRONT_TOLERANCE,
+                     points=FRONT_POINTS)
+    return FRONT_EDGE - flip, seconds[0]
+
+
+# Preamp and ladder
+
+def null_input(inputs, outputs):
+    """Return the input at which the output crosses zero, interpolated between sweep points."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.size < 2 or inputs.size != outputs.size or np.any(np.diff(inputs) <= 0):
+        raise CharacteriseError("the sweep must hold increasing inputs with one output each")
+    sign = np.sign(outputs)
+    changes = np.flatnonzero(sign[:-1] * sign[1:] <= 0)
+    changes = [index for index in changes if not (outputs[index] == 0 and index > 0 and outputs[index - 1] == 0)]
+    if len(changes) != 1:
+        raise CharacteriseError(f"the output crosses zero {len(changes)} times in the sweep, expected once")
+    index = changes[0]
+    low, high = outputs[index], outputs[index + 1]
+    if low == high:
+        return float(inputs[index])
+    return float(inputs[index] + (0 - low) * (inputs[index + 1] - inputs[index]) / (high - low))
+
+
+def preamp_lines(common, slicers=True, supply_node="rx_vdd"):
+    """Return a preamp driven by vdiff through E sources, loaded by its wires and both slicers."""
+    return ["v_rx_vdd rx_vdd 0 {vdd}", f"v_common common 0 {common:.6g}",
+            "e_p source_p common vdiff 0 0.5", "e_n source_n common vdiff 0 -0.5",
+            "r_p source_p inp 25", "r_n source_n inn 25",
+            "v_trim6 trim6 0 0", "v_trim5 trim5 0 0", "v_trim4 trim4 0 0", "v_trim3 trim3 0 0",
+            "v_trim2 trim2 0 0", "v_trim1 trim1 0 0", "v_trim0 trim0 0 0",
+            f"xpreamp inp inn trim6 trim5 trim4 trim3 trim2 trim1 trim0 outp outn {supply_node} 0 preamp",
+            "cinp inp 0 {c_rx_input}", "cinn inn 0 {c_rx_input}",
+            "coutp outp 0 {c_preamp_out}", "coutn outn 0 {c_preamp_out}"] + (
+            ["v_clock_high clock_high 0 {vdd}",
+             f"xeven outp outn clock_high qe qe_b {supply_node} 0 slicer",
+             f"xodd outp outn 0 qo qo_b {supply_node} 0 slicer"] if slicers else [])
+
+
+def trim_alters(code, vdd):
+    return [f"alter v_trim{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(6, -1, -1)]
+
+
+def preamp_offsets(settings, folder, common):
+    vdd = settings["vdd"]
+    lines = preamble(f"Purlin preamp offset at every trim code at {settings['corner']}", settings)
+    # Leave the slicers out, because their gates draw no DC current and their latches slow every point
+    lines += ["v_diff vdiff 0 0"] + preamp_lines(common, slicers=False)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    for code in range(CODES + 1):
+        lines += trim_alters(code, vdd)
+        lines += [f"dc v_diff {-OFFSET_SWEEP:.6g} {OFFSET_SWEEP:.6g} {OFFSET_SWEEP_STEP:.6g}",
+                  "let difference = v(outp) - v(outn)", f"wrdata sweep{code:03d}.txt difference", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    result = simulate(folder, "preamp_offset", "\n".join(lines) + "\n")
+    offsets = []
+    for code in range(CODES + 1):
+        inputs, outputs = read_table(result.folder / f"sweep{code:03d}.txt", 2)
+        try:
+            offsets.append(null_input(inputs, outputs))
+        except CharacteriseError as error:
+            raise CharacteriseError(f"preamp code {code}: {error}") from None
+    offsets = np.array(offsets)
+    steps = -np.diff(offsets)
+    say(f"preamp offset {offsets[0] * 1e3:+.1f} mV at code 0, {offsets[64] * 1e3:+.2f} mV at 64, "
+        f"{offsets[-1] * 1e3:+.1f} mV at 127, steps {steps.min() * 1e3:.2f} to {steps.max() * 1e3:.2f} mV")
+    check(offsets[0] * 1e3, 20, 150, "the offset at code 0", " mV")
+    check(offsets[-1] * 1e3, -150, -20, "the offset at code 127", " mV")
+    check(abs(offsets[64]) * 1e3, 0, 10, "the offset at code 64", " mV")
+    return offsets, result.seconds
+
+
+def preamp_small_signal(settings, folder, common):
+    vdd = settings["vdd"]
+    lines = preamble(f"Purlin preamp gain, bandwidth and noise at {settings['corner']}", settings)
+    lines += ["v_diff vdiff 0 dc 0 ac 1"] + preamp_lines(common)
+    lines += ["v_rx_vddq rx_vddq 0 {vddq_rx}", "xladder vref vref_hi vref_lo rx_vddq 0 vref_ladder"]
+    lines += [".option sparse", ".control", "option numdgt=10"] + trim_alters(TRIM_CODE, vdd)
+    lines += ["op", "let vref_value = v(vref)", "let vref_step = v(vref_hi) - v(vref)",
+              'echo "vref = $&vref_value"', 'echo "vref_step = $&vref_step"',
+              "ac dec 50 1meg 20g", "let response = vm(outp, outn)", "let gain_low = response[0]",
+              "let corner_level = gain_low/sqrt(2)", "meas ac f3db when response=corner_level fall=1",
+              'echo "gain = $&gain_low"', 'echo "f3db = $&f3db"',
+              f"noise v(outp, outn) v_diff dec 20 {NOISE_START:.6g} {NOISE_STOP:.6g}", "setplot noise2",
+              'echo "inoise_total = $&inoise_total"', 'echo "onoise_total = $&onoise_total"',
+              "quit", ".endc", ".end"]
+    result = simulate(folder, "preamp_small_signal", "\n".join(lines) + "\n")
+    figures = {name: echoed(result.log, name)
+               for name in ("vref", "vref_step", "gain", "f3db", "inoise_total", "onoise_total")}
+    gain, bandwidth = figures["gain"], figures["f3db"] / 1e9
+    noise = figures["inoise_total"] * 1e6
+    say(f"preamp gain {gain:.2f}, bandwidth {bandwidth:.2f} GHz, input noise {noise:.0f} uV rms "
+        f"(output {figures['onoise_total'] * 1e6:.0f} uV rms), ladder {figures['vref'] * 1e3:.2f} mV "
+        f"with {figures['vref_step'] * 1e3:.3f} mV taps")
+    check(gain, 2, 20, "the preamp gain")
+    check(bandwidth, 0.3, 10, "the preamp bandwidth", " GHz")
+    check(noise, 10, 5000, "the preamp input noise", " uV")
+    check(figures["vref"] / settings["vddq_rx"], 0.23, 0.27, "vref against vddq_rx")
+    check(figures["vref_step"] * 1e3, 1, 6, "the ladder tap spacing", " mV")
+    return figures, result.seconds
+
+
+# Whole characterisation
+
+def characterise(header: Path, netlist: Path, folder: Path, settings: dict, jobs: int = 1) -> Path:
+    """Measure every parameter of the link model at one corner and write params.txt in folder."""
+    netlist, folder = Path(netlist).resolve(), Path(folder).resolve()
+    original = check_inputs(header, netlist)
+    missing = [name for name in ("corner", "temp", "vdd", "vddq_tx", "vddq_rx") if settings.get(name) is None]
+    if missing:
+        raise CharacteriseError(f"settings lack {', '.join(missing)}")
+    try:
+        values = {name: float(settings[name]) for name in ("temp", "vdd", "vddq_tx", "vddq_rx")}
+    except (TypeError, ValueError):
+        raise CharacteriseError(f"settings hold a value that is not a number: {settings}") from None
+    process = settings.get("process") or original.get("process")
+    if not process:
+        raise CharacteriseError("neither the settings nor the header name the process")
+    jobs = max(1, int(jobs))
+
+    # Apply the settings' temperature and supplies to a copy of the header in the folder
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(rewrite_header(Path(original["path"]).read_text(), **values))
+    found = header_settings(header.read_text())
+    deck_settings = dict(settings, header=header, netlist=netlist)
+    order = bit_order()
+    say(f"corner {settings['corner']} ({process}, {found['temp']:g} C, vdd {found['vdd']:g} V, "
+        f"vddq_tx {found['vddq_tx']:g} V, vddq_rx {found['vddq_rx']:g} V), {jobs} jobs, bit order {' '.join(order)}")
+    seconds = {}
+
+    # Run the independent parts side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        first = {
+            "pulse": pool.submit(pulse_response, deck_settings, folder, order),
+            "clock_mean": pool.submit(clock_mean, deck_settings, folder),
+        }
+        for code in DESKEW_CODES:
+            first[f"deskew{code}"] = pool.submit(deskew_run, deck_settings, folder, code)
+        for code in REPLICA_CODES:
+            first[f"replica{code}"] = pool.submit(replica_run, deck_settings, folder, code)
+        results = {}
+        for name, future in first.items():
+            results[name], seconds[name] = future.result()
+
+        fit = results["pulse"]
+        vmid = results["clock_mean"]
+        lines = {code: results[f"deskew{code}"] for code in DESKEW_CODES}
+        replica = {code: results[f"replica{code}"] for code in REPLICA_CODES}
+
+        # Run the parts that need vmid, the pad edge and the sclk edge
+        shape, half_sample = step_shape(fit.pulse, int(round(UI / PULSE_STEP)))
+        clock_rise = lines[0][2]
+        say(f"front end steps use the pad edge from the pulse fit and a {clock_rise * 1e12:.0f} ps 10-90% sclk rise")
+        second = {
+            "clock_path": pool.submit(clock_path, deck_settings, folder, vmid),
+            "preamp_small_signal": pool.submit(preamp_small_signal, deck_settings, folder, vmid),
+            "preamp_offset": pool.submit(preamp_offsets, deck_settings, folder, vmid),
+            "front_rise": pool.submit(front_end_search, deck_settings, folder, vmid, True, shape, half_sample,
+                                      clock_rise),
+            "front_fall": pool.submit(front_end_search, deck_settings, folder, vmid, False, shape, half_sample,
+                                      clock_rise),
+        }
+        for name, future in second.items():
+            results[name], seconds[name] = future.result()
+
+    # Check the deskew table and the replica
+    codes = sorted(lines)
+    sclk = np.array([lines[code][0] for code in codes])
+    sclk_b = np.array([lines[code][1] for code in codes])
+    check_table(codes, sclk, "deskew sclk")
+    check_table(codes, sclk_b, "deskew sclk_b")
+    replica_codes = sorted(replica)
+    replica_delays = np.array([replica[code] for code in replica_codes])
+    check_table(replica_codes, replica_delays, "replica", 4e-12, 90e-12)
+    say("deskew " + ", ".join(f"{code}: {lines[code][0] * 1e12:.0f}/{lines[code][1] * 1e12:.0f} ps" for code in codes))
+    say("replica " + ", ".join(f"{code}: {replica[code] * 1e12:.0f} ps" for code in replica_codes))
+    clock = results["clock_path"]
+    mismatch = (clock["line_code0_ps"] - sclk[0] * 1e12 + 500) % 1000 - 500
+    say(f"the real fclk reaches sclk {mismatch:+.0f} ps (modulo a period) from the table's code 0")
+    if abs(mismatch) > 60:
+        raise CharacteriseError(f"the real fclk and the table disagree by {mismatch:.0f} ps at code 0")
+
+    # Check the front end timing from both step directions
+    rise, fall = results["front_rise"], results["front_fall"]
+    front_end = 0.5 * (rise + fall)
+    say(f"front end {rise * 1e12:.1f} ps on a rising step, {fall * 1e12:.1f} ps on a falling one")
+    check(front_end * 1e12, 0, 600, "front_end_ps")
+
+    small = results["preamp_small_signal"]
+    offsets = results["preamp_offset"]
+    params = {
+        "corner": settings["corner"], "process": process, "temp_c": found["temp"], "vdd_v": found["vdd"],
+        "vddq_tx_v": found["vddq_tx"], "vddq_rx_v": found["vddq_rx"], "ui_ps": UI * 1e12,
+        "pulse_start_ps": fit.start * 1e12, "pulse_step_ps": fit.step * 1e12, "pulse_low_mv": fit.low * 1e3,
+        "pulse_mv": list(fit.pulse * 1e3), "vmid_mv": vmid * 1e3,
+        "clock_pad_ps": clock["clock_pad_ps"], "clock_duty": clock["clock_duty"],
+        "clock_rx_ps": clock["clock_rx_ps"], "deskew_codes": [float(code) for code in codes],
+        "deskew_sclk_ps": list(sclk * 1e12), "deskew_sclk_b_ps": list(sclk_b * 1e12),
+        "replica_codes": [float(code) for code in replica_codes], "replica_ps": list(replica_delays * 1e12),
+        "front_end_ps": front_end * 1e12, "div4_ps": clock["div4_ps"], "preamp_gain": small["gain"],
+        "preamp_bandwidth_ghz": small["f3db"] / 1e9, "preamp_offset_mv": list(offsets * 1e3),
+        "preamp_noise_uv": small["inoise_total"] * 1e6, "vref_mv": small["vref"] * 1e3,
+        "vref_step_mv": small["vref_step"] * 1e3,
+    }
+    parts = {}
+    for name, value in seconds.items():
+        part = re.sub(r"\d+$", "", name)
+        parts[part] = parts.get(part, 0.0) + value
+    total = sum(seconds.values())
+    say("CPU seconds: " + ", ".join(f"{name} {value:.1f}" for name, value in parts.items()) + f", total {total:.1f}")
+    comments = [f"Purlin link model parameters at {settings['corner']}, from benches/characterise.py",
+                f"pulse fit rms residual {fit.residual * 1e3:.2f} mV, ngspice CPU {total:.0f} s"]
+    path = write_params(folder / "params.txt", params, comments)
+    read_params(path)
+    say(f"wrote {path}")
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Characterise the link model's parameters at one corner.")
+    parser.add_argument("--header", required=True, type=Path)
+    parser.add_argument("--netlist", required=True, type=Path)
+    parser.add_argument("--folder", required=True, type=Path)
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--corner", help="corner name, by default the header's title or $SIGNOFF_CORNER")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--vddq-tx", type=float)
+    parser.add_argument("--vddq-rx", type=float)
+    args = parser.parse_args()
+    try:
+        if args.jobs < 1:
+            raise CharacteriseError(f"--jobs must be at least 1, got {args.jobs}")
+        found = check_inputs(args.header, args.netlist)
+        overrides = {"temp": args.temp, "vdd": args.vdd, "vddq_tx": args.vddq_tx, "vddq_rx": args.vddq_rx}
+        corner = args.corner or found.get("corner") or os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise CharacteriseError("no corner name: give --corner")
+        settings = {"corner": corner}
+        for name, value in overrides.items():
+            settings[name] = found[name] if value is None else value
+        if "process" not in found and os.environ.get("SIGNOFF_PROCESS"):
+            settings["process"] = os.environ["SIGNOFF_PROCESS"]
+        characterise(args.header, args.netlist, args.folder, settings, args.jobs)
+    except (CharacteriseError, measure.MeasureError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
