@@ -1,24 +1,45 @@
 # Purlin
 
 CORNER ?= tt
+SCEN ?= normal
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all test lane preamp tables channel signoff check-generated blocks model train layout datasheet clean
+.PHONY: all test rtl lane preamp model logic reset drift tables channel signoff check-generated blocks train layout \
+        datasheet clean
 
 all: test
 
+# Build the Verilated logic into the link model
+rtl:
+	$(MAKE) -C model
+
 # Run the project's tests
-test:
+test: rtl
 	$(PYTHON) -m pytest -q tests
 
-# Carry PRBS7 through the transistor lane at one corner
-lane:
+# Train on the model, then carry PRBS7 through the transistor lane at one corner
+lane: rtl
 	$(SIGNOFF) sim signoff/purlin.toml lane --corner $(CORNER)
 
 # Run the preamp gain and bandwidth deck at one corner
 preamp:
 	$(SIGNOFF) sim signoff/purlin.toml preamp --corner $(CORNER)
+
+# Run one scenario of the link model at one corner and show what the logic did
+model: rtl
+	SCENARIO=$(SCEN) $(SIGNOFF) sim signoff/purlin.toml model --corner $(CORNER)
+
+# Run every scenario of the logic bench, and the reset test
+logic: rtl
+	$(SIGNOFF) sim signoff/purlin.toml logic
+
+reset:
+	$(SIGNOFF) sim signoff/purlin.toml reset
+
+# Run both drift lanes, trained at one end of temperature and supply and simulated at the other
+drift: rtl
+	$(SIGNOFF) run signoff/drift.toml
 
 # Regenerate the sizing tables and the package netlist
 tables:
@@ -31,14 +52,16 @@ channel:
 check-generated:
 	$(PYTHON) tools/gmid_tables.py --check
 	$(PYTHON) channel/gen_package.py --check
+	$(PYTHON) tools/bit_order.py --check
 
 # Run every sign-off configuration
-signoff:
+signoff: rtl
 	$(SIGNOFF) run signoff/purlin.toml
 	$(SIGNOFF) run signoff/review.toml
+	$(SIGNOFF) run signoff/drift.toml
 
 # Parts of the specification that are not built yet
-blocks model train layout datasheet:
+blocks train layout datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -6,6 +6,8 @@ import os
 import resource
 import subprocess
 import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
+import characterise  # noqa: E402
 import measure  # noqa: E402
+import model_run  # noqa: E402
+from bit_order import TableError, read_table  # noqa: E402
 from run_deck import SPICEINIT  # noqa: E402
 
 UI = 500e-12
@@ -22,16 +27,14 @@ WORD = 4e-9
 SOURCE_OHMS = 100
 EDGE = 40e-12
 CODES = 127
-MID_CODE = 64
-TRIM_CODE = 64
+TRIM_BITS = 7
 RESET_END = 6e-9
-SEARCH_BITS = 40
-SEARCH_STOP = 24e-9
-SEARCH_SETTLE = 12e-9
 LANE_BITS = 190
 SETTLE = 20e-9
-STEP_CODES = (48, 80)
 STEP = 10e-12
+VMID_WINDOW = 4e-9
+BIT_ORDER = ROOT / "tables" / "bit_order.csv"
+DRIFT = ROOT / "signoff" / "drift.toml"
 TOP_LEVELS = ["wires", "serialiser", "lane_tx", "lane_rx", "clock_rx"]
 
 SUPPLIES = {
@@ -54,7 +57,7 @@ class LaneError(Exception):
 def environment():
     """Return the corner settings that signoff passes to a command bench."""
     needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
-              "SIGNOFF_VDDQ_TX", "SIGNOFF_VDDQ_RX"]
+              "SIGNOFF_TEMP", "SIGNOFF_VDDQ_TX", "SIGNOFF_VDDQ_RX"]
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         raise LaneError(f"missing {', '.join(missing)}; run the bench through signoff sim or signoff run")
@@ -67,9 +70,44 @@ def environment():
         "folder": Path(os.environ["SIGNOFF_DIR"]),
         "corner": os.environ["SIGNOFF_CORNER"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
         "vddq_tx": float(os.environ["SIGNOFF_VDDQ_TX"]),
         "vddq_rx": float(os.environ["SIGNOFF_VDDQ_RX"]),
     }
+
+
+def bit_order(path=BIT_ORDER):
+    """Return the serialiser input and the deserialiser output of each bit of a chunk, in time order."""
+    try:
+        table = read_table(path)
+    except TableError as error:
+        raise LaneError(str(error)) from None
+    serialiser = [row[0] for row in table]
+    deserialiser = [("odd" if row[1] else "even", row[2]) for row in table]
+    return serialiser, deserialiser
+
+
+def decode(words, order):
+    """Put the two deserialisers' words into one bit stream in the table's time order."""
+    even = measure._bits(words["even"], "even words", dimensions=2)
+    odd = measure._bits(words["odd"], "odd words", dimensions=2)
+    if even.shape != odd.shape or even.shape[1] != 4:
+        raise LaneError(f"even words have shape {even.shape} and odd words {odd.shape}, expected four bits each")
+    sides = {"even": even, "odd": odd}
+    return np.column_stack([sides[side][:, q] for side, q in order]).reshape(-1)
+
+
+def drift_training_end(settings, path=DRIFT):
+    """Return the temperature and supplies of the drift corner that is not this one."""
+    with open(path, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    others = [corner for corner in corners if corner["name"] != settings["corner"]]
+    if len(corners) != 2 or len(others) != 1:
+        raise LaneError(f"{path} must hold this corner and one other, got {[c['name'] for c in corners]}")
+    other = others[0]
+    params = other.get("params", {})
+    return {"corner": other["name"], "temp": float(other["temp"]), "vdd": float(other["vdd"]),
+            "vddq_tx": float(params["vddq_tx"]), "vddq_rx": float(params["vddq_rx"])}
 
 
 def thermometer(code, high):
@@ -99,12 +137,15 @@ def clock_source(name, period, vdd):
             f"r_{name} {name}_source {name} {SOURCE_OHMS}\n")
 
 
-def deck(settings, bits, code, vmid, stop, vectors, output):
-    """Return the whole transistor lane deck."""
+def deck(settings, bits, codes, vmid, stop, vectors, output, serialiser=tuple(range(8))):
+    """Return the whole transistor lane deck, each chunk of bits driven in the bit-order table's order."""
     vdd = settings["vdd"]
+    trim_code, code = codes
+    if not 0 <= trim_code < 2 ** TRIM_BITS or not 0 <= code <= CODES:
+        raise LaneError(f"trim code {trim_code} or deskew code {code} is out of range")
     words = len(bits) // 8
     word_bits = np.asarray(bits[: words * 8]).reshape(words, 8)
-    lines = [f"Purlin lane at {settings['corner']}, deskew code {code}",
+    lines = [f"Purlin lane at {settings['corner']}, trim code {trim_code}, deskew code {code}",
              f".include {settings['header']}",
              f".include {settings['netlist']}"]
     lines += [f".include {ROOT / 'spice' / 'top' / (name + '.spice')}" for name in TOP_LEVELS]
@@ -118,7 +159,7 @@ def deck(settings, bits, code, vmid, stop, vectors, output):
     sources = clock_source("ck250", 4e-9, vdd) + clock_source("ck500", 2e-9, vdd)
     sources += clock_source("ck1g", 1e-9, vdd) + clock_source("ck1g_clock", 1e-9, vdd)
     for index in range(8):
-        sources += data_source(f"d{index}", word_bits[:, index], vdd)
+        sources += data_source(f"d{index}", word_bits[:, serialiser.index(index)], vdd)
     sources += (f"v_rst rst_source 0 pwl(0 {vdd} {RESET_END:.6g} {vdd} {RESET_END + EDGE:.6g} 0)\n"
                 f"r_rst rst_source rst {SOURCE_OHMS}\n")
     lines.append(sources.rstrip())
@@ -131,7 +172,7 @@ def deck(settings, bits, code, vmid, stop, vectors, output):
               "xpackage_clock tx_clock_pad rx_clock_pad 0 package"]
 
     # Receiver die in mission mode at the chosen codes
-    trim = " ".join("rx_vdd" if (TRIM_CODE >> bit) & 1 else "0" for bit in range(6, -1, -1))
+    trim = " ".join("rx_vdd" if (trim_code >> bit) & 1 else "0" for bit in range(TRIM_BITS - 1, -1, -1))
     enables = thermometer(code, "rx_vdd")
     lines += ["xclock_rx rx_clock_pad vmid fclk rst rclk250 rxclk_vdd 0 clock_rx",
               "xladder vref vref_hi vref_lo rx_vddq 0 vref_ladder",
@@ -173,125 +214,72 @@ def simulate(folder, text, label):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def fold(value, period):
-    """Fold a time difference into the half-open interval around zero of one period."""
-    return (value + period / 2) % period - period / 2
+def conditions(settings):
+    return {key: settings[key] for key in ("corner", "temp", "vdd", "vddq_tx", "vddq_rx")}
 
 
-def deskew_step(settings):
-    """Return the deskew line's delay step per code from two lines 32 codes apart."""
-    folder = settings["folder"] / "step"
-    vdd = settings["vdd"]
-    lines = [f"Purlin deskew step at {settings['corner']}",
-             f".include {settings['header']}",
-             f".include {settings['netlist']}",
-             f".include {ROOT / 'spice' / 'top' / 'wires.spice'}",
-             "v_supply supply 0 {vdd}",
-             "v_inp inp 0 0.40",
-             "v_inn inn 0 0.39",
-             f"v_ck ck_source 0 pulse(0 {vdd} 1n {EDGE:.3g} {EDGE:.3g} {UI - EDGE:.6g} {2 * UI:.6g})",
-             f"r_ck ck_source ck {SOURCE_OHMS}"]
+def characterise_ends(settings, drift):
+    """Characterise the blocks here and, for a drift lane, at the other end of temperature and supply."""
+    ends = {"here": conditions(settings)}
+    if drift:
+        ends["trained"] = drift_training_end(settings)
 
-    # Load both lines as lane_rx loads its own
-    for code in STEP_CODES:
-        lines += [f"xline{code} ck {thermometer(code, 'supply')} sclk{code} sclk_b{code} supply 0 deskew_line",
-                  f"xeven{code} inp inn sclk{code} qe{code} qe_b{code} supply 0 slicer",
-                  f"xodd{code} inp inn sclk_b{code} qo{code} qo_b{code} supply 0 slicer",
-                  f"xdiv{code} sclk{code} 0 lclk{code} supply 0 div4",
-                  f"c_sclk{code} sclk{code} 0 {{c_slicer_clock + 10f}}",
-                  f"c_sclk_b{code} sclk_b{code} 0 {{c_slicer_clock + 10f}}"]
-    vectors = ["v(ck)"] + [f"v(sclk{code})" for code in STEP_CODES]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP:.3g} 12n",
-              f"wrdata step.txt {' '.join(vectors)}", "quit", ".endc", ".end"]
-    seconds = simulate(folder, "\n".join(lines) + "\n", "deskew step")
-    wave = measure.read_wrdata(folder / "step.txt", vectors)
-    time = wave["time"]
+    # Run both characterisations side by side, one ngspice run each at a time
+    def one(name):
+        folder = settings["folder"] / f"characterise_{name}"
+        print(f"lane: characterising the blocks at {ends[name]['corner']}", flush=True)
+        return name, characterise.characterise(settings["header"], settings["netlist"], folder, ends[name])
 
-    # Measure both delays on late edges, because the first pulses can be swallowed at start-up
-    clock = measure.crossings(time, wave["v(ck)"], vdd / 2, "rise")
-    late = clock[clock > 6e-9]
-    delays = {}
-    for code in STEP_CODES:
-        edges = measure.crossings(time, wave[f"v(sclk{code})"], vdd / 2, "rise")
-        if len(late) < 2 or len(edges) < 2:
-            raise LaneError(f"the deskew step run shows no clock at code {code}")
-        delays[code] = float(np.median([((edges[edges > edge] - edge)[0]) for edge in late[:-1]
-                                        if np.any(edges > edge)]))
-    low, high = STEP_CODES
-    step = ((delays[high] - delays[low]) % (2 * UI)) / (high - low)
-    if not 2e-12 < step < 40e-12:
-        raise LaneError(f"the deskew step of {step * 1e12:.1f} ps a code is implausible")
-    return step, seconds
+    with ThreadPoolExecutor(max_workers=len(ends)) as pool:
+        return dict(pool.map(one, ends))
 
 
-def search(settings, bits, step):
-    """Pick the deskew code that puts the slicer clock at the centre of the preamp's eye."""
-    folder = settings["folder"] / "search"
-    stop = SEARCH_STOP
-    vmid_guess = settings["vddq_tx"] / 4
-    vectors = ["v(rx_clock_pad)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.sclk)"]
-    text = deck(settings, bits, MID_CODE, vmid_guess, stop, vectors, "search.txt")
-    seconds = simulate(folder, text, "search")
-    wave = measure.read_wrdata(folder / "search.txt", vectors)
-    time = wave["time"]
-    half = settings["vdd"] / 2
-
-    # Take vmid from whole clock periods at the end of the run
-    window = time > stop - 8e-9
-    steps = np.diff(time[window])
-    clock_pad = wave["v(rx_clock_pad)"][window]
-    vmid = float(np.sum(0.5 * (clock_pad[1:] + clock_pad[:-1]) * steps) / np.sum(steps))
-
-    # Find where the preamp eye is centred and how far the slicer clock sits from it
-    keep = time > SEARCH_SETTLE
-    edges = measure.crossings(time, wave["v(xrx.sclk)"], half, "rise")
-    edges = edges[edges > SEARCH_SETTLE]
-    if len(edges) < 4:
-        raise LaneError("the search run shows too few slicer clock edges")
-    differential = wave["v(xrx.outp)"] - wave["v(xrx.outn)"]
-    fine = measure.locate_eye(time[keep], differential[keep], bits, UI, stop)
-    if fine.height <= 0 or fine.at_range_end:
-        raise LaneError(f"the preamp eye in the search run is closed or clipped ({fine.height * 1e3:.1f} mV)")
-    offset = float(np.median([fold(edge - fine.middle, UI) for edge in edges]))
-
-    # Move the clock onto the centre, a whole UI of codes at a time back into range
-    code = MID_CODE + int(round(-offset / step))
-    per_ui = int(round(UI / step))
-    while code < 8:
-        code += per_ui
-    while code > CODES - 8:
-        code -= per_ui
-    return {"code": code, "vmid": vmid, "offset": offset, "seconds": seconds}
+def train(settings, params, drift):
+    """Train the slice on the link model and return its report for physical lane 0."""
+    folder = settings["folder"] / "model"
+    if drift:
+        report = model_run.run(params["trained"], "drift", folder, far_params=params["here"])
+        print(f"lane: trained at deskew code {report['lane0_deskew_trained']:.0f}, tracked to "
+              f"{report['lane0_deskew']:.0f} here", flush=True)
+    else:
+        report = model_run.run(params["here"], "normal", folder)
+    for name in ("lane0_trim", "lane0_deskew", "eye_height_mv"):
+        if name not in report:
+            raise LaneError(f"the model report has no {name}")
+    return report
 
 
-def run_lane(settings, bits, code, vmid):
+def run_lane(settings, bits, codes, vmid, serialiser):
     folder = settings["folder"] / "lane"
     stop = LANE_BITS * UI + 6e-9
     words = [f"v({name})" for group in WORD_OUTPUTS.values() for name in group]
     supplies = [f"v({name})" for name in SUPPLIES] + [f"i(v_{name})" for name in SUPPLIES]
     inputs = [f"v({name})" for name in INPUTS] + [f"i(v_{name})" for name in INPUTS]
-    vectors = ["v(rx_pad)", "v(lclk)"] + words + supplies + inputs
-    text = deck(settings, bits, code, vmid, stop, vectors, "lane.txt")
+    vectors = ["v(rx_pad)", "v(lclk)", "v(vmid)"] + words + supplies + inputs
+    text = deck(settings, bits, codes, vmid, stop, vectors, "lane.txt", serialiser)
     seconds = simulate(folder, text, "lane")
     return measure.read_wrdata(folder / "lane.txt", vectors), stop, seconds
 
 
-def figures(settings, bits, wave, stop):
+def window_mean(time, values, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise LaneError(f"no samples between {start:.3g} and {stop:.3g} s")
+    return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def figures(settings, bits, wave, stop, order):
     """Return the lane's figures from the waveforms of the long run."""
     time = wave["time"]
     half = settings["vdd"] / 2
 
-    # Compare the deserialised bits with the whole words sent
+    # Compare the deserialised bits, decoded in the table's order, with the whole words sent
     sent = bits[: len(bits) // 8 * 8]
     streams = {}
     for name, outputs in WORD_OUTPUTS.items():
         streams[name] = measure.sample_words(time, wave["v(lclk)"], [wave[f"v({q})"] for q in outputs],
                                              half, WORD / 2)
-    results = []
-    for even_first in (True, False):
-        received = measure.interleave(streams["even"], streams["odd"], even_first)
-        results.append(measure.compare_bits(received, sent, lock_bits=16))
-    compare = min(results, key=lambda result: (result.compared == 0, result.errors))
+    compare = measure.compare_bits(decode(streams, order), sent, lock_bits=16)
 
     # Eye at the receiver pad after the start-up
     keep = time > SETTLE
@@ -300,51 +288,70 @@ def figures(settings, bits, wave, stop):
     if eye.at_range_end:
         raise LaneError("the receiver pad eye reaches the end of its delay range")
 
+    # Threshold at the start and the end of the run
+    vmid = (window_mean(time, wave["v(vmid)"], RESET_END, RESET_END + VMID_WINDOW),
+            window_mean(time, wave["v(vmid)"], stop - VMID_WINDOW, stop))
+
     # Energy over whole words in steady state
     start, end = 30e-9, stop - 2e-9
     end = start + np.floor((end - start) / WORD) * WORD
     rails = {name: (wave[f"v({name})"], wave[f"i(v_{name})"]) for name in SUPPLIES}
     rails.update({name: (wave[f"v({name})"], wave[f"i(v_{name})"]) for name in INPUTS})
     energy, split = measure.energy_pj_per_bit(time, rails, start, end, int(round((end - start) / UI)))
-    return compare, eye, energy, split
+    return compare, eye, vmid, energy, split
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Carry PRBS7 through the transistor lane at one corner.")
-    parser.add_argument("--code", type=int, help="deskew code to use instead of the search")
+    parser = argparse.ArgumentParser(description="Train the slice on the link model, then carry PRBS7 through "
+                                                 "the transistor lane at the codes the logic found.")
+    parser.add_argument("--drift", action="store_true",
+                        help="train at the other corner of signoff/drift.toml and track to this one")
     args = parser.parse_args()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         settings = environment()
+        serialiser, order = bit_order()
         bits = measure.prbs7(LANE_BITS + 16)
         print(f"lane: corner {settings['corner']}, {LANE_BITS} bits at 2 Gb/s", flush=True)
-        if args.code is None:
-            step, step_seconds = deskew_step(settings)
-            print(f"lane: deskew step {step * 1e12:.1f} ps a code", flush=True)
-            found = search(settings, bits[: SEARCH_BITS + 8], step)
-            code, vmid = found["code"], found["vmid"]
-            search_seconds = step_seconds + found["seconds"]
-            print(f"lane: search gives code {code} from a clock offset of {found['offset'] * 1e12:.0f} ps, "
-                  f"vmid {vmid * 1e3:.1f} mV", flush=True)
-        else:
-            if not 0 <= args.code <= CODES:
-                raise LaneError(f"code {args.code} is outside 0 to {CODES}")
-            code, vmid, search_seconds = args.code, settings["vddq_tx"] / 4, 0.0
-        wave, stop, lane_seconds = run_lane(settings, bits, code, vmid)
-        compare, eye, energy, split = figures(settings, bits, wave, stop)
-    except (LaneError, measure.MeasureError) as error:
+        params_files = characterise_ends(settings, args.drift)
+        params = characterise.read_params(params_files["here"])
+        report = train(settings, params_files, args.drift)
+        codes = (int(report["lane0_trim"]), int(report["lane0_deskew"]))
+        vmid = params["vmid_mv"] / 1e3
+        print(f"lane: the logic found trim code {codes[0]} and deskew code {codes[1]}, vmid {vmid * 1e3:.2f} mV",
+              flush=True)
+        wave, stop, lane_seconds = run_lane(settings, bits, codes, vmid, serialiser)
+        compare, eye, vmid_run, energy, split = figures(settings, bits, wave, stop, order)
+    except (LaneError, measure.MeasureError, model_run.ModelError, characterise.CharacteriseError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if compare.compared == 0:
         print(f"lane: the checker never locked ({compare.reason})", flush=True)
     print("lane: energy split in pJ/bit: " + ", ".join(f"{k} {v:.2f}" for k, v in split.items()), flush=True)
+    model_eye = report["eye_height_mv"]
+    if eye.height <= 0:
+        print(f"lane: the receiver pad eye is closed ({eye.height * 1e3:.2f} mV)", file=sys.stderr)
+        return 1
+    print(f"lane: model eye {model_eye:.2f} mV against {eye.height * 1e3:.2f} mV on transistors", flush=True)
     print(f"errors = {compare.errors}")
     print(f"bits = {compare.compared}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.width_ui:.3f}")
+    print(f"eye_error_pct = {100 * abs(model_eye - eye.height * 1e3) / (eye.height * 1e3):.2f}")
+    print(f"model_eye_height_mv = {model_eye:.2f}")
+    for name in ("margin_ps", "margin_mv"):
+        if name in report:
+            print(f"model_{name} = {report[name]:.2f}")
     print(f"energy_pj_per_bit = {energy:.3f}")
-    print(f"deskew_code = {code}")
-    print(f"vmid_mv = {vmid * 1e3:.2f}")
-    print(f"cpu_s_per_bit = {(search_seconds + lane_seconds) / LANE_BITS:.3f}")
+    print(f"trim_code = {codes[0]}")
+    print(f"deskew_code = {codes[1]}")
+    print(f"vmid_start_mv = {vmid_run[0] * 1e3:.2f}")
+    print(f"vmid_end_mv = {vmid_run[1] * 1e3:.2f}")
+    print(f"vmid_drift_mv = {abs(vmid_run[1] - vmid_run[0]) * 1e3:.3f}")
+    print(f"cpu_s_per_bit = {lane_seconds / LANE_BITS:.3f}")
+    print(f"cpu_s = {total:.1f}")
     return 0
 
 

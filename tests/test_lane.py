@@ -15,7 +15,8 @@ import lane  # noqa: E402
 import measure  # noqa: E402
 
 SETTINGS = {"header": Path("header.spice"), "netlist": Path("cells.spice"), "folder": Path("."),
-            "corner": "tt", "vdd": 1.8, "vddq_tx": 0.5, "vddq_rx": 0.5}
+            "corner": "tt", "vdd": 1.8, "temp": 27.0, "vddq_tx": 0.5, "vddq_rx": 0.5}
+TABLE = ROOT / "tables" / "bit_order.csv"
 
 
 def instance(text, name):
@@ -32,7 +33,7 @@ def instance(text, name):
 
 @pytest.mark.parametrize("code", [0, 5, 127])
 def test_deck_ties_the_deskew_enables_to_the_code(code):
-    text = lane.deck(SETTINGS, measure.prbs7(48), code, 0.125, 20e-9, ["v(rx_pad)"], "out.txt")
+    text = lane.deck(SETTINGS, measure.prbs7(48), (64, code), 0.125, 20e-9, ["v(rx_pad)"], "out.txt")
     words = instance(text, "xrx")
     enables = words[1 + words.index("fclk"): words.index("rst")]
     print(f"lane deck: code {code} ties {enables.count('rx_vdd')} enables high")
@@ -40,16 +41,25 @@ def test_deck_ties_the_deskew_enables_to_the_code(code):
     assert enables.count("rx_vdd") == code and enables[:code] == ["rx_vdd"] * code
 
 
-def test_deck_sets_trim_code_64_and_mission_mode():
-    text = lane.deck(SETTINGS, measure.prbs7(48), 64, 0.125, 20e-9, ["v(rx_pad)"], "out.txt")
+@pytest.mark.parametrize("trim, pins", [(64, ["rx_vdd", "0", "0", "0", "0", "0", "0"]),
+                                        (5, ["0", "0", "0", "0", "rx_vdd", "0", "rx_vdd"])])
+def test_deck_sets_the_trim_code_and_mission_mode(trim, pins):
+    text = lane.deck(SETTINGS, measure.prbs7(48), (trim, 40), 0.125, 20e-9, ["v(rx_pad)"], "out.txt")
     words = instance(text, "xrx")
+    print(f"lane deck: trim code {trim} ties trim6 to trim0 to {words[9:16]}")
     assert words[6:9] == ["0", "0", "0"], "cal, swap and refsel must be low"
-    assert words[9:16] == ["rx_vdd", "0", "0", "0", "0", "0", "0"], "trim6 high and the rest low is code 64"
+    assert words[9:16] == pins
     assert ".ic v(vmid)=0.125" in text
 
 
+@pytest.mark.parametrize("codes", [(128, 40), (64, 128), (-1, 40)])
+def test_deck_refuses_codes_out_of_range(codes):
+    with pytest.raises(lane.LaneError):
+        lane.deck(SETTINGS, measure.prbs7(48), codes, 0.125, 20e-9, ["v(rx_pad)"], "out.txt")
+
+
 def test_deck_has_no_behavioural_element():
-    text = lane.deck(SETTINGS, measure.prbs7(48), 64, 0.125, 20e-9, ["v(rx_pad)"], "out.txt")
+    text = lane.deck(SETTINGS, measure.prbs7(48), (64, 64), 0.125, 20e-9, ["v(rx_pad)"], "out.txt")
     body = text[:text.index(".control")]
     kinds = {line.split()[0][0].lower() for line in body.splitlines()[1:]
              if line and not line.startswith(("*", ".", "+"))}
@@ -70,10 +80,73 @@ def test_data_source_changes_mid_word():
     assert levels[1:5] == [1.8, 0.0, 0.0, 1.8]
 
 
-def test_fold_keeps_the_nearest_side():
-    assert lane.fold(0.3e-9, 0.5e-9) == pytest.approx(-0.2e-9)
-    assert lane.fold(-0.3e-9, 0.5e-9) == pytest.approx(0.2e-9)
-    assert lane.fold(0.1e-9, 0.5e-9) == pytest.approx(0.1e-9)
+def source_levels(text, name, words):
+    """Return the level of one data source in each word, sampled mid-word."""
+    line = next(line for line in text.splitlines() if line.startswith(f"v_{name} "))
+    values = [float(word) for word in line.split("pwl(")[1].split(")")[0].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    moments = 2e-9 + lane.WORD * np.arange(words) - lane.WORD / 2
+    return (np.interp(np.maximum(moments, 0), times, levels) > 0.9).astype(int)
+
+
+def serialise(text, words):
+    """Send the words of the deck's sources the way the serialiser does, d0 first."""
+    return np.column_stack([source_levels(text, f"d{index}", words) for index in range(8)]).reshape(-1)
+
+
+def deserialise(stream):
+    """Fill both deserialisers the way the circuits do: even slicer first, q0 oldest."""
+    chunks = np.asarray(stream).reshape(-1, 8)
+    return {"even": chunks[:, 0::2], "odd": chunks[:, 1::2]}
+
+
+def swapped_table(tmp_path, first, second, columns):
+    lines = TABLE.read_text().splitlines()
+    rows = [line.split(",") for line in lines[1:]]
+    for column in columns:
+        rows[first][column], rows[second][column] = rows[second][column], rows[first][column]
+    path = tmp_path / "bit_order.csv"
+    path.write_text("\n".join([lines[0]] + [",".join(row) for row in rows]) + "\n")
+    return path
+
+
+def test_bit_order_round_trip_through_the_circuits():
+    serialiser, order = lane.bit_order()
+    bits = measure.prbs7(256)
+    text = lane.deck(SETTINGS, bits, (64, 40), 0.125, 20e-9, ["v(rx_pad)"], "out.txt", serialiser)
+    sent = serialise(text, 32)
+    print(f"bit order: serialiser sends {sent[:16].tolist()}")
+    assert sent.size == bits.size
+    assert sent.tolist() == bits[: sent.size].tolist()
+    received = lane.decode(deserialise(sent), order)
+    assert received.tolist() == sent.tolist()
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (2, 5), (6, 7)])
+@pytest.mark.parametrize("side, columns", [("serialiser", (1,)), ("deserialiser", (2, 3))])
+def test_bit_order_with_two_bits_swapped_breaks_the_round_trip(tmp_path, first, second, side, columns):
+    serialiser, order = lane.bit_order(swapped_table(tmp_path, first, second, columns))
+    bits = measure.prbs7(256)
+    text = lane.deck(SETTINGS, bits, (64, 40), 0.125, 20e-9, ["v(rx_pad)"], "out.txt", serialiser)
+    sent = serialise(text, 32)
+    received = lane.decode(deserialise(sent), order)
+    print(f"bit order with the {side} of bits {first} and {second} swapped: "
+          f"{np.count_nonzero(received != bits[:sent.size])} of {sent.size} bits wrong")
+    assert received.tolist() != bits[: sent.size].tolist()
+
+
+def test_bit_order_refuses_a_garbled_table(tmp_path):
+    path = tmp_path / "bit_order.csv"
+    path.write_text(TABLE.read_text().replace("d3", "d9"))
+    with pytest.raises(lane.LaneError):
+        lane.bit_order(path)
+    with pytest.raises(lane.LaneError):
+        lane.bit_order(tmp_path / "none.csv")
+
+
+def test_decode_refuses_words_of_the_wrong_width():
+    with pytest.raises(lane.LaneError):
+        lane.decode({"even": np.zeros((3, 4), int), "odd": np.zeros((3, 3), int)}, lane.bit_order()[1])
 
 
 def test_bench_refuses_to_run_without_signoff(tmp_path):
@@ -89,7 +162,7 @@ def run_bench(folder, header):
     netlist = folder / "cells.spice"
     netlist.write_text("* no cells\n")
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8",
+                       SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27",
                        SIGNOFF_VDDQ_TX="0.5", SIGNOFF_VDDQ_RX="0.5")
     return subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py")], cwd=folder,
                           env=environment, capture_output=True, text=True)
@@ -101,10 +174,10 @@ def test_bench_refuses_a_missing_header(tmp_path):
     assert result.returncode == 1 and "SIGNOFF_HEADER names no file" in result.stderr
 
 
-def test_bench_reports_a_failed_simulation(tmp_path):
+def test_bench_refuses_a_header_without_kit_models(tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text("* empty header\n.param vdd=1.8 vddq_tx=0.5 vddq_rx=0.5\n")
+    header.write_text("* empty header\n.temp 27\n.param vdd=1.8 vddq_tx=0.5 vddq_rx=0.5\n")
     result = run_bench(tmp_path, header)
-    print(f"lane bench with no cells: {result.stderr.strip()}")
-    assert result.returncode == 1 and "ngspice failed in the deskew step run" in result.stderr
+    print(f"lane bench with no kit models: {result.stderr.strip()}")
+    assert result.returncode == 1 and "includes no kit models" in result.stderr
     assert "errors =" not in result.stdout

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Link model bench"""
+
+import argparse
+import os
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import characterise  # noqa: E402
+import lane  # noqa: E402
+import model_run  # noqa: E402
+
+SCENARIOS = ["normal", "repair", "calfail", "slicer_gap", "skew", "slip", "align", "deadclock", "opposite", "drift"]
+FIGURES = ["training_us", "log10_ber", "eye_height_mv", "eye_width_ui", "margin_ps", "margin_mv", "errors", "bits",
+           "failures", "timeouts_flagged", "lane0_trim", "lane0_deskew"]
+
+
+def drift_ends(settings, path=lane.DRIFT):
+    """Return the two ends of temperature and supply that the drift scenario walks between."""
+    with open(path, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    if len(corners) != 2:
+        raise lane.LaneError(f"{path} must hold exactly two corners")
+    ends = []
+    for corner in corners:
+        params = corner.get("params", {})
+        ends.append({"corner": f"{settings['corner']}_{corner['name']}", "temp": float(corner["temp"]),
+                     "vdd": float(corner["vdd"]), "vddq_tx": float(params["vddq_tx"]),
+                     "vddq_rx": float(params["vddq_rx"])})
+    return ends
+
+
+def characterise_all(settings, ends, label="model"):
+    """Characterise the blocks at each set of conditions, side by side."""
+    def one(end):
+        folder = settings["folder"] / f"characterise_{end['corner']}"
+        print(f"{label}: characterising the blocks at {end['corner']}", flush=True)
+        return characterise.characterise(settings["header"], settings["netlist"], folder, end)
+
+    with ThreadPoolExecutor(max_workers=len(ends)) as pool:
+        return list(pool.map(one, ends))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Characterise the blocks at the corner and run the link model "
+                                                 "with the Verilated logic.")
+    parser.add_argument("--scenario", default=os.environ.get("SCENARIO", "normal"),
+                        help="scenario to run (default normal, or $SCENARIO)")
+    args = parser.parse_args()
+    if args.scenario not in SCENARIOS:
+        print(f"model: unknown scenario '{args.scenario}', expected one of {', '.join(SCENARIOS)}", file=sys.stderr)
+        return 2
+    try:
+        settings = lane.environment()
+        model_run.binary()
+        if args.scenario == "drift":
+            ends = drift_ends(settings)
+            near, far = characterise_all(settings, ends)
+            print(f"model: trained at {ends[0]['corner']}, walked to {ends[1]['corner']}", flush=True)
+            report = model_run.run(near, "drift", settings["folder"] / "model", far_params=far)
+        else:
+            (params,) = characterise_all(settings, [lane.conditions(settings)])
+            report = model_run.run(params, args.scenario, settings["folder"] / "model")
+    except (lane.LaneError, model_run.ModelError, characterise.CharacteriseError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # Show what the logic did, then the figures
+    log = settings["folder"] / "model" / "model.log"
+    for line in log.read_text().splitlines():
+        if not line.startswith("model:") and " = " not in line:
+            print(line)
+    for name in FIGURES:
+        if name in report:
+            print(f"{name} = {report[name]:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
