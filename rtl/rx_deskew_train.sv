@@ -6,7 +6,15 @@
 // Each lane sweeps on its own codes: every second code, but every code while its
 // current run is between fine_run and 1.5 fine_run codes long (0.75 to 1.1 UI),
 // so that a fail band between two eyes only one code wide cannot hide between
-// two tested codes. A lane stops once it has a complete run or has tested 126.
+// two tested codes. A lane stops once it has a complete run or has tested 126,
+// or once its open run is 2 fine_limit codes (about 2.2 UI) long, which no
+// single eye can be: its check cannot see errors, and only framing can tell.
+// A run from code 0 can hide a band below the eye it ends in, where single steps
+// would cost too much. When such a run [0, L] lies below the complete run
+// [a, b], the eye it ends in is taken to be the same eye one band period
+// (b - L) earlier, starting near a - b + L. The codes from a - b + L + 1 down
+// to a - b + L - 2 are tested in turn, and the first that fails starts that
+// eye, which is then the lowest complete run. Nothing failing keeps [a, b].
 module rx_deskew_train #(
   parameter int LANES = 18
 ) (
@@ -35,8 +43,8 @@ module rx_deskew_train #(
   localparam logic [2:0] COMMAND_PRBS    = 3'd1;
   localparam logic [2:0] COMMAND_RESTART = 3'd4;
 
-  typedef enum logic [3:0] {
-    IDLE, SWEEP_MOVE, SWEEP_WAIT, SWEEP_NEXT, CHOOSE, LOW_MOVE, LOW_WAIT,
+  typedef enum logic [4:0] {
+    IDLE, SWEEP_MOVE, SWEEP_WAIT, SWEEP_NEXT, CHOOSE, BELOW_MOVE, BELOW_WAIT, LOW_MOVE, LOW_WAIT,
     HIGH_MOVE, HIGH_WAIT, CENTRE, RESET_LANES, RELEASE_LANES, RESTART_WAIT, FINISHED
   } state_t;
 
@@ -58,11 +66,17 @@ module rx_deskew_train #(
   logic [6:0]       longest_first [LANES];
   logic [6:0]       longest_last  [LANES];
   logic [LANES-1:0] refining;
+  // Run from code 0, closed by a fail, and the eye it may end in
+  logic [LANES-1:0] have_bottom, trying_lower;
+  logic [6:0]       bottom_last   [LANES];
+  logic [7:0]       lower_first   [LANES];
+  logic [1:0]       below_step;
 
   logic             all_at_target, all_complete, all_finished;
   logic [LANES-1:0] longer, open_longer;
   logic [6:0]       next_point [LANES];
   logic [7:0]       run_length [LANES];
+  logic [LANES-1:0] overlong;
   logic [7:0]       fine_limit;
 
   assign fine_limit = {1'b0, fine_run} + {2'b00, fine_run[6:1]};
@@ -72,15 +86,18 @@ module rx_deskew_train #(
     all_complete  = 1'b1;
     all_finished  = 1'b1;
     for (int p = 0; p < LANES; p++) begin
-      if (!finished[p] && !have_complete[p] && point[p] != TOP_CODE) all_finished = 1'b0;
-      // Step by one code where the next eye may begin
+      // Stop a lane whose run is longer than any eye
       run_length[p] = {1'b0, point[p] - run_first[p]};
+      overlong[p]   = in_run[p] && {1'b0, run_length[p]} >= {fine_limit, 1'b0};
+      if (!finished[p] && !have_complete[p] && point[p] != TOP_CODE && !overlong[p]) all_finished = 1'b0;
+      // Step by one code where the next eye may begin
       if (in_run[p] && run_length[p] >= {1'b0, fine_run} && run_length[p] < fine_limit)
         next_point[p] = point[p] + 7'd1;
       else if (point[p] >= TOP_CODE - 7'd2)                 next_point[p] = TOP_CODE;
       else                                                  next_point[p] = point[p] + 7'd2;
       if (now[p] != target[p]) all_at_target = 1'b0;
       if (!skip[p] && !have_complete[p]) all_complete = 1'b0;
+      lower_first[p] = {1'b0, complete_first[p]} + {1'b0, bottom_last[p]} - {1'b0, complete_last[p]};
       // Compare the current run with the longest so far
       longer[p]      = !have_longest[p] || run_last[p] - run_first[p] > longest_last[p] - longest_first[p];
       open_longer[p] = in_run[p] && longer[p];
@@ -107,7 +124,11 @@ module rx_deskew_train #(
       have_complete   <= '0;
       have_longest    <= '0;
       refining        <= '0;
+      have_bottom     <= '0;
+      trying_lower    <= '0;
+      below_step      <= '0;
       for (int p = 0; p < LANES; p++) begin
+        bottom_last[p]    <= '0;
         now[p]            <= '0;
         point[p]          <= '0;
         target[p]         <= '0;
@@ -141,6 +162,7 @@ module rx_deskew_train #(
         run_bottom      <= '0;
         have_complete   <= '0;
         have_longest    <= '0;
+        have_bottom     <= '0;
         for (int p = 0; p < LANES; p++) begin
           point[p] <= '0;
           if (!skip[p]) target[p] <= '0;
@@ -170,6 +192,10 @@ module rx_deskew_train #(
                 end else if (in_run[p]) begin
                   // Close a run that ended at a fail
                   in_run[p] <= 1'b0;
+                  if (run_bottom[p]) begin
+                    have_bottom[p] <= 1'b1;
+                    bottom_last[p] <= run_last[p];
+                  end
                   if (!run_bottom[p] && !have_complete[p]) begin
                     have_complete[p]  <= 1'b1;
                     complete_first[p] <= run_first[p];
@@ -191,7 +217,7 @@ module rx_deskew_train #(
             end else begin
               for (int p = 0; p < LANES; p++) begin
                 if (!finished[p]) begin
-                  if (have_complete[p] || point[p] == TOP_CODE) begin
+                  if (have_complete[p] || point[p] == TOP_CODE || overlong[p]) begin
                     finished[p] <= 1'b1;
                   end else begin
                     point[p]  <= next_point[p];
@@ -205,13 +231,16 @@ module rx_deskew_train #(
 
           // Take the lowest complete run, else the longest run
           CHOOSE: begin
+            below_step <= '0;
             for (int p = 0; p < LANES; p++) begin
-              refining[p] <= 1'b0;
+              refining[p]     <= 1'b0;
+              trying_lower[p] <= 1'b0;
               if (!skip[p]) begin
                 if (have_complete[p]) begin
-                  first[p]    <= complete_first[p];
-                  last[p]     <= complete_last[p];
-                  refining[p] <= 1'b1;
+                  first[p]        <= complete_first[p];
+                  last[p]         <= complete_last[p];
+                  refining[p]     <= 1'b1;
+                  trying_lower[p] <= have_bottom[p] && lower_first[p] >= 8'd3 && lower_first[p] < 8'd126;
                 end else if (open_longer[p]) begin
                   first[p]           <= run_first[p];
                   last[p]            <= run_last[p];
@@ -227,7 +256,43 @@ module rx_deskew_train #(
                 end
               end
             end
-            state <= LOW_MOVE;
+            state <= BELOW_MOVE;
+          end
+
+          // Look for the band below the eye that a run from code 0 ends in
+          BELOW_MOVE: begin
+            if (trying_lower == '0) begin
+              state <= LOW_MOVE;
+            end else begin
+              for (int p = 0; p < LANES; p++)
+                if (trying_lower[p]) target[p] <= 7'(lower_first[p] + 8'd1 - {6'd0, below_step});
+              state <= BELOW_WAIT;
+              timer <= '0;
+            end
+          end
+          BELOW_WAIT: begin
+            if (timer == 4'd0) begin
+              if (all_at_target) begin
+                meas_request <= 1'b1;
+                meas_command <= COMMAND_PRBS;
+                timer        <= 4'd1;
+              end
+            end else if (meas_ack) begin
+              for (int p = 0; p < LANES; p++) begin
+                if (trying_lower[p] && !prbs_pass[p]) begin
+                  first[p]        <= 7'(lower_first[p] + 8'd2 - {6'd0, below_step});
+                  last[p]         <= bottom_last[p];
+                  trying_lower[p] <= 1'b0;
+                end
+              end
+              below_step <= below_step + 2'd1;
+              if (below_step == 2'd3) begin
+                trying_lower <= '0;
+                state        <= LOW_MOVE;
+              end else begin
+                state <= BELOW_MOVE;
+              end
+            end
           end
 
           // Try the code below the first pass

@@ -32,7 +32,7 @@ module tb_deskew_train;
   always #4 clk = !clk;
 
   // Passing windows, two per lane, [low, high] inclusive, low > high for none
-  int low_a [LANES], high_a [LANES], low_b [LANES], high_b [LANES];
+  int low_a [LANES], high_a [LANES], low_b [LANES], high_b [LANES], low_c [LANES], high_c [LANES];
 
   int errors = 0;
   int measurements = 0;
@@ -45,7 +45,8 @@ module tb_deskew_train;
   endfunction
 
   function automatic bit passes(int p, int c);
-    return (c >= low_a[p] && c <= high_a[p]) || (c >= low_b[p] && c <= high_b[p]);
+    return (c >= low_a[p] && c <= high_a[p]) || (c >= low_b[p] && c <= high_b[p]) ||
+           (c >= low_c[p] && c <= high_c[p]);
   endfunction
 
   // Answer each request, holding the codes still meanwhile
@@ -137,6 +138,10 @@ module tb_deskew_train;
   endtask
 
   initial begin
+    for (int p = 0; p < LANES; p++) begin
+      low_c[p]  = 1;
+      high_c[p] = 0;
+    end
     repeat (3) @(posedge clk);
     rst_n = 1'b1;
 
@@ -176,6 +181,26 @@ module tb_deskew_train;
     end
     if (no_run[3] || lane_rst[3]) begin
       $display("tb_deskew_train: FAIL skipped lane took part");
+      errors++;
+    end
+
+    // Lane 0: a run from code 0 hides a one-code band at 9 below the eye 10..47
+    low_a[0] = 0;  high_a[0] = 8;  low_b[0] = 10; high_b[0] = 47; low_c[0] = 50; high_c[0] = 88;
+    // Lane 1: a run from code 0 that is one eye, touching the bottom
+    low_a[1] = 0;  high_a[1] = 30; low_b[1] = 33; high_b[1] = 70; low_c[1] = 1;  high_c[1] = 0;
+    // Lane 2: the lowest complete run found directly
+    low_a[2] = 5;  high_a[2] = 40; low_b[2] = 44; high_b[2] = 80; low_c[2] = 1;  high_c[2] = 0;
+    // Lane 4: passes everywhere, stops at code 91, its first run length of at least 90 (2 x 1.5 x 30)
+    low_a[4] = 0;  high_a[4] = 126; low_b[4] = 1; high_b[4] = 0;
+    skip = 5'b01000;
+    $display("tb_deskew_train: band hidden below the first eye");
+    train();
+    expect_lane(0, 10, 47, 28, 1'b0, 1'b0);
+    expect_lane(1, 33, 70, 51, 1'b0, 1'b0);
+    expect_lane(2, 5, 40, 22, 1'b0, 1'b0);
+    expect_lane(4, 0, 92, 46, 1'b0, 1'b1);
+    if (highest > 92) begin
+      $display("tb_deskew_train: FAIL a lane passing everywhere swept to %0d", highest);
       errors++;
     end
 
