@@ -189,7 +189,11 @@ You set START in CTRL to train, and clear it and set it again to retrain. The se
 
 **Trim.** Every lane starts at code 64. The loop takes a CAL measurement with `swap` = 0 and one with `swap` = 1, then decides each lane. When both majorities of a slicer are 0 the offset is too positive and the code goes up, and when both are 1 it goes down. When both slicers read different majorities the lane is done. When one slicer wants up and the other down, the lane gets CAL_OPPOSITE at once. Otherwise the lane steps for the saturated slicer by 4 codes, and by 1 code after any reversal. Reaching code 0 or 127, or needing a 41st step, sets CAL_FAIL. Flagged lanes keep their code.
 
-**Deskew.** Codes move one code a cycle toward their targets, and a measurement starts only when every lane sits at its target. Each lane sweeps its own codes from 0, testing every second code, and every code while its current run is 0.75 to 1.1 UI long, so that a fail band between two eyes one code wide cannot hide between two tested codes. The control takes one UI as 2(R' - R) lane codes from the replica, or 40 codes when the replica is not locked. A lane stops once it has a complete run (it starts after a fail and ends at a fail, so it touches neither end) or has tested code 126, and the sweep ends when every lane has stopped. Each lane then takes its lowest complete run, or else its longest run with NO_COMPLETE_RUN, or NO_RUN and a flag when nothing passed. One measurement tests every lane's code below its first pass and one tests the code above its last pass. Each lane ramps to (first + last) / 2, its `lane_rst` is held for 4 cycles, and 8 cycles later every FIFO restarts.
+**Deskew.** Codes move one code a cycle toward their targets, and a measurement starts only when every lane sits at its target. Each lane sweeps its own codes from 0, testing every second code, and every code while its current run is 0.75 to 1.1 UI long, so that a fail band between two eyes one code wide cannot hide between two tested codes. The control takes one UI as 2(R' - R) lane codes from the replica, or 40 codes when the replica is not locked. A lane stops once it has a complete run (it starts after a fail and ends at a fail, so it touches neither end), once it has tested code 126, or once its run is about 2.2 UI long, which no eye can be. The sweep ends when every lane has stopped.
+
+A run from code 0 can hide a one-code band below the eye it ends in. When such a run ends at L below a complete run [a, b], the eye it ends in is the same eye one band period (b - L) earlier, so the control tests the codes from a - b + L + 1 down to a - b + L - 2, and the first that fails starts the lowest complete run. When none fails, [a, b] stays.
+
+Each lane then takes its lowest complete run, or else its longest run with NO_COMPLETE_RUN, or NO_RUN and a flag when nothing passed. One measurement tests every lane's code below its first pass and one tests the code above its last pass. Each lane ramps to (first + last) / 2, its `lane_rst` is held for 4 cycles, and 8 cycles later every FIFO restarts.
 
 **Alignment.** A SEARCH gives each lane its slip. A FRAME check with word delay 0 flags FRAME_FAIL or WRONG_LANE and gives the word cycle of each lane's marker. The control picks the latest of those cycles that lies at most three words after every other, delays each lane by the difference, and a second FRAME check confirms that every marker now comes out in that one cycle. In ALIGN every lane expects its physical number, and in RECHECK each lane in use expects its logical number and the word delays are worked out again, so markers still leave in one word cycle after repair. A failure in RECHECK flags the lane and ends in FAILED, so a wrong transmitter map cannot reach LINK_UP.
 
@@ -203,18 +207,18 @@ In LINK_UP with TRACK set, each lane steps one code a cycle toward c = R + (c0 -
 
 ### Training time
 
-The figures below are local cycles at 8 ns. Measured in a full run with random data: 40 cycles in CLOCK, and 1,535 cycles for a DESKEW that tests all 64 even codes.
+The figures below are local cycles at 8 ns. A full run of `purlin_rx` with random data measured 40 cycles in CLOCK and 1,535 cycles for a DESKEW that tests all 64 even codes, and 16 cycles from request to acknowledge for a measurement.
 
 | step | typical | worst case |
 |---|---|---|
 | CLOCK | 45 | 45 |
 | TRIM, 2 measurements of 16 cycles and a decision a step | 20 steps, 750 | 40 steps, 1,520 |
-| DESKEW sweep, about 24 cycles a code | 40 codes, 960 | 64 even codes and three fine stretches, 2,100 |
-| refinement, ramp to the centre, restart | 150 | 250 |
+| DESKEW sweep, about 24 cycles a tested code | 40 codes, 960 | 64 even codes and three fine stretches, 2,100 |
+| search below a run from code 0, refinement, ramp to the centre, restart | 250 | 400 |
 | ALIGN and RECHECK, 3 measurements each | 200 | 220 |
-| total without the host's replies | 2,100 (17 us) | 4,100 (33 us) |
+| total without the host's replies | 2,200 (18 us) | 4,300 (34 us) |
 
-The worst case needs a lane that creeps the whole 40 trim steps and a lane that finds no complete run, both of which end in a flag. A slice whose lanes all train normally stays near the typical figure.
+The worst case needs a lane that creeps through all 40 trim steps and a lane that finds no complete run until code 126, and both end with a flag. The link model, with the logic Verilated and the host answering at once, reports 17.3 us for `normal`, 17.3 us for `repair`, 19.6 us for `calfail` and 19.7 us for `drift` with the hand-made tt parameters of `tests/cases/`.
 
 ## Tests
 
@@ -235,7 +239,7 @@ The round trip's serialiser and deserialiser models follow the circuits, not the
 | bench | what it checks | planted bug it catches |
 |---|---|---|
 | `tb_offset_loop` | behavioural slicers, decision = (input - offset(code)) > 0, residues 4 mV apart in both orders: every step's direction, strides of 4 then 1 after a reversal, both slicers end inside; opposite saturation flagged by the first decision; code 0 and 127 flagged | reversed step, late opposite flag |
-| `tb_deskew_train` | a run touching code 0 skipped, the lowest complete run taken, the longest run with NO_COMPLETE_RUN, NO_RUN, a one-code fail band, refined edges, one step a cycle, codes still during measurements, early stop at code 42, a skipped lane | bottom run accepted, missing status bit, no single steps |
+| `tb_deskew_train` | a run touching code 0 skipped, the lowest complete run taken, the longest run with NO_COMPLETE_RUN, NO_RUN, a one-code fail band, a band hidden under a run from code 0, a lane passing everywhere stopped at code 91, refined edges, one step a cycle, codes still during measurements, early stop at code 42, a skipped lane | bottom run accepted, missing status bit, no single steps, no search below a run from code 0 |
 | `tb_rescale` | the formula in both orders (span grown and shrunk, c0 above and below R0), halves, clamps, an unlocked replica, 200 random cases | factors swapped, no rounding |
 | `tb_replica_track` | lock at the first transition from code 15, no movement under a flickering sample, R and R' and the lane targets following a 150 ps growth | lock from code 1, no vote |
 | `tb_clock_detect` | clean after 64 to 80 `rclk250` cycles, dead 256 local cycles after the last edge, dead from the start, a slow clock neither clean nor dead | dead count of 128 |
