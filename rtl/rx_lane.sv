@@ -53,6 +53,7 @@ module rx_lane (
   logic [3:0]  even_ones, odd_ones;
   logic [2:0]  chunk_even_ones, chunk_odd_ones;
   logic        prbs_error;
+  logic        prbs_ones;
   logic        chunk_error;
   logic        frame_complete, frame_ok;
   logic [4:0]  checked_lane;
@@ -159,10 +160,12 @@ module rx_lane (
       even_ones  <= '0;
       odd_ones   <= '0;
       prbs_error <= 1'b0;
+      prbs_ones  <= 1'b0;
     end else if (window) begin
       even_ones  <= even_ones + 4'(chunk_even_ones);
       odd_ones   <= odd_ones + 4'(chunk_odd_ones);
       prbs_error <= prbs_error | chunk_error;
+      prbs_ones  <= prbs_ones | (|stream[31:24]);
     end
   end
 
@@ -195,7 +198,8 @@ module rx_lane (
           even_major <= even_ones >= 4'd8;
           odd_major  <= odd_ones >= 4'd8;
         end
-        PRBS: prbs_pass <= !prbs_error && fifo_valid;
+        // Refuse a window of zeros, which the recurrence cannot tell from PRBS7
+        PRBS: prbs_pass <= !prbs_error && prbs_ones && fifo_valid;
         FRAME: begin
           frame_pass   <= frame_complete && frame_ok;
           lane_match   <= frame_complete && frame_ok && checked_lane == expect_lane;

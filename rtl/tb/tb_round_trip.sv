@@ -40,15 +40,17 @@ module tb_round_trip #(
   always #2000 clk250 = ~clk250;
 
   // Serialise d0 first, one bit every UI
-  // channel_delay moves the whole stream against the receive clocks; flip_bit inverts one bit.
+  // channel_delay moves the whole stream against the receive clocks; flip_bit inverts one bit;
+  // stuck holds the lane at zero.
   logic   serial = 1'b0;
   int     channel_delay = 0;
   longint sent_bits = 0;
   longint flip_bit = -1;
+  logic   stuck = 1'b0;
 
   always @(posedge clk250) begin
     for (int j = 0; j < 8; j++) begin
-      serial <= #(LAUNCH + UI * j + channel_delay) ser_d[8 * LANE + j] ^ (sent_bits == flip_bit);
+      serial <= #(LAUNCH + UI * j + channel_delay) !stuck && (ser_d[8 * LANE + j] ^ (sent_bits == flip_bit));
       sent_bits++;
     end
   end
@@ -299,6 +301,17 @@ module tb_round_trip #(
       $display("FAIL: a bit flipped after the window fails the check");
       errors++;
     end
+
+    // Hold the lane at zero, which fits the recurrence
+    stuck = 1'b1;
+    repeat (20) @(posedge rclk);
+    measure(2'd1);
+    $display("tb_round_trip: a lane stuck at zero %s the PRBS7 check", prbs_pass ? "passes" : "fails");
+    if (prbs_pass) begin
+      $display("FAIL: a lane stuck at zero passes the PRBS7 check");
+      errors++;
+    end
+    stuck = 1'b0;
 
     if (errors != 0) $fatal(1, "tb_round_trip: %0d errors", errors);
     $display("tb_round_trip: PASS");
