@@ -9,6 +9,8 @@
 // two tested codes. A lane stops once it has a complete run or has tested 126,
 // or once its open run is 2 fine_limit codes (about 2.2 UI) long, which no
 // single eye can be: its check cannot see errors, and only framing can tell.
+// A lane that has passed nowhere in its first 2 fine_run codes (1.5 UI) stops
+// too, because the eye repeats every UI and so cannot lie further up.
 // A run from code 0 can hide a band below the eye it ends in, where single steps
 // would cost too much. When such a run [0, L] lies below the complete run
 // [a, b], the eye it ends in is taken to be the same eye one band period
@@ -76,7 +78,7 @@ module rx_deskew_train #(
   logic [LANES-1:0] longer, open_longer;
   logic [6:0]       next_point [LANES];
   logic [7:0]       run_length [LANES];
-  logic [LANES-1:0] overlong;
+  logic [LANES-1:0] overlong, barren;
   logic [7:0]       fine_limit;
 
   assign fine_limit = {1'b0, fine_run} + {2'b00, fine_run[6:1]};
@@ -89,7 +91,9 @@ module rx_deskew_train #(
       // Stop a lane whose run is longer than any eye
       run_length[p] = {1'b0, point[p] - run_first[p]};
       overlong[p]   = in_run[p] && {1'b0, run_length[p]} >= {fine_limit, 1'b0};
-      if (!finished[p] && !have_complete[p] && point[p] != TOP_CODE && !overlong[p]) all_finished = 1'b0;
+      barren[p]     = !in_run[p] && !have_longest[p] && {1'b0, point[p]} >= {fine_run, 1'b0};
+      if (!finished[p] && !have_complete[p] && point[p] != TOP_CODE && !overlong[p] && !barren[p])
+        all_finished = 1'b0;
       // Step by one code where the next eye may begin
       if (in_run[p] && run_length[p] >= {1'b0, fine_run} && run_length[p] < fine_limit)
         next_point[p] = point[p] + 7'd1;
@@ -217,7 +221,7 @@ module rx_deskew_train #(
             end else begin
               for (int p = 0; p < LANES; p++) begin
                 if (!finished[p]) begin
-                  if (have_complete[p] || point[p] == TOP_CODE || overlong[p]) begin
+                  if (have_complete[p] || point[p] == TOP_CODE || overlong[p] || barren[p]) begin
                     finished[p] <= 1'b1;
                   end else begin
                     point[p]  <= next_point[p];
