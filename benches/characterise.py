@@ -42,6 +42,8 @@ PULSE_CURSORS = 16
 PULSE_PRE_CURSORS = 1
 PULSE_STEP = 10e-12
 PULSE_RESIDUAL_LIMIT = 3e-3
+# The lane bench's first ck250 rise at t = 0 captures word 0, so bit n's slot starts at 3.5 ns + n x 500 ps.
+# The fitted pulse confirms it by peaking about 0.9 ns into its slot, where a word's slip would move it by 4 ns.
 CAPTURE_OFFSET = 3.5e-9
 
 # Clock lane
@@ -51,10 +53,12 @@ CLOCK_PATH_STOP = 16e-9
 CLOCK_SETTLE = 8e-9
 RESET_END = 6e-9
 
-# Deskew lines, started from a clock with pulse 2 missing as a marker
+# Deskew lines, started from a clock with one pulse missing as a marker
+# Two lines in series swallow their first few pulses at ss, so the replica's marker comes later.
 DESKEW_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 126]
 REPLICA_CODES = [0, 42, 84, 126]
 MARKER_PULSE = 2
+REPLICA_MARKER_PULSE = 5
 CLOCK_START = 0.2e-9
 LINE_DELAY_BOUND = 1.6e-9
 CODE_DELAY_BOUND = 26e-12
@@ -461,6 +465,8 @@ def front_end_lines(suffix, pad, clock, clock_b, supply):
 
 
 def pulse_response(settings, folder, order):
+    # Take the bits before the stream as zeros, because PRBS7 from seed 0x7F starts with six zeros
+    # and the pad has settled low from its operating point before the first slot.
     bits = stream_bits()
     text, _ = pulse_deck(settings, bits, order)
     result = simulate(folder, "pulse", text)
@@ -478,6 +484,7 @@ def pulse_response(settings, folder, order):
         raise CharacteriseError(f"the pad answers a bit {fit.pre_cursor * 1e3:.1f} mV before its slot starts, "
                                 "so the stream's time base is wrong")
     check(peak * 1e3, 30, 500, "the pulse peak", " mV")
+    check(np.argmax(fit.pulse) * PULSE_STEP * 1e12, 200, 1500, "the pulse peak's time after its slot start", " ps")
     check(fit.low * 1e3, -50, 100, "the pad low level", " mV")
     return fit, result.seconds
 
@@ -499,12 +506,12 @@ def step_shape(pulse, per_ui):
 
 # Clock lane
 
-def clock_source_marked(name, vdd, stop):
+def clock_source_marked(name, vdd, stop, marker=MARKER_PULSE):
     """Drive a 1 GHz clock through the source resistance with one pulse left out as a marker."""
     times, levels = [0.0], [0.0]
     pulse = 0
     while CLOCK_START + pulse * PERIOD < stop:
-        if pulse != MARKER_PULSE:
+        if pulse != marker:
             rise = CLOCK_START + pulse * PERIOD
             times += [rise, rise + EDGE, rise + PERIOD / 2, rise + PERIOD / 2 + EDGE]
             levels += [0.0, vdd, vdd, 0.0]
@@ -513,8 +520,8 @@ def clock_source_marked(name, vdd, stop):
             f"r_{name} {name}_source {name} {SOURCE_OHMS}")
 
 
-def marker_time():
-    return CLOCK_START + MARKER_PULSE * PERIOD
+def marker_time(marker=MARKER_PULSE):
+    return CLOCK_START + marker * PERIOD
 
 
 def clock_tx_lines():
@@ -661,9 +668,9 @@ def slicer_inputs():
     return ["v_slicer_p slicer_p 0 0.40", "v_slicer_n slicer_n 0 0.39"]
 
 
-def line_stop(code, lines=1):
+def line_stop(code, lines=1, marker=MARKER_PULSE):
     """Return a run length that shows the marker gap and a few late edges at any corner."""
-    return marker_time() + lines * (LINE_DELAY_BOUND + code * CODE_DELAY_BOUND) + LATE_PERIODS * PERIOD
+    return marker_time(marker) + lines * (LINE_DELAY_BOUND + code * CODE_DELAY_BOUND) + LATE_PERIODS * PERIOD
 
 
 def deskew_run(settings, folder, code):
@@ -694,10 +701,11 @@ def deskew_run(settings, folder, code):
 def replica_run(settings, folder, code):
     """Measure fclk rising to the second series replica line's sclk rising."""
     vdd = settings["vdd"]
-    stop = line_stop(code, lines=2)
+    stop = line_stop(code, lines=2, marker=REPLICA_MARKER_PULSE)
     enables = thermometer(code, "rx_vdd")
     lines = preamble(f"Purlin series replica at {settings['corner']}, code {code}", settings)
-    lines += ["v_rx_vdd rx_vdd 0 {vdd}", clock_source_marked("fclk", vdd, stop), "c_fclk fclk 0 {c_fclk}",
+    lines += ["v_rx_vdd rx_vdd 0 {vdd}", clock_source_marked("fclk", vdd, stop, REPLICA_MARKER_PULSE),
+              "c_fclk fclk 0 {c_fclk}",
               f"xfirst fclk {enables} middle middle_b rx_vdd 0 deskew_line",
               f"xsecond middle {enables} replica replica_b rx_vdd 0 deskew_line",
               "xflop 0 replica flop rx_vdd 0 ser_flop"]
@@ -706,7 +714,8 @@ def replica_run(settings, folder, code):
     result = simulate(folder, f"replica_{code:03d}", "\n".join(lines) + "\n")
     wave = measure.read_wrdata(result.folder / "out.txt", vectors)
     try:
-        delay, _ = marked_delay(wave["time"], wave["v(fclk)"], wave["v(replica)"], vdd / 2, marker_time())
+        delay, _ = marked_delay(wave["time"], wave["v(fclk)"], wave["v(replica)"], vdd / 2,
+                                marker_time(REPLICA_MARKER_PULSE))
     except CharacteriseError as error:
         raise CharacteriseError(f"replica code {code}: {error}") from None
     return delay, result.seconds
