@@ -840,25 +840,20 @@ struct LaneEye {
 LaneEye lane_eye(const Params &p, const LaneStimulus &s, int trim, int code, bool ladder) {
     LaneEye eye{};
     double reference = ladder ? p.vref_mv : p.vmid_mv;
-    double sum = 0;
+    double logs[2];
     eye.margin_ps = eye.margin_mv = 1e9;
     for (int k = 0; k < 2; ++k) {
         eye.phase[k] = lane_phase(p, s, code, k);
         eye.threshold[k] = reference + slicer_offset_mv(p, trim, s.mismatch_mv, s.residue_mv[k]);
-        EyePoint point = eye_point(p, eye.phase[k], eye.threshold[k], noise_sigma_mv(p), kJitterPs);
-        sum += 0.5 * point.ber;
+        logs[k] = eye_point(p, eye.phase[k], eye.threshold[k], noise_sigma_mv(p), kJitterPs).log10_ber;
         Margin m = margin_at(p, eye.phase[k], eye.threshold[k]);
         eye.margin_ps = std::min(eye.margin_ps, m.ps);
         eye.margin_mv = std::min(eye.margin_mv, m.mv);
     }
-    eye.log10_ber = sum > 0 ? std::log10(sum) : -400;
-    // Keep the far tail finite where both slicers underflow
-    if (sum <= 0) {
-        double worst = -400;
-        for (int k = 0; k < 2; ++k)
-            worst = std::max(worst, eye_point(p, eye.phase[k], eye.threshold[k], noise_sigma_mv(p), kJitterPs).log10_ber);
-        eye.log10_ber = worst + std::log10(0.5);
-    }
+
+    // Average the two slicers' rates in the log domain, which never underflows
+    double top = std::max(logs[0], logs[1]);
+    eye.log10_ber = top + std::log10(0.5 * (1.0 + std::pow(10.0, std::min(logs[0], logs[1]) - top)));
     return eye;
 }
 
