@@ -33,6 +33,7 @@ LANE_BITS = 190
 SETTLE = 20e-9
 STEP = 10e-12
 VMID_WINDOW = 4e-9
+CHARACTERISE_JOBS = 2
 BIT_ORDER = ROOT / "tables" / "bit_order.csv"
 DRIFT = ROOT / "signoff" / "drift.toml"
 TOP_LEVELS = ["wires", "serialiser", "lane_tx", "lane_rx", "clock_rx"]
@@ -228,7 +229,8 @@ def characterise_ends(settings, drift):
     def one(name):
         folder = settings["folder"] / f"characterise_{name}"
         print(f"lane: characterising the blocks at {ends[name]['corner']}", flush=True)
-        return name, characterise.characterise(settings["header"], settings["netlist"], folder, ends[name])
+        return name, characterise.characterise(settings["header"], settings["netlist"], folder, ends[name],
+                                               jobs=CHARACTERISE_JOBS)
 
     with ThreadPoolExecutor(max_workers=len(ends)) as pool:
         return dict(pool.map(one, ends))

@@ -17,7 +17,7 @@ import model_run  # noqa: E402
 
 SCENARIOS = ["normal", "repair", "calfail", "slicer_gap", "skew", "slip", "align", "deadclock", "opposite", "drift"]
 FIGURES = ["training_us", "log10_ber", "eye_height_mv", "eye_width_ui", "margin_ps", "margin_mv", "errors", "bits",
-           "failures", "timeouts_flagged", "lane0_trim", "lane0_deskew"]
+           "failures", "timeouts_flagged", "lane0_trim", "lane0_deskew", "skew_failures"]
 
 
 def drift_ends(settings, path=lane.DRIFT):
@@ -40,7 +40,8 @@ def characterise_all(settings, ends, label="model"):
     def one(end):
         folder = settings["folder"] / f"characterise_{end['corner']}"
         print(f"{label}: characterising the blocks at {end['corner']}", flush=True)
-        return characterise.characterise(settings["header"], settings["netlist"], folder, end)
+        return characterise.characterise(settings["header"], settings["netlist"], folder, end,
+                                         jobs=lane.CHARACTERISE_JOBS)
 
     with ThreadPoolExecutor(max_workers=len(ends)) as pool:
         return list(pool.map(one, ends))
@@ -66,6 +67,11 @@ def main():
         else:
             (params,) = characterise_all(settings, [lane.conditions(settings)])
             report = model_run.run(params, args.scenario, settings["folder"] / "model")
+
+            # Sweep lane skew across one UI at this corner too, because the deskew range moves most here
+            if args.scenario == "normal":
+                skew = model_run.run(params, "skew", settings["folder"] / "skew", echo=False)
+                report["skew_failures"] = skew["failures"]
     except (lane.LaneError, model_run.ModelError, characterise.CharacteriseError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

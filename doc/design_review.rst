@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any block was designed. That review found ten faults (R1 to R10), and the plan was fixed. A second reading of the fixed plan, with nothing simulated, worked three more cases through it (S1 to S3), and each was then checked against the design as built. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fault yet, the row says so, and the part it needs stands in ``signoff/pending``.
+The plan was reviewed before any block was designed. That review found ten faults (R1 to R10), and the plan was fixed. A second reading of the fixed plan, with nothing simulated, worked three more cases through it (S1 to S3), and each was then checked against the design as built. After the first transistor lane, a further review of the plan against its measured figures found six faults (S1m and R11 to R15), which the last rows hold. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fault yet, the row says so, and the part it needs stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before any block was designed. That review found ten fault
      - With a preamp offset of +20 mV and slicer residues of +2 and -2 mV, one slicer reads inside the window and the other saturated, so a loop that steps only when all four majorities agree stalls until its time-out.
      - Fatal
      - Step toward lower offset for whichever slicer is saturated, finish only when both slicers read inside the window, flag at once when they saturate in opposite directions, and take 15 decisions for each majority.
-     - None yet. The logic bench case with slicer residues 4 mV apart and the offset bench over 10 seeds wait for the logic and the offset bench.
+     - The logic bench (bench ``logic``, scenario ``slicer_gap``) trains a lane whose slicer residues lie 4 mV apart with both slicers inside the window, and flags a lane whose slicers saturate in opposite directions at once. ``rtl/tb/tb_offset_loop.sv`` checks the step rule in ``tests/test_rtl_control.py``. The offset bench over 10 seeds is not built yet.
    * - R2
      - Every bit slip of a PRBS7 stream is a legal PRBS7 stream, so the checker locks at any of 16 slips and a wrong repair map still passes.
      - Fatal
      - Train offset and skew on PRBS7, then align on 128-bit frames whose marker word carries the lane number.
-     - None yet. The model scenarios with each slip and a wrong repair map wait for the logic and the model.
+     - The logic bench (scenario ``slip``) finds each of the 16 bit slips and ends FAILED, never LINK_UP, when the host writes a wrong transmitter map. ``rtl/tb/tb_round_trip.sv`` finds the marker at all 16 slips.
    * - R3
      - A ladder Vref on the receiver's rail is up to 36 mV away from the received midpoint when the two dies' rails and resistors sit at opposite ends, more than the half eye at 80 mV.
      - Fatal at opposite corners
      - The mission threshold ``vmid`` is the clock pad's own RC mean, and the ladder gives only Vref and the calibration taps.
-     - The lane bench at ss and ff, whose corners put the two 0.5 V rails at opposite ends, with ``vmid`` from the clock pad, carries PRBS7 with no error. The model scenario with the dies at opposite corners waits for the model.
+     - The lane bench at ss and ff, whose corners put the two 0.5 V rails at opposite ends, with ``vmid`` from the clock pad, carries PRBS7 with no error. The logic bench (scenario ``opposite``) trains the link model with the two dies' rails 5% apart in opposite directions and reports what the ladder threshold would leave of the margin.
    * - R4
      - With 63 deskew codes, a step of 25 ps at ss leaves only 305 to 550 ps of range at ff.
      - Serious
@@ -36,7 +36,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - A range near 1 UI puts most eyes across both ends, and the centre of the longest run can be 0.19 UI off.
      - Serious
      - A range of 1.7 UI at ff, and the centre of the longest passing run that touches neither end.
-     - None yet. The model scenario that sweeps lane skew across one UI waits for the model.
+     - The link model's ``skew`` scenario spreads 17 lanes across one UI and requires each trained code within 2 codes of the eye centre with no NO_COMPLETE_RUN status. It runs in the logic bench at tt and in bench ``model`` at tt, ss and ff (row ``model_skew_centre``).
    * - R6
      - A width-ratio trim made hot and run cold drifts from 40 mV of cancelled offset to about 18 mV of residue, because ID/gm rises with temperature at constant current.
      - Serious
@@ -51,29 +51,59 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Counting the five-cycle receive pipeline, the first training plan took 16.6 to 18.5 us, and 127 deskew codes would pass 20 us.
      - Serious
      - Trim in strides of 4 codes, then single codes after a reversal, and sweep every second deskew code before refining the edges.
-     - None yet. The training time waits for the model with the Verilated logic.
+     - Bench ``model`` reports the training time at tt, ss and ff (row ``training_time``) with every control change passing the Verilated receive pipeline cycle by cycle.
    * - R9
      - With the receiver's control on the forwarded clock, a dead clock lane stops every counter and a register read hangs the host bus.
      - Serious
      - Sequencer, time-outs and registers on the die's local clock, a forwarded-clock detector, and 64 clean clock cycles before the data path leaves reset.
-     - None yet. The dead clock scenario and the reset test wait for the logic.
+     - The logic bench (scenario ``deadclock``) ends CLOCK_DEAD and FAILED within the time-out and reads the registers afterwards. Bench ``reset`` holds reset with every input unknown and counts unknown outputs in Icarus (row ``logic_reset``).
    * - R10
      - Writing the deskew centre code in one step squeezes a clock half period to about 230 ps, and walking the trim in transient at every seed costs about an hour of CI on 2 cores.
      - Serious
      - Move the code one step a cycle and restart the divider and FIFO pointers once it is final, and let the offset bench DC-sweep the preamp instead of walking the trim.
-     - None yet. The lane case that ramps the code under data waits for the logic's codes. The CI time is recorded in the README.
+     - The deskew training moves each code one step a logic cycle and restarts the dividers and FIFOs once the codes are final, which the logic bench runs in every scenario. The lane case that ramps the code under data and the offset bench wait for the sign-off deskew and offset benches. The CI time is recorded in the README.
    * - S1
      - A slow part trained at 1.71 V can take a late passing run centred near 2 ns, and at 1.89 V the line speeds up by about 15%, which moves the sampling point about 300 ps against a half eye of 188 ps.
      - Serious
      - Take the lowest complete passing run, track a replica of the line in service by single steps, and test the lane with codes trained at the opposite supply and temperature.
-     - None yet. The rule is part of the deskew training, which waits for the logic and the model.
+     - The deskew training takes the lowest complete passing run and the replica line tracks in service. The logic bench (scenario ``drift``) walks the die from 125 C and 1.71 V to -40 C and 1.89 V in service after repair has used both spares and counts errors, and ``signoff/drift.toml`` runs two transistor lanes trained at one end and simulated at the other.
    * - S2
      - Bit slipping puts each lane's marker on a word boundary, but lanes whose dividers restart at different phases can deliver word n beside word n-1.
      - Serious
      - After bit slipping, compare marker arrival across all lanes in use and delay early lanes by whole words, and require simultaneous markers in the logic bench, also after repair.
-     - None yet. The rule is part of the alignment step, which waits for the logic.
+     - The logic bench (scenario ``align``) restarts the dividers at random phases and requires every lane to deliver the same word in the same cycle. Every scenario that reaches LINK_UP, repair included, compares all 16 logical lanes with the transmitted words at one common latency.
    * - S3
      - At slow process, 1.71 V and -40 C, a constant-overdrive tail raises the preamp's load drop toward 0.75 V and can starve the PMOS slicer, a corner the locked sign-off corners miss.
      - Serious
      - The preamp carries most of its current in NMOS sinks beside the load resistors, driven from the sensed output common mode, so the outputs stay between 0.36 and 0.43 V at every corner. ``benches/blocks/preamp_cm.sp`` keeps the run with the sinks off, which reaches 0.50 V at ``ss_cold``.
      - The review configuration ``signoff/review.toml`` runs the preamp deck and the whole lane at the corner ``ss_cold`` (slow process, 1.71 V, -40 C). Its rows hold the output common mode at 0.377 V, the gain at 7.5 and the lane at 0 errors in 156 bits.
+   * - S1m
+     - Measured on the first lane at tt, the slicer clock runs about 1.4 ns plus the code's delay behind the data, so a 10 to 15% delay drift across temperature and supply moves the sampling point by 0.4 to 0.6 UI.
+     - Serious (measured)
+     - Track each lane's code in service from a replica of the deskew line, two leaves in series fed by ``fclk``, locked at two points half a clock period apart, moving each code by at most one step a logic cycle.
+     - The logic bench (scenario ``drift``) and the two lanes of ``signoff/drift.toml``.
+   * - R11
+     - Nothing tied the logic's bit order to the circuits': a gearbox assuming another mux order, or odd before even, would shuffle PRBS7 on silicon while the model, the logic bench and a lane that finds its own order all pass.
+     - Fatal on silicon
+     - One table, ``tables/bit_order.csv``, from which the logic's and the model's headers are generated. The lane bench drives the serialiser and decodes the deserialisers in that table's order and never searches for it.
+     - ``tests/test_lane.py`` sends PRBS7 through the table and a model of the serialiser and deserialisers built from the circuits, and fails when the serialiser or deserialiser side of two bits is swapped. ``tests/test_rtl_datapath.py`` does the same through both gearboxes. ``make check-generated`` compares the generated headers with the table.
+   * - R12
+     - Without the lane's own search, ``vmid`` would start about 45 mV off the received midpoint and still be off at the end of the run.
+     - Serious
+     - The characterisation measures the clock pad's mean with a short run of the clock lane alone, the lane starts ``vmid`` there, and it prints ``vmid`` at its start and its end.
+     - Row ``lane_vmid_settled`` in ``signoff/purlin.toml`` holds the movement of ``vmid`` over the lane run under 1 mV at tt, ss and ff.
+   * - R13
+     - With lane 5 stuck and a second lane beyond the trim range, both spares carry data, so tracking through a spare lane would stop and every lane would drift 200 to 300 ps between hot and cold.
+     - Serious
+     - Track with the replica line, which belongs to no lane.
+     - The logic bench (scenario ``drift``) walks the die after repair has used both spares.
+   * - R14
+     - At the measured CPU cost a bit, two drift lanes, a characterisation in every lane and model bench, and a whole deskew ramp at every corner would pass 30 minutes of CI.
+     - Serious
+     - Keep the characterisation short, run the ramp only in part in CI, and move the drift lanes to a make target if CI passes 30 minutes.
+     - The CI time and the cost a bit are recorded in the README. The deskew ramp waits for the sign-off deskew bench.
+   * - R15
+     - Halving the deskew line's insertion delay still leaves about 1.3 ns of drifting clock path at a code near 55, and 15% of it is more than half the eye.
+     - Serious
+     - Tracking is required. A shorter line would only be an addition to it.
+     - The drift lanes and the logic bench's ``drift`` scenario. The line's insertion delay is unchanged.
