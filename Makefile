@@ -5,7 +5,7 @@ SCEN ?= normal
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all test rtl lane preamp model logic reset drift tables channel signoff check-generated blocks train layout \
+.PHONY: all test rtl lane preamp model plots logic reset drift tables channel signoff check-generated blocks train layout \
         datasheet clean
 
 all: test
@@ -30,6 +30,13 @@ preamp:
 model: rtl
 	SCENARIO=$(SCEN) $(SIGNOFF) sim signoff/purlin.toml model --corner $(CORNER)
 
+# Draw the training trace and the bathtub of the calfail scenario at tt
+PLOT_RUN = build/signoff/purlin.sim.model/spec/model/tt/model
+plots: rtl
+	SCENARIO=calfail $(SIGNOFF) sim signoff/purlin.toml model --corner tt
+	$(PYTHON) model/plot.py --trace $(PLOT_RUN)/trace.csv --output doc/plots/training_trace.png
+	$(PYTHON) model/plot.py --bathtub $(PLOT_RUN)/bathtub.csv --output doc/plots/bathtub_tt.png
+
 # Run every scenario of the logic bench, and the reset test
 logic: rtl
 	$(SIGNOFF) sim signoff/purlin.toml logic
@@ -37,9 +44,10 @@ logic: rtl
 reset:
 	$(SIGNOFF) sim signoff/purlin.toml reset
 
-# Run both drift lanes, trained at one end of temperature and supply and simulated at the other
+# Run both drift lanes, trained at one end of temperature and supply and simulated at the other.
+# They take longer than CI allows beside the corner lanes, so their results are recorded in the README.
 drift: rtl
-	$(SIGNOFF) run signoff/drift.toml
+	$(SIGNOFF) run benches/drift.toml
 
 # Regenerate the sizing tables and the package netlist
 tables:
@@ -58,7 +66,6 @@ check-generated:
 signoff: rtl
 	$(SIGNOFF) run signoff/purlin.toml
 	$(SIGNOFF) run signoff/review.toml
-	$(SIGNOFF) run signoff/drift.toml
 
 # Parts of the specification that are not built yet
 blocks train layout datasheet:

@@ -35,7 +35,7 @@ STEP = 10e-12
 VMID_WINDOW = 4e-9
 CHARACTERISE_JOBS = 2
 BIT_ORDER = ROOT / "tables" / "bit_order.csv"
-DRIFT = ROOT / "signoff" / "drift.toml"
+DRIFT = ROOT / "benches" / "drift.toml"
 TOP_LEVELS = ["wires", "serialiser", "lane_tx", "lane_rx", "clock_rx"]
 
 SUPPLIES = {
@@ -307,7 +307,7 @@ def main():
     parser = argparse.ArgumentParser(description="Train the slice on the link model, then carry PRBS7 through "
                                                  "the transistor lane at the codes the logic found.")
     parser.add_argument("--drift", action="store_true",
-                        help="train at the other corner of signoff/drift.toml and track to this one")
+                        help="train at the other corner of benches/drift.toml and track to this one")
     args = parser.parse_args()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:

@@ -66,7 +66,8 @@ def main():
             report = model_run.run(near, "drift", settings["folder"] / "model", far_params=far)
         else:
             (params,) = characterise_all(settings, [lane.conditions(settings)])
-            report = model_run.run(params, args.scenario, settings["folder"] / "model")
+            report = model_run.run(params, args.scenario, settings["folder"] / "model",
+                                   extra=["--trace", "trace.csv", "--bathtub", "bathtub.csv"])
 
             # Sweep lane skew across one UI at this corner too, because the deskew range moves most here
             if args.scenario == "normal":

@@ -66,7 +66,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - A slow part trained at 1.71 V can take a late passing run centred near 2 ns, and at 1.89 V the line speeds up by about 15%, which moves the sampling point about 300 ps against a half eye of 188 ps.
      - Serious
      - Take the lowest complete passing run, track a replica of the line in service by single steps, and test the lane with codes trained at the opposite supply and temperature.
-     - The deskew training takes the lowest complete passing run and the replica line tracks in service. The logic bench (scenario ``drift``) walks the die from 125 C and 1.71 V to -40 C and 1.89 V in service after repair has used both spares and counts errors, and ``signoff/drift.toml`` runs two transistor lanes trained at one end and simulated at the other.
+     - The deskew training takes the lowest complete passing run and the replica line tracks in service. The logic bench (scenario ``drift``) walks the die from 125 C and 1.71 V to -40 C and 1.89 V in service after repair has used both spares and counts errors, and ``make drift`` runs two transistor lanes of ``benches/drift.toml`` trained at one end and simulated at the other, outside CI, with the results recorded in the README.
    * - S2
      - Bit slipping puts each lane's marker on a word boundary, but lanes whose dividers restart at different phases can deliver word n beside word n-1.
      - Serious
@@ -81,7 +81,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Measured on the first lane at tt, the slicer clock runs about 1.4 ns plus the code's delay behind the data, so a 10 to 15% delay drift across temperature and supply moves the sampling point by 0.4 to 0.6 UI.
      - Serious (measured)
      - Track each lane's code in service from a replica of the deskew line, two leaves in series fed by ``fclk``, locked at two points half a clock period apart, moving each code by at most one step a logic cycle.
-     - The logic bench (scenario ``drift``) and the two lanes of ``signoff/drift.toml``.
+     - The logic bench (scenario ``drift``) and the two lanes of ``benches/drift.toml``.
    * - R11
      - Nothing tied the logic's bit order to the circuits': a gearbox assuming another mux order, or odd before even, would shuffle PRBS7 on silicon while the model, the logic bench and a lane that finds its own order all pass.
      - Fatal on silicon

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -22,7 +23,9 @@ def read(path):
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
     lines = path.read_text().splitlines()
-    comments = [line[1:].strip() for line in lines if line.startswith("#")]
+    # Name the parameter file by its folder only, because the run folder's full path says nothing in a title
+    comments = [re.sub(r"\(([^()]*/)?([^/()]+)/params\.txt\)", r"(\2)", line[1:].strip())
+                for line in lines if line.startswith("#")]
     if not comments:
         raise PlotError(f"{path}: the first line must name the run that wrote it")
     rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))

@@ -66,7 +66,7 @@ def test_drift_lane_trains_at_the_other_corner():
 
 def test_drift_lane_refuses_a_corner_of_another_configuration(tmp_path):
     config = tmp_path / "drift.toml"
-    config.write_text((ROOT / "signoff" / "drift.toml").read_text().replace('name = "tt_cold_high"',
+    config.write_text((ROOT / "benches" / "drift.toml").read_text().replace('name = "tt_cold_high"',
                                                                            'name = "tt_cold"'))
     with pytest.raises(lane.LaneError):
         lane.drift_training_end(dict(SETTINGS, corner="ss"), config)
