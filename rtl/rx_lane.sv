@@ -35,7 +35,7 @@ module rx_lane (
   localparam logic [1:0] SEARCH = 2'd3;
   localparam int SETTLE = 8;
   localparam int CAL_CHUNKS = 4;
-  localparam int PRBS_CHUNKS = 16;
+  localparam int PRBS_CHUNKS = 8;
   localparam int FRAME_WORDS = 24;
   localparam int SEARCH_WORDS = 9;
 

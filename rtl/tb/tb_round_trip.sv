@@ -285,7 +285,7 @@ module tb_round_trip #(
     flipped_failures = 0;
     for (int place = 0; place < 8; place++) begin
       @(posedge clk250);
-      flip_bit = sent_bits + 80 + 8 * place;
+      flip_bit = sent_bits + 84 + (3 * place) / 2;
       measure(2'd1);
       if (!prbs_pass) flipped_failures++;
     end

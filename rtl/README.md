@@ -118,7 +118,7 @@ The gearbox finds the halfway edge from a toggle flop on clk125 sampled on clk25
 | `meas_start`, `meas_mode[1:0]` | in | one-cycle request, mode 0 CAL, 1 PRBS, 2 FRAME, 3 SEARCH |
 | `meas_done` | out | results valid, cleared by the next `meas_start` |
 | `even_major`, `odd_major` | out | CAL majorities of the first 15 decisions of each slicer |
-| `prbs_pass` | out | no self-synchronising PRBS7 error in 128 bits |
+| `prbs_pass` | out | no self-synchronising PRBS7 error in 64 bits, and at least one 1 among them |
 | `frame_pass`, `lane_match`, `frame_lane[4:0]`, `marker_phase[2:0]` | out | FRAME results |
 | `marker_found`, `marker_slip[3:0]` | out | SEARCH results |
 | `word[15:0]` | out | the output word, valid in `word_phase` cycles |
@@ -146,7 +146,7 @@ The gearbox keeps the last four chunks as a 32-bit stream in time order, whose t
 | mode | window | `meas_done` rises at the rclk edge after the one that takes `meas_start` |
 |---|---|---|
 | CAL | 4 chunks | 13th |
-| PRBS | 16 chunks | 25th |
+| PRBS | 8 chunks | 17th |
 | FRAME | 24 words | 57th or 58th |
 | SEARCH | 9 words | 27th or 28th |
 
