@@ -152,9 +152,10 @@ Params parse_params(const std::string &text, const std::string &source) {
     // Check the ranges the model relies on
     require(p.ui_ps == 500, source, "ui_ps must be 500 for the 2 Gb/s slice, got " + std::to_string(p.ui_ps));
     require(p.pulse_step_ps > 0, source, "pulse_step_ps must be positive");
-    require(p.pulse_step_ps * (p.pulse_mv.size() - 1) >= 14 * p.ui_ps, source,
+    // Count each sample as one step of time, as the characterisation does
+    require(p.pulse_step_ps * p.pulse_mv.size() >= 14 * p.ui_ps, source,
             "pulse_mv must cover at least 14 UI, it covers " +
-                std::to_string(p.pulse_step_ps * (p.pulse_mv.size() - 1) / p.ui_ps) + " UI");
+                std::to_string(p.pulse_step_ps * p.pulse_mv.size() / p.ui_ps) + " UI");
     require(p.clock_pad_ps >= 0 && p.clock_pad_ps <= 1000, source, "clock_pad_ps must lie in 0..1000");
     require(p.clock_duty > 0.2 && p.clock_duty < 0.8, source, "clock_duty must lie between 0.2 and 0.8");
     require(p.clock_rx_ps > 0, source, "clock_rx_ps must be positive");
