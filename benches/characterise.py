@@ -36,47 +36,69 @@ CELLS = ["ser_flop", "ser_mux2", "mux2_hr", "sst_driver", "pad_esd", "term50", "
 BIT_ORDER = ROOT / "tables" / "bit_order.csv"
 
 # Pulse response
-PULSE_WORDS = 6
+# Fourteen cursors fitted over bits 4 to 31 give 1.75 equations an unknown, and the pad run stops one UI
+# after bit 31, because the package's T lines hold every time step near 6 ps and so set the run's cost.
+PULSE_WORDS = 5
 PULSE_FIRST_BIT = 4
-PULSE_CURSORS = 16
+PULSE_LAST_BIT = 31
+PULSE_CURSORS = 14
+EQUATIONS_PER_UNKNOWN = 1.75
 PULSE_PRE_CURSORS = 1
 PULSE_STEP = 10e-12
+PULSE_TIME_STEP = 10e-12
 PULSE_RESIDUAL_LIMIT = 3e-3
 # The lane bench's first ck250 rise at t = 0 captures word 0, so bit n's slot starts at 3.5 ns + n x 500 ps.
 # The fitted pulse confirms it by peaking about 0.9 ns into its slot, where a word's slip would move it by 4 ns.
 CAPTURE_OFFSET = 3.5e-9
 
 # Clock lane
+# The pad edge settles from the first period and fclk from the second. At ss the line passes fclk only
+# from about 4.6 ns and the divider's first lclk rise after reset comes near 7.9 ns, which sets the stop.
 CLOCK_MEAN_STOP = 14e-9
 CLOCK_MEAN_WINDOW = 8e-9
-CLOCK_PATH_STOP = 16e-9
-CLOCK_SETTLE = 8e-9
-RESET_END = 6e-9
+CLOCK_PATH_STOP = 8.5e-9
+CLOCK_SETTLE = 2.5e-9
+RESET_END = 2e-9
 
 # Deskew lines, started from a clock with one pulse missing as a marker
 # Two lines in series swallow their first few pulses at ss, so the replica's marker comes later.
-DESKEW_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 126]
-REPLICA_CODES = [0, 42, 84, 126]
+# The first edge after the gap runs up to 40 ps late at ss, so the delay is read from the second.
+DESKEW_CODES = [0, 32, 64, 96, 126]
+REPLICA_CODES = [0, 63, 126]
 MARKER_PULSE = 2
 REPLICA_MARKER_PULSE = 5
 CLOCK_START = 0.2e-9
-LINE_DELAY_BOUND = 1.6e-9
+SETTLE_PERIODS = 2
+LINE_DELAY_BOUND = 1.8e-9
 CODE_DELAY_BOUND = 26e-12
-LATE_PERIODS = 3
+RELATIVE_SLOPE_BOUND = 0.015
+SLOPE_MARGIN = 1.25
+REPLICA_RATIO = 2.05
+DELAY_MARGIN = 0.1e-9
+LINE_TAIL = 0.7e-9
+LINE_RETRY = 1e-9
 
 # Front end timing
+# One slicer clock period before the measured edge leaves the slicer holding the old decision.
 FRONT_STEP = 50e-3
-FRONT_EDGE = 3.5e-9
-FRONT_STOP = 4.2e-9
+FRONT_HISTORY = 1
+FRONT_EDGE = 0.2e-9 + FRONT_HISTORY * PERIOD
 FRONT_READ = 0.4e-9
-FRONT_EARLY = 600e-12
-FRONT_LATE = 200e-12
-FRONT_POINTS = 3
-FRONT_TOLERANCE = 1e-12
+FRONT_STOP = FRONT_EDGE + FRONT_READ + 50e-12
+FRONT_EARLY = 300e-12
+FRONT_LATE = 100e-12
+FRONT_FIRST_POINTS = 5
+FRONT_POINTS = 4
+FRONT_TOLERANCE = 3e-12
+FRONT_TIME_STEP = 10e-12
+FRONT_LEVELS = [0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.75, 0.8]
+FRONT_HEAD = [-250e-12, -200e-12, -150e-12]
+FRONT_TAIL = [150e-12, 200e-12, 300e-12, 450e-12, 700e-12, 1000e-12, 1500e-12]
 
 # Preamp
 OFFSET_SWEEP = 0.09
 OFFSET_SWEEP_STEP = 3e-3
+OFFSET_WINDOW = 9e-3
 NOISE_START = 1e6
 NOISE_STOP = 20e9
 
@@ -324,9 +346,11 @@ def preamble(title, settings):
     return lines
 
 
-def transient(stop, vectors, output="out.txt", step=STEP):
-    return [".option method=gear", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-            f"tran {step:.3g} {stop:.6g}", f"wrdata {output} {' '.join(vectors)}", "quit", ".endc", ".end"]
+def transient(stop, vectors, output="out.txt", step=STEP, klu=False):
+    """Return the transient lines. KLU saves about a quarter on the deskew lines but stalls on the pad diodes."""
+    solver = [".option klu"] if klu else []
+    return solver + [".option method=gear", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+                     f"tran {step:.3g} {stop:.6g}", f"wrdata {output} {' '.join(vectors)}", "quit", ".endc", ".end"]
 
 
 def trim_nodes(code, high):
@@ -392,7 +416,7 @@ def fit_pulse(time, voltage, bits, origin, first, last, ui=UI, step=PULSE_STEP, 
         raise CharacteriseError("the pulse step must divide the UI")
     if history is None and first < cursors - 1:
         raise CharacteriseError(f"bit {first} has fewer than {cursors - 1} bits before it")
-    if first < 0 or last + pre >= bits.size or last - first + 1 < 2 * (cursors + pre + 1):
+    if first < 0 or last + pre >= bits.size or last - first + 1 < EQUATIONS_PER_UNKNOWN * (cursors + pre + 1):
         raise CharacteriseError(f"bits {first} to {last} leave too few equations for {cursors + pre} cursors")
     rows = np.arange(first, last + 1)
     padded = np.concatenate((np.full(cursors, 0 if history is None else history), bits))
@@ -431,7 +455,7 @@ def data_sources(bits, vdd, order):
     return "".join(data_source(name, words[:, index], vdd) for index, name in enumerate(order))
 
 
-def pulse_deck(settings, bits, order):
+def pulse_deck(settings, bits, order, last=PULSE_LAST_BIT):
     vdd = settings["vdd"]
     lines = preamble(f"Purlin pulse response at {settings['corner']}", settings)
     lines += ["v_tx_vdd tx_vdd 0 {vdd}", "v_tx_vddq tx_vddq 0 {vddq_tx}", "v_rx_vdd rx_vdd 0 {vdd}",
@@ -447,8 +471,8 @@ def pulse_deck(settings, bits, order):
     lines += ["v_clock_high clock_high 0 {vdd}",
               "xesd rx_pad rx_vdd 0 pad_esd", "xterm rx_pad 0 term50", "cpad rx_pad 0 {c_pad_metal}",
               "xladder vref vref_hi vref_lo rx_vddq 0 vref_ladder"]
-    stop = CAPTURE_OFFSET + len(bits) * UI + UI
-    lines += transient(stop, ["v(rx_pad)"])
+    stop = CAPTURE_OFFSET + (last + 1) * UI + PULSE_TIME_STEP
+    lines += transient(stop, ["v(rx_pad)"], step=PULSE_TIME_STEP)
     return "\n".join(lines) + "\n", stop
 
 
@@ -471,7 +495,7 @@ def pulse_response(settings, folder, order):
     text, _ = pulse_deck(settings, bits, order)
     result = simulate(folder, "pulse", text)
     wave = measure.read_wrdata(result.folder / "out.txt", ["v(rx_pad)"])
-    last = len(bits) - PULSE_PRE_CURSORS - 1
+    last = PULSE_LAST_BIT
     fit = fit_pulse(wave["time"], wave["v(rx_pad)"], bits, CAPTURE_OFFSET, PULSE_FIRST_BIT, last, history=0)
     peak = float(np.max(fit.pulse))
     say(f"pulse fit over bits {PULSE_FIRST_BIT} to {last}: rms residual {fit.residual * 1e3:.2f} mV, "
@@ -591,7 +615,7 @@ def clock_path(settings, folder, vmid):
     sclk = measure.crossings(time, wave["v(sclk)"], half, "rise")
     lclk = measure.crossings(time, wave["v(lclk)"], half, "rise")
     late = source[(source > CLOCK_SETTLE) & (source < CLOCK_PATH_STOP - 2 * PERIOD)]
-    if len(late) < 3:
+    if len(late) < 2:
         raise CharacteriseError("the clock path run shows too few transmitter clock edges")
     pad_edges = rising_after(pad_rise, late)
     clock_pad = float(np.median(pad_edges - late))
@@ -599,7 +623,8 @@ def clock_path(settings, folder, vmid):
     nexts = rising_after(pad_rise, pad_edges)
     duty = float(np.median((falls - pad_edges) / (nexts - pad_edges)))
     clock_rx = float(np.median(rising_after(fclk, pad_edges) - pad_edges))
-    fclk_late = fclk[(fclk > CLOCK_SETTLE) & (fclk < CLOCK_PATH_STOP - 3 * PERIOD)]
+    # Read the line from fclk edges a period after the settle, so its own first pulses have passed
+    fclk_late = fclk[(fclk > CLOCK_SETTLE + PERIOD) & (fclk < CLOCK_PATH_STOP - PERIOD)]
     line_code0 = float(np.median(rising_after(sclk, fclk_late) - fclk_late))
 
     # Divider delay from the sclk edge that clocks each lclk edge
@@ -624,11 +649,12 @@ def clock_path(settings, folder, vmid):
 
 # Deskew lines
 
-def marked_delay(time, reference, output, threshold, marker, settle_periods=1, period=PERIOD):
+def marked_delay(time, reference, output, threshold, marker, settle_periods=SETTLE_PERIODS, period=PERIOD):
     """Return the delay from reference rises to output rises, whole periods counted from the marker.
 
     The reference clock leaves out its rise at marker. The output's gap shows which of its rises
-    answers which reference rise, and the delay itself is the median over the rises after the gap."""
+    answers which reference rise, and the delay itself is the median over the rises that follow the
+    gap by settle_periods or more."""
     ref = measure.crossings(time, reference, threshold, "rise")
     out = measure.crossings(time, output, threshold, "rise")
     spacing = np.diff(out)
@@ -637,8 +663,8 @@ def marked_delay(time, reference, output, threshold, marker, settle_periods=1, p
         raise CharacteriseError("the output shows no gap for the missing reference pulse")
     missing = out[gaps[0]] + period
     coarse = missing - marker
-    late = ref[(ref > missing + settle_periods * period - coarse) & (ref + coarse + period / 2 < time[-1])]
-    if late.size < 2:
+    late = ref[(ref > missing + (settle_periods - 0.5) * period - coarse) & (ref + coarse + period / 2 < time[-1])]
+    if late.size < 1:
         raise CharacteriseError("too few reference rises after the gap; the run is too short")
     index = np.clip(np.searchsorted(out, late + coarse), 1, len(out) - 1)
     nearest = np.where(np.abs(out[index] - late - coarse) < np.abs(out[index - 1] - late - coarse),
@@ -668,40 +694,81 @@ def slicer_inputs():
     return ["v_slicer_p slicer_p 0 0.40", "v_slicer_n slicer_n 0 0.39"]
 
 
-def line_stop(code, lines=1, marker=MARKER_PULSE):
-    """Return a run length that shows the marker gap and a few late edges at any corner."""
-    return marker_time(marker) + lines * (LINE_DELAY_BOUND + code * CODE_DELAY_BOUND) + LATE_PERIODS * PERIOD
+def line_stop(delay_bound, marker=MARKER_PULSE):
+    """Return a run length that shows the marker gap and one settled edge after it, with sclk_b."""
+    return marker_time(marker) + SETTLE_PERIODS * PERIOD + delay_bound + LINE_TAIL
 
 
-def deskew_run(settings, folder, code):
+def next_bound(delays, code, first_bound=LINE_DELAY_BOUND):
+    """Return an upper bound on the delay at code, extrapolated from the codes measured so far.
+
+    With one code known, the delay may grow by RELATIVE_SLOPE_BOUND of it a code, as at ss."""
+    known = sorted(delays)
+    if not known:
+        return first_bound
+    last = known[-1]
+    if len(known) == 1:
+        return delays[last] * (1 + RELATIVE_SLOPE_BOUND * (code - last)) + DELAY_MARGIN
+    before = known[-2]
+    slope = (delays[last] - delays[before]) / (last - before)
+    return delays[last] + SLOPE_MARGIN * max(slope, 0.0) * (code - last) + DELAY_MARGIN
+
+
+def sweep_codes(codes, measure_code, bound_for):
+    """Measure codes in rising order, each run as short as the codes before it allow.
+
+    A run that ends before its settled edge is repeated once, 1 ns longer."""
+    results, delays, seconds = {}, {}, 0.0
+    for code in codes:
+        bound = bound_for(delays, code)
+        for attempt in range(2):
+            try:
+                result, cost = measure_code(code, bound)
+                break
+            except CharacteriseError as error:
+                if attempt or "too short" not in str(error):
+                    raise
+                seconds += getattr(error, "seconds", 0.0)
+                say(f"code {code}: {error}; repeating with a longer run")
+                bound += LINE_RETRY
+        seconds += cost
+        results[code] = result
+        delays[code] = result[0] if isinstance(result, tuple) else result
+    return results, seconds
+
+
+def deskew_run(settings, folder, code, bound=None):
     """Measure fclk rising to sclk rising and to sclk_b rising of one lane-loaded line."""
     vdd = settings["vdd"]
-    stop = line_stop(code)
+    stop = line_stop(LINE_DELAY_BOUND + code * CODE_DELAY_BOUND if bound is None else bound)
     lines = preamble(f"Purlin deskew line at {settings['corner']}, code {code}", settings)
     lines += ["v_rx_vdd rx_vdd 0 {vdd}", "v_rst rst 0 0"] + slicer_inputs()
     lines += [clock_source_marked("fclk", vdd, stop), "c_fclk fclk 0 {c_fclk}"] + loaded_line("", "fclk", code)
     vectors = ["v(fclk)", "v(sclk)", "v(sclk_b)"]
-    lines += transient(stop, vectors)
+    lines += transient(stop, vectors, klu=True)
     result = simulate(folder, f"deskew_{code:03d}", "\n".join(lines) + "\n")
     wave = measure.read_wrdata(result.folder / "out.txt", vectors)
     time, half = wave["time"], vdd / 2
     try:
         delay, edges = marked_delay(time, wave["v(fclk)"], wave["v(sclk)"], half, marker_time())
+        sclk_b = measure.crossings(time, wave["v(sclk_b)"], half, "rise")
+        after = rising_after(sclk_b, edges)
+        if np.all(np.isnan(after)):
+            raise CharacteriseError("sclk_b never rises after the settled sclk edge; the run is too short")
     except CharacteriseError as error:
-        raise CharacteriseError(f"deskew code {code}: {error}") from None
-    sclk_b = measure.crossings(time, wave["v(sclk_b)"], half, "rise")
-    after = rising_after(sclk_b, edges)
-    if np.all(np.isnan(after)):
-        raise CharacteriseError(f"sclk_b never rises after sclk at code {code}")
+        failure = CharacteriseError(f"deskew code {code}: {error}")
+        failure.seconds = result.seconds
+        raise failure from None
     delay_b = delay + float(np.nanmedian(after - edges))
     rise = rise_time(time, wave["v(sclk)"], vdd, edges)
     return (delay, delay_b, rise), result.seconds
 
 
-def replica_run(settings, folder, code):
+def replica_run(settings, folder, code, bound=None):
     """Measure fclk rising to the second series replica line's sclk rising."""
     vdd = settings["vdd"]
-    stop = line_stop(code, lines=2, marker=REPLICA_MARKER_PULSE)
+    bound = 2 * (LINE_DELAY_BOUND + code * CODE_DELAY_BOUND) if bound is None else bound
+    stop = line_stop(bound, REPLICA_MARKER_PULSE)
     enables = thermometer(code, "rx_vdd")
     lines = preamble(f"Purlin series replica at {settings['corner']}, code {code}", settings)
     lines += ["v_rx_vdd rx_vdd 0 {vdd}", clock_source_marked("fclk", vdd, stop, REPLICA_MARKER_PULSE),
@@ -710,15 +777,32 @@ def replica_run(settings, folder, code):
               f"xsecond middle {enables} replica replica_b rx_vdd 0 deskew_line",
               "xflop 0 replica flop rx_vdd 0 ser_flop"]
     vectors = ["v(fclk)", "v(replica)"]
-    lines += transient(stop, vectors)
+    lines += transient(stop, vectors, klu=True)
     result = simulate(folder, f"replica_{code:03d}", "\n".join(lines) + "\n")
     wave = measure.read_wrdata(result.folder / "out.txt", vectors)
     try:
         delay, _ = marked_delay(wave["time"], wave["v(fclk)"], wave["v(replica)"], vdd / 2,
                                 marker_time(REPLICA_MARKER_PULSE))
     except CharacteriseError as error:
-        raise CharacteriseError(f"replica code {code}: {error}") from None
+        failure = CharacteriseError(f"replica code {code}: {error}")
+        failure.seconds = result.seconds
+        raise failure from None
     return delay, result.seconds
+
+
+def deskew_table(settings, folder):
+    return sweep_codes(DESKEW_CODES, lambda code, bound: deskew_run(settings, folder, code, bound), next_bound)
+
+
+def replica_table(settings, folder, lines):
+    """Measure the replica, bounding its delay by twice the lane-loaded line's at each code."""
+    codes = sorted(lines)
+    sclk = [lines[code][0] for code in codes]
+
+    def bound_for(delays, code):
+        return REPLICA_RATIO * float(np.interp(code, codes, sclk)) + DELAY_MARGIN
+
+    return sweep_codes(REPLICA_CODES, lambda code, bound: replica_run(settings, folder, code, bound), bound_for)
 
 
 def rise_time(time, voltage, vdd, edges):
@@ -738,14 +822,22 @@ def check_table(codes, delays, label, step_low=2e-12, step_high=45e-12):
 
 # Front end timing
 
-def find_flip(decide, early, late, tolerance, points=1):
+def find_flip(decide, early, late, tolerance, points=1, first_points=0):
     """Return the time where decide turns from True (early) to False (late).
 
-    Each round asks decide for points times spread inside the bracket, so points = 1 is a bisection."""
-    ends = decide([early, late])
-    if list(ends) != [True, False]:
+    The first round asks for both ends and first_points times between them. Each further round asks
+    for points times spread inside the bracket, so points = 1 is a bisection."""
+    inside = list(np.linspace(early, late, first_points + 2)[1:-1])
+    answers = list(decide([early] + inside + [late]))
+    if not answers[0] or answers[-1]:
         raise CharacteriseError(f"the decision does not flip between {early * 1e12:.0f} and {late * 1e12:.0f} ps "
-                                f"(gives {list(ends)})")
+                                f"(gives {[bool(answer) for answer in answers]})")
+    for moment, answer in zip(inside, answers[1:-1]):
+        if answer:
+            early = moment
+        else:
+            late = moment
+            break
     while late - early > tolerance:
         times = list(np.linspace(early, late, points + 2)[1:-1])
         answers = list(decide(times))
@@ -769,7 +861,7 @@ def front_end_deck(settings, vmid, steps, rising, shape, half_sample, clock_rise
     # Slicer clocks with the deskew line's edge, rising at FRONT_EDGE
     ramp = clock_rise / 0.8
     times, levels, times_b, levels_b = [0.0], [0.0], [0.0], [vdd]
-    for rise in np.arange(FRONT_EDGE - 3 * PERIOD, FRONT_STOP, PERIOD):
+    for rise in np.arange(FRONT_EDGE - FRONT_HISTORY * PERIOD, FRONT_STOP, PERIOD):
         start = rise - ramp / 2
         fall = start + PERIOD / 2
         times += [start, start + ramp, fall, fall + ramp]
@@ -778,18 +870,44 @@ def front_end_deck(settings, vmid, steps, rising, shape, half_sample, clock_rise
         levels_b += [vdd, 0.0, 0.0, vdd]
     lines += [f"v_sclk sclk 0 {pwl(times, levels)}", f"v_sclk_b sclk_b 0 {pwl(times_b, levels_b)}"]
 
-    # Pad steps with the shape of the real pad edge, 50% at each step time
+    # Pad steps through the real pad edge's crossings, 50% at each step time
+    offsets, fractions = edge_points(shape, half_sample)
     for index, moment in enumerate(steps):
-        begin = moment - half_sample * PULSE_STEP
-        times = [0.0] + list(begin + PULSE_STEP * np.arange(shape.size))
-        levels = [old] + list(old + (new - old) * shape)
-        keep = [0] + [k for k in range(1, len(times)) if times[k] > 0]
-        lines.append(f"v_pad{index} pad{index} 0 {pwl([times[k] for k in keep], [levels[k] for k in keep])}")
+        times = [0.0] + list(moment + offsets)
+        levels = [old] + list(old + (new - old) * fractions)
+        lines.append(f"v_pad{index} pad{index} 0 {pwl(times, levels)}")
         lines += front_end_lines(f"_{index}", f"pad{index}", "sclk", "sclk_b", "rx_vdd")
         lines.append(f"csclk_{index} sclk 0 {{c_slicer_clock}}")
     vectors = [f"v(qe_{index})" for index in range(len(steps))]
-    lines += transient(FRONT_STOP, vectors, step=5e-12)
+    lines += transient(FRONT_STOP, vectors, step=FRONT_TIME_STEP, klu=True)
     return "\n".join(lines) + "\n"
+
+
+def edge_points(shape, half_sample, step=PULSE_STEP, levels=FRONT_LEVELS, head=FRONT_HEAD, tail=FRONT_TAIL):
+    """Return a few points of the step, as times from its 50% crossing and fractions of the step.
+
+    The edge points are the first crossings of levels. The foot before them and the slow tail after
+    them are read at the head and tail times from the shape smoothed over 50 ps, and the last point is
+    the settled level. A PWL through them keeps the real edge without the fit's sample noise, whose
+    10 ps corners held the front end runs to tiny time steps."""
+    shape = np.asarray(shape, dtype=float)
+    crossings = []
+    for level in levels:
+        above = np.flatnonzero(shape >= level)
+        if above.size == 0 or above[0] == 0:
+            raise CharacteriseError(f"the step shape never crosses {level:.0%}")
+        index = above[0]
+        crossings.append(index - 1 + (level - shape[index - 1]) / (shape[index] - shape[index - 1]))
+    times = (np.array(crossings) - half_sample) * step
+    if np.any(np.diff(times) <= 0):
+        raise CharacteriseError("the step shape's crossings are out of order")
+    smooth = np.convolve(shape, np.ones(5) / 5, mode="same")
+    moments = (np.arange(shape.size) - half_sample) * step
+    earlier = [moment for moment in head if moment > moments[2] and moment < times[0] - step]
+    later = [moment for moment in tail if moment > times[-1] + step and moment < moments[-3]]
+    return (np.array(earlier + list(times) + later + [moments[-1]]),
+            np.array(list(np.interp(earlier, moments, smooth)) + list(levels) + list(np.interp(later, moments, smooth))
+                     + [1.0]))
 
 
 def front_end_search(settings, folder, vmid, rising, shape, half_sample, clock_rise):
@@ -810,7 +928,7 @@ def front_end_search(settings, folder, vmid, rising, shape, half_sample, clock_r
         return [decision == rising for decision in decisions]
 
     flip = find_flip(decide, FRONT_EDGE - FRONT_EARLY, FRONT_EDGE + FRONT_LATE, FRONT_TOLERANCE,
-                     points=FRONT_POINTS)
+                     points=FRONT_POINTS, first_points=FRONT_FIRST_POINTS)
     return FRONT_EDGE - flip, seconds[0]
 
 
@@ -853,25 +971,71 @@ def trim_alters(code, vdd):
     return [f"alter v_trim{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(6, -1, -1)]
 
 
-def preamp_offsets(settings, folder, common):
+def offset_windows(end_offsets, codes=CODES + 1):
+    """Return each code's sweep window on the full sweep's grid, around the straight line between the ends.
+
+    The offset departs from that line by about 1 mV at most, so a window of 9 mV each side holds the null."""
+    first, last = end_offsets
+    windows = []
+    for code in range(codes):
+        guess = first + (last - first) * code / (codes - 1)
+        low = -OFFSET_SWEEP + math.floor((guess - OFFSET_WINDOW + OFFSET_SWEEP) / OFFSET_SWEEP_STEP) * OFFSET_SWEEP_STEP
+        low = min(max(low, -OFFSET_SWEEP), OFFSET_SWEEP - 2 * OFFSET_WINDOW)
+        windows.append((low, low + 2 * OFFSET_WINDOW))
+    return windows
+
+
+def offset_deck(settings, common, sweeps):
     vdd = settings["vdd"]
     lines = preamble(f"Purlin preamp offset at every trim code at {settings['corner']}", settings)
     # Leave the slicers out, because their gates draw no DC current and their latches slow every point
     lines += ["v_diff vdiff 0 0"] + preamp_lines(common, slicers=False)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
-    for code in range(CODES + 1):
+    for code, (low, high) in sweeps.items():
         lines += trim_alters(code, vdd)
-        lines += [f"dc v_diff {-OFFSET_SWEEP:.6g} {OFFSET_SWEEP:.6g} {OFFSET_SWEEP_STEP:.6g}",
+        lines += [f"dc v_diff {low:.6g} {high + OFFSET_SWEEP_STEP / 2:.6g} {OFFSET_SWEEP_STEP:.6g}",
                   "let difference = v(outp) - v(outn)", f"wrdata sweep{code:03d}.txt difference", "destroy all"]
-    lines += ["quit", ".endc", ".end"]
-    result = simulate(folder, "preamp_offset", "\n".join(lines) + "\n")
-    offsets = []
-    for code in range(CODES + 1):
+    return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+
+
+def sweep_nulls(settings, folder, common, name, sweeps):
+    result = simulate(folder, name, offset_deck(settings, common, sweeps))
+    nulls = {}
+    for code in sweeps:
         inputs, outputs = read_table(result.folder / f"sweep{code:03d}.txt", 2)
         try:
-            offsets.append(null_input(inputs, outputs))
+            nulls[code] = null_input(inputs, outputs)
         except CharacteriseError as error:
-            raise CharacteriseError(f"preamp code {code}: {error}") from None
+            nulls[code] = error
+    return nulls, result.seconds
+
+
+def preamp_offsets(settings, folder, common):
+    """Return the input offset at every trim code and the CPU seconds.
+
+    Cold, about a third of the DC sweep points miss convergence and fall back to gmin stepping, so
+    each point costs several times more at ff than at ss. Sweep the two end codes over the whole
+    range, then every code over a window of seven points around the line between them."""
+    full = (-OFFSET_SWEEP, OFFSET_SWEEP)
+    ends, seconds = sweep_nulls(settings, folder, common, "preamp_offset_ends", {0: full, CODES: full})
+    for code, value in ends.items():
+        if isinstance(value, CharacteriseError):
+            raise CharacteriseError(f"preamp code {code}: {value}")
+    windows = offset_windows((ends[0], ends[CODES]))
+    nulls, cost = sweep_nulls(settings, folder, common, "preamp_offset", dict(enumerate(windows)))
+    seconds += cost
+
+    # Sweep any code whose null fell outside its window over the whole range
+    missed = [code for code, value in nulls.items() if isinstance(value, CharacteriseError)]
+    if missed:
+        say(f"preamp offset outside its window at codes {missed}; sweeping them over the whole range")
+        again, cost = sweep_nulls(settings, folder, common, "preamp_offset_full", {code: full for code in missed})
+        seconds += cost
+        for code, value in again.items():
+            if isinstance(value, CharacteriseError):
+                raise CharacteriseError(f"preamp code {code}: {value}")
+            nulls[code] = value
+    offsets = [nulls[code] for code in range(CODES + 1)]
     offsets = np.array(offsets)
     steps = -np.diff(offsets)
     say(f"preamp offset {offsets[0] * 1e3:+.1f} mV at code 0, {offsets[64] * 1e3:+.2f} mV at 64, "
@@ -879,10 +1043,27 @@ def preamp_offsets(settings, folder, common):
     check(offsets[0] * 1e3, 20, 150, "the offset at code 0", " mV")
     check(offsets[-1] * 1e3, -150, -20, "the offset at code 127", " mV")
     check(abs(offsets[64]) * 1e3, 0, 10, "the offset at code 64", " mV")
-    return offsets, result.seconds
+    return offsets, seconds
+
+
+def integrated_noise(frequency, density):
+    """Return the rms of a noise density in V/sqrt(Hz), integrated over the frequencies given."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.size != density.size or np.any(np.diff(frequency) <= 0):
+        raise CharacteriseError("the noise spectrum must hold increasing frequencies with one density each")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise CharacteriseError("the noise spectrum holds a negative or non-finite density")
+    power = density ** 2
+    return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
 
 
 def preamp_small_signal(settings, folder, common):
+    """Return the preamp's gain, bandwidth and noise and the ladder's Vref at code 64.
+
+    preamp_noise_uv is the differential output noise over 1 MHz to 20 GHz divided by the low-frequency
+    gain, the rms noise a slicer sees, referred to the input. ngspice's own input-referred total divides
+    each frequency by the gain there, so it keeps rising above the preamp's bandwidth."""
     vdd = settings["vdd"]
     lines = preamble(f"Purlin preamp gain, bandwidth and noise at {settings['corner']}", settings)
     lines += ["v_diff vdiff 0 dc 0 ac 1"] + preamp_lines(common)
@@ -893,17 +1074,26 @@ def preamp_small_signal(settings, folder, common):
               "ac dec 50 1meg 20g", "let response = vm(outp, outn)", "let gain_low = response[0]",
               "let corner_level = gain_low/sqrt(2)", "meas ac f3db when response=corner_level fall=1",
               'echo "gain = $&gain_low"', 'echo "f3db = $&f3db"',
-              f"noise v(outp, outn) v_diff dec 20 {NOISE_START:.6g} {NOISE_STOP:.6g}", "setplot noise2",
+              f"noise v(outp, outn) v_diff dec 20 {NOISE_START:.6g} {NOISE_STOP:.6g}",
+              "setplot noise1", "set wr_singlescale", "wrdata noise.txt onoise_spectrum", "setplot noise2",
               'echo "inoise_total = $&inoise_total"', 'echo "onoise_total = $&onoise_total"',
               "quit", ".endc", ".end"]
     result = simulate(folder, "preamp_small_signal", "\n".join(lines) + "\n")
     figures = {name: echoed(result.log, name)
                for name in ("vref", "vref_step", "gain", "f3db", "inoise_total", "onoise_total")}
     gain, bandwidth = figures["gain"], figures["f3db"] / 1e9
-    noise = figures["inoise_total"] * 1e6
-    say(f"preamp gain {gain:.2f}, bandwidth {bandwidth:.2f} GHz, input noise {noise:.0f} uV rms "
-        f"(output {figures['onoise_total'] * 1e6:.0f} uV rms), ladder {figures['vref'] * 1e3:.2f} mV "
-        f"with {figures['vref_step'] * 1e3:.3f} mV taps")
+
+    # Refer the output noise to the input through the low-frequency gain
+    frequency, density = read_table(result.folder / "noise.txt", 2)
+    output = integrated_noise(frequency, density)
+    if abs(output / figures["onoise_total"] - 1) > 0.05:
+        raise CharacteriseError(f"the integrated output noise {output * 1e6:.0f} uV disagrees with ngspice's "
+                                f"{figures['onoise_total'] * 1e6:.0f} uV")
+    figures["noise"] = output / gain
+    noise = figures["noise"] * 1e6
+    say(f"preamp gain {gain:.2f}, bandwidth {bandwidth:.2f} GHz, output noise {output * 1e6:.0f} uV rms, "
+        f"{noise:.0f} uV rms at the input (ngspice's input-referred total {figures['inoise_total'] * 1e6:.0f} uV), "
+        f"ladder {figures['vref'] * 1e3:.2f} mV with {figures['vref_step'] * 1e3:.3f} mV taps")
     check(gain, 2, 20, "the preamp gain")
     check(bandwidth, 0.3, 10, "the preamp bandwidth", " GHz")
     check(noise, 10, 5000, "the preamp input noise", " uV")
@@ -947,34 +1137,34 @@ def characterise(header: Path, netlist: Path, folder: Path, settings: dict, jobs
             "pulse": pool.submit(pulse_response, deck_settings, folder, order),
             "clock_mean": pool.submit(clock_mean, deck_settings, folder),
         }
-        for code in DESKEW_CODES:
-            first[f"deskew{code}"] = pool.submit(deskew_run, deck_settings, folder, code)
-        for code in REPLICA_CODES:
-            first[f"replica{code}"] = pool.submit(replica_run, deck_settings, folder, code)
+        first["deskew"] = pool.submit(deskew_table, deck_settings, folder)
         results = {}
-        for name, future in first.items():
-            results[name], seconds[name] = future.result()
-
-        fit = results["pulse"]
+        for name in ("clock_mean", "deskew"):
+            results[name], seconds[name] = first[name].result()
         vmid = results["clock_mean"]
-        lines = {code: results[f"deskew{code}"] for code in DESKEW_CODES}
-        replica = {code: results[f"replica{code}"] for code in REPLICA_CODES}
+        lines = results["deskew"]
+
+        # Run the parts that need vmid or the deskew table while the pulse runs
+        second = {
+            "replica": pool.submit(replica_table, deck_settings, folder, lines),
+            "clock_path": pool.submit(clock_path, deck_settings, folder, vmid),
+            "preamp_small_signal": pool.submit(preamp_small_signal, deck_settings, folder, vmid),
+            "preamp_offset": pool.submit(preamp_offsets, deck_settings, folder, vmid),
+        }
+        results["pulse"], seconds["pulse"] = first["pulse"].result()
+        fit = results["pulse"]
 
         # Run the parts that need vmid, the pad edge and the sclk edge
         shape, half_sample = step_shape(fit.pulse, int(round(UI / PULSE_STEP)))
         clock_rise = lines[0][2]
         say(f"front end steps use the pad edge from the pulse fit and a {clock_rise * 1e12:.0f} ps 10-90% sclk rise")
-        second = {
-            "clock_path": pool.submit(clock_path, deck_settings, folder, vmid),
-            "preamp_small_signal": pool.submit(preamp_small_signal, deck_settings, folder, vmid),
-            "preamp_offset": pool.submit(preamp_offsets, deck_settings, folder, vmid),
-            "front_rise": pool.submit(front_end_search, deck_settings, folder, vmid, True, shape, half_sample,
-                                      clock_rise),
-            "front_fall": pool.submit(front_end_search, deck_settings, folder, vmid, False, shape, half_sample,
-                                      clock_rise),
-        }
+        second["front_rise"] = pool.submit(front_end_search, deck_settings, folder, vmid, True, shape, half_sample,
+                                           clock_rise)
+        second["front_fall"] = pool.submit(front_end_search, deck_settings, folder, vmid, False, shape,
+                                           half_sample, clock_rise)
         for name, future in second.items():
             results[name], seconds[name] = future.result()
+        replica = results["replica"]
 
     # Check the deskew table and the replica
     codes = sorted(lines)
@@ -1012,7 +1202,7 @@ def characterise(header: Path, netlist: Path, folder: Path, settings: dict, jobs
         "replica_codes": [float(code) for code in replica_codes], "replica_ps": list(replica_delays * 1e12),
         "front_end_ps": front_end * 1e12, "div4_ps": clock["div4_ps"], "preamp_gain": small["gain"],
         "preamp_bandwidth_ghz": small["f3db"] / 1e9, "preamp_offset_mv": list(offsets * 1e3),
-        "preamp_noise_uv": small["inoise_total"] * 1e6, "vref_mv": small["vref"] * 1e3,
+        "preamp_noise_uv": small["noise"] * 1e6, "vref_mv": small["vref"] * 1e3,
         "vref_step_mv": small["vref_step"] * 1e3,
     }
     parts = {}
@@ -1022,7 +1212,8 @@ def characterise(header: Path, netlist: Path, folder: Path, settings: dict, jobs
     total = sum(seconds.values())
     say("CPU seconds: " + ", ".join(f"{name} {value:.1f}" for name, value in parts.items()) + f", total {total:.1f}")
     comments = [f"Purlin link model parameters at {settings['corner']}, from benches/characterise.py",
-                f"pulse fit rms residual {fit.residual * 1e3:.2f} mV, ngspice CPU {total:.0f} s"]
+                f"pulse fit rms residual {fit.residual * 1e3:.2f} mV, ngspice CPU {total:.0f} s",
+                "preamp_noise_uv is the output noise over 1 MHz to 20 GHz divided by the low-frequency gain"]
     path = write_params(folder / "params.txt", params, comments)
     read_params(path)
     say(f"wrote {path}")

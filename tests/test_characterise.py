@@ -106,6 +106,38 @@ def test_step_shape_crosses_half_where_the_step_does():
     assert half == pytest.approx(expected, abs=0.2)
 
 
+def known_step(time):
+    """Return a step that rises 80% in a fast edge and creeps to 1 afterwards, 50% at 100 ps."""
+    fast = 0.8 / (1 + np.exp(-(time - 90e-12) / 20e-12))
+    slow = 0.2 * np.clip((time - 100e-12) / 1e-9, 0, 1)
+    return fast + slow
+
+
+def test_edge_points_follow_a_known_step():
+    time = np.arange(700) * 10e-12
+    shape = known_step(time)
+    shape = shape / shape[-1]
+    half = np.interp(0.5, shape[:30], np.arange(30))
+    moments, levels = characterise.edge_points(shape, half)
+    exact = np.interp(moments + half * 10e-12, time, shape)
+    print(f"edge points: {len(moments)} points from {moments[0] * 1e12:.0f} to {moments[-1] * 1e12:.0f} ps, "
+          f"worst level error {np.max(np.abs(levels - exact)[1:-1]):.4f}")
+    assert len(moments) < 20
+    assert np.all(np.diff(moments) > 0)
+    assert levels[0] <= 0.05 and levels[-1] == 1
+    assert np.max(np.abs(levels - exact)[1:-1]) < 0.01
+    assert moments[list(levels).index(0.5)] == pytest.approx(0.0)
+    # The PWL through the points stays near the shape over the edge and the tail, bar the rounded foot
+    between = np.arange(-50e-12, 1.2e-9, 5e-12)
+    assert np.max(np.abs(np.interp(between, moments, levels)
+                         - np.interp(between + half * 10e-12, time, shape))) < 0.06
+
+
+def test_edge_points_refuse_a_step_that_never_rises():
+    with pytest.raises(CharacteriseError, match="never crosses"):
+        characterise.edge_points(np.linspace(0, 0.4, 700), 10.0)
+
+
 # Offset null
 
 @pytest.mark.parametrize("offset", [0.0123, -0.0417])
@@ -116,6 +148,22 @@ def test_null_input_finds_a_known_offset(offset):
     print(f"null finder: {found * 1e3:.4f} mV for {offset * 1e3:.4f} mV")
     assert found == pytest.approx(offset, abs=20e-6)
     assert characterise.null_input(inputs, -outputs) == pytest.approx(offset, abs=20e-6)
+
+
+def test_offset_windows_hold_the_line_between_the_ends():
+    windows = characterise.offset_windows((0.0631, -0.0618))
+    step = characterise.OFFSET_SWEEP_STEP
+    print(f"offset windows: code 0 {windows[0]}, code 64 {windows[64]}, code 127 {windows[127]}")
+    assert len(windows) == 128
+    for code, (low, high) in enumerate(windows):
+        guess = 0.0631 + (-0.0618 - 0.0631) * code / 127
+        assert low <= guess - 0.006 and high >= guess + 0.006
+        assert high - low == pytest.approx(6 * step)
+        assert (low + characterise.OFFSET_SWEEP) / step == pytest.approx(round((low + characterise.OFFSET_SWEEP)
+                                                                                / step))
+    # A window near the end of the sweep stays inside it
+    low, high = characterise.offset_windows((0.089, -0.089))[0]
+    assert high <= characterise.OFFSET_SWEEP + 1e-12 and low >= -characterise.OFFSET_SWEEP - 1e-12
 
 
 def test_null_input_refuses_a_curve_without_one_crossing():
@@ -141,6 +189,22 @@ def test_find_flip_on_a_known_step(points):
     assert flip == pytest.approx(1.2345e-9, abs=1e-12)
 
 
+def test_find_flip_with_a_wide_first_round():
+    calls = []
+
+    def decide(times):
+        calls.append(len(times))
+        return [moment < 1.2345e-9 for moment in times]
+
+    flip = characterise.find_flip(decide, 1.0e-9, 1.4e-9, 3e-12, points=4, first_points=5)
+    print(f"flip search with a first round of 7 copies: {flip * 1e12:.2f} ps in runs of {calls}")
+    assert flip == pytest.approx(1.2345e-9, abs=1.5e-12)
+    assert calls == [7, 4, 4]
+    with pytest.raises(CharacteriseError, match="does not flip"):
+        characterise.find_flip(lambda times: [moment > 1.2e-9 for moment in times], 1.0e-9, 1.4e-9, 3e-12,
+                               points=4, first_points=5)
+
+
 def test_find_flip_refuses_a_bracket_without_a_flip():
     with pytest.raises(CharacteriseError, match="does not flip"):
         characterise.find_flip(lambda times: [True for _ in times], 0.0, 1e-9, 1e-12)
@@ -161,6 +225,27 @@ def test_front_end_is_positive_when_the_pad_must_lead_the_clock():
     front_end = characterise.FRONT_EDGE - flip
     print(f"front end sign: {front_end * 1e12:.2f} ps for a pad lead of {lead * 1e12:.0f} ps")
     assert front_end == pytest.approx(lead, abs=1e-12)
+
+
+# Noise
+
+def test_integrated_noise_of_a_single_pole():
+    # A one-pole density S0 / sqrt(1 + (f/fc)^2) integrates to S0^2 fc (atan(f2/fc) - atan(f1/fc)) in power
+    s0, fc = 90e-9, 1.6e9
+    frequency = np.logspace(6, np.log10(20e9), 20 * 5 + 1)
+    density = s0 / np.sqrt(1 + (frequency / fc) ** 2)
+    exact = s0 * np.sqrt(fc * (np.arctan(20e9 / fc) - np.arctan(1e6 / fc)))
+    found = characterise.integrated_noise(frequency, density)
+    print(f"integrated noise: {found * 1e6:.1f} uV for {exact * 1e6:.1f} uV")
+    assert found == pytest.approx(exact, rel=0.01)
+    assert characterise.integrated_noise(frequency, 2 * density) == pytest.approx(2 * exact, rel=0.01)
+
+
+def test_integrated_noise_refuses_a_garbled_spectrum():
+    with pytest.raises(CharacteriseError, match="increasing"):
+        characterise.integrated_noise([2e6, 1e6], [1e-8, 1e-8])
+    with pytest.raises(CharacteriseError, match="negative"):
+        characterise.integrated_noise([1e6, 2e6], [1e-8, -1e-8])
 
 
 # Deskew delay counting
@@ -184,6 +269,57 @@ def test_marked_delay_counts_whole_periods(delay):
     found, _ = characterise.marked_delay(time, clock(time, rises), clock(time, outputs), 0.9, marker)
     print(f"marked delay: {found * 1e12:.1f} ps for {delay * 1e12:.1f} ps")
     assert found == pytest.approx(delay, abs=3e-12)
+
+
+def test_marked_delay_reads_past_a_late_first_edge():
+    # The first edge after the gap runs 40 ps late, as at ss; the delay comes from the settled one after it
+    time = np.arange(0, 10e-9, 2e-12)
+    delay = 4.21e-9
+    marker = characterise.marker_time()
+    rises = [characterise.CLOCK_START + k * 1e-9 for k in range(10) if k != characterise.MARKER_PULSE]
+    outputs = [rise + delay + (40e-12 if rise > marker and rise < marker + 1.5e-9 else 0) for rise in rises[1:]]
+    found, _ = characterise.marked_delay(time, clock(time, rises), clock(time, outputs), 0.9, marker)
+    print(f"marked delay past a late first edge: {found * 1e12:.1f} ps for {delay * 1e12:.1f} ps")
+    assert found == pytest.approx(delay, abs=2e-12)
+
+
+def test_marked_delay_reports_a_run_too_short():
+    time = np.arange(0, characterise.line_stop(1.0e-9) - 1.2e-9, 2e-12)
+    rises = [characterise.CLOCK_START + k * 1e-9 for k in range(10) if k != characterise.MARKER_PULSE]
+    with pytest.raises(CharacteriseError, match="too short"):
+        characterise.marked_delay(time, clock(time, rises), clock(time, [r + 1.25e-9 for r in rises]), 0.9,
+                                  characterise.marker_time())
+
+
+def test_next_bound_covers_the_next_code():
+    assert characterise.next_bound({}, 0) == characterise.LINE_DELAY_BOUND
+    one = characterise.next_bound({0: 1.661e-9}, 32)
+    two = characterise.next_bound({0: 1.252e-9, 32: 1.625e-9}, 64)
+    print(f"delay bounds: {one * 1e12:.0f} ps at code 32 after ss code 0, {two * 1e12:.0f} ps at code 64 at tt")
+    assert 2.311e-9 < one < 2.6e-9
+    assert 2.023e-9 < two < 2.3e-9
+
+
+def test_sweep_codes_repeats_a_run_too_short_once():
+    calls = []
+
+    def measure_code(code, bound):
+        calls.append((code, round(bound * 1e12)))
+        if len(calls) == 2:
+            raise CharacteriseError("too few reference rises after the gap; the run is too short")
+        return (1.2e-9 + code * 12e-12, 0.0, 0.0), 10.0
+
+    results, seconds = characterise.sweep_codes([0, 32, 64], measure_code, characterise.next_bound)
+    print(f"code sweep: runs {calls}, {seconds:.0f} s")
+    assert [code for code, _ in calls] == [0, 32, 32, 64]
+    assert calls[2][1] == calls[1][1] + 1000
+    assert sorted(results) == [0, 32, 64] and seconds == 30.0
+
+    def never(code, bound):
+        raise CharacteriseError("too few reference rises after the gap; the run is too short")
+
+    with pytest.raises(CharacteriseError, match="too short"):
+        characterise.sweep_codes([0], never, characterise.next_bound)
 
 
 def test_marked_delay_needs_the_gap():
@@ -297,7 +433,7 @@ def full_params():
         "deskew_sclk_b_ps": [1750.0, 2550.0, 3315.0], "replica_codes": [0.0, 126.0],
         "replica_ps": [2404.0, 5531.0], "front_end_ps": 150.0, "div4_ps": 250.0, "preamp_gain": 6.06,
         "preamp_bandwidth_ghz": 1.62, "preamp_offset_mv": [62.7 - 0.98 * code for code in range(128)],
-        "preamp_noise_uv": 482.0, "vref_mv": 125.0, "vref_step_mv": 3.0,
+        "preamp_noise_uv": 170.0, "vref_mv": 125.0, "vref_step_mv": 3.0,
     }
 
 
