@@ -22,7 +22,7 @@ The preamp offsets cost five times more at ff than at ss because of the temperat
 | both lines | the delay is read from the second edge after the marker gap, because the first runs up to 40 ps late at ss. A run that ends too soon is repeated once, 1 ns longer |
 | clock path | reset released at 2 ns, edges read from 2.5 ns, run stops at 8.5 ns instead of 16 ns, just after the first lclk rise at ss |
 | front end | the pad step is a PWL of about 20 points through the step's 5 to 80% crossings and a foot and tail smoothed over 50 ps. One slicer clock period comes before the measured edge instead of three. A 400 ps bracket is narrowed in three rounds of 7, 4 and 4 copies to 3 ps, with a 10 ps time step and KLU |
-| preamp offsets | the end codes are swept over ±90 mV, then every code over seven points of the same 3 mV grid around the line between them; a code whose null falls outside its window is swept again over the whole range |
+| preamp offsets | the end codes are swept over ±90 mV, then every code over seven points of the same 3 mV grid around the line between them. A code whose null falls outside its window is swept again over the whole range |
 | preamp noise | `preamp_noise_uv` is now the output noise over 1 MHz to 20 GHz divided by the low-frequency gain (170 uV at tt). ngspice's input-referred total (482 uV) divides each frequency by the gain there and so grows above the preamp's bandwidth |
 
 KLU stalls on the pad ESD diodes in the pulse run and moves the clock path's fclk edge by 14 ps, so those two runs keep the sparse solver. A PWL through the step's 10 to 70% crossings alone put `front_end_ps` 8 ps late at ss, because a straight segment from 70% to 90% runs below the real step's fast 70 to 80% part, where the slicer decides. The number of clock periods before the edge makes no difference.
