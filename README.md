@@ -2,25 +2,32 @@
 
 Purlin is a die-to-die PHY slice for chiplets on an organic package, built on SKY130 at 1.8 V. A slice carries 16 data lanes at 2 Gb/s NRZ, two spare lanes and a forwarded half-rate clock at 1 GHz. Each receiver trims its own input offset at power-up by the cross-connected window method: a 7-bit segmented PMOS input pair is stepped until the receiver, looking at two reference taps 6 mV apart once straight and once swapped, gives different answers.
 
-This release holds the first lane on transistors. One data bit and the forwarded-clock path run from the serialiser inputs through the driver, pads and package model to the deserialiser outputs, with every block of the data path built from kit devices. The logic, the link model, the training firmware, the layout and the datasheet are not built yet, and `signoff/pending` lists each of them.
+This release trains itself. The SystemVerilog logic of both dies (`rtl/`) trims every receiver's offset, sweeps every lane's deskew line, aligns the words on a framed pattern, maps failed lanes onto the spares and then tracks the sampling point in service with a replica of the deskew line. The C++ link model (`model/`) runs that logic, Verilated, around 18 lanes whose analog behaviour it takes from short block simulations at the corner. The transistor lane then carries PRBS7 at the trim and deskew codes that the logic found on the model. The offset, deskew and return-loss sign-off benches, the layout, the flow, the firmware and the datasheet are not built yet, and `signoff/pending` lists each of them.
 
 ## Block diagram
 
 ```
  transmitter die                                   receiver die
- d0..d7 (250 Mb/s) -> ser_flop x8                   rx pad -> pad_esd, term50
+ purlin_tx: 16 x 16 bits at 125 MHz -> lane map,    rx pad -> pad_esd, term50
+   PRBS7 or frames -> gearbox -> 8 bits at 250 MHz
+ d0..d7 (250 Mb/s) -> ser_flop x8
    -> ser_mux2 x4 (ck250) -> ser_mux2 x2 (ck500)     -> rx_input (pad against vmid, or ladder taps straight or swapped)
    -> mux2_hr (ck1g) -> sst_driver -> pad_esd         -> preamp (trim[6:0]) -> slicer even (sclk), slicer odd (sclk_b)
    -> package (12 mm, 4 dB at 1 GHz, 40 ohm via) ->   -> deser4 x2 (lclk 250 MHz) -> 2 x 4-bit words
+                                                    -> purlin_rx: lane FIFO -> gearbox with slip -> checkers,
+                                                       word delay, lane map -> 16 x 16 bits
 
  clock lane: ck1g -> mux2_hr (tied 1 and 0) -> sst_driver -> pad_esd -> package
    -> pad_esd, term50 -> vmid_filter -> vmid (mission threshold of every lane)
                       -> clk_rx -> fclk -> deskew_line (127 MIM loads) -> sclk, sclk_b -> div4 -> lclk
                                         -> div4 -> rclk250 (logic clock)
  vref_ladder on vddq_rx: vref, vref_hi, vref_lo (calibration taps)
+ replica: fclk -> deskew_line -> deskew_line -> flops on fclk rising and falling -> purlin_rx tracking
+ purlin_rx control on the local 125 MHz clock: clock detector, offset loop, deskew training,
+   alignment, repair, sequencer, tracking, APB registers
 ```
 
-The leaf blocks and their ports are listed in `spice/README.md`. The levels above them are in `spice/top/`, and the package model is in `channel/`.
+The leaf blocks and their ports are listed in `spice/README.md`. The levels above them are in `spice/top/`, and the package model is in `channel/`. The logic's ports, registers and training sequence are in `rtl/README.md`, and the link model's equations in `model/README.md`. The replica line is the deskew line leaf twice in series. The characterisation simulates it to give the model its delay, but the transistor lane does not carry it, so the lane's energy leaves out the replica's share, one replica for the 18 lanes of a slice.
 
 ## Results
 
@@ -90,9 +97,9 @@ The slicer is a StrongARM with PMOS inputs, as the specification names it. It mi
 
 ## Tools you need
 
-The project needs ngspice 45, Python 3.11 with numpy, scikit-rf, matplotlib and pytest, GNU make, and `signoff`, the sign-off command installed on this machine. Only a run of `signoff run` whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which is where this release is.
+The project needs ngspice 45, Verilator 5, Icarus Verilog 13, g++ with C++17, Python 3.11 with numpy, scikit-rf, matplotlib and pytest, GNU make, and `signoff`, the sign-off command installed on this machine. Only a run of `signoff run` whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which is where this release is.
 
-On a fresh machine, these two commands set up the project, run the lane at the typical corner and run the tests:
+On a fresh machine, these two commands set up the project, build the logic into the link model, train and run the lane at the typical corner, and run the tests:
 
 ```
 python3 -m pip install numpy scikit-rf matplotlib pytest
@@ -103,36 +110,55 @@ make lane CORNER=tt && make test
 
 | command | what it does |
 |---|---|
-| `make lane CORNER=tt` | carries PRBS7 through the transistor lane at one corner (tt, ss or ff) through `signoff sim` and prints its figures |
+| `make lane CORNER=tt` | characterises the blocks, trains the slice on the link model and carries PRBS7 through the transistor lane at the logic's codes, at one corner (tt, ss or ff), through `signoff sim` |
+| `make model SCEN=repair [CORNER=tt]` | characterises the blocks at the corner and runs one scenario of the link model, printing what the logic did lane by lane |
+| `make logic` | runs every scenario of the logic bench with its assertions |
+| `make reset` | runs the reset test of both tops in Icarus |
+| `make drift` | runs the two drift lanes of `benches/drift.toml`, which CI leaves out (see below) |
+| `make plots` | runs the `calfail` scenario at tt and draws `doc/plots/training_trace.png` and `doc/plots/bathtub_tt.png` |
+| `make rtl` | Verilates the logic of both dies and builds the link model into `build/model/` |
 | `make preamp CORNER=ss` | runs the preamp gain and bandwidth deck at one corner |
-| `make test` | runs the project's tests (`python3 -m pytest -q tests`) |
-| `make check-generated` | regenerates the sizing tables and the package netlist and compares them with the committed files |
+| `make test` | builds the model and runs the project's tests (`python3 -m pytest -q tests`) |
+| `make check-generated` | regenerates the sizing tables, the package netlist and the bit-order headers and compares them with the committed files |
 | `make tables`, `make channel` | regenerate the sizing tables and the package netlist with its loss plot |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `python3 tools/run_deck.py DECK --corner X` | runs one block deck from `benches/blocks/` at a locked corner |
 
-`make blocks`, `make model`, `make train`, `make layout` and `make datasheet` are not built yet and say so.
+`make blocks`, `make train`, `make layout` and `make datasheet` are not built yet and say so. An unknown corner or scenario stops `make lane` or `make model` with an error.
+
+## Training on the model
+
+The receiver's sequencer runs on the die's local 125 MHz clock. It waits for 64 clean cycles of the forwarded clock, trims every receiver's offset on the calibration taps, sweeps each lane's deskew code one step a logic cycle and takes the centre of the lowest complete passing run, asks the host for the framed pattern, slips each lane's gearbox onto the marker and delays early lanes by whole words, maps flagged lanes onto the spares, asks the host to copy the map to the transmitter, checks every lane in use again and brings the link up. `rtl/README.md` gives each step, its time-out and the registers. In service the logic keeps a replica of the deskew line locked at two points half a clock period apart and rescales each lane's code from them.
+
+`model/README.md` gives the model's equations and scenarios. The model takes every parameter from `benches/characterise.py`, which simulates the lane's own cells at the corner through the header and netlist that `signoff` passes: the pulse response at the receiver pad, the clock pad's mean (`vmid`) and crossing, the clock receiver's delay, the deskew line's and the replica's delay against code, the front end's sampling instant, the preamp's offset at all 128 codes, its gain, bandwidth and noise, and the ladder taps. Physical lane 0 of the model has no skew and no mismatch, like the transistor lane, and the lane bench takes lane 0's codes.
+
+`tables/bit_order.csv` fixes the order of bits in time. `tools/bit_order.py` writes the logic's and the model's headers from it, and the lane bench drives the serialiser and decodes the deserialisers in its order.
 
 ## The lane bench
 
-`benches/lane.py` is the sign-off bench `lane`. It reads the corner header and the cell netlist that `signoff` passes in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, builds the whole transistor deck, and runs ngspice with one thread in three steps.
+`benches/lane.py` is the sign-off bench `lane`. It reads the corner header and the cell netlist that `signoff` passes in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and runs in three steps.
 
-1. A short run of two deskew lines 32 codes apart, each loaded as in the lane, gives the delay step per code at the corner.
-2. A search run of 24 ns at the middle code 64 finds where the preamp's differential eye is centred against the slicer clock's rising edges, and moves the code by that offset divided by the step. It also takes the clock pad's mean as the settled `vmid`.
-3. The lane run carries 190 bits of PRBS7 at that code, with `vmid` started at its settled value by `.ic`.
+1. `benches/characterise.py` measures the model's parameters from short block simulations at the corner, each ngspice run with one thread in its own folder, two at a time.
+2. The link model runs the `normal` scenario with the Verilated logic and reports physical lane 0's trim and deskew codes, its eye at the receiver pad and its sampling margin.
+3. The lane run carries 190 bits of PRBS7 through the whole transistor lane at those codes, in mission mode, with `vmid` started at the characterised clock pad mean by `.ic`.
 
-The deskew code comes from this search, not from the logic running on the model, because the logic is not built yet. The trim code is 64 and the receiver runs in mission mode against `vmid`. Clocks and data come from sources with 100 ohm of source resistance and 40 ps edges, and the three transmit clocks rise together.
+Clocks and data come from sources with 100 ohm of source resistance and 40 ps edges, and the three transmit clocks rise together. The serialiser inputs take each chunk of bits in the order of `tables/bit_order.csv`, and the two deserialisers' words are decoded in that order too, never by trying both.
 
-The bench compares the deserialised bits with the bits sent. A self-synchronising PRBS7 checker locks after 16 correct predictions, and every later bit is compared with the transmitted sequence at the latency found at lock. The even and odd deserialisers' words are interleaved in the order in which the checker locks. The eye is the inner opening at the receiver pad against the transmitted bits, taken after 20 ns. Its height is the largest gap between the lowest one and the highest zero at any sampling phase, and its width is the stretch of phase over which that gap stays open. `python3 benches/plot_eye.py RUN --corner tt --output doc/plots/eye_tt.png` draws the eye of a lane run folder. Energy counts every supply of the data lane, the clock lane, the clock receiver with its divider, the reference ladder, and the charge that the bench's clock and data sources deliver into the serialiser, over whole words from 30 ns on.
+The bench compares the deserialised bits with the bits sent. A self-synchronising PRBS7 checker locks after 16 correct predictions, and every later bit is compared with the transmitted sequence at the latency found at lock. The eye is the inner opening at the receiver pad against the transmitted bits, taken after 20 ns. Its height is the largest gap between the lowest one and the highest zero at any sampling phase, and its width is the stretch of phase over which that gap stays open. `python3 benches/plot_eye.py RUN --corner tt --output doc/plots/eye_tt.png` draws the eye of a lane run folder. Energy counts every supply of the data lane, the clock lane, the clock receiver with its divider, the reference ladder, and the charge that the bench's clock and data sources deliver into the serialiser, over whole words from 30 ns on.
 
 | figure | meaning |
 |---|---|
 | `errors` | bits that differ from those sent, after the checker locked |
 | `bits` | bits compared after lock |
 | `eye_height_mv`, `eye_width_ui` | inner eye at the receiver pad |
+| `eye_error_pct` | the model's eye height at the pad against the transistors', in percent of the transistors' |
+| `model_eye_height_mv`, `model_margin_ps`, `model_margin_mv` | lane 0's eye on the model, and its distance from its trained sampling instant and threshold to the eye's edges |
 | `energy_pj_per_bit` | energy per bit of the lane with its whole clock path |
-| `deskew_code`, `vmid_mv` | the code and threshold the run used |
-| `cpu_s_per_bit` | ngspice CPU seconds of all three runs per bit |
+| `trim_code`, `deskew_code` | the codes the logic found on the model |
+| `vmid_start_mv`, `vmid_end_mv`, `vmid_drift_mv` | `vmid` over the first and the last 4 ns of the run, and how far it moved |
+| `cpu_s_per_bit`, `cpu_s` | ngspice CPU seconds of the lane run per bit, and of the whole bench |
+
+With `--drift`, the bench characterises the blocks also at the other corner of `benches/drift.toml`, trains there, lets the model's `drift` scenario walk the die to this corner in service with both spares in use, and runs the transistor lane at the codes that tracking gives at the end.
 
 ## Continuous integration
 
