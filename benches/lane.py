@@ -183,7 +183,8 @@ def deck(settings, bits, codes, vmid, stop, vectors, output, serialiser=tuple(ra
     # Load each word output with the lane FIFO's input
     lines += [f"c_{name} {name} 0 5f" for group in WORD_OUTPUTS.values() for name in group]
 
-    lines += [f".ic v(vmid)={vmid:.6g}",
+    # Start both sections of the vmid filter settled, because the first one is the slower to recover
+    lines += [f".ic v(vmid)={vmid:.6g} v(xclock_rx.xfilter.middle)={vmid:.6g}",
               ".option method=gear",
               ".control",
               "set wr_singlescale",

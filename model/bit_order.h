@@ -14,14 +14,14 @@ struct BitOrderEntry {
 constexpr int kChunkBits = 8;
 
 constexpr BitOrderEntry kBitOrder[kChunkBits] = {
-    {0, false, 0},  // bit 0
-    {1, true, 0},  // bit 1
-    {2, false, 1},  // bit 2
-    {3, true, 1},  // bit 3
-    {4, false, 2},  // bit 4
-    {5, true, 2},  // bit 5
-    {6, false, 3},  // bit 6
-    {7, true, 3},  // bit 7
+    {0, true, 0},  // bit 0
+    {1, false, 0},  // bit 1
+    {2, true, 1},  // bit 2
+    {3, false, 1},  // bit 3
+    {4, true, 2},  // bit 4
+    {5, false, 2},  // bit 5
+    {6, true, 3},  // bit 6
+    {7, false, 3},  // bit 7
 };
 
 }  // namespace purlin

@@ -200,9 +200,13 @@ bool Deserialiser::sclk_rise(long) {
     return load;
 }
 
+// Each deserialiser retimes lclk on its own clock's next rising edge before loading its word. The odd
+// one loads at the sclk_b rise half a period after sclk rise k, holding the sclk_b decisions k-4..k-1;
+// the even one loads at sclk rise k+1, after its shift on the sclk fall that follows k, so it holds
+// the sclk decisions k-3..k. The odd word therefore starts half a UI earlier.
 uint8_t Deserialiser::even_word(long k) const {
     uint8_t word = 0;
-    for (int q = 0; q < 4; ++q) word |= uint8_t(even_[(k - 4 + q) & 7] << q);
+    for (int q = 0; q < 4; ++q) word |= uint8_t(even_[(k - 3 + q) & 7] << q);
     return word;
 }
 

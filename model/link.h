@@ -75,7 +75,7 @@ class Deserialiser {
     void odd_decision(long j, uint8_t bit) { odd_[j & 7] = bit; }
     // Count sclk rise j and return true when lclk rises div4 after it
     bool sclk_rise(long j);
-    // Words loaded at the lclk rise after sclk rise k, q0 (oldest) in bit 0
+    // Words loaded after the lclk rise that follows sclk rise k, q0 (oldest) in bit 0
     uint8_t even_word(long k) const;
     uint8_t odd_word(long k) const;
 

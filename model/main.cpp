@@ -424,7 +424,7 @@ void Link::on_sclk(int p, int64_t m, bool odd) {
 
         // Note which stream bit the even q0 of this load decided
         const LaneStimulus &s = setup_.lanes[p];
-        double instant = double(now_) - 4 * kForwardedPeriod - params_.front_end_ps - lane.stream.first_slot_ps -
+        double instant = double(now_) - 3 * kForwardedPeriod - params_.front_end_ps - lane.stream.first_slot_ps -
                          s.skew_ps - s.extra_bits * params_.ui_ps;
         lane.last_even_index = decided_index(params_, instant);
     }

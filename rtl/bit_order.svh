@@ -6,7 +6,7 @@
 // BIT_ORDER_SERIALISER_INPUT[3k +: 3]: serialiser input d0..d7 that carries chunk bit k
 localparam logic [23:0] BIT_ORDER_SERIALISER_INPUT = {3'd7, 3'd6, 3'd5, 3'd4, 3'd3, 3'd2, 3'd1, 3'd0};
 // BIT_ORDER_ODD[k]: 1 when the odd slicer decides chunk bit k
-localparam logic [7:0] BIT_ORDER_ODD = 8'b10101010;
+localparam logic [7:0] BIT_ORDER_ODD = 8'b01010101;
 // BIT_ORDER_DESERIALISER_INDEX[3k +: 3]: index of chunk bit k in {deser_odd, deser_even} (4 x odd + q)
-localparam logic [23:0] BIT_ORDER_DESERIALISER_INDEX = {3'd7, 3'd3, 3'd6, 3'd2, 3'd5, 3'd1, 3'd4, 3'd0};
+localparam logic [23:0] BIT_ORDER_DESERIALISER_INDEX = {3'd3, 3'd7, 3'd2, 3'd6, 3'd1, 3'd5, 3'd0, 3'd4};
 /* verilator lint_on UNUSEDPARAM */

@@ -49,7 +49,7 @@ def test_deck_sets_the_trim_code_and_mission_mode(trim, pins):
     print(f"lane deck: trim code {trim} ties trim6 to trim0 to {words[9:16]}")
     assert words[6:9] == ["0", "0", "0"], "cal, swap and refsel must be low"
     assert words[9:16] == pins
-    assert ".ic v(vmid)=0.125" in text
+    assert ".ic v(vmid)=0.125 v(xclock_rx.xfilter.middle)=0.125" in text
 
 
 @pytest.mark.parametrize("codes", [(128, 40), (64, 128), (-1, 40)])
@@ -95,9 +95,9 @@ def serialise(text, words):
 
 
 def deserialise(stream):
-    """Fill both deserialisers the way the circuits do: even slicer first, q0 oldest."""
+    """Fill both deserialisers the way the circuits do: odd slicer first, q0 oldest."""
     chunks = np.asarray(stream).reshape(-1, 8)
-    return {"even": chunks[:, 0::2], "odd": chunks[:, 1::2]}
+    return {"odd": chunks[:, 0::2], "even": chunks[:, 1::2]}
 
 
 def swapped_table(tmp_path, first, second, columns):

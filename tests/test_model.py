@@ -212,9 +212,10 @@ def test_deserialiser_delivers_bits_in_time_order(tester, phase):
         # lclk rises div4 after every fourth sclk rise, starting at the chosen phase
         assert sclk_index % 4 == phase
         assert lclk == pytest.approx(1300 + 1000 * sclk_index + 250)
-        # The load holds the bits of the four sclk rises before it, oldest in chunk bit 0
+        # The load holds the odd decisions of the four sclk_b rises before it and the even decisions of
+        # the four sclk rises up to its own, so the odd slicer's oldest bit comes first
         if sclk_index >= 4:
-            first = 2 * (sclk_index - 4)
+            first = 2 * (sclk_index - 4) + 1
             assert chunk == list(bits[first:first + 8]), f"load after sclk {sclk_index}"
     print(f"phase {phase}: {len(loads)} loads in time order")
 

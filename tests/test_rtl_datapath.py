@@ -19,15 +19,15 @@ PRBS = ["prbs7_word.sv"]
 TX = ["purlin_tx.sv", "tx_regs.sv", "tx_lane_source.sv", "framed_gen.sv", "prbs7_gen.sv", "tx_gearbox.sv"] + PRBS
 RX = ["rx_lane.sv", "lane_fifo.sv", "rx_gearbox.sv", "frame_check.sv", "marker_search.sv"] + PRBS
 
-PLAN_TABLE = """bit,serialiser_input,slicer,deserialiser_output
-0,d0,even,q0
-1,d1,odd,q0
-2,d2,even,q1
-3,d3,odd,q1
-4,d4,even,q2
-5,d5,odd,q2
-6,d6,even,q3
-7,d7,odd,q3
+CIRCUIT_TABLE = """bit,serialiser_input,slicer,deserialiser_output
+0,d0,odd,q0
+1,d1,even,q0
+2,d2,odd,q1
+3,d3,even,q1
+4,d4,odd,q2
+5,d5,even,q2
+6,d6,odd,q3
+7,d7,even,q3
 """
 
 
@@ -90,19 +90,20 @@ def generate(table, folder):
 
 # Bit-order table and generator
 
-def test_table_is_the_plans_table():
-    report(f"compare {TABLE.relative_to(ROOT)} with the plan's table")
-    assert TABLE.read_text() == PLAN_TABLE
+def test_table_is_the_circuits_table():
+    report(f"compare {TABLE.relative_to(ROOT)} with the table the transistor lane was decoded with")
+    assert TABLE.read_text() == CIRCUIT_TABLE
 
 
 def test_table_agrees_with_the_circuits():
-    # The serialiser sends d0 first, and at lclk the even q0 is the oldest decision,
-    # the odd q0 the next, so chunk bit k must leave on dk and land on slicer k % 2, q k // 2.
+    # The serialiser sends d0 first. Each deserialiser loads its word on lclk retimed by its own clock,
+    # the odd one half a period before the even one, so the odd q0 is the oldest decision and the even
+    # q0 the next: chunk bit k must leave on dk and land on the odd slicer for even k, q k // 2.
     for row in read_rows(TABLE):
         bit = int(row["bit"])
         report(f"bit {bit}: {row['serialiser_input']}, {row['slicer']} {row['deserialiser_output']}")
         assert row["serialiser_input"] == f"d{bit}"
-        assert row["slicer"] == ("odd" if bit % 2 else "even")
+        assert row["slicer"] == ("even" if bit % 2 else "odd")
         assert row["deserialiser_output"] == f"q{bit // 2}"
 
 
@@ -121,7 +122,7 @@ def test_check_finds_an_edited_or_missing_file(tmp_path):
     result = run([sys.executable, GENERATOR, "--check", "--out", tmp_path])
     assert result.returncode == 0, result.stderr
     header = tmp_path / "model" / "bit_order.h"
-    header.write_text(header.read_text().replace("{1, true, 0}", "{0, true, 0}"))
+    header.write_text(header.read_text().replace("{1, false, 0}", "{0, false, 0}"))
     result = run([sys.executable, GENERATOR, "--check", "--out", tmp_path])
     print(result.stdout, result.stderr)
     assert result.returncode == 1 and "model/bit_order.h" in result.stderr
@@ -132,16 +133,16 @@ def test_check_finds_an_edited_or_missing_file(tmp_path):
 
 GARBLED = {
     "empty": ("", "empty"),
-    "header": (PLAN_TABLE.replace("slicer", "slice"), "header"),
-    "short row": (PLAN_TABLE.replace("3,d3,odd,q1", "3,d3,odd"), "expected 4 cells"),
-    "bit out of range": (PLAN_TABLE.replace("7,d7,odd,q3", "8,d7,odd,q3"), "bit must be 0 to 7"),
-    "duplicate bit": (PLAN_TABLE.replace("7,d7,odd,q3", "6,d7,odd,q3"), "appears twice"),
-    "missing row": (PLAN_TABLE.replace("5,d5,odd,q2\n", ""), "no row for bit 5"),
-    "serialiser input": (PLAN_TABLE.replace("4,d4", "4,d8"), "serialiser_input"),
-    "repeated input": (PLAN_TABLE.replace("4,d4", "4,d3"), "d0 to d7 must appear once"),
-    "slicer": (PLAN_TABLE.replace("2,d2,even", "2,d2,both"), "even or odd"),
-    "output": (PLAN_TABLE.replace("odd,q3", "odd,q4"), "deserialiser_output"),
-    "repeated output": (PLAN_TABLE.replace("7,d7,odd,q3", "7,d7,odd,q2"), "pair must appear once"),
+    "header": (CIRCUIT_TABLE.replace("slicer", "slice"), "header"),
+    "short row": (CIRCUIT_TABLE.replace("3,d3,even,q1", "3,d3,even"), "expected 4 cells"),
+    "bit out of range": (CIRCUIT_TABLE.replace("7,d7,even,q3", "8,d7,even,q3"), "bit must be 0 to 7"),
+    "duplicate bit": (CIRCUIT_TABLE.replace("7,d7,even,q3", "6,d7,even,q3"), "appears twice"),
+    "missing row": (CIRCUIT_TABLE.replace("5,d5,even,q2\n", ""), "no row for bit 5"),
+    "serialiser input": (CIRCUIT_TABLE.replace("4,d4", "4,d8"), "serialiser_input"),
+    "repeated input": (CIRCUIT_TABLE.replace("4,d4", "4,d3"), "d0 to d7 must appear once"),
+    "slicer": (CIRCUIT_TABLE.replace("2,d2,odd", "2,d2,both"), "even or odd"),
+    "output": (CIRCUIT_TABLE.replace("odd,q3", "odd,q4"), "deserialiser_output"),
+    "repeated output": (CIRCUIT_TABLE.replace("7,d7,even,q3", "7,d7,even,q2"), "pair must appear once"),
 }
 
 

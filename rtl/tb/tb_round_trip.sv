@@ -86,10 +86,13 @@ module tb_round_trip #(
   always @(negedge sclk) odd_decision <= serial;
   always @(negedge sclk) even_shift <= {even_decision, even_shift[3:1]};
   always @(posedge sclk) odd_shift <= {odd_decision, odd_shift[3:1]};
-  always @(posedge lclk) begin
-    deser_even <= even_shift;
-    deser_odd  <= odd_shift;
-  end
+
+  // Load each word on lclk retimed by its own deserialiser's clock, as deser4 does
+  logic even_load = 1'b0, odd_load = 1'b0;
+  always @(posedge sclk) even_load <= lclk;
+  always @(negedge sclk) odd_load <= lclk;
+  always @(posedge even_load) deser_even <= even_shift;
+  always @(posedge odd_load) deser_odd <= odd_shift;
 
   // Receive logic clock, word phase and frame count
   logic       rclk = 1'b0;
