@@ -86,11 +86,11 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Nothing tied the logic's bit order to the circuits': a gearbox assuming another mux order, or odd before even, would shuffle PRBS7 on silicon while the model, the logic bench and a lane that finds its own order all pass.
      - Fatal on silicon
      - One table, ``tables/bit_order.csv``, from which the logic's and the model's headers are generated. The lane bench drives the serialiser and decodes the deserialisers in that table's order and never searches for it.
-     - ``tests/test_lane.py`` sends PRBS7 through the table and a model of the serialiser and deserialisers built from the circuits, and fails when the serialiser or deserialiser side of two bits is swapped. ``tests/test_rtl_datapath.py`` does the same through both gearboxes. ``make check-generated`` compares the generated headers with the table.
+     - ``tests/test_lane.py`` sends PRBS7 through the table and a model of the serialiser and deserialisers built from the circuits, and fails when the serialiser or deserialiser side of two bits is swapped. ``tests/test_rtl_datapath.py`` does the same through both gearboxes. ``make check-generated`` compares the generated headers with the table. The first table put the even slicer's bit first, and the transistor lane at tt did not lock until the table took the odd slicer's bit first, as ``deser4`` loads its words (``doc/notes/bit_order_odd_first.md``).
    * - R12
      - Without the lane's own search, ``vmid`` would start about 45 mV off the received midpoint and still be off at the end of the run.
      - Serious
-     - The characterisation measures the clock pad's mean with a short run of the clock lane alone, the lane starts ``vmid`` there, and it prints ``vmid`` at its start and its end.
+     - The characterisation measures the clock pad's mean with a short run of the clock lane alone, the lane starts both sections of the ``vmid`` filter there, and it prints ``vmid`` at its start and its end.
      - Row ``lane_vmid_settled`` in ``signoff/purlin.toml`` holds the movement of ``vmid`` over the lane run under 1 mV at tt, ss and ff.
    * - R13
      - With lane 5 stuck and a second lane beyond the trim range, both spares carry data, so tracking through a spare lane would stop and every lane would drift 200 to 300 ps between hot and cold.

@@ -64,7 +64,7 @@ The noise is Gaussian with σ = sqrt(preamp_noise² + (slicer noise / preamp_gai
 
 **Clock path.** fclk rises `clock_rx_ps` after each pad crossing. Lane p's even slicer samples the pad at fclk + deskew_sclk_ps(code) - front_end_ps and its odd slicer at fclk + deskew_sclk_b_ps(code) - front_end_ps, each interpolated over `deskew_codes`, with the code read from the logic's `deskew_en` at the fclk edge. The model checks that `deskew_en` is a thermometer of `deskew_code`.
 
-**Deserialisers.** The even deserialiser holds the decisions of the last four sclk rises before the lclk edge, the odd one those of the last four sclk_b rises, q0 the oldest. lclk rises `div4_ps` after every fourth sclk rise. When `lane_rst` falls the divider restarts at a random one of the four sclk phases. At each lclk rise the logic samples the old words and then the new ones appear. rclk250 is fclk divided by four at a random fixed phase, also `div4_ps` late. The receiver's local clk125 is a separate oscillator of 8001.3 ps with a random phase.
+**Deserialisers.** Each deserialiser loads its word on lclk retimed by its own clock, as `deser4` does. The odd word holds the decisions of the four sclk_b rises before the sclk rise that made lclk, and the even word those of the four sclk rises up to and including it, q0 the oldest in each, so the odd q0 is the oldest bit of the chunk. lclk rises `div4_ps` after every fourth sclk rise. When `lane_rst` falls the divider restarts at a random one of the four sclk phases. At each lclk rise the logic samples the old words and then the new ones appear. rclk250 is fclk divided by four at a random fixed phase, also `div4_ps` late. The receiver's local clk125 is a separate oscillator of 8001.3 ps with a random phase.
 
 **Replica.** The replica delay is `replica_ps` at `replica_code`. The rising-sampled flop reads 1 when the delayed fclk is high at the fclk rising edge, the falling-sampled flop when it is high at the falling edge, `clock_duty` of a period later. Both samples carry the assumed jitter, so a sample right at a transition is random.
 

@@ -22,7 +22,7 @@ Every block takes its supplies as its last ports. `vdd` is the 1.8 V core rail o
 | clk_rx | pad vmid fclk vdd vss | clock receiver, fclk high while the pad is above vmid |
 | div4 | ck rst q vdd vss | divide-by-four with synchronous reset, active high |
 | deskew_line | ck en0 ... en126 sclk sclk_b vdd vss | inverter chain with 127 thermometer-switched MIM loads, sclk follows ck, sclk_b is its complement |
-| deser4 | d sclk lclk q0 q1 q2 q3 vdd vss | four flops loaded in turn on sclk, output register on lclk, q0 holds the oldest bit |
+| deser4 | d sclk lclk q0 q1 q2 q3 vdd vss | four flops loaded in turn on sclk, output register on lclk retimed by the next rising edge of sclk, q0 holds the oldest bit |
 
 ## Receiver modes
 
