@@ -935,7 +935,7 @@ int run_model(const Options &o) {
         setup.lanes[5].stuck = true;
         setup.lanes[9].mismatch_mv = 90;
         expect_flagged = {5, 9};
-        setup.walk_us = 100;
+        setup.walk_us = 400;
         setup.hold_us = 10;
         setup.limit_us = 200;
         setup.mission_words = 1000;
