@@ -58,6 +58,7 @@ CLOCK_MEAN_STOP = 14e-9
 CLOCK_MEAN_WINDOW = 8e-9
 CLOCK_PATH_STOP = 8.5e-9
 CLOCK_SETTLE = 2.5e-9
+CLOCK_OFFSET_LIMIT = 200
 RESET_END = 2e-9
 
 # Deskew lines, started from a clock with one pulse missing as a marker
@@ -814,6 +815,19 @@ def rise_time(time, voltage, vdd, edges):
     return float(np.nanmedian(ends - starts))
 
 
+def clock_path_offset(real_ps, table_ps, period_ps=PERIOD * 1e12, limit_ps=CLOCK_OFFSET_LIMIT):
+    """Return how much later the real fclk reaches sclk at code 0 than the table's source edge does.
+
+    The tables are driven from a clean source edge and give each code's step. The clock path run drives
+    the line from clk_rx, whose edge is slower at the cold slow corner, and gives its delay at code 0.
+    Only the delay modulo a period is measured there, so the difference is folded into half a period.
+    """
+    offset = (real_ps - table_ps + period_ps / 2) % period_ps - period_ps / 2
+    if abs(offset) > limit_ps:
+        raise CharacteriseError(f"the real fclk and the table disagree by {offset:.0f} ps at code 0")
+    return offset
+
+
 def check_table(codes, delays, label, step_low=2e-12, step_high=45e-12):
     steps = np.diff(delays) / np.diff(codes)
     if np.any(steps < step_low) or np.any(steps > step_high):
@@ -1178,10 +1192,11 @@ def characterise(header: Path, netlist: Path, folder: Path, settings: dict, jobs
     say("deskew " + ", ".join(f"{code}: {lines[code][0] * 1e12:.0f}/{lines[code][1] * 1e12:.0f} ps" for code in codes))
     say("replica " + ", ".join(f"{code}: {replica[code] * 1e12:.0f} ps" for code in replica_codes))
     clock = results["clock_path"]
-    mismatch = (clock["line_code0_ps"] - sclk[0] * 1e12 + 500) % 1000 - 500
-    say(f"the real fclk reaches sclk {mismatch:+.0f} ps (modulo a period) from the table's code 0")
-    if abs(mismatch) > 60:
-        raise CharacteriseError(f"the real fclk and the table disagree by {mismatch:.0f} ps at code 0")
+    shift = clock_path_offset(clock["line_code0_ps"], sclk[0] * 1e12)
+    say(f"the real fclk reaches sclk {shift:+.0f} ps (modulo a period) from the table's code 0, "
+        "so the line and replica tables move by that much")
+    sclk, sclk_b = sclk + shift * 1e-12, sclk_b + shift * 1e-12
+    replica_delays = replica_delays + shift * 1e-12
 
     # Check the front end timing from both step directions
     rise, fall = results["front_rise"], results["front_fall"]

@@ -482,3 +482,15 @@ def test_params_refuse_garbled_values(tmp_path):
         characterise.read_params(path)
     with pytest.raises(CharacteriseError, match="cannot read"):
         characterise.read_params(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("real, table, expected", [(687, 1609, 78), (1530, 1609, -79), (609, 1609, 0)])
+def test_clock_path_offset_folds_into_half_a_period(real, table, expected):
+    offset = characterise.clock_path_offset(real, table)
+    print(f"clock path offset: real {real} ps against table {table} ps gives {offset:+.0f} ps")
+    assert offset == pytest.approx(expected)
+
+
+def test_clock_path_offset_refuses_an_implausible_difference():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.clock_path_offset(1000, 1609)
