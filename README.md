@@ -31,39 +31,61 @@ The leaf blocks and their ports are listed in `spice/README.md`. The levels abov
 
 ## Results
 
-Every figure below comes from the schematic (kit transistors, no extraction), from one `.ci/run` on a clean clone with 8 cores, the run whose time is given under Continuous integration. The lane figures come from `signoff run signoff/purlin.toml` (bench `lane`, one run a corner) and the `ss_cold` column from `signoff run signoff/review.toml`. Rows marked not built have no bench yet and stand in `signoff/pending`.
+The figures below come from one `.ci/run` on a clean clone of commit d1dfff2 with 8 cores, which took 3777 s. The transistor figures are schematic (kit transistors, no extraction) and come from `signoff run signoff/purlin.toml`, bench `lane`, one run a corner. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters characterised at that corner. The `ss_cold` lane of `signoff/review.toml` did not run in that CI, because the characterisation then refused a 79 ps difference between the real clock path and its deskew table at that corner. The characterisation now moves the table onto the real clock path instead, and no ss_cold lane has run since. Rows marked not built have no bench yet and stand in `signoff/pending`.
 
-| row of the specification | limit | tt | ss | ff | ss_cold | from |
-|---|---|---|---|---|---|---|
-| PRBS7 bit errors at 2 Gb/s (`prbs_tt`, `prbs`) | 0 | 0 | 0 | 0 | 0 | schematic, bench `lane` |
-| bits compared after the checker locked (`prbs_bits`) | at least 127 | 161 | 158 | 161 | 156 | schematic, bench `lane` |
-| eye height at the receiver pad (`eye_height`, judged at ss) | at least 80 mV | 166 mV | 162 mV | 167 mV | 163 mV | schematic, bench `lane`, front end not extracted |
-| eye width at the receiver pad (`eye_width`, judged at ss) | at least 0.65 UI | 0.97 UI | 0.98 UI | 0.97 UI | 0.96 UI | schematic, bench `lane`, front end not extracted |
-| energy with serialiser, deserialisers and whole clock path (`energy`, judged at tt) | at most 24 pJ/bit | 7.35 pJ/bit | 5.86 pJ/bit | 9.36 pJ/bit | 6.18 pJ/bit | schematic, bench `lane` |
-| stretch energy (`energy_stretch`) | at most 12 pJ/bit | 7.35 pJ/bit, met | | | | schematic, bench `lane` |
-| input offset after trim (`offset_trimmed`) | at most 12 mV | not built | not built | not built | | offset bench not built |
-| return loss at both pads (`return_loss_tx`, `return_loss_rx`) | at least 10 dB | not built | | | | return-loss bench not built |
-| deskew range, largest and smallest step (`deskew_range`, `deskew_step`, `deskew_monotonic`) | at least 500 ps, at most 25 ps, at least 0 ps | not built | | | | sign-off bench not built, see the block table |
-| model eye against the transistors (`model_agreement`) | within 20% | not built | | | | link model not built |
-| training time (`training_time`) | at most 20 us | not built | | | | link model not built |
-| stretch error rate (`error_rate`) | below 1e-12 | not built | | | | link model not built |
-| logic bench, reset test, routing, slack and derate (`logic_*`) | as locked | not built | | | | logic not built |
+| row of the specification | limit | tt | ss | ff | from |
+|---|---|---|---|---|---|
+| PRBS7 bit errors at 2 Gb/s (`prbs_tt`, `prbs`) | 0 | 0 | 0 | 0 | schematic, bench `lane` |
+| bits compared after the checker locked (`prbs_bits`) | at least 127 | 160 | 158 | 161 | schematic, bench `lane` |
+| trim and deskew code the logic found | | 64, 34 | 64, 51 | 64, 32 | model, bench `lane` |
+| eye height at the receiver pad (`eye_height`, judged at ss) | at least 80 mV | 166.1 mV | 161.9 mV | 167.4 mV | schematic, bench `lane`, front end not extracted |
+| eye width at the receiver pad (`eye_width`, judged at ss) | at least 0.65 UI | 0.97 UI | 0.98 UI | 0.97 UI | schematic, bench `lane`, front end not extracted |
+| energy with serialiser, deserialisers and whole clock path (`energy`, judged at tt) | at most 24 pJ/bit | 7.16 pJ/bit | 5.85 pJ/bit | 9.35 pJ/bit | schematic, bench `lane` |
+| stretch energy (`energy_stretch`) | at most 12 pJ/bit | 7.16 pJ/bit, met | | | schematic, bench `lane` |
+| model eye height against the transistors' (`model_agreement`) | within 20% | 0.00% | 0.62% | 0.49% | model against schematic, bench `lane` |
+| training time, 16 lanes and 2 spares (`training_time`) | at most 20 us | 15.6 us | 12.2 us | 17.6 us | model, bench `model` |
+| stretch error rate (`error_rate`), slicer noise 2 mV rms at its input and jitter 2 ps rms assumed | below 1e-12 | 1e-863 | 1e-1196 | 1e-529 | model estimate, bench `model` |
+| logic bench failures (`logic_bench`) | 0 | 4, missed | | | model, bench `logic` |
+| lanes flagged where calibration cannot succeed (`logic_calibration_timeout`) | at least 1 | 1 | | | model, bench `logic` |
+| outputs unknown after reset (`logic_reset`) | 0 | 0 | | | Icarus, bench `reset` |
+| input offset after trim (`offset_trimmed`) | at most 12 mV | not built | not built | not built | offset bench not built |
+| return loss at both pads (`return_loss_tx`, `return_loss_rx`) | at least 10 dB | not built | | | return-loss bench not built |
+| deskew range, largest and smallest step (`deskew_range`, `deskew_step`, `deskew_monotonic`) | at least 500 ps, at most 25 ps, at least 0 ps | not built | | | sign-off bench not built, see the block table |
+| routing, slack and derate of the logic (`logic_routing`, `logic_setup`, `logic_hold`, `logic_derate`) | as locked | not built | | | flow script not built |
 
-The project adds rows of its own from the plan's preamp budget and from the second review of the plan.
+The error-rate estimate is the worst lane in use over its statistical eye. It rests on the noise and jitter stated in the row, which are assumptions, and on 190 simulated bits a corner on transistors, which prove no low error rate. The model leaves out the preamp's bandwidth beyond its measured sampling delay, so its eye at the slicer is wider than the transistors' would be.
+
+The logic bench ran ten scenarios in CI. Four checks failed. Three are in the `skew` scenario at tt, where lane 6 takes the eye one UI above its lowest complete run and lane 7 finds no complete run and sits 3 codes off its centre. On the model the fail band between two eyes is only one or two codes wide, and the sweep's probes below a run that starts at code 0 miss it. The fourth was the `drift` scenario, which then walked the whole range in 100 us and made 14262 errors in 3.5 million bits, because the replica's lock points fell one transition behind. It now walks in 400 us and makes no error on the same parameters, from a model run outside CI (`doc/notes/replica_tracking_walk_rate.md`). The `skew` failures stand in `signoff/pending`, and so does the planted logic fault, which cannot be judged while the bench already fails.
+
+The project adds rows of its own from the plan's preamp budget and from the reviews of the plan.
 
 | project row | limit | tt | ss | ff | ss_cold | from |
 |---|---|---|---|---|---|---|
 | preamp gain at code 64, loaded by both slicers (`preamp_gain`) | at least 5 | 6.06 | 5.38 | 6.16 | 7.47 | schematic, deck `benches/preamp_ac.sp` |
 | preamp -3 dB bandwidth (`preamp_bandwidth`) | at least 1.4 GHz | 1.62 GHz | 1.15 GHz, missed | 2.39 GHz | 1.34 GHz | schematic, deck `benches/preamp_ac.sp` |
 | preamp output common mode (`preamp_output_cm_ss_cold`) | at most 0.45 V | 0.399 V | 0.379 V | 0.419 V | 0.377 V | schematic, deck `benches/preamp_ac.sp` |
+| `vmid` movement over the lane run (`lane_vmid_settled`) | at most 1 mV | 2.29 mV, missed | 0.18 mV | 1.71 mV, missed | | schematic, bench `lane` |
+| normal scenario checks at the corner (`model_normal`) | 0 | 0 | 0 | 0 | | model, bench `model` |
+| skew scenario checks at the corner (`model_skew_centre`) | 0 | 3, missed | 5, missed | 4, missed | | model, bench `model` |
 
-The preamp misses its bandwidth at ss. Its gain at 1.4 GHz there is 3.4 rather than 5, with both StrongARM slicers loading its outputs. The lane still carries PRBS7 without error at ss. Three recorded attempts to raise the bandwidth, in `doc/notes/preamp_bandwidth_sink_conductance.md`, did not reach both limits together, so the row stays in `signoff/pending` with this figure. The ff column of the preamp rows and the tt and ff columns of the common mode come from `python3 tools/run_deck.py benches/preamp_ac.sp --corner X`, which signoff does not run at those corners.
+The preamp misses its bandwidth at ss. Its gain at 1.4 GHz there is 3.4 rather than 5, with both StrongARM slicers loading its outputs. The lane still carries PRBS7 without error at ss. Three recorded attempts to raise the bandwidth, in `doc/notes/preamp_bandwidth_sink_conductance.md`, did not reach both limits together, so the row stays in `signoff/pending` with this figure. The ff column of the preamp rows and the tt and ff columns of the common mode come from `python3 tools/run_deck.py benches/preamp_ac.sp --corner X`, which signoff does not run at those corners, and the preamp figures are those of the earlier release, since the preamp has not changed.
 
-The lane costs 3.9 CPU seconds a simulated bit at tt and ss and 4.2 at ff, counting all three ngspice runs of the bench with one thread each. A second CI run of the same netlists on the same machine took 6.2 to 6.8 CPU seconds a bit with identical figures, so the cost moves with the host. A lane corner takes 13 to 21 minutes.
+`vmid` starts at the clock pad mean that the characterisation measured and ends within 0.4 mV of it at every corner. It dips by up to 2.7 mV in the first 10 ns while the clock lane starts, and the row's start window, 6 to 10 ns, catches that dip at tt and ff.
+
+### Drift lanes
+
+`make drift` runs two lanes of `benches/drift.toml` at the tt process, each trained on the model characterised at one end of temperature and supply and simulated at the other, at the codes that tracking gives after the model's `drift` scenario. CI leaves them out, because each takes about 50 minutes on a loaded host. They last ran at commit d1dfff2, whose drift scenario walked the range in 100 us.
+
+| lane | trained at | deskew code trained, tracked | errors | bits | eye height | from |
+|---|---|---|---|---|---|---|
+| `tt_cold_high` (-40 C, 1.89 V) | 125 C, 1.71 V | 22, 32 | 0 | 161 | 175.9 mV | schematic, `make drift` |
+| `tt_hot_low` (125 C, 1.71 V) | -40 C, 1.89 V | 48, 38 | 3, missed | 141 | 155.9 mV | schematic, `make drift` |
+
+The model's sampling margin after the walk was 45 ps and 43 ps, against about 230 ps for a lane trained where it runs. Tracking holds the sampling point only to within a few codes across the whole range. The miss stands in `signoff/pending`. With the 400 us walk the model now tracks the hot lane to code 36 instead of 38.
 
 ### Blocks
 
-These figures come from the block decks in `benches/blocks/`, run with `python3 tools/run_deck.py DECK --corner X` on the schematic. The deskew step is the lane bench's own step run.
+These figures come from the block decks in `benches/blocks/`, run with `python3 tools/run_deck.py DECK --corner X` on the schematic, except the rows marked as the characterisation's, which come from `benches/characterise.py` in bench `model` of the CI run above.
 
 | block | figure | tt | ss | ff | deck |
 |---|---|---|---|---|---|
@@ -84,7 +106,9 @@ These figures come from the block decks in `benches/blocks/`, run with `python3 
 | slicer | offset sigma over ten samples, budget 6 mV | 4.5 mV | 4.8 mV | 4.4 mV | `slicer_offset.sp` |
 | clk_rx | duty cycle and delay | 50.4%, 193 ps | 50.7%, 250 ps | 49.9%, 135 ps | `clk_rx.sp` |
 | deskew_line | range, largest and smallest step | 1587, 14.1, 9.2 ps | 2585, 22.4, 15.4 ps | 958, 9.2, 5.1 ps | `deskew_steps.sp` |
-| deskew_line | mean step in the lane's step run | 12.6 ps | 20.9 ps | 7.6 ps | bench `lane` |
+| deskew_line | mean step from code 0 to 126, lane-loaded | 12.4 ps | 20.2 ps | 7.5 ps | characterisation |
+| clock path | clock pad mean (`vmid`), clock receiver delay | 103.8 mV, 187 ps | 98.1 mV, 245 ps | 107.2 mV, 134 ps | characterisation |
+| front end | pad instant to the slicer's decision, input-referred preamp noise | 67 ps, 170 uV | 104 ps, 207 uV | 49 ps, 151 uV | characterisation |
 | div4 | clock to output at 1.4 GHz | 248 ps | 329 ps | 194 ps | `div4.sp` |
 | deser4 | smallest setup margin into the shift register | 329 ps | 219 ps | 407 ps | `deser_chain.sp` |
 
@@ -155,16 +179,16 @@ The bench compares the deserialised bits with the bits sent. A self-synchronisin
 | `model_eye_height_mv`, `model_margin_ps`, `model_margin_mv` | lane 0's eye on the model, and its distance from its trained sampling instant and threshold to the eye's edges |
 | `energy_pj_per_bit` | energy per bit of the lane with its whole clock path |
 | `trim_code`, `deskew_code` | the codes the logic found on the model |
-| `vmid_start_mv`, `vmid_end_mv`, `vmid_drift_mv` | `vmid` over the first and the last 4 ns of the run, and how far it moved |
+| `vmid_start_mv`, `vmid_end_mv`, `vmid_drift_mv` | mean `vmid` from 6 to 10 ns and over the last 4 ns of the run, and how far it moved |
 | `cpu_s_per_bit`, `cpu_s` | ngspice CPU seconds of the lane run per bit, and of the whole bench |
 
 With `--drift`, the bench characterises the blocks also at the other corner of `benches/drift.toml`, trains there, lets the model's `drift` scenario walk the die to this corner in service with both spares in use, and runs the transistor lane at the codes that tracking gives at the end.
 
 ## Continuous integration
 
-`.ci/run` installs the packages it uses, confirms that the generated tables and netlist are their generators' output, runs `make test`, and then runs `signoff run` on each configuration in `signoff/`: `purlin.toml`, which includes the locked limits, and `review.toml`, which holds the cases of the second design review at their own corner. It prints `signoff/pending` at the end.
+`.ci/run` installs the packages it uses, checks that Verilator, Icarus, ngspice and `signoff` are there, confirms that the generated tables, netlist and bit-order headers are their generators' output, builds the Verilated logic into the link model, runs `make test`, and then runs `signoff run` on each configuration in `signoff/` side by side: `purlin.toml`, which includes the locked limits, and `review.toml`, which holds the cases of the second design review at their own corner. It prints `signoff/pending` at the end.
 
-The whole of `.ci/run` took 821 s in one run and 1314 s in another on 8 cores, with the two sign-off runs side by side and four lane corners running at once. It has not been timed on 2 cores. The lane's CPU time alone, 52 to 85 CPU minutes for the four corners, puts such a run between 30 and 50 minutes.
+The whole of `.ci/run` took 3777 s on 8 cores for commit d1dfff2, against the 30 minutes aimed at. The transistor lane dominates it. Its ngspice run cost 10.7 CPU seconds a bit at tt, 10.0 at ss and 11.3 at ff in that run, with 8 to 20 runs sharing the 8 cores, and each lane bench took 2400 to 2800 CPU seconds with its characterisation and model run. The same lane deck measured 3.9 to 6.8 CPU seconds a bit in the earlier release's CI runs on a quieter host. Each characterisation costs about 490 to 560 CPU seconds (`doc/notes/characterise_cpu_time.md`), and CI runs thirteen of them, one in each of the four lane benches and three model benches, three in the logic bench and three more for the planted fault. The two drift lanes are therefore a make target whose results are recorded above, and the model's `drift` scenario stays in CI inside the logic bench. CI has not been timed on 2 cores, where the lanes alone would take well over an hour.
 
 ## Design notes
 
