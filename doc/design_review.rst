@@ -36,7 +36,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - A range near 1 UI puts most eyes across both ends, and the centre of the longest run can be 0.19 UI off.
      - Serious
      - A range of 1.7 UI at ff, and the centre of the longest passing run that touches neither end.
-     - The link model's ``skew`` scenario spreads 17 lanes across one UI and requires each trained code within 2 codes of the eye centre with no NO_COMPLETE_RUN status. It runs in the logic bench at tt and in bench ``model`` at tt, ss and ff (row ``model_skew_centre``).
+     - The link model's ``skew`` scenario spreads 17 lanes across one UI and requires each trained code within 2 codes of the eye centre with no NO_COMPLETE_RUN status. It runs in the logic bench at tt and in bench ``model`` at tt, ss and ff (row ``model_skew_centre``). In CI it failed 3 checks at tt, 5 at ss and 4 at ff, where some lanes took the eye one UI above their lowest complete run, so the rule is not yet shown to hold and both rows stand in ``signoff/pending``.
    * - R6
      - A width-ratio trim made hot and run cold drifts from 40 mV of cancelled offset to about 18 mV of residue, because ID/gm rises with temperature at constant current.
      - Serious
@@ -66,7 +66,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - A slow part trained at 1.71 V can take a late passing run centred near 2 ns, and at 1.89 V the line speeds up by about 15%, which moves the sampling point about 300 ps against a half eye of 188 ps.
      - Serious
      - Take the lowest complete passing run, track a replica of the line in service by single steps, and test the lane with codes trained at the opposite supply and temperature.
-     - The deskew training takes the lowest complete passing run and the replica line tracks in service. The logic bench (scenario ``drift``) walks the die from 125 C and 1.71 V to -40 C and 1.89 V in service after repair has used both spares and counts errors, and ``make drift`` runs two transistor lanes of ``benches/drift.toml`` trained at one end and simulated at the other, outside CI, with the results recorded in the README.
+     - The deskew training takes the lowest complete passing run and the replica line tracks in service. The logic bench (scenario ``drift``) walks the die from 125 C and 1.71 V to -40 C and 1.89 V in service after repair has used both spares and counts errors, and ``make drift`` runs two transistor lanes of ``benches/drift.toml`` trained at one end and simulated at the other, outside CI. The lane trained hot carried 161 bits cold with no error, and the lane trained cold made 3 errors in 141 bits hot, so S1 is not yet closed.
    * - S2
      - Bit slipping puts each lane's marker on a word boundary, but lanes whose dividers restart at different phases can deliver word n beside word n-1.
      - Serious
