@@ -5,3 +5,5 @@ The replica loop nudges R and R' one code toward their transitions, so each dith
 In `drift` the clock path grows 13% from `tests/cases/tt_hand.txt` to `tests/cases/tt_hand_far.txt`. The logic had locked R at code 5, the lowest transition of the rising flop. The replica's insertion delay grew by 312 ps, about 12 codes, so that transition fell below code 0. R ended at 0 and R' at 11, and lane 0 was steered from code 44 to 21. With the logic of one revision the lanes made 4,453 errors over the walk. A later revision of the lane FIFO made none, but its replica still ended at R = 0, so the lanes were held by chance.
 
 The logic still needs a fix. The loop should lock R at a transition at least 15 codes from either end of the range, and it should average R and R' (and R0 and R'0) over several lock cycles, or hold them with one code of hysteresis, before rescaling.
+
+The logic now starts the lock search at code 15 and moves a point only after 16 agreeing samples (`replica_lock_votes.md`). In the normal scenario on the CI parameters R and R' hold still and lane 0 keeps its trained code. The drift walk needed a second change, recorded in `replica_tracking_walk_rate.md`.
