@@ -108,14 +108,6 @@ def drift_training_end(settings, path=DRIFT):
             "vddq_tx": float(params["vddq_tx"]), "vddq_rx": float(params["vddq_rx"])}
 
 
-
-
-
-
-
-
-
-
 def deck(settings, bits, codes, vmid, stop, vectors, output, serialiser=tuple(range(8))):
     """Return the whole transistor lane deck, each chunk of bits driven in the bit-order table's order."""
     vdd = settings["vdd"]
