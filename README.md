@@ -80,8 +80,9 @@ The preamp misses its bandwidth at ss. Its gain at 1.4 GHz there is 3.4 rather t
 |---|---|---|---|---|---|---|
 | `tt_cold_high` (-40 C, 1.89 V) | 125 C, 1.71 V | 22, 32 | 0 | 161 | 175.9 mV | schematic, `make drift` |
 | `tt_hot_low` (125 C, 1.71 V) | -40 C, 1.89 V | 48, 38 | 3, missed | 141 | 155.9 mV | schematic, `make drift` |
+| `tt_hot_low`, same deck | -40 C, 1.89 V | 48, 36 | 0 | 160 | 157.0 mV | schematic, that lane's deck with the enables tied for code 36, ngspice run by hand |
 
-The model's sampling margin after the walk was 45 ps and 43 ps, against about 230 ps for a lane trained where it runs. Tracking holds the sampling point only to within a few codes across the whole range. The miss stands in `signoff/pending`. With the 400 us walk the model now tracks the hot lane to code 36 instead of 38.
+The model's sampling margin after the 100 us walk was 45 ps and 43 ps, against about 230 ps for a lane trained where it runs. With the 400 us walk the model tracks the hot lane to code 36 instead of 38, and the same transistor deck at code 36 carries 160 bits with no error. `make drift` has not run end to end since that change, so the drift lanes stay in `signoff/pending` with these figures.
 
 ### Blocks
 
