@@ -66,7 +66,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - A slow part trained at 1.71 V can take a late passing run centred near 2 ns, and at 1.89 V the line speeds up by about 15%, which moves the sampling point about 300 ps against a half eye of 188 ps.
      - Serious
      - Take the lowest complete passing run, track a replica of the line in service by single steps, and test the lane with codes trained at the opposite supply and temperature.
-     - The deskew training takes the lowest complete passing run and the replica line tracks in service. The logic bench (scenario ``drift``) walks the die from 125 C and 1.71 V to -40 C and 1.89 V in service after repair has used both spares and counts errors, and ``make drift`` runs two transistor lanes of ``benches/drift.toml`` trained at one end and simulated at the other, outside CI. The lane trained hot carried 161 bits cold with no error, and the lane trained cold made 3 errors in 141 bits hot, so S1 is not yet closed.
+     - The deskew training takes the lowest complete passing run and the replica line tracks in service. The logic bench (scenario ``drift``) walks the die from 125 C and 1.71 V to -40 C and 1.89 V in service after repair has used both spares and counts errors, and ``make drift`` runs two transistor lanes of ``benches/drift.toml`` trained at one end and simulated at the other, outside CI. The lane trained hot carried 161 bits cold with no error, and the lane trained cold made 3 errors in 141 bits hot at the code of a 100 us walk. At the code of the present 400 us walk the same deck carried 160 bits hot with no error, but ``make drift`` has not run end to end since, so S1 is not yet closed.
    * - S2
      - Bit slipping puts each lane's marker on a word boundary, but lanes whose dividers restart at different phases can deliver word n beside word n-1.
      - Serious
