@@ -157,6 +157,12 @@ The receiver's sequencer runs on the die's local 125 MHz clock. It waits for 64 
 
 `model/README.md` gives the model's equations and scenarios. The model takes every parameter from `benches/characterise.py`, which simulates the lane's own cells at the corner through the header and netlist that `signoff` passes: the pulse response at the receiver pad, the clock pad's mean (`vmid`) and crossing, the clock receiver's delay, the deskew line's and the replica's delay against code, the front end's sampling instant, the preamp's offset at all 128 codes, its gain, bandwidth and noise, and the ladder taps. Physical lane 0 of the model has no skew and no mismatch, like the transistor lane, and the lane bench takes lane 0's codes.
 
+The training trace and the bathtub below come from the model's `calfail` scenario on the tt parameters that bench `model` characterised in the CI run of commit d1dfff2, drawn by `model/plot.py`. Lane 9, whose offset lies beyond the trim range, walks its trim code to 127 and is flagged, and the other lanes sweep their deskew codes and settle. The bathtub is lane 0's estimated error rate against its sampling phase at the assumed noise and jitter. `make plots` draws both again with a fresh characterisation.
+
+![Training trace, calfail at tt](doc/plots/training_trace.png)
+
+![Lane 0 bathtub at tt](doc/plots/bathtub_tt.png)
+
 `tables/bit_order.csv` fixes the order of bits in time. `tools/bit_order.py` writes the logic's and the model's headers from it, and the lane bench drives the serialiser and decodes the deserialisers in its order.
 
 ## The lane bench
