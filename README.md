@@ -31,7 +31,7 @@ The leaf blocks and their ports are listed in `spice/README.md`. The levels abov
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit d1dfff2 with 8 cores, which took 3777 s. The transistor figures are schematic (kit transistors, no extraction) and come from `signoff run signoff/purlin.toml`, bench `lane`, one run a corner. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters characterised at that corner. The `ss_cold` lane of `signoff/review.toml` did not run in that CI, because the characterisation then refused a 79 ps difference between the real clock path and its deskew table at that corner. The characterisation now moves the table onto the real clock path instead, and no ss_cold lane has run since. That move also shifts the tables by -5, +2 and -7 ps at tt, ss and ff, and on the same parameters the model then trains lane 0 to deskew codes 35, 28 and 33. At ss that is the eye one UI below code 51, and no lane has run at these codes through CI yet (`doc/notes/characterise_clock_path_offset.md`). Outside CI, the ss_cold lane deck built by `benches/lane.py` at the model's ss_cold codes (trim 64, deskew 33) carried 156 bits with no error and a 163.4 mV eye at the pad, with ngspice run by hand. Rows marked not built have no bench yet and stand in `signoff/pending`.
+The figures below come from one `.ci/run` on a clean clone of commit d1dfff2 with 8 cores, which took 3777 s. The transistor figures are schematic (kit transistors, no extraction) and come from `signoff run signoff/purlin.toml`, bench `lane`, one run a corner. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters characterised at that corner. The `ss_cold` lane of `signoff/review.toml` did not run in that CI, because the characterisation then refused a 79 ps difference between the real clock path and its deskew table at that corner. The characterisation now moves the table onto the real clock path instead, and no ss_cold lane has run since. That move also shifts the tables by -5, +2 and -7 ps at tt, ss and ff, and on the same parameters the model then trains lane 0 to deskew codes 35, 28 and 33. At ss that is the eye one UI below code 51, and no lane has run at these codes through CI yet (`doc/notes/characterise_clock_path_offset.md`). Outside CI, the ss_cold lane deck built by `benches/lane.py` at the model's ss_cold codes (trim 64, deskew 33) carried 156 bits with no error and a 163.4 mV eye at the pad, with ngspice run by hand. The CI's ss lane deck with its enables tied for code 28 carried 158 bits with no error in the same way. Rows marked not built have no bench yet and stand in `signoff/pending`.
 
 | row of the specification | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
