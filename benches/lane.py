@@ -24,12 +24,14 @@ from run_deck import SPICEINIT  # noqa: E402
 from sources import CODES, EDGE, SOURCE_OHMS, WORD, clock_source, data_source, thermometer  # noqa: E402
 
 UI = 500e-12
+CLOCK_PERIOD = 1e-9
 TRIM_BITS = 7
 RESET_END = 6e-9
 LANE_BITS = 190
 SETTLE = 20e-9
 STEP = 10e-12
 VMID_WINDOW = 4e-9
+PRBS_PERIOD = 127
 CHARACTERISE_JOBS = 2
 BIT_ORDER = ROOT / "tables" / "bit_order.csv"
 DRIFT = ROOT / "benches" / "drift.toml"
@@ -241,6 +243,22 @@ def window_mean(time, values, start, stop):
     return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
+def vmid_figures(time, vmid, stop):
+    """Return vmid at the start, one PRBS7 period later, and its ripple over whole clock periods.
+
+    vmid follows the data pad through the preamp's input pair, so the two windows sit one pattern period
+    apart, where the same bits pass the pad, and the movement between them is settling alone.
+    """
+    later = RESET_END + PRBS_PERIOD * UI
+    if later + VMID_WINDOW > stop:
+        raise LaneError(f"the run stops at {stop:.3g} s, before the second vmid window ends")
+    start = window_mean(time, vmid, RESET_END, RESET_END + VMID_WINDOW)
+    end = window_mean(time, vmid, later, later + VMID_WINDOW)
+    periods = np.arange(SETTLE, stop - CLOCK_PERIOD, CLOCK_PERIOD)
+    means = [window_mean(time, vmid, begin, begin + CLOCK_PERIOD) for begin in periods]
+    return start, end, float(np.ptp(means))
+
+
 def figures(settings, bits, wave, stop, order):
     """Return the lane's figures from the waveforms of the long run."""
     time = wave["time"]
@@ -261,9 +279,8 @@ def figures(settings, bits, wave, stop, order):
     if eye.at_range_end:
         raise LaneError("the receiver pad eye reaches the end of its delay range")
 
-    # Threshold at the start and the end of the run
-    vmid = (window_mean(time, wave["v(vmid)"], RESET_END, RESET_END + VMID_WINDOW),
-            window_mean(time, wave["v(vmid)"], stop - VMID_WINDOW, stop))
+    # Threshold over the same PRBS7 bits at the start and one pattern period later
+    vmid = vmid_figures(time, wave["v(vmid)"], stop)
 
     # Energy over whole words in steady state
     start, end = 30e-9, stop - 2e-9
@@ -323,6 +340,7 @@ def main():
     print(f"vmid_start_mv = {vmid_run[0] * 1e3:.2f}")
     print(f"vmid_end_mv = {vmid_run[1] * 1e3:.2f}")
     print(f"vmid_drift_mv = {abs(vmid_run[1] - vmid_run[0]) * 1e3:.3f}")
+    print(f"vmid_ripple_mv = {vmid_run[2] * 1e3:.3f}")
     print(f"cpu_s_per_bit = {lane_seconds / LANE_BITS:.3f}")
     print(f"cpu_s = {total:.1f}")
     return 0

@@ -39,7 +39,7 @@ constexpr double kDriftStep = 50000;         // parameter update spacing in ps w
 
 // RX register map
 constexpr uint32_t kId = 0x000, kCtrl = 0x004, kStatus = 0x008, kTrainCycles = 0x00C, kFlagged = 0x010,
-                   kReplica = 0x014, kLaneBase = 0x040, kCodesBase = 0x0C0, kMapBase = 0x100;
+                   kReplica = 0x014, kSweep = 0x018, kLaneBase = 0x040, kCodesBase = 0x0C0, kMapBase = 0x100;
 
 // LANE_CODES 16 and 17 at 0x0C0 + 4p would overlap MAP 0 and 1, so the logic puts them at 0x140 and 0x144
 constexpr uint32_t kCodesSpareBase = 0x140;
@@ -131,7 +131,7 @@ struct Setup {
 
 struct Result {
     bool link_up = false, failed = false, latency_found = false;
-    uint32_t status = 0, id = 0, tx_id = 0, train_cycles = 0, flagged = 0, replica = 0;
+    uint32_t status = 0, id = 0, tx_id = 0, train_cycles = 0, flagged = 0, replica = 0, sweep = 0;
     double training_us = 0, failed_us = 0;
     std::array<uint32_t, kLanes> lane{}, codes{};
     std::array<uint32_t, kLogical> map{};
@@ -646,6 +646,7 @@ void Link::finish_readback() {
     read(kTrainCycles, &result_.train_cycles);
     read(kFlagged, &result_.flagged);
     read(kReplica, &result_.replica);
+    read(kSweep, &result_.sweep);
     for (int p = 0; p < kLanes; ++p) {
         read(kLaneBase + 4 * p, &result_.lane[p]);
         read(codes_address(p), &result_.codes[p]);
@@ -857,6 +858,13 @@ LaneEye lane_eye(const Params &p, const LaneStimulus &s, int trim, int code, boo
     return eye;
 }
 
+// Trim code that the logic drives while the deskew training runs
+int sweep_trim(uint32_t lane, uint32_t sweep) {
+    int trim = int(lane & 0x7F);
+    if (lane & (kCalFail | kCalOpposite)) return trim;
+    return std::min(127, trim + int(sweep & 0x7F));
+}
+
 // Centre of the lowest complete run of codes at which both slicers see an open eye without noise
 double true_centre(const Params &p, const LaneStimulus &s, int trim) {
     std::vector<double> codes;
@@ -964,7 +972,7 @@ int run_model(const Options &o) {
         std::printf(" %4d %7s %4u %6u %4u %5u %7u %5u %5u %6.1f %s\n", p,
                     logical[p] < 0 ? "-" : std::to_string(logical[p]).c_str(), v & 0x7F, (v >> 8) & 0x7F,
                     (v >> 16) & 15, (v >> 20) & 3, c & 0x7F, (c >> 8) & 0x7F, (c >> 16) & 0x7F,
-                    true_centre(params, setup.lanes[p], int(v & 0x7F)), flag_names(v).c_str());
+                    true_centre(params, setup.lanes[p], sweep_trim(v, r.sweep)), flag_names(v).c_str());
     }
     std::printf("\nmodel: map");
     for (int k = 0; k < kLogical; ++k) std::printf(" %d:%u", k, r.map[k]);
@@ -1049,7 +1057,8 @@ int run_model(const Options &o) {
     } else if (sc == "skew") {
         for (int p : in_use) {
             int chosen = int(r.codes[p] & 0x7F);
-            double centre = true_centre(near, setup.lanes[p], int(r.lane[p] & 0x7F));
+            // Judge the run at the threshold the training used
+            double centre = true_centre(near, setup.lanes[p], sweep_trim(r.lane[p], r.sweep));
             std::printf("model: lane %2d skew %6.1f ps, chosen code %3d, eye centre %6.1f (run %u..%u)\n", p,
                         setup.lanes[p].skew_ps, chosen, centre, (r.codes[p] >> 8) & 0x7F, (r.codes[p] >> 16) & 0x7F);
             check.expect(centre >= 0 && std::fabs(chosen - centre) <= 2.0,

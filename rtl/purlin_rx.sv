@@ -71,6 +71,9 @@ module purlin_rx (
   logic                 busy, link_up, failed, clock_dead_flag, want_framed, want_map;
   logic                 too_many_bad, timeout;
   logic [31:0]          train_cycles;
+  logic [7*LANES-1:0]   trim_code;
+  logic                 sweep_biased;
+  logic [6:0]           sweep_bias;
 
   // Data path signals
   logic                 detect_rst_n, rclk_rst_n, rclk_reset_request_n;
@@ -207,11 +210,28 @@ module purlin_rx (
     .odd_major    (odd_major),
     .meas_request (offset_request),
     .swap         (swap),
-    .trim         (trim),
+    .trim         (trim_code),
     .cal_fail     (cal_fail),
     .cal_opposite (cal_opposite),
     .done         (offset_done)
   );
+
+  // Bias the trimmed thresholds while the deskew training runs
+  always_ff @(posedge clk125 or negedge local_rst_n) begin
+    if (!local_rst_n)     sweep_biased <= 1'b0;
+    else if (deskew_start) sweep_biased <= 1'b1;
+    else if (deskew_done)  sweep_biased <= 1'b0;
+  end
+
+  always_comb begin
+    for (int p = 0; p < LANES; p++) begin
+      if (sweep_biased && !cal_fail[p] && !cal_opposite[p])
+        trim[7*p +: 7] = 7'(({1'b0, trim_code[7*p +: 7]} + {1'b0, sweep_bias} > 8'd127)
+                            ? 8'd127 : {1'b0, trim_code[7*p +: 7]} + {1'b0, sweep_bias});
+      else
+        trim[7*p +: 7] = trim_code[7*p +: 7];
+    end
+  end
 
   rx_deskew_train #(.LANES(LANES)) u_deskew (
     .clk             (clk125),
@@ -376,6 +396,7 @@ module purlin_rx (
     .start_training  (start_training),
     .refsel          (refsel),
     .track           (track),
+    .sweep_bias      (sweep_bias),
     .framed_ready    (framed_ready),
     .map_written     (map_written),
     .state           (state),
@@ -394,7 +415,7 @@ module purlin_rx (
     .r_prime         (r_prime),
     .r_trained       (r_trained),
     .r_prime_trained (r_prime_trained),
-    .trim            (trim),
+    .trim            (trim_code),
     .deskew_code     (deskew_code),
     .slip            (slip),
     .word_delay      (word_delay),

@@ -2,6 +2,10 @@
 
 // Zero wait states. An unmapped address or one with paddr[1:0] != 0 answers
 // with pslverr. Writes to read-only registers are ignored.
+// SWEEP holds the trim codes added to every trimmed lane while the deskew
+// training runs, 24 (about 24 mV) from reset. At that threshold the eye is
+// narrower and the fail band between eyes spans several codes, where at the
+// centre threshold it can be narrower than one code.
 // LANE_CODES of lanes 16 and 17 would sit at 0x100 and 0x104, which belong to
 // MAP 0 and MAP 1, so they are read at 0x140 and 0x144 instead.
 module rx_registers #(
@@ -14,7 +18,7 @@ module rx_registers #(
   input  logic                 penable,
   input  logic                 pwrite,
   input  logic [11:0]          paddr,
-  // Only CTRL is writable, and it has five bits
+  // Only CTRL (five bits) and SWEEP (seven) are writable
   /* verilator lint_off UNUSEDSIGNAL */
   input  logic [31:0]          pwdata,
   /* verilator lint_on UNUSEDSIGNAL */
@@ -27,6 +31,8 @@ module rx_registers #(
   output logic                 track,
   output logic                 framed_ready,
   output logic                 map_written,
+  // SWEEP
+  output logic [6:0]           sweep_bias,
   // STATUS
   input  logic [3:0]           state,
   input  logic                 busy,
@@ -86,6 +92,12 @@ module rx_registers #(
     else if (psel && penable && pwrite && mapped && word == 10'd1) control <= pwdata[4:0];
   end
 
+  // Write SWEEP
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) sweep_bias <= 7'd24;
+    else if (psel && penable && pwrite && mapped && word == 10'd6) sweep_bias <= pwdata[6:0];
+  end
+
   // Lane fields
   function automatic logic [31:0] lane_word(input int p);
     lane_word = {1'b0, trained[p], wrong_lane[p], frame_fail[p], no_complete_run[p], no_run[p],
@@ -110,6 +122,7 @@ module rx_registers #(
       10'd3: read_data = train_cycles;
       10'd4: read_data = {{(32 - LANES){1'b0}}, flagged};
       10'd5: read_data = {1'b0, r_prime_trained, 1'b0, r_trained, 1'b0, r_prime, 1'b0, r};
+      10'd6: read_data = {25'd0, sweep_bias};
       default: begin
         if (word >= 10'd16 && word < 10'(16 + LANES))
           read_data = lane_word(int'(word) - 16);

@@ -181,3 +181,46 @@ def test_bench_refuses_a_header_without_kit_models(tmp_path):
     print(f"lane bench with no kit models: {result.stderr.strip()}")
     assert result.returncode == 1 and "includes no kit models" in result.stderr
     assert "errors =" not in result.stdout
+
+
+def vmid_wave(settle_mv, ripple_mv, stop=101e-9):
+    """Return vmid with a settling step, a ripple that repeats with the PRBS7 bits and 1 GHz clock ripple."""
+    time = np.arange(0, stop, 5e-12)
+    bits = np.array(measure.prbs7(lane.PRBS_PERIOD))
+    index = (np.floor(time / lane.UI).astype(int)) % lane.PRBS_PERIOD
+    pattern = (bits[index] - 0.5) * ripple_mv
+    clock = 0.3 * np.sin(2 * np.pi * time / lane.CLOCK_PERIOD)
+    settling = settle_mv * np.exp(-time / 10e-9)
+    return time, (100 + pattern + clock + settling) * 1e-3
+
+
+def test_vmid_settling_ignores_the_ripple_that_repeats_with_the_pattern():
+    time, vmid = vmid_wave(0.0, 4.0)
+    start, end, ripple = lane.vmid_figures(time, vmid, 101e-9)
+    print(f"vmid figures: start {start * 1e3:.3f} mV, end {end * 1e3:.3f} mV, ripple {ripple * 1e3:.3f} mV")
+    assert abs(end - start) < 0.02e-3
+    assert 1.5e-3 < ripple < 4.5e-3
+
+
+def test_vmid_settling_sees_a_start_away_from_the_mean():
+    # A 10 mV step with 10 ns decay leaves 4.52 mV averaged over 6 to 10 ns and nothing later
+    time, vmid = vmid_wave(10.0, 4.0)
+    start, end, _ = lane.vmid_figures(time, vmid, 101e-9)
+    moved = (start - end) * 1e3
+    print(f"vmid figures: moved {moved:.3f} mV")
+    assert 4.3 < moved < 4.8
+    time, vmid = vmid_wave(-10.0, 4.0)
+    start, end, _ = lane.vmid_figures(time, vmid, 101e-9)
+    assert -4.8 < (start - end) * 1e3 < -4.3
+
+
+def test_vmid_figures_refuse_a_run_too_short_for_one_pattern_period():
+    time, vmid = vmid_wave(0.0, 4.0, stop=60e-9)
+    with pytest.raises(lane.LaneError, match="before the second vmid window"):
+        lane.vmid_figures(time, vmid, 60e-9)
+
+
+def test_vmid_figures_refuse_a_window_without_samples():
+    time = np.array([0.0, 1e-9, 200e-9])
+    with pytest.raises(lane.LaneError, match="no samples"):
+        lane.vmid_figures(time, np.full(3, 0.1), 101e-9)

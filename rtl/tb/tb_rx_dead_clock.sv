@@ -79,6 +79,12 @@ module tb_rx_dead_clock;
     expect_read(12'h008, 32'h0000_0000, '1);
     expect_read(12'h104, 32'h0000_0001, '1);
     expect_read(12'h144, 32'h0000_0000, '1);
+    expect_read(12'h018, 32'h0000_0018, '1);
+
+    // Write SWEEP, keeping its seven bits only, then restore it
+    apb(1'b1, 12'h018, 32'h0000_0185, value, error);
+    expect_read(12'h018, 32'h0000_0005, '1);
+    apb(1'b1, 12'h018, 32'h0000_0018, value, error);
     apb(1'b0, 12'h148, 32'd0, value, error);
     if (!error) begin
       $display("tb_rx_dead_clock: FAIL no pslverr on an unmapped address");

@@ -30,7 +30,7 @@ You build the transmit die from `purlin_tx` and the receive die from `purlin_rx`
 | `rclk250` | in | 1 | forwarded clock divided by four, which runs the data path |
 | `lclk` | in | 18 | each lane's divided slicer clock, FIFO write side only |
 | `deser_even`, `deser_odd` | in | 72 each | lane p at [4p +: 4] = q0..q3 |
-| `trim` | out | 126 | offset trim, lane p at [7p +: 7] |
+| `trim` | out | 126 | offset trim, lane p at [7p +: 7], raised by SWEEP while deskew training runs |
 | `deskew_en` | out | 2286 | thermometer, lane p at [127p +: 127], en[i] = (i < code) |
 | `deskew_code` | out | 126 | the same codes in binary, lane p at [7p +: 7] |
 | `lane_rst` | out | 18 | each lane's div4 reset, active high |
@@ -61,6 +61,7 @@ Every register answers with zero wait states. An unmapped address, or one whose 
 | 0x00C | TRAIN_CYCLES | RO | 0 | local cycles from START to LINK_UP or FAILED |
 | 0x010 | FLAGGED | RO | 0 | [17:0] physical lanes mapped out |
 | 0x014 | REPLICA | RO | 0 | [6:0] R, [14:8] R', [22:16] R0, [30:24] R'0 |
+| 0x018 | SWEEP | RW | 24 | [6:0] trim codes added to every trimmed lane while deskew training runs, 0 to sweep at the trimmed threshold |
 | 0x040 + 4p | LANE p (p = 0..17) | RO | 0 | [6:0] trim, [14:8] deskew code now, [19:16] slip, [21:20] word delay, bit24 CAL_FAIL, bit25 CAL_OPPOSITE, bit26 NO_RUN, bit27 NO_COMPLETE_RUN, bit28 FRAME_FAIL, bit29 WRONG_LANE, bit30 TRAINED |
 | 0x0C0 + 4p | LANE_CODES p (p = 0..15) | RO | 0 | [6:0] trained code c0, [14:8] first passing code, [22:16] last passing code, [28:24] received lane number |
 | 0x100 + 4k | MAP k (k = 0..15) | RO | k | [4:0] physical lane that carries logical lane k |
@@ -189,7 +190,7 @@ You set START in CTRL to train, and clear it and set it again to retrain. The se
 
 **Trim.** Every lane starts at code 64. The loop takes a CAL measurement with `swap` = 0 and one with `swap` = 1, then decides each lane. When both majorities of a slicer are 0 the offset is too positive and the code goes up, and when both are 1 it goes down. When both slicers read different majorities the lane is done. When one slicer wants up and the other down, the lane gets CAL_OPPOSITE at once. Otherwise the lane steps for the saturated slicer by 4 codes, and by 1 code after any reversal. Reaching code 0 or 127, or needing a 41st step, sets CAL_FAIL. Flagged lanes keep their code.
 
-**Deskew.** Codes move one code a cycle toward their targets, and a measurement starts only when every lane sits at its target. Each lane sweeps its own codes from 0, testing every second code, and every code while its current run is 0.75 to 1.1 UI long, so that a fail band between two eyes one code wide cannot hide between two tested codes. The control takes one UI as 2(R' - R) lane codes from the replica, or 40 codes when the replica is not locked. A lane stops once it has a complete run (it starts after a fail and ends at a fail, so it touches neither end), once it has tested code 126, or once its run is about 2.2 UI long, which no eye can be. The sweep ends when every lane has stopped.
+**Deskew.** The deskew training runs with every trimmed lane's threshold moved by SWEEP trim codes, about 24 mV from reset, and the trimmed codes return when it ends. At the centre threshold the model's eye at ss is 0.98 UI wide, so the fail band between two eyes is about 11 ps, narrower than one 20 ps code, and half the lanes never see it. At the moved threshold the eye is narrower and the band spans several codes. Codes move one code a cycle toward their targets, and a measurement starts only when every lane sits at its target. Each lane sweeps its own codes from 0, testing every second code, and every code while its current run is 0.75 to 1.1 UI long, so that a fail band between two eyes one code wide cannot hide between two tested codes. The control takes one UI as 2(R' - R) lane codes from the replica, or 40 codes when the replica is not locked. A lane stops once it has a complete run (it starts after a fail and ends at a fail, so it touches neither end), once it has tested code 126, or once its run is about 2.2 UI long, which no eye can be. The sweep ends when every lane has stopped.
 
 A run from code 0 can hide a one-code band below the eye it ends in. When such a run ends at L below a complete run [a, b], the eye it ends in is the same eye one band period (b - L) earlier, so the control tests the codes from a - b + L + 1 down to a - b + L - 2, and the first that fails starts the lowest complete run. When none fails, [a, b] stays.
 
