@@ -70,9 +70,8 @@ def main():
                                    extra=["--trace", "trace.csv", "--bathtub", "bathtub.csv"])
 
             # Sweep lane skew across one UI at this corner too, because the deskew range moves most here
-            if args.scenario == "normal":
-                skew = model_run.run(params, "skew", settings["folder"] / "skew", echo=False)
-                report["skew_failures"] = skew["failures"]
+            skew = model_run.run(params, "skew", settings["folder"] / "skew", echo=False)
+            report["skew_failures"] = skew["failures"]
     except (lane.LaneError, model_run.ModelError, characterise.CharacteriseError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

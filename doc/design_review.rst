@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any block was designed. That review found ten faults (R1 to R10), and the plan was fixed. A second reading of the fixed plan, with nothing simulated, worked three more cases through it (S1 to S3), and each was then checked against the design as built. After the first transistor lane, a further review of the plan against its measured figures found six faults (S1m and R11 to R15), which the last rows hold. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fault yet, the row says so, and the part it needs stands in ``signoff/pending``.
+The plan was reviewed before any block was designed. That review found ten faults (R1 to R10), and the plan was fixed. A second reading of the fixed plan, with nothing simulated, worked three more cases through it (S1 to S3), and each was then checked against the design as built. After the first transistor lane, a further review of the plan against its measured figures found six faults (S1m and R11 to R15), which the rows after S3 hold. The transistor lane then showed one more (L1). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fault yet, the row says so, and the part it needs stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - A range near 1 UI puts most eyes across both ends, and the centre of the longest run can be 0.19 UI off.
      - Serious
      - A range of 1.7 UI at ff, and the centre of the longest passing run that touches neither end.
-     - The link model's ``skew`` scenario spreads 17 lanes across one UI and requires each trained code within 2 codes of the eye centre with no NO_COMPLETE_RUN status. It runs in the logic bench at tt and in bench ``model`` at tt, ss and ff (row ``model_skew_centre``). In CI it failed 3 checks at tt, 5 at ss and 4 at ff, where some lanes took the eye one UI above their lowest complete run, so the rule is not yet shown to hold and both rows stand in ``signoff/pending``.
+     - The link model's ``skew`` scenario spreads 17 lanes across one UI and requires each trained code within 2 codes of the eye centre with no NO_COMPLETE_RUN status. It runs in the logic bench at tt and in bench ``model`` at tt, ss and ff (row ``model_skew_centre``). At ss the model's fail band between eyes is narrower than one code, so the training now runs at a threshold moved by 24 trim codes, where the band spans several codes (``doc/notes/deskew_sweep_sub_code_band.md``). On the parameters characterised in CI at 82df745, run by hand, the scenario then passes at tt, ss and ff with every lane on a complete run.
    * - R6
      - A width-ratio trim made hot and run cold drifts from 40 mV of cancelled offset to about 18 mV of residue, because ID/gm rises with temperature at constant current.
      - Serious
@@ -107,3 +107,8 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Serious
      - Tracking is required. A shorter line would only be an addition to it.
      - The drift lanes and the logic bench's ``drift`` scenario. The line's insertion delay is unchanged.
+   * - L1
+     - The preamp's input pair couples each lane's data onto ``vmid`` through the gate of its ``inn`` half. One lane moves ``vmid`` by about 4 mV peak to peak with its pattern, and 18 lanes sending the same bits would move it by tens of millivolts by a charge-sharing estimate.
+     - Serious
+     - Not fixed yet. A local filter on each lane's threshold, a larger ``vmid`` capacitor, or training patterns that differ from lane to lane would reduce it, and the front end's layout work is where it belongs.
+     - The lane prints ``vmid_ripple_mv`` and measures settling over the same bits one PRBS7 period apart (``doc/notes/vmid_data_kickback.md``). No bench runs more than one data lane on ``vmid`` yet, so the 18-lane figure is an estimate, and the finding stands in ``signoff/pending``.
