@@ -42,7 +42,7 @@ Every scenario starts from the same stimuli. Physical lanes 1 to 17 get a skew o
 | `opposite` | transmitter rail +5% (pulse and vmid), receiver rail -5% (ladder) | link clean with vmid, and reports what the ladder threshold leaves |
 | `drift` | lane 5 stuck and lane 9 beyond trim, so both spares carry data; every parameter walks linearly to `--far-params` over 400 µs in service, then holds 10 µs | zero errors with tracking on |
 
-The model's eye centre for `skew` is the middle of the lowest run of codes, scanned every 0.1 code, at which both slicers see an open eye without noise at their own thresholds. That is the run the logic's rule should find.
+The model's eye centre for `skew` is the middle of the lowest complete run of codes, scanned every 0.1 code, at which both slicers see an open eye without noise at the thresholds that the deskew training used. Those are the trimmed thresholds moved by the logic's SWEEP register, which the model reads back, except on a lane flagged by the offset loop, which keeps its code. That is the run the logic's rule should find.
 
 ## Equations
 
