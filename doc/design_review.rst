@@ -66,7 +66,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - A slow part trained at 1.71 V can take a late passing run centred near 2 ns, and at 1.89 V the line speeds up by about 15%, which moves the sampling point about 300 ps against a half eye of 188 ps.
      - Serious
      - Take the lowest complete passing run, track a replica of the line in service by single steps, and test the lane with codes trained at the opposite supply and temperature.
-     - The deskew training takes the lowest complete passing run and the replica line tracks in service. The logic bench (scenario ``drift``) walks the die from 125 C and 1.71 V to -40 C and 1.89 V in service after repair has used both spares and counts errors, and ``make drift`` runs two transistor lanes of ``benches/drift.toml`` trained at one end and simulated at the other, outside CI. The lane trained hot carried 161 bits cold with no error, and the lane trained cold made 3 errors in 141 bits hot at the code of a 100 us walk. At the code of the present 400 us walk the same deck carried 160 bits hot with no error, but ``make drift`` has not run end to end since, so S1 is not yet closed.
+     - The deskew training takes the lowest complete passing run and the replica line tracks in service. The logic bench (scenario ``drift``) walks the die from 125 C and 1.71 V to -40 C and 1.89 V in service after repair has used both spares and counts errors, and ``make drift`` runs two transistor lanes of ``benches/drift.toml`` trained at one end and simulated at the other, outside CI. At commit 78981c1 ``make drift`` passed both lanes on the schematic. The lane trained hot at code 23 and tracked to 34 carried 161 bits cold with no error, and the lane trained cold at code 49 and tracked to 37 carried 160 bits hot with no error. The model's sampling margin after the walk was 225 and 238 ps. An earlier run, with a walk of 100 us, made 3 errors in 141 bits hot, which led to the slower walk (``doc/notes/replica_tracking_walk_rate.md``).
    * - S2
      - Bit slipping puts each lane's marker on a word boundary, but lanes whose dividers restart at different phases can deliver word n beside word n-1.
      - Serious
@@ -91,7 +91,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Without the lane's own search, ``vmid`` would start about 45 mV off the received midpoint and still be off at the end of the run.
      - Serious
      - The characterisation measures the clock pad's mean with a short run of the clock lane alone, the lane starts both sections of the ``vmid`` filter there, and it prints ``vmid`` at its start and its end.
-     - Row ``lane_vmid_settled`` in ``signoff/purlin.toml`` holds the movement of ``vmid`` over the lane run under 1 mV at tt, ss and ff.
+     - Row ``lane_vmid_settled`` in ``signoff/purlin.toml`` holds the movement of ``vmid`` under 1 mV at tt, ss and ff, measured over the same PRBS7 bits one pattern period apart because ``vmid`` also follows the data (row L1). ``vmid`` starts within 0.3 mV of the characterised mean at every corner. It settles by 0.80 mV at tt and 0.27 mV at ff, but by 1.04 mV at ss, from the data lane's own coupling, so the row stands in ``signoff/pending``.
    * - R13
      - With lane 5 stuck and a second lane beyond the trim range, both spares carry data, so tracking through a spare lane would stop and every lane would drift 200 to 300 ps between hot and cold.
      - Serious
