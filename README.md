@@ -74,15 +74,14 @@ The preamp misses its bandwidth at ss. Its gain at 1.4 GHz there is 3.4 rather t
 
 ### Drift lanes
 
-`make drift` runs two lanes of `benches/drift.toml` at the tt process, each trained on the model characterised at one end of temperature and supply and simulated at the other, at the codes that tracking gives after the model's `drift` scenario. CI leaves them out, because each takes about 50 minutes on a loaded host. They last ran at commit d1dfff2, whose drift scenario walked the range in 100 us.
+`make drift` runs two lanes of `benches/drift.toml` at the tt process, each trained on the model characterised at one end of temperature and supply and simulated at the other, at the codes that tracking gives after the model's `drift` scenario. CI leaves them out, because each takes about 45 minutes on a loaded host. They last ran at commit 78981c1, which ended SIGNOFF PASS.
 
-| lane | trained at | deskew code trained, tracked | errors | bits | eye height | from |
-|---|---|---|---|---|---|---|
-| `tt_cold_high` (-40 C, 1.89 V) | 125 C, 1.71 V | 22, 32 | 0 | 161 | 175.9 mV | schematic, `make drift` |
-| `tt_hot_low` (125 C, 1.71 V) | -40 C, 1.89 V | 48, 38 | 3, missed | 141 | 155.9 mV | schematic, `make drift` |
-| `tt_hot_low`, same deck | -40 C, 1.89 V | 48, 36 | 0 | 160 | 157.0 mV | schematic, that lane's deck with the enables tied for code 36, ngspice run by hand |
+| lane | trained at | deskew code trained, tracked | errors | bits | eye height | model margin | from |
+|---|---|---|---|---|---|---|---|
+| `tt_cold_high` (-40 C, 1.89 V) | 125 C, 1.71 V | 23, 34 | 0 | 161 | 176.2 mV | 225 ps | schematic, `make drift` |
+| `tt_hot_low` (125 C, 1.71 V) | -40 C, 1.89 V | 49, 37 | 0 | 160 | 157.2 mV | 238 ps | schematic, `make drift` |
 
-The model's sampling margin after the 100 us walk was 45 ps and 43 ps, against about 230 ps for a lane trained where it runs. With the 400 us walk the model tracks the hot lane to code 36 instead of 38, and the same transistor deck at code 36 carries 160 bits with no error. `make drift` has not run end to end since that change, so the drift lanes stay in `signoff/pending` with these figures.
+The model margin is the sampling margin of lane 0 on the model at the far end after the walk. An earlier run at commit d1dfff2, whose `drift` scenario walked the range in 100 us, made 3 errors in 141 bits in the lane trained cold and run hot. The walk now takes 400 us (`doc/notes/replica_tracking_walk_rate.md`).
 
 ### Blocks
 
