@@ -31,21 +31,21 @@ The leaf blocks and their ports are listed in `spice/README.md`. The levels abov
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit d1dfff2 with 8 cores, which took 3777 s. The transistor figures are schematic (kit transistors, no extraction) and come from `signoff run signoff/purlin.toml`, bench `lane`, one run a corner. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters characterised at that corner. The `ss_cold` lane of `signoff/review.toml` did not run in that CI, because the characterisation then refused a 79 ps difference between the real clock path and its deskew table at that corner. The characterisation now moves the table onto the real clock path instead, and no ss_cold lane has run since. That move also shifts the tables by -5, +2 and -7 ps at tt, ss and ff, and on the same parameters the model then trains lane 0 to deskew codes 35, 28 and 33. At ss that is the eye one UI below code 51, and no lane has run at these codes through CI yet (`doc/notes/characterise_clock_path_offset.md`). Outside CI, the ss_cold lane deck built by `benches/lane.py` at the model's ss_cold codes (trim 64, deskew 33) carried 156 bits with no error and a 163.4 mV eye at the pad, with ngspice run by hand. The CI's ss lane deck with its enables tied for code 28 carried 158 bits with no error in the same way. Rows marked not built have no bench yet and stand in `signoff/pending`.
+The figures below come from one `.ci/run` on a clean clone of commit 7492f8b with 8 cores, which took 3303 s and ended SIGNOFF OPEN for `signoff/purlin.toml` and SIGNOFF PASS for `signoff/review.toml`. The transistor figures are schematic (kit transistors, no extraction) and come from `signoff run signoff/purlin.toml`, bench `lane`, one run a corner. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters characterised at that corner. The `ss_cold` lane of `signoff/review.toml` ran in the same CI at trim code 64 and deskew code 34. Rows marked not built have no bench yet and stand in `signoff/pending`.
 
 | row of the specification | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 2 Gb/s (`prbs_tt`, `prbs`) | 0 | 0 | 0 | 0 | schematic, bench `lane` |
 | bits compared after the checker locked (`prbs_bits`) | at least 127 | 160 | 158 | 161 | schematic, bench `lane` |
-| trim and deskew code the logic found | | 64, 34 | 64, 51 | 64, 32 | model, bench `lane` |
-| eye height at the receiver pad (`eye_height`, judged at ss) | at least 80 mV | 166.1 mV | 161.9 mV | 167.4 mV | schematic, bench `lane`, front end not extracted |
-| eye width at the receiver pad (`eye_width`, judged at ss) | at least 0.65 UI | 0.97 UI | 0.98 UI | 0.97 UI | schematic, bench `lane`, front end not extracted |
-| energy with serialiser, deserialisers and whole clock path (`energy`, judged at tt) | at most 24 pJ/bit | 7.16 pJ/bit | 5.85 pJ/bit | 9.35 pJ/bit | schematic, bench `lane` |
-| stretch energy (`energy_stretch`) | at most 12 pJ/bit | 7.16 pJ/bit, met | | | schematic, bench `lane` |
-| model eye height against the transistors' (`model_agreement`) | within 20% | 0.00% | 0.62% | 0.49% | model against schematic, bench `lane` |
-| training time, 16 lanes and 2 spares (`training_time`) | at most 20 us | 15.6 us | 12.2 us | 17.6 us | model, bench `model` |
-| stretch error rate (`error_rate`), slicer noise 2 mV rms at its input and jitter 2 ps rms assumed | below 1e-12 | 1e-863 | 1e-1196 | 1e-529 | model estimate, bench `model` |
-| logic bench failures (`logic_bench`) | 0 | 4, missed | | | model, bench `logic` |
+| trim and deskew code the logic found | | 64, 35 | 64, 26 | 64, 33 | model, bench `lane` |
+| eye height at the receiver pad (`eye_height`, judged at ss) | at least 80 mV | 166.5 mV | 161.8 mV | 167.4 mV | schematic, bench `lane`, front end not extracted |
+| eye width at the receiver pad (`eye_width`, judged at ss) | at least 0.65 UI | 0.97 UI | 0.97 UI | 0.97 UI | schematic, bench `lane`, front end not extracted |
+| energy with serialiser, deserialisers and whole clock path (`energy`, judged at tt) | at most 24 pJ/bit | 7.17 pJ/bit | 5.72 pJ/bit | 9.36 pJ/bit | schematic, bench `lane` |
+| stretch energy (`energy_stretch`) | at most 12 pJ/bit | 7.17 pJ/bit, met | | | schematic, bench `lane` |
+| model eye height against the transistors' (`model_agreement`) | within 20% | 0.27% | 0.65% | 0.53% | model against schematic, bench `lane` |
+| training time, 16 lanes and 2 spares (`training_time`) | at most 20 us | 10.5 us | 8.7 us | 16.8 us | model, bench `model` |
+| stretch error rate (`error_rate`), slicer noise 2 mV rms at its input and jitter 2 ps rms assumed | below 1e-12 | 1e-842 | 1e-1463 | 1e-466 | model estimate, bench `model` |
+| logic bench failures (`logic_bench`) | 0 | 0 | | | model, bench `logic` |
 | lanes flagged where calibration cannot succeed (`logic_calibration_timeout`) | at least 1 | 1 | | | model, bench `logic` |
 | outputs unknown after reset (`logic_reset`) | 0 | 0 | | | Icarus, bench `reset` |
 | input offset after trim (`offset_trimmed`) | at most 12 mV | not built | not built | not built | offset bench not built |
@@ -55,7 +55,7 @@ The figures below come from one `.ci/run` on a clean clone of commit d1dfff2 wit
 
 The error-rate estimate is the worst lane in use over its statistical eye. It rests on the noise and jitter stated in the row, which are assumptions, and on 190 simulated bits a corner on transistors, which prove no low error rate. The model leaves out the preamp's bandwidth beyond its measured sampling delay, so its eye at the slicer is wider than the transistors' would be.
 
-The logic bench ran ten scenarios in CI. Four checks failed. Three are in the `skew` scenario at tt, where lane 6 takes the eye one UI above its lowest complete run and lane 7 finds no complete run and sits 3 codes off its centre. On the model the fail band between two eyes is only one or two codes wide, and the sweep's probes below a run that starts at code 0 miss it. The fourth was the `drift` scenario, which then walked the whole range in 100 us and made 14262 errors in 3.5 million bits, because the replica's lock points fell one transition behind. It now walks in 400 us and makes no error on the same parameters, from a model run outside CI (`doc/notes/replica_tracking_walk_rate.md`). The `skew` failures stand in `signoff/pending`, and so does the planted logic fault, which cannot be judged while the bench already fails.
+The logic bench ran ten scenarios in CI with no failed check, and the planted logic fault turned it to failing. The deskew training runs with each lane's threshold moved by 24 trim codes, because at ss the model's fail band between eyes is narrower than one deskew code and half the lanes never saw it at the centre threshold (`doc/notes/deskew_sweep_sub_code_band.md`). With the moved threshold, the `skew` scenario passes at tt, ss and ff.
 
 The project adds rows of its own from the plan's preamp budget and from the reviews of the plan.
 
@@ -64,13 +64,13 @@ The project adds rows of its own from the plan's preamp budget and from the revi
 | preamp gain at code 64, loaded by both slicers (`preamp_gain`) | at least 5 | 6.06 | 5.38 | 6.16 | 7.47 | schematic, deck `benches/preamp_ac.sp` |
 | preamp -3 dB bandwidth (`preamp_bandwidth`) | at least 1.4 GHz | 1.62 GHz | 1.15 GHz, missed | 2.39 GHz | 1.34 GHz | schematic, deck `benches/preamp_ac.sp` |
 | preamp output common mode (`preamp_output_cm_ss_cold`) | at most 0.45 V | 0.399 V | 0.379 V | 0.419 V | 0.377 V | schematic, deck `benches/preamp_ac.sp` |
-| `vmid` movement over the lane run (`lane_vmid_settled`) | at most 1 mV | 2.29 mV, missed | 0.18 mV | 1.71 mV, missed | | schematic, bench `lane` |
+| `vmid` settling over one PRBS7 period (`lane_vmid_settled`) | at most 1 mV | 0.80 mV | 1.04 mV, missed | 0.27 mV | | schematic, bench `lane` |
 | normal scenario checks at the corner (`model_normal`) | 0 | 0 | 0 | 0 | | model, bench `model` |
-| skew scenario checks at the corner (`model_skew_centre`) | 0 | 3, missed | 5, missed | 4, missed | | model, bench `model` |
+| skew scenario checks at the corner (`model_skew_centre`) | 0 | 0 | 0 | 0 | | model, bench `model` |
 
 The preamp misses its bandwidth at ss. Its gain at 1.4 GHz there is 3.4 rather than 5, with both StrongARM slicers loading its outputs. The lane still carries PRBS7 without error at ss. Three recorded attempts to raise the bandwidth, in `doc/notes/preamp_bandwidth_sink_conductance.md`, did not reach both limits together, so the row stays in `signoff/pending` with this figure. The ff column of the preamp rows and the tt and ff columns of the common mode come from `python3 tools/run_deck.py benches/preamp_ac.sp --corner X`, which signoff does not run at those corners, and the preamp figures are those of the earlier release, since the preamp has not changed.
 
-`vmid` starts at the clock pad mean that the characterisation measured and ends within 0.4 mV of it at every corner. It dips by up to 2.7 mV in the first 10 ns while the clock lane starts, and the row's start window, 6 to 10 ns, catches that dip at tt and ff.
+`vmid` follows the data as well as the clock pad, because the preamp's input pair couples each lane's bits onto it. The lane therefore compares `vmid` over the same PRBS7 bits one pattern period apart, and prints the ripple that follows the pattern, 3.5 to 4.6 mV peak to peak with one lane, as `vmid_ripple_mv`. At ss the settling misses its 1 mV by 0.04 mV, because the deck starts with the data pad still. With 18 lanes the coupling would be far larger, and that finding is open (`doc/notes/vmid_data_kickback.md`, design review row L1).
 
 ### Drift lanes
 
@@ -156,7 +156,7 @@ The receiver's sequencer runs on the die's local 125 MHz clock. It waits for 64 
 
 `model/README.md` gives the model's equations and scenarios. The model takes every parameter from `benches/characterise.py`, which simulates the lane's own cells at the corner through the header and netlist that `signoff` passes: the pulse response at the receiver pad, the clock pad's mean (`vmid`) and crossing, the clock receiver's delay, the deskew line's and the replica's delay against code, the front end's sampling instant, the preamp's offset at all 128 codes, its gain, bandwidth and noise, and the ladder taps. Physical lane 0 of the model has no skew and no mismatch, like the transistor lane, and the lane bench takes lane 0's codes.
 
-The training trace and the bathtub below come from the model's `calfail` scenario on the tt parameters that bench `model` characterised in the CI run of commit d1dfff2, drawn by `model/plot.py`. Lane 9, whose offset lies beyond the trim range, walks its trim code to 127 and is flagged, and the other lanes sweep their deskew codes and settle. The bathtub is lane 0's estimated error rate against its sampling phase at the assumed noise and jitter. `make plots` draws both again with a fresh characterisation.
+The training trace and the bathtub below come from `make plots` at commit 78981c1, the model's `calfail` scenario on tt parameters characterised in that run, drawn by `model/plot.py`. Lane 9, whose offset lies beyond the trim range, walks its trim code to 127 and is flagged. The other lanes' trim codes rise by 24 while they sweep their deskew codes, which moves their thresholds for the sweep, and return when the codes settle. The bathtub is lane 0's estimated error rate against its sampling phase at the assumed noise and jitter. `make plots` draws both again with a fresh characterisation.
 
 ![Training trace, calfail at tt](doc/plots/training_trace.png)
 
@@ -194,7 +194,7 @@ With `--drift`, the bench characterises the blocks also at the other corner of `
 
 `.ci/run` installs the packages it uses, checks that Verilator, Icarus, ngspice and `signoff` are there, confirms that the generated tables, netlist and bit-order headers are their generators' output, builds the Verilated logic into the link model, runs `make test`, and then runs `signoff run` on each configuration in `signoff/` side by side: `purlin.toml`, which includes the locked limits, and `review.toml`, which holds the cases of the second design review at their own corner. It prints `signoff/pending` at the end.
 
-The whole of `.ci/run` took 3777 s on 8 cores for commit d1dfff2, against the 30 minutes aimed at. The transistor lane dominates it. Its ngspice run cost 10.7 CPU seconds a bit at tt, 10.0 at ss and 11.3 at ff in that run, with 8 to 20 runs sharing the 8 cores, and each lane bench took 2400 to 2800 CPU seconds with its characterisation and model run. The same lane deck measured 3.9 to 6.8 CPU seconds a bit in the earlier release's CI runs on a quieter host. Each characterisation costs about 490 to 560 CPU seconds (`doc/notes/characterise_cpu_time.md`), and CI runs thirteen of them, one in each of the four lane benches and three model benches, three in the logic bench and three more for the planted fault. The two drift lanes are therefore a make target whose results are recorded above, and the model's `drift` scenario stays in CI inside the logic bench. CI has not been timed on 2 cores, where the lanes alone would take well over an hour.
+The whole of `.ci/run` took 3303 s on 8 cores for commit 7492f8b, against the 30 minutes aimed at. The transistor lane dominates it. Its ngspice run cost 10.6 CPU seconds a bit at tt, 10.1 at ss and 11.6 at ff in that run, with up to 13 runs sharing the 8 cores, and each lane bench took 2300 to 2700 CPU seconds with its characterisation and model run. The same lane deck measured 3.9 to 6.8 CPU seconds a bit in the earlier release's CI runs on a quieter host, and 8.0 to 8.9 in the drift and ss_cold lanes run beside one another outside CI. Each characterisation costs about 490 to 560 CPU seconds (`doc/notes/characterise_cpu_time.md`), and CI runs thirteen of them, one in each of the four lane benches and three model benches, three in the logic bench and three more for the planted fault. The two drift lanes are therefore a make target whose results are recorded above, and the model's `drift` scenario stays in CI inside the logic bench. CI has not been timed on 2 cores, where the lanes alone would take well over an hour.
 
 ## Design notes
 
