@@ -199,7 +199,8 @@ def test_vmid_settling_ignores_the_ripple_that_repeats_with_the_pattern():
     start, end, ripple = lane.vmid_figures(time, vmid, 101e-9)
     print(f"vmid figures: start {start * 1e3:.3f} mV, end {end * 1e3:.3f} mV, ripple {ripple * 1e3:.3f} mV")
     assert abs(end - start) < 0.02e-3
-    assert 1.5e-3 < ripple < 4.5e-3
+    # Whole-period means of the +-2 mV pattern swing from -2 to +2 mV
+    assert 3.8e-3 < ripple < 4.2e-3
 
 
 def test_vmid_settling_sees_a_start_away_from_the_mean():
