@@ -194,7 +194,7 @@ With `--drift`, the bench characterises the blocks also at the other corner of `
 
 `.ci/run` installs the packages it uses, checks that Verilator, Icarus, ngspice and `signoff` are there, confirms that the generated tables, netlist and bit-order headers are their generators' output, builds the Verilated logic into the link model, runs `make test`, and then runs `signoff run` on each configuration in `signoff/` side by side: `purlin.toml`, which includes the locked limits, and `review.toml`, which holds the cases of the second design review at their own corner. It prints `signoff/pending` at the end.
 
-The whole of `.ci/run` took 3303 s on 8 cores for commit 7492f8b, against the 30 minutes aimed at. The transistor lane dominates it. Its ngspice run cost 10.6 CPU seconds a bit at tt, 10.1 at ss and 11.6 at ff in that run, with up to 13 runs sharing the 8 cores, and each lane bench took 2300 to 2700 CPU seconds with its characterisation and model run. The same lane deck measured 3.9 to 6.8 CPU seconds a bit in the earlier release's CI runs on a quieter host, and 8.0 to 8.9 in the drift and ss_cold lanes run beside one another outside CI. Each characterisation costs about 490 to 560 CPU seconds (`doc/notes/characterise_cpu_time.md`), and CI runs thirteen of them, one in each of the four lane benches and three model benches, three in the logic bench and three more for the planted fault. The two drift lanes are therefore a make target whose results are recorded above, and the model's `drift` scenario stays in CI inside the logic bench. CI has not been timed on 2 cores, where the lanes alone would take well over an hour.
+The whole of `.ci/run` took 3303 s on 8 cores for commit 7492f8b, against the 30 minutes aimed at. The transistor lane dominates it. Its ngspice run cost 10.6 CPU seconds a bit at tt, 10.1 at ss and 11.6 at ff in that run, with up to 13 runs sharing the 8 cores, and each lane bench took 2300 to 2700 CPU seconds with its characterisation and model run. The same lane deck measured 3.9 to 6.8 CPU seconds a bit in the earlier release's CI runs on a quieter host, and 8.0 to 8.9 in the two drift lanes of `make drift` and the ss_cold lane of `signoff run signoff/review.toml`, both at commit 78981c1, run beside one another outside CI. Each characterisation costs about 490 to 560 CPU seconds (`doc/notes/characterise_cpu_time.md`), and CI runs thirteen of them, one in each of the four lane benches and three model benches, three in the logic bench and three more for the planted fault. The two drift lanes are therefore a make target whose results are recorded above, and the model's `drift` scenario stays in CI inside the logic bench. CI has not been timed on 2 cores, where the lanes alone would take well over an hour.
 
 ## Design notes
 

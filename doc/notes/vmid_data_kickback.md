@@ -1,6 +1,6 @@
 # vmid follows the data lanes
 
-The row `lane_vmid_settled` failed at tt and ff with 2.29 and 1.71 mV between the mean of `vmid` over 6 to 10 ns and over the last 4 ns of the lane run. It looked like a start-up dip of the clock lane. A run of the clock lane alone (clock transmitter, package and `clock_rx`, started at the characterised mean of 103.82 mV at tt) moved `vmid` by less than 0.3 mV over 30 ns, so the clock lane is not the cause. A 30 ns lane run at tt that wrote `vmid`, the preamp's `inn` and the data pad showed `vmid` following the data pad: it sat near 100.3 mV while the pad was low for 3 ns and rose to 104.6 mV after a run of ones.
+The row `lane_vmid_settled` failed at tt and ff with 2.29 and 1.71 mV between the mean of `vmid` over 6 to 10 ns and over the last 4 ns of the lane run. It looked like a start-up dip of the clock lane. A schematic run of the clock lane alone, built from the characterisation's decks and run by hand (clock transmitter, package and `clock_rx`, started at the characterised mean of 103.82 mV at tt) moved `vmid` by less than 0.3 mV over 30 ns, so the clock lane is not the cause. A 30 ns schematic lane run at tt, built by `benches/lane.py` and run by hand, that wrote `vmid`, the preamp's `inn` and the data pad showed `vmid` following the data pad: it sat near 100.3 mV while the pad was low for 3 ns and rose to 104.6 mV after a run of ones.
 
 The cause is the preamp's PMOS input pair. Its common source node follows the data at `inp`, and the gate capacitance of the `inn` half couples that swing onto `inn`, which the mission switch in `rx_input` ties to `vmid`. The 4 pF at the `vmid` node takes the charge, about 17 fC peak to peak from one lane. Windows 4 ns long at the start and the end of the run hold different bits, so the old row measured the pattern as much as the settling.
 
