@@ -115,7 +115,14 @@ struct LaneStimulus {
     double residue_mv[2] = {0, 0};   // even, odd, at the slicer input
     bool stuck = false;
     int extra_bits = 0;
+    std::vector<std::array<double, 2>> offsets;   // measured input offset of each slicer at every trim code
 };
+
+// Input-referred offset of one slicer of a lane at a trim code
+double lane_offset_mv(const Params &p, int trim, const LaneStimulus &s, int slicer) {
+    if (!s.offsets.empty()) return s.offsets.at(std::clamp(trim, 0, 127))[slicer];
+    return slicer_offset_mv(p, trim, s.mismatch_mv, s.residue_mv[slicer]);
+}
 
 struct Setup {
     std::string scenario;
@@ -319,7 +326,7 @@ double Link::decide(int p, int slicer) {
         double pad = s.stuck ? params_.pulse_low_mv : pad_mv(params_, lane.stream, t, s.skew_ps + s.extra_bits * params_.ui_ps);
         input = pad - (refsel_ ? params_.vref_mv : params_.vmid_mv);
     }
-    double offset = slicer_offset_mv(params_, trim_[p], s.mismatch_mv, s.residue_mv[slicer]);
+    double offset = lane_offset_mv(params_, trim_[p], s, slicer);
     return input - offset + gauss(lane.rng, noise_sigma_mv(params_));
 }
 
@@ -770,10 +777,17 @@ std::array<LaneStimulus, kLanes> base_lanes(uint64_t seed) {
 }
 
 const std::vector<std::string> kScenarios = {"normal", "repair", "calfail", "slicer_gap", "skew",
-                                             "slip", "align", "deadclock", "opposite", "drift"};
+                                             "slip", "align", "deadclock", "opposite", "drift", "offset"};
+
+// Whether some trim code puts both slicers inside the calibration window
+bool offset_reachable(const std::vector<std::array<double, 2>> &table, double step_mv) {
+    return std::any_of(table.begin(), table.end(), [&](const std::array<double, 2> &o) {
+        return std::fabs(o[0]) < 2 * step_mv && std::fabs(o[1]) < 2 * step_mv;
+    });
+}
 
 struct Options {
-    std::string params, far_params, scenario, report, trace, bathtub;
+    std::string params, far_params, scenario, report, trace, bathtub, lane_offsets;
     uint64_t seed = 1;
 };
 
@@ -791,6 +805,7 @@ Options parse_options(int argc, char **argv) {
         else if (arg == "--report") o.report = value();
         else if (arg == "--trace") o.trace = value();
         else if (arg == "--bathtub") o.bathtub = value();
+        else if (arg == "--lane-offsets") o.lane_offsets = value();
         else if (arg == "--seed") {
             std::string v = value();
             char *end = nullptr;
@@ -803,7 +818,56 @@ Options parse_options(int argc, char **argv) {
     if (std::find(kScenarios.begin(), kScenarios.end(), o.scenario) == kScenarios.end())
         throw UsageError("unknown scenario '" + o.scenario + "'");
     if (o.scenario == "drift" && o.far_params.empty()) throw UsageError("scenario drift needs --far-params FILE");
+    if (o.scenario == "offset" && o.lane_offsets.empty()) throw UsageError("scenario offset needs --lane-offsets FILE");
+    if (o.scenario != "offset" && !o.lane_offsets.empty())
+        throw UsageError("--lane-offsets serves only the offset scenario");
     return o;
+}
+
+// One receiver's measured offsets: the ladder's tap step, the preamp's gain and each slicer's
+// input-referred offset at every trim code
+struct LaneOffsets {
+    double vref_step_mv = 0, preamp_gain = 0;
+    std::vector<std::array<double, 2>> table;
+};
+
+LaneOffsets read_lane_offsets(const std::string &path) {
+    std::ifstream in(path);
+    if (!in) throw UsageError("cannot read lane offsets " + path);
+    LaneOffsets result;
+    result.table.assign(128, {NAN, NAN});
+    std::vector<bool> seen(128, false);
+    std::string line;
+    int number = 0;
+    auto where = [&] { return path + " line " + std::to_string(number); };
+    while (std::getline(in, line)) {
+        ++number;
+        line = line.substr(0, line.find('#'));
+        std::istringstream words(line);
+        std::string key;
+        if (!(words >> key)) continue;
+        double a = 0, b = 0;
+        std::string rest;
+        if (key == "vref_step_mv" || key == "preamp_gain") {
+            if (!(words >> a) || (words >> rest) || !std::isfinite(a) || a <= 0)
+                throw UsageError(where() + ": " + key + " needs one positive number");
+            (key == "vref_step_mv" ? result.vref_step_mv : result.preamp_gain) = a;
+            continue;
+        }
+        char *end = nullptr;
+        long code = std::strtol(key.c_str(), &end, 10);
+        if (*end || code < 0 || code > 127) throw UsageError(where() + ": expected a code from 0 to 127, got '" + key + "'");
+        if (!(words >> a >> b) || (words >> rest) || !std::isfinite(a) || !std::isfinite(b))
+            throw UsageError(where() + ": code " + key + " needs the even and odd offsets in mV");
+        if (seen[code]) throw UsageError(where() + ": code " + key + " given twice");
+        seen[code] = true;
+        result.table[code] = {a, b};
+    }
+    if (result.vref_step_mv <= 0 || result.preamp_gain <= 0)
+        throw UsageError(path + ": vref_step_mv and preamp_gain are required");
+    for (int code = 0; code < 128; ++code)
+        if (!seen[code]) throw UsageError(path + ": no offsets for code " + std::to_string(code));
+    return result;
 }
 
 // Scale the transmitter's levels and the receiver's ladder by their rails
@@ -845,7 +909,7 @@ LaneEye lane_eye(const Params &p, const LaneStimulus &s, int trim, int code, boo
     eye.margin_ps = eye.margin_mv = 1e9;
     for (int k = 0; k < 2; ++k) {
         eye.phase[k] = lane_phase(p, s, code, k);
-        eye.threshold[k] = reference + slicer_offset_mv(p, trim, s.mismatch_mv, s.residue_mv[k]);
+        eye.threshold[k] = reference + lane_offset_mv(p, trim, s, k);
         logs[k] = eye_point(p, eye.phase[k], eye.threshold[k], noise_sigma_mv(p), kJitterPs).log10_ber;
         Margin m = margin_at(p, eye.phase[k], eye.threshold[k]);
         eye.margin_ps = std::min(eye.margin_ps, m.ps);
@@ -873,7 +937,7 @@ double true_centre(const Params &p, const LaneStimulus &s, int trim) {
         double code = i * 0.1;
         bool ok = true;
         for (int k = 0; k < 2 && ok; ++k) {
-            double threshold = p.vmid_mv + slicer_offset_mv(p, trim, s.mismatch_mv, s.residue_mv[k]);
+            double threshold = p.vmid_mv + lane_offset_mv(p, trim, s, k);
             ok = eye_slack_mv(p, lane_phase(p, s, code, k), threshold) > 0;
         }
         codes.push_back(code);
@@ -939,6 +1003,17 @@ int run_model(const Options &o) {
     } else if (sc == "opposite") {
         params = rails(near, 1.05, 0.95);
         std::printf("model: transmitter rail +5%% (pulse and vmid x 1.05), receiver rail -5%% (ladder x 0.95)\n");
+    } else if (sc == "offset") {
+        // Lane 0 takes one receiver's measured offsets, and the ladder step and gain measured beside them
+        LaneOffsets measured = read_lane_offsets(o.lane_offsets);
+        setup.lanes[0].offsets = measured.table;
+        params.vref_step_mv = measured.vref_step_mv;
+        params.preamp_gain = measured.preamp_gain;
+        if (!offset_reachable(measured.table, params.vref_step_mv)) expect_flagged = {0};
+        std::printf("model: lane 0 takes the offsets of %s (tap step %.3f mV, gain %.2f), %s\n",
+                    o.lane_offsets.c_str(), measured.vref_step_mv, measured.preamp_gain,
+                    expect_flagged.empty() ? "a code puts both slicers inside the window" :
+                                             "no code puts both slicers inside the window");
     } else if (sc == "drift") {
         setup.lanes[5].stuck = true;
         setup.lanes[9].mismatch_mv = 90;
@@ -1092,6 +1167,26 @@ int run_model(const Options &o) {
         check.expect(caught, "slip: a wrong transmitter map ended without WRONG_LANE or FAILED (" +
                                  status_names(w.status) + ")");
         std::printf("model: wrong map ended with %s\n", status_names(w.status).c_str());
+    } else if (sc == "offset") {
+        int code = int(r.lane[0] & 0x7F);
+        bool flagged = r.lane[0] & (kCalFail | kCalOpposite);
+        const auto &left = setup.lanes[0].offsets.at(code);
+        std::printf("model: lane 0 ended at code %d with %s, offsets %+.2f and %+.2f mV there\n", code,
+                    flag_names(r.lane[0]).c_str(), left[0], left[1]);
+        f.add("offset_code", code);
+        f.add("offset_flagged", flagged ? 1 : 0);
+        f.add("offset_even_mv", left[0]);
+        f.add("offset_odd_mv", left[1]);
+        if (expect_flagged.empty()) {
+            // Allow 1 mV beyond the taps, which the majority of 15 noisy decisions can pass
+            double window = 2 * params.vref_step_mv + 1.0;
+            for (int k = 0; k < 2; ++k)
+                check.expect(std::fabs(left[k]) < window, std::string("offset: lane 0 left the ") + (k ? "odd" : "even") +
+                                                              " slicer at " + std::to_string(left[k]) +
+                                                              " mV, outside the window");
+        } else {
+            check.expect(flagged, "offset: lane 0 beyond the trim range was not flagged");
+        }
     } else if (sc == "align") {
         std::vector<int> seen(4, 0);
         for (int phase : r.phases_used) seen[phase] = 1;
@@ -1175,7 +1270,7 @@ int main(int argc, char **argv) {
     } catch (const UsageError &e) {
         std::fprintf(stderr, "model: error: %s\n", e.what());
         std::fprintf(stderr, "usage: purlin_model --params FILE [--far-params FILE] --scenario NAME [--report FILE] "
-                             "[--trace FILE] [--bathtub FILE] [--seed N]\n");
+                             "[--trace FILE] [--bathtub FILE] [--seed N] [--lane-offsets FILE]\n");
         return 2;
     } catch (const ParamsError &e) {
         std::fprintf(stderr, "model: error: %s\n", e.what());
