@@ -31,7 +31,7 @@ xseg_n4 inn_drain4 inn tail tail sky130_fd_pr__pfet_01v8 w=4.4 l=0.2 nf=4 ad=0.6
 xseg_n3 inn_drain3 inn tail tail sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 nf=2 ad=0.319 as=0.638 pd=2.78 ps=5.56 $ weight 8, 2 fingers
 xseg_n2 inn_drain2 inn tail tail sky130_fd_pr__pfet_01v8 w=1.1 l=0.2 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ weight 4, 1 finger
 xseg_n1 inn_drain1 inn tail tail sky130_fd_pr__pfet_01v8 w=0.55 l=0.2 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ weight 2, half a finger by width, 1.64 to 2.18 units over the corners (preamp_trim runs)
-xseg_n0 inn_drain0 inn tail tail sky130_fd_pr__pfet_01v8 w=0.55 l=0.249 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ weight 1, long-L half finger inside the pair's 0.18 to 0.25 um length bin, 0.95 to 1.42 units over the corners
+xseg_n0 inn_drain0 inn tail tail sky130_fd_pr__pfet_01v8 w=0.55 l=0.245 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ weight 1, long-L half finger inside the pair's 0.18 to 0.25 um length bin, 0.95 to 1.42 units over the corners
 xswitch_n6 inn_drain6 trim6 outp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt drain switch, about 100 mV across it over the corners with a fifth of the side current; the standard NMOS dropped 140 to 300 mV
 xswitch_n5 inn_drain5 trim5 outp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of bit 6 for the same drop
 xswitch_n4 inn_drain4 trim4 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half of bit 5 for the same drop
@@ -47,7 +47,7 @@ xseg_p4 inp_drain4 inp tail tail sky130_fd_pr__pfet_01v8 w=4.4 l=0.2 nf=4 ad=0.6
 xseg_p3 inp_drain3 inp tail tail sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 nf=2 ad=0.319 as=0.638 pd=2.78 ps=5.56 $ as the inn side
 xseg_p2 inp_drain2 inp tail tail sky130_fd_pr__pfet_01v8 w=1.1 l=0.2 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as the inn side
 xseg_p1 inp_drain1 inp tail tail sky130_fd_pr__pfet_01v8 w=0.55 l=0.2 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ as the inn side
-xseg_p0 inp_drain0 inp tail tail sky130_fd_pr__pfet_01v8 w=0.55 l=0.249 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ as the inn side
+xseg_p0 inp_drain0 inp tail tail sky130_fd_pr__pfet_01v8 w=0.55 l=0.245 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ as the inn side
 xswitch_p6 inp_drain6 trim6_b outn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the inn side
 xswitch_p5 inp_drain5 trim5_b outn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the inn side
 xswitch_p4 inp_drain4 trim4_b outn vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as the inn side
@@ -58,7 +58,7 @@ xswitch_p0 inp_drain0 trim0_b outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 
 * Balance unit for code 64
 * The inp side holds bits 5 to 0 at code 64, one unit short of bit 6 on the inn side, so this always-on copy of bit 0 closes the gap.
-xseg_extra inp_drain_extra inp tail tail sky130_fd_pr__pfet_01v8 w=0.55 l=0.249 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ copy of bit 0
+xseg_extra inp_drain_extra inp tail tail sky130_fd_pr__pfet_01v8 w=0.55 l=0.245 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ copy of bit 0
 xswitch_extra inp_drain_extra vdd outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of bit 0's switch, always on
 
 * Loads
@@ -73,14 +73,38 @@ xsink_n outn sink_gate vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.3 nf=11 ad=3.48 
 * The top segment sets the overdrive as a fraction of vdd, 0.222 V at 1.71 V and 0.235 V at 1.8 V. The string
 * runs 43 uA, and the threshold reference's own 5 to 10 uA through the top segment adds about 30 mV of it.
 xstring_top vdd shifted vss sky130_fd_pr__res_high_po w=1 l=13.5 $ 11% of the string
-xstring_mid shifted cm_target vss sky130_fd_pr__res_high_po w=1 l=84 $ puts cm_target at 0.39 V at 1.8 V
+* The 84 um middle segment is drawn as four straight 21 um pieces joined in metal.
+xstring_mid1 shifted string_mid1 vss sky130_fd_pr__res_high_po w=1 l=21 $ puts cm_target at 0.39 V at 1.8 V, first of four pieces
+xstring_mid2 string_mid1 string_mid2 vss sky130_fd_pr__res_high_po w=1 l=21 $ second of four
+xstring_mid3 string_mid2 string_mid3 vss sky130_fd_pr__res_high_po w=1 l=21 $ third of four
+xstring_mid4 string_mid3 cm_target vss sky130_fd_pr__res_high_po w=1 l=21 $ last of four
 xstring_bottom cm_target input_level vss sky130_fd_pr__res_high_po w=1 l=18 $ output common-mode target
 xstring_low input_level vss vss sky130_fd_pr__res_high_po w=1 l=8 $ 0.12 to 0.13 V, the receiver input level for the replicas
 
 * Threshold reference
 * This device runs at low density one overdrive below vdd, so replica_gate is vdd less |Vth| less the overdrive.
 xthreshold replica_gate replica_gate shifted shifted sky130_fd_pr__pfet_01v8 w=4.4 l=0.2 nf=4 ad=0.638 as=0.957 pd=5.56 ps=8.34 $ pair fingers at 1.2 to 2.3 uA/um, low enough that |VGS| follows |Vth| within a few UT
-xthreshold_load replica_gate vss vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 420 kohm, 1 to 2 uA that starts the loop
+* The 400 um load is drawn as twenty straight 20 um pieces joined in metal.
+xthreshold_load1 replica_gate threshold_load1 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 420 kohm, 1 to 2 uA that starts the loop, first of twenty pieces
+xthreshold_load2 threshold_load1 threshold_load2 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 2 of twenty
+xthreshold_load3 threshold_load2 threshold_load3 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 3 of twenty
+xthreshold_load4 threshold_load3 threshold_load4 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 4 of twenty
+xthreshold_load5 threshold_load4 threshold_load5 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 5 of twenty
+xthreshold_load6 threshold_load5 threshold_load6 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 6 of twenty
+xthreshold_load7 threshold_load6 threshold_load7 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 7 of twenty
+xthreshold_load8 threshold_load7 threshold_load8 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 8 of twenty
+xthreshold_load9 threshold_load8 threshold_load9 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 9 of twenty
+xthreshold_load10 threshold_load9 threshold_load10 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 10 of twenty
+xthreshold_load11 threshold_load10 threshold_load11 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 11 of twenty
+xthreshold_load12 threshold_load11 threshold_load12 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 12 of twenty
+xthreshold_load13 threshold_load12 threshold_load13 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 13 of twenty
+xthreshold_load14 threshold_load13 threshold_load14 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 14 of twenty
+xthreshold_load15 threshold_load14 threshold_load15 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 15 of twenty
+xthreshold_load16 threshold_load15 threshold_load16 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 16 of twenty
+xthreshold_load17 threshold_load16 threshold_load17 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 17 of twenty
+xthreshold_load18 threshold_load17 threshold_load18 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 18 of twenty
+xthreshold_load19 threshold_load18 threshold_load19 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 19 of twenty
+xthreshold_load20 threshold_load19 vss vss sky130_fd_pr__res_high_po w=0.35 l=20 $ piece 20 of twenty
 xthreshold_sink replica_gate mirror_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3.6 to 8.1 uA that follows the replica, so the reference does not starve at ss_cold
 
 * Replica of the pair and tail mirror
@@ -94,8 +118,15 @@ xtail tail mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=176 l=0.18 nf=88 ad=25.52 
 * Common-mode sense
 * The outputs are sensed directly rather than through a replica branch. The sinks carry most of the pair current
 * and the loads are 2.4 kohm, so a 1% current error in a replica moved the output common mode by about 30 mV.
-xsense_p outp cm_sense vss sky130_fd_pr__res_high_po w=0.35 l=86 $ 80 kohm, 34 times a load, costs about 2% of gain
-xsense_n outn cm_sense vss sky130_fd_pr__res_high_po w=0.35 l=86 $ as sense_p
+* Each 86 um sense resistor is drawn as four straight 21.5 um pieces joined in metal.
+xsense_p1 outp sense_p1 vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 80 kohm, 34 times a load, costs about 2% of gain, first of four pieces
+xsense_p2 sense_p1 sense_p2 vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ piece 2 of four
+xsense_p3 sense_p2 sense_p3 vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ piece 3 of four
+xsense_p4 sense_p3 cm_sense vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ piece 4 of four
+xsense_n1 outn sense_n1 vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ as sense_p, first of four pieces
+xsense_n2 sense_n1 sense_n2 vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ piece 2 of four
+xsense_n3 sense_n2 sense_n3 vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ piece 3 of four
+xsense_n4 sense_n3 cm_sense vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ piece 4 of four
 
 * Common-mode amplifier
 xamp_tail amp_tail mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one tail finger, 26 uA at tt

@@ -11,7 +11,7 @@
 * tail about 120 ps after clk falls at ss, which leaves the low phase enough time to clear
 * every node.
 xclock_n clock_bar clk vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ clock_bar crosses mid-rail 20 ps after clk at ss, the tail opens 25 ps later
-xclock_p clock_bar clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a wider pfet speeds the reset but adds to the clock pin
+xclock_p clock_bar clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ a wider pfet speeds the reset but adds to the clock pin, two fingers so the layout stays mirrored
 
 * Input pair and tail
 xtail tail clock_bar vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ holds the pair sources within 40 mV of vdd while the latch draws its peak current at ss
@@ -34,7 +34,8 @@ xreset_mp middle_p clock_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 
 xreset_mn middle_n clock_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to reset_mp
 xreset_lp latch_p clock_bar vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ together with the equaliser clears the latch nodes early in the low phase at ss
 xreset_ln latch_n clock_bar vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ matched to reset_lp
-xequalise latch_p clock_bar latch_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves under 1 mV between the latch nodes at the next edge
+xequalise_p latch_p clock_bar latch_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of the 1 um equaliser that leaves under 1 mV between the latch nodes at the next edge, drawn on the p side
+xequalise_n latch_n clock_bar latch_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the other half, mirrored on the n side
 
 * Latch buffers
 * Ratioed for a low threshold, so they switch as soon as the winning latch node rises.
