@@ -5,8 +5,8 @@ SCEN ?= normal
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all test rtl lane preamp model plots logic reset drift tables channel signoff check-generated blocks train layout \
-        datasheet clean
+.PHONY: all test rtl lane preamp model plots logic reset drift ramp tables channel signoff check-generated blocks \
+        train layout datasheet clean
 
 all: test
 
@@ -48,6 +48,10 @@ reset:
 # They take longer than CI allows beside the corner lanes, so their results are recorded in the README.
 drift: rtl
 	$(SIGNOFF) run benches/drift.toml
+
+# Ramp the deskew code from 0 to 127 at ss, one step a logic cycle; CI ramps only 111 to 127
+ramp:
+	DESKEW_RAMP_FIRST=0 $(SIGNOFF) sim signoff/purlin.toml deskew_ramp --corner ss
 
 # Regenerate the sizing tables and the package netlist
 tables:
