@@ -16,7 +16,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - With a preamp offset of +20 mV and slicer residues of +2 and -2 mV, one slicer reads inside the window and the other saturated, so a loop that steps only when all four majorities agree stalls until its time-out.
      - Fatal
      - Step toward lower offset for whichever slicer is saturated, finish only when both slicers read inside the window, flag at once when they saturate in opposite directions, and take 15 decisions for each majority.
-     - The logic bench (bench ``logic``, scenario ``slicer_gap``) trains a lane whose slicer residues lie 4 mV apart with both slicers inside the window, and flags a lane whose slicers saturate in opposite directions at once. ``rtl/tb/tb_offset_loop.sv`` checks the step rule in ``tests/test_rtl_control.py``. The offset bench over 10 seeds is not built yet.
+     - The logic bench (bench ``logic``, scenario ``slicer_gap``) trains a lane whose slicer residues lie 4 mV apart with both slicers inside the window, and flags a lane whose slicers saturate in opposite directions at once. ``rtl/tb/tb_offset_loop.sv`` checks the step rule in ``tests/test_rtl_control.py``. Bench ``offset`` runs 10 fixed-seed mismatch samples at tt, ss and ff (row ``offset_trimmed``), with the code picked by the Verilated loop from each sample's preamp and slicer tables. In those 30 samples the untrimmed front end stayed inside the window at code 64, so the transistor samples do not make the loop step. The stepping, the stall case and the flag are covered by the model's ``offset`` scenario in ``tests/test_offset.py`` and by the logic bench.
    * - R2
      - Every bit slip of a PRBS7 stream is a legal PRBS7 stream, so the checker locks at any of 16 slips and a wrong repair map still passes.
      - Fatal
@@ -41,7 +41,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - A width-ratio trim made hot and run cold drifts from 40 mV of cancelled offset to about 18 mV of residue, because ID/gm rises with temperature at constant current.
      - Serious
      - The preamp tail comes from a replica that holds the input pair's overdrive constant.
-     - The preamp is built with the replica bias. The offset drift row waits for the offset bench.
+     - The preamp is built with the replica bias. Bench ``offset`` measures each trimmed sample again at the other end of the temperature range and prints ``drift_mv`` (stretch row ``offset_drift``), at tt, ss and ff over 10 samples each.
    * - R7
      - At the first budget the preamp gain is 2 to 2.6 at 1.4 GHz, and its 0.4 V output common mode is too low for NMOS-input slicers.
      - Serious
@@ -61,7 +61,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Writing the deskew centre code in one step squeezes a clock half period to about 230 ps, and walking the trim in transient at every seed costs about an hour of CI on 2 cores.
      - Serious
      - Move the code one step a cycle and restart the divider and FIFO pointers once it is final, and let the offset bench DC-sweep the preamp instead of walking the trim.
-     - The deskew training moves each code one step a logic cycle and restarts the dividers and FIFOs once the codes are final, which the logic bench runs in every scenario. The lane case that ramps the code under data and the offset bench wait for the sign-off deskew and offset benches. The CI time is recorded in the README.
+     - The deskew training moves each code one step a logic cycle and restarts the dividers and FIFOs once the codes are final, which the logic bench runs in every scenario. Bench ``deskew_ramp`` ramps the code one step a logic cycle under the running forwarded clock, codes 111 to 127 at ss in CI and 0 to 127 with ``make ramp``, and checks the shortest slicer-clock half period and the divider's count (rows ``deskew_ramp_half_period`` and ``deskew_ramp_count``). The slicer inputs are held in that bench, so the ramp under data through the whole lane is not run yet and stands in ``signoff/pending``. Bench ``offset`` DC-sweeps the preamp and never walks the trim in transient. The CI time is recorded in the README.
    * - S1
      - A slow part trained at 1.71 V can take a late passing run centred near 2 ns, and at 1.89 V the line speeds up by about 15%, which moves the sampling point about 300 ps against a half eye of 188 ps.
      - Serious
@@ -101,7 +101,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - At the measured CPU cost a bit, two drift lanes, a characterisation in every lane and model bench, and a whole deskew ramp at every corner would pass 30 minutes of CI.
      - Serious
      - Keep the characterisation short, run the ramp only in part in CI, and move the drift lanes to a make target if CI passes 30 minutes.
-     - The CI time and the cost a bit are recorded in the README. The deskew ramp waits for the sign-off deskew bench.
+     - The CI time and the cost a bit are recorded in the README. CI ramps the deskew code over 16 steps at ss, and ``make ramp`` runs the whole ramp.
    * - R15
      - Halving the deskew line's insertion delay still leaves about 1.3 ns of drifting clock path at a code near 55, and 15% of it is more than half the eye.
      - Serious

@@ -29,6 +29,11 @@ WELL_GAP = 1.7
 SHORT_STRIP = 1.2       # strips up to this height are strapped in li alone
 FLOOR_DROP = 0.75       # a row's floor track lies this far below its diffusion
 
+# Slicer widths sized for the drawn wiring, in um, as in spice/slicer.spice
+RESET_MIDDLE = 0.6      # xreset_mp and xreset_mn
+RESET_LATCH = 1.4       # xreset_lp and xreset_ln
+BUFFER_PULL_UP = 1.0    # xbuffer_pp and xbuffer_np
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -71,6 +76,7 @@ class Row:
         self.wells = []
         self.centre = None
         self.gap = DEVICE_GAP
+        self.align = None
 
     def rect(self, layer, x0, y0, x1, y1):
         self.shapes.append((layer, x0, y0, x1, y1))
@@ -148,8 +154,10 @@ class Row:
             self.stub(net, x, first - 0.145)
 
     # Draw a multi-finger MOSFET, sources at the even strips, gates joined by a poly bar below
-    def mos(self, kind, drain, gate, source, w, l, fingers=1, lvt=False, flip=False):
-        y0 = self.y
+    def mos(self, kind, drain, gate, source, w, l, fingers=1, lvt=False, flip=False, strap=False):
+        # Line the device's top up with the row's where the row sets one, so that its stubs to the channel stay short
+        y0 = self.y if self.align is None else self.y + self.align - w
+        first_stub = len(self.stubs)
         width = fingers * l + (fingers + 1) * CONTACT_GAP
         # Put the gate contact on the left of a flipped device, so a row can mirror about its centre
         x0 = self.x + 0.515 if flip else self.x
@@ -173,6 +181,14 @@ class Row:
             strips.reverse()
         for k, net in enumerate(strips):
             self.contacts(x0 + CONTACT_GAP / 2 + k * (l + CONTACT_GAP), y0, w, net)
+        # Join the drain strips on a met1 strap just above the fingers and raise one stub, at the end nearer the axis
+        if strap and w <= SHORT_STRIP:
+            drains = [stub for stub in self.stubs[first_stub:] if stub[0] == drain]
+            self.stubs = self.stubs[:first_stub] + [stub for stub in self.stubs[first_stub:] if stub[0] != drain]
+            low, high = min(x for _, x, _ in drains), max(x for _, x, _ in drains)
+            y = drains[0][2]
+            self.rect("met1", low - STUB / 2, y, high + STUB / 2, y + 0.29)
+            self.stub(drain, low if flip else high, y)
         gate_y = bar_top - 0.165
         self.square("licon", gate_x, gate_y, 0.17)
         self.square("npc", gate_x, gate_y, 0.37)
@@ -184,8 +200,8 @@ class Row:
         self.x = (x1 if flip else gate_x + 0.165) + DEVICE_GAP
 
     # Draw a res_high_po as straight segments joined in met1 at alternate ends
-    def resistor(self, first, last, w, l, segments=1):
-        y0 = self.y
+    def resistor(self, first, last, w, l, segments=1, lift=0.0):
+        y0 = self.y + lift
         head = 2.08
         pitch = w + 0.48
         top = y0 + l + 2 * head
@@ -217,10 +233,10 @@ class Row:
             ya, yb = low if k % 2 == 0 else high
             self.rect("met1", centres[k] - half, ya, centres[k + 1] + half, yb)
         self.rect("met1", centres[0] - half, high[0], centres[0] + half, high[1])
-        self.stub(first, centres[0], high[0])
+        self.stub(first, centres[0], high[1] - STUB)
         if segments % 2 == 0:
             self.rect("met1", centres[-1] - half, high[0], centres[-1] + half, high[1])
-            self.stub(last, centres[-1], high[0])
+            self.stub(last, centres[-1], high[1] - STUB)
             edge = right + 0.46
         else:
             # Jog the bottom end out beside the resistor before it rises
@@ -450,8 +466,8 @@ def slicer():
     n = block.row()
     n.floor = {"vss"}
     n.tap("p", "vss")
-    n.mos("n", "middle_p", "clock_bar", "vss", 1.0, 0.15)
-    n.mos("n", "latch_p", "clock_bar", "vss", 0.7, 0.15)
+    n.mos("n", "middle_p", "clock_bar", "vss", RESET_MIDDLE, 0.15)
+    n.mos("n", "latch_p", "clock_bar", "vss", RESET_LATCH, 0.15)
     n.mos("n", "latch_p", "latch_n", "vss", 2.0, 0.15, lvt=True)
     n.mos("n", "latch_p", "clock_bar", "latch_n", 0.5, 0.15)
     n.tap("p", "vss")
@@ -459,8 +475,8 @@ def slicer():
     n.tap("p", "vss")
     n.mos("n", "latch_n", "clock_bar", "latch_p", 0.5, 0.15, flip=True)
     n.mos("n", "latch_n", "latch_p", "vss", 2.0, 0.15, lvt=True, flip=True)
-    n.mos("n", "latch_n", "clock_bar", "vss", 0.7, 0.15, flip=True)
-    n.mos("n", "middle_n", "clock_bar", "vss", 1.0, 0.15, flip=True)
+    n.mos("n", "latch_n", "clock_bar", "vss", RESET_LATCH, 0.15, flip=True)
+    n.mos("n", "middle_n", "clock_bar", "vss", RESET_MIDDLE, 0.15, flip=True)
     n.tap("p", "vss")
 
     # Input pair, tail halves and latch pull-ups in two vdd wells, with the whole clock inverter between them
@@ -508,13 +524,13 @@ def slicer():
     pull_ups.floor = {"vdd"}
     pull_ups.well("vdd")
     pull_ups.mos("p", "q", "qb", "vdd", 0.42, 0.15)
-    pull_ups.mos("p", "latch_p_bar", "latch_p", "vdd", 0.5, 0.15)
+    pull_ups.mos("p", "latch_p_bar", "latch_p", "vdd", BUFFER_PULL_UP, 0.15)
     pull_ups.mos("p", "q", "latch_n_bar", "vdd", 3.0, 0.15)
     pull_ups.tap("n", "vdd")
     pull_ups.mark()
     pull_ups.tap("n", "vdd")
     pull_ups.mos("p", "qb", "latch_p_bar", "vdd", 3.0, 0.15, flip=True)
-    pull_ups.mos("p", "latch_n_bar", "latch_n", "vdd", 0.5, 0.15, flip=True)
+    pull_ups.mos("p", "latch_n_bar", "latch_n", "vdd", BUFFER_PULL_UP, 0.15, flip=True)
     pull_ups.mos("p", "qb", "q", "vdd", 0.42, 0.15, flip=True)
     pull_ups.tap("n", "vdd")
     return finish(block, ["inp", "inn", "clk", "q", "qb", "vdd", "vss"])
@@ -533,11 +549,12 @@ def preamp():
     r.resistor("cm_target", "input_level", 1.0, 18)
     r.resistor("input_level", "vss", 1.0, 8)
     r.tap("p", "vss")
-    r.resistor("outp", "cm_sense", 0.35, 21.5, 4)
-    r.resistor("outp", "vss", 1.41, 9)
+    # Lift each load level with the sense resistors and turn the left sense resistor, so the output ends sit near the axis and rise a short way
+    r.resistor("cm_sense", "outp", 0.35, 21.5, 4)
+    r.resistor("outp", "vss", 1.41, 9, lift=21.5 - 9)
     r.tap("p", "vss")
     r.mark()
-    r.resistor("outn", "vss", 1.41, 9)
+    r.resistor("outn", "vss", 1.41, 9, lift=21.5 - 9)
     r.resistor("outn", "cm_sense", 0.35, 21.5, 4)
     r.tap("p", "vss")
     r.resistor("replica_gate", "vss", 0.35, 20, 20)
@@ -548,6 +565,8 @@ def preamp():
     # Trim inverters, drain switches either side of the sinks, then the mirrors
     n = block.row()
     n.floor = {"vss"}
+    # Line every device's top up with the 3 um switch of bit 6, so that the output stubs above the short devices stay short
+    n.align = 3.0
     n.tap("p", "vss")
     for bit in bits:
         n.mos("n", f"trim{bit}_b", f"trim{bit}", "vss", 0.42, 0.15)
@@ -571,6 +590,7 @@ def preamp():
     n.tap("p", "vss")
 
     # Input pair in its own well at the tail, the inn half left of the axis and the inp half right
+    # The output halves of the pair strap their drains just above the fingers, so one stub each reaches the channel.
     pair = block.row()
     pair.floor = {"tail"}
     pair.well("tail")
@@ -581,19 +601,27 @@ def preamp():
         if bit in (3, 5):
             pair.tap("n", "tail")
     pair.tap("n", "tail")
-    for half in range(2):
-        pair.mos("p", "outp", "inn", "tail", 1.1, 0.2, 36)
-        pair.tap("n", "tail")
+    pair.mos("p", "outp", "inn", "tail", 1.1, 0.2, 36, strap=True)
+    pair.tap("n", "tail")
     pair.mark()
-    for half in range(2):
-        pair.mos("p", "outn", "inp", "tail", 1.1, 0.2, 36, flip=True)
-        pair.tap("n", "tail")
+    pair.mos("p", "outn", "inp", "tail", 1.1, 0.2, 36, flip=True, strap=True)
+    pair.tap("n", "tail")
     for bit, width, length, fingers in reversed(segments):
         pair.mos("p", f"inp_drain{bit}", "inp", "tail", width, length, fingers, flip=True)
         if bit in (6, 4):
             pair.tap("n", "tail")
     pair.mos("p", "inp_drain_extra", "inp", "tail", 0.55, 0.245, flip=True)
     pair.tap("n", "tail")
+
+    # Stack the second half of each side above the first, so each output track spans one half
+    upper = block.row()
+    upper.floor = {"tail"}
+    upper.well("tail")
+    upper.mos("p", "outp", "inn", "tail", 1.1, 0.2, 36, strap=True)
+    upper.tap("n", "tail")
+    upper.mark()
+    upper.mos("p", "outn", "inp", "tail", 1.1, 0.2, 36, flip=True, strap=True)
+    upper.tap("n", "tail")
 
     # Trim inverters, tail halves and references, each in the well of its body
     p = block.row()

@@ -30,10 +30,10 @@ xcross_nn latch_n latch_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58
 * Reset
 * Every internal node returns to vss while clk is low, the middle nodes included, so no
 * charge of the last decision reaches the next one.
-xreset_mp middle_p clock_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves 13 mV on middle_p at the next edge at ss
-xreset_mn middle_n clock_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to reset_mp
-xreset_lp latch_p clock_bar vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ together with the equaliser clears the latch nodes early in the low phase at ss
-xreset_ln latch_n clock_bar vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ matched to reset_lp
+xreset_mp middle_p clock_bar vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.6 um rather than 1 um decides 5 mV about 70 ps sooner at ss once drawn, 0.5 um raised the hysteresis at ss to 1.5 mV
+xreset_mn middle_n clock_bar vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matched to reset_mp
+xreset_lp latch_p clock_bar vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ clears the 20 fF of drawn wiring on the latch node within the low phase at ss, 0.7 um left it at 0.25 V
+xreset_ln latch_n clock_bar vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ matched to reset_lp
 xequalise_p latch_p clock_bar latch_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of the 1 um equaliser that leaves under 1 mV between the latch nodes at the next edge, drawn on the p side
 xequalise_n latch_n clock_bar latch_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the other half, mirrored on the n side
 
@@ -41,9 +41,9 @@ xequalise_n latch_n clock_bar latch_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 a
 * Ratioed for a low threshold, so they switch as soon as the winning latch node rises.
 * Both outputs sit high while the latch nodes are low, so the two nodes see equal loads.
 xbuffer_pn latch_p_bar latch_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down drives the 3 um set pfet
-xbuffer_pp latch_p_bar latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak pull-up, has the whole low phase to restore
+xbuffer_pp latch_p_bar latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the drawn output to vdd before the next edge, 0.5 um left it at 1.2 V at tt and the next decision followed the last
 xbuffer_nn latch_n_bar latch_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to buffer_pn
-xbuffer_np latch_n_bar latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to buffer_pp
+xbuffer_np latch_n_bar latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to buffer_pp
 
 * Set-reset output
 * q rises through the buffer and set_q, and falls straight from the opposite latch node.

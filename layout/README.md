@@ -8,9 +8,9 @@
 
 | cell | schematic | size | area | devices drawn |
 |---|---|---|---|---|
-| `preamp` | `spice/preamp.spice` | 139.9 x 69.9 um | 9774 um² | 99 after LVS merges parallel fingers and series resistor pieces |
+| `preamp` | `spice/preamp.spice` | 105.1 x 73.2 um | 7692 um² | 99 after LVS merges parallel fingers and series resistor pieces |
 | `slicer` | `spice/slicer.spice` | 34.3 x 45.7 um | 1570 um² | 27 |
-| `frontend` | none, placement only | 179.0 x 96.4 um | 17267 um² | the preamp and two slicers, not wired to each other |
+| `frontend` | none, placement only | 144.2 x 96.4 um | 13911 um² | the preamp and two slicers, not wired to each other |
 
 The areas of the leaves are the figures `preamp.area_um2` and `slicer.area_um2` of the lvs check. The `frontend` cell is there for the picture and the area. Its slicers are not connected to the preamp, so it is not checked.
 
@@ -35,6 +35,8 @@ A few rules keep the wiring light where it matters.
 - Nets named as sensitive keep the track above theirs empty.
 - Strips up to 1.2 um tall are strapped in li alone, and their met1 starts above the diffusion.
 - A row's floor net, such as the pair's tail or the ground of an n row, runs on a met2 track under the row, so its stubs never run beside the signal stubs.
+- The preamp's outputs are kept short. Each output half of the pair joins its drains on a met1 strap just above the fingers and raises one stub, the second halves sit in a row of their own above the first, the row of switches and sinks lines its devices up at their tops, and the loads are lifted level with the sense resistors.
+- The slicer's reset devices and buffer pull-ups take their widths from constants at the top of `layout/frontend.py`, which must match `spice/slicer.spice`.
 
 The layout forced six small changes in the schematics, which `doc/notes/frontend_layout_schematic_changes.md` lists.
 
@@ -51,17 +53,17 @@ The layout forced six small changes in the schematics, which `doc/notes/frontend
 
 ## Results
 
-The figures below come from `python3 layout/frontend.py` followed by `signoff run signoff/frontend.toml` on the working tree of commit 22ec02e with the layout's files added. Every check passed but three spec rows, which the last column names as pending. With those three rows in `signoff/pending` the same run ends SIGNOFF OPEN. All simulated figures are from the extracted netlists, the preamp loaded by both extracted slicers.
+The figures below come from `python3 layout/frontend.py` followed by `signoff run signoff/frontend.toml`. Every check passed but two spec rows, which the last column names as pending. With those two rows in `signoff/pending` the same run ends SIGNOFF OPEN. All simulated figures are from the extracted netlists, the preamp loaded by both extracted slicers.
 
 | check or row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
 | DRC, KLayout deck and Magic's full rules | no violation | | | | pass, both cells |
 | LVS, Magic and netgen | match | | | | pass, 99 and 27 devices |
-| wiring capacitance (`pex`) | | | | | 680 fF in the preamp, 168 fF in the slicer |
+| wiring capacitance (`pex`) | | | | | 635 fF in the preamp, 169 fF in the slicer |
 | preamp gain at code 64 (`preamp_gain`) | at least 5 | 6.04 | 5.38 | 6.13 | pass |
-| preamp -3 dB bandwidth (`preamp_bandwidth`) | at least 1.4 GHz | 0.98 GHz | 0.70 GHz | 1.43 GHz | pending |
-| slicer 5 mV decision (`slicer_decision`) | at most 200 ps | 425 ps | none | 282 ps | pending |
-| wrong slicer decisions (`slicer_correct`) | 0 | 0 | 4 | 0 | pending |
+| preamp -3 dB bandwidth (`preamp_bandwidth`) | at least 1.4 GHz | 1.03 GHz | 0.74 GHz | 1.50 GHz | pending |
+| slicer 5 mV decision (`slicer_decision`) | at most 200 ps | 343 ps | 362 ps | 272 ps | pending |
+| wrong slicer decisions (`slicer_correct`) | 0 | 0 | 0 | 0 | pass |
 | planted fault, trim segment of bit 4 with 3 fingers | caught | | | | caught by `lvs:preamp` |
 
-The schematic gives 1.59, 1.13 and 2.35 GHz for the preamp and 198, 237 and 147 ps for the slicer in the same decks. The drawn wiring costs the preamp its bandwidth, as `doc/notes/preamp_layout_output_capacitance.md` explains, and leaves the slicer too little time to reset, as `doc/notes/slicer_layout_reset_phase.md` explains. Keep the slicer's schematic in the lane until its extracted netlist decides 5 mV at ss.
+The schematic gives 1.59, 1.13 and 2.35 GHz for the preamp and 198, 238 and 152 ps for the slicer in the same decks. The drawn wiring costs the preamp its bandwidth, as `doc/notes/preamp_layout_output_capacitance.md` explains. The slicer's reset devices and buffer pull-ups are sized for its drawn loads, so the extracted slicer decides right at every corner but more slowly than the schematic, as `doc/notes/slicer_layout_reset_phase.md` explains.
