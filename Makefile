@@ -5,7 +5,7 @@ SCEN ?= normal
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all test rtl lane preamp model plots logic reset drift ramp tables channel signoff check-generated blocks \
+.PHONY: all test rtl lane preamp model plots logic reset drift ramp crossed tables channel signoff check-generated blocks \
         train layout datasheet clean
 
 all: test
@@ -53,6 +53,10 @@ drift: rtl
 ramp:
 	DESKEW_RAMP_FIRST=0 $(SIGNOFF) sim signoff/purlin.toml deskew_ramp --corner ss
 
+# Run every block deck at the crossed corners of benches/crossed.toml, which CI leaves out
+crossed:
+	$(SIGNOFF) run benches/crossed.toml
+
 # Regenerate the sizing tables and the package netlist
 tables:
 	$(PYTHON) tools/gmid_tables.py
@@ -71,8 +75,20 @@ signoff: rtl
 	$(SIGNOFF) run signoff/purlin.toml
 	$(SIGNOFF) run signoff/review.toml
 
+# Run the offset, deskew and return-loss benches at one corner
+blocks: rtl
+	$(SIGNOFF) sim signoff/purlin.toml offset --corner $(CORNER)
+	$(SIGNOFF) sim signoff/purlin.toml deskew --corner $(CORNER)
+	$(SIGNOFF) sim signoff/purlin.toml rl --corner $(CORNER)
+
+# Draw, check and extract the front end, then rerun the lane at ss with it
+layout:
+	$(PYTHON) layout/frontend.py
+	$(SIGNOFF) run signoff/frontend.toml
+	$(SIGNOFF) sim signoff/purlin.toml lane --corner ss
+
 # Parts of the specification that are not built yet
-blocks train layout datasheet:
+train datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
