@@ -2,7 +2,6 @@
 """Receiver offset trim bench"""
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
@@ -25,17 +24,17 @@ CELLS = ["rx_input", "preamp", "slicer", "vref_ladder"]
 # DC sweep of the preamp
 SWEEP_FULL = 0.09
 SWEEP_STEP = 3e-3
-SWEEP_WINDOW = 6e-3
+PAIR_REACH = 3e-3
 
 # Bisections
 SLICER_RANGE = 0.06
-SLICER_STEPS = 11
+SLICER_STEPS = 10
 FRONT_RANGE = 0.15
 FRONT_STEPS = 15
 NEAR_RANGE = 5e-3
-NEAR_STEPS = 7
+NEAR_STEPS = 6
 DRIFT_RANGE = 15e-3
-DRIFT_STEPS = 9
+DRIFT_STEPS = 8
 PREAMP_OUTPUT_OHMS = 2000
 CLOCK_EDGE = 40e-12
 CLOCK_OHMS = 100
@@ -234,15 +233,31 @@ def front_end_offsets(folder, name, header, netlist, settings, searches):
 # Tables
 
 def sweep_windows(end_offsets, codes=CODES):
-    """Return each code's sweep window around the straight line between the end codes' nulls."""
+    """Return a pair of points one sweep step apart for each code, around the line between the end codes' nulls.
+
+    The preamp is linear well beyond the few millivolts by which a code's null leaves that line,
+    so the pair's straight line finds the null and the gain there at a fifth of a sweep's cost."""
     first, last = end_offsets
     windows = {}
     for code in range(codes):
         guess = first + (last - first) * code / (codes - 1)
-        low = -SWEEP_FULL + math.floor((guess - SWEEP_WINDOW + SWEEP_FULL) / SWEEP_STEP) * SWEEP_STEP
-        low = min(max(low, -SWEEP_FULL), SWEEP_FULL - 2 * SWEEP_WINDOW)
-        windows[code] = (low, low + 2 * SWEEP_WINDOW)
+        low = min(max(guess - SWEEP_STEP / 2, -SWEEP_FULL), SWEEP_FULL - SWEEP_STEP)
+        windows[code] = (low, low + SWEEP_STEP)
     return windows
+
+
+def null_from_pair(inputs, difference, mean):
+    """Return the null, gain and output mean from two points, refusing a null beyond PAIR_REACH of them."""
+    if len(inputs) != 2 or not inputs[1] > inputs[0]:
+        raise CharacteriseError("a pair needs two increasing inputs")
+    gain = (difference[1] - difference[0]) / (inputs[1] - inputs[0])
+    if not gain > 0:
+        raise CharacteriseError(f"the preamp's output falls with its input near {inputs[0] * 1e3:.1f} mV")
+    null = inputs[0] - difference[0] / gain
+    if not inputs[0] - PAIR_REACH <= null <= inputs[1] + PAIR_REACH:
+        raise CharacteriseError(f"the null at {null * 1e3:.1f} mV lies beyond the pair's reach")
+    level = mean[0] + (mean[1] - mean[0]) * (null - inputs[0]) / (inputs[1] - inputs[0])
+    return float(null), float(gain), float(level)
 
 
 def null_and_slope(inputs, difference, mean):
@@ -260,9 +275,10 @@ def sweep(folder, header, netlist, settings, name, sweeps):
     result = characterise.simulate(folder, name, sweep_deck(header, netlist, settings, sweeps))
     found, failed = {}, {}
     for code in sweeps:
-        inputs, difference, mean = read_table(result.folder / f"sweep{code:03d}.txt", 3)
         try:
-            found[code] = null_and_slope(inputs, difference, mean)
+            inputs, difference, mean = read_table(result.folder / f"sweep{code:03d}.txt", 3)
+            measure = null_from_pair if len(inputs) == 2 else null_and_slope
+            found[code] = measure(inputs, difference, mean)
         except CharacteriseError as error:
             failed[code] = error
     return found, failed, result

@@ -82,12 +82,32 @@ def test_other_temperature_is_the_farther_end():
     assert offset.other_temperature(-40) == 125
 
 
-def test_sweep_windows_follow_the_line_and_stay_in_range():
+def test_sweep_pairs_follow_the_line_and_stay_in_range():
     windows = offset.sweep_windows((0.06, -0.06))
     low, high = windows[64]
-    assert low < 0 < high or low < -0.0005 < high
-    assert high - low == pytest.approx(2 * offset.SWEEP_WINDOW)
+    assert low < -0.0005 < high
+    assert high - low == pytest.approx(offset.SWEEP_STEP)
     assert windows[0][1] <= offset.SWEEP_FULL + 1e-12 and windows[127][0] >= -offset.SWEEP_FULL - 1e-12
+
+
+def test_pair_finds_a_null_between_and_beyond_its_points():
+    print("offset: gain 6 through +1 mV, from points at 0 and 3 mV and at 3 and 6 mV")
+    for inputs in ([0.0, 0.003], [0.003, 0.006]):
+        inputs = np.array(inputs)
+        null, gain, level = offset.null_from_pair(inputs, 6 * (inputs - 0.001), np.array([0.38, 0.40]))
+        assert null == pytest.approx(0.001, abs=1e-9)
+        assert gain == pytest.approx(6.0)
+    null, _, level = offset.null_from_pair(np.array([0.0, 0.003]), 6 * (np.array([0.0, 0.003]) - 0.001),
+                                           np.array([0.38, 0.41]))
+    assert level == pytest.approx(0.39)
+
+
+def test_pair_refuses_a_far_null_or_a_falling_preamp():
+    inputs = np.array([0.0, 0.003])
+    with pytest.raises(CharacteriseError):
+        offset.null_from_pair(inputs, 6 * (inputs - 0.010), inputs * 0)
+    with pytest.raises(CharacteriseError):
+        offset.null_from_pair(inputs, -6 * (inputs - 0.001), inputs * 0)
 
 
 # Bisection in ngspice
