@@ -91,7 +91,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Without the lane's own search, ``vmid`` would start about 45 mV off the received midpoint and still be off at the end of the run.
      - Serious
      - The characterisation measures the clock pad's mean with a short run of the clock lane alone, the lane starts both sections of the ``vmid`` filter there, and it prints ``vmid`` at its start and its end.
-     - Row ``lane_vmid_settled`` in ``signoff/purlin.toml`` holds the movement of ``vmid`` under 1 mV at tt, ss and ff, measured over the same PRBS7 bits one pattern period apart because ``vmid`` also follows the data (row L1). The lane starts both sections of the filter at the characterised mean. In CI at 7492f8b, on the schematic, ``vmid`` settled by 0.80 mV at tt and 0.27 mV at ff, but by 1.04 mV at ss, from the data lane's own coupling, so the row stands in ``signoff/pending``.
+     - Row ``lane_vmid_settled`` in ``signoff/purlin.toml`` holds the movement of ``vmid`` under 1 mV at tt, ss and ff, measured over the same PRBS7 bits one pattern period apart because ``vmid`` also follows the data (row L1). The lane starts both sections of the filter at the characterised mean. In CI at 05d2d8d, with the front end extracted, ``vmid`` settled by 0.83 mV at tt and 0.55 mV at ff, but by 1.44 mV at ss, from the data lane's own coupling, so the row stands in ``signoff/pending``.
    * - R13
      - With lane 5 stuck and a second lane beyond the trim range, both spares carry data, so tracking through a spare lane would stop and every lane would drift 200 to 300 ps between hot and cold.
      - Serious
@@ -111,4 +111,4 @@ The plan was reviewed before any block was designed. That review found ten fault
      - The preamp's input pair couples each lane's data onto ``vmid`` through the gate of its ``inn`` half. One lane moves ``vmid`` by about 4 mV peak to peak with its pattern, and 18 lanes sending the same bits would move it by tens of millivolts by a charge-sharing estimate.
      - Serious
      - Not fixed yet. A local filter on each lane's threshold, a larger ``vmid`` capacitor, or training patterns that differ from lane to lane would reduce it, and the front end's layout work is where it belongs.
-     - The lane prints ``vmid_ripple_mv`` and measures settling over the same bits one PRBS7 period apart (``doc/notes/vmid_data_kickback.md``). No bench runs more than one data lane on ``vmid`` yet, so the 18-lane figure is an estimate, and the finding stands in ``signoff/pending``.
+     - The lane prints ``vmid_ripple_mv`` and measures settling over the same bits one PRBS7 period apart (``doc/notes/vmid_data_kickback.md``). With the front end extracted, CI at 05d2d8d printed 6.0, 5.0 and 6.6 mV peak to peak at tt, ss and ff. No bench runs more than one data lane on ``vmid`` yet, so the 18-lane figure is an estimate, and the finding stands in ``signoff/pending``.

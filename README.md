@@ -2,7 +2,7 @@
 
 Purlin is a die-to-die PHY slice for chiplets on an organic package, built on SKY130 at 1.8 V. A slice carries 16 data lanes at 2 Gb/s NRZ, two spare lanes and a forwarded half-rate clock at 1 GHz. Each receiver trims its own input offset at power-up by the cross-connected window method: a 7-bit segmented PMOS input pair is stepped until the receiver, looking at two reference taps 6 mV apart once straight and once swapped, gives different answers.
 
-This release trains itself. The SystemVerilog logic of both dies (`rtl/`) trims every receiver's offset, sweeps every lane's deskew line, aligns the words on a framed pattern, maps failed lanes onto the spares and then tracks the sampling point in service with a replica of the deskew line. The C++ link model (`model/`) runs that logic, Verilated, around 18 lanes whose analog behaviour it takes from short block simulations at the corner. The transistor lane then carries PRBS7 at the trim and deskew codes that the logic found on the model. The offset, deskew and return-loss sign-off benches, the layout, the flow, the firmware and the datasheet are not built yet, and `signoff/pending` lists each of them.
+This release trains itself. The SystemVerilog logic of both dies (`rtl/`) trims every receiver's offset, sweeps every lane's deskew line, aligns the words on a framed pattern, maps failed lanes onto the spares and then tracks the sampling point in service with a replica of the deskew line. The C++ link model (`model/`) runs that logic, Verilated, around 18 lanes whose analog behaviour it takes from short block simulations at the corner. The transistor lane then carries PRBS7 at the trim and deskew codes that the logic found on the model. The front end, the preamp and both slicers, is drawn with gdstk, passes DRC and LVS, and every bench of the slice simulates its extracted netlist. The offset, deskew and return-loss benches run at every corner. The flow, the firmware and the datasheet are not built yet, and `signoff/pending` lists each of them.
 
 ## Block diagram
 
@@ -31,46 +31,50 @@ The leaf blocks and their ports are listed in `spice/README.md`. The levels abov
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 7492f8b with 8 cores, which took 3303 s and ended SIGNOFF OPEN for `signoff/purlin.toml` and SIGNOFF PASS for `signoff/review.toml`. The transistor figures are schematic (kit transistors, no extraction) and come from `signoff run signoff/purlin.toml`, bench `lane`, one run a corner. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters characterised at that corner. The `ss_cold` lane of `signoff/review.toml` ran in the same CI at trim code 64 and deskew code 34. Rows marked not built have no bench yet and stand in `signoff/pending`.
+The figures below come from one `.ci/run` on a clean clone of commit 05d2d8d with 8 cores, which took 4340 s and ended SIGNOFF OPEN for `signoff/purlin.toml` and `signoff/frontend.toml` and SIGNOFF PASS for `signoff/review.toml`. The transistor figures of `signoff/purlin.toml` simulate the extracted preamp and slicers (capacitance only) with every other block on its schematic, and the `ss_cold` lane of `signoff/review.toml` is wholly schematic. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters characterised at that corner with the extracted front end. The `ss_cold` lane ran in the same CI at trim code 64 and deskew code 11. Rows marked not built have no bench yet and stand in `signoff/pending`.
 
 | row of the specification | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 2 Gb/s (`prbs_tt`, `prbs`) | 0 | 0 | 0 | 0 | schematic, bench `lane` |
-| bits compared after the checker locked (`prbs_bits`) | at least 127 | 160 | 158 | 161 | schematic, bench `lane` |
-| trim and deskew code the logic found | | 64, 35 | 64, 26 | 64, 33 | model, bench `lane` |
-| eye height at the receiver pad (`eye_height`, judged at ss) | at least 80 mV | 166.5 mV | 161.8 mV | 167.4 mV | schematic, bench `lane`, front end not extracted |
-| eye width at the receiver pad (`eye_width`, judged at ss) | at least 0.65 UI | 0.97 UI | 0.97 UI | 0.97 UI | schematic, bench `lane`, front end not extracted |
-| energy with serialiser, deserialisers and whole clock path (`energy`, judged at tt) | at most 24 pJ/bit | 7.17 pJ/bit | 5.72 pJ/bit | 9.36 pJ/bit | schematic, bench `lane` |
-| stretch energy (`energy_stretch`) | at most 12 pJ/bit | 7.17 pJ/bit, met | | | schematic, bench `lane` |
-| model eye height against the transistors' (`model_agreement`) | within 20% | 0.27% | 0.65% | 0.53% | model against schematic, bench `lane` |
-| training time, 16 lanes and 2 spares (`training_time`) | at most 20 us | 10.5 us | 8.7 us | 16.8 us | model, bench `model` |
-| stretch error rate (`error_rate`), slicer noise 2 mV rms at its input and jitter 2 ps rms assumed | below 1e-12 | 1e-842 | 1e-1463 | 1e-466 | model estimate, bench `model` |
+| PRBS7 bit errors at 2 Gb/s (`prbs_tt`, `prbs`) | 0 | 0 | 0 | 0 | front end extracted, bench `lane` |
+| bits compared after the checker locked (`prbs_bits`) | at least 127 | 160 | 158 | 161 | front end extracted, bench `lane` |
+| trim and deskew code the logic found | | 64, 37 | 64, 30 | 64, 32 | model, bench `lane` |
+| eye height at the receiver pad (`eye_height`, judged at ss) | at least 80 mV | 166.5 mV | 161.1 mV | 167.6 mV | front end extracted, bench `lane` |
+| eye width at the receiver pad (`eye_width`, judged at ss) | at least 0.65 UI | 0.97 UI | 0.97 UI | 0.97 UI | front end extracted, bench `lane` |
+| energy with serialiser, deserialisers and whole clock path (`energy`, judged at tt) | at most 24 pJ/bit | 7.41 pJ/bit | 5.93 pJ/bit | 9.58 pJ/bit | front end extracted, bench `lane` |
+| stretch energy (`energy_stretch`) | at most 12 pJ/bit | 7.41 pJ/bit, met | | | front end extracted, bench `lane` |
+| model eye height against the transistors' (`model_agreement`) | within 20% | 0.32% | 0.04% | 0.15% | model against the lane, bench `lane` |
+| training time, 16 lanes and 2 spares (`training_time`) | at most 20 us | 10.5 us | 9.0 us | 16.8 us | model, bench `model` |
+| stretch error rate (`error_rate`), slicer noise 2 mV rms at its input and jitter 2 ps rms assumed | below 1e-12 | 1e-867 | 1e-840 | 1e-769 | model estimate, bench `model` |
 | logic bench failures (`logic_bench`) | 0 | 0 | | | model, bench `logic` |
 | lanes flagged where calibration cannot succeed (`logic_calibration_timeout`) | at least 1 | 1 | | | model, bench `logic` |
 | outputs unknown after reset (`logic_reset`) | 0 | 0 | | | Icarus, bench `reset` |
-| input offset after trim (`offset_trimmed`) | at most 12 mV | not built | not built | not built | offset bench not built |
-| return loss at both pads (`return_loss_tx`, `return_loss_rx`) | at least 10 dB | not built | | | return-loss bench not built |
-| deskew range, largest and smallest step (`deskew_range`, `deskew_step`, `deskew_monotonic`) | at least 500 ps, at most 25 ps, at least 0 ps | not built | | | sign-off bench not built, see the block table |
+| input offset after trim, worst of 10 samples (`offset_trimmed`) | at most 12 mV | 5.11 mV | 5.62 mV | 5.31 mV | front end extracted, bench `offset` |
+| stretch: offset before trim, worst of 10 (`offset_untrimmed`) | at most 50 mV | 9.20 mV | 10.02 mV | 8.80 mV | front end extracted, bench `offset` |
+| stretch: trimmed offset at the other end of temperature, worst of 10 (`offset_drift`) | at most 12 mV | 5.22 mV | 9.19 mV | 6.20 mV | front end extracted, bench `offset` |
+| return loss at both pads up to 1 GHz, worse driver state at the transmitter (`return_loss_tx`, `return_loss_rx`) | at least 10 dB | 29.5, 24.6 dB | 21.3, 22.0 dB | 20.3, 20.6 dB | schematic, bench `rl` |
+| deskew range, largest and smallest step (`deskew_range`, `deskew_step`, `deskew_monotonic`) | at least 500 ps, at most 25 ps, at least 0 ps | 1583, 14.4, 8.8 ps | 2581, 22.5, 14.3 ps | 954, 9.6, 2.0 ps | slicers extracted, bench `deskew` |
 | routing, slack and derate of the logic (`logic_routing`, `logic_setup`, `logic_hold`, `logic_derate`) | as locked | not built | | | flow script not built |
 
 The error-rate estimate is the worst lane in use over its statistical eye. It rests on the noise and jitter stated in the row, which are assumptions, and on 190 simulated bits a corner on transistors, which prove no low error rate. The model leaves out the preamp's bandwidth beyond its measured sampling delay, so its eye at the slicer is wider than the transistors' would be.
 
-The logic bench ran ten scenarios in CI with no failed check, and the planted logic fault turned it to failing. The deskew training runs with each lane's threshold moved by 24 trim codes, because at ss the model's fail band between eyes is narrower than one deskew code and half the lanes never saw it at the centre threshold (`doc/notes/deskew_sweep_sub_code_band.md`). With the moved threshold, the `skew` scenario passes at tt, ss and ff.
+In the 30 offset samples the loop chose code 60 to 64, no sample was flagged, and the whole front end lay within 1.5 mV of the tables' prediction at the chosen code. The logic bench ran ten scenarios in CI with no failed check, and the planted logic fault turned it to failing. The deskew training runs with each lane's threshold moved by 24 trim codes, because at ss the model's fail band between eyes is narrower than one deskew code and half the lanes never saw it at the centre threshold (`doc/notes/deskew_sweep_sub_code_band.md`). With the moved threshold, the `skew` scenario passes at tt, ss and ff.
 
 The project adds rows of its own from the plan's preamp budget and from the reviews of the plan.
 
 | project row | limit | tt | ss | ff | ss_cold | from |
 |---|---|---|---|---|---|---|
-| preamp gain at code 64, loaded by both slicers (`preamp_gain`) | at least 5 | 6.06 | 5.38 | 6.16 | 7.47 | schematic, deck `benches/preamp_ac.sp` |
-| preamp -3 dB bandwidth (`preamp_bandwidth`) | at least 1.4 GHz | 1.62 GHz | 1.15 GHz, missed | 2.39 GHz | 1.34 GHz | schematic, deck `benches/preamp_ac.sp` |
-| preamp output common mode (`preamp_output_cm_ss_cold`) | at most 0.45 V | 0.399 V | 0.379 V | 0.419 V | 0.377 V | schematic, deck `benches/preamp_ac.sp` |
-| `vmid` settling over one PRBS7 period (`lane_vmid_settled`) | at most 1 mV | 0.80 mV | 1.04 mV, missed | 0.27 mV | | schematic, bench `lane` |
+| preamp gain at code 64, loaded by both slicers (`preamp_gain`) | at least 5 | 6.04 | 5.38 | | 7.47 | extracted at tt and ss, schematic at ss_cold, deck `benches/preamp_ac.sp` |
+| preamp -3 dB bandwidth (`preamp_bandwidth`) | at least 1.4 GHz | 1.03 GHz, missed | 0.74 GHz, missed | | 1.34 GHz | extracted at tt and ss, schematic at ss_cold, deck `benches/preamp_ac.sp` |
+| preamp output common mode (`preamp_output_cm_ss_cold`) | at most 0.45 V | 0.388 V | 0.370 V | | 0.377 V | extracted at tt and ss, schematic at ss_cold, deck `benches/preamp_ac.sp` |
+| `vmid` settling over one PRBS7 period (`lane_vmid_settled`) | at most 1 mV | 0.83 mV | 1.44 mV, missed | 0.55 mV | | front end extracted, bench `lane` |
+| shortest slicer-clock half period while the deskew code ramps from 111 to 127 (`deskew_ramp_half_period`) | at least 357 ps | | 481 ps | | | slicers extracted, bench `deskew_ramp` |
+| lclk periods not four sclk periods long during that ramp (`deskew_ramp_count`) | 0 | | 0 | | | slicers extracted, bench `deskew_ramp` |
 | normal scenario checks at the corner (`model_normal`) | 0 | 0 | 0 | 0 | | model, bench `model` |
 | skew scenario checks at the corner (`model_skew_centre`) | 0 | 0 | 0 | 0 | | model, bench `model` |
 
-The preamp misses its bandwidth at ss. Its gain at 1.4 GHz there is 3.4 rather than 5, with both StrongARM slicers loading its outputs. The lane still carries PRBS7 without error at ss. Three recorded attempts to raise the bandwidth, in `doc/notes/preamp_bandwidth_sink_conductance.md`, did not reach both limits together, so the row stays in `signoff/pending` with this figure. The ff column of the preamp rows and the tt and ff columns of the common mode come from `python3 tools/run_deck.py benches/preamp_ac.sp --corner X`, which signoff does not run at those corners, and the preamp figures are those of the earlier release, since the preamp has not changed.
+The preamp misses its bandwidth. The schematic reaches 1.59 GHz at tt but only 1.13 GHz at ss, and three recorded attempts to raise it, in `doc/notes/preamp_bandwidth_sink_conductance.md`, did not reach gain 5 and 1.4 GHz together. The drawn output wiring then lowers it to 1.03 GHz at tt and 0.74 GHz at ss (`doc/notes/preamp_layout_output_capacitance.md`). The lane still carries PRBS7 without error at every corner with the extracted front end. The row stays in `signoff/pending` with these figures. The ss_cold column comes from `signoff/review.toml`, whose cells stay schematic.
 
-`vmid` follows the data as well as the clock pad, because the preamp's input pair couples each lane's bits onto it. The lane therefore compares `vmid` over the same PRBS7 bits one pattern period apart, and prints the ripple that follows the pattern, 3.5 to 4.6 mV peak to peak with one lane, as `vmid_ripple_mv`. At ss the settling misses its 1 mV by 0.04 mV, because the deck starts with the data pad still. With 18 lanes the coupling would be far larger, and that finding is open (`doc/notes/vmid_data_kickback.md`, design review row L1).
+`vmid` follows the data as well as the clock pad, because the preamp's input pair couples each lane's bits onto it. The lane therefore compares `vmid` over the same PRBS7 bits one pattern period apart, and prints the ripple that follows the pattern, 5.0 to 6.6 mV peak to peak with one lane and the front end extracted, as `vmid_ripple_mv`. At ss the settling misses its 1 mV with 1.44 mV, because the deck starts with the data pad still. With 18 lanes the coupling would be far larger, and that finding is open (`doc/notes/vmid_data_kickback.md`, design review row L1).
 
 ### Drift lanes
 
@@ -102,17 +106,17 @@ These figures come from the block decks in `benches/blocks/`, run with `python3 
 | rx_input | worst on-resistance at 0.13 V, budget 300 ohm | 141 ohm | 218 ohm | 97 ohm | `rx_input.sp` |
 | vref_ladder | vref and tap spacing | 125.0 mV, 3.00 mV | 131.3 mV, 3.17 mV | 118.8 mV, 2.82 mV | `vref_ladder.sp` |
 | vmid_filter | ripple, and settling to 1 mV | 0.013 mV, 360 ns | 0.014 mV, 467 ns | 0.022 mV, 276 ns | `vmid_filter.sp` |
-| slicer | time to resolve 5 mV at 0.35 V common mode, budget 200 ps | 193 ps | 236 ps, missed | 147 ps | `slicer_resolve.sp` |
-| slicer | offset sigma over ten samples, budget 6 mV | 4.5 mV | 4.8 mV | 4.4 mV | `slicer_offset.sp` |
+| slicer | time to resolve 5 mV at 0.35 V common mode, budget 200 ps | 194 ps | 234 ps, missed | 148 ps | `slicer_resolve.sp` |
+| slicer | offset sigma over ten samples, budget 6 mV | 4.3 mV | 4.5 mV | 4.2 mV | `slicer_offset.sp` |
 | clk_rx | duty cycle and delay | 50.4%, 193 ps | 50.7%, 250 ps | 49.9%, 135 ps | `clk_rx.sp` |
 | deskew_line | range, largest and smallest step | 1587, 14.1, 9.2 ps | 2585, 22.4, 15.4 ps | 958, 9.2, 5.1 ps | `deskew_steps.sp` |
-| deskew_line | mean step from code 0 to 126, lane-loaded | 12.4 ps | 20.2 ps | 7.5 ps | characterisation |
-| clock path | clock pad mean (`vmid`), clock receiver delay | 103.8 mV, 187 ps | 98.1 mV, 245 ps | 107.2 mV, 134 ps | characterisation |
-| front end | pad instant to the slicer's decision, input-referred preamp noise | 67 ps, 170 uV | 104 ps, 207 uV | 49 ps, 151 uV | characterisation |
+| deskew_line | mean step from code 0 to 126, lane-loaded | 12.4 ps | 20.3 ps | 7.5 ps | characterisation |
+| clock path | clock pad mean (`vmid`), clock receiver delay | 103.8 mV, 187 ps | 98.1 mV, 244 ps | 107.2 mV, 133 ps | characterisation |
+| front end | pad instant to the slicer's decision, input-referred preamp noise, front end extracted | 97 ps, 144 uV | 187 ps, 176 uV | 60 ps, 128 uV | characterisation |
 | div4 | clock to output at 1.4 GHz | 248 ps | 329 ps | 194 ps | `div4.sp` |
 | deser4 | smallest setup margin into the shift register | 329 ps | 219 ps | 407 ps | `deser_chain.sp` |
 
-The slicer is a StrongARM with PMOS inputs, as the specification names it. It misses the plan's 200 ps budget at ss by about 35 ps. Its decision still lands well inside the 1 ns period before the deserialiser samples it, and `doc/notes/slicer_strongarm_speed.md` records the faster double-tail comparator that was tried and set aside. The driver draws 2.1 mW against the plan's 1.6 mW, and the preamp about 5 mW against its share of 2.5 mW, and both are recorded in `doc/notes/`. The lane's energy stays well inside the specification.
+The slicer rows come from its schematic with the reset and buffer sizes that its layout forced, run at commit 7802325. The slicer is a StrongARM with PMOS inputs, as the specification names it. It misses the plan's 200 ps budget at ss by about 35 ps on the schematic, and its drawn wiring makes it slower still (see the front end section below). Its decision still lands well inside the 1 ns period before the deserialiser samples it, and `doc/notes/slicer_strongarm_speed.md` records the faster double-tail comparator that was tried and set aside. The driver draws 2.1 mW against the plan's 1.6 mW, and the preamp about 5 mW against its share of 2.5 mW, and both are recorded in `doc/notes/`. The lane's energy stays well inside the specification.
 
 ![Receiver pad eye at tt](doc/plots/eye_tt.png)
 
@@ -121,12 +125,12 @@ The slicer is a StrongARM with PMOS inputs, as the specification names it. It mi
 
 ## Tools you need
 
-The project needs ngspice 45, Verilator 5, Icarus Verilog 13, g++ with C++17, Python 3.11 with numpy, scikit-rf, matplotlib and pytest, GNU make, and `signoff`, the sign-off command installed on this machine. Only a run of `signoff run` whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which is where this release is.
+The project needs ngspice 45, Verilator 5, Icarus Verilog 13, g++ with C++17, Python 3.11 with numpy, scikit-rf, matplotlib, gdstk and pytest, Magic, netgen and KLayout for the front end's checks, GNU make, and `signoff`, the sign-off command installed on this machine. Only a run of `signoff run` whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which is where this release is.
 
 On a fresh machine, these two commands set up the project, build the logic into the link model, train and run the lane at the typical corner, and run the tests:
 
 ```
-python3 -m pip install numpy scikit-rf matplotlib pytest
+python3 -m pip install numpy scikit-rf matplotlib gdstk pytest
 make lane CORNER=tt && make test
 ```
 
@@ -142,13 +146,17 @@ make lane CORNER=tt && make test
 | `make plots` | runs the `calfail` scenario at tt and draws `doc/plots/training_trace.png` and `doc/plots/bathtub_tt.png` |
 | `make rtl` | Verilates the logic of both dies and builds the link model into `build/model/` |
 | `make preamp CORNER=ss` | runs the preamp gain and bandwidth deck at one corner |
+| `make blocks CORNER=tt` | runs the offset, deskew and return-loss benches at one corner |
+| `make ramp` | ramps the deskew code from 0 to 127 one step a logic cycle at ss, which CI does only from 111 to 127 |
+| `make layout` | draws the front end, runs `signoff/frontend.toml` on it and reruns the lane at ss |
+| `make crossed` | runs every block deck at the four crossed corners of `benches/crossed.toml`, which CI leaves out |
 | `make test` | builds the model and runs the project's tests (`python3 -m pytest -q tests`) |
 | `make check-generated` | regenerates the sizing tables, the package netlist and the bit-order headers and compares them with the committed files |
 | `make tables`, `make channel` | regenerate the sizing tables and the package netlist with its loss plot |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `python3 tools/run_deck.py DECK --corner X` | runs one block deck from `benches/blocks/` at a locked corner |
 
-`make blocks`, `make train`, `make layout` and `make datasheet` are not built yet and say so. An unknown corner or scenario stops `make lane` or `make model` with an error.
+`make train` and `make datasheet` are not built yet and say so. An unknown corner or scenario stops `make lane` or `make model` with an error.
 
 ## Training on the model
 
@@ -190,11 +198,52 @@ The bench compares the deserialised bits with the bits sent. A self-synchronisin
 
 With `--drift`, the bench characterises the blocks also at the other corner of `benches/drift.toml`, trains there, lets the model's `drift` scenario walk the die to this corner in service with both spares in use, and runs the transistor lane at the codes that tracking gives at the end.
 
+## Block benches
+
+`make blocks CORNER=tt` runs the three block benches of the specification through `signoff sim`. CI runs them at tt, ss and ff.
+
+`benches/offset.py` (bench `offset`) trims one receiver with fixed-seed mismatch, ten samples a corner, and never walks the trim in transient. It DC-sweeps the preamp at all 128 codes, bisects each slicer's own offset with short transients at the preamp's output level, and writes each slicer's input-referred offset at every code. The link model's `offset` scenario then lets the Verilated offset loop trim physical lane 0 from that table, with the ladder's tap step and the preamp's gain measured beside it. The bench confirms the code with a bisection of the whole front end (`rx_input`, preamp and both slicers, the ladder taps as inputs) and measures the trimmed receiver again at the other end of the temperature range. Every deck of one sample lists the same instances in the same order, because ngspice draws each device's mismatch in that order.
+
+| figure | meaning |
+|---|---|
+| `after_mv` | the larger of the two slicers' offsets at the input of the whole front end, at the code the loop chose |
+| `before_mv` | the same at code 64, where the loop starts |
+| `drift_mv` | the same at the chosen code, at the other end of -40 to 125 C |
+| `code`, `flagged` | the code the loop chose, and 1 where the logic flagged the lane |
+| `agreement_mv` | how far the whole front end lies from the tables' prediction at that code |
+
+A sample whose offset lies beyond the trim range comes out flagged with its figures, and its `after_mv` then fails the row. The link model used by this bench is `benches/offset_link.txt`, a hand-made link at tt values. Only lane 0's calibration is read from it, and lane 0 decides from the measured tables.
+
+`benches/deskew.sp` (bench `deskew`) loads the deskew line with the lane's two slicers, both deserialisers and the divider, raises the code by one every 3 ns in one run, and takes each code's delay from clock edges that passed every load after it settled (`doc/notes/deskew_signoff_one_run.md`). `benches/deskew_ramp.py` (bench `deskew_ramp`) ramps the code one step a logic cycle under the running forwarded clock and prints the shortest half period of the slicer clocks and the lclk periods that do not hold four sclk periods. CI ramps codes 111 to 127 at ss, and `make ramp` ramps 0 to 127.
+
+`benches/rl.sp` (bench `rl`) gives the return loss against 50 ohm from 10 MHz to 1 GHz at the transmitter pad with the driver held high and held low, and at the receiver pad in mission mode, each with its ESD diodes and pad metal.
+
+## Front end layout
+
+`layout/frontend.py` draws the preamp and the slicer with gdstk, and `signoff/frontend.toml` checks them in the kit's KLayout deck and Magic's full rules, matches them with netgen and extracts their capacitance. `signoff/purlin.toml` names both layouts, so every bench of the slice simulates the extracted preamp and slicers, and the lane's eye at ss is judged with the front end extracted. `layout/README.md` describes the drawing and its results.
+
+![Front end layout](doc/plots/frontend_layout.png)
+
+| figure | limit | tt | ss | ff | from |
+|---|---|---|---|---|---|
+| DRC and LVS of both cells | clean, match | pass | | | `signoff/frontend.toml` |
+| preamp area, slicer area | | 7692 um², 1570 um² | | | LVS check |
+| preamp gain at code 64 (`preamp_gain`) | at least 5 | 6.04 | 5.38 | 6.13 | extracted, bench `preamp` |
+| preamp bandwidth (`preamp_bandwidth`) | at least 1.4 GHz | 1.03 GHz, missed | 0.74 GHz, missed | 1.50 GHz | extracted, bench `preamp` |
+| slicer 5 mV decision (`slicer_decision`) | at most 200 ps | 343 ps, missed | 362 ps, missed | 272 ps, missed | extracted, bench `slicer` |
+| wrong slicer decisions (`slicer_correct`) | 0 | 0 | 0 | 0 | extracted, bench `slicer` |
+
+The layout forced small changes in the schematics (`doc/notes/frontend_layout_schematic_changes.md`), and the slicer's latch reset and buffer pull-ups are sized for its drawn loads (`doc/notes/slicer_layout_reset_phase.md`). The drawn wiring costs the preamp bandwidth and the slicer speed, and both rows stand in `signoff/pending`. `make layout` draws and checks the front end and reruns the lane at ss.
+
+## Crossed corners
+
+`make crossed` runs every block deck at four crossings of the specification's ranges that the locked corners leave out: slow and cold, fast and hot at the low supply, and the slow and fast processes with the opposite resistor and capacitor corners, each with the two dies' rails at opposite ends. CI leaves it out. `doc/crossed_corners.md` gives every figure, the runs that made them and the causes of the misses. The preamp's gain falls below 5 where 125 C meets low resistors, the preamp's bandwidth and the slicer's decision time miss at ss_cold and ss_low_rc as they do at ss, and the deskew line steps 27 ps at ss_cold. Each miss stands in `signoff/pending` with its figure.
+
 ## Continuous integration
 
-`.ci/run` installs the packages it uses, checks that Verilator, Icarus, ngspice and `signoff` are there, confirms that the generated tables, netlist and bit-order headers are their generators' output, builds the Verilated logic into the link model, runs `make test`, and then runs `signoff run` on each configuration in `signoff/` side by side: `purlin.toml`, which includes the locked limits, and `review.toml`, which holds the cases of the second design review at their own corner. It prints `signoff/pending` at the end.
+`.ci/run` installs the packages it uses, checks that Verilator, Icarus, ngspice and `signoff` are there, confirms that the generated tables, netlist and bit-order headers are their generators' output, builds the Verilated logic into the link model, runs `make test`, draws the front end with `layout/frontend.py`, and then runs `signoff run` on each configuration in `signoff/` side by side. These are `purlin.toml`, which includes the locked limits, `frontend.toml`, which checks and extracts the drawn front end, and `review.toml`, which holds the cases of the second design review at their own corner. It prints `signoff/pending` at the end.
 
-The whole of `.ci/run` took 3303 s on 8 cores for commit 7492f8b, against the 30 minutes aimed at. The transistor lane dominates it. Its ngspice run cost 10.6 CPU seconds a bit at tt, 10.1 at ss and 11.6 at ff in that run, with up to 13 runs sharing the 8 cores, and each lane bench took 2300 to 2700 CPU seconds with its characterisation and model run. The same lane deck measured 3.9 to 6.8 CPU seconds a bit in the earlier release's CI runs on a quieter host, and 8.0 to 8.9 in the two drift lanes of `make drift` and the ss_cold lane of `signoff run signoff/review.toml`, both at commit 78981c1, run beside one another outside CI. Each characterisation costs about 490 to 560 CPU seconds (`doc/notes/characterise_cpu_time.md`), and CI runs thirteen of them, one in each of the four lane benches and three model benches, three in the logic bench and three more for the planted fault. The two drift lanes are therefore a make target whose results are recorded above, and the model's `drift` scenario stays in CI inside the logic bench. CI has not been timed on 2 cores, where the lanes alone would take well over an hour.
+The whole of `.ci/run` took 4340 s on 8 cores for commit 05d2d8d, against the 30 minutes aimed at, so the CI time is not met. The three transistor lanes set the critical path. With the extracted front end each lane cost 11.9 to 12.2 CPU seconds a bit, and each lane bench took 3140 to 3500 CPU seconds with its characterisation and model run, about an hour of wall time with up to 14 runs sharing the 8 cores. The extracted preamp comes from Magic as one device a finger, some 370 transistors in place of about 60, which also raised each characterisation to 720 to 990 CPU seconds. The offset bench cost 200 to 330 CPU seconds a sample with the extracted front end, about two CPU hours for its 30 samples, against the plan's 30 minutes (`doc/notes/offset_bench_cost.md`). The deskew bench took one run of 690 to 830 CPU seconds a corner on the schematic slicers when it was built, and the ramp 238 CPU seconds in CI. The planted logic fault reran the logic bench, with its three characterisations, in 439 s after the rest had finished. CI runs thirteen characterisations in all, one in each of the four lane benches and three model benches, three in the logic bench and three for the planted fault. The two drift lanes are a make target whose results are recorded above, and the model's `drift` scenario stays in CI inside the logic bench. CI has not been timed on 2 cores, where the lanes alone would take well over two hours.
 
 ## Design notes
 

@@ -1,0 +1,28 @@
+# Benches
+
+Every bench here runs under `signoff`, which supplies the corner's models, temperature, supplies and cells, or under `tools/run_deck.py` for the block decks. Each ngspice run has one thread and its own folder. `signoff/purlin.toml` names the sign-off benches and the rows they serve.
+
+## Sign-off benches
+
+| bench | file | what it prints |
+|---|---|---|
+| `lane` | `lane.py` | PRBS7 errors and bits compared through the whole transistor lane at the codes the logic found on the model, the eye at the receiver pad, energy a bit and `vmid` settling |
+| `model` | `model_bench.py` | training time, the estimated error rate and the failed checks of the model's scenarios at the corner |
+| `logic` | `logic_bench.py` | failed checks of every scenario of the logic around the model, and the lanes flagged where calibration cannot succeed |
+| `reset` | `reset_test.py` | outputs still unknown after reset in Icarus |
+| `offset` | `offset.py` | each sample's input offset after trim, before trim and at the other end of temperature, with the code the logic's loop chose |
+| `deskew` | `deskew.sp`, `deskew_figures.py` | the deskew line's range and its largest and smallest step over every code, loaded as in the lane |
+| `deskew_ramp` | `deskew_ramp.py` | the shortest slicer-clock half period and the divider's miscounts while the code ramps one step a logic cycle |
+| `rl` | `rl.sp` | return loss at the transmitter pad in both driver states and at the receiver pad |
+| `preamp` | `preamp_ac.sp` | the preamp's gain, bandwidth and output common mode at code 64, loaded by both slicers |
+
+`characterise.py` measures the link model's parameters at the corner for the lane, model and logic benches. `model_run.py` runs the built model, `measure.py` holds the eye and bit-compare measurements, and `sources.py` writes the clock and data sources with their source resistance and edges. `offset_link.txt` is the hand-made link on which the offset bench runs the logic's loop.
+
+## Other configurations
+
+| file | what it runs | how |
+|---|---|---|
+| `drift.toml` | two lanes trained at one end of temperature and supply and simulated at the other | `make drift` |
+| `crossed.toml` | every block deck at four crossed corners, with `block_figures.py` turning the decks' text into figures | `make crossed` |
+
+`blocks/` holds the block decks, one a leaf, each with its own pass and fail lines. Run one with `python3 tools/run_deck.py benches/blocks/DECK.sp --corner tt`. `slicer_decision.sp` is the slicer's row of `signoff/frontend.toml`.
