@@ -6,7 +6,7 @@ The link model runs the Verilated logic of both dies, `purlin_tx` and `purlin_rx
 
 ```
 make -C model
-build/model/purlin_model --params FILE --scenario NAME [--far-params FILE] [--report FILE] [--trace FILE] [--bathtub FILE] [--seed N]
+build/model/purlin_model --params FILE --scenario NAME [--far-params FILE] [--report FILE] [--trace FILE] [--bathtub FILE] [--seed N] [--lane-offsets FILE]
 ```
 
 `make -C model` Verilates every `rtl/*.sv` once per die into `build/model/tx` and `build/model/rx`, and builds `build/model/purlin_model` and the equation test program `build/model/model_test`. It rebuilds when any RTL file or model source changes. A run takes 1 to 20 seconds.
@@ -20,8 +20,9 @@ build/model/purlin_model --params FILE --scenario NAME [--far-params FILE] [--re
 | `--trace FILE` | writes a CSV of time, lane, trim, deskew code and flags for lanes 0, 3, 5, 7 and 9 every 0.1 µs |
 | `--bathtub FILE` | writes lane 0's log10 error rate against sampling phase |
 | `--seed N` | seeds the lane stimuli, divider phases, noise and jitter (default 1) |
+| `--lane-offsets FILE` | one receiver's measured offsets for lane 0, needed by `offset` only: `vref_step_mv`, `preamp_gain`, then a line of code, even and odd slicer offset in mV for each of the 128 codes |
 
-An unknown scenario, a missing or garbled parameter file, or `drift` without `--far-params` stops the model with exit code 2. A scenario that runs to the end exits with 0 and counts its failed assertions in the `failures` figure, and each failed assertion prints a line starting `model: FAIL` with what it expected and what it saw.
+An unknown scenario, a missing or garbled parameter or offset file, `drift` without `--far-params`, or `offset` without `--lane-offsets` stops the model with exit code 2. A scenario that runs to the end exits with 0 and counts its failed assertions in the `failures` figure, and each failed assertion prints a line starting `model: FAIL` with what it expected and what it saw.
 
 `python3 model/plot.py --trace FILE --output trace.png` draws a training trace and `python3 model/plot.py --bathtub FILE --output bathtub.png` a bathtub. Each plot names the run that made it in its title.
 
@@ -41,6 +42,7 @@ Every scenario starts from the same stimuli. Physical lanes 1 to 17 get a skew o
 | `deadclock` | no forwarded clock | CLOCK_DEAD and FAILED within 20 µs, registers still readable |
 | `opposite` | transmitter rail +5% (pulse and vmid), receiver rail -5% (ladder) | link clean with vmid, and reports what the ladder threshold leaves |
 | `drift` | lane 5 stuck and lane 9 beyond trim, so both spares carry data; every parameter walks linearly to `--far-params` over 400 µs in service, then holds 10 µs | zero errors with tracking on |
+| `offset` | lane 0 decides from the measured offsets of `--lane-offsets`, with the ladder step and preamp gain given there | lane 0 ends with both slicers within 1 mV of the window when some code puts them inside it, and is flagged otherwise; prints `offset_code`, `offset_flagged`, `offset_even_mv` and `offset_odd_mv` |
 
 The model's eye centre for `skew` is the middle of the lowest complete run of codes, scanned every 0.1 code, at which both slicers see an open eye without noise at the thresholds that the deskew training used. Those are the trimmed thresholds moved by the logic's SWEEP register, which the model reads back, except on a lane flagged by the offset loop, which keeps its code. That is the run the logic's rule should find.
 
