@@ -51,7 +51,7 @@ The figures below come from one `.ci/run` on a clean clone of commit 05d2d8d wit
 | input offset after trim, worst of 10 samples (`offset_trimmed`) | at most 12 mV | 5.11 mV | 5.62 mV | 5.31 mV | front end extracted, bench `offset` |
 | stretch: offset before trim, worst of 10 (`offset_untrimmed`) | at most 50 mV | 9.20 mV | 10.02 mV | 8.80 mV | front end extracted, bench `offset` |
 | stretch: trimmed offset at the other end of temperature, worst of 10 (`offset_drift`) | at most 12 mV | 5.22 mV | 9.19 mV | 6.20 mV | front end extracted, bench `offset` |
-| return loss at both pads up to 1 GHz, worse driver state at the transmitter (`return_loss_tx`, `return_loss_rx`) | at least 10 dB | 29.5, 24.6 dB | 21.3, 22.0 dB | 20.3, 20.6 dB | schematic, bench `rl` |
+| return loss at both pads up to 1 GHz, worse driver state at the transmitter (`return_loss_tx`, `return_loss_rx`) | at least 10 dB | 29.5, 24.6 dB | 21.3, 22.0 dB | 20.3, 20.6 dB | preamp extracted as the receiver pad's load, bench `rl` |
 | deskew range, largest and smallest step (`deskew_range`, `deskew_step`, `deskew_monotonic`) | at least 500 ps, at most 25 ps, at least 0 ps | 1583, 14.4, 8.8 ps | 2581, 22.5, 14.3 ps | 954, 9.6, 2.0 ps | slicers extracted, bench `deskew` |
 | routing, slack and derate of the logic (`logic_routing`, `logic_setup`, `logic_hold`, `logic_derate`) | as locked | not built | | | flow script not built |
 
