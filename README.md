@@ -214,7 +214,7 @@ With `--drift`, the bench characterises the blocks also at the other corner of `
 
 A sample whose offset lies beyond the trim range comes out flagged with its figures, and its `after_mv` then fails the row. The link model used by this bench is `benches/offset_link.txt`, a hand-made link at tt values. Only lane 0's calibration is read from it, and lane 0 decides from the measured tables.
 
-`benches/deskew.sp` (bench `deskew`) loads the deskew line with the lane's two slicers, both deserialisers and the divider, raises the code by one every 3 ns in one run, and takes each code's delay from clock edges that passed every load after it settled (`doc/notes/deskew_signoff_one_run.md`). `benches/deskew_ramp.py` (bench `deskew_ramp`) ramps the code one step a logic cycle under the running forwarded clock and prints the shortest half period of the slicer clocks and the lclk periods that do not hold four sclk periods. CI ramps codes 111 to 127 at ss, and `make ramp` ramps 0 to 127.
+`benches/deskew.sp` (bench `deskew`) loads the deskew line with the lane's two slicers, both deserialisers and the divider, raises the code by one every 3 ns in one run, and takes each code's delay from clock edges that passed every load after it settled (`doc/notes/deskew_signoff_one_run.md`). `benches/deskew_ramp.py` (bench `deskew_ramp`) ramps the code one step a logic cycle under the running forwarded clock and prints the shortest half period of the slicer clocks and the lclk periods that do not hold four sclk periods. CI ramps codes 111 to 127 at ss, and `make ramp` ramps 0 to 127. `make ramp` last ran to the end on the schematic slicers of commit c5394a9, where the shortest half period was 475 ps and the divider held four sclk periods in each of 254 lclk periods, for 2002 CPU seconds. A rerun with the extracted slicers was started after the CI run of 05d2d8d and stopped unfinished to leave the cores to CI.
 
 `benches/rl.sp` (bench `rl`) gives the return loss against 50 ohm from 10 MHz to 1 GHz at the transmitter pad with the driver held high and held low, and at the receiver pad in mission mode, each with its ESD diodes and pad metal.
 
