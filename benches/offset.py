@@ -19,7 +19,6 @@ CODES = 128
 START_CODE = 64
 TRIM_BITS = 7
 LINK = ROOT / "benches" / "offset_link.txt"
-CELLS = ["rx_input", "preamp", "slicer", "vref_ladder"]
 
 # DC sweep of the preamp
 SWEEP_FULL = 0.09
