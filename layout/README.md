@@ -53,7 +53,7 @@ The layout forced six small changes in the schematics, which `doc/notes/frontend
 
 ## Results
 
-The figures below come from `python3 layout/frontend.py` followed by `signoff run signoff/frontend.toml`. Every check passed but two spec rows, which the last column names as pending. With those two rows in `signoff/pending` the same run ends SIGNOFF OPEN. All simulated figures are from the extracted netlists, the preamp loaded by both extracted slicers.
+The figures below come from `python3 layout/frontend.py` followed by `signoff run signoff/frontend.toml` in the `.ci/run` of commit 05d2d8d, which gave the same figures as the run made while drawing. Every check passed but two spec rows, which the last column names as pending. With those two rows in `signoff/pending` the same run ends SIGNOFF OPEN. All simulated figures are from the extracted netlists, the preamp loaded by both extracted slicers.
 
 | check or row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
