@@ -4,9 +4,13 @@
 import argparse
 import concurrent.futures
 import csv
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -31,6 +35,7 @@ TOP_LEVELS = ["wires", "serialiser", "lane_tx", "lane_rx", "clock_rx"]
 CELLS = ["ser_flop", "ser_mux2", "mux2_hr", "sst_driver", "pad_esd", "term50", "vref_ladder", "vmid_filter",
          "rx_input", "preamp", "slicer", "clk_rx", "div4", "deskew_line", "deser4"]
 BIT_ORDER = ROOT / "tables" / "bit_order.csv"
+SOURCE_FOLDERS = ["benches", "spice", "channel", "tables", "tools"]
 
 # Pulse response
 # Fourteen cursors fitted over bits 4 to 31 give 1.75 equations an unknown, and the pad run stops one UI
@@ -1086,7 +1091,80 @@ def preamp_small_signal(settings, folder, common):
 
 # Whole characterisation
 
-def characterise(header: Path, netlist: Path, folder: Path, settings: dict, jobs: int = 1) -> Path:
+def shared_store(folder):
+    """Return the store that benches of one signoff run share, or None outside such a run.
+
+    signoff gives each bench the folder OUT/spec/BENCH/CORNER and empties OUT before a run, so a store
+    in OUT lives exactly as long as the run's own results.
+    """
+    folder = Path(folder).resolve()
+    if len(folder.parents) < 3 or folder.parents[1].name != "spec":
+        return None
+    return folder.parents[2] / "characterised"
+
+
+def inputs_key(header: Path, netlist: Path, settings: dict) -> str:
+    """Return a digest of everything a characterisation reads."""
+    digest = hashlib.sha256()
+    digest.update(Path(header).read_bytes())
+
+    # Drop comment lines, such as the title naming the bench that asked for the netlist
+    lines = Path(netlist).read_text().splitlines()
+    digest.update("\n".join(line for line in lines if not line.lstrip().startswith("*")).encode())
+    digest.update(json.dumps({name: str(value) for name, value in sorted(settings.items())}).encode())
+    for part in SOURCE_FOLDERS:
+        for path in sorted((ROOT / part).rglob("*")):
+            if path.is_file() and "__pycache__" not in path.parts:
+                digest.update(str(path.relative_to(ROOT)).encode())
+                digest.update(path.read_bytes())
+    try:
+        version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    except OSError as error:
+        raise CharacteriseError(f"cannot run ngspice ({error})") from None
+    digest.update(version.encode())
+    return digest.hexdigest()
+
+
+def characterise(header: Path, netlist: Path, folder: Path, settings: dict, jobs: int = 1, store=None) -> Path:
+    """Write params.txt in folder, measured here or taken from a run with the same inputs in store.
+
+    Benches that characterise the same netlist at the same conditions in one signoff run wait for
+    each other through a lock and share the first one's result, instead of each paying for it.
+    """
+    if store is None:
+        return measure_corner(header, netlist, folder, settings, jobs)
+    check_inputs(header, netlist)
+    store = Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    key = inputs_key(header, netlist, settings)
+    entry = store / key
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        stored = entry / "params.txt"
+        folder = Path(folder).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        if entry.exists():
+            if not stored.is_file():
+                raise CharacteriseError(f"the stored characterisation {entry} holds no params.txt")
+            read_params(stored)
+            origin = (entry / "origin.txt").read_text().strip() if (entry / "origin.txt").is_file() else "?"
+            shutil.copyfile(stored, folder / "params.txt")
+            say(f"took the characterisation at {settings['corner']} made in {origin}, whose netlist, header, "
+                "conditions and bench sources are the same")
+            return folder / "params.txt"
+        path = measure_corner(header, netlist, folder, settings, jobs)
+
+        # Publish the result whole, so that no reader sees half of it
+        partial = store / f"{key}.partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir()
+        shutil.copyfile(path, partial / "params.txt")
+        (partial / "origin.txt").write_text(f"{folder}\n")
+        os.replace(partial, entry)
+        return path
+
+
+def measure_corner(header: Path, netlist: Path, folder: Path, settings: dict, jobs: int = 1) -> Path:
     """Measure every parameter of the link model at one corner and write params.txt in folder."""
     netlist, folder = Path(netlist).resolve(), Path(folder).resolve()
     original = check_inputs(header, netlist)

@@ -27,12 +27,12 @@ UI = 500e-12
 CLOCK_PERIOD = 1e-9
 TRIM_BITS = 7
 RESET_END = 6e-9
-LANE_BITS = 190
+LANE_BITS = 170
 SETTLE = 20e-9
 STEP = 10e-12
 VMID_WINDOW = 4e-9
 PRBS_PERIOD = 127
-CHARACTERISE_JOBS = 2
+CHARACTERISE_JOBS = 3
 BIT_ORDER = ROOT / "tables" / "bit_order.csv"
 DRIFT = ROOT / "benches" / "drift.toml"
 TOP_LEVELS = ["wires", "serialiser", "lane_tx", "lane_rx", "clock_rx"]
@@ -203,7 +203,8 @@ def characterise_ends(settings, drift):
         folder = settings["folder"] / f"characterise_{name}"
         print(f"lane: characterising the blocks at {ends[name]['corner']}", flush=True)
         return name, characterise.characterise(settings["header"], settings["netlist"], folder, ends[name],
-                                               jobs=CHARACTERISE_JOBS)
+                                               jobs=CHARACTERISE_JOBS,
+                                               store=characterise.shared_store(settings["folder"]))
 
     with ThreadPoolExecutor(max_workers=len(ends)) as pool:
         return dict(pool.map(one, ends))

@@ -41,7 +41,8 @@ def characterise_all(settings, ends, label="model"):
         folder = settings["folder"] / f"characterise_{end['corner']}"
         print(f"{label}: characterising the blocks at {end['corner']}", flush=True)
         return characterise.characterise(settings["header"], settings["netlist"], folder, end,
-                                         jobs=lane.CHARACTERISE_JOBS)
+                                         jobs=lane.CHARACTERISE_JOBS,
+                                         store=characterise.shared_store(settings["folder"]))
 
     with ThreadPoolExecutor(max_workers=len(ends)) as pool:
         return list(pool.map(one, ends))

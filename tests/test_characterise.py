@@ -494,3 +494,74 @@ def test_clock_path_offset_folds_into_half_a_period(real, table, expected):
 def test_clock_path_offset_refuses_an_implausible_difference():
     with pytest.raises(characterise.CharacteriseError):
         characterise.clock_path_offset(1000, 1609)
+
+
+# Store shared by the benches of one run
+
+def counting_measure(monkeypatch, calls):
+    """Replace the ngspice measurement by one that writes known parameters and counts its calls."""
+    def measure_corner(header, netlist, folder, settings, jobs=1):
+        calls.append(settings["corner"])
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        params = dict(full_params(), corner=settings["corner"], vmid_mv=100.0 + len(calls))
+        return characterise.write_params(folder / "params.txt", params)
+    monkeypatch.setattr(characterise, "measure_corner", measure_corner)
+
+
+def store_inputs(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    return header, netlist(tmp_path), tmp_path / "out" / "characterised"
+
+
+def test_shared_store_lives_in_the_run_folder(tmp_path):
+    run = tmp_path / "out"
+    assert characterise.shared_store(run / "spec" / "lane" / "tt") == (run / "characterised").resolve()
+    assert characterise.shared_store(tmp_path / "somewhere" / "else") is None
+
+
+def test_store_shares_one_measurement(monkeypatch, tmp_path):
+    calls = []
+    counting_measure(monkeypatch, calls)
+    header, cells, store = store_inputs(tmp_path)
+    first = characterise.characterise(header, cells, tmp_path / "lane", SETTINGS, store=store)
+    second = characterise.characterise(header, cells, tmp_path / "model", SETTINGS, store=store)
+    assert calls == ["tt"]
+    assert second != first
+    assert characterise.read_params(second)["vmid_mv"] == characterise.read_params(first)["vmid_mv"] == 101.0
+
+
+def test_store_measures_again_for_other_inputs(monkeypatch, tmp_path):
+    calls = []
+    counting_measure(monkeypatch, calls)
+    header, cells, store = store_inputs(tmp_path)
+    characterise.characterise(header, cells, tmp_path / "a", SETTINGS, store=store)
+    characterise.characterise(header, cells, tmp_path / "b", dict(SETTINGS, temp=125), store=store)
+    cells.write_text(cells.read_text() + "* a comment changes nothing\n")
+    characterise.characterise(header, cells, tmp_path / "c", SETTINGS, store=store)
+    cells.write_text(cells.read_text() + ".subckt extra a b\n.ends extra\n")
+    characterise.characterise(header, cells, tmp_path / "d", SETTINGS, store=store)
+    header.write_text(HEADER.replace(".temp 27", ".temp 28"))
+    characterise.characterise(header, cells, tmp_path / "e", SETTINGS, store=store)
+    assert calls == ["tt", "tt", "tt", "tt"]
+
+
+def test_store_without_params_fails(monkeypatch, tmp_path):
+    calls = []
+    counting_measure(monkeypatch, calls)
+    header, cells, store = store_inputs(tmp_path)
+    characterise.characterise(header, cells, tmp_path / "a", SETTINGS, store=store)
+    (next(path for path in store.iterdir() if path.is_dir()) / "params.txt").unlink()
+    with pytest.raises(CharacteriseError, match="holds no params.txt"):
+        characterise.characterise(header, cells, tmp_path / "b", SETTINGS, store=store)
+
+
+def test_store_refuses_garbled_params(monkeypatch, tmp_path):
+    calls = []
+    counting_measure(monkeypatch, calls)
+    header, cells, store = store_inputs(tmp_path)
+    characterise.characterise(header, cells, tmp_path / "a", SETTINGS, store=store)
+    (next(path for path in store.iterdir() if path.is_dir()) / "params.txt").write_text("vmid_mv = lots\n")
+    with pytest.raises(CharacteriseError):
+        characterise.characterise(header, cells, tmp_path / "b", SETTINGS, store=store)

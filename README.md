@@ -55,7 +55,7 @@ The figures below come from one `.ci/run` on a clean clone of commit 05d2d8d wit
 | deskew range, largest and smallest step (`deskew_range`, `deskew_step`, `deskew_monotonic`) | at least 500 ps, at most 25 ps, at least 0 ps | 1583, 14.4, 8.8 ps | 2581, 22.5, 14.3 ps | 954, 9.6, 2.0 ps | slicers extracted, bench `deskew` |
 | routing, slack and derate of the logic (`logic_routing`, `logic_setup`, `logic_hold`, `logic_derate`) | as locked | not built | | | flow script not built |
 
-The error-rate estimate is the worst lane in use over its statistical eye. It rests on the noise and jitter stated in the row, which are assumptions, and on 190 simulated bits a corner on transistors, which prove no low error rate. The model leaves out the preamp's bandwidth beyond its measured sampling delay, so its eye at the slicer is wider than the transistors' would be.
+The error-rate estimate is the worst lane in use over its statistical eye. It rests on the noise and jitter stated in the row, which are assumptions, and on 170 simulated bits a corner on transistors, which prove no low error rate. The model leaves out the preamp's bandwidth beyond its measured sampling delay, so its eye at the slicer is wider than the transistors' would be.
 
 In the 30 offset samples the loop chose code 60 to 64, no sample was flagged, and the whole front end lay within 1.5 mV of the tables' prediction at the chosen code. The logic bench ran ten scenarios in CI with no failed check, and the planted logic fault turned it to failing. The deskew training runs with each lane's threshold moved by 24 trim codes, because at ss the model's fail band between eyes is narrower than one deskew code and half the lanes never saw it at the centre threshold (`doc/notes/deskew_sweep_sub_code_band.md`). With the moved threshold, the `skew` scenario passes at tt, ss and ff.
 
@@ -178,7 +178,7 @@ The training trace and the bathtub below come from `make plots` at commit 78981c
 
 1. `benches/characterise.py` measures the model's parameters from short block simulations at the corner, each ngspice run with one thread in its own folder, two at a time.
 2. The link model runs the `normal` scenario with the Verilated logic and reports physical lane 0's trim and deskew codes, its eye at the receiver pad and its sampling margin.
-3. The lane run carries 190 bits of PRBS7 through the whole transistor lane at those codes, in mission mode, with `vmid` started at the characterised clock pad mean by `.ic`.
+3. The lane run carries 170 bits of PRBS7 through the whole transistor lane at those codes, in mission mode, with `vmid` started at the characterised clock pad mean by `.ic`.
 
 Clocks and data come from sources with 100 ohm of source resistance and 40 ps edges, and the three transmit clocks rise together. The serialiser inputs take each chunk of bits in the order of `tables/bit_order.csv`, and the two deserialisers' words are decoded in that order too, never by trying both.
 
