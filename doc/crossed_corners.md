@@ -127,6 +127,20 @@ Each miss below names its cause. None has a small mend in the leaf that is clear
 
 Every other block holds its budget at all four crossings. The closest are the driver's delay skew, -9.3 ps against ±10 ps at ff_hot_low, and the termination, 43.0 ohm at ss_low_rc and 57.0 ohm at ff_high_rc against 42.5 to 57.5 ohm.
 
+## The drawn front end at ss_cold
+
+The figures above come from the schematic. The extracted preamp and slicers of `layout/frontend.py` were also run at ss_cold, through a scratch copy of `signoff/frontend.toml` with only that corner, at commit d3e297c.
+
+| figure | extracted at ss_cold | schematic at ss_cold |
+|---|---|---|
+| preamp gain | 7.45 | 7.44 |
+| preamp bandwidth | 0.85 GHz | 1.32 GHz |
+| preamp output common mode | 0.367 V | 0.367 V |
+| slicer, slowest of four 5 mV decisions at 0.35 V | 547 ps | 337 ps |
+| slicer, wrong decisions | 0 | 0 |
+
+The extracted slicer still decided every 5 mV input right, but its slowest decision comes 47 ps after the end of its 500 ps evaluation phase, so a small input at this corner has no time to spare. The whole lane at ss_cold with the front end extracted carried PRBS7 with 0 errors in 140 compared bits, with an eye of 163.2 mV and 0.96 UI at the receiver pad, at trim code 64 and deskew code 15. That run was `signoff sim` of the lane bench on a scratch copy of `signoff/review.toml` with the layout keys of both cells, at commit d3e297c. `signoff/review.toml` now names both layouts, so its lane simulates the extracted front end in CI.
+
 ## Runs
 
 All figures come from the schematic, with the leaves of commit 7802325, through `signoff sim benches/crossed.toml BENCH --corner X`, one bench at a time and two at once, on 2026-12-20.
