@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -24,6 +25,8 @@ LINK = ROOT / "benches" / "offset_link.txt"
 SWEEP_FULL = 0.09
 SWEEP_STEP = 3e-3
 PAIR_REACH = 3e-3
+# Skip the direct Newton attempt in the codes sweep when this share of the end sweeps' points needed gmin stepping
+FALLBACK_SHARE = 0.15
 
 # Bisections
 SLICER_RANGE = 0.06
@@ -41,8 +44,8 @@ EVEN_RISE = 0.3e-9
 ODD_RISE = 0.8e-9
 EVEN_READ = 0.75e-9
 ODD_READ = 1.25e-9
-TRAN_STOP = 1.3e-9
 READS = {"qe": EVEN_READ, "qo": ODD_READ}
+READ_MARGIN = 50e-12
 
 # Allow this much between the tables' prediction and the whole front end at the chosen code
 AGREEMENT_LIMIT = 2e-3
@@ -117,16 +120,19 @@ def tap_sources():
             "r_hi tap_hi vref_hi 10", "r_lo tap_lo vref_lo 10"]
 
 
-def sweep_deck(header, netlist, settings, sweeps):
-    """Return a deck that DC-sweeps vdiff at each code and writes the preamp's output difference and mean."""
+def sweep_deck(header, netlist, settings, sweeps, direct=True):
+    """Return a deck that DC-sweeps vdiff at each code and writes the preamp's output difference and mean.
+
+    ngspice solves every point of a DC sweep from scratch in HSPICE mode. At 27 C and below the direct
+    Newton attempt fails at many points before gmin stepping finds them, so direct=False skips it."""
     vdd = settings["vdd"]
     lines = preamble(f"Purlin preamp offset sweep at {settings['corner']}", header, netlist)
     lines += tap_sources() + trim_sources(START_CODE, vdd)
     # Drive the preamp from the taps through the pass gates' resistance, since the pass gates carry no DC
     lines += ["r_input_p vref_hi inp 150", "r_input_n vref_lo inn 150"]
     lines += instances()
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "op",
-              "let vref_level = v(vref)", "let tap_step = v(ladder_hi) - v(vref)",
+    lines += [".option klu" + ("" if direct else " noopiter"), ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=10", "op", "let vref_level = v(vref)", "let tap_step = v(ladder_hi) - v(vref)",
               'echo "vref_level = $&vref_level"', 'echo "tap_step = $&tap_step"',
               "alter v_common dc = $&vref_level", "destroy all"]
     for code, (low, high) in sweeps.items():
@@ -162,7 +168,9 @@ def bisection_lines(label, searches, steps, vdd):
     for output, (source, _, _) in searches.items():
         lines += [f"  let middle_{output} = (low_{output} + high_{output})/2",
                   f"  alter {source} dc = $&middle_{output}"]
-    lines += [f"  tran 5p {TRAN_STOP:.3g}"]
+    # Stop each transient just after its last read, which leaves the time steps before it unchanged
+    stop = max(READS[output] for output in searches) + READ_MARGIN
+    lines += [f"  tran 5p {stop:.3g}"]
     for output in searches:
         lines += [f"  meas tran read_{output} find v({output}) at={READS[output]:.4g}",
                   f"  if read_{output} gt {vdd / 2:.6g}",
@@ -270,8 +278,8 @@ def null_and_slope(inputs, difference, mean):
     return null, float(gain), level
 
 
-def sweep(folder, header, netlist, settings, name, sweeps):
-    result = characterise.simulate(folder, name, sweep_deck(header, netlist, settings, sweeps))
+def sweep(folder, header, netlist, settings, name, sweeps, direct=True):
+    result = characterise.simulate(folder, name, sweep_deck(header, netlist, settings, sweeps, direct))
     found, failed = {}, {}
     for code in sweeps:
         try:
@@ -290,15 +298,25 @@ def preamp_table(folder, header, netlist, settings):
     if failed:
         raise OffsetError(f"the preamp's end codes have no null within +-{SWEEP_FULL * 1e3:.0f} mV: {failed}")
     taps = {name: echoed(result.log, name) for name in ("vref_level", "tap_step")}
+    points = sum(len(read_table(result.folder / f"sweep{code:03d}.txt", 3)[0]) for code in (0, CODES - 1))
+    direct = fallbacks(result.log) < FALLBACK_SHARE * points
+    say(f"{fallbacks(result.log)} of the end sweeps' {points} points needed gmin stepping, so the codes sweep "
+        f"{'tries' if direct else 'skips'} the direct Newton attempt")
     table, failed, _ = sweep(folder, header, netlist, settings, "sweep_codes",
-                             sweep_windows((ends[0][0], ends[CODES - 1][0])))
+                             sweep_windows((ends[0][0], ends[CODES - 1][0])), direct)
     if failed:
         say(f"sweeping codes {sorted(failed)} again over the whole range")
-        again, failed, _ = sweep(folder, header, netlist, settings, "sweep_again", {code: full for code in failed})
+        again, failed, _ = sweep(folder, header, netlist, settings, "sweep_again", {code: full for code in failed},
+                                 direct)
         if failed:
             raise OffsetError(f"the preamp has no null within +-{SWEEP_FULL * 1e3:.0f} mV at codes {sorted(failed)}")
         table.update(again)
     return [table[code] for code in range(CODES)], taps
+
+
+def fallbacks(log):
+    """Return how many operating points of a run fell back to gmin stepping."""
+    return len(re.findall(r"^Note: Starting (?:dynamic |true )?gmin stepping", log, re.M))
 
 
 def flips(log, label, outputs=("qe", "qo")):

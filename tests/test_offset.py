@@ -144,6 +144,36 @@ def test_bisection_flags_a_flip_outside_its_range(tmp_path):
     assert found["qe"][0] > 0.0099 and found["qo"][0] < -0.0099
 
 
+def test_bisection_of_the_even_slicer_alone_stops_before_the_odd_read(tmp_path):
+    print("offset: the even comparator alone, flipping at -2.2 mV, in runs that end after its read")
+    lines = offset.bisection_lines("case", {"qe": ("v_even_in", -0.01, 0.01)}, 10, 1.8)
+    stops = [float(line.split()[2]) for line in lines if line.strip().startswith("tran ")]
+    assert stops and all(offset.EVEN_READ < stop < offset.ODD_READ for stop in stops)
+    both = offset.bisection_lines("case", {"qe": ("v_even_in", -0.01, 0.01), "qo": ("v_odd_in", -0.01, 0.01)}, 10, 1.8)
+    assert all(float(line.split()[2]) > offset.ODD_READ for line in both if line.strip().startswith("tran "))
+    log = bisection_case(tmp_path, -0.0022, 0.0, {"qe": ("v_even_in", -0.01, 0.01)}, 10)
+    found = offset.flips(log, "case", ("qe",))
+    assert found["qe"][0] == pytest.approx(-0.0022, abs=0.02e-3)
+    assert not found["qe"][1]
+
+
+def test_fallbacks_counts_each_gmin_stepping():
+    log = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+           "Note: Starting true gmin stepping\nNote: Starting dynamic gmin stepping\nNo. of Data Rows : 2\n")
+    assert offset.fallbacks(log) == 3
+    assert offset.fallbacks("No. of Data Rows : 2\n") == 0
+
+
+def test_sweep_deck_skips_the_direct_attempt_only_when_asked():
+    settings = {"corner": "tt", "vdd": 1.8}
+    sweeps = {0: (-0.09, 0.09), 127: (-0.09, 0.09)}
+    direct = offset.sweep_deck("header.spice", "cells.spice", settings, sweeps)
+    skipped = offset.sweep_deck("header.spice", "cells.spice", settings, sweeps, direct=False)
+    assert ".option klu\n" in direct and "noopiter" not in direct
+    assert ".option klu noopiter\n" in skipped
+    assert direct.count("\ndc v_diff") == skipped.count("\ndc v_diff") == 2
+
+
 def test_flips_refuses_a_log_without_the_figure():
     with pytest.raises(CharacteriseError):
         offset.flips("case_qe = 0.001\ncase_qe_outside = 0\n", "case")
