@@ -58,6 +58,7 @@ CAPTURE_OFFSET = 3.5e-9
 # from about 4.6 ns and the divider's first lclk rise after reset comes near 7.9 ns, which sets the stop.
 CLOCK_MEAN_STOP = 14e-9
 CLOCK_MEAN_WINDOW = 8e-9
+CLOCK_MEAN_RUNS = ["clock_mean", "clock_mean_again"]
 CLOCK_PATH_STOP = 8.5e-9
 CLOCK_SETTLE = 2.5e-9
 CLOCK_OFFSET_LIMIT = 200
@@ -529,22 +530,31 @@ def clock_tx_lines():
 
 
 def clock_mean(settings, folder):
-    """Return the clock pad's mean over whole periods, the settled vmid."""
+    """Return the clock pad's mean over whole periods, the settled vmid.
+
+    The filter's first resistor is small enough that a filter started away from the mean pulls the pad
+    with it, so a second run starts the filter at the first run's mean.
+    """
     vdd = settings["vdd"]
-    guess = settings["vddq_tx"] / 4
-    lines = preamble(f"Purlin clock pad mean at {settings['corner']}", settings)
-    lines += clock_tx_lines() + [clock_source("ck1g_clock", PERIOD, vdd).rstrip(),
-                                 "v_rxclk_vdd rxclk_vdd 0 {vdd}",
-                                 "xesd rx_clock_pad rxclk_vdd 0 pad_esd", "xterm rx_clock_pad 0 term50",
-                                 "xfilter rx_clock_pad vmid 0 vmid_filter", "cpad rx_clock_pad 0 {c_pad_metal}",
-                                 f".ic v(vmid)={guess:.6g} v(xfilter.middle)={guess:.6g}"]
-    lines += transient(CLOCK_MEAN_STOP, ["v(rx_clock_pad)"])
-    result = simulate(folder, "clock_mean", "\n".join(lines) + "\n")
-    wave = measure.read_wrdata(result.folder / "out.txt", ["v(rx_clock_pad)"])
-    vmid = window_mean(wave["time"], wave["v(rx_clock_pad)"], CLOCK_MEAN_STOP - CLOCK_MEAN_WINDOW, CLOCK_MEAN_STOP)
-    say(f"vmid {vmid * 1e3:.2f} mV")
-    check(vmid / settings["vddq_tx"], 0.15, 0.35, "vmid against vddq_tx")
-    return vmid, result.seconds
+    start = settings["vddq_tx"] / 4
+    seconds = 0.0
+    for name in CLOCK_MEAN_RUNS:
+        lines = preamble(f"Purlin clock pad mean at {settings['corner']}", settings)
+        lines += clock_tx_lines() + [clock_source("ck1g_clock", PERIOD, vdd).rstrip(),
+                                     "v_rxclk_vdd rxclk_vdd 0 {vdd}",
+                                     "xesd rx_clock_pad rxclk_vdd 0 pad_esd", "xterm rx_clock_pad 0 term50",
+                                     "xfilter rx_clock_pad vmid 0 vmid_filter", "cpad rx_clock_pad 0 {c_pad_metal}",
+                                     f".ic v(vmid)={start:.6g} v(xfilter.middle)={start:.6g}"]
+        lines += transient(CLOCK_MEAN_STOP, ["v(rx_clock_pad)"])
+        result = simulate(folder, name, "\n".join(lines) + "\n")
+        seconds += result.seconds
+        wave = measure.read_wrdata(result.folder / "out.txt", ["v(rx_clock_pad)"])
+        vmid = window_mean(wave["time"], wave["v(rx_clock_pad)"], CLOCK_MEAN_STOP - CLOCK_MEAN_WINDOW,
+                           CLOCK_MEAN_STOP)
+        say(f"vmid {vmid * 1e3:.2f} mV with the filter started at {start * 1e3:.2f} mV")
+        check(vmid / settings["vddq_tx"], 0.15, 0.35, "vmid against vddq_tx")
+        start = vmid
+    return vmid, seconds
 
 
 def window_mean(time, voltage, start, stop):

@@ -74,7 +74,7 @@ The project adds rows of its own from the plan's preamp budget and from the revi
 
 The preamp misses its bandwidth. The schematic reaches 1.59 GHz at tt but only 1.13 GHz at ss, and three recorded attempts to raise it, in `doc/notes/preamp_bandwidth_sink_conductance.md`, did not reach gain 5 and 1.4 GHz together. The drawn output wiring then lowers it to 1.03 GHz at tt and 0.74 GHz at ss (`doc/notes/preamp_layout_output_capacitance.md`). The lane still carries PRBS7 without error at every corner with the extracted front end. The row stays in `signoff/pending` with these figures. The ss_cold column comes from `signoff/review.toml`, whose cells stay schematic.
 
-`vmid` follows the data as well as the clock pad, because the preamp's input pair couples each lane's bits onto it. The lane therefore compares `vmid` over the same PRBS7 bits one pattern period apart, and prints the ripple that follows the pattern, 5.0 to 6.6 mV peak to peak with one lane and the front end extracted, as `vmid_ripple_mv`. At ss the settling misses its 1 mV with 1.44 mV, because the deck starts with the data pad still. With 18 lanes the coupling would be far larger, and that finding is open (`doc/notes/vmid_data_kickback.md`, design review row L1).
+`vmid` follows the data as well as the clock pad, because the preamp's input pair couples each lane's bits onto it. The lane therefore compares `vmid` over the same PRBS7 bits one pattern period apart, and prints the ripple that follows the pattern, 5.0 to 6.6 mV peak to peak with one lane and the front end extracted, as `vmid_ripple_mv`. At ss the settling misses its 1 mV with 1.44 mV, because the deck starts with the data pad still. With 18 lanes sending the same bits, the first filter's 4 pF let a lane's threshold move by 42 to 48 mV at its slicer instants. The filter now holds 92 pF, and the 18-lane block deck `benches/blocks/vmid_kickback.sp` gives 4.35 to 4.87 mV on the schematic (`doc/notes/vmid_lane_kickback.md`, design review row L1). No `signoff` row runs that deck yet.
 
 ### Drift lanes
 
@@ -105,7 +105,8 @@ These figures come from the block decks in `benches/blocks/`, run with `python3 
 | preamp | supply current | 2.76 mA | 1.79 mA | 4.31 mA | `preamp_ac.sp` |
 | rx_input | worst on-resistance at 0.13 V, budget 300 ohm | 141 ohm | 218 ohm | 97 ohm | `rx_input.sp` |
 | vref_ladder | vref and tap spacing | 125.0 mV, 3.00 mV | 131.3 mV, 3.17 mV | 118.8 mV, 2.82 mV | `vref_ladder.sp` |
-| vmid_filter | ripple, and settling to 1 mV | 0.013 mV, 360 ns | 0.014 mV, 467 ns | 0.022 mV, 276 ns | `vmid_filter.sp` |
+| vmid_filter | ripple, and settling to 1 mV | 0.068 mV, 355 ns | 0.046 mV, 469 ns | 0.120 mV, 267 ns | `vmid_filter.sp` |
+| vmid_filter | one lane's threshold at its slicer instants with 18 lanes sending the same PRBS7, aim 5 mV | 4.35 mV | 4.87 mV | 4.36 mV | `vmid_kickback.sp` |
 | slicer | time to resolve 5 mV at 0.35 V common mode, budget 200 ps | 194 ps | 234 ps, missed | 148 ps | `slicer_resolve.sp` |
 | slicer | offset sigma over ten samples, budget 6 mV | 4.3 mV | 4.5 mV | 4.2 mV | `slicer_offset.sp` |
 | clk_rx | duty cycle and delay | 50.4%, 193 ps | 50.7%, 250 ps | 49.9%, 135 ps | `clk_rx.sp` |

@@ -15,7 +15,7 @@ Every block takes its supplies as its last ports. `vdd` is the 1.8 V core rail o
 | pad_esd | pad vdd vss | kit ESD diodes of one pad |
 | term50 | pad vss | 50 ohm kit poly resistor from the receiver pad to ground |
 | vref_ladder | vref vref_hi vref_lo vddq vss | res_high_po ladder, vref is vddq/4, taps at vref plus and minus 3 mV |
-| vmid_filter | pad vmid vss | poly resistor and MIM capacitor that take the clock pad's mean |
+| vmid_filter | pad vmid vss | two sections of poly resistor and MIM capacitor, 92 pF in all, that take the clock pad's mean and hold the lanes' kickback |
 | rx_input | pad vmid vref vref_hi vref_lo cal swap refsel inp inn vdd vss | NMOS pass gates that pick the preamp inputs |
 | preamp | inp inn trim6 trim5 trim4 trim3 trim2 trim1 trim0 outp outn vdd vss | trimmed PMOS-input preamplifier, outp rises when inp rises |
 | slicer | inp inn clk q qb vdd vss | StrongARM comparator with PMOS inputs and SR latch, decides on the rising edge of clk, q high when inp is above inn |
