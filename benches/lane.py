@@ -32,7 +32,7 @@ SETTLE = 20e-9
 STEP = 10e-12
 VMID_WINDOW = 4e-9
 PRBS_PERIOD = 127
-CHARACTERISE_JOBS = 3
+CHARACTERISE_JOBS = 2
 BIT_ORDER = ROOT / "tables" / "bit_order.csv"
 DRIFT = ROOT / "benches" / "drift.toml"
 TOP_LEVELS = ["wires", "serialiser", "lane_tx", "lane_rx", "clock_rx"]
@@ -157,6 +157,7 @@ def deck(settings, bits, codes, vmid, stop, vectors, output, serialiser=tuple(ra
 
     # Start both sections of the vmid filter settled, because the first one is the slower to recover
     lines += [f".ic v(vmid)={vmid:.6g} v(xclock_rx.xfilter.middle)={vmid:.6g}",
+              f".save {' '.join(vectors)}",
               ".option method=gear",
               ".control",
               "set wr_singlescale",

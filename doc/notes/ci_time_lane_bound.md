@@ -14,7 +14,7 @@ Thirteen characterisations ran in that CI, each of 720 to 990 CPU seconds. The l
 |---|---|
 | Each characterisation is kept in a store in the run's own output folder, keyed by a digest of the header, the netlist without its comment lines, the conditions, every file under `benches/`, `spice/`, `channel/`, `tables/` and `tools/`, and ngspice's version. A bench that asks for the same key waits on a lock and takes the first one's `params.txt`. | Six characterisations in the main run instead of ten, about 3,500 CPU seconds |
 | The lane runs 170 bits instead of 190. It still compares more than 127 bits after the checker locks, and its eye window from 20 ns to the end still holds a whole PRBS7 period. | About 240 CPU seconds a lane |
-| Each characterisation runs three ngspice runs side by side instead of two. | None in CPU, but the lane reaches its long run sooner |
+| Every transient of the characterisation and the lane's long run saves only the vectors it writes. | No CPU, but about 1.5 GB of memory a lane run |
 
 The store lives in the folder that `signoff run` empties before each run, so no figure is taken from an earlier run. A planted fault runs in a copy with its own output folder, so it characterises again.
 
@@ -32,3 +32,7 @@ ngspice's KLU solver ran the same 15 ns of the ss lane deck in 226 CPU seconds a
 - The run did not reproduce the default solver's waveforms. The data pad crossed at the same bits, but its rising edges came about 5 ps later and its falling edges about 4 ps sooner, and up to 11 ps apart. The trapezoidal method with the default solver stayed within 2 ps of the Gear run.
 
 `doc/notes/characterise_cpu_time.md` found the same in the characterisation, where KLU moved the clock path's fclk edge by 14 ps. The deskew and replica runs of the characterisation, which hold no pad, keep KLU as that note records.
+
+## Memory
+
+A CI run at commit 4356015 with three characterisation runs side by side in each lane bench ran the 8-core host, which has 23 GB and no swap, out of memory. The kernel ended one ngspice run of the `ss_cold` lane's characterisation with SIGKILL, and the run was stopped. Each ngspice run of a whole-lane deck holds about 1.3 GB once the kit's models are read, and ngspice then keeps every node of the run in memory, about 1.5 GB more by the end of the lane's 91 ns. Eight runs of 2 to 2.8 GB were alive when it failed. The transients of the characterisation and the lane now save only the vectors they write, and each characterisation again runs two ngspice runs side by side.
