@@ -31,20 +31,20 @@ The leaf blocks and their ports are listed in `spice/README.md`. The levels abov
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 05d2d8d with 8 cores, which took 4340 s and ended SIGNOFF OPEN for `signoff/purlin.toml` and `signoff/frontend.toml` and SIGNOFF PASS for `signoff/review.toml`. The transistor figures of `signoff/purlin.toml` simulate the extracted preamp and slicers (capacitance only) with every other block on its schematic, and the `ss_cold` lane of `signoff/review.toml` is wholly schematic. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters characterised at that corner with the extracted front end. The `ss_cold` lane ran in the same CI at trim code 64 and deskew code 11. Rows marked not built have no bench yet and stand in `signoff/pending`.
+The figures below come from one `.ci/run` on a clean clone of commit 30d38ec with 8 cores, which took 5366 s and ended SIGNOFF OPEN for `signoff/purlin.toml` and `signoff/frontend.toml` and SIGNOFF PASS for `signoff/review.toml`. Its transistor figures simulate the extracted preamp and slicers (capacitance only) with every other block on its schematic, in `signoff/purlin.toml` and in the `ss_cold` lane of `signoff/review.toml`. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters characterised at that corner with the extracted front end. The `ss_cold` lane ran in the same CI at trim code 64 and deskew code 14. Rows marked not built have no bench yet and stand in `signoff/pending`.
 
 | row of the specification | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 2 Gb/s (`prbs_tt`, `prbs`) | 0 | 0 | 0 | 0 | front end extracted, bench `lane` |
-| bits compared after the checker locked (`prbs_bits`) | at least 127 | 160 | 158 | 161 | front end extracted, bench `lane` |
+| bits compared after the checker locked (`prbs_bits`) | at least 127 | 144 | 145 | 145 | front end extracted, bench `lane` |
 | trim and deskew code the logic found | | 64, 37 | 64, 30 | 64, 32 | model, bench `lane` |
-| eye height at the receiver pad (`eye_height`, judged at ss) | at least 80 mV | 166.5 mV | 161.1 mV | 167.6 mV | front end extracted, bench `lane` |
-| eye width at the receiver pad (`eye_width`, judged at ss) | at least 0.65 UI | 0.97 UI | 0.97 UI | 0.97 UI | front end extracted, bench `lane` |
-| energy with serialiser, deserialisers and whole clock path (`energy`, judged at tt) | at most 24 pJ/bit | 7.41 pJ/bit | 5.93 pJ/bit | 9.58 pJ/bit | front end extracted, bench `lane` |
+| eye height at the receiver pad (`eye_height`, judged at ss) | at least 80 mV | 166.2 mV | 160.9 mV | 166.9 mV | front end extracted, bench `lane` |
+| eye width at the receiver pad (`eye_width`, judged at ss) | at least 0.65 UI | 0.97 UI | 0.98 UI | 0.97 UI | front end extracted, bench `lane` |
+| energy with serialiser, deserialisers and whole clock path (`energy`, judged at tt) | at most 24 pJ/bit | 7.41 pJ/bit | 5.93 pJ/bit | 9.57 pJ/bit | front end extracted, bench `lane` |
 | stretch energy (`energy_stretch`) | at most 12 pJ/bit | 7.41 pJ/bit, met | | | front end extracted, bench `lane` |
-| model eye height against the transistors' (`model_agreement`) | within 20% | 0.32% | 0.04% | 0.15% | model against the lane, bench `lane` |
+| model eye height against the transistors' (`model_agreement`) | within 20% | 0.16% | 0.13% | 0.32% | model against the lane, bench `lane` |
 | training time, 16 lanes and 2 spares (`training_time`) | at most 20 us | 10.5 us | 9.0 us | 16.8 us | model, bench `model` |
-| stretch error rate (`error_rate`), slicer noise 2 mV rms at its input and jitter 2 ps rms assumed | below 1e-12 | 1e-867 | 1e-840 | 1e-769 | model estimate, bench `model` |
+| stretch error rate (`error_rate`), slicer noise 2 mV rms at its input and jitter 2 ps rms assumed | below 1e-12 | 1e-840 | 1e-838 | 1e-778 | model estimate, bench `model` |
 | logic bench failures (`logic_bench`) | 0 | 0 | | | model, bench `logic` |
 | lanes flagged where calibration cannot succeed (`logic_calibration_timeout`) | at least 1 | 1 | | | model, bench `logic` |
 | outputs unknown after reset (`logic_reset`) | 0 | 0 | | | Icarus, bench `reset` |
@@ -63,18 +63,18 @@ The project adds rows of its own from the plan's preamp budget and from the revi
 
 | project row | limit | tt | ss | ff | ss_cold | from |
 |---|---|---|---|---|---|---|
-| preamp gain at code 64, loaded by both slicers (`preamp_gain`) | at least 5 | 6.04 | 5.38 | | 7.47 | extracted at tt and ss, schematic at ss_cold, deck `benches/preamp_ac.sp` |
-| preamp -3 dB bandwidth (`preamp_bandwidth`) | at least 1.4 GHz | 1.03 GHz, missed | 0.74 GHz, missed | | 1.34 GHz | extracted at tt and ss, schematic at ss_cold, deck `benches/preamp_ac.sp` |
-| preamp output common mode (`preamp_output_cm_ss_cold`) | at most 0.45 V | 0.388 V | 0.370 V | | 0.377 V | extracted at tt and ss, schematic at ss_cold, deck `benches/preamp_ac.sp` |
-| `vmid` settling over one PRBS7 period (`lane_vmid_settled`) | at most 1 mV | 0.83 mV | 1.44 mV, missed | 0.55 mV | | front end extracted, bench `lane` |
+| preamp gain at code 64, loaded by both slicers (`preamp_gain`) | at least 5 | 6.04 | 5.38 | | 7.45 | front end extracted, deck `benches/preamp_ac.sp` |
+| preamp -3 dB bandwidth (`preamp_bandwidth`) | at least 1.4 GHz | 1.03 GHz, missed | 0.74 GHz, missed | | 0.85 GHz | front end extracted, deck `benches/preamp_ac.sp` |
+| preamp output common mode (`preamp_output_cm_ss_cold`) | at most 0.45 V | 0.388 V | 0.370 V | | 0.367 V | front end extracted, deck `benches/preamp_ac.sp` |
+| `vmid` settling over one PRBS7 period (`lane_vmid_settled`) | at most 1 mV | 0.14 mV | 0.07 mV | 0.97 mV | | front end extracted, bench `lane` |
 | shortest slicer-clock half period while the deskew code ramps from 111 to 127 (`deskew_ramp_half_period`) | at least 357 ps | | 481 ps | | | slicers extracted, bench `deskew_ramp` |
 | lclk periods not four sclk periods long during that ramp (`deskew_ramp_count`) | 0 | | 0 | | | slicers extracted, bench `deskew_ramp` |
 | normal scenario checks at the corner (`model_normal`) | 0 | 0 | 0 | 0 | | model, bench `model` |
 | skew scenario checks at the corner (`model_skew_centre`) | 0 | 0 | 0 | 0 | | model, bench `model` |
 
-The preamp misses its bandwidth. The schematic reaches 1.59 GHz at tt but only 1.13 GHz at ss, and three recorded attempts to raise it, in `doc/notes/preamp_bandwidth_sink_conductance.md`, did not reach gain 5 and 1.4 GHz together. The drawn output wiring then lowers it to 1.03 GHz at tt and 0.74 GHz at ss (`doc/notes/preamp_layout_output_capacitance.md`). The lane still carries PRBS7 without error at every corner with the extracted front end. The row stays in `signoff/pending` with these figures. The ss_cold column comes from `signoff/review.toml`, whose cells stay schematic.
+The preamp misses its bandwidth. The schematic reaches 1.59 GHz at tt but only 1.13 GHz at ss, and three recorded attempts to raise it, in `doc/notes/preamp_bandwidth_sink_conductance.md`, did not reach gain 5 and 1.4 GHz together. The drawn output wiring then lowers it to 1.03 GHz at tt and 0.74 GHz at ss (`doc/notes/preamp_layout_output_capacitance.md`). The lane still carries PRBS7 without error at every corner with the extracted front end. The row stays in `signoff/pending` with these figures. The ss_cold column comes from `signoff/review.toml`, which simulates the same extracted front end. That configuration has no bandwidth row, so its 0.85 GHz is recorded only.
 
-`vmid` follows the data as well as the clock pad, because the preamp's input pair couples each lane's bits onto it. The lane therefore compares `vmid` over the same PRBS7 bits one pattern period apart, and prints the ripple that follows the pattern, 5.0 to 6.6 mV peak to peak with one lane and the front end extracted, as `vmid_ripple_mv`. At ss the settling misses its 1 mV with 1.44 mV, because the deck starts with the data pad still. With 18 lanes sending the same bits, the first filter's 4 pF let a lane's threshold move by 42 to 48 mV at its slicer instants. The filter now holds 92 pF, and the 18-lane block deck `benches/blocks/vmid_kickback.sp` gives 4.35 to 4.87 mV on the schematic (`doc/notes/vmid_lane_kickback.md`, design review row L1). No `signoff` row runs that deck yet.
+`vmid` follows the data as well as the clock pad, because the preamp's input pair couples each lane's bits onto it. The lane therefore compares `vmid` over the same PRBS7 bits one pattern period apart, and prints the ripple that follows the pattern as `vmid_ripple_mv`. With 18 lanes sending the same bits, the first filter's 4 pF let a lane's threshold move by 42 to 48 mV at its slicer instants. The filter now holds 92 pF, and the 18-lane block deck `benches/blocks/vmid_kickback.sp` gives 4.35 to 4.87 mV on the schematic (`doc/notes/vmid_lane_kickback.md`, design review row L1). No `signoff` row runs that deck yet. In the CI run above one lane's ripple fell to 0.38, 0.26 and 0.98 mV at tt, ss and ff, from 6.0, 5.0 and 6.6 mV with the first filter at 05d2d8d, and `vmid` now settles within its row at every corner.
 
 ### Drift lanes
 
@@ -244,7 +244,7 @@ The layout forced small changes in the schematics (`doc/notes/frontend_layout_sc
 
 `.ci/run` installs the packages it uses, checks that Verilator, Icarus, ngspice and `signoff` are there, confirms that the generated tables, netlist and bit-order headers are their generators' output, builds the Verilated logic into the link model, runs `make test`, draws the front end with `layout/frontend.py`, and then runs `signoff run` on each configuration in `signoff/` side by side. These are `purlin.toml`, which includes the locked limits, `frontend.toml`, which checks and extracts the drawn front end, and `review.toml`, which holds the cases of the second design review at their own corner. It prints `signoff/pending` at the end.
 
-The whole of `.ci/run` took 4340 s on 8 cores for commit 05d2d8d, against the 30 minutes aimed at, so the CI time is not met. The three transistor lanes set the critical path. With the extracted front end each lane cost 11.9 to 12.2 CPU seconds a bit, and each lane bench took 3140 to 3500 CPU seconds with its characterisation and model run, about an hour of wall time with up to 14 runs sharing the 8 cores. The extracted preamp comes from Magic as one device a finger, some 370 transistors in place of about 60, which also raised each characterisation to 720 to 990 CPU seconds. The offset bench cost 200 to 330 CPU seconds a sample with the extracted front end, about two CPU hours for its 30 samples, against the plan's 30 minutes (`doc/notes/offset_bench_cost.md`). The deskew bench took one run of 690 to 830 CPU seconds a corner on the schematic slicers when it was built, and the ramp 238 CPU seconds in CI. The planted logic fault reran the logic bench, with its three characterisations, in 439 s after the rest had finished. CI runs thirteen characterisations in all, one in each of the four lane benches and three model benches, three in the logic bench and three for the planted fault. The two drift lanes are a make target whose results are recorded above, and the model's `drift` scenario stays in CI inside the logic bench. CI has not been timed on 2 cores, where the lanes alone would take well over two hours.
+The whole of `.ci/run` took 5366 s on 8 cores for commit 30d38ec, against the 30 minutes aimed at, so the CI time is not met, and by the analysis in `doc/notes/ci_time_lane_bound.md` it cannot be while a lane compares 127 bits on transistors with one ngspice thread a run. The four transistor lanes set the critical path. With the extracted front end each lane run cost 15.3 to 16.1 CPU seconds a bit on the loaded host, and each lane bench took 3720 to 4270 CPU seconds with its characterisation and model run. The lane runs 170 bits, which leaves 144 or more compared after the checker locks. Each characterisation is kept for the rest of the run in `build/signoff/NAME/characterised`, keyed by a digest of everything it reads, so the model and logic benches take the lanes' characterisations at tt, ss and ff and only the logic's two drift ends and the `ss_cold` lane characterise on their own, six in all instead of ten. The planted logic fault runs in a copy with its own output folder and characterises its three ends again, which took 700 s after the rest had finished. The benches kept 12 to 16 runs alive on the 8 cores, which raised each lane's characterisation to 1120 to 1520 CPU seconds and the lane runs to 15 to 16 CPU seconds a bit, so this run took longer than the one at 05d2d8d although it did less work (`doc/notes/ci_time_lane_bound.md`). The offset bench cost about 195 to 266 CPU seconds a sample in side-by-side runs on the netlists of the CI run at 05d2d8d (`doc/notes/offset_bench_cost.md`). The lane and characterisation transients save only the vectors they write, because a first CI attempt at 4356015 ran the host's 23 GB out of memory. The memory in use peaked at 15.6 GB in the run above. The two drift lanes are a make target whose results are recorded above, and the model's `drift` scenario stays in CI inside the logic bench. CI has not been timed on 2 cores, where the lanes alone would take well over two hours.
 
 ## Design notes
 

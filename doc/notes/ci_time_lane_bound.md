@@ -36,3 +36,7 @@ ngspice's KLU solver ran the same 15 ns of the ss lane deck in 226 CPU seconds a
 ## Memory
 
 A CI run at commit 4356015 with three characterisation runs side by side in each lane bench ran the 8-core host, which has 23 GB and no swap, out of memory. The kernel ended one ngspice run of the `ss_cold` lane's characterisation with SIGKILL, and the run was stopped. Each ngspice run of a whole-lane deck holds about 1.3 GB once the kit's models are read, and ngspice then keeps every node of the run in memory, about 1.5 GB more by the end of the lane's 91 ns. Eight runs of 2 to 2.8 GB were alive when it failed. The transients of the characterisation and the lane now save only the vectors they write, and each characterisation again runs two ngspice runs side by side.
+
+## Contention in the CI run at 30d38ec
+
+The CI run at commit 30d38ec took longer than the one at 05d2d8d although it did less work. The benches of `signoff/purlin.toml` and `signoff/review.toml` kept 12 to 16 runs alive on the 8 cores. Each lane's characterisation then cost 1,120 to 1,520 CPU seconds instead of 720 to 990 and took 17 to 22 minutes, and each lane run cost 15.3 to 16.1 CPU seconds a bit instead of 12, so the lanes ended 68 to 73 minutes after they began. The offset samples, which nothing waits for, took their share of the cores while the lanes characterised. A next step is to run the benches that nothing waits for at a lower priority, for example with `nice` in their commands, so that the lanes keep whole cores. That has not been tried.
