@@ -91,7 +91,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Without the lane's own search, ``vmid`` would start about 45 mV off the received midpoint and still be off at the end of the run.
      - Serious
      - The characterisation measures the clock pad's mean with a short run of the clock lane alone, the lane starts both sections of the ``vmid`` filter there, and it prints ``vmid`` at its start and its end.
-     - Row ``lane_vmid_settled`` in ``signoff/purlin.toml`` holds the movement of ``vmid`` under 1 mV at tt, ss and ff, measured over the same PRBS7 bits one pattern period apart because ``vmid`` also follows the data (row L1). The lane starts both sections of the filter at the characterised mean. In CI at 05d2d8d, with the front end extracted, ``vmid`` settled by 0.83 mV at tt and 0.55 mV at ff, but by 1.44 mV at ss, from the data lane's own coupling, so the row stands in ``signoff/pending``.
+     - Row ``lane_vmid_settled`` in ``signoff/purlin.toml`` holds the movement of ``vmid`` under 1 mV at tt, ss and ff, measured over the same PRBS7 bits one pattern period apart because ``vmid`` also follows the data (row L1). The lane starts both sections of the filter at the characterised mean. In CI at 05d2d8d, with the front end extracted, ``vmid`` settled by 1.44 mV at ss from the data lane's own coupling. With the 92 pF filter of row L1 it settled by 0.14, 0.07 and 0.97 mV at tt, ss and ff in CI at 30d38ec, and the row is met.
    * - R13
      - With lane 5 stuck and a second lane beyond the trim range, both spares carry data, so tracking through a spare lane would stop and every lane would drift 200 to 300 ps between hot and cold.
      - Serious
