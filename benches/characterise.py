@@ -325,8 +325,9 @@ def transient(stop, vectors, output="out.txt", step=STEP, klu=False):
     """Return the transient lines. KLU saves about a quarter on the deskew lines but stalls on the pad diodes."""
     solver = [".option klu"] if klu else []
     # Keep only the written vectors, since ngspice otherwise holds every node of a long run in memory
-    return solver + [f".save {' '.join(vectors)}", ".option method=gear", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-                     f"tran {step:.3g} {stop:.6g}", f"wrdata {output} {' '.join(vectors)}", "quit", ".endc", ".end"]
+    return solver + [f".save {' '.join(vectors)}", ".option method=gear", ".control", "set wr_singlescale",
+                     "set wr_vecnames", "option numdgt=10", f"tran {step:.3g} {stop:.6g}",
+                     f"wrdata {output} {' '.join(vectors)}", "quit", ".endc", ".end"]
 
 
 def trim_nodes(code, high):

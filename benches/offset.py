@@ -299,8 +299,9 @@ def preamp_table(folder, header, netlist, settings):
         raise OffsetError(f"the preamp's end codes have no null within +-{SWEEP_FULL * 1e3:.0f} mV: {failed}")
     taps = {name: echoed(result.log, name) for name in ("vref_level", "tap_step")}
     points = sum(len(read_table(result.folder / f"sweep{code:03d}.txt", 3)[0]) for code in (0, CODES - 1))
-    direct = fallbacks(result.log) < FALLBACK_SHARE * points
-    say(f"{fallbacks(result.log)} of the end sweeps' {points} points needed gmin stepping, so the codes sweep "
+    stepped = fallbacks(result.log)
+    direct = stepped < FALLBACK_SHARE * points
+    say(f"{stepped} of the end sweeps' {points} points needed gmin stepping, so the codes sweep "
         f"{'tries' if direct else 'skips'} the direct Newton attempt")
     table, failed, _ = sweep(folder, header, netlist, settings, "sweep_codes",
                              sweep_windows((ends[0][0], ends[CODES - 1][0])), direct)
