@@ -31,7 +31,7 @@ class Package:
     delay_ps_per_mm: float = 6.7
     via_impedance: float = 40.0
     via_length_mm: float = 0.6
-    sections: int = 12
+    sections: int = 6
     skin_corner_hz: float = 100e6
     loss_tangent: float = 0.02
     dielectric_band_hz: tuple = (10e6, 100e9)
@@ -56,11 +56,21 @@ class Package:
     def via_delay(self):
         return self.delay_ps_per_mm * 1e-12 * self.via_length_mm
 
+    @property
+    def via_inductance(self):
+        return self.via_impedance * self.via_delay
+
+    @property
+    def via_capacitance(self):
+        """Capacitance at each end of the lumped via, half of the via's total."""
+        return self.via_delay / self.via_impedance / 2
+
 
 @dataclass
 class Model:
     package: Package
     resistance: float
+    line_resistance: float
     skin_series_inductance: float = 0.0
     skin_branches: list = field(default_factory=list)
     dielectric_branches: list = field(default_factory=list)
@@ -127,11 +137,11 @@ def insertion_loss_db(s21):
 
 
 def continuous_s21(model, frequency):
-    return s_parameters(continuous_abcd(model.package, model.resistance, frequency))[:, 1, 0]
+    return s_parameters(continuous_abcd(model.package, model.line_resistance, frequency))[:, 1, 0]
 
 
 def continuous_network(model, frequency):
-    abcd = continuous_abcd(model.package, model.resistance, frequency)
+    abcd = continuous_abcd(model.package, model.line_resistance, frequency)
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s_parameters(abcd),
                         z0=PORT_IMPEDANCE, name="package")
 
@@ -139,14 +149,21 @@ def continuous_network(model, frequency):
 # Model fitting
 
 
-def solve_resistance(package):
-    """Bisect the DC resistance per metre that gives the loss at 1 GHz."""
+def solve_resistance(loss, target):
+    """Bisect the DC resistance per metre at which loss(resistance) reaches the target in dB."""
     low, high = 0.0, 1e5
     for _ in range(80):
         middle = 0.5 * (low + high)
-        loss = insertion_loss_db(s_parameters(continuous_abcd(package, middle, [LOSS_FREQUENCY]))[0, 1, 0])
-        low, high = (middle, high) if loss < package.loss_db else (low, middle)
+        low, high = (middle, high) if loss(middle) < target else (low, middle)
     return 0.5 * (low + high)
+
+
+def line_loss(package, resistance):
+    return insertion_loss_db(s_parameters(continuous_abcd(package, resistance, [LOSS_FREQUENCY]))[0, 1, 0])
+
+
+def ladder_loss(model):
+    return insertion_loss_db(s_parameters(ladder_abcd(model, [LOSS_FREQUENCY]))[0, 1, 0])
 
 
 def fit_frequencies():
@@ -187,9 +204,16 @@ def fit_dielectric(package):
 
 
 def build_model(package=Package()):
-    resistance = solve_resistance(package)
-    inductance, skin = fit_skin(package, resistance)
-    return Model(package, resistance, inductance, skin, fit_dielectric(package))
+    """Solve the continuous line for the loss, then solve the netlist's own ladder for the same loss."""
+    line_resistance = solve_resistance(lambda resistance: line_loss(package, resistance), package.loss_db)
+    dielectric = fit_dielectric(package)
+
+    def ladder_model(resistance):
+        inductance, skin = fit_skin(package, resistance)
+        return Model(package, resistance, line_resistance, inductance, skin, dielectric)
+
+    resistance = solve_resistance(lambda resistance: ladder_loss(ladder_model(resistance)), package.loss_db)
+    return ladder_model(resistance)
 
 
 def section_values(model):
@@ -215,17 +239,31 @@ def section_immittances(model, frequency):
     return series, shunt
 
 
+def series_abcd(impedance):
+    one, zero = np.ones_like(impedance), np.zeros_like(impedance)
+    return np.moveaxis(np.array([[one, impedance], [zero, one]]), -1, 0)
+
+
+def shunt_abcd(admittance):
+    one, zero = np.ones_like(admittance), np.zeros_like(admittance)
+    return np.moveaxis(np.array([[one, zero], [admittance, one]]), -1, 0)
+
+
+def via_abcd(package, frequency):
+    """ABCD of the lumped via, its inductance between two equal capacitors."""
+    s = 2j * np.pi * frequency
+    end = shunt_abcd(s * package.via_capacitance)
+    return end @ series_abcd(s * package.via_inductance) @ end
+
+
 def ladder_abcd(model, frequency):
-    """ABCD of the netlist as written, for the generator's own accuracy report."""
+    """ABCD of exactly the netlist's elements, for the resistance solve and the accuracy report."""
     frequency = np.maximum(np.asarray(frequency, dtype=float), 1.0)
     series, shunt = section_immittances(model, frequency)
-    one, zero = np.ones_like(series), np.zeros_like(series)
-    series_abcd = np.moveaxis(np.array([[one, series], [zero, one]]), -1, 0)
-    shunt_abcd = np.moveaxis(np.array([[one, zero], [shunt, one]]), -1, 0)
     delay = model.package.delay / model.package.sections
-    section = series_abcd @ shunt_abcd @ lossless_abcd(model.package.impedance, delay, frequency)
+    section = series_abcd(series) @ shunt_abcd(shunt) @ lossless_abcd(model.package.impedance, delay, frequency)
     result = np.linalg.matrix_power(section, model.package.sections)
-    return result @ lossless_abcd(model.package.via_impedance, model.package.via_delay, frequency)
+    return result @ via_abcd(model.package, frequency)
 
 
 # Netlist
@@ -243,11 +281,12 @@ def netlist_text(model):
         ("length", f"{package.length_mm:g} mm"),
         ("impedance", f"{package.impedance:g} ohm"),
         ("loss at 1 GHz", f"{package.loss_db:.2f} dB between 50 ohm ports, via included"),
-        ("via", f"{package.via_impedance:g} ohm, {package.via_length_mm:g} mm"),
+        ("via", f"{package.via_impedance:g} ohm, {package.via_length_mm:g} mm, lumped as "
+                f"{package.via_inductance * 1e12:.1f} pH with {package.via_capacitance * 1e15:.2f} fF at each end"),
         ("delay", f"{package.delay * 1e12:.2f} ps trace and {package.via_delay * 1e12:.2f} ps via "
                   f"({package.delay_ps_per_mm:g} ps/mm)"),
-        ("sections", f"{package.sections} of {section_mm:g} mm"),
-        ("DC resistance", f"{model.resistance * package.length:.3f} ohm"),
+        ("sections", f"{package.sections} of {section_mm:g} mm, each with a T line of {values['delay'] * 1e12:.2f} ps"),
+        ("DC resistance", f"{model.resistance * package.length:.3f} ohm, solved for the loss on this netlist"),
         ("skin corner", f"{package.skin_corner_hz / 1e6:g} MHz"),
         ("loss tangent", f"{package.loss_tangent:g} at 1 GHz, wideband Debye from "
                          f"{package.dielectric_band_hz[0] / 1e6:g} MHz to {package.dielectric_band_hz[1] / 1e9:g} GHz"),
@@ -261,7 +300,8 @@ def netlist_text(model):
     lines += [
         "*",
         "* Each section holds the loss of its length with the bulk delay taken out, and a lossless",
-        "* T line carries that delay. The via is a lossless line of its own at the far end. Pad and",
+        "* T line carries that delay. The via at the far end is lumped, and no T line is shorter",
+        "* than 13 ps, because ngspice caps its time step at the shortest T line delay. Pad and",
         "* ESD capacitance are left out, because they sit in the pad blocks.",
         "",
         ".subckt package_section in out vss",
@@ -287,7 +327,9 @@ def netlist_text(model):
     for index in range(package.sections):
         lines.append(f"xsection{index + 1} {nodes[index]} {nodes[index + 1]} vss package_section")
     lines += [
-        f"tvia {nodes[-1]} vss far vss z0={number(package.via_impedance)} td={number(package.via_delay)} rel=10",
+        f"cvia_near {nodes[-1]} vss {number(package.via_capacitance)} $ via, lumped",
+        f"lvia {nodes[-1]} far {number(package.via_inductance)}",
+        f"cvia_far far vss {number(package.via_capacitance)}",
         ".ends package",
     ]
     return "\n".join(lines) + "\n"
@@ -306,8 +348,8 @@ def check_netlist(netlist):
     return netlist.resolve()
 
 
-def run_ngspice(netlist, source, analysis, vectors):
-    """Run one bench around the netlist in a temporary folder and return its written vectors."""
+def run_ngspice(netlist, source, analysis, vectors, load_capacitance=0.0, options=()):
+    """Run one bench around the netlist in a temporary folder and return its vectors, CPU time and log."""
     netlist = check_netlist(netlist)
     with tempfile.TemporaryDirectory(prefix="package_") as folder:
         folder = Path(folder)
@@ -319,6 +361,8 @@ def run_ngspice(netlist, source, analysis, vectors):
             f"rsource in near {PORT_IMPEDANCE:g}",
             "xpackage near far 0 package",
             f"rload far 0 {PORT_IMPEDANCE:g}",
+            *([f"cload far 0 {load_capacitance:g}"] if load_capacitance else []),
+            *options,
             ".control",
             "set num_threads=1",
             *analysis,
@@ -342,15 +386,15 @@ def run_ngspice(netlist, source, analysis, vectors):
     if data.size == 0 or not np.all(np.isfinite(data)):
         raise RuntimeError(f"ngspice gave no finite result for {netlist}")
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return data, seconds
+    return data, seconds, log
 
 
 def ac_response(netlist, start=10e6, stop=10e9, per_decade=50):
     """Near and far voltages for a 1 V source behind 50 ohm, as S11 and S21."""
     # Keep whole decades between start and stop, because ngspice stretches the steps to land on stop
     # and 1 GHz would otherwise fall between points.
-    data, _ = run_ngspice(netlist, "vsource in 0 dc 0 ac 1",
-                          [f"ac dec {per_decade} {start:g} {stop:g}"], ["v(near)", "v(far)"])
+    data, _, _ = run_ngspice(netlist, "vsource in 0 dc 0 ac 1",
+                             [f"ac dec {per_decade} {start:g} {stop:g}"], ["v(near)", "v(far)"])
     frequency = data[:, 0]
     near = data[:, 1] + 1j * data[:, 2]
     far = data[:, 4] + 1j * data[:, 5]
@@ -358,6 +402,10 @@ def ac_response(netlist, start=10e6, stop=10e9, per_decade=50):
 
 
 PULSE = {"start": 100e-12, "edge": 20e-12, "width": 500e-12, "amplitude": 1.0}
+
+# Lane transient settings
+LANE_STEP = 10e-12
+LANE_OPTIONS = (".option method=gear",)
 
 
 def pulse_wave(time):
@@ -367,11 +415,16 @@ def pulse_wave(time):
     return PULSE["amplitude"] * np.interp(time, points, [0, 1, 1, 0], left=0, right=0)
 
 
-def netlist_pulse(netlist, stop=3e-9, step=1e-12):
-    start, edge, width = PULSE["start"], PULSE["edge"], PULSE["width"]
-    source = (f"vsource in 0 pulse(0 {PULSE['amplitude']:g} {start:g} {edge:g} {edge:g} "
-              f"{width - edge:g} 1)")
-    data, _ = run_ngspice(netlist, source, [f"tran {step:g} {stop:g} 0 {step:g}", "linearize v(far)"], ["v(far)"])
+def pulse_source(edge=PULSE["edge"]):
+    start, width = PULSE["start"], PULSE["width"]
+    return f"vsource in 0 pulse(0 {PULSE['amplitude']:g} {start:g} {edge:g} {edge:g} {width - edge:g} 1)"
+
+
+def netlist_pulse(netlist, stop=3e-9, step=1e-12, edge=PULSE["edge"], load_capacitance=0.0, largest_step=None,
+                  options=()):
+    """Far-end pulse on a uniform grid of the given step, the simulator's step held to largest_step."""
+    analysis = [f"tran {step:g} {stop:g} 0 {largest_step or step:g}", "linearize v(far)"]
+    data, _, _ = run_ngspice(netlist, pulse_source(edge), analysis, ["v(far)"], load_capacitance, options)
     return data[:, 0], data[:, 1]
 
 
@@ -411,8 +464,7 @@ def prbs7(count, seed=0x7F):
     return bits
 
 
-def transient_cost(netlist, stop=100e-9, step=1e-12, unit=500e-12, edge=20e-12):
-    """CPU seconds of a 2 Gb/s PRBS7 transient through the netlist."""
+def prbs_source(stop, unit=500e-12, edge=20e-12):
     bits = prbs7(int(stop / unit) + 1)
     points, level = ["0 0"], 0
     for index, bit in enumerate(bits):
@@ -420,9 +472,63 @@ def transient_cost(netlist, stop=100e-9, step=1e-12, unit=500e-12, edge=20e-12):
             points.append(f"{index * unit:g} {level}")
             points.append(f"{index * unit + edge:g} {bit}")
             level = bit
-    source = "vsource in 0 pwl(" + " ".join(points) + ")"
-    _, seconds = run_ngspice(netlist, source, [f"tran {step:g} {stop:g} 0 {step:g}"], ["v(far)"])
+    return "vsource in 0 pwl(" + " ".join(points) + ")"
+
+
+def transient_cost(netlist, stop=100e-9, step=1e-12, unit=500e-12, edge=20e-12):
+    """CPU seconds of a 2 Gb/s PRBS7 transient through the netlist."""
+    _, seconds, _ = run_ngspice(netlist, prbs_source(stop, unit, edge), [f"tran {step:g} {stop:g} 0 {step:g}"],
+                                ["v(far)"])
     return seconds
+
+
+def time_points(log):
+    """Accepted and rejected transient time points from the rusage report in an ngspice log."""
+    counts = {}
+    for line in log.splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() in ("Accepted timepoints", "Rejected timepoints"):
+            counts[name.split()[0].lower()] = int(value)
+    return counts["accepted"], counts["rejected"]
+
+
+def transient_points(netlist, source, stop=20e-9, step=LANE_STEP):
+    """Time points of a transient run as the lane runs it, ngspice's largest step left at the given step."""
+    _, _, log = run_ngspice(netlist, source, [f"tran {step:g} {stop:g}", "rusage all"], ["v(far)"],
+                            options=LANE_OPTIONS)
+    return time_points(log)
+
+
+def compare_netlists(reference, netlist, edge=40e-12, window=2e-9, stop=20e-9):
+    """Print how far the netlist's far-end pulse and time points move from a reference netlist."""
+    for path in (reference, netlist):
+        frequency, _, s21 = ac_response(path)
+        at_1ghz = np.argmin(np.abs(frequency - LOSS_FREQUENCY))
+        print(f"gen_package: {path}: {insertion_loss_db(s21[at_1ghz]):.3f} dB at 1 GHz", flush=True)
+
+    # Compare each far-end pulse with the reference's at 1 ps steps
+    for capacitance in (0.0, 0.1e-12):
+        load = f"load 50 ohm and {capacitance * 1e12:g} pF"
+        time, exact = netlist_pulse(reference, window + 1e-9, 1e-12, edge, capacitance, 1e-12, LANE_OPTIONS)
+        keep = (time >= PULSE["start"]) & (time <= PULSE["start"] + window)
+        print(f"gen_package: {load}, {reference} at steps up to 1 ps: peak {exact[keep].max() * 1e3:.2f} mV",
+              flush=True)
+        for path, largest_step in ((netlist, 1e-12), (netlist, LANE_STEP), (reference, LANE_STEP)):
+            _, wave = netlist_pulse(path, window + 1e-9, 1e-12, edge, capacitance, largest_step, LANE_OPTIONS)
+            difference = wave[keep] - exact[keep]
+            print(f"gen_package: {load}, {path} at steps up to {largest_step * 1e12:g} ps: peak "
+                  f"{wave[keep].max() * 1e3:.2f} mV, {np.sqrt(np.mean(difference ** 2)) * 1e3:.3f} mV rms and "
+                  f"{np.abs(difference).max() * 1e3:.3f} mV peak from the reference", flush=True)
+
+    # Count time points at the lane's step
+    for name, source in (("pulse", pulse_source(edge)), ("PRBS7", prbs_source(stop, edge=edge))):
+        for path in (reference, netlist):
+            try:
+                accepted, rejected = transient_points(path, source, stop)
+                print(f"gen_package: {name} over {stop * 1e9:g} ns, {path}: {accepted} time points accepted, "
+                      f"{rejected} rejected", flush=True)
+            except RuntimeError as error:
+                print(f"gen_package: {name} over {stop * 1e9:g} ns, {path}: {error}", flush=True)
 
 
 # Outputs
@@ -470,12 +576,15 @@ def fit_errors(model):
 
 def accuracy_report(model):
     skin, dielectric = fit_errors(model)
+    length = model.package.length
+    print(f"gen_package: DC resistance {model.resistance * length:.3f} ohm (ladder), "
+          f"{model.line_resistance * length:.3f} ohm (continuous line)")
     print(f"gen_package: branch fit to 50 GHz within {skin:.2%} (skin) and {dielectric:.2%} (dielectric)")
     frequency = np.logspace(7, np.log10(20e9), 300)
     reference = continuous_s21(model, frequency)
     ladder = s_parameters(ladder_abcd(model, frequency))[:, 1, 0]
     error = np.abs(ladder - reference)
-    for limit in (2e9, 10e9, 20e9):
+    for limit in (2e9, 4e9, 10e9, 20e9):
         print(f"gen_package: ladder S21 error to {limit / 1e9:g} GHz {error[frequency <= limit].max():.4f}")
     for f in (1e9, 2e9):
         print(f"gen_package: loss at {f / 1e9:g} GHz {insertion_loss_db(continuous_s21(model, [f]))[0]:.3f} dB "
@@ -500,6 +609,8 @@ def main():
     parser.add_argument("--plot", action="store_true", help="draw the insertion loss plot")
     parser.add_argument("--s21", type=Path, help="write the continuous-line S-parameters as Touchstone")
     parser.add_argument("--cost", action="store_true", help="time a 100 ns transient at 1 ps steps")
+    parser.add_argument("--compare", type=Path, metavar="NETLIST",
+                        help="compare the far-end pulse and the time points with another netlist")
     args = parser.parse_args()
 
     print("gen_package: fitting the package model", flush=True)
@@ -531,6 +642,8 @@ def main():
     if args.cost:
         seconds = transient_cost(NETLIST)
         print(f"gen_package: 100 ns PRBS7 transient at 1 ps steps took {seconds:.2f} CPU seconds")
+    if args.compare:
+        compare_netlists(args.compare, NETLIST)
     return 0
 
 

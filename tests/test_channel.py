@@ -35,7 +35,7 @@ def test_netlist_is_current(model, tmp_path):
 
     # Catch a single hand edit
     edited = tmp_path / "package.spice"
-    edited.write_text(package.NETLIST.read_text().replace("td=6.7e-12", "td=6.8e-12", 1))
+    edited.write_text(package.NETLIST.read_text().replace("td=1.34e-11", "td=1.35e-11", 1))
     assert package.stale_lines(edited, package.netlist_text(model))
 
 
@@ -58,10 +58,56 @@ def test_insertion_loss(model):
     assert np.max(np.abs(s21 - continuous)[frequency <= 4e9]) < 0.01
 
 
+def test_resistance_solved_on_the_netlist(model):
+    print("channel: the generator's ladder must be the netlist and lose 4.00 dB at 1 GHz", flush=True)
+    frequency, s11, s21 = package.ac_response(package.NETLIST)
+    ladder = package.s_parameters(package.ladder_abcd(model, frequency))
+    error = max(np.max(np.abs(s21 - ladder[:, 1, 0])), np.max(np.abs(s11 - ladder[:, 0, 0])))
+    at_1ghz = np.argmin(np.abs(frequency - 1e9))
+    loss = package.insertion_loss_db(s21[at_1ghz])
+    print(f"channel: ladder against ngspice AC within {error:.1e}, {loss:.4f} dB at 1 GHz", flush=True)
+    assert error < 1e-4
+    assert package.ladder_loss(model) == pytest.approx(4.0, abs=1e-6)
+    assert loss == pytest.approx(4.0, abs=1e-3)
+
+    # Check the header against the solved resistance
+    header = f"* DC resistance   {model.resistance * model.package.length:.3f} ohm"
+    assert header in package.NETLIST.read_text()
+
+
+def t_line_delays(text):
+    """Delays of every T line element in a netlist's text."""
+    delays = []
+    for line in text.lower().splitlines():
+        if line.startswith("t"):
+            fields = [field for field in line.split() if field.startswith("td=")]
+            assert len(fields) == 1, line
+            delays.append(float(fields[0][3:]))
+    return delays
+
+
+def test_t_lines_hold_13_ps(model):
+    print("channel: every T line must hold at least 13 ps, so that none caps the time step", flush=True)
+    delays = t_line_delays(package.netlist_text(model))
+    print(f"channel: {len(delays)} T line definitions, shortest {min(delays) * 1e12:.2f} ps", flush=True)
+    assert delays
+    assert min(delays) >= 13e-12
+    assert t_line_delays(package.NETLIST.read_text()) == delays
+
+    # Check that the trace's sections still carry its whole delay
+    sections = package.NETLIST.read_text().count(" vss package_section\n")
+    assert sections == model.package.sections
+    assert sections * delays[0] == pytest.approx(model.package.delay, rel=1e-6)
+
+    # Catch the short lines of a 12-section trace
+    fine = replace(model, package=replace(model.package, sections=12))
+    assert min(t_line_delays(package.netlist_text(fine))) < 13e-12
+
+
 def test_reference_pulse_of_a_matched_lossless_line(model):
     print("channel: IFFT of a matched lossless line returns half the source pulse", flush=True)
     lossless = replace(model.package, loss_tangent=0.0, via_impedance=50.0)
-    ideal = replace(model, package=lossless, resistance=0.0)
+    ideal = replace(model, package=lossless, resistance=0.0, line_resistance=0.0)
     time, response = package.reference_pulse(ideal)
     expected = package.pulse_wave(time) / 2
     assert np.max(np.abs(response - expected)) < 2e-3
@@ -94,8 +140,9 @@ def test_via_shows_at_near_end(model, tmp_path):
     difference = np.abs(with_via - without_via)
 
     # Predict the same difference from the continuous line
-    via_abcd = package.continuous_abcd(model.package, model.resistance, frequency)
-    plain_abcd = package.continuous_abcd(replace(model.package, via_impedance=50.0), model.resistance, frequency)
+    via_abcd = package.continuous_abcd(model.package, model.line_resistance, frequency)
+    plain_abcd = package.continuous_abcd(replace(model.package, via_impedance=50.0), model.line_resistance,
+                                         frequency)
     predicted = np.abs(package.s_parameters(via_abcd)[:, 0, 0] - package.s_parameters(plain_abcd)[:, 0, 0])
     largest = np.argmax(difference)
     print(f"channel: S11 moves by up to {difference[largest]:.4f} at {frequency[largest] / 1e9:.2f} GHz, "
