@@ -47,9 +47,34 @@ The layout forced six small changes in the schematics, which `doc/notes/frontend
 | draw the three cells into `build/layout/` | `python3 layout/frontend.py` | 2 s |
 | check DRC, LVS, extraction, the rows and the fault | `signoff run signoff/frontend.toml` | about 15 s |
 | extract one cell while drawing | `signoff extract signoff/frontend.toml preamp slicer` | 3 s |
+| extract both cells and merge their parallel fingers for the lane's benches | `python3 tools/merge_extracted.py` | 4 s |
 | draw the picture above | `$PYTHON_EXE layout/plot_frontend.py` | 2 s |
 
 `signoff extract` writes `build/extracted/preamp.spice` and `build/extracted/slicer.spice` and says whether LVS matches. Draw the GDS first, since `build/` is not committed.
+
+## Merged netlists
+
+Magic extracts one transistor a finger. The preamp comes out of `signoff extract` with 378 transistors where its schematic has 61, and the slicer with 44 where its schematic has 27. Each of the kit's transistor cards adds internal nodes of its own, so a bench that simulates the front end finger by finger solves a far larger matrix than the circuit needs. `tools/merge_extracted.py` runs `signoff extract signoff/frontend.toml preamp slicer`, merges each netlist and writes it to `build/extracted/merged/`. `signoff/purlin.toml` and `signoff/review.toml` name the merged netlists with the `extracted` key of each `[[cell]]`, so every bench of theirs that lists the preamp or the slicer simulates them. `signoff/frontend.toml` still judges Magic's own extraction.
+
+The script merges devices that share their model, their four terminals and every instance parameter into one device whose `m` is the sum of theirs. A transistor that Magic extracted with drain and source the other way round joins its twins once its drain and source parameters are exchanged too, because the kit's transistor models are symmetric. The script sums `mult` beside `m`. The kit divides each device's mismatch by the square root of its `mult`, so a merged device keeps the spread of its fingers' average. Wiring capacitors between the same two nets are summed into one, and every other line stays as Magic wrote it. A device that differs in any parameter stays apart, such as an edge finger with its larger drain area.
+
+| cell | devices from Magic | devices merged | transistors from Magic | transistors merged | capacitors |
+|---|---|---|---|---|---|
+| `preamp` | 416 | 115 | 378 | 77 | 708, none in parallel |
+| `slicer` | 44 | 29 | 44 | 29 | 76, none in parallel |
+
+signoff matches each merged netlist against its schematic as it matches Magic's, and it wants the merged netlist to hold at least half of the capacitance that Magic extracts from the layout. Run the script again whenever you draw the cells, since a merged netlist older than its layout is what the benches would simulate. The script stops with an error and writes nothing when a netlist is missing, a device line is garbled or a cell is not listed in `signoff/frontend.toml`.
+
+Merging leaves the figures as they were and makes the benches faster. Under mismatch a seed draws other values from a merged netlist, since it has fewer devices to draw for, but the spread over many seeds stays the same. The table compares the `preamp` bench of `signoff/purlin.toml` at tt on both netlists, and the same deck over 60 mismatch seeds at tt.
+
+| figure | Magic's netlist | merged netlist |
+|---|---|---|
+| gain at code 64 | 6.04176 | 6.04176 |
+| -3 dB bandwidth | 1.0253 GHz | 1.0253 GHz |
+| output common mode | 0.38821 V | 0.38821 V |
+| ngspice CPU time of `benches/preamp_ac.sp`, one thread | 3.3 to 3.4 s | 1.2 to 1.4 s |
+| gain over 60 mismatch seeds, mean and sigma | 6.01 and 0.22 | 6.06 and 0.19 |
+| bandwidth over 60 mismatch seeds, mean and sigma | 1.03 and 0.07 GHz | 1.02 and 0.07 GHz |
 
 ## Results
 
