@@ -15,7 +15,8 @@ import characterise  # noqa: E402
 import lane  # noqa: E402
 import model_run  # noqa: E402
 
-SCENARIOS = ["normal", "repair", "calfail", "slicer_gap", "skew", "slip", "align", "deadclock", "opposite", "drift"]
+SCENARIOS = ["normal", "repair", "calfail", "slicer_gap", "skew", "slip", "align", "deadclock", "opposite", "drift",
+             "retrain"]
 FIGURES = ["training_us", "log10_ber", "eye_height_mv", "eye_width_ui", "margin_ps", "margin_mv", "errors", "bits",
            "failures", "timeouts_flagged", "lane0_trim", "lane0_deskew", "skew_failures"]
 
@@ -41,8 +42,7 @@ def characterise_all(settings, ends, label="model"):
         folder = settings["folder"] / f"characterise_{end['corner']}"
         print(f"{label}: characterising the blocks at {end['corner']}", flush=True)
         return characterise.characterise(settings["header"], settings["netlist"], folder, end,
-                                         jobs=lane.CHARACTERISE_JOBS,
-                                         store=characterise.shared_store(settings["folder"]))
+                                         jobs=lane.CHARACTERISE_JOBS)
 
     with ThreadPoolExecutor(max_workers=len(ends)) as pool:
         return list(pool.map(one, ends))

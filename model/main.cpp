@@ -124,6 +124,14 @@ double lane_offset_mv(const Params &p, int trim, const LaneStimulus &s, int slic
     return slicer_offset_mv(p, trim, s.mismatch_mv, s.residue_mv[slicer]);
 }
 
+constexpr int kStateTrim = 2, kStateDeskew = 3, kStateAlign = 5, kStateLinkUp = 8;
+
+std::string state_name(int state) {
+    static const char *names[] = {"IDLE", "CLOCK", "TRIM", "DESKEW", "WAIT_FRAMED", "ALIGN",
+                                  "REPAIR", "RECHECK", "LINK_UP", "FAILED"};
+    return state >= 0 && state < 10 ? names[state] : "state " + std::to_string(state);
+}
+
 struct Setup {
     std::string scenario;
     std::array<LaneStimulus, kLanes> lanes;
@@ -133,11 +141,31 @@ struct Setup {
     long mission_words = 4000;
     double walk_us = 0, hold_us = 0;
     double limit_us = 80;
+    // Retrains after the first LINK_UP, each restarted once more in the state given (LINK_UP for none)
+    std::vector<int> retrains;
     Setup() { forced_phase.fill(-1); }
+};
+
+// Registers and mission figures of one training
+struct Training {
+    int restart_in = -1;        // state in which the host restarts it, -1 for none
+    int restarted_from = -1;    // state the host saw when it restarted
+    bool link_up = false, failed = false, latency_found = false;
+    bool saw_want_framed = false, saw_want_map = false;
+    bool ctrl_read = false;
+    uint32_t ctrl_started = 0;  // CTRL once the sequencer has left IDLE
+    double training_us = 0;     // last START to the host's read of LINK_UP
+    uint32_t status = 0, flagged = 0, train_cycles = 0;
+    std::array<uint32_t, kLanes> lane{}, codes{};
+    std::array<uint32_t, kLogical> map{};
+    long errors = 0, bits = 0, words = 0;
 };
 
 struct Result {
     bool link_up = false, failed = false, latency_found = false;
+    bool stopped_at_limit = false;
+    double walked_us = 0;
+    std::vector<Training> trainings;
     uint32_t status = 0, id = 0, tx_id = 0, train_cycles = 0, flagged = 0, replica = 0, sweep = 0;
     double training_us = 0, failed_us = 0;
     std::array<uint32_t, kLanes> lane{}, codes{};
@@ -226,6 +254,9 @@ class Link {
     void on_rclk();
     void apb_edge(bool rx, bool before);
     void host_step();
+    void update_ctrl(uint32_t set, uint32_t clear, std::function<void()> done = nullptr);
+    void retrain_steps(std::function<void()> done);
+    void end_training();
     void finish_readback();
     void write_trace();
     double decide(int p, int slicer);
@@ -262,13 +293,17 @@ class Link {
     // Host
     std::deque<ApbOp> ops_;
     int apb_phase_ = 0;   // 0 idle, 1 setup, 2 access
-    enum HostState { Waiting, Polling, Mission, Readback, Done } host_ = Waiting;
-    uint32_t rx_ctrl_ = kTrack;
+    enum HostState { Waiting, Polling, Mission, Restarting, Readback, Done } host_ = Waiting;
     bool framed_done_ = false, map_done_ = false;
     int trace_lane_index_ = 0;
     std::array<uint32_t, kLanes> trace_flags_{};
     std::array<uint32_t, kLogical> rx_map_{};
     int64_t end_time_ = -1;
+    Training training_;
+    size_t next_retrain_ = 0;
+    int64_t start_time_ = 0;
+    int64_t restart_seen_ = -1;
+    int last_state_ = -1;
 
     // Data
     std::vector<std::array<uint16_t, kLogical>> tx_words_;
@@ -475,10 +510,11 @@ void Link::on_rclk() {
             latency_ = i - r;
             locked_ = true;
             result_.latency_found = true;
+            training_.latency_found = true;
             result_.latency = int(tx_words_.size() - i);
             std::printf("model: common latency found, rx word %ld is tx word %ld (%d words behind) at %.3f us\n", r,
                         i, result_.latency, now_ * 1e-6);
-            if (far_ && setup_.walk_us > 0) {
+            if (far_ && setup_.walk_us > 0 && !walking_) {
                 walking_ = true;
                 walk_start_ = now_;
                 at(now_ + int64_t(kDriftStep), Drift);
@@ -503,17 +539,22 @@ void Link::on_rclk() {
                 s << " " << l << ":" << found;
             }
             result_.latency_report = s.str();
-            end_time_ = now_;
+            end_training();
         }
         return;
     }
     long i = r + latency_;
     if (i < 0 || i >= long(tx_words_.size())) return;
-    for (int l = 0; l < kLogical; ++l) result_.errors += __builtin_popcount(uint32_t(word[l] ^ tx_words_[i][l]));
+    long errors = 0;
+    for (int l = 0; l < kLogical; ++l) errors += __builtin_popcount(uint32_t(word[l] ^ tx_words_[i][l]));
+    result_.errors += errors;
     result_.bits += 16 * kLogical;
     ++result_.words;
+    training_.errors += errors;
+    training_.bits += 16 * kLogical;
+    ++training_.words;
     bool walked = !walking_ || now_ - walk_start_ >= int64_t((setup_.walk_us + setup_.hold_us) * 1e6);
-    if (result_.words >= setup_.mission_words && walked && end_time_ < 0) end_time_ = now_;
+    if (training_.words >= setup_.mission_words && walked && end_time_ < 0) end_training();
 }
 
 void Link::apb_edge(bool rx, bool before) {
@@ -561,8 +602,61 @@ void Link::apb_edge(bool rx, bool before) {
     (void)op;
 }
 
+// Time the host waits in a state, after it first sees it, before it restarts the training there
+int64_t restart_delay_ps(int state) {
+    switch (state) {
+    case kStateTrim: return 800000;
+    case kStateDeskew: return 2000000;
+    default: return 200000;
+    }
+}
+
+void Link::update_ctrl(uint32_t set, uint32_t clear, std::function<void()> done) {
+    // Read CTRL and write it back changed, as a firmware does
+    ops_.push_back({true, false, kCtrl, 0, [this, set, clear, done](uint32_t value, bool) {
+                        uint32_t written = ((value & 0x1F) | set) & ~clear;
+                        ops_.push_front({true, true, kCtrl, written, [done](uint32_t, bool) {
+                                             if (done) done();
+                                         }});
+                    }});
+}
+
+void Link::retrain_steps(std::function<void()> done) {
+    // Follow the host's retrain steps: training pattern, identity map, then START
+    update_ctrl(0, kStart);
+    ops_.push_back({false, true, 0x004, 1, nullptr});
+    for (int k = 0; k < kLogical; ++k) ops_.push_back({false, true, 0x100 + 4 * uint32_t(k), uint32_t(k), nullptr});
+    update_ctrl(kStart, 0, [this, done] {
+        start_time_ = now_;
+        restart_seen_ = -1;
+        last_state_ = -1;
+        framed_done_ = map_done_ = false;
+        training_.ctrl_read = false;
+        if (done) done();
+    });
+}
+
+void Link::end_training() {
+    result_.trainings.push_back(training_);
+    bool more = next_retrain_ < setup_.retrains.size() && training_.link_up && training_.latency_found;
+    if (!more) {
+        end_time_ = now_;
+        return;
+    }
+    int restart = setup_.retrains[next_retrain_++];
+    training_ = Training{};
+    training_.restart_in = restart == kStateLinkUp ? -1 : restart;
+    mission_ = false;
+    locked_ = false;
+    result_.link_up = false;
+    host_ = Restarting;
+    std::printf("\nmodel: retrain %zu of %zu from LINK_UP%s at %.3f us\n", next_retrain_, setup_.retrains.size(),
+                restart == kStateLinkUp ? "" : (", restarted once more in " + state_name(restart)).c_str(),
+                now_ * 1e-6);
+    retrain_steps([this] { host_ = Polling; });
+}
+
 void Link::host_step() {
-    auto rx_write = [&](uint32_t addr, uint32_t data) { ops_.push_back({true, true, addr, data, nullptr}); };
     auto tx_write = [&](uint32_t addr, uint32_t data) { ops_.push_back({false, true, addr, data, nullptr}); };
     auto rx_read = [&](uint32_t addr, std::function<void(uint32_t, bool)> done) {
         ops_.push_back({true, false, addr, 0, done});
@@ -572,8 +666,7 @@ void Link::host_step() {
         if (now_ < kResetRelease + 40000) return;
         std::printf("model: host sets the transmitters to PRBS7 and starts training\n");
         tx_write(0x004, 1);
-        rx_ctrl_ |= kStart;
-        rx_write(kCtrl, rx_ctrl_);
+        update_ctrl(kStart, 0, [this] { start_time_ = now_; });
         host_ = Polling;
         return;
     case Polling: {
@@ -584,11 +677,58 @@ void Link::host_step() {
         rx_read(kStatus, [this](uint32_t status, bool) {
             if (host_ != Polling) return;
             result_.status = status;
+            int state = int(status & 15);
+            if (!setup_.retrains.empty() && state != last_state_)
+                std::printf("model: %s at %.3f us after START\n", state_name(state).c_str(),
+                            (now_ - start_time_) * 1e-6);
+            last_state_ = state;
+
+            // Read CTRL once the sequencer has left IDLE, which must have cleared the host's replies
+            if (state != 0 && !training_.ctrl_read) {
+                training_.ctrl_read = true;
+                ops_.push_back({true, false, kCtrl, 0, [this](uint32_t v, bool) { training_.ctrl_started = v; }});
+            }
+
+            // Restart once in the chosen state, a little after first seeing it there
+            if (training_.restart_in >= 0 && training_.restarted_from < 0 && !(status & (kLinkUp | kFailed))) {
+                if (restart_seen_ < 0 && state == training_.restart_in) restart_seen_ = now_;
+                if (restart_seen_ >= 0 &&
+                    (state != training_.restart_in || now_ - restart_seen_ >= restart_delay_ps(training_.restart_in))) {
+                    training_.restarted_from = state;
+                    std::printf("model: host restarts the training in %s at %.3f us after START\n",
+                                state_name(state).c_str(), (now_ - start_time_) * 1e-6);
+                    host_ = Restarting;
+                    retrain_steps([this] { host_ = Polling; });
+                    return;
+                }
+            }
             if (status & kLinkUp) {
                 result_.link_up = true;
-                result_.training_us = (now_ - kResetRelease) * 1e-6;
-                std::printf("model: LINK_UP at %.3f us after reset release, host sets mission data\n",
-                            result_.training_us);
+                training_.link_up = true;
+                training_.status = status;
+                training_.saw_want_framed = framed_done_;
+                training_.saw_want_map = map_done_;
+                training_.training_us = (now_ - start_time_) * 1e-6;
+                if (result_.trainings.empty()) {
+                    result_.training_us = (now_ - kResetRelease) * 1e-6;
+                    std::printf("model: LINK_UP at %.3f us after reset release, host sets mission data\n",
+                                result_.training_us);
+                } else {
+                    std::printf("model: LINK_UP at %.3f us after START, host sets mission data\n",
+                                training_.training_us);
+                }
+
+                // Keep this training's registers, then send mission data
+                auto read = [this](uint32_t addr, uint32_t *into) {
+                    ops_.push_back({true, false, addr, 0, [into](uint32_t v, bool) { *into = v; }});
+                };
+                read(kFlagged, &training_.flagged);
+                read(kTrainCycles, &training_.train_cycles);
+                for (int p = 0; p < kLanes; ++p) {
+                    read(kLaneBase + 4 * p, &training_.lane[p]);
+                    read(codes_address(p), &training_.codes[p]);
+                }
+                for (int k = 0; k < kLogical; ++k) read(kMapBase + 4 * k, &training_.map[k]);
                 ops_.push_back({false, true, 0x004, 0, [this](uint32_t, bool) {
                                     mission_ = true;
                                     mission_rx_start_ = long(rx_words_.size());
@@ -600,6 +740,10 @@ void Link::host_step() {
             if (status & kFailed) {
                 result_.failed = true;
                 result_.failed_us = (now_ - kResetRelease) * 1e-6;
+                training_.failed = true;
+                training_.status = status;
+                training_.training_us = (now_ - start_time_) * 1e-6;
+                result_.trainings.push_back(training_);
                 std::printf("model: training FAILED at %.3f us (%s)\n", result_.failed_us,
                             status_names(status).c_str());
                 host_ = Mission;
@@ -611,8 +755,7 @@ void Link::host_step() {
                 std::printf("model: WANT_FRAMED at %.3f us, host sets the framed pattern\n",
                             (now_ - kResetRelease) * 1e-6);
                 ops_.push_back({false, true, 0x004, 2, nullptr});
-                rx_ctrl_ |= kFramedReady;
-                ops_.push_back({true, true, kCtrl, rx_ctrl_, nullptr});
+                update_ctrl(kFramedReady, 0);
             }
             if ((status & kWantMap) && !map_done_) {
                 map_done_ = true;
@@ -628,12 +771,9 @@ void Link::host_step() {
                                         std::swap(map[2], map[3]);
                                         std::printf("model: host writes a wrong map, logical lanes 2 and 3 swapped\n");
                                     }
-                                    std::deque<ApbOp> writes;
                                     for (int k = 0; k < kLogical; ++k)
-                                        writes.push_back({false, true, 0x100 + 4 * uint32_t(k), map[k], nullptr});
-                                    rx_ctrl_ |= kMapWritten;
-                                    writes.push_back({true, true, kCtrl, rx_ctrl_, nullptr});
-                                    ops_.insert(ops_.begin(), writes.begin(), writes.end());
+                                        ops_.push_back({false, true, 0x100 + 4 * uint32_t(k), map[k], nullptr});
+                                    update_ctrl(kMapWritten, 0);
                                 }});
             }
         });
@@ -742,6 +882,10 @@ Result Link::run() {
             if (now_ >= limit && !result_.link_up && !result_.failed)
                 std::printf("model: training neither reached LINK_UP nor FAILED within %.0f us (%s)\n",
                             setup_.limit_us, status_names(result_.status).c_str());
+            result_.stopped_at_limit = end_time_ < 0 || now_ < end_time_;
+            if (walking_) result_.walked_us = (now_ - walk_start_) * 1e-6;
+            if (result_.stopped_at_limit)
+                std::printf("model: the run reached its limit of %.0f us before it finished\n", setup_.limit_us);
             readback = true;
             host_ = Readback;
             mission_ = false;
@@ -776,8 +920,8 @@ std::array<LaneStimulus, kLanes> base_lanes(uint64_t seed) {
     return lanes;
 }
 
-const std::vector<std::string> kScenarios = {"normal", "repair", "calfail", "slicer_gap", "skew",
-                                             "slip", "align", "deadclock", "opposite", "drift", "offset"};
+const std::vector<std::string> kScenarios = {"normal", "repair", "calfail", "slicer_gap", "skew", "slip",
+                                             "align", "deadclock", "opposite", "drift", "offset", "retrain"};
 
 // Whether some trim code puts both slicers inside the calibration window
 bool offset_reachable(const std::vector<std::array<double, 2>> &table, double step_mv) {
@@ -789,6 +933,7 @@ bool offset_reachable(const std::vector<std::array<double, 2>> &table, double st
 struct Options {
     std::string params, far_params, scenario, report, trace, bathtub, lane_offsets;
     uint64_t seed = 1;
+    double limit_us = 0;
 };
 
 Options parse_options(int argc, char **argv) {
@@ -811,6 +956,12 @@ Options parse_options(int argc, char **argv) {
             char *end = nullptr;
             o.seed = std::strtoull(v.c_str(), &end, 10);
             if (v.empty() || *end) throw UsageError("--seed needs a whole number, got '" + v + "'");
+        } else if (arg == "--limit-us") {
+            std::string v = value();
+            char *end = nullptr;
+            o.limit_us = std::strtod(v.c_str(), &end);
+            if (v.empty() || *end || !std::isfinite(o.limit_us) || o.limit_us <= 0)
+                throw UsageError("--limit-us needs a positive number, got '" + v + "'");
         } else throw UsageError("unknown option '" + arg + "'");
     }
     if (o.params.empty()) throw UsageError("--params FILE is required");
@@ -958,6 +1109,118 @@ struct Figures {
     void add(const std::string &name, double value) { list.emplace_back(name, value); }
 };
 
+std::string hex(uint32_t value, int digits) {
+    char text[16];
+    std::snprintf(text, sizeof text, "%0*x", digits, value);
+    return text;
+}
+
+// Calibration window of a trimmed slicer, widened by 1 mV for the majority of 15 noisy decisions
+double window_mv(const Params &p) { return 2 * p.vref_step_mv + 1.0; }
+
+// Check that each lane in the map was trimmed inside the calibration window, and return the worst residual
+double residual_checks(Checker &check, const Params &p, const Setup &setup, const std::array<uint32_t, kLanes> &lane,
+                       const std::array<uint32_t, kLogical> &map, const std::string &label, int *worst_lane = nullptr) {
+    double worst = 0;
+    for (int k = 0; k < kLogical; ++k) {
+        int physical = int(map[k]);
+        if (physical >= kLanes) continue;
+        int trim = int(lane[physical] & 0x7F);
+        for (int slicer = 0; slicer < 2; ++slicer) {
+            double residual = lane_offset_mv(p, trim, setup.lanes[physical], slicer);
+            if (std::fabs(residual) > std::fabs(worst)) {
+                worst = residual;
+                if (worst_lane) *worst_lane = physical;
+            }
+            char text[160];
+            std::snprintf(text, sizeof text,
+                          ": lane %d in use left its %s slicer at %+.2f mV at trim %d, outside the window of "
+                          "+-%.2f mV",
+                          physical, slicer ? "odd" : "even", residual, trim, window_mv(p));
+            check.expect(std::fabs(residual) < window_mv(p), label + text);
+        }
+    }
+    return worst;
+}
+
+// Compare every retrain of one set-up with its first training
+void retrain_checks(Checker &check, const Params &p, const Setup &setup, const Result &res, uint32_t expected_mask,
+                    const std::string &label) {
+    size_t expected = 1 + setup.retrains.size();
+    check.expect(res.trainings.size() == expected, label + ": " + std::to_string(res.trainings.size()) + " of " +
+                                                       std::to_string(expected) + " trainings ran");
+    check.expect(!res.stopped_at_limit, label + ": the run reached its limit of " +
+                                            std::to_string(int(setup.limit_us)) + " us before it finished");
+    check.expect(res.deskew_mismatches == 0, label + ": deskew_en and deskew_code disagreed");
+    if (res.trainings.empty()) return;
+    const Training &first = res.trainings[0];
+    for (size_t i = 0; i < res.trainings.size(); ++i) {
+        const Training &t = res.trainings[i];
+        std::string name = label + (i == 0 ? std::string(" first training") :
+                                    " retrain " + std::to_string(i) +
+                                        (t.restart_in < 0 ? std::string(" from LINK_UP") :
+                                                            " restarted in " + state_name(t.restart_in)));
+        check.expect(t.link_up, name + ": expected LINK_UP, saw " + status_names(t.status));
+        check.expect(!(t.status & kTimeout), name + ": a state timed out (" + status_names(t.status) + ")");
+        if (t.restart_in >= 0)
+            check.expect(t.restarted_from == t.restart_in,
+                         name + ": the host restarted it in " +
+                             (t.restarted_from < 0 ? std::string("no state") : state_name(t.restarted_from)));
+        check.expect(t.ctrl_read, name + ": the host never read CTRL after the sequencer left IDLE");
+        check.expect(!(t.ctrl_started & (kFramedReady | kMapWritten)),
+                     name + ": CTRL read 0x" + hex(t.ctrl_started, 2) +
+                         " after the sequencer left IDLE, with FRAMED_READY or MAP_WRITTEN still set");
+        if (!t.link_up) continue;
+        check.expect(t.flagged == expected_mask,
+                     name + ": expected flagged lanes 0x" + hex(expected_mask, 5) + ", saw 0x" + hex(t.flagged, 5));
+        check.expect(t.training_us <= 20.0, name + ": training took " + std::to_string(t.training_us) +
+                                                " us, the specification allows 20 us");
+        check.expect(t.latency_found, name + ": rx_data never matched tx_data on all 16 lanes at one latency");
+        check.expect(t.bits >= setup.mission_words * 256, name + ": expected at least " +
+                                                              std::to_string(setup.mission_words * 256) +
+                                                              " bits compared, saw " + std::to_string(t.bits));
+        check.expect(t.errors == 0, name + ": expected zero errors, saw " + std::to_string(t.errors) + " in " +
+                                        std::to_string(t.bits) + " bits");
+        check.expect(t.saw_want_framed && t.saw_want_map,
+                     name + ": the training passed WAIT_FRAMED or REPAIR before the host saw WANT_FRAMED and "
+                            "WANT_MAP");
+        int worst_lane = -1;
+        double worst = residual_checks(check, p, setup, t.lane, t.map, name, &worst_lane);
+
+        // Hold the retrain to the first training's map, codes and lane flags. The offset loop stops at
+        // the first code inside the window, so a lane whose residual sits at the window's edge may stop
+        // one stride of 4 codes from where it stopped before.
+        bool same_map = t.map == first.map;
+        check.expect(same_map, name + ": the repair map differs from the first training's");
+        int largest = 0, largest_lane = -1, largest_deskew = 0;
+        for (int k = 0; k < kLogical; ++k) {
+            int lane = int(t.map[k]);
+            if (lane >= kLanes) continue;
+            int change = int(t.lane[lane] & 0x7F) - int(first.lane[lane] & 0x7F);
+            int deskew = int(t.codes[lane] & 0x7F) - int(first.codes[lane] & 0x7F);
+            if (std::abs(change) > std::abs(largest)) largest = change, largest_lane = lane;
+            if (std::abs(deskew) > std::abs(largest_deskew)) largest_deskew = deskew;
+            check.expect(std::abs(change) <= 4, name + ": lane " + std::to_string(lane) + " trimmed to code " +
+                                                    std::to_string(t.lane[lane] & 0x7F) + ", the first training to " +
+                                                    std::to_string(first.lane[lane] & 0x7F));
+            check.expect(std::abs(deskew) <= 1, name + ": lane " + std::to_string(lane) + " trained deskew code " +
+                                                    std::to_string(t.codes[lane] & 0x7F) + ", the first training " +
+                                                    std::to_string(first.codes[lane] & 0x7F));
+            uint32_t flags = t.lane[lane] & 0x7F000000u, first_flags = first.lane[lane] & 0x7F000000u;
+            check.expect(flags == first_flags && (flags & kTrained) && !(flags & (kFrameFail | kWrongLane)),
+                         name + ": lane " + std::to_string(lane) + " in use shows " + flag_names(t.lane[lane]) +
+                             ", the first training " + flag_names(first.lane[lane]));
+        }
+        std::printf("model: %s: LINK_UP in %.3f us, flagged 0x%05x, worst residual %+.2f mV on lane %d, %ld errors "
+                    "in %ld bits\n",
+                    name.c_str(), t.training_us, t.flagged, worst, worst_lane, t.errors, t.bits);
+        if (i > 0)
+            std::printf("model: %s: map %s, largest trim change %+d codes%s, largest deskew change %+d codes\n",
+                        name.c_str(), same_map ? "unchanged" : "changed", largest,
+                        largest_lane < 0 ? "" : (" on lane " + std::to_string(largest_lane)).c_str(), largest_deskew);
+    }
+}
+
 int run_model(const Options &o) {
     Params near = read_params(o.params);
     std::unique_ptr<Params> far;
@@ -1020,9 +1283,15 @@ int run_model(const Options &o) {
         expect_flagged = {5, 9};
         setup.walk_us = 400;
         setup.hold_us = 10;
-        setup.limit_us = 200;
+        // Allow 40 us for the training and the latency search before the walk starts
+        setup.limit_us = setup.walk_us + setup.hold_us + 40;
         setup.mission_words = 1000;
+    } else if (sc == "retrain") {
+        setup.retrains = {kStateLinkUp, kStateTrim, kStateDeskew, kStateAlign};
+        setup.mission_words = 1000;
+        setup.limit_us = 400;
     }
+    if (o.limit_us > 0) setup.limit_us = o.limit_us;
 
     std::unique_ptr<std::ofstream> trace;
     if (!o.trace.empty()) {
@@ -1090,6 +1359,7 @@ int run_model(const Options &o) {
             bool mapped = std::find(in_use.begin(), in_use.end(), p) != in_use.end();
             check.expect(!mapped, label + ": flagged lane " + std::to_string(p) + " is still in the map");
         }
+        residual_checks(check, params, setup, res.lane, res.map, label);
     };
 
     Figures f;
@@ -1103,13 +1373,41 @@ int run_model(const Options &o) {
     } else {
         link_checks(r, sc);
         f.add("training_us", r.training_us);
-        if (sc == "normal" || sc == "align" || sc == "skew" || sc == "opposite")
+        if (sc == "normal" || sc == "align" || sc == "skew" || sc == "opposite" || sc == "retrain")
             check.expect(r.training_us <= 20.0, sc + ": training took " + std::to_string(r.training_us) +
                                                    " us, the specification allows 20 us");
     }
 
+    check.expect(!r.stopped_at_limit, sc + ": the run reached its limit of " + std::to_string(int(setup.limit_us)) +
+                                          " us before its mission, walk or checks finished");
+    if (setup.walk_us > 0) {
+        double total = setup.walk_us + setup.hold_us;
+        char text[160];
+        std::snprintf(text, sizeof text, ": the walk and hold ran %.1f of %.0f us (%.0f%%) before the run stopped",
+                      r.walked_us, total, 100 * r.walked_us / total);
+        check.expect(r.walked_us >= total, sc + text);
+    }
+
     // Scenario checks
-    if (sc == "repair") {
+    if (sc == "retrain") {
+        retrain_checks(check, params, setup, r, expected_mask, "normal");
+
+        // Retrain with one spare in use, then with both
+        for (int spares = 1; spares <= 2; ++spares) {
+            Setup other = setup;
+            other.lanes[5].stuck = true;
+            uint32_t mask = 1u << 5;
+            if (spares == 2) {
+                other.lanes[9].mismatch_mv = 90;
+                mask |= 1u << 9;
+            }
+            std::string label = spares == 1 ? "repair" : "two spares";
+            std::printf("\nmodel: retrain on the %s set-up, lanes 0x%05x flagged\n", label.c_str(), mask);
+            Link again(params, nullptr, other, o.seed, nullptr);
+            Result w = again.run();
+            retrain_checks(check, params, other, w, mask, label);
+        }
+    } else if (sc == "repair") {
         std::printf("model: stuck lane 5 was flagged with %s\n", flag_names(r.lane[5]).c_str());
     } else if (sc == "calfail") {
         check.expect(r.lane[9] & kCalFail, "calfail: lane 9 at +90 mV should show CAL_FAIL, shows " + flag_names(r.lane[9]));
@@ -1117,7 +1415,7 @@ int run_model(const Options &o) {
     } else if (sc == "slicer_gap") {
         check.expect(!(r.lane[3] & (kCalFail | kCalOpposite)) && (r.lane[3] & kTrained),
                      "slicer_gap: lane 3 should train, shows " + flag_names(r.lane[3]));
-        double window = 2 * params.vref_step_mv + 1.0;
+        double window = window_mv(params);
         for (int k = 0; k < 2; ++k) {
             double residual = slicer_offset_mv(params, int(r.lane[3] & 0x7F), setup.lanes[3].mismatch_mv,
                                                setup.lanes[3].residue_mv[k]);
@@ -1178,8 +1476,7 @@ int run_model(const Options &o) {
         f.add("offset_even_mv", left[0]);
         f.add("offset_odd_mv", left[1]);
         if (expect_flagged.empty()) {
-            // Allow 1 mV beyond the taps, which the majority of 15 noisy decisions can pass
-            double window = 2 * params.vref_step_mv + 1.0;
+            double window = window_mv(params);
             for (int k = 0; k < 2; ++k)
                 check.expect(std::fabs(left[k]) < window, std::string("offset: lane 0 left the ") + (k ? "odd" : "even") +
                                                               " slicer at " + std::to_string(left[k]) +
@@ -1270,7 +1567,7 @@ int main(int argc, char **argv) {
     } catch (const UsageError &e) {
         std::fprintf(stderr, "model: error: %s\n", e.what());
         std::fprintf(stderr, "usage: purlin_model --params FILE [--far-params FILE] --scenario NAME [--report FILE] "
-                             "[--trace FILE] [--bathtub FILE] [--seed N] [--lane-offsets FILE]\n");
+                             "[--trace FILE] [--bathtub FILE] [--seed N] [--lane-offsets FILE] [--limit-us US]\n");
         return 2;
     } catch (const ParamsError &e) {
         std::fprintf(stderr, "model: error: %s\n", e.what());

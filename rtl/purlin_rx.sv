@@ -41,7 +41,7 @@ module purlin_rx (
   // Local control signals
   logic                 local_rst_n;
   logic                 datapath_reset;
-  logic                 start_training, track, framed_ready, map_written;
+  logic                 start_training, track, framed_ready, map_written, training_start;
   logic                 clock_enable, clock_clean, clock_dead, divided_sync;
   logic                 offset_start, offset_done, offset_request;
   logic                 deskew_start, deskew_done, deskew_request;
@@ -216,11 +216,14 @@ module purlin_rx (
     .done         (offset_done)
   );
 
-  // Bias the trimmed thresholds while the deskew training runs
+  // Bias the trimmed thresholds while the deskew training runs. Clear the bias
+  // whenever the data path is in reset, because a retrain from DESKEW would
+  // otherwise trim every lane against the biased pins.
   always_ff @(posedge clk125 or negedge local_rst_n) begin
-    if (!local_rst_n)     sweep_biased <= 1'b0;
-    else if (deskew_start) sweep_biased <= 1'b1;
-    else if (deskew_done)  sweep_biased <= 1'b0;
+    if (!local_rst_n)        sweep_biased <= 1'b0;
+    else if (datapath_reset) sweep_biased <= 1'b0;
+    else if (deskew_start)   sweep_biased <= 1'b1;
+    else if (deskew_done)    sweep_biased <= 1'b0;
   end
 
   always_comb begin
@@ -237,6 +240,7 @@ module purlin_rx (
     .clk             (clk125),
     .rst_n           (local_rst_n),
     .start           (deskew_start),
+    .abort           (datapath_reset),
     .skip            (cal_fail | cal_opposite),
     .meas_ack        (meas_ack),
     .prbs_pass       (prbs_pass),
@@ -259,6 +263,7 @@ module purlin_rx (
     .clk             (clk125),
     .rst_n           (local_rst_n),
     .start           (align_start),
+    .abort           (datapath_reset),
     .mask            (align_mask),
     .meas_ack        (meas_ack),
     .marker_found    (marker_found),
@@ -327,6 +332,7 @@ module purlin_rx (
     .track            (track),
     .framed_ready     (framed_ready),
     .map_written      (map_written),
+    .training_start   (training_start),
     .clock_clean      (clock_clean),
     .clock_dead       (clock_dead),
     .clock_enable     (clock_enable),
@@ -399,6 +405,7 @@ module purlin_rx (
     .sweep_bias      (sweep_bias),
     .framed_ready    (framed_ready),
     .map_written     (map_written),
+    .clear_replies   (training_start),
     .state           (state),
     .busy            (busy),
     .link_up         (link_up),

@@ -5,13 +5,15 @@
 // comes out. The slice picks the latest of those cycles that lies at most three
 // words after every lane's, delays each lane by the difference in whole words,
 // and confirms with a second framed check that every marker now comes out in
-// that one cycle.
+// that one cycle. Abort returns to IDLE from any state, so that a check left
+// waiting under a data path reset cannot take a later acknowledge as its own.
 module rx_align #(
   parameter int LANES = 18
 ) (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               start,             // one cycle
+  input  logic               abort,             // data path in reset
   input  logic [LANES-1:0]   mask,              // lanes that take part
   input  logic               meas_ack,
   input  logic [LANES-1:0]   marker_found,
@@ -85,7 +87,10 @@ module rx_align #(
       for (int p = 0; p < LANES; p++) phase[p] <= '0;
     end else begin
       meas_request <= 1'b0;
-      if (start) begin
+      if (abort) begin
+        state <= IDLE;
+        done  <= 1'b0;
+      end else if (start) begin
         state           <= SEARCH;
         frame_fail      <= '0;
         wrong_lane      <= '0;

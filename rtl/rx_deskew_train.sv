@@ -17,12 +17,16 @@
 // (b - L) earlier, starting near a - b + L. The codes from a - b + L + 1 down
 // to a - b + L - 2 are tested in turn, and the first that fails starts that
 // eye, which is then the lowest complete run. Nothing failing keeps [a, b].
+// Abort drops any sweep or measurement in flight and returns to IDLE. The data
+// path reset clears the handshake under a waiting sweep, and a sweep left
+// waiting would take the next training's offset acknowledge as its own.
 module rx_deskew_train #(
   parameter int LANES = 18
 ) (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               start,             // one cycle
+  input  logic               abort,             // data path in reset
   input  logic [LANES-1:0]   skip,              // flagged lanes take no part
   input  logic               meas_ack,
   input  logic [LANES-1:0]   prbs_pass,
@@ -155,7 +159,11 @@ module rx_deskew_train #(
         else if (now[p] > target[p]) now[p] <= now[p] - 7'd1;
       end
 
-      if (start) begin
+      if (abort) begin
+        state    <= IDLE;
+        lane_rst <= '0;
+        done     <= 1'b0;
+      end else if (start) begin
         state           <= SWEEP_MOVE;
         finished        <= skip;
         lane_rst        <= '0;

@@ -8,6 +8,9 @@
 // centre threshold it can be narrower than one code.
 // LANE_CODES of lanes 16 and 17 would sit at 0x100 and 0x104, which belong to
 // MAP 0 and MAP 1, so they are read at 0x140 and 0x144 instead.
+// FRAMED_READY and MAP_WRITTEN clear when the sequencer leaves IDLE, so that the
+// replies of the last training cannot pass WAIT_FRAMED or REPAIR of a retrain.
+// The clear wins over a write in the same cycle.
 module rx_registers #(
   parameter int LANES   = 18,
   parameter int LOGICAL = 16
@@ -31,6 +34,7 @@ module rx_registers #(
   output logic                 track,
   output logic                 framed_ready,
   output logic                 map_written,
+  input  logic                 clear_replies,
   // SWEEP
   output logic [6:0]           sweep_bias,
   // STATUS
@@ -88,8 +92,12 @@ module rx_registers #(
 
   // Write CTRL
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) control <= 5'b00100;
-    else if (psel && penable && pwrite && mapped && word == 10'd1) control <= pwdata[4:0];
+    if (!rst_n) begin
+      control <= 5'b00100;
+    end else begin
+      if (psel && penable && pwrite && mapped && word == 10'd1) control <= pwdata[4:0];
+      if (clear_replies) control[4:3] <= 2'b00;
+    end
   end
 
   // Write SWEEP

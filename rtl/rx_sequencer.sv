@@ -2,6 +2,8 @@
 
 // Runs on the local clock. Every training state has its own time-out, which
 // sets TIMEOUT and FAILED and records the state. START low returns to IDLE.
+// training_start marks the cycle that leaves IDLE, in which the registers
+// clear the host's replies of the last training.
 module rx_sequencer #(
   parameter int LANES           = 18,
   parameter int LOGICAL         = 16,
@@ -21,6 +23,7 @@ module rx_sequencer #(
   input  logic                 track,
   input  logic                 framed_ready,
   input  logic                 map_written,
+  output logic                 training_start,
   // Clock detector
   input  logic                 clock_clean,
   input  logic                 clock_dead,
@@ -273,10 +276,11 @@ module rx_sequencer #(
     end
   end
 
-  assign cal         = state == TRIM;
-  assign link_up     = state == LINK_UP;
-  assign tracking    = link_up && track;
-  assign want_framed = state == WAIT_FRAMED;
-  assign want_map    = state == REPAIR && !entered;
+  assign training_start = state == IDLE && start_training;
+  assign cal            = state == TRIM;
+  assign link_up        = state == LINK_UP;
+  assign tracking       = link_up && track;
+  assign want_framed    = state == WAIT_FRAMED;
+  assign want_map       = state == REPAIR && !entered;
 
 endmodule

@@ -265,6 +265,7 @@ def test_hand_made_params_read(tester):
     (["--params", "tests/cases/no_such_file.txt", "--scenario", "normal"], "cannot be read"),
     (["--params", "tests/cases/tt_hand.txt", "--scenario", "drift"], "--far-params"),
     (["--scenario", "normal"], "--params"),
+    (["--params", "tests/cases/tt_hand.txt", "--scenario", "normal", "--limit-us", "soon"], "--limit-us"),
 ])
 def test_model_refuses_bad_input(model, args, message):
     result = subprocess.run([str(model), *args], cwd=ROOT, capture_output=True, text=True)
@@ -279,3 +280,40 @@ def test_model_refuses_garbled_params(model, tmp_path):
                             text=True)
     assert result.returncode == 2
     assert "clock_rx_ps" in result.stderr
+
+
+# Whole scenarios on the hand-made parameters
+
+FAR = ROOT / "tests" / "cases" / "tt_hand_far.txt"
+
+
+def scenario(model, name, *extra):
+    """Run one scenario and return its figures and the lines of its failed checks."""
+    print(f"model: running scenario {name} {' '.join(map(str, extra))}".rstrip(), flush=True)
+    values, text = run(model, "--params", HAND, "--scenario", name, *extra)
+    failed = [line for line in text.splitlines() if line.startswith("model: FAIL")]
+    for line in failed:
+        print(line)
+    print(f"model: {name} reported {values.get('failures')} failures", flush=True)
+    return values, failed
+
+
+def test_drift_stopped_before_its_walk_ends_fails(model):
+    # Training and the latency search take about 13 us, so 100 us stops the walk a quarter of the way
+    values, failed = scenario(model, "drift", "--far-params", FAR, "--limit-us", 100)
+    assert values["failures"] >= 2
+    assert any("drift: the walk and hold ran" in line for line in failed)
+    assert any("reached its limit of 100 us" in line for line in failed)
+
+
+def test_training_stopped_at_its_limit_fails(model):
+    values, failed = scenario(model, "normal", "--limit-us", 5)
+    assert values["failures"] >= 1
+    assert any("reached its limit of 5 us" in line for line in failed)
+
+
+def test_retrains_match_the_first_training(model):
+    # Restarts after LINK_UP and in TRIM, DESKEW and ALIGN, with no spare, one and both in use
+    values, failed = scenario(model, "retrain")
+    assert failed == []
+    assert values["failures"] == 0

@@ -115,6 +115,12 @@ def test_deskew_bench_catches_a_band_hidden_under_a_bottom_run(tmp_path):
     assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path, rtl) > 0
 
 
+def test_deskew_bench_catches_a_sweep_that_outlives_an_abort(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_deskew_train.sv", "      if (abort) begin", "      if (1'b0) begin")
+    assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path, rtl) > 0
+
+
 # Rescale
 
 def test_rescale(tmp_path):

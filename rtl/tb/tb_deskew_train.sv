@@ -2,7 +2,9 @@
 
 // Each lane passes the PRBS check inside its own code windows. The first
 // training sweeps the whole range; the second stops early. A lane steps by
-// single codes once its run is 30 codes long.
+// single codes once its run is 30 codes long. An abort in the middle of a
+// sweep drops the measurement in flight, as the cleared handshake does, and the
+// sweep must then ignore a stray acknowledge.
 `timescale 1ns / 1ps
 
 module tb_deskew_train;
@@ -12,6 +14,8 @@ module tb_deskew_train;
   logic               clk = 1'b0;
   logic               rst_n = 1'b0;
   logic               start = 1'b0;
+  logic               abort = 1'b0;
+  logic               stray_ack = 1'b0;
   logic [LANES-1:0]   skip = '0;
   logic               meas_ack = 1'b0;
   logic [LANES-1:0]   prbs_pass = '0;
@@ -21,7 +25,8 @@ module tb_deskew_train;
   logic [LANES-1:0]   lane_rst, no_run, no_complete_run;
 
   rx_deskew_train #(.LANES(LANES)) dut (
-    .clk, .rst_n, .start, .skip, .meas_ack, .prbs_pass,
+    .clk, .rst_n, .start, .abort, .skip, .prbs_pass,
+    .meas_ack     (meas_ack || stray_ack),
     .fine_run     (7'd30),
     .track_enable (1'b0),
     .track_target ('0),
@@ -39,6 +44,8 @@ module tb_deskew_train;
   int highest = 0;
   bit restarted = 1'b0;
   bit reset_seen = 1'b0;
+  bit quiet = 1'b0;
+  int stray = 0;
 
   function automatic int code_of(int p);
     return int'(code[7*p +: 7]);
@@ -54,7 +61,9 @@ module tb_deskew_train;
     meas_ack <= 1'b0;
     if (meas_request) begin
       logic [7*LANES-1:0] held;
-      held = code;
+      bit dropped;
+      held    = code;
+      dropped = 1'b0;
       if (meas_command == 3'd4) begin
         if (!reset_seen) begin
           $display("tb_deskew_train: FAIL FIFO restart before the divider reset");
@@ -64,8 +73,11 @@ module tb_deskew_train;
         repeat (3) @(posedge clk);
       end else begin
         measurements++;
-        repeat (10) @(posedge clk);
-        if (code != held) begin
+        repeat (10) begin
+          @(posedge clk);
+          if (abort) dropped = 1'b1;
+        end
+        if (code != held && !dropped) begin
           $display("tb_deskew_train: FAIL codes moved during a measurement");
           errors++;
         end
@@ -74,9 +86,12 @@ module tb_deskew_train;
           if (!skip[p] && code_of(p) > highest) highest = code_of(p);
         end
       end
-      meas_ack <= 1'b1;
+      meas_ack <= !dropped;
     end
   end
+
+  // Count requests while the bench expects none
+  always @(posedge clk) if (quiet && meas_request) stray++;
 
   // Check one step a cycle
   logic [7*LANES-1:0] previous;
@@ -203,6 +218,36 @@ module tb_deskew_train;
       $display("tb_deskew_train: FAIL a lane passing everywhere swept to %0d", highest);
       errors++;
     end
+
+    // Abort in the middle of the sweep, then acknowledge once as the offset loop would
+    $display("tb_deskew_train: abort in the sweep");
+    measurements = 0;
+    @(posedge clk);
+    start <= 1'b1;
+    @(posedge clk);
+    start <= 1'b0;
+    wait (measurements == 5);
+    @(posedge clk);
+    abort <= 1'b1;
+    repeat (4) @(posedge clk);
+    abort <= 1'b0;
+    quiet = 1'b1;
+    repeat (20) @(posedge clk);
+    stray_ack <= 1'b1;
+    @(posedge clk);
+    stray_ack <= 1'b0;
+    repeat (300) @(posedge clk);
+    quiet = 1'b0;
+    $display("tb_deskew_train: %0d requests after the abort, done %0d, lane_rst %b", stray, done, lane_rst);
+    if (stray != 0 || done || lane_rst != '0) begin
+      $display("tb_deskew_train: FAIL the aborted sweep went on");
+      errors++;
+    end
+    train();
+    expect_lane(0, 10, 47, 28, 1'b0, 1'b0);
+    expect_lane(1, 33, 70, 51, 1'b0, 1'b0);
+    expect_lane(2, 5, 40, 22, 1'b0, 1'b0);
+    expect_lane(4, 0, 92, 46, 1'b0, 1'b1);
 
     $display("tb_deskew_train: errors = %0d", errors);
     $finish;

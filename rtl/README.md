@@ -69,7 +69,7 @@ Every register answers with zero wait states. An unmapped address, or one whose 
 
 The plan puts LANE_CODES p at 0x0C0 + 4p for all 18 lanes, but for lanes 16 and 17 that is 0x100 and 0x104, the addresses of MAP 0 and MAP 1. MAP keeps its addresses, which match the transmitter's, and you read the two spares' LANE_CODES at 0x140 and 0x144.
 
-CAL_FAIL means the trim reached code 0 or 127 or took 40 steps. TRAINED is set for each lane in use while the link is up. After a retrain the registers show the new training.
+CAL_FAIL means the trim reached code 0 or 127 or took 40 steps. TRAINED is set for each lane in use while the link is up. FRAMED_READY and MAP_WRITTEN clear themselves when the sequencer leaves IDLE, so every training waits for your replies afresh. After a retrain the registers show the new training.
 
 ## Bit order
 
@@ -171,11 +171,11 @@ The control runs on the local `clk125`, so a dead forwarded clock cannot stop it
 
 ### Training sequence
 
-You set START in CTRL to train, and clear it and set it again to retrain. The sequencer walks through the states below. Each state from CLOCK to RECHECK has its own time-out in local cycles, and when it runs out, TIMEOUT and FAILED are set and STATUS[15:12] records the state. A dead clock in any state sets CLOCK_DEAD and FAILED.
+You set START in CTRL to train, and clear it and set it again to retrain as the section on retraining below describes. The sequencer walks through the states below. Each state from CLOCK to RECHECK has its own time-out in local cycles, and when it runs out, TIMEOUT and FAILED are set and STATUS[15:12] records the state. A dead clock in any state sets CLOCK_DEAD and FAILED.
 
 | STATE | name | what happens | ends when | time-out |
 |---|---|---|---|---|
-| 0 | IDLE | data path in reset, `lane_rst` high | START is set | none |
+| 0 | IDLE | data path in reset, `lane_rst` high, any step under way aborted | START is set | none |
 | 1 | CLOCK | counts `rclk250` through a divide-by-eight toggle | 64 clean cycles, then 8 cycles for the data path to leave reset and restart its FIFOs | 1,024 |
 | 2 | TRIM | `cal` = 1, offset loop, replica lock starts | every lane done or flagged | 4,096 |
 | 3 | DESKEW | `cal` = 0, sweep, refine, ramp, `lane_rst`, FIFO restart | every lane restarted | 8,192 |
@@ -206,6 +206,25 @@ The replica lock starts with TRIM. The replica code moves one step a cycle betwe
 
 In LINK_UP with TRACK set, each lane steps one code a cycle toward c = R + (c0 - R0)(R' - R)/(R'0 - R0), rounded half away from zero and clamped to 0..126. One divider serves all lanes, 18 cycles a lane. When R'0 is not above R0 every lane stays at c0.
 
+### Retraining
+
+You can retrain from any state, LINK_UP and FAILED included, in four register writes.
+
+| step | die | write |
+|---|---|---|
+| 1 | receive | CTRL with START clear |
+| 2 | transmit | CTRL with MODE 1, PRBS7 on every lane |
+| 3 | transmit | MAP k = k for k = 0 to 15 |
+| 4 | receive | CTRL with START set |
+
+You then answer WANT_FRAMED and WANT_MAP as in the first training. The receive die's map needs no write, because the sequencer sets it back to the identity when it leaves IDLE.
+
+Clearing START returns the sequencer to IDLE, which holds the data path in reset. The reset aborts a deskew sweep or an alignment check under way and removes the SWEEP bias from the `trim` outputs, so the next TRIM trims against unbiased thresholds and its acknowledges reach the offset loop alone. When the sequencer leaves IDLE it also clears FRAMED_READY and MAP_WRITTEN, so you may write CTRL read-modify-write without the replies of the last training passing WAIT_FRAMED or REPAIR early.
+
+The two transmit steps matter as much. The deskew sweep checks PRBS7 on every lane, and ALIGN expects each lane to send frames with its physical number, which the transmitter sends only while no MAP entry moves a logical lane. A transmitter left in mission mode gives the sweep nothing to check, and one left with the repair map of the last training sends logical numbers, so the lanes that the map moved end with WRONG_LANE and the link fails.
+
+A retrain gives the first training's results within the noise of the calibration. In the link model's `retrain` scenario every lane in use ends with its trim within one offset-loop stride (4 codes) and its trained deskew code within one code of the first training, with the same repair map.
+
 ### Training time
 
 The figures below are local cycles at 8 ns. A full run of `purlin_rx` with random data measured 40 cycles in CLOCK and 1,535 cycles for a DESKEW that tests all 64 even codes, and 16 cycles from request to acknowledge for a measurement.
@@ -219,7 +238,16 @@ The figures below are local cycles at 8 ns. A full run of `purlin_rx` with rando
 | ALIGN and RECHECK, 3 measurements each | 200 | 220 |
 | total without the host's replies | 2,200 (18 us) | 4,300 (34 us) |
 
-The worst case needs a lane that creeps through all 40 trim steps and a lane that finds no complete run until code 126, and both end with a flag. The link model, with the logic Verilated and the host answering at once, reports 17.3 us for `normal`, 17.3 us for `repair`, 19.6 us for `calfail` and 19.7 us for `drift` with the hand-made tt parameters of `tests/cases/`.
+The worst case needs a lane that creeps through all 40 trim steps and a lane that finds no complete run until code 126, and both end with a flag. The link model runs the logic Verilated with a host that answers at once. On the hand-made tt parameters of `tests/cases/` it gives the times below from reset release to the host's read of LINK_UP, with seed 1.
+
+| scenario | training | TRAIN_CYCLES |
+|---|---|---|
+| `normal` | 10.0 us | 1,236 |
+| `repair` | 9.9 us | 1,221 |
+| `calfail` | 12.3 us | 1,526 |
+| `drift` | 12.2 us | 1,511 |
+
+You get the `normal` row with `build/model/purlin_model --params tests/cases/tt_hand.txt --scenario normal` after `make -C model`, and the others by naming their scenario (`drift` also needs `--far-params tests/cases/tt_hand_far.txt`). The retrains of the `retrain` scenario take 10.0 to 13.0 us from START to LINK_UP.
 
 ## Tests
 
@@ -240,7 +268,7 @@ The round trip's serialiser and deserialiser models follow the circuits, not the
 | bench | what it checks | planted bug it catches |
 |---|---|---|
 | `tb_offset_loop` | behavioural slicers, decision = (input - offset(code)) > 0, residues 4 mV apart in both orders: every step's direction, strides of 4 then 1 after a reversal, both slicers end inside; opposite saturation flagged by the first decision; code 0 and 127 flagged | reversed step, late opposite flag |
-| `tb_deskew_train` | a run touching code 0 skipped, the lowest complete run taken, the longest run with NO_COMPLETE_RUN, NO_RUN, a one-code fail band, a band hidden under a run from code 0, a lane passing everywhere stopped at code 91, refined edges, one step a cycle, codes still during measurements, early stop at code 42, a skipped lane | bottom run accepted, missing status bit, no single steps, no search below a run from code 0 |
+| `tb_deskew_train` | a run touching code 0 skipped, the lowest complete run taken, the longest run with NO_COMPLETE_RUN, NO_RUN, a one-code fail band, a band hidden under a run from code 0, a lane passing everywhere stopped at code 91, refined edges, one step a cycle, codes still during measurements, early stop at code 42, a skipped lane, an abort in the middle of a sweep followed by a stray acknowledge | bottom run accepted, missing status bit, no single steps, no search below a run from code 0, abort ignored |
 | `tb_rescale` | the formula in both orders (span grown and shrunk, c0 above and below R0), halves, clamps, an unlocked replica, 200 random cases | factors swapped, no rounding |
 | `tb_replica_track` | lock at the first transition from code 15, no movement under a flickering sample, R and R' and the lane targets following a 150 ps growth | lock from code 1, no vote |
 | `tb_clock_detect` | clean after 64 to 80 `rclk250` cycles, dead 256 local cycles after the last edge, dead from the start, a slow clock neither clean nor dead | dead count of 128 |
