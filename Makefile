@@ -5,8 +5,11 @@ SCEN ?= normal
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all test rtl lane preamp model plots logic reset drift ramp crossed tables channel signoff check-generated blocks \
-        train layout datasheet clean
+.PHONY: all test rtl frontend lane preamp model plots logic reset drift ramp crossed tables channel signoff \
+        check-generated blocks train layout datasheet clean
+
+# Netlists of the drawn front end that the benches simulate
+FRONTEND = build/extracted/merged/preamp.spice build/extracted/merged/slicer.spice
 
 all: test
 
@@ -14,31 +17,38 @@ all: test
 rtl:
 	$(MAKE) -C model
 
+# Draw the front end, extract it through signoff and merge its parallel fingers
+frontend: $(FRONTEND)
+
+$(FRONTEND) &: layout/frontend.py tools/merge_extracted.py spice/preamp.spice spice/slicer.spice
+	$(PYTHON) layout/frontend.py
+	$(PYTHON) tools/merge_extracted.py
+
 # Run the project's tests
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # Train on the model, then carry PRBS7 through the transistor lane at one corner
-lane: rtl
+lane: rtl $(FRONTEND)
 	$(SIGNOFF) sim signoff/purlin.toml lane --corner $(CORNER)
 
 # Run the preamp gain and bandwidth deck at one corner
-preamp:
+preamp: $(FRONTEND)
 	$(SIGNOFF) sim signoff/purlin.toml preamp --corner $(CORNER)
 
 # Run one scenario of the link model at one corner and show what the logic did
-model: rtl
+model: rtl $(FRONTEND)
 	SCENARIO=$(SCEN) $(SIGNOFF) sim signoff/purlin.toml model --corner $(CORNER)
 
 # Draw the training trace and the bathtub of the calfail scenario at tt
 PLOT_RUN = build/signoff/purlin.sim.model/spec/model/tt/model
-plots: rtl
+plots: rtl $(FRONTEND)
 	SCENARIO=calfail $(SIGNOFF) sim signoff/purlin.toml model --corner tt
 	$(PYTHON) model/plot.py --trace $(PLOT_RUN)/trace.csv --output doc/plots/training_trace.png
 	$(PYTHON) model/plot.py --bathtub $(PLOT_RUN)/bathtub.csv --output doc/plots/bathtub_tt.png
 
 # Run every scenario of the logic bench, and the reset test
-logic: rtl
+logic: rtl $(FRONTEND)
 	$(SIGNOFF) sim signoff/purlin.toml logic
 
 reset:
@@ -46,11 +56,11 @@ reset:
 
 # Run both drift lanes, trained at one end of temperature and supply and simulated at the other.
 # They take longer than CI allows beside the corner lanes, so their results are recorded in the README.
-drift: rtl
+drift: rtl $(FRONTEND)
 	$(SIGNOFF) run benches/drift.toml
 
 # Ramp the deskew code from 0 to 127 at ss, one step a logic cycle; CI ramps only 111 to 127
-ramp:
+ramp: $(FRONTEND)
 	DESKEW_RAMP_FIRST=0 $(SIGNOFF) sim signoff/purlin.toml deskew_ramp --corner ss
 
 # Run every block deck at the crossed corners of benches/crossed.toml, which CI leaves out
@@ -71,19 +81,18 @@ check-generated:
 	$(PYTHON) tools/bit_order.py --check
 
 # Run every sign-off configuration
-signoff: rtl
+signoff: rtl $(FRONTEND)
 	$(SIGNOFF) run signoff/purlin.toml
 	$(SIGNOFF) run signoff/review.toml
 
 # Run the offset, deskew and return-loss benches at one corner
-blocks: rtl
+blocks: rtl $(FRONTEND)
 	$(SIGNOFF) sim signoff/purlin.toml offset --corner $(CORNER)
 	$(SIGNOFF) sim signoff/purlin.toml deskew --corner $(CORNER)
 	$(SIGNOFF) sim signoff/purlin.toml rl --corner $(CORNER)
 
 # Draw, check and extract the front end, then rerun the lane at ss with it
-layout:
-	$(PYTHON) layout/frontend.py
+layout: $(FRONTEND)
 	$(SIGNOFF) run signoff/frontend.toml
 	$(SIGNOFF) sim signoff/purlin.toml lane --corner ss
 

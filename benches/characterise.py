@@ -4,13 +4,9 @@
 import argparse
 import concurrent.futures
 import csv
-import fcntl
-import hashlib
-import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import threading
@@ -24,6 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import measure  # noqa: E402
+import operating_point  # noqa: E402
 from run_deck import SPICEINIT  # noqa: E402
 from sources import CODES, EDGE, SOURCE_OHMS, clock_source, data_source, pwl, thermometer  # noqa: E402
 
@@ -31,11 +28,11 @@ UI = 500e-12
 PERIOD = 1e-9
 TRIM_CODE = 64
 STEP = 10e-12
+ACCURATE_MAX_STEP = 6e-12
 TOP_LEVELS = ["wires", "serialiser", "lane_tx", "lane_rx", "clock_rx"]
 CELLS = ["ser_flop", "ser_mux2", "mux2_hr", "sst_driver", "pad_esd", "term50", "vref_ladder", "vmid_filter",
          "rx_input", "preamp", "slicer", "clk_rx", "div4", "deskew_line", "deser4"]
 BIT_ORDER = ROOT / "tables" / "bit_order.csv"
-SOURCE_FOLDERS = ["benches", "spice", "channel", "tables", "tools"]
 
 # Pulse response
 # Fourteen cursors fitted over bits 4 to 31 give 1.75 equations an unknown, and the pad run stops one UI
@@ -321,13 +318,34 @@ def preamble(title, settings):
     return lines
 
 
-def transient(stop, vectors, output="out.txt", step=STEP, klu=False):
-    """Return the transient lines. KLU saves about a quarter on the deskew lines but stalls on the pad diodes."""
-    solver = [".option klu"] if klu else []
+def simulate_klu(folder, name, text):
+    """Run one deck with KLU from the operating point that the default solver finds for it first."""
+    runs = {}
+
+    def one(part, deck_text):
+        runs[part] = simulate(folder, f"{name}/{part}", deck_text)
+
+    try:
+        operating_point.run_from_operating_point(text, one, folder / name)
+    except operating_point.OperatingPointError as error:
+        raise CharacteriseError(f"run {name}: {error}") from None
+    klu = runs["klu"]
+    return Result(name, klu.folder, klu.log, runs["operating_point"].seconds + klu.seconds)
+
+
+def transient(stop, vectors, output="out.txt", step=STEP, accurate=False):
+    """Return the transient lines, accurate=True for runs whose edges pass the deskew line or the package.
+
+    Those runs integrate like the lane, by the trapezoidal rule at steps of at most 6 ps, because the
+    deskew line's delay grows with the step (doc/notes/lane_time_step.md)."""
+    if accurate:
+        method, limit = "trap", f" 0 {ACCURATE_MAX_STEP:.3g}"
+    else:
+        method, limit = "gear", ""
     # Keep only the written vectors, since ngspice otherwise holds every node of a long run in memory
-    return solver + [f".save {' '.join(vectors)}", ".option method=gear", ".control", "set wr_singlescale",
-                     "set wr_vecnames", "option numdgt=10", f"tran {step:.3g} {stop:.6g}",
-                     f"wrdata {output} {' '.join(vectors)}", "quit", ".endc", ".end"]
+    return [f".save {' '.join(vectors)}", f".option method={method}", ".control", "set wr_singlescale",
+            "set wr_vecnames", "option numdgt=10", f"tran {step:.3g} {stop:.6g}{limit}",
+            f"wrdata {output} {' '.join(vectors)}", "quit", ".endc", ".end"]
 
 
 def trim_nodes(code, high):
@@ -449,7 +467,7 @@ def pulse_deck(settings, bits, order, last=PULSE_LAST_BIT):
               "xesd rx_pad rx_vdd 0 pad_esd", "xterm rx_pad 0 term50", "cpad rx_pad 0 {c_pad_metal}",
               "xladder vref vref_hi vref_lo rx_vddq 0 vref_ladder"]
     stop = CAPTURE_OFFSET + (last + 1) * UI + PULSE_TIME_STEP
-    lines += transient(stop, ["v(rx_pad)"], step=PULSE_TIME_STEP)
+    lines += transient(stop, ["v(rx_pad)"], step=PULSE_TIME_STEP, accurate=True)
     return "\n".join(lines) + "\n", stop
 
 
@@ -470,7 +488,7 @@ def pulse_response(settings, folder, order):
     # and the pad has settled low from its operating point before the first slot.
     bits = stream_bits()
     text, _ = pulse_deck(settings, bits, order)
-    result = simulate(folder, "pulse", text)
+    result = simulate_klu(folder, "pulse", text)
     wave = measure.read_wrdata(result.folder / "out.txt", ["v(rx_pad)"])
     last = PULSE_LAST_BIT
     fit = fit_pulse(wave["time"], wave["v(rx_pad)"], bits, CAPTURE_OFFSET, PULSE_FIRST_BIT, last, history=0)
@@ -548,7 +566,7 @@ def clock_mean(settings, folder):
                                      "xfilter rx_clock_pad vmid 0 vmid_filter", "cpad rx_clock_pad 0 {c_pad_metal}",
                                      f".ic v(vmid)={start:.6g} v(xfilter.middle)={start:.6g}"]
         lines += transient(CLOCK_MEAN_STOP, ["v(rx_clock_pad)"])
-        result = simulate(folder, name, "\n".join(lines) + "\n")
+        result = simulate_klu(folder, name, "\n".join(lines) + "\n")
         seconds += result.seconds
         wave = measure.read_wrdata(result.folder / "out.txt", ["v(rx_clock_pad)"])
         vmid = window_mean(wave["time"], wave["v(rx_clock_pad)"], CLOCK_MEAN_STOP - CLOCK_MEAN_WINDOW,
@@ -587,8 +605,8 @@ def clock_path(settings, folder, vmid):
     lines += ["v_rx_vdd rx_vdd 0 {vdd}"] + slicer_inputs() + loaded_line("", "fclk", 0)
     lines += [f".ic v(vmid_filtered)={vmid:.6g} v(xclock_rx.xfilter.middle)={vmid:.6g}"]
     vectors = ["v(ck1g_clock)", "v(rx_clock_pad)", "v(vmid_filtered)", "v(fclk)", "v(sclk)", "v(lclk)"]
-    lines += transient(CLOCK_PATH_STOP, vectors)
-    result = simulate(folder, "clock_path", "\n".join(lines) + "\n")
+    lines += transient(CLOCK_PATH_STOP, vectors, accurate=True)
+    result = simulate_klu(folder, "clock_path", "\n".join(lines) + "\n")
     wave = measure.read_wrdata(result.folder / "out.txt", vectors)
     time = wave["time"]
     pad = wave["v(rx_clock_pad)"]
@@ -731,8 +749,8 @@ def deskew_run(settings, folder, code, bound=None):
     lines += ["v_rx_vdd rx_vdd 0 {vdd}", "v_rst rst 0 0"] + slicer_inputs()
     lines += [clock_source_marked("fclk", vdd, stop), "c_fclk fclk 0 {c_fclk}"] + loaded_line("", "fclk", code)
     vectors = ["v(fclk)", "v(sclk)", "v(sclk_b)"]
-    lines += transient(stop, vectors, klu=True)
-    result = simulate(folder, f"deskew_{code:03d}", "\n".join(lines) + "\n")
+    lines += transient(stop, vectors, accurate=True)
+    result = simulate_klu(folder, f"deskew_{code:03d}", "\n".join(lines) + "\n")
     wave = measure.read_wrdata(result.folder / "out.txt", vectors)
     time, half = wave["time"], vdd / 2
     try:
@@ -763,8 +781,8 @@ def replica_run(settings, folder, code, bound=None):
               f"xsecond middle {enables} replica replica_b rx_vdd 0 deskew_line",
               "xflop 0 replica flop rx_vdd 0 ser_flop"]
     vectors = ["v(fclk)", "v(replica)"]
-    lines += transient(stop, vectors, klu=True)
-    result = simulate(folder, f"replica_{code:03d}", "\n".join(lines) + "\n")
+    lines += transient(stop, vectors, accurate=True)
+    result = simulate_klu(folder, f"replica_{code:03d}", "\n".join(lines) + "\n")
     wave = measure.read_wrdata(result.folder / "out.txt", vectors)
     try:
         delay, _ = marked_delay(wave["time"], wave["v(fclk)"], wave["v(replica)"], vdd / 2,
@@ -878,7 +896,7 @@ def front_end_deck(settings, vmid, steps, rising, shape, half_sample, clock_rise
         lines += front_end_lines(f"_{index}", f"pad{index}", "sclk", "sclk_b", "rx_vdd")
         lines.append(f"csclk_{index} sclk 0 {{c_slicer_clock}}")
     vectors = [f"v(qe_{index})" for index in range(len(steps))]
-    lines += transient(FRONT_STOP, vectors, step=FRONT_TIME_STEP, klu=True)
+    lines += transient(FRONT_STOP, vectors, step=FRONT_TIME_STEP)
     return "\n".join(lines) + "\n"
 
 
@@ -918,7 +936,7 @@ def front_end_search(settings, folder, vmid, rising, shape, half_sample, clock_r
     def decide(steps):
         rounds[0] += 1
         text = front_end_deck(settings, vmid, steps, rising, shape, half_sample, clock_rise)
-        result = simulate(folder, f"front_{label}_{rounds[0]}", text)
+        result = simulate_klu(folder, f"front_{label}_{rounds[0]}", text)
         seconds[0] += result.seconds
         vectors = [f"v(qe_{index})" for index in range(len(steps))]
         wave = measure.read_wrdata(result.folder / "out.txt", vectors)
@@ -1103,80 +1121,7 @@ def preamp_small_signal(settings, folder, common):
 
 # Whole characterisation
 
-def shared_store(folder):
-    """Return the store that benches of one signoff run share, or None outside such a run.
-
-    signoff gives each bench the folder OUT/spec/BENCH/CORNER and empties OUT before a run, so a store
-    in OUT lives exactly as long as the run's own results.
-    """
-    folder = Path(folder).resolve()
-    if len(folder.parents) < 3 or folder.parents[1].name != "spec":
-        return None
-    return folder.parents[2] / "characterised"
-
-
-def inputs_key(header: Path, netlist: Path, settings: dict) -> str:
-    """Return a digest of everything a characterisation reads."""
-    digest = hashlib.sha256()
-    digest.update(Path(header).read_bytes())
-
-    # Drop comment lines, such as the title naming the bench that asked for the netlist
-    lines = Path(netlist).read_text().splitlines()
-    digest.update("\n".join(line for line in lines if not line.lstrip().startswith("*")).encode())
-    digest.update(json.dumps({name: str(value) for name, value in sorted(settings.items())}).encode())
-    for part in SOURCE_FOLDERS:
-        for path in sorted((ROOT / part).rglob("*")):
-            if path.is_file() and "__pycache__" not in path.parts:
-                digest.update(str(path.relative_to(ROOT)).encode())
-                digest.update(path.read_bytes())
-    try:
-        version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    except OSError as error:
-        raise CharacteriseError(f"cannot run ngspice ({error})") from None
-    digest.update(version.encode())
-    return digest.hexdigest()
-
-
-def characterise(header: Path, netlist: Path, folder: Path, settings: dict, jobs: int = 1, store=None) -> Path:
-    """Write params.txt in folder, measured here or taken from a run with the same inputs in store.
-
-    Benches that characterise the same netlist at the same conditions in one signoff run wait for
-    each other through a lock and share the first one's result, instead of each paying for it.
-    """
-    if store is None:
-        return measure_corner(header, netlist, folder, settings, jobs)
-    check_inputs(header, netlist)
-    store = Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-    key = inputs_key(header, netlist, settings)
-    entry = store / key
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        stored = entry / "params.txt"
-        folder = Path(folder).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        if entry.exists():
-            if not stored.is_file():
-                raise CharacteriseError(f"the stored characterisation {entry} holds no params.txt")
-            read_params(stored)
-            origin = (entry / "origin.txt").read_text().strip() if (entry / "origin.txt").is_file() else "?"
-            shutil.copyfile(stored, folder / "params.txt")
-            say(f"took the characterisation at {settings['corner']} made in {origin}, whose netlist, header, "
-                "conditions and bench sources are the same")
-            return folder / "params.txt"
-        path = measure_corner(header, netlist, folder, settings, jobs)
-
-        # Publish the result whole, so that no reader sees half of it
-        partial = store / f"{key}.partial"
-        shutil.rmtree(partial, ignore_errors=True)
-        partial.mkdir()
-        shutil.copyfile(path, partial / "params.txt")
-        (partial / "origin.txt").write_text(f"{folder}\n")
-        os.replace(partial, entry)
-        return path
-
-
-def measure_corner(header: Path, netlist: Path, folder: Path, settings: dict, jobs: int = 1) -> Path:
+def characterise(header: Path, netlist: Path, folder: Path, settings: dict, jobs: int = 1) -> Path:
     """Measure every parameter of the link model at one corner and write params.txt in folder."""
     netlist, folder = Path(netlist).resolve(), Path(folder).resolve()
     original = check_inputs(header, netlist)

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import measure  # noqa: E402
+import operating_point  # noqa: E402
 from run_deck import SPICEINIT  # noqa: E402
 from sources import CODES, EDGE, SOURCE_OHMS  # noqa: E402
 
@@ -89,7 +90,6 @@ def deck(settings, first, last, stop, output):
     lines = [f"Deskew code ramp from {first} to {last}",
              f".include {settings['header']}", f".include {settings['netlist']}",
              f".include {ROOT / 'spice' / 'top' / 'wires.spice'}",
-             ".option klu",
              # Name the rail rx_vdd, since ngspice swaps a node named like a parameter on long instance lines
              "v_rx_vdd rx_vdd 0 {vdd}",
              f"v_fclk fclk_source 0 pulse(0 {{vdd}} 0.2n {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
@@ -194,11 +194,20 @@ def main():
         folder = settings["folder"] / "ramp"
         say(f"ramping codes {args.first} to {args.last} at {settings['corner'] or 'the corner'}, "
             f"{len(times)} steps, {stop * 1e9:.0f} ns")
-        seconds = simulate(folder, deck(settings, args.first, args.last, stop, "ramp.txt"))
-        say(f"ngspice took {seconds:.1f} CPU s")
-        wave = measure.read_wrdata(folder / "ramp.txt", VECTORS)
+        # Run KLU from the default solver's operating point, which fixes the latches' start
+        parts = {}
+
+        def one(name, text):
+            parts[name] = simulate(folder / name, text)
+
+        operating_point.run_from_operating_point(deck(settings, args.first, args.last, stop, "ramp.txt"), one,
+                                                 folder)
+        seconds = sum(parts.values())
+        say(f"ngspice took {parts['operating_point']:.1f} CPU s for the operating point and {parts['klu']:.1f} "
+            "for the ramp")
+        wave = measure.read_wrdata(folder / "klu" / "ramp.txt", VECTORS)
         result = ramp_figures(wave, RAMP_START - PERIOD, stop)
-    except (RampError, measure.MeasureError) as error:
+    except (RampError, measure.MeasureError, operating_point.OperatingPointError) as error:
         print(f"deskew_ramp: {error}", file=sys.stderr)
         return 1
     say(f"{result['ramp_lclk_periods']} lclk periods judged from {(RAMP_START - PERIOD) * 1e9:.0f} ns")

@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import characterise  # noqa: E402
 import measure  # noqa: E402
 import model_run  # noqa: E402
+import operating_point  # noqa: E402
 from bit_order import TableError, read_table  # noqa: E402
 from run_deck import SPICEINIT  # noqa: E402
 from sources import CODES, EDGE, SOURCE_OHMS, WORD, clock_source, data_source, thermometer  # noqa: E402
@@ -30,6 +31,9 @@ RESET_END = 6e-9
 LANE_BITS = 170
 SETTLE = 20e-9
 STEP = 10e-12
+# Integrate by the trapezoidal rule at steps of at most 6 ps, which keeps the deskew line's delay
+# within 3 ps of a 1 ps reference (doc/notes/lane_time_step.md)
+MAX_STEP = 6e-12
 VMID_WINDOW = 4e-9
 PRBS_PERIOD = 127
 CHARACTERISE_JOBS = 2
@@ -155,15 +159,22 @@ def deck(settings, bits, codes, vmid, stop, vectors, output, serialiser=tuple(ra
     # Load each word output with the lane FIFO's input
     lines += [f"c_{name} {name} 0 5f" for group in WORD_OUTPUTS.values() for name in group]
 
-    # Start both sections of the vmid filter settled, because the first one is the slower to recover
-    lines += [f".ic v(vmid)={vmid:.6g} v(xclock_rx.xfilter.middle)={vmid:.6g}",
+    # Start both sections of the vmid filter settled, because the first one is the slower to recover.
+    # Hold vmid there through the receiver's reset too, because the transmitters' first clock edges
+    # come out differently under KLU and the default solver, and their pad kicks vmid by about 1 mV.
+    hold_end = RESET_END - EDGE
+    lines += [f"v_vmid_hold vmid_hold 0 {vmid:.6g}",
+              "s_vmid_hold vmid vmid_hold vmid_hold_control 0 vmid_hold_switch",
+              f"v_vmid_hold_control vmid_hold_control 0 pwl(0 1 {hold_end:.6g} 1 {RESET_END:.6g} 0)",
+              ".model vmid_hold_switch sw vt=0.5 vh=0.2 ron=1 roff=1e12",
+              f".ic v(vmid)={vmid:.6g} v(xclock_rx.xfilter.middle)={vmid:.6g}",
               f".save {' '.join(vectors)}",
-              ".option method=gear",
+              ".option method=trap",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=10",
-              f"tran {STEP:.3g} {stop:.6g}",
+              f"tran {STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
               f"wrdata {output} {' '.join(vectors)}",
               "quit",
               ".endc",
@@ -171,13 +182,13 @@ def deck(settings, bits, codes, vmid, stop, vectors, output, serialiser=tuple(ra
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text, label):
+def simulate(folder, text, label, name="lane.sp"):
     """Run one ngspice deck in its own folder and return its CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-    (folder / "lane.sp").write_text(text)
+    (folder / name).write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
@@ -187,6 +198,28 @@ def simulate(folder, text, label):
         detail = "; ".join(problems[-3:]) or f"exit code {result.returncode}"
         raise LaneError(f"ngspice failed in the {label} run: {detail} (log in {folder / 'ngspice.log'})")
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def simulate_from_operating_point(folder, text, label):
+    """Run the deck with KLU from the default solver's operating point, returning the CPU seconds of both runs."""
+    seconds = {}
+
+    def one(name, deck_text):
+        seconds[name] = simulate(folder / name, deck_text, f"{label} {name.replace('_', ' ')}")
+
+    try:
+        _, nodes = operating_point.run_from_operating_point(text, one, folder)
+    except operating_point.OperatingPointError as error:
+        raise LaneError(f"the {label} run: {error}") from None
+    print(f"lane: {label} operating point of {nodes} nodes took {seconds['operating_point']:.1f} CPU s, "
+          f"the KLU run {seconds['klu']:.1f} CPU s", flush=True)
+    return folder / "klu", seconds["operating_point"] + seconds["klu"]
+
+
+def cpu_seconds():
+    """Return the CPU seconds of every child process this bench has waited for so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def conditions(settings):
@@ -204,8 +237,7 @@ def characterise_ends(settings, drift):
         folder = settings["folder"] / f"characterise_{name}"
         print(f"lane: characterising the blocks at {ends[name]['corner']}", flush=True)
         return name, characterise.characterise(settings["header"], settings["netlist"], folder, ends[name],
-                                               jobs=CHARACTERISE_JOBS,
-                                               store=characterise.shared_store(settings["folder"]))
+                                               jobs=CHARACTERISE_JOBS)
 
     with ThreadPoolExecutor(max_workers=len(ends)) as pool:
         return dict(pool.map(one, ends))
@@ -234,8 +266,8 @@ def run_lane(settings, bits, codes, vmid, serialiser):
     inputs = [f"v({name})" for name in INPUTS] + [f"i(v_{name})" for name in INPUTS]
     vectors = ["v(rx_pad)", "v(lclk)", "v(vmid)"] + words + supplies + inputs
     text = deck(settings, bits, codes, vmid, stop, vectors, "lane.txt", serialiser)
-    seconds = simulate(folder, text, "lane")
-    return measure.read_wrdata(folder / "lane.txt", vectors), stop, seconds
+    run, seconds = simulate_from_operating_point(folder, text, "lane")
+    return measure.read_wrdata(run / "lane.txt", vectors), stop, seconds
 
 
 def window_mean(time, values, start, stop):
@@ -299,7 +331,7 @@ def main():
     parser.add_argument("--drift", action="store_true",
                         help="train at the other corner of benches/drift.toml and track to this one")
     args = parser.parse_args()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = cpu_seconds()
     try:
         settings = environment()
         serialiser, order = bit_order()
@@ -317,8 +349,7 @@ def main():
     except (LaneError, measure.MeasureError, model_run.ModelError, characterise.CharacteriseError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    total = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    total = cpu_seconds() - before
     if compare.compared == 0:
         print(f"lane: the checker never locked ({compare.reason})", flush=True)
     print("lane: energy split in pJ/bit: " + ", ".join(f"{k} {v:.2f}" for k, v in split.items()), flush=True)

@@ -62,6 +62,7 @@ def main():
     print(f"timeouts_flagged = {int(reports['calfail']['timeouts_flagged'])}")
     print(f"drift_errors = {int(reports['drift']['errors'])}")
     print(f"training_us = {reports['normal']['training_us']:g}")
+    print(f"cpu_s = {lane.cpu_seconds():.1f}")
     return 0
 
 

@@ -85,6 +85,7 @@ def main():
     for name in FIGURES:
         if name in report:
             print(f"{name} = {report[name]:g}")
+    print(f"cpu_s = {lane.cpu_seconds():.1f}")
     return 0
 
 

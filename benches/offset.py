@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -223,14 +224,14 @@ def front_end_deck(header, netlist, settings, searches):
 
 def front_end_offsets(folder, name, header, netlist, settings, searches):
     """Bisect the whole front end, and search again over the whole range where a flip fell outside its window."""
-    result = characterise.simulate(folder, name, front_end_deck(header, netlist, settings, searches))
+    result = characterise.simulate_klu(folder, name, front_end_deck(header, netlist, settings, searches))
     found = {label: flips(result.log, label) for label, _, _, _ in searches}
     again = [(label, code, {output: (0.0, FRONT_RANGE) for output, (_, outside) in found[label].items() if outside},
               FRONT_STEPS) for label, code, _, _ in searches]
     again = [search for search in again if search[2]]
     if again:
         say(f"searching {', '.join(search[0] for search in again)} again over +-{FRONT_RANGE * 1e3:.0f} mV")
-        result = characterise.simulate(folder, name + "_wide", front_end_deck(header, netlist, settings, again))
+        result = characterise.simulate_klu(folder, name + "_wide", front_end_deck(header, netlist, settings, again))
         for label, _, windows, _ in again:
             for output in windows:
                 found[label][output] = flips(result.log, label, (output,))[output]
@@ -369,7 +370,7 @@ def run(settings, folder):
         f"output mean {preamp[START_CODE][2]:.3f} V; taps {taps['tap_step'] * 1e3:.3f} mV apart")
 
     # Bisect each slicer alone at the preamp's output level
-    result = characterise.simulate(folder, "slicers", slicer_deck(header, netlist, settings, preamp[START_CODE][2]))
+    result = characterise.simulate_klu(folder, "slicers", slicer_deck(header, netlist, settings, preamp[START_CODE][2]))
     slicer = flips(result.log, "slicer")
     for output, (value, outside) in slicer.items():
         if outside:
@@ -443,6 +444,8 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

@@ -342,3 +342,26 @@ def test_ramp_wave_with_too_few_clock_edges_fails():
     wave["v(sclk)"] = np.zeros(wave["time"].size)
     with pytest.raises(ramp.RampError):
         ramp.ramp_figures(wave, 5e-9, 55e-9)
+
+
+# Deskew bench deck
+
+def test_deskew_deck_takes_the_cells_from_the_netlist(tmp_path):
+    import deskew_run
+    settings = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    text = deskew_run.deck(settings)
+    lines = text.splitlines()
+    assert lines[1] == f".include {settings['header']}" and lines[2] == f".include {settings['netlist']}"
+    assert lines[3].endswith("spice/top/wires.spice")
+    assert not any(line.startswith(".include spice/") for line in lines)
+    assert text.count(".control") == 1 and "xslicer_even" in text
+
+
+def test_deskew_deck_without_the_wires_fails(tmp_path):
+    import deskew_run
+    deck = tmp_path / "deskew.sp"
+    deck.write_text("title\n.include spice/deskew_line.spice\n.control\ntran 10p 1n\n.endc\n.end\n")
+    with pytest.raises(deskew_run.DeskewRunError, match="wires"):
+        deskew_run.deck({"header": "h", "netlist": "n"}, deck)
+    with pytest.raises(deskew_run.DeskewRunError, match="cannot read"):
+        deskew_run.deck({"header": "h", "netlist": "n"}, tmp_path / "missing.sp")

@@ -50,6 +50,17 @@ def test_deck_sets_the_trim_code_and_mission_mode(trim, pins):
     assert words[6:9] == ["0", "0", "0"], "cal, swap and refsel must be low"
     assert words[9:16] == pins
     assert ".ic v(vmid)=0.125 v(xclock_rx.xfilter.middle)=0.125" in text
+    assert "v_vmid_hold vmid_hold 0 0.125" in text
+
+
+def test_deck_holds_vmid_until_the_reset_ends():
+    text = lane.deck(SETTINGS, measure.prbs7(48), (64, 40), 0.125, 20e-9, ["v(rx_pad)"], "out.txt")
+    control = next(line for line in text.splitlines() if line.startswith("v_vmid_hold_control"))
+    points = [float(word) for word in control.split("pwl(", 1)[1].rstrip(")").split()]
+    times, levels = points[0::2], points[1::2]
+    print(f"vmid hold control: {list(zip(times, levels))}")
+    assert levels[0] == 1 and levels[-1] == 0
+    assert times[-1] == pytest.approx(lane.RESET_END) and times[-2] < times[-1]
 
 
 @pytest.mark.parametrize("codes", [(128, 40), (64, 128), (-1, 40)])
@@ -61,10 +72,14 @@ def test_deck_refuses_codes_out_of_range(codes):
 def test_deck_has_no_behavioural_element():
     text = lane.deck(SETTINGS, measure.prbs7(48), (64, 64), 0.125, 20e-9, ["v(rx_pad)"], "out.txt")
     body = text[:text.index(".control")]
-    kinds = {line.split()[0][0].lower() for line in body.splitlines()[1:]
-             if line and not line.startswith(("*", ".", "+"))}
+    elements = [line.split()[0].lower() for line in body.splitlines()[1:]
+                if line and not line.startswith(("*", ".", "+"))]
+    kinds = {name[0] for name in elements}
     print(f"lane deck: element kinds {sorted(kinds)}")
-    assert kinds <= {"v", "r", "c", "x"}
+
+    # Allow only the switch that holds vmid through reset, which opens for good when the reset ends
+    assert kinds <= {"v", "r", "c", "x", "s"}
+    assert [name for name in elements if name.startswith("s")] == ["s_vmid_hold"]
 
 
 def test_data_source_changes_mid_word():
