@@ -112,3 +112,43 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Serious
      - The second capacitor of ``vmid_filter`` grows from 4 to 76 pF and the first from 4 to 16 pF, with the resistors scaled to 640 and 130 ohm so that ``vmid`` settles as before. A local filter on each lane would need the same total capacitance (``doc/notes/vmid_lane_kickback.md``).
      - ``benches/blocks/vmid_kickback.sp`` runs one lane and 18 lanes in lockstep on one ``vmid``, on the schematic. With the old filter 18 lanes moved a lane's threshold at its slicer instants by 46.1, 41.7 and 48.4 mV at tt, ss and ff, and with the new one by 4.35, 4.87 and 4.36 mV (``python3 tools/run_deck.py`` at each corner, recorded in the note). No ``signoff`` row runs the deck yet, because 18 extracted preamps, some 7,500 transistors, would by estimate take hours a corner, so the finding stays in ``signoff/pending``. The lane prints ``vmid_ripple_mv`` and measures settling over the same bits one PRBS7 period apart (``doc/notes/vmid_data_kickback.md``).
+   * - C1
+     - Each characterisation was kept in a store in the run's output folder, so the model and logic benches took the lanes' results, and a bench run alone, under ``--only`` or under a fault did not make its figures from its own simulations.
+     - Breaks the sign-off rules
+     - The store is gone. Every bench characterises what it uses, and the offset bench simulates only the preamp, the slicers and the ladder it needs.
+     - ``benches/characterise.py`` holds no store and ``tests/test_characterise.py`` no store case. The CI run recorded in the README characterised in every lane, model and logic bench on its own. @C1_RUN@
+   * - C2
+     - The package's 6.7 ps T lines capped the lane's time step and rejected a quarter of its time points, the kit's cards gave 9917 equations for 1661 transistors, and Magic extracted one device a finger, so the lane cost 12 to 16 CPU seconds a bit and CI 3638 to 5366 s.
+     - Serious (CI over budget)
+     - Six package sections of 13.4 ps with the via lumped (row D1), KLU from the default solver's operating point in the same run (``benches/operating_point.py``), the front end's parallel fingers merged (``tools/merge_extracted.py``), the trapezoidal rule at steps of at most 6 ps so that the deskew line stays within 3 ps of a 1 ps reference (``doc/notes/lane_time_step.md``), ``vmid`` held through reset because KLU starts the transmitters differently (``doc/notes/klu_start_up.md``), and ``nice`` on the offset, deskew and ramp benches.
+     - @C2_RUN@
+   * - C3
+     - The ``drift`` scenario walked 400 us and held 10 us but stopped at 200 us, 47% of the way, and passed, so the drift lanes ran at codes from the middle of the walk.
+     - Serious
+     - The run's limit is the walk, the hold and 40 us, and a scenario that stops before its mission, walk, hold or checks have finished counts a failure.
+     - ``tests/test_model.py`` runs ``drift`` with a 100 us limit and requires both failure lines. The logic bench runs ``drift`` to the end of its hold. @C3_RUN@
+   * - C4
+     - Clearing START and setting it again during DESKEW left ``sweep_biased`` set and the deskew trainer sweeping, so the retrain trimmed every lane 4 to 24 codes low, up to 26 mV of residual offset, and the model reported no failure.
+     - Serious
+     - A new start or a data-path reset clears the bias and aborts the deskew sweep and the alignment (``abort`` inputs of ``rx_deskew_train`` and ``rx_align``).
+     - The logic bench's ``retrain`` scenario restarts in TRIM, DESKEW and ALIGN and after LINK_UP on the normal set-up, on ``repair`` and with both spares in use, and every scenario checks that each lane in use ends with its residual offset inside the window. With the bias fix reverted in a scratch copy, ``retrain`` failed 143 checks, among them lane 13 left at +21.5 mV. ``rtl/tb/tb_deskew_train.sv`` aborts a sweep and checks that a stray acknowledge moves nothing.
+   * - C5
+     - The README's set-up command ``make lane CORNER=tt`` stopped at once on a fresh clone, because the layout it simulates was drawn only by ``make layout`` and CI.
+     - Serious
+     - Every make target that simulates the front end has ``make frontend`` as a prerequisite, which draws it and merges its extraction.
+     - @C5_RUN@
+   * - D1
+     - One T line for the whole package delay missed the channel, and a 4 ps via line still capped the step.
+     - Fatal as first written
+     - Six sections of 13.4 ps, each with its skin and dielectric branches in front of a lossless T line, the via lumped as 160.8 pH with 50.25 fF at each end, and the DC resistance solved for 4.00 dB on the netlist's own structure.
+     - ``tests/test_channel.py`` holds the loss at 1 GHz, the pulse against an IFFT of S21 and every T line at 13 ps or more. The far-end pulse moved 0.66 mV rms from the twelve-section netlist (``doc/notes/package_sections.md``).
+   * - D2
+     - The CPU targets did not add up, and a probe's 2.3 ps edge shift already broke a 2 ps bound, while the deck in use moved 13 mV between a 20 ps and a 1 ps step.
+     - Serious
+     - The lane at most 4 CPU s a bit on an idle host, CI at most 45 minutes on 8 cores, the 2-core time stated with its cuts, and a before and after table judged against a 1 ps reference run with 3 ps on edges.
+     - ``doc/notes/lane_time_step.md`` judges today's deck and the new one against the 1 ps reference, and ``doc/notes/lane_cost_before_after.md`` tabulates every figure of the README before and after. The README's CPU table gives each bench's CPU seconds from the CI run.
+   * - D3
+     - After LINK_UP on ``repair``, FRAMED_READY and MAP_WRITTEN stayed set and the transmitter kept its map, so a retrain by START aligned on the wrong pattern and 11 lanes read WRONG_LANE.
+     - Serious
+     - The sequencer clears FRAMED_READY and MAP_WRITTEN when it leaves IDLE, and ``rtl/README.md`` gives the host's retrain steps: training pattern and identity map on the transmitter, then START.
+     - The ``retrain`` scenario on ``repair`` and with both spares in use follows those steps. With the clear reverted in a scratch copy it failed 27 checks, the first retrain of every set-up ending FAILED.

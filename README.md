@@ -177,9 +177,11 @@ The training trace and the bathtub below come from `make plots` at commit 78981c
 
 `benches/lane.py` is the sign-off bench `lane`. It reads the corner header and the cell netlist that `signoff` passes in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and runs in three steps.
 
-1. `benches/characterise.py` measures the model's parameters from short block simulations at the corner, each ngspice run with one thread in its own folder, two at a time.
+1. `benches/characterise.py` measures the model's parameters from short block simulations at the corner, each ngspice run with one thread in its own folder, two at a time. Every bench characterises for itself. No result passes from one bench to another, within a run or between runs.
 2. The link model runs the `normal` scenario with the Verilated logic and reports physical lane 0's trim and deskew codes, its eye at the receiver pad and its sampling margin.
-3. The lane run carries 170 bits of PRBS7 through the whole transistor lane at those codes, in mission mode, with `vmid` started at the characterised clock pad mean by `.ic`.
+3. The lane run carries 170 bits of PRBS7 through the whole transistor lane at those codes, in mission mode. `vmid` starts at the characterised clock pad mean and is held there through the receiver's reset, which ends at 6 ns.
+
+The long transients run twice, in the same bench run (`benches/operating_point.py`). The default solver first finds the deck's operating point and writes every node. The deck then runs under KLU with a `.nodeset` for every node from it, because KLU from its own operating point can leave a latch in the other state. The lane and the characterisation runs whose edges pass the deskew line or the package integrate by the trapezoidal rule at steps of at most 6 ps, which keeps every edge of a 12 ns lane slice within 2.5 ps of a run at 1 ps steps (`doc/notes/lane_time_step.md`). `doc/notes/klu_start_up.md` explains why `vmid` is held through reset.
 
 Clocks and data come from sources with 100 ohm of source resistance and 40 ps edges, and the three transmit clocks rise together. The serialiser inputs take each chunk of bits in the order of `tables/bit_order.csv`, and the two deserialisers' words are decoded in that order too, never by trying both.
 
@@ -195,7 +197,7 @@ The bench compares the deserialised bits with the bits sent. A self-synchronisin
 | `energy_pj_per_bit` | energy per bit of the lane with its whole clock path |
 | `trim_code`, `deskew_code` | the codes the logic found on the model |
 | `vmid_start_mv`, `vmid_end_mv`, `vmid_drift_mv` | mean `vmid` from 6 to 10 ns and over the last 4 ns of the run, and how far it moved |
-| `cpu_s_per_bit`, `cpu_s` | ngspice CPU seconds of the lane run per bit, and of the whole bench |
+| `cpu_s_per_bit`, `cpu_s` | ngspice CPU seconds of the lane run per bit, its operating point included, and of the whole bench |
 
 With `--drift`, the bench characterises the blocks also at the other corner of `benches/drift.toml`, trains there, lets the model's `drift` scenario walk the die to this corner in service with both spares in use, and runs the transistor lane at the codes that tracking gives at the end.
 
@@ -203,7 +205,7 @@ With `--drift`, the bench characterises the blocks also at the other corner of `
 
 `make blocks CORNER=tt` runs the three block benches of the specification through `signoff sim`. CI runs them at tt, ss and ff.
 
-`benches/offset.py` (bench `offset`) trims one receiver with fixed-seed mismatch, ten samples a corner, and never walks the trim in transient. It DC-sweeps the preamp at all 128 codes, bisects each slicer's own offset with short transients at the preamp's output level, and writes each slicer's input-referred offset at every code. The link model's `offset` scenario then lets the Verilated offset loop trim physical lane 0 from that table, with the ladder's tap step and the preamp's gain measured beside it. The bench confirms the code with a bisection of the whole front end (`rx_input`, preamp and both slicers, the ladder taps as inputs) and measures the trimmed receiver again at the other end of the temperature range. Every deck of one sample lists the same instances in the same order, because ngspice draws each device's mismatch in that order.
+`benches/offset.py` (bench `offset`) trims one receiver with fixed-seed mismatch, ten samples a corner, and never walks the trim in transient. It DC-sweeps the preamp at all 128 codes, bisects each slicer's own offset with short transients at the preamp's output level, and writes each slicer's input-referred offset at every code. The link model's `offset` scenario then lets the Verilated offset loop trim physical lane 0 from that table, with the ladder's tap step and the preamp's gain measured beside it. The bench confirms the code with a bisection of the whole front end (`rx_input`, preamp and both slicers, the ladder taps as inputs) and measures the trimmed receiver again at the other end of the temperature range. Every deck of one sample lists the same instances in the same order, because ngspice draws each device's mismatch in that order. The front end's merged netlists draw one mismatch sample for each merged device, scaled by its `mult`, where Magic's netlist drew one for each finger. The spread is the same, but each seed now draws other offsets than it did before the merge (`layout/README.md`).
 
 | figure | meaning |
 |---|---|
@@ -215,7 +217,7 @@ With `--drift`, the bench characterises the blocks also at the other corner of `
 
 A sample whose offset lies beyond the trim range comes out flagged with its figures, and its `after_mv` then fails the row. The link model used by this bench is `benches/offset_link.txt`, a hand-made link at tt values. Only lane 0's calibration is read from it, and lane 0 decides from the measured tables.
 
-`benches/deskew.sp` (bench `deskew`) loads the deskew line with the lane's two slicers, both deserialisers and the divider, raises the code by one every 3 ns in one run, and takes each code's delay from clock edges that passed every load after it settled (`doc/notes/deskew_signoff_one_run.md`). `benches/deskew_ramp.py` (bench `deskew_ramp`) ramps the code one step a logic cycle under the running forwarded clock and prints the shortest half period of the slicer clocks and the lclk periods that do not hold four sclk periods. CI ramps codes 111 to 127 at ss, and `make ramp` ramps 0 to 127. `make ramp` last ran to the end on the schematic slicers of commit c5394a9, where the shortest half period was 475 ps and the divider held four sclk periods in each of 254 lclk periods, for 2002 CPU seconds. A rerun with the extracted slicers was started after the CI run of 05d2d8d and stopped unfinished to leave the cores to CI.
+`benches/deskew.sp`, run by `benches/deskew_run.py` (bench `deskew`), loads the deskew line with the lane's two slicers, both deserialisers and the divider, raises the code by one every 3 ns in one run, and takes each code's delay from clock edges that passed every load after it settled (`doc/notes/deskew_signoff_one_run.md`). `benches/deskew_ramp.py` (bench `deskew_ramp`) ramps the code one step a logic cycle under the running forwarded clock and prints the shortest half period of the slicer clocks and the lclk periods that do not hold four sclk periods. CI ramps codes 111 to 127 at ss, and `make ramp` ramps 0 to 127. `make ramp` last ran to the end on the schematic slicers of commit c5394a9, where the shortest half period was 475 ps and the divider held four sclk periods in each of 254 lclk periods, for 2002 CPU seconds. A rerun with the extracted slicers was started after the CI run of 05d2d8d and stopped unfinished to leave the cores to CI.
 
 `benches/rl.sp` (bench `rl`) gives the return loss against 50 ohm from 10 MHz to 1 GHz at the transmitter pad with the driver held high and held low, and at the receiver pad in mission mode, each with its ESD diodes and pad metal.
 

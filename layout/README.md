@@ -63,9 +63,9 @@ The script merges devices that share their model, their four terminals and every
 | `preamp` | 416 | 115 | 378 | 77 | 708, none in parallel |
 | `slicer` | 44 | 29 | 44 | 29 | 76, none in parallel |
 
-signoff matches each merged netlist against its schematic as it matches Magic's, and it wants the merged netlist to hold at least half of the capacitance that Magic extracts from the layout. Run the script again whenever you draw the cells, since a merged netlist older than its layout is what the benches would simulate. The script stops with an error and writes nothing when a netlist is missing, a device line is garbled or a cell is not listed in `signoff/frontend.toml`.
+signoff matches each merged netlist against its schematic as it matches Magic's, and it wants the merged netlist to hold at least half of the capacitance that Magic extracts from the layout. `make frontend` draws the cells and runs the script, and every make target that simulates the front end depends on it, so a merged netlist is made again whenever `layout/frontend.py` or a cell's schematic changes. The script stops with an error and writes nothing when a netlist is missing, a device line is garbled or a cell is not listed in `signoff/frontend.toml`.
 
-Merging leaves the figures as they were and makes the benches faster. Under mismatch a seed draws other values from a merged netlist, since it has fewer devices to draw for, but the spread over many seeds stays the same. The table compares the `preamp` bench of `signoff/purlin.toml` at tt on both netlists, and the same deck over 60 mismatch seeds at tt.
+Merging leaves the figures as they were and makes the benches faster. Under mismatch a seed draws other values from a merged netlist, since it has fewer devices to draw for, but the spread over many seeds stays the same. The table compares the `preamp` bench of `signoff/purlin.toml` at tt on both netlists, run with `signoff sim signoff/purlin.toml preamp --corner tt` with and without the `extracted` key on the layout that commit 0e57101 draws, and the same deck over 60 mismatch seeds at tt. All of it is the extracted layout, capacitance only.
 
 | figure | Magic's netlist | merged netlist |
 |---|---|---|

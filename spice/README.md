@@ -33,4 +33,4 @@ Every block takes its supplies as its last ports. `vdd` is the 1.8 V core rail o
 | 1 | 0 | x | vref_hi | vref_lo |
 | 1 | 1 | x | vref_lo | vref_hi |
 
-The preamp trim code is `trim6` (most significant) to `trim0`. Code 64 is the middle of the range. Raising the code by one moves the input-referred offset by about -0.8 mV.
+The preamp trim code is `trim6` (most significant) to `trim0`. Code 64 is the middle of the range. Raising the code by one lowers the input-referred offset by one LSB, which `benches/blocks/preamp_trim.sp` measures on the schematic as 0.98, 0.94 and 1.06 mV at tt, ss and ff (`python3 tools/run_deck.py` at each corner, the figures of the README's block table).
