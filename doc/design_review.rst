@@ -111,7 +111,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - The preamp's input pair couples each lane's data onto ``vmid`` through the gate of its ``inn`` half. One lane moves ``vmid`` by about 4 mV peak to peak with its pattern, and 18 lanes sending the same bits would move it by tens of millivolts by a charge-sharing estimate.
      - Serious
      - The second capacitor of ``vmid_filter`` grows from 4 to 76 pF and the first from 4 to 16 pF, with the resistors scaled to 640 and 130 ohm so that ``vmid`` settles as before. A local filter on each lane would need the same total capacitance (``doc/notes/vmid_lane_kickback.md``).
-     - ``benches/blocks/vmid_kickback.sp`` runs one lane and 18 lanes in lockstep on one ``vmid``, on the schematic. With the old filter 18 lanes moved a lane's threshold at its slicer instants by 46.1, 41.7 and 48.4 mV at tt, ss and ff, and with the new one by 4.35, 4.87 and 4.36 mV (``python3 tools/run_deck.py`` at each corner, recorded in the note). No ``signoff`` row runs the deck yet, because 18 extracted preamps, some 7,500 transistors, would by estimate take hours a corner, so the finding stays in ``signoff/pending``. The lane prints ``vmid_ripple_mv`` and measures settling over the same bits one PRBS7 period apart (``doc/notes/vmid_data_kickback.md``).
+     - ``benches/blocks/vmid_kickback.sp`` runs one lane and 18 lanes in lockstep on one ``vmid``, on the schematic. With the old filter 18 lanes moved a lane's threshold at its slicer instants by 46.1, 41.7 and 48.4 mV at tt, ss and ff, and with the new one by 4.37, 4.87 and 4.39 mV (``python3 tools/run_deck.py`` at each corner, recorded in the note). No ``signoff`` row runs the deck yet, because 18 extracted preamps, some 7,500 transistors, would by estimate take hours a corner, so the finding stays in ``signoff/pending``. The lane prints ``vmid_ripple_mv`` and measures settling over the same bits one PRBS7 period apart (``doc/notes/vmid_data_kickback.md``).
    * - C1
      - Each characterisation was kept in a store in the run's output folder, so the model and logic benches took the lanes' results, and a bench run alone, under ``--only`` or under a fault did not make its figures from its own simulations.
      - Breaks the sign-off rules

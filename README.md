@@ -74,18 +74,18 @@ The project adds rows of its own from the plan's preamp budget and from the revi
 
 The preamp misses its bandwidth. The schematic reaches 1.59 GHz at tt but only 1.13 GHz at ss, and three recorded attempts to raise it, in `doc/notes/preamp_bandwidth_sink_conductance.md`, did not reach gain 5 and 1.4 GHz together. The drawn output wiring then lowers it to 1.03 GHz at tt and 0.74 GHz at ss (`doc/notes/preamp_layout_output_capacitance.md`). The lane still carries PRBS7 without error at every corner with the extracted front end. The row stays in `signoff/pending` with these figures. The ss_cold column comes from `signoff/review.toml`, which simulates the same extracted front end. That configuration has no bandwidth row, so its 0.85 GHz is recorded only.
 
-`vmid` follows the data as well as the clock pad, because the preamp's input pair couples each lane's bits onto it. The lane therefore compares `vmid` over the same PRBS7 bits one pattern period apart, and prints the ripple that follows the pattern as `vmid_ripple_mv`. With 18 lanes sending the same bits, the first filter's 4 pF let a lane's threshold move by 42 to 48 mV at its slicer instants. The filter now holds 92 pF, and the 18-lane block deck `benches/blocks/vmid_kickback.sp` gives 4.35 to 4.87 mV on the schematic (`doc/notes/vmid_lane_kickback.md`, design review row L1). No `signoff` row runs that deck yet. In the CI run above one lane's ripple fell to 0.38, 0.26 and 0.98 mV at tt, ss and ff, from 6.0, 5.0 and 6.6 mV with the first filter at 05d2d8d, and `vmid` now settles within its row at every corner.
+`vmid` follows the data as well as the clock pad, because the preamp's input pair couples each lane's bits onto it. The lane therefore compares `vmid` over the same PRBS7 bits one pattern period apart, and prints the ripple that follows the pattern as `vmid_ripple_mv`. With 18 lanes sending the same bits, the first filter's 4 pF let a lane's threshold move by 42 to 48 mV at its slicer instants. The filter now holds 92 pF, and the 18-lane block deck `benches/blocks/vmid_kickback.sp` gives 4.37 to 4.87 mV on the schematic (`doc/notes/vmid_lane_kickback.md`, design review row L1). No `signoff` row runs that deck yet. In the CI run above one lane's ripple fell to 0.38, 0.26 and 0.98 mV at tt, ss and ff, from 6.0, 5.0 and 6.6 mV with the first filter at 05d2d8d, and `vmid` now settles within its row at every corner.
 
 ### Drift lanes
 
-`make drift` runs two lanes of `benches/drift.toml` at the tt process, each trained on the model characterised at one end of temperature and supply and simulated at the other, at the codes that tracking gives after the model's `drift` scenario. CI leaves them out, because each takes about 45 minutes on a loaded host. They last ran at commit 78981c1, which ended SIGNOFF PASS.
+`make drift` runs two lanes of `benches/drift.toml` at the tt process, each trained on the model characterised at one end of temperature and supply and simulated at the other, at the codes that tracking gives after the model's `drift` scenario. Each lane simulates the extracted front end with its fingers merged, as CI does. CI leaves them out, and together they took about 30 minutes on 8 cores shared with other runs. They last ran on a clean clone of commit eeb270b, which ended SIGNOFF PASS.
 
 | lane | trained at | deskew code trained, tracked | errors | bits | eye height | model margin | from |
 |---|---|---|---|---|---|---|---|
-| `tt_cold_high` (-40 C, 1.89 V) | 125 C, 1.71 V | 23, 34 | 0 | 161 | 176.2 mV | 225 ps | schematic, `make drift` |
-| `tt_hot_low` (125 C, 1.71 V) | -40 C, 1.89 V | 49, 37 | 0 | 160 | 157.2 mV | 238 ps | schematic, `make drift` |
+| `tt_cold_high` (-40 C, 1.89 V) | 125 C, 1.71 V | 26, 53 | 0 | 145 | 176.65 mV | 198 ps | front end extracted, `make drift` |
+| `tt_hot_low` (125 C, 1.71 V) | -40 C, 1.89 V | 50, 21 | 0 | 144 | 156.98 mV | 171 ps | front end extracted, `make drift` |
 
-The model margin is the sampling margin of lane 0 on the model at the far end after the walk. An earlier run at commit d1dfff2, whose `drift` scenario walked the range in 100 us, made 3 errors in 141 bits in the lane trained cold and run hot. The walk now takes 400 us (`doc/notes/replica_tracking_walk_rate.md`).
+The model margin is the sampling margin of lane 0 on the model at the far end after the walk. The `drift` scenario now runs until its 400 us walk and 10 us hold have ended and fails if it stops before. The run before this one, at commit 78981c1, stopped at 200 us, 47% of the way through the walk, so its lanes ran at the codes of the walk's middle (23 tracked to 34 and 49 to 37) with 225 and 238 ps of model margin. Over the whole walk the codes move about two and a half times as far, 27 and 29 codes, and the margins fall to 198 and 171 ps. An earlier run at commit d1dfff2, whose walk took 100 us, made 3 errors in 141 bits in the lane trained cold and run hot, which led to the slower walk (`doc/notes/replica_tracking_walk_rate.md`).
 
 ### Blocks
 
@@ -106,7 +106,7 @@ These figures come from the block decks in `benches/blocks/`, run with `python3 
 | rx_input | worst on-resistance at 0.13 V, budget 300 ohm | 141 ohm | 218 ohm | 97 ohm | `rx_input.sp` |
 | vref_ladder | vref and tap spacing | 125.0 mV, 3.00 mV | 131.3 mV, 3.17 mV | 118.8 mV, 2.82 mV | `vref_ladder.sp` |
 | vmid_filter | ripple, and settling to 1 mV | 0.068 mV, 355 ns | 0.046 mV, 469 ns | 0.120 mV, 267 ns | `vmid_filter.sp` |
-| vmid_filter | one lane's threshold at its slicer instants with 18 lanes sending the same PRBS7, aim 5 mV | 4.35 mV | 4.87 mV | 4.36 mV | `vmid_kickback.sp` |
+| vmid_filter | one lane's threshold at its slicer instants with 18 lanes sending the same PRBS7, aim 5 mV | 4.37 mV | 4.87 mV | 4.39 mV | `vmid_kickback.sp` |
 | slicer | time to resolve 5 mV at 0.35 V common mode, budget 200 ps | 194 ps | 234 ps, missed | 148 ps | `slicer_resolve.sp` |
 | slicer | offset sigma over ten samples, budget 6 mV | 4.3 mV | 4.5 mV | 4.2 mV | `slicer_offset.sp` |
 | clk_rx | duty cycle and delay | 50.4%, 193 ps | 50.7%, 250 ps | 49.9%, 135 ps | `clk_rx.sp` |

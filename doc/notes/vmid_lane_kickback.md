@@ -49,15 +49,15 @@ The capacitance must still charge from the clock pad within the old settling tim
 
 Each unit is the old 22.4 by 22.4 um `sky130_fd_pr__cap_mim_m3_1`. The filter grows from 8 to 92 units, from about 4,000 to 46,000 um² of MIM, which is 42,000 um² more in all and about 2,300 um² more per lane. The filter now loads the clock pad with 640 ohm at 1 GHz, which lowers its termination by about 7%. The pad's mean, and so `vmid`, does not change, because the filter draws no current at DC.
 
-With the new filter the same deck gives the figures below, on the schematic. The tt and ff runs had `resistor1` 5.5 um long, 770 ohm at tt, with which `vmid` took 544 ns to settle at ss, so the resistor was shortened to 4.4 um and ss was run again. Both ss runs gave 4.87 mV with 18 lanes, because the resistor sets only the settling, far below the pattern's frequencies.
+With the new filter the same deck gives the figures below, on the schematic. The first tt and ff runs had `resistor1` 5.5 um long, 770 ohm at tt, with which `vmid` took 544 ns to settle at ss, so the resistor was shortened to 4.4 um, 640 ohm at tt, and ss was run again. Both ss runs gave 4.87 mV with 18 lanes, because the resistor sets only the settling, far below the pattern's frequencies. The tt and ff columns below come from runs with the 640 ohm resistor, `python3 tools/run_deck.py benches/blocks/vmid_kickback.sp --corner tt` and `--corner ff` on the tree of commit 2f98e0e. The 770 ohm runs had given 4.35 and 4.36 mV with 18 lanes.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | `vmid` over clock periods, one lane | 0.22 mV | 0.20 mV | 0.23 mV |
-| sampled `inn`, one lane | 1.12 mV | 2.18 mV | 0.66 mV |
-| `vmid` over clock periods, 18 lanes | 3.66 mV | 3.17 mV | 3.94 mV |
-| sampled `inn`, 18 lanes | 4.35 mV | 4.87 mV | 4.36 mV |
-| `inn` every 50 ps in the open bit, 18 lanes | 21.9 mV | 29.8 mV | 16.4 mV |
+| sampled `inn`, one lane | 1.12 mV | 2.18 mV | 0.67 mV |
+| `vmid` over clock periods, 18 lanes | 3.68 mV | 3.17 mV | 3.97 mV |
+| sampled `inn`, 18 lanes | 4.37 mV | 4.87 mV | 4.39 mV |
+| `inn` every 50 ps in the open bit, 18 lanes | 21.9 mV | 29.8 mV | 16.5 mV |
 | start-up left in the window, 18 lanes | -0.05 mV | -0.04 mV | -0.05 mV |
 
 Eighteen lanes in lockstep now move a lane's sampled threshold by under 5 mV at every corner, against an eye of about 160 mV at ss. The margin is small at ss. There one lane alone still moves its own sampled `inn` by 2.2 mV, mostly through its own charge on `inn` behind the 218 ohm mission switch, which a larger `vmid` capacitor cannot reach. If that part ever needs to shrink, a local capacitor on `inn` in `rx_input` of about 1 pF would take it, at the cost of an unequal load on the two preamp inputs. The open-bit figure is the transient next to each data edge that the old filter showed at one lane as well. It has mostly died away by the bit centre.
