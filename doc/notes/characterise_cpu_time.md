@@ -68,4 +68,4 @@ The characterisation still costs 490 to 560 CPU seconds a corner, not 300. The t
 - The three replica runs (about 65 s) carry a marker at 5.2 ns, because two lines swallow their first pulses at ss. Without the marker the runs would be about 3 ns shorter.
 - The clock path (75 to 105 s) must run until the divider's first lclk rise after reset, near 7.9 ns at ss, because the line passes fclk only from about 4.6 ns.
 
-The CI cost falls most if the benches of one CI run share one characterisation a corner instead of running it about 14 times.
+A store shared by the benches of one run was tried next and removed again, because sign-off benches share no results. Each bench now characterises for itself. With the package in six 13.4 ps sections, the merged front end and KLU from the default solver's operating point, the characterisation at tt took 558 CPU seconds in `make lane CORNER=tt` on a fresh clone of commit eeb270b, with the drift lanes running beside it: 88 s for the pulse, 143 s for the deskew table, 84 s for the replica, 46 s for the clock path, 20 s for the preamp offsets and 171 s for the two front end searches. The pulse, the clock path and both lines now run by the trapezoidal rule at steps of at most 6 ps (`doc/notes/lane_time_step.md`), which costs the line runs about a third more than 10 ps steps did.
