@@ -126,7 +126,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - The ``drift`` scenario walked 400 us and held 10 us but stopped at 200 us, 47% of the way, and passed, so the drift lanes ran at codes from the middle of the walk.
      - Serious
      - The run's limit is the walk, the hold and 40 us, and a scenario that stops before its mission, walk, hold or checks have finished counts a failure.
-     - ``tests/test_model.py`` runs ``drift`` with a 100 us limit and requires both failure lines. The logic bench runs ``drift`` to the end of its hold. @C3_RUN@
+     - ``tests/test_model.py`` runs ``drift`` with a 100 us limit and requires both failure lines. The logic bench runs ``drift`` to the end of its hold. ``make drift`` on a clean clone of commit eeb270b ran both transistor lanes on the extracted front end at the codes of the whole walk and ended SIGNOFF PASS. The lane trained hot at code 26 and tracked to 53 carried 145 bits cold with no error, and the lane trained cold at code 50 and tracked to 21 carried 144 bits hot with no error, with 198 and 171 ps of model margin.
    * - C4
      - Clearing START and setting it again during DESKEW left ``sweep_biased`` set and the deskew trainer sweeping, so the retrain trimmed every lane 4 to 24 codes low, up to 26 mV of residual offset, and the model reported no failure.
      - Serious
@@ -136,7 +136,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - The README's set-up command ``make lane CORNER=tt`` stopped at once on a fresh clone, because the layout it simulates was drawn only by ``make layout`` and CI.
      - Serious
      - Every make target that simulates the front end has ``make frontend`` as a prerequisite, which draws it and merges its extraction.
-     - @C5_RUN@
+     - The README's two set-up commands, the ``pip`` install and ``make lane CORNER=tt && make test``, ran on a fresh clone of commit eeb270b with an empty HOME. The lane drew and merged the front end first, carried PRBS7 with 0 errors in 145 bits at trim code 64 and deskew code 36, and 363 tests passed.
    * - D1
      - One T line for the whole package delay missed the channel, and a 4 ps via line still capped the step.
      - Fatal as first written
