@@ -36,7 +36,7 @@ BIT_ORDER = ROOT / "tables" / "bit_order.csv"
 
 # Pulse response
 # Fourteen cursors fitted over bits 4 to 31 give 1.75 equations an unknown, and the pad run stops one UI
-# after bit 31, because the package's T lines hold every time step near 6 ps and so set the run's cost.
+# after bit 31, because its steps of at most 6 ps set the run's cost.
 PULSE_WORDS = 5
 PULSE_FIRST_BIT = 4
 PULSE_LAST_BIT = 31
