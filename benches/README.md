@@ -11,12 +11,12 @@ Every bench here runs under `signoff`, which supplies the corner's models, tempe
 | `logic` | `logic_bench.py` | failed checks of every scenario of the logic around the model, and the lanes flagged where calibration cannot succeed |
 | `reset` | `reset_test.py` | outputs still unknown after reset in Icarus |
 | `offset` | `offset.py` | each sample's input offset after trim, before trim and at the other end of temperature, with the code the logic's loop chose |
-| `deskew` | `deskew.sp`, `deskew_figures.py` | the deskew line's range and its largest and smallest step over every code, loaded as in the lane |
+| `deskew` | `deskew_run.py`, `deskew.sp`, `deskew_figures.py` | the deskew line's range and its largest and smallest step over every code, loaded as in the lane |
 | `deskew_ramp` | `deskew_ramp.py` | the shortest slicer-clock half period and the divider's miscounts while the code ramps one step a logic cycle |
 | `rl` | `rl.sp` | return loss at the transmitter pad in both driver states and at the receiver pad |
 | `preamp` | `preamp_ac.sp` | the preamp's gain, bandwidth and output common mode at code 64, loaded by both slicers |
 
-`characterise.py` measures the link model's parameters at the corner for the lane, model and logic benches. `model_run.py` runs the built model, `measure.py` holds the eye and bit-compare measurements, and `sources.py` writes the clock and data sources with their source resistance and edges. `offset_link.txt` is the hand-made link on which the offset bench runs the logic's loop.
+`characterise.py` measures the link model's parameters at the corner for the lane, model and logic benches. Each bench characterises for itself, and none reads what another bench wrote. `operating_point.py` runs a deck's operating point with the default solver and then the deck under KLU from there, which the lane, the characterisation's transients, the offset bisections, the deskew bench and the ramp use. `model_run.py` runs the built model, `measure.py` holds the eye and bit-compare measurements, and `sources.py` writes the clock and data sources with their source resistance and edges. `offset_link.txt` is the hand-made link on which the offset bench runs the logic's loop.
 
 ## Other configurations
 

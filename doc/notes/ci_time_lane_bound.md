@@ -1,42 +1,32 @@
-# CI time bound by the lane run
+# CI time
 
-CI should finish within 30 minutes on 8 cores. It took 4340 s for commit 05d2d8d, once the lanes simulated the extracted front end. This note says where the time went, what was changed and why the lane run alone keeps CI above 30 minutes.
+CI should finish within 45 minutes on 8 cores, and within 30 if it can. It took 4340 s for commit 05d2d8d and 5366 s for commit 30d38ec, once the lanes simulated the extracted front end. This note says where that time went, what changed, and where the time goes now.
 
-## Where the time went
+## Before
 
-In that run the benches of `signoff/purlin.toml` used about 30,000 ngspice CPU seconds, or 63 minutes of all 8 cores. The three lanes of `signoff/purlin.toml` and the `ss_cold` lane of `signoff/review.toml` took about 13,600 of them, the 30 offset samples about 10,000, the deskew bench about 3,000 and the model, logic and fault benches most of the rest.
+The lane run cost 12 to 16 CPU seconds a bit, and with 170 bits each lane's run alone took 32 to 34 minutes of one core. Three causes lay outside the circuit. The package's twelve 6.7 ps T lines and its 4.0 ps via line held the time step near 6.7 ps and rejected a quarter of the time points. The kit's transistor cards add five internal nodes each, so the 1661 transistors made 9917 equations, which the default solver factored slowly. Magic extracted one device a finger, 378 in the preamp where its schematic has 61 instances.
 
-Thirteen characterisations ran in that CI, each of 720 to 990 CPU seconds. The lane and model benches at one corner characterised the same netlist at the same conditions, and the logic bench did tt once more.
+To save time, each characterisation was then kept in a store in the run's output folder and taken by the later benches of the same run. That broke the rule that sign-off benches share no results, and it was removed again.
 
-## What was changed
+## What changed
 
-| change | saving |
+| change | note |
 |---|---|
-| Each characterisation is kept in a store in the run's own output folder, keyed by a digest of the header, the netlist without its comment lines, the conditions, every file under `benches/`, `spice/`, `channel/`, `tables/` and `tools/`, and ngspice's version. A bench that asks for the same key waits on a lock and takes the first one's `params.txt`. | Six characterisations in the main run instead of ten, about 3,500 CPU seconds |
-| The lane runs 170 bits instead of 190. It still compares more than 127 bits after the checker locks, and its eye window from 20 ns to the end still holds a whole PRBS7 period. | About 240 CPU seconds a lane |
-| Every transient of the characterisation and the lane's long run saves only the vectors it writes. | No CPU, but about 1.5 GB of memory a lane run |
+| The package is six 13.4 ps sections with the via lumped | `doc/notes/package_sections.md` |
+| Long transients run under KLU from the default solver's operating point in the same bench run | `doc/notes/klu_start_up.md` |
+| The front end's identical parallel fingers are merged, 416 devices to 115 in the preamp | `layout/README.md` |
+| The lane and the runs through the deskew line integrate by the trapezoidal rule at steps of at most 6 ps | `doc/notes/lane_time_step.md` |
+| The offset and ramp benches run under `nice` | `signoff/purlin.toml` |
+| No bench takes another's characterisation | `benches/characterise.py` |
 
-The store lives in the folder that `signoff run` empties before each run, so no figure is taken from an earlier run. A planted fault runs in a copy with its own output folder, so it characterises again.
+The deskew bench ran under `nice` too in a first CI run of commit 7bc9236, which took 2808 s. Its three runs of about 840 CPU seconds each waited for the lanes and the offset samples, ended 17 minutes after the last lane and pushed the planted fault's rerun to the end. It now keeps the lanes' priority.
 
-## The lane run as a lower bound
+## Where the time goes now
 
-The long run of the lane at ss costs about 11 CPU seconds a bit on an idle host and 12 on a loaded one. A rusage report of its first 15 ns showed 2785 accepted and 988 rejected time points in 358 s, with 202 s spent loading the matrix (about 1,500 transistors evaluated at every point), 84 s factoring and 44 s solving it. The package's T lines hold the time step near 5 ps throughout, and the lane's many clock phases keep edges in flight at every point.
+The README's CPU table gives each bench's CPU seconds in the CI run of commit eefe7a5. Thirteen characterisations ran in it, in the three lane benches, the `ss_cold` lane, the three model benches, the logic bench's three ends and the planted fault's rerun of them, each 450 to 630 CPU seconds. The lane runs cost 4.0 to 4.9 CPU seconds a bit in CI, where up to 16 runs shared the 8 cores, and 4.27 at tt with only the lane running.
 
-At 170 bits the run lasts 91 ns and costs about 1,900 to 2,050 CPU seconds. The project runs ngspice with one thread a run, so that alone is 32 to 34 minutes of wall time, before the characterisation and the model run that choose the lane's codes. CI therefore stays above 30 minutes as long as a lane compares 127 bits on transistors.
-
-## KLU tried and left out
-
-ngspice's KLU solver ran the same 15 ns of the ss lane deck in 226 CPU seconds against 360 for the default solver, because it factored and solved the matrix four times faster. It is not used in the lane, for two reasons.
-
-- The operating point needed dynamic gmin stepping with KLU at tt, ss and ss_cold. At ff dynamic gmin stepping failed and true gmin stepping took over.
-- The run did not reproduce the default solver's waveforms. The data pad crossed at the same bits, but its rising edges came about 5 ps later and its falling edges about 4 ps sooner, and up to 11 ps apart. The trapezoidal method with the default solver stayed within 2 ps of the Gear run.
-
-`doc/notes/characterise_cpu_time.md` found the same in the characterisation, where KLU moved the clock path's fclk edge by 14 ps. The deskew and replica runs of the characterisation, which hold no pad, keep KLU as that note records.
+The lane bench stays the critical path. Its characterisation takes about five minutes with two runs side by side, the model a few seconds, and the lane run 11 to 14 minutes of one core. The planted logic fault runs after every other bench has finished, and its logic bench characterises its three ends again, about 1300 CPU seconds and six minutes.
 
 ## Memory
 
-A CI run at commit 4356015 with three characterisation runs side by side in each lane bench ran the 8-core host, which has 23 GB and no swap, out of memory. The kernel ended one ngspice run of the `ss_cold` lane's characterisation with SIGKILL, and the run was stopped. Each ngspice run of a whole-lane deck holds about 1.3 GB once the kit's models are read, and ngspice then keeps every node of the run in memory, about 1.5 GB more by the end of the lane's 91 ns. Eight runs of 2 to 2.8 GB were alive when it failed. The transients of the characterisation and the lane now save only the vectors they write, and each characterisation again runs two ngspice runs side by side.
-
-## Contention in the CI run at 30d38ec
-
-The CI run at commit 30d38ec took longer than the one at 05d2d8d although it did less work. The benches of `signoff/purlin.toml` and `signoff/review.toml` kept 12 to 16 runs alive on the 8 cores. Each lane's characterisation then cost 1,120 to 1,520 CPU seconds instead of 720 to 990 and took 17 to 22 minutes, and each lane run cost 15.3 to 16.1 CPU seconds a bit instead of 12, so the lanes ended 68 to 73 minutes after they began. The offset samples, which nothing waits for, took their share of the cores while the lanes characterised. A next step is to run the benches that nothing waits for at a lower priority, for example with `nice` in their commands, so that the lanes keep whole cores. That has not been tried.
+A CI run at commit 4356015 with three characterisation runs side by side in each lane bench ran the 8-core host, which has 23 GB and no swap, out of memory, and the kernel ended one ngspice run. The lane and characterisation transients save only the vectors they write, each characterisation runs two ngspice runs at a time, and the merged netlists and shorter package shrink each lane's matrix from 9917 equations to 7900. `free` read 5 GB and 8 GB in use at two looks during the CI run of 7bc9236, while the lanes ran. No peak was recorded.

@@ -22,8 +22,20 @@ KLU from the default solver's operating point stayed within 0.9 ps of the defaul
 
 Today's deck was itself 8.2 ps off the reference at sclk, because its T lines held the step near 6.7 ps with Gear. Only the trapezoidal rule at steps of at most 6 ps keeps every edge within 3 ps of the reference.
 
+The same slice as the lane now runs it, with the front end's fingers merged and `vmid` held through reset, was then run at three largest steps, three runs side by side on a host with nothing else running. The CPU seconds of this table and the one above were taken on hosts loaded differently and move by up to 20% from one run to the next.
+
+| deck | method, largest step | CPU s | points accepted | fclk | sclk | lclk | pad edge | pad rms |
+|---|---|---|---|---|---|---|---|---|
+| merged, `vmid` held | trapezoidal, 6 ps | 123 | 2183 | 1.6 ps | 2.4 ps | 1.7 ps | 1.5 ps | 0.57 mV |
+| merged, `vmid` held | trapezoidal, 7 ps | 109 | 1900 | 1.5 ps | 3.4 ps | 2.6 ps | 1.4 ps | 0.56 mV |
+| merged, `vmid` held | trapezoidal, 8 ps | 91 | 1655 | 1.4 ps | 4.0 ps | 3.5 ps | 1.3 ps | 0.56 mV |
+
 ## Fix
 
 The lane and the characterisation runs whose edges pass the deskew line or the package (the pulse, the clock path, the deskew table and the replica) integrate by the trapezoidal rule at steps of at most 6 ps. With the new package the trapezoidal rule no longer rings, because no T line is shorter than the step. The clock pad mean and the front end searches keep Gear at 10 ps, because they read a mean and slicer decisions, not edge times.
 
 The deskew sign-off bench (`benches/deskew_run.py`) keeps ngspice's default trapezoidal rule at 10 ps steps under KLU, as before. Its range and steps come out the same as in CI at 30d38ec (1583.4, 14.4 and 8.8 ps at tt), now with KLU started from the default solver's operating point instead of its own. How far its absolute delays move with the step has not been measured.
+
+## Cost left over
+
+At 6 ps the whole lane run cost 4.27 CPU seconds a bit in `make lane CORNER=tt` on a fresh clone of commit eeb270b, with only the lane running, against 13.9 for the deck of commit 5b22292 in a `signoff sim` run of the lane at tt on this host, with other runs beside it. That misses the 4 CPU seconds a bit aimed at by 7%. Three settings were tried to reach it: Gear at 10 ps steps (about 3.5 CPU seconds a bit, sclk 16.7 ps off the reference), the trapezoidal rule at 7 ps (about 12% cheaper than 6 ps, sclk 3.4 ps off) and at 8 ps (about 26% cheaper, sclk 4.0 ps off). None meets both the cost and the 3 ps bound, and the project keeps the bound. Device evaluation is three quarters of the run (72 of 95 s of the slice at 6 ps, about 4.1 Newton iterations a time point), and neither KLU nor merging reduces it.
