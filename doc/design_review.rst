@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any block was designed. That review found ten faults (R1 to R10), and the plan was fixed. A second reading of the fixed plan, with nothing simulated, worked three more cases through it (S1 to S3), and each was then checked against the design as built. After the first transistor lane, a further review of the plan against its measured figures found six faults (S1m and R11 to R15), which the rows after S3 hold. The transistor lane then showed one more (L1). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fault yet, the row says so, and the part it needs stands in ``signoff/pending``.
+The plan was reviewed before any block was designed. That review found ten faults (R1 to R10), and the plan was fixed. A second reading of the fixed plan, with nothing simulated, worked three more cases through it (S1 to S3), and each was then checked against the design as built. After the first transistor lane, a further review of the plan against its measured figures found six faults (S1m and R11 to R15), which the rows after S3 hold. The transistor lane then showed one more (L1). A third review of the trained and drawn slice found C1 to C11, and a review of the plan revised after it found D1 to D5. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fault yet, the row says so, and the part it needs stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - With a preamp offset of +20 mV and slicer residues of +2 and -2 mV, one slicer reads inside the window and the other saturated, so a loop that steps only when all four majorities agree stalls until its time-out.
      - Fatal
      - Step toward lower offset for whichever slicer is saturated, finish only when both slicers read inside the window, flag at once when they saturate in opposite directions, and take 15 decisions for each majority.
-     - The logic bench (bench ``logic``, scenario ``slicer_gap``) trains a lane whose slicer residues lie 4 mV apart with both slicers inside the window, and flags a lane whose slicers saturate in opposite directions at once. ``rtl/tb/tb_offset_loop.sv`` checks the step rule in ``tests/test_rtl_control.py``. Bench ``offset`` runs 10 fixed-seed mismatch samples at tt, ss and ff (row ``offset_trimmed``), with the code picked by the Verilated loop from each sample's preamp and slicer tables. In those 30 samples the untrimmed front end stayed inside the window at code 64, so the transistor samples do not make the loop step. The stepping, the stall case and the flag are covered by the model's ``offset`` scenario in ``tests/test_offset.py`` and by the logic bench.
+     - The logic bench (bench ``logic``, scenario ``slicer_gap``) trains a lane whose slicer residues lie 4 mV apart with both slicers inside the window, and flags a lane whose slicers saturate in opposite directions at once. ``rtl/tb/tb_offset_loop.sv`` checks the step rule in ``tests/test_rtl_control.py``. Bench ``offset`` runs 10 fixed-seed mismatch samples at tt, ss and ff (row ``offset_trimmed``), with the code picked by the Verilated loop from each sample's preamp and slicer tables. In the 30 samples of the CI run of eefe7a5 the untrimmed front end stayed inside the window at code 64, so the transistor samples did not make the loop step. Earlier runs, whose Magic netlists drew one mismatch value a finger, drew other samples, and there the loop chose codes 60 to 64. The stepping, the stall case and the flag are covered by the model's ``offset`` scenario in ``tests/test_offset.py`` and by the logic bench.
    * - R2
      - Every bit slip of a PRBS7 stream is a legal PRBS7 stream, so the checker locks at any of 16 slips and a wrong repair map still passes.
      - Fatal
@@ -31,7 +31,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - With 63 deskew codes, a step of 25 ps at ss leaves only 305 to 550 ps of range at ff.
      - Serious
      - 127 thermometer-switched MIM loads, about 12.5 ps a code at tt.
-     - The deskew line is built with 127 loads. Its block deck ``benches/blocks/deskew_steps.sp`` gives 958 ps of range at ff and a largest step of 22.4 ps at ss, monotonic at tt, ss and ff. The sign-off deskew bench is not built yet.
+     - The deskew line is built with 127 loads. Its block deck ``benches/blocks/deskew_steps.sp`` gives 958 ps of range at ff and a largest step of 22.4 ps at ss, monotonic at tt, ss and ff. The sign-off bench ``deskew`` (``benches/deskew_run.py`` with ``benches/deskew.sp``) steps through every code in one run loaded by the lane's slicers, deserialisers and divider, with the slicers extracted (rows ``deskew_range``, ``deskew_step`` and ``deskew_monotonic``). In the CI run of eefe7a5 it gave 1583, 2581 and 954 ps of range, largest steps of 14.4, 22.5 and 9.6 ps and smallest steps of 8.8, 14.3 and 2.0 ps at tt, ss and ff.
    * - R5
      - A range near 1 UI puts most eyes across both ends, and the centre of the longest run can be 0.19 UI off.
      - Serious
@@ -91,7 +91,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Without the lane's own search, ``vmid`` would start about 45 mV off the received midpoint and still be off at the end of the run.
      - Serious
      - The characterisation measures the clock pad's mean with a short run of the clock lane alone, the lane starts both sections of the ``vmid`` filter there, and it prints ``vmid`` at its start and its end.
-     - Row ``lane_vmid_settled`` in ``signoff/purlin.toml`` holds the movement of ``vmid`` under 1 mV at tt, ss and ff, measured over the same PRBS7 bits one pattern period apart because ``vmid`` also follows the data (row L1). The lane starts both sections of the filter at the characterised mean. In CI at 05d2d8d, with the front end extracted, ``vmid`` settled by 1.44 mV at ss from the data lane's own coupling. With the 92 pF filter of row L1 it settled by 0.14, 0.07 and 0.97 mV at tt, ss and ff in CI at 30d38ec, and the row is met.
+     - Row ``lane_vmid_settled`` in ``signoff/purlin.toml`` holds the movement of ``vmid`` under 1 mV at tt, ss and ff, measured over the same PRBS7 bits one pattern period apart because ``vmid`` also follows the data (row L1). The lane starts both sections of the filter at the characterised mean. In CI at 05d2d8d, with the front end extracted, ``vmid`` settled by 1.44 mV at ss from the data lane's own coupling. With the 92 pF filter of row L1 it settled by 0.14, 0.07 and 0.97 mV at tt, ss and ff in CI at 30d38ec. The lane now also holds ``vmid`` at the characterised mean until the receiver's reset ends (row C2), and it settled by 0.10, 0.04 and 0.22 mV in the CI run of eefe7a5, where the row is met.
    * - R13
      - With lane 5 stuck and a second lane beyond the trim range, both spares carry data, so tracking through a spare lane would stop and every lane would drift 200 to 300 ps between hot and cold.
      - Serious
@@ -116,12 +116,12 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Each characterisation was kept in a store in the run's output folder, so the model and logic benches took the lanes' results, and a bench run alone, under ``--only`` or under a fault did not make its figures from its own simulations.
      - Breaks the sign-off rules
      - The store is gone. Every bench characterises what it uses, and the offset bench simulates only the preamp, the slicers and the ladder it needs.
-     - ``benches/characterise.py`` holds no store and ``tests/test_characterise.py`` no store case. The CI run recorded in the README characterised in every lane, model and logic bench on its own. @C1_RUN@
+     - ``benches/characterise.py`` holds no store and ``tests/test_characterise.py`` no store case. The CI run of eefe7a5 recorded in the README characterised in every lane, model and logic bench on its own, thirteen characterisations with the planted fault's rerun.
    * - C2
      - The package's 6.7 ps T lines capped the lane's time step and rejected a quarter of its time points, the kit's cards gave 9917 equations for 1661 transistors, and Magic extracted one device a finger, so the lane cost 12 to 16 CPU seconds a bit and CI 3638 to 5366 s.
      - Serious (CI over budget)
-     - Six package sections of 13.4 ps with the via lumped (row D1), KLU from the default solver's operating point in the same run (``benches/operating_point.py``), the front end's parallel fingers merged (``tools/merge_extracted.py``), the trapezoidal rule at steps of at most 6 ps so that the deskew line stays within 3 ps of a 1 ps reference (``doc/notes/lane_time_step.md``), ``vmid`` held through reset because KLU starts the transmitters differently (``doc/notes/klu_start_up.md``), and ``nice`` on the offset, deskew and ramp benches.
-     - @C2_RUN@
+     - Six package sections of 13.4 ps with the via lumped (row D1), KLU from the default solver's operating point in the same run (``benches/operating_point.py``), the front end's parallel fingers merged (``tools/merge_extracted.py``), the trapezoidal rule at steps of at most 6 ps so that the deskew line stays within 3 ps of a 1 ps reference (``doc/notes/lane_time_step.md``), ``vmid`` held through reset because KLU starts the transmitters differently (``doc/notes/klu_start_up.md``), and ``nice`` on the offset samples and the deskew ramp. The deskew bench ran under ``nice`` in a first CI run, where it waited for the lanes and delayed the end, so it keeps the lanes' priority (``doc/notes/ci_time_lane_bound.md``).
+     - ``doc/notes/lane_time_step.md`` judges the decks against a 1 ps reference of a 12 ns tt slice: the deck as the lane now runs it stays within 2.4 ps on every edge, the deck before was 8.2 ps off at sclk. ``doc/notes/lane_cost_before_after.md`` sets every figure of the README before and after. In the CI run of eefe7a5 the lane run cost 4.53, 4.06 and 4.87 CPU seconds a bit at tt, ss and ff and 5.27 at ss_cold with the cores shared, and ``make lane CORNER=tt`` on a fresh clone of eeb270b with nothing else running 4.27, against 4 aimed at. CI took 2716 s on 8 cores, 16 s past the 45 minutes. Both misses stand in ``signoff/pending`` as ``lane_cost`` and ``ci_time``.
    * - C3
      - The ``drift`` scenario walked 400 us and held 10 us but stopped at 200 us, 47% of the way, and passed, so the drift lanes ran at codes from the middle of the walk.
      - Serious
@@ -152,3 +152,43 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Serious
      - The sequencer clears FRAMED_READY and MAP_WRITTEN when it leaves IDLE, and ``rtl/README.md`` gives the host's retrain steps: training pattern and identity map on the transmitter, then START.
      - The ``retrain`` scenario on ``repair`` and with both spares in use follows those steps. With the clear reverted in a scratch copy it failed 27 checks, the first retrain of every set-up ending FAILED.
+   * - C6
+     - Drawn wiring gives each slicer latch node 20 fF and the preamp outputs 31 and 35 fF, which makes the extracted slicer 1.5 to 1.8 times slower than its schematic, and the preamp pair is not common-centroid.
+     - Serious
+     - Compact mirrored slicer halves, a common-centroid preamp array with dummies and mirrored outputs, and the slicer's sizes returned to the schematic's.
+     - None yet. ``signoff/frontend.toml`` holds the rows ``slicer_decision`` and ``preamp_bandwidth``, which miss, and ``signoff/pending`` lists them and ``review_frontend_layout``.
+   * - C7
+     - The deskew line steps 27.2 ps at ss and -40 C, on the nodes driven by its weaker pull-ups.
+     - Serious (specification limit)
+     - Balance the drive of the odd and even nodes.
+     - None yet in sign-off. ``make crossed`` measures it on the block deck, and ``signoff/pending`` lists the miss as ``crossed:spec:deskew_line_step_*``.
+   * - C8
+     - Sixteen mismatch samples of the clock receiver at ss_cold spread from 46.5% to 53.9% duty, one outside 50 ± 3%.
+     - Serious
+     - Size or correct the clock receiver.
+     - None yet. ``signoff/pending`` lists ``review_clock_duty``.
+   * - C9
+     - The model's pad waveform is fitted to the same transistor channel, so ``model_agreement`` at the pad cannot miss, and the model treats the preamp as a pure delay.
+     - Serious (a row that cannot fail)
+     - Form the model's eye at the slicer input with the preamp's measured response and compare the lane there.
+     - None yet. ``signoff/pending`` lists ``review_model_slicer_input``.
+   * - C10
+     - The slicer clock passes about 2 ns of CMOS on the receiver's supply, which moves it 1.6 to 2.2 ps per mV, and nothing budgets supply noise.
+     - Serious
+     - Measure the clock path's sensitivity, state a supply noise and carry its jitter into the model's margins.
+     - None yet. ``signoff/pending`` lists ``review_clock_supply``.
+   * - C11
+     - The transistor lane's twin in the model has no mismatch, so every lane runs at the loop's starting code.
+     - Serious
+     - A recorded lane at tt with a fixed mismatch seed whose offset makes the loop move.
+     - None yet. ``signoff/pending`` lists ``review_trimmed_lane``.
+   * - D4
+     - A supply-noise lane that only prints errors and the pad eye could not fail.
+     - Serious
+     - The lane prints the movement of the slicer clocks against fclk beside the deck's sensitivity times the amplitude, and the eye at the slicer input.
+     - None yet, with row C10.
+   * - D5
+     - The flow and firmware work could not close before the front end's fixes, and later edits would break the circuit faults' patches.
+     - Serious
+     - The pending list names the rows that the front-end and clock-path work is to mend, and any change to a patched file brings its patch up to date and reruns the faults.
+     - A planning fault. No planted circuit fault is written yet (``fault_circuit`` and ``fault_circuit_model`` in ``signoff/pending``).

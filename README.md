@@ -31,50 +31,50 @@ The leaf blocks and their ports are listed in `spice/README.md`. The levels abov
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 30d38ec with 8 cores, which took 5366 s and ended SIGNOFF OPEN for `signoff/purlin.toml` and `signoff/frontend.toml` and SIGNOFF PASS for `signoff/review.toml`. Its transistor figures simulate the extracted preamp and slicers (capacitance only) with every other block on its schematic, in `signoff/purlin.toml` and in the `ss_cold` lane of `signoff/review.toml`. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters characterised at that corner with the extracted front end. The `ss_cold` lane ran in the same CI at trim code 64 and deskew code 14. Rows marked not built have no bench yet and stand in `signoff/pending`.
+The figures below come from one `.ci/run` on a clean clone of commit eefe7a5 with 8 cores, which ended SIGNOFF OPEN for `signoff/purlin.toml` and `signoff/frontend.toml` and SIGNOFF PASS for `signoff/review.toml`. Its transistor figures simulate the extracted preamp and slicers (capacitance only, identical parallel fingers merged) with every other block on its schematic, in `signoff/purlin.toml` and in the `ss_cold` lane of `signoff/review.toml`. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters that bench characterised itself at that corner with the extracted front end. The `ss_cold` lane ran in the same CI at trim code 64 and deskew code 14. Rows marked not built have no bench yet and stand in `signoff/pending`. `doc/notes/lane_cost_before_after.md` sets every figure beside the one before the package, solver and netlist changes of this release.
 
 | row of the specification | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 2 Gb/s (`prbs_tt`, `prbs`) | 0 | 0 | 0 | 0 | front end extracted, bench `lane` |
-| bits compared after the checker locked (`prbs_bits`) | at least 127 | 144 | 145 | 145 | front end extracted, bench `lane` |
-| trim and deskew code the logic found | | 64, 37 | 64, 30 | 64, 32 | model, bench `lane` |
-| eye height at the receiver pad (`eye_height`, judged at ss) | at least 80 mV | 166.2 mV | 160.9 mV | 166.9 mV | front end extracted, bench `lane` |
+| bits compared after the checker locked (`prbs_bits`) | at least 127 | 145 | 142 | 145 | front end extracted, bench `lane` |
+| trim and deskew code the logic found | | 64, 36 | 64, 30 | 64, 33 | model, bench `lane` |
+| eye height at the receiver pad (`eye_height`, judged at ss) | at least 80 mV | 166.6 mV | 161.7 mV | 168.0 mV | front end extracted, bench `lane` |
 | eye width at the receiver pad (`eye_width`, judged at ss) | at least 0.65 UI | 0.97 UI | 0.98 UI | 0.97 UI | front end extracted, bench `lane` |
-| energy with serialiser, deserialisers and whole clock path (`energy`, judged at tt) | at most 24 pJ/bit | 7.41 pJ/bit | 5.93 pJ/bit | 9.57 pJ/bit | front end extracted, bench `lane` |
-| stretch energy (`energy_stretch`) | at most 12 pJ/bit | 7.41 pJ/bit, met | | | front end extracted, bench `lane` |
-| model eye height against the transistors' (`model_agreement`) | within 20% | 0.16% | 0.13% | 0.32% | model against the lane, bench `lane` |
-| training time, 16 lanes and 2 spares (`training_time`) | at most 20 us | 10.5 us | 9.0 us | 16.8 us | model, bench `model` |
-| stretch error rate (`error_rate`), slicer noise 2 mV rms at its input and jitter 2 ps rms assumed | below 1e-12 | 1e-840 | 1e-838 | 1e-778 | model estimate, bench `model` |
+| energy with serialiser, deserialisers and whole clock path (`energy`, judged at tt) | at most 24 pJ/bit | 7.40 pJ/bit | 5.92 pJ/bit | 9.57 pJ/bit | front end extracted, bench `lane` |
+| stretch energy (`energy_stretch`) | at most 12 pJ/bit | 7.40 pJ/bit, met | | | front end extracted, bench `lane` |
+| model eye height against the transistors' (`model_agreement`) | within 20% | 0.08% | 0.01% | 0.41% | model against the lane, bench `lane` |
+| training time, 16 lanes and 2 spares (`training_time`) | at most 20 us | 10.4 us | 9.1 us | 17.3 us | model, bench `model` |
+| stretch error rate (`error_rate`), slicer noise 2 mV rms at its input and jitter 2 ps rms assumed | below 1e-12 | 1e-6124 | 1e-4718 | 1e-6124 | model estimate, bench `model` |
 | logic bench failures (`logic_bench`) | 0 | 0 | | | model, bench `logic` |
 | lanes flagged where calibration cannot succeed (`logic_calibration_timeout`) | at least 1 | 1 | | | model, bench `logic` |
 | outputs unknown after reset (`logic_reset`) | 0 | 0 | | | Icarus, bench `reset` |
-| input offset after trim, worst of 10 samples (`offset_trimmed`) | at most 12 mV | 5.11 mV | 5.62 mV | 5.31 mV | front end extracted, bench `offset` |
-| stretch: offset before trim, worst of 10 (`offset_untrimmed`) | at most 50 mV | 9.20 mV | 10.02 mV | 8.80 mV | front end extracted, bench `offset` |
-| stretch: trimmed offset at the other end of temperature, worst of 10 (`offset_drift`) | at most 12 mV | 5.22 mV | 9.19 mV | 6.20 mV | front end extracted, bench `offset` |
+| input offset after trim, worst of 10 samples (`offset_trimmed`) | at most 12 mV | 6.33 mV | 5.87 mV | 6.11 mV | front end extracted, bench `offset` |
+| stretch: offset before trim, worst of 10 (`offset_untrimmed`) | at most 50 mV | 6.33 mV | 5.87 mV | 6.11 mV | front end extracted, bench `offset` |
+| stretch: trimmed offset at the other end of temperature, worst of 10 (`offset_drift`) | at most 12 mV | 6.39 mV | 7.45 mV | 6.66 mV | front end extracted, bench `offset` |
 | return loss at both pads up to 1 GHz, worse driver state at the transmitter (`return_loss_tx`, `return_loss_rx`) | at least 10 dB | 29.5, 24.6 dB | 21.3, 22.0 dB | 20.3, 20.6 dB | preamp extracted as the receiver pad's load, bench `rl` |
 | deskew range, largest and smallest step (`deskew_range`, `deskew_step`, `deskew_monotonic`) | at least 500 ps, at most 25 ps, at least 0 ps | 1583, 14.4, 8.8 ps | 2581, 22.5, 14.3 ps | 954, 9.6, 2.0 ps | slicers extracted, bench `deskew` |
 | routing, slack and derate of the logic (`logic_routing`, `logic_setup`, `logic_hold`, `logic_derate`) | as locked | not built | | | flow script not built |
 
-The error-rate estimate is the worst lane in use over its statistical eye. It rests on the noise and jitter stated in the row, which are assumptions, and on 170 simulated bits a corner on transistors, which prove no low error rate. The model leaves out the preamp's bandwidth beyond its measured sampling delay, so its eye at the slicer is wider than the transistors' would be.
+The error-rate estimate is the worst lane in use over its statistical eye. It rests on the noise and jitter stated in the row, which are assumptions, and on 170 simulated bits a corner on transistors, which prove no low error rate. The model leaves out the preamp's bandwidth beyond its measured sampling delay, so its eye at the slicer is wider than the transistors' would be. The estimate fell from about 1e-840 to 1e-6124 with the new package, and the whole of that change comes from the fitted pulse: with the pulse of the old package the same model gives 1e-845. The old package at the pulse run's 10 ps steps rang 6.3 mV rms away from its own 1 ps pulse (`doc/notes/package_sections.md`), which the statistical eye took for inter-symbol interference.
 
-In the 30 offset samples the loop chose code 60 to 64, no sample was flagged, and the whole front end lay within 1.5 mV of the tables' prediction at the chosen code. The logic bench ran ten scenarios in CI with no failed check, and the planted logic fault turned it to failing. The deskew training runs with each lane's threshold moved by 24 trim codes, because at ss the model's fail band between eyes is narrower than one deskew code and half the lanes never saw it at the centre threshold (`doc/notes/deskew_sweep_sub_code_band.md`). With the moved threshold, the `skew` scenario passes at tt, ss and ff.
+In the 30 offset samples the loop stayed at code 64, where it starts, because every sample's untrimmed front end already lay inside the calibration window. No sample was flagged, and the whole front end lay within 1.5 mV of the tables' prediction. These samples differ from those of earlier runs, where the loop chose codes 60 to 64, because the merged netlists draw one mismatch value for each merged device instead of one for each finger. The spread over many seeds is the same (`layout/README.md`). The logic bench ran eleven scenarios in CI with no failed check, `retrain` among them, and the planted logic fault turned it to failing with 211 failed checks. The deskew training runs with each lane's threshold moved by 24 trim codes, because at ss the model's fail band between eyes is narrower than one deskew code and half the lanes never saw it at the centre threshold (`doc/notes/deskew_sweep_sub_code_band.md`). With the moved threshold, the `skew` scenario passes at tt, ss and ff.
 
 The project adds rows of its own from the plan's preamp budget and from the reviews of the plan.
 
 | project row | limit | tt | ss | ff | ss_cold | from |
 |---|---|---|---|---|---|---|
 | preamp gain at code 64, loaded by both slicers (`preamp_gain`) | at least 5 | 6.04 | 5.38 | | 7.45 | front end extracted, deck `benches/preamp_ac.sp` |
-| preamp -3 dB bandwidth (`preamp_bandwidth`) | at least 1.4 GHz | 1.03 GHz, missed | 0.74 GHz, missed | | 0.85 GHz | front end extracted, deck `benches/preamp_ac.sp` |
+| preamp -3 dB bandwidth (`preamp_bandwidth`) | at least 1.4 GHz | 1.03 GHz, missed | 0.73 GHz, missed | | 0.85 GHz | front end extracted, deck `benches/preamp_ac.sp` |
 | preamp output common mode (`preamp_output_cm_ss_cold`) | at most 0.45 V | 0.388 V | 0.370 V | | 0.367 V | front end extracted, deck `benches/preamp_ac.sp` |
-| `vmid` settling over one PRBS7 period (`lane_vmid_settled`) | at most 1 mV | 0.14 mV | 0.07 mV | 0.97 mV | | front end extracted, bench `lane` |
+| `vmid` settling over one PRBS7 period (`lane_vmid_settled`) | at most 1 mV | 0.10 mV | 0.04 mV | 0.22 mV | | front end extracted, bench `lane` |
 | shortest slicer-clock half period while the deskew code ramps from 111 to 127 (`deskew_ramp_half_period`) | at least 357 ps | | 481 ps | | | slicers extracted, bench `deskew_ramp` |
 | lclk periods not four sclk periods long during that ramp (`deskew_ramp_count`) | 0 | | 0 | | | slicers extracted, bench `deskew_ramp` |
 | normal scenario checks at the corner (`model_normal`) | 0 | 0 | 0 | 0 | | model, bench `model` |
 | skew scenario checks at the corner (`model_skew_centre`) | 0 | 0 | 0 | 0 | | model, bench `model` |
 
-The preamp misses its bandwidth. The schematic reaches 1.59 GHz at tt but only 1.13 GHz at ss, and three recorded attempts to raise it, in `doc/notes/preamp_bandwidth_sink_conductance.md`, did not reach gain 5 and 1.4 GHz together. The drawn output wiring then lowers it to 1.03 GHz at tt and 0.74 GHz at ss (`doc/notes/preamp_layout_output_capacitance.md`). The lane still carries PRBS7 without error at every corner with the extracted front end. The row stays in `signoff/pending` with these figures. The ss_cold column comes from `signoff/review.toml`, which simulates the same extracted front end. That configuration has no bandwidth row, so its 0.85 GHz is recorded only.
+The preamp misses its bandwidth. The schematic reaches 1.59 GHz at tt but only 1.13 GHz at ss, and three recorded attempts to raise it, in `doc/notes/preamp_bandwidth_sink_conductance.md`, did not reach gain 5 and 1.4 GHz together. The drawn output wiring then lowers it to 1.03 GHz at tt and 0.73 GHz at ss (`doc/notes/preamp_layout_output_capacitance.md`). The lane still carries PRBS7 without error at every corner with the extracted front end. The row stays in `signoff/pending` with these figures. The ss_cold column comes from `signoff/review.toml`, which simulates the same extracted front end. That configuration has no bandwidth row, so its 0.85 GHz is recorded only.
 
-`vmid` follows the data as well as the clock pad, because the preamp's input pair couples each lane's bits onto it. The lane therefore compares `vmid` over the same PRBS7 bits one pattern period apart, and prints the ripple that follows the pattern as `vmid_ripple_mv`. With 18 lanes sending the same bits, the first filter's 4 pF let a lane's threshold move by 42 to 48 mV at its slicer instants. The filter now holds 92 pF, and the 18-lane block deck `benches/blocks/vmid_kickback.sp` gives 4.37 to 4.87 mV on the schematic (`doc/notes/vmid_lane_kickback.md`, design review row L1). No `signoff` row runs that deck yet. In the CI run above one lane's ripple fell to 0.38, 0.26 and 0.98 mV at tt, ss and ff, from 6.0, 5.0 and 6.6 mV with the first filter at 05d2d8d, and `vmid` now settles within its row at every corner.
+`vmid` follows the data as well as the clock pad, because the preamp's input pair couples each lane's bits onto it. The lane therefore compares `vmid` over the same PRBS7 bits one pattern period apart, and prints the ripple that follows the pattern as `vmid_ripple_mv`. With 18 lanes sending the same bits, the first filter's 4 pF let a lane's threshold move by 42 to 48 mV at its slicer instants. The filter now holds 92 pF, and the 18-lane block deck `benches/blocks/vmid_kickback.sp` gives 4.37 to 4.87 mV on the schematic (`doc/notes/vmid_lane_kickback.md`, design review row L1). No `signoff` row runs that deck yet. In the CI run above one lane's ripple was 0.35, 0.25 and 0.45 mV at tt, ss and ff, against 6.0, 5.0 and 6.6 mV with the first filter at 05d2d8d, and `vmid` settles within its row at every corner.
 
 ### Drift lanes
 
@@ -135,6 +135,8 @@ python3 -m pip install numpy scikit-rf matplotlib gdstk pytest
 make lane CORNER=tt && make test
 ```
 
+The two commands last ran on a fresh clone of commit eeb270b with an empty HOME. The lane drew and merged the front end first, carried PRBS7 with no error in 145 bits, and 363 tests passed.
+
 ## Commands
 
 | command | what it does |
@@ -146,6 +148,7 @@ make lane CORNER=tt && make test
 | `make drift` | runs the two drift lanes of `benches/drift.toml`, which CI leaves out (see below) |
 | `make plots` | runs the `calfail` scenario at tt and draws `doc/plots/training_trace.png` and `doc/plots/bathtub_tt.png` |
 | `make rtl` | Verilates the logic of both dies and builds the link model into `build/model/` |
+| `make frontend` | draws the preamp and the slicer, extracts them through `signoff extract` and merges their parallel fingers into `build/extracted/merged/`, which every simulating target does first |
 | `make preamp CORNER=ss` | runs the preamp gain and bandwidth deck at one corner |
 | `make blocks CORNER=tt` | runs the offset, deskew and return-loss benches at one corner |
 | `make ramp` | ramps the deskew code from 0 to 127 one step a logic cycle at ss, which CI does only from 111 to 127 |
@@ -223,7 +226,7 @@ A sample whose offset lies beyond the trim range comes out flagged with its figu
 
 ## Front end layout
 
-`layout/frontend.py` draws the preamp and the slicer with gdstk, and `signoff/frontend.toml` checks them in the kit's KLayout deck and Magic's full rules, matches them with netgen and extracts their capacitance. `signoff/purlin.toml` names both layouts, so every bench of the slice simulates the extracted preamp and slicers, and the lane's eye at ss is judged with the front end extracted. `layout/README.md` describes the drawing and its results.
+`layout/frontend.py` draws the preamp and the slicer with gdstk, and `signoff/frontend.toml` checks them in the kit's KLayout deck and Magic's full rules, matches them with netgen and extracts their capacitance. `signoff/purlin.toml` names both layouts and the merged extractions of `tools/merge_extracted.py`, so every bench of the slice simulates the extracted preamp and slicers, and the lane's eye at ss is judged with the front end extracted. The table below is `signoff/frontend.toml`'s, which judges Magic's own extraction. `layout/README.md` describes the drawing and its results.
 
 ![Front end layout](doc/plots/frontend_layout.png)
 
@@ -244,9 +247,31 @@ The layout forced small changes in the schematics (`doc/notes/frontend_layout_sc
 
 ## Continuous integration
 
-`.ci/run` installs the packages it uses, checks that Verilator, Icarus, ngspice and `signoff` are there, confirms that the generated tables, netlist and bit-order headers are their generators' output, builds the Verilated logic into the link model, runs `make test`, draws the front end with `layout/frontend.py`, and then runs `signoff run` on each configuration in `signoff/` side by side. These are `purlin.toml`, which includes the locked limits, `frontend.toml`, which checks and extracts the drawn front end, and `review.toml`, which holds the cases of the second design review at their own corner. It prints `signoff/pending` at the end.
+`.ci/run` installs the packages it uses, checks that Verilator, Icarus, ngspice and `signoff` are there, confirms that the generated tables, netlist and bit-order headers are their generators' output, builds the Verilated logic into the link model, runs `make test`, draws the front end and merges its extracted fingers with `make frontend`, and then runs `signoff run` on each configuration in `signoff/` side by side. These are `purlin.toml`, which includes the locked limits, `frontend.toml`, which checks and extracts the drawn front end, and `review.toml`, which holds the cases of the design reviews at their own corner. It prints `signoff/pending` at the end.
 
-The whole of `.ci/run` took 5366 s on 8 cores for commit 30d38ec, against the 30 minutes aimed at, so the CI time is not met, and by the analysis in `doc/notes/ci_time_lane_bound.md` it cannot be while a lane compares 127 bits on transistors with one ngspice thread a run. The four transistor lanes set the critical path. With the extracted front end each lane run cost 15.3 to 16.1 CPU seconds a bit on the loaded host, and each lane bench took 3720 to 4270 CPU seconds with its characterisation and model run. The lane runs 170 bits, which leaves 144 or more compared after the checker locks. Each characterisation is kept for the rest of the run in `build/signoff/NAME/characterised`, keyed by a digest of everything it reads, so the model and logic benches take the lanes' characterisations at tt, ss and ff and only the logic's two drift ends and the `ss_cold` lane characterise on their own, six in all instead of ten. The planted logic fault runs in a copy with its own output folder and characterises its three ends again, which took 700 s after the rest had finished. The benches kept 12 to 16 runs alive on the 8 cores, which raised each lane's characterisation to 1120 to 1520 CPU seconds and the lane runs to 15 to 16 CPU seconds a bit, so this run took longer than the one at 05d2d8d although it did less work (`doc/notes/ci_time_lane_bound.md`). The offset bench cost about 195 to 266 CPU seconds a sample in side-by-side runs on the netlists of the CI run at 05d2d8d (`doc/notes/offset_bench_cost.md`). The lane and characterisation transients save only the vectors they write, because a first CI attempt at 4356015 ran the host's 23 GB out of memory. The memory in use peaked at 15.6 GB in the run above. The two drift lanes are a make target whose results are recorded above, and the model's `drift` scenario stays in CI inside the logic bench. CI has not been timed on 2 cores, where the lanes alone would take well over two hours.
+The whole of `.ci/run` took 2716 s on 8 cores for commit eefe7a5, 16 s past the 45 minutes that CI may take and well past the 30 aimed at, so `ci_time` stands in `signoff/pending`. Runs of commits 7bc9236 and 16127c7, with the deskew bench or the offset samples at another priority, took 2808 and 2932 s. No bench takes another's results. Each lane, model and logic bench characterises the blocks for itself, thirteen characterisations in all with the planted fault's rerun. `doc/notes/ci_time_lane_bound.md` says where the time went before and goes now.
+
+The table gives the CPU seconds of each bench in that run, as each bench printed them (`cpu_s`, with the ngspice runs it waited for), and the lane run's CPU seconds a bit. Many runs shared the 8 cores, so every figure is higher than on an idle host.
+
+| bench | configuration | runs | CPU seconds | CPU seconds a bit of the lane run |
+|---|---|---|---|---|
+| `lane` | `purlin.toml` | tt, ss, ff | 1266, 1187, 1416 | 4.53, 4.06, 4.87 |
+| `lane` | `review.toml` | ss_cold | 1519 | 5.27 |
+| `model` | `purlin.toml` | tt, ss, ff | 565, 552, 657 | |
+| `logic` | `purlin.toml` | its three ends | 1877 | |
+| `logic` under the planted fault | `purlin.toml` | its three ends | 1630 | |
+| `offset` | `purlin.toml` | 10 samples at each of tt, ss, ff | 639, 567, 696 | |
+| `deskew` | `purlin.toml` | tt, ss, ff | 914, 896, 947 | |
+| `deskew_ramp` | `purlin.toml` | ss | 304, ngspice only | |
+| every bench above | | | 15632 | |
+
+The tests, the builds, the drawing of the front end, `signoff/frontend.toml` and the `rl` and `preamp` decks add a few hundred CPU seconds more, which were not measured one by one.
+
+The lane run misses the 4 CPU seconds a bit aimed at. `make lane CORNER=tt` on a fresh clone of commit eeb270b, with nothing else running, gave 4.27, against 13.9 for the deck of commit 5b22292 in a `signoff sim` run with other runs beside it. The trapezoidal rule at 7 or 8 ps steps would cost 12 to 26% less but moves the slicer clock 3.4 to 4.0 ps from a 1 ps reference, beyond the 3 ps kept (`doc/notes/lane_time_step.md`). The miss stands in `signoff/pending` as `lane_cost`.
+
+The benches above add up to about 15,600 CPU seconds, so a 2-core host would need about 130 minutes and more, beyond the 120 minutes past which a submission does not land. Two cuts would bring it under. Moving the `ss_cold` lane of `signoff/review.toml` to a recorded make target, as the drift lanes are, would save about 1,500 CPU seconds, and aiming the planted logic fault at a bench that characterises one end instead of three would save about 1,100 more, which together leave about 110 minutes.
+
+The lane and characterisation transients save only the vectors they write, because a first CI attempt at 4356015 ran the host's 23 GB out of memory. The two drift lanes are a make target whose results are recorded above, and the model's `drift` scenario stays in CI inside the logic bench.
 
 ## Design notes
 

@@ -16,16 +16,16 @@ To save time, each characterisation was then kept in a store in the run's output
 | Long transients run under KLU from the default solver's operating point in the same bench run | `doc/notes/klu_start_up.md` |
 | The front end's identical parallel fingers are merged, 416 devices to 115 in the preamp | `layout/README.md` |
 | The lane and the runs through the deskew line integrate by the trapezoidal rule at steps of at most 6 ps | `doc/notes/lane_time_step.md` |
-| The offset and ramp benches run under `nice` | `signoff/purlin.toml` |
+| The offset samples and the ramp run under `nice` | `signoff/purlin.toml` |
 | No bench takes another's characterisation | `benches/characterise.py` |
 
-The deskew bench ran under `nice` too in a first CI run of commit 7bc9236, which took 2808 s. Its three runs of about 840 CPU seconds each waited for the lanes and the offset samples, ended 17 minutes after the last lane and pushed the planted fault's rerun to the end. It now keeps the lanes' priority.
+The offset and deskew benches ran under `nice` too in a first CI run of commit 7bc9236, which took 2808 s. The deskew bench's three runs of about 840 CPU seconds each started 13 minutes in, took 23 minutes under `nice` and ended 14 minutes after the last lane, and only then could the planted fault's rerun start. Without `nice` on the deskew bench, the CI run of commit eefe7a5 took 2716 s. signoff starts the benches in the order of their first rows and gives each a slot of the run, so the 30 offset samples, started right after the lanes, held five of the eight slots for 14 minutes and the deskew, model and logic benches started 12 to 20 minutes in. A third run, of commit 16127c7, gave the offset samples the lanes' priority as well. Their slots freed a minute sooner, but the lanes, which shared the cores with them at full priority, took 28 to 32 minutes instead of 18 to 24, and CI took 2932 s. The offset samples therefore run under `nice` again, as in the run of eefe7a5, whose 2716 s is the CI time recorded in the README. That is 16 s past the 45 minutes, and `ci_time` stands in `signoff/pending`. The next cut is in the tail. The planted logic fault reruns the logic bench, with its three characterisations, only after every other bench has ended, and took 6 to 8 minutes there.
 
 ## Where the time goes now
 
-The README's CPU table gives each bench's CPU seconds in the CI run of commit eefe7a5. Thirteen characterisations ran in it, in the three lane benches, the `ss_cold` lane, the three model benches, the logic bench's three ends and the planted fault's rerun of them, each 450 to 630 CPU seconds. The lane runs cost 4.0 to 4.9 CPU seconds a bit in CI, where up to 16 runs shared the 8 cores, and 4.27 at tt with only the lane running.
+The README's CPU table gives each bench's CPU seconds in the CI run of commit eefe7a5. Thirteen characterisations ran in it, in the three lane benches, the `ss_cold` lane, the three model benches, the logic bench's three ends and the planted fault's rerun of them, the seven of the lane and model benches 490 to 641 CPU seconds each. The lane runs cost 4.06 to 4.87 CPU seconds a bit at tt, ss and ff in CI, where many runs shared the 8 cores, 5.27 at ss_cold, and 4.27 at tt with only the lane running.
 
-The lane bench stays the critical path. Its characterisation takes about five minutes with two runs side by side, the model a few seconds, and the lane run 11 to 14 minutes of one core. The planted logic fault runs after every other bench has finished, and its logic bench characterises its three ends again, about 1300 CPU seconds and six minutes.
+The lane bench stays the critical path. In the run of eefe7a5 the three lanes took 18 to 24 minutes from the start of `signoff run`: the characterisation with two runs side by side, the model a few seconds, and the lane run 11 to 14 minutes of one core. The planted logic fault runs after every other bench has finished, and its logic bench characterises its three ends again, about 1300 CPU seconds and six minutes.
 
 ## Memory
 

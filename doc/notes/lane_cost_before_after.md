@@ -30,8 +30,8 @@ Before is the CI run of commit 30d38ec, as the README gave it. After is the CI r
 | preamp gain, bandwidth at tt and ss | 6.04, 1.03 GHz / 5.38, 0.74 GHz | 6.04, 1.03 GHz / 5.38, 0.73 GHz | yes |
 | ramp's shortest half period, miscounts at ss | 481 ps, 0 | 481 ps, 0 | yes |
 | `ss_cold` lane: errors, bits, codes | 0, 140, 64 and 14 | 0, 140, 64 and 14 | yes |
-| lane run, CPU seconds a bit | 15.3 to 16.1 | 3.96 / 4.49 / 4.92 at ss / tt / ff | |
-| characterisation, CPU seconds | 1120 to 1520 | 500 to 626 | |
+| lane run, CPU seconds a bit, cores shared | 15.3 to 16.1 | 4.53 / 4.06 / 4.87 | |
+| characterisation, CPU seconds, cores shared | 1120 to 1520 | 490 to 641 | |
 
 ## What moved, and why
 
