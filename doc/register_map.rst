@@ -6,7 +6,7 @@ Each die of a Purlin slice has one APB register block on its 125 MHz clock. This
 Bus behaviour
 -------------
 
-Both blocks answer every transfer with zero wait states, so ``pready`` is always high. ``paddr`` is a 12-bit byte address and every register is 32 bits wide on a word address. A transfer to an address that no table below lists, or to a listed address whose two low bits are not zero, sets ``pslverr`` in its access phase and changes nothing. A write to a read-only register is ignored without an error. Bits that no field names read as zero and ignore writes.
+Both blocks answer every transfer with zero wait states, so ``pready`` is always high. Each block decodes the address and takes the read data at the end of the setup phase, and drives ``prdata`` and ``pslverr`` from registers in the access phase, so a read returns the register as it stood one clock before the access phase. ``paddr`` is a 12-bit byte address and every register is 32 bits wide on a word address. A transfer to an address that no table below lists, or to a listed address whose two low bits are not zero, sets ``pslverr`` in its access phase and changes nothing. A write to a read-only register is ignored without an error. Bits that no field names read as zero and ignore writes.
 
 An address written as ``0x040 + 4p, p = 0 to 17`` stands for one register for each value of ``p``, 4 bytes apart. A reset value written as ``k`` or ``p`` is the register's own index.
 
@@ -65,9 +65,9 @@ You set the transmitter's pattern in CTRL and its lane map in MAP. In mission mo
      - LANE
      - RW
      - k
-     - physical lane 0 to 17 that carries logical lane k
+     - physical lane that carries logical lane k: k, k + 1 or k + 2, or a spare lane 16 or 17
 
-When two MAP entries name one physical lane, the lower logical lane wins. In MODE 2 a lane sends frames with the logical lane number whose MAP entry names it, or with its own physical number when none does, so leave MAP at k = k while the receiver trains.
+Each MAP entry reaches the lanes where a shift repair or a spare puts a logical lane. An entry that names any other lane is stored and read back but moves no data, and that lane carries PRBS7 in MODE 0 unless another entry reaches it. When two MAP entries name one physical lane, the lower logical lane wins. In MODE 2 a lane sends frames with the logical lane number whose MAP entry names it, or with its own physical number when none does, so leave MAP at k = k while the receiver trains.
 
 Receive die
 -----------

@@ -2,7 +2,8 @@
 
 // In each word_phase cycle of the window, tests whether the marker's first eleven bits
 // (0, nine ones, 0) start at stream bit s for each s in 0..15. Successive word_phase
-// cycles move the stream by 16 bits, so every bit position is tested once.
+// cycles move the stream by 16 bits, so every bit position is tested once. The hits are
+// registered before they are kept, so a step's result lands one cycle after the step.
 module marker_search (
   input  logic        clk,
   input  logic        start,
@@ -12,10 +13,11 @@ module marker_search (
   output logic [3:0]  slip
 );
 
-  logic [15:0] hits;
+  logic [15:0] hits, hits_held;
+  logic        stepped;
   logic        seen;
   logic        conflict;
-  logic [3:0]  lowest;
+  logic [3:0]  lowest, lowest_held;
 
   // Test every start position
   always_comb begin
@@ -27,18 +29,24 @@ module marker_search (
     end
   end
 
+  always_ff @(posedge clk) begin
+    stepped     <= step && !start;
+    hits_held   <= hits;
+    lowest_held <= lowest;
+  end
+
   // Keep the first position and note any other
   always_ff @(posedge clk) begin
     if (start) begin
       seen     <= 1'b0;
       conflict <= 1'b0;
       slip     <= '0;
-    end else if (step && hits != 0) begin
+    end else if (stepped && hits_held != 0) begin
       if (!seen) begin
         seen <= 1'b1;
-        slip <= lowest;
+        slip <= lowest_held;
       end
-      if ((seen && lowest != slip) || (hits & (hits - 16'd1)) != 0) conflict <= 1'b1;
+      if ((seen && lowest_held != slip) || (hits_held & (hits_held - 16'd1)) != 0) conflict <= 1'b1;
     end
   end
 

@@ -177,6 +177,24 @@ module purlin_rx (
   end
   rx_sync2 u_link_sync (.clk(rclk250), .rst_n(rclk_rst_n), .d(link_up_local), .q(link_up_rclk));
 
+  // Decode each logical lane's shift from the map
+  // The repair map puts logical lane k on physical lane k, k + 1 or k + 2, so each rx_data word
+  // takes a 3-to-1 select of lane words, set on the local clock from the static map. An entry that
+  // names no such lane, as the map holds after TOO_MANY_BAD, delivers zeros.
+  logic [2*LOGICAL-1:0] lane_shift;
+  always_ff @(posedge clk125 or negedge local_rst_n) begin
+    if (!local_rst_n) begin
+      lane_shift <= '0;
+    end else begin
+      for (int k = 0; k < LOGICAL; k++) begin
+        if (map[5*k +: 5] == 5'(k))          lane_shift[2*k +: 2] <= 2'd0;
+        else if (map[5*k +: 5] == 5'(k + 1)) lane_shift[2*k +: 2] <= 2'd1;
+        else if (map[5*k +: 5] == 5'(k + 2)) lane_shift[2*k +: 2] <= 2'd2;
+        else                                 lane_shift[2*k +: 2] <= 2'd3;
+      end
+    end
+  end
+
   always_ff @(posedge rclk250 or negedge rclk_rst_n) begin
     if (!rclk_rst_n) begin
       rx_data  <= '0;
@@ -184,7 +202,13 @@ module purlin_rx (
     end else begin
       rx_valid <= word_phase && link_up_rclk;
       if (word_phase)
-        for (int k = 0; k < LOGICAL; k++) rx_data[16*k +: 16] <= lane_word[16*map[5*k +: 5] +: 16];
+        for (int k = 0; k < LOGICAL; k++)
+          case (lane_shift[2*k +: 2])
+            2'd0:    rx_data[16*k +: 16] <= lane_word[16*k +: 16];
+            2'd1:    rx_data[16*k +: 16] <= lane_word[16*(k + 1) +: 16];
+            2'd2:    rx_data[16*k +: 16] <= lane_word[16*(k + 2) +: 16];
+            default: rx_data[16*k +: 16] <= '0;
+          endcase
     end
   end
 

@@ -50,7 +50,7 @@ module rx_deskew_train #(
   localparam logic [2:0] COMMAND_RESTART = 3'd4;
 
   typedef enum logic [4:0] {
-    IDLE, SWEEP_MOVE, SWEEP_WAIT, SWEEP_NEXT, CHOOSE, BELOW_MOVE, BELOW_WAIT, LOW_MOVE, LOW_WAIT,
+    IDLE, SWEEP_MOVE, SWEEP_WAIT, SWEEP_CHECK, SWEEP_NEXT, CHOOSE, BELOW_MOVE, BELOW_WAIT, LOW_MOVE, LOW_WAIT,
     HIGH_MOVE, HIGH_WAIT, CENTRE, RESET_LANES, RELEASE_LANES, RESTART_WAIT, FINISHED
   } state_t;
 
@@ -84,6 +84,9 @@ module rx_deskew_train #(
   logic [7:0]       run_length [LANES];
   logic [LANES-1:0] overlong, barren;
   logic [7:0]       fine_limit;
+  // Stop conditions and next codes, held for SWEEP_NEXT
+  logic [LANES-1:0] stop, stop_held;
+  logic [6:0]       next_held [LANES];
 
   assign fine_limit = {1'b0, fine_run} + {2'b00, fine_run[6:1]};
 
@@ -96,8 +99,8 @@ module rx_deskew_train #(
       run_length[p] = {1'b0, point[p] - run_first[p]};
       overlong[p]   = in_run[p] && {1'b0, run_length[p]} >= {fine_limit, 1'b0};
       barren[p]     = !in_run[p] && !have_longest[p] && {1'b0, point[p]} >= {fine_run, 1'b0};
-      if (!finished[p] && !have_complete[p] && point[p] != TOP_CODE && !overlong[p] && !barren[p])
-        all_finished = 1'b0;
+      stop[p] = have_complete[p] || point[p] == TOP_CODE || overlong[p] || barren[p];
+      if (!finished[p] && !stop_held[p]) all_finished = 1'b0;
       // Step by one code where the next eye may begin
       if (in_run[p] && run_length[p] >= {1'b0, fine_run} && run_length[p] < fine_limit)
         next_point[p] = point[p] + 7'd1;
@@ -113,6 +116,19 @@ module rx_deskew_train #(
       first_pass[7*p +: 7]   = first[p];
       last_pass[7*p +: 7]    = last[p];
       trained_code[7*p +: 7] = c0[p];
+    end
+  end
+
+  // Hold each lane's stop condition and next code
+  // SWEEP_CHECK gives them a cycle of their own, since the run lengths against fine_run and the
+  // reduction over all lanes did not fit one local cycle with the state update at the slow corner.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stop_held <= '0;
+      for (int p = 0; p < LANES; p++) next_held[p] <= '0;
+    end else begin
+      stop_held <= stop;
+      for (int p = 0; p < LANES; p++) next_held[p] <= next_point[p];
     end
   end
 
@@ -221,19 +237,20 @@ module rx_deskew_train #(
                 end
               end
             end
-            state <= SWEEP_NEXT;
+            state <= SWEEP_CHECK;
           end
+          SWEEP_CHECK: state <= SWEEP_NEXT;
           SWEEP_NEXT: begin
             if (all_complete || all_finished) begin
               state <= CHOOSE;
             end else begin
               for (int p = 0; p < LANES; p++) begin
                 if (!finished[p]) begin
-                  if (have_complete[p] || point[p] == TOP_CODE || overlong[p] || barren[p]) begin
+                  if (stop_held[p]) begin
                     finished[p] <= 1'b1;
                   end else begin
-                    point[p]  <= next_point[p];
-                    target[p] <= next_point[p];
+                    point[p]  <= next_held[p];
+                    target[p] <= next_held[p];
                   end
                 end
               end

@@ -2,8 +2,10 @@
 
 // stream holds the last four chunks in time order, stream[31:24] being the chunk read from
 // the FIFO in this cycle. In a word_phase cycle the word with slip s is stream[s +: 16],
-// and word delay d gives the word of d word_phase cycles earlier. word is combinational
-// from registers and is valid in word_phase cycles.
+// and word delay d gives the word of d word_phase cycles earlier. word is registered at the
+// end of each word_phase cycle, so the consumers see each word one word later, in the next
+// word_phase cycle. The slip and delay selects and the frame check's compare did not fit
+// one rclk250 cycle together at the slow corner.
 module rx_gearbox (
   input  logic        clk,
   input  logic [7:0]  chunk,
@@ -35,13 +37,16 @@ module rx_gearbox (
     end
   end
 
-  always_comb begin
-    case (word_delay)
-      2'd0:    word = slipped;
-      2'd1:    word = delayed[0];
-      2'd2:    word = delayed[1];
-      default: word = delayed[2];
-    endcase
+  // Register the selected word
+  always_ff @(posedge clk) begin
+    if (word_phase) begin
+      case (word_delay)
+        2'd0:    word <= slipped;
+        2'd1:    word <= delayed[0];
+        2'd2:    word <= delayed[1];
+        default: word <= delayed[2];
+      endcase
+    end
   end
 
 endmodule

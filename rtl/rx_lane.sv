@@ -47,6 +47,7 @@ module rx_lane (
   logic        settling;
   logic        window;
   logic        finishing;
+  logic        closing;
   logic [4:0]  count;
   logic        last;
   logic        step;
@@ -126,6 +127,7 @@ module rx_lane (
       settling  <= 1'b0;
       window    <= 1'b0;
       finishing <= 1'b0;
+      closing   <= 1'b0;
       count     <= '0;
       meas_done <= 1'b0;
     end else if (meas_start) begin
@@ -133,6 +135,7 @@ module rx_lane (
       settling  <= 1'b1;
       window    <= 1'b0;
       finishing <= 1'b0;
+      closing   <= 1'b0;
       count     <= '0;
       meas_done <= 1'b0;
     end else if (settling) begin
@@ -149,7 +152,11 @@ module rx_lane (
         finishing <= 1'b1;
       end
     end else if (finishing) begin
+      // Wait one more cycle for the marker search's registered hits
       finishing <= 1'b0;
+      closing   <= 1'b1;
+    end else if (closing) begin
+      closing   <= 1'b0;
       meas_done <= 1'b1;
     end
   end
@@ -192,7 +199,7 @@ module rx_lane (
       marker_phase <= '0;
       marker_found <= 1'b0;
       marker_slip  <= '0;
-    end else if (finishing) begin
+    end else if (closing) begin
       case (mode)
         CAL: begin
           even_major <= even_ones >= 4'd8;

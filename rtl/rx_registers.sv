@@ -79,6 +79,8 @@ module rx_registers #(
   logic [9:0]  word;
   logic [31:0] read_data;
   logic        mapped;
+  logic [31:0] read_held;
+  logic        mapped_held;
 
   assign word           = paddr[11:2];
   assign start_training = control[0];
@@ -87,15 +89,28 @@ module rx_registers #(
   assign framed_ready   = control[3];
   assign map_written    = control[4];
   assign pready         = 1'b1;
-  assign pslverr        = psel && penable && !mapped;
-  assign prdata         = psel ? read_data : 32'd0;
+  assign pslverr        = psel && penable && !mapped_held;
+  assign prdata         = psel && penable ? read_held : 32'd0;
+
+  // Take the read data in the setup phase
+  // APB holds the address from the setup phase through the access phase, so the decode and the
+  // read select get a whole local cycle, and prdata and pslverr leave from registers.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      read_held   <= '0;
+      mapped_held <= 1'b0;
+    end else if (psel && !penable) begin
+      read_held   <= read_data;
+      mapped_held <= mapped;
+    end
+  end
 
   // Write CTRL
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       control <= 5'b00100;
     end else begin
-      if (psel && penable && pwrite && mapped && word == 10'd1) control <= pwdata[4:0];
+      if (psel && penable && pwrite && mapped_held && word == 10'd1) control <= pwdata[4:0];
       if (clear_replies) control[4:3] <= 2'b00;
     end
   end
@@ -103,7 +118,7 @@ module rx_registers #(
   // Write SWEEP
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) sweep_bias <= 7'd24;
-    else if (psel && penable && pwrite && mapped && word == 10'd6) sweep_bias <= pwdata[6:0];
+    else if (psel && penable && pwrite && mapped_held && word == 10'd6) sweep_bias <= pwdata[6:0];
   end
 
   // Lane fields

@@ -1,6 +1,10 @@
 // Shift repair map
 
 // Logical lanes 0..15 take the good physical lanes in order.
+// Each lane's place in that order is a count of the good lanes below it, formed
+// for every lane at once, and each map entry is an OR over the lanes that match
+// it. A chained search over the 18 lanes took more than three local cycles at
+// the slow corner.
 module rx_repair #(
   parameter int LANES   = 18,
   parameter int LOGICAL = 16
@@ -12,26 +16,33 @@ module rx_repair #(
   output logic                 too_many_bad
 );
 
-  always_comb begin
-    int unsigned next;
-    int unsigned bad;
-    next       = 0;
-    bad        = 0;
-    map        = '0;
-    in_use     = '0;
-    logical_of = '0;
+  localparam int COUNT_BITS = $clog2(LANES + 1);
+
+  logic [COUNT_BITS-1:0] good_below [LANES];
+
+  // Count the good lanes below each lane
+  always_comb
     for (int p = 0; p < LANES; p++) begin
-      logical_of[5*p +: 5] = 5'(p);
-      if (flagged[p]) begin
-        bad = bad + 1;
-      end else if (next < LOGICAL) begin
-        map[5*next +: 5]     = 5'(p);
-        in_use[p]            = 1'b1;
-        logical_of[5*p +: 5] = 5'(next);
-        next                 = next + 1;
-      end
+      good_below[p] = '0;
+      for (int q = 0; q < LANES; q++)
+        if (q < p) good_below[p] = good_below[p] + COUNT_BITS'(!flagged[q]);
     end
-    too_many_bad = bad > LANES - LOGICAL;
+
+  // Give each good lane its logical number
+  always_comb
+    for (int p = 0; p < LANES; p++) begin
+      in_use[p]            = !flagged[p] && good_below[p] < COUNT_BITS'(LOGICAL);
+      logical_of[5*p +: 5] = in_use[p] ? 5'(good_below[p]) : 5'(p);
+    end
+
+  // Name the physical lane of each logical lane
+  always_comb begin
+    map = '0;
+    for (int k = 0; k < LOGICAL; k++)
+      for (int p = 0; p < LANES; p++)
+        if (in_use[p] && good_below[p] == COUNT_BITS'(k)) map[5*k +: 5] = map[5*k +: 5] | 5'(p);
   end
+
+  assign too_many_bad = $countones(flagged) > LANES - LOGICAL;
 
 endmodule

@@ -1,6 +1,6 @@
 // Tracking rescale
 
-// Computes, one lane at a time with a shared sequential divider,
+// Computes, one lane at a time with a shared sequential multiplier and divider,
 //   c = R + (c0 - R0)(R' - R) / (R'0 - R0)
 // rounded to the nearest code (halves away from zero) and clamped to 0..126.
 // A replica that never locked (R'0 <= R0) leaves every lane at c0.
@@ -21,7 +21,7 @@ module rx_rescale #(
 
   localparam int INDEX_BITS = $clog2(LANES);
 
-  typedef enum logic [1:0] {LOAD, START, DIVIDE, STORE} state_t;
+  typedef enum logic [2:0] {LOAD, SIGN, MULTIPLY, START, DIVIDE, STORE} state_t;
 
   state_t                 state;
   logic [INDEX_BITS-1:0]  lane;
@@ -41,39 +41,42 @@ module rx_rescale #(
     for (int p = 0; p < LANES; p++) codes[p] = trained_code[7*p +: 7];
   assign c0 = codes[lane];
 
-  // Form the signed product and the divisor
-  // The product starts from the code held in LOAD, so that the code select and the multiply fall
-  // in separate cycles at the slow corner.
-  logic signed [7:0]  code_offset, span_now, span_trained;
-  logic signed [15:0] product;
-  logic        [15:0] magnitude;
-  logic        [8:0]  shifted;
-  logic signed [9:0]  value;
+  // Form the operands, the divisor and the result
+  // The product is formed from magnitudes by shift and add over eight cycles, because an
+  // 8-bit multiply with its subtractions, absolute value and rounding add did not fit one
+  // local cycle at the slow corner.
+  logic signed [7:0] code_offset, span_now, span_trained;
+  logic       [15:0] multiplicand;
+  logic        [7:0] multiplier;
+  logic       [15:0] magnitude;
+  logic        [8:0] shifted;
+  logic signed [9:0] value;
 
   always_comb begin
     code_offset  = $signed({1'b0, c0_held}) - $signed({1'b0, r_trained});
     span_now     = $signed({1'b0, r_prime_now}) - $signed({1'b0, r_now});
     span_trained = $signed({1'b0, r_prime_trained}) - $signed({1'b0, r_trained});
-    product      = code_offset * span_now;
-    magnitude    = product[15] ? 16'(-product) : product;
     shifted      = {remainder, quotient[15]};
     value        = $signed({3'b000, base}) + (negative ? -$signed({1'b0, quotient[8:0]}) : $signed({1'b0, quotient[8:0]}));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= LOAD;
-      lane      <= '0;
-      count     <= '0;
-      negative  <= 1'b0;
-      quotient  <= '0;
-      remainder <= '0;
-      divisor   <= '0;
-      base      <= '0;
-      c0_held   <= '0;
-      target    <= '0;
-      updated   <= 1'b0;
-      valid     <= 1'b0;
+      state        <= LOAD;
+      lane         <= '0;
+      count        <= '0;
+      negative     <= 1'b0;
+      c0_held      <= '0;
+      multiplicand <= '0;
+      multiplier   <= '0;
+      magnitude    <= '0;
+      quotient     <= '0;
+      remainder    <= '0;
+      divisor      <= '0;
+      base         <= '0;
+      target       <= '0;
+      updated      <= 1'b0;
+      valid        <= 1'b0;
     end else if (!enable) begin
       state   <= LOAD;
       lane    <= '0;
@@ -94,12 +97,28 @@ module rx_rescale #(
             end
           end else begin
             c0_held <= c0;
-            state   <= START;
+            state   <= SIGN;
           end
+        end
+        SIGN: begin
+          // Take the magnitudes, and the sign of a product that is not zero
+          multiplicand <= {8'd0, code_offset[7] ? 8'(-code_offset) : 8'(code_offset)};
+          multiplier   <= span_now[7] ? 8'(-span_now) : 8'(span_now);
+          negative     <= (code_offset[7] ^ span_now[7]) && code_offset != 0 && span_now != 0;
+          magnitude    <= '0;
+          count        <= 5'd8;
+          state        <= MULTIPLY;
+        end
+        MULTIPLY: begin
+          // Add the shifted multiplicand for each set multiplier bit
+          if (multiplier[0]) magnitude <= magnitude + multiplicand;
+          multiplicand <= {multiplicand[14:0], 1'b0};
+          multiplier   <= {1'b0, multiplier[7:1]};
+          count        <= count - 5'd1;
+          if (count == 5'd1) state <= START;
         end
         START: begin
           // Add half the divisor so that the quotient rounds
-          negative  <= product[15];
           quotient  <= magnitude + 16'(span_trained >>> 1);
           remainder <= '0;
           divisor   <= span_trained;

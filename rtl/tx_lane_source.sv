@@ -22,16 +22,20 @@ module tx_lane_source #(
   logic [15:0] framed_word;
 
   // Find the logical lane this lane carries
-  // The lowest logical lane wins when two map entries name the same physical lane. The search is
-  // registered, so a new map takes effect one cycle after its write, and the word select that
-  // follows it fits the cycle at the slow corner.
+  // A data lane can carry only logical lanes PHYSICAL - 2 to PHYSICAL, the places a shift repair
+  // gives them, and a spare can carry any logical lane, so the mission word needs a 3-to-1 select
+  // on a data lane instead of a 16-to-1 crossbar. The lowest candidate wins when two map entries
+  // name this lane. The search is registered, so a new map takes effect one cycle after its write.
+  localparam int LOWEST = PHYSICAL >= 16 ? 0 : PHYSICAL >= 2 ? PHYSICAL - 2 : 0;
+  localparam int HIGHEST = PHYSICAL >= 16 ? 15 : PHYSICAL;
+
   logic       found;
   logic [3:0] found_logical;
 
   always_comb begin
     found         = 1'b0;
     found_logical = '0;
-    for (int k = 15; k >= 0; k--) begin
+    for (int k = HIGHEST; k >= LOWEST; k--) begin
       if (map[5 * k +: 5] == OWN_NUMBER) begin
         found         = 1'b1;
         found_logical = 4'(k);
@@ -49,8 +53,14 @@ module tx_lane_source #(
     end
   end
 
+  // Select the mission word among the candidates
+  always_comb begin
+    mission_word = '0;
+    for (int k = LOWEST; k <= HIGHEST; k++)
+      if (logical == 4'(k)) mission_word = tx_data[16 * k +: 16];
+  end
+
   assign lane_number  = named ? {1'b0, logical} : OWN_NUMBER;
-  assign mission_word = tx_data[16 * logical +: 16];
 
   framed_gen frame (
     .clk(clk), .rst_n(rst_n), .word_index(word_index), .lane(lane_number), .word(framed_word)

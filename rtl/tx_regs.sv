@@ -25,6 +25,8 @@ module tx_regs (
   logic       is_ctrl;
   logic       is_map;
   logic [3:0] map_index;
+  logic [31:0] read_data, read_held;
+  logic        mapped_held;
 
   // Decode the address
   assign access    = psel && penable;
@@ -34,7 +36,21 @@ module tx_regs (
   assign map_index = paddr[5:2];
 
   assign pready  = 1'b1;
-  assign pslverr = access && !(is_id || is_ctrl || is_map);
+  assign pslverr = access && !mapped_held;
+
+  // Take the read data in the setup phase
+  // APB holds the address from the setup phase through the access phase, so prdata and pslverr
+  // leave from registers.
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      read_held   <= '0;
+      mapped_held <= 1'b0;
+    end else if (psel && !penable) begin
+      read_held   <= read_data;
+      mapped_held <= is_id || is_ctrl || is_map;
+    end
+  end
 
   // Write
   always_ff @(posedge clk or negedge rst_n) begin
@@ -49,12 +65,12 @@ module tx_regs (
 
   // Read
   always_comb begin
-    prdata = '0;
-    if (access && !pwrite) begin
-      if (is_id)   prdata = ID;
-      if (is_ctrl) prdata = {30'd0, mode};
-      if (is_map)  prdata = {27'd0, map[5 * map_index +: 5]};
-    end
+    read_data = '0;
+    if (is_id)   read_data = ID;
+    if (is_ctrl) read_data = {30'd0, mode};
+    if (is_map)  read_data = {27'd0, map[5 * map_index +: 5]};
   end
+
+  assign prdata = access && !pwrite ? read_held : 32'd0;
 
 endmodule

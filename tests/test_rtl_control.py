@@ -1,4 +1,4 @@
-"""Receiver control logic tests: offset loop, deskew training, rescale, clock detector, top, reset test"""
+"""Receiver control logic tests: offset loop, deskew training, repair map, rescale, clock detector, top, reset test"""
 
 import re
 import shutil
@@ -121,6 +121,22 @@ def test_deskew_bench_catches_a_sweep_that_outlives_an_abort(tmp_path):
     assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path, rtl) > 0
 
 
+# Repair map
+
+def test_repair(tmp_path):
+    assert bench_errors("tb_repair", ["rx_repair.sv"], tmp_path) == 0
+
+
+@pytest.mark.parametrize("old, new", [
+    ("good_below[p] < COUNT_BITS'(LOGICAL)", "good_below[p] <= COUNT_BITS'(LOGICAL)"),
+    ("if (q < p) good_below[p]", "if (q <= p) good_below[p]"),
+])
+def test_repair_bench_catches_a_wrong_count(tmp_path, old, new):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_repair.sv", old, new)
+    assert bench_errors("tb_repair", ["rx_repair.sv"], tmp_path, rtl) > 0
+
+
 # Rescale
 
 def test_rescale(tmp_path):
@@ -128,7 +144,9 @@ def test_rescale(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("product      = code_offset * span_now;", "product      = code_offset * span_trained;"),
+    ("multiplier   <= span_now[7] ? 8'(-span_now) : 8'(span_now);",
+     "multiplier   <= span_trained[7] ? 8'(-span_trained) : 8'(span_trained);"),
+    ("multiplicand <= {multiplicand[14:0], 1'b0};", "multiplicand <= multiplicand;"),
     ("quotient  <= magnitude + 16'(span_trained >>> 1);", "quotient  <= magnitude;"),
 ])
 def test_rescale_bench_catches_a_wrong_formula(tmp_path, old, new):

@@ -6,11 +6,11 @@ set crossing_list {}
 
 # Control to data path
 # The handshake's request toggle and held command, the data path reset, the static
-# lane settings, and the sequencer state whose LINK_UP decode feeds u_link_sync
+# lane settings and map shifts, and the sequencer state whose LINK_UP decode feeds u_link_sync
 lappend crossing_list {clk125 rclk250 {
     u_handshake.req_toggle* u_handshake.held_command*
     u_sequencer.datapath_reset* u_sequencer.state*
-    u_align.slip* u_align.word_delay* u_sequencer.expect_lane* u_sequencer.map*
+    u_align.slip* u_align.word_delay* u_sequencer.expect_lane* lane_shift*
 }}
 
 # Data path to control

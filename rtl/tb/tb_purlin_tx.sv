@@ -247,6 +247,30 @@ module tb_purlin_tx;
     end
     $display("tb_purlin_tx: mission data follows the map, unnamed lanes 3 and 9 carry PRBS7");
 
+    // Shift the lanes from 5 up, and point MAP 0 at lane 9, which logical lane 0 cannot reach
+    for (int k = 0; k < 16; k++) write(12'h100 + 12'(4 * k), k < 5 ? 32'(k) : 32'(k + 1));
+    write(12'h100, 32'd9);
+    expect_read(12'h100, 32'd9);
+    repeat (4) @(posedge clk125);
+    collect();
+    for (int p = 0; p < LANES; p++) begin
+      named = p == 0 || p == 5 || p == 17 ? -1 : p < 5 ? p : p - 1;
+      if (named >= 0) begin
+        for (int n = 2; n < word_count; n++) begin
+          if (words[p][n] != tx_data[16 * named +: 16]) begin
+            $display("FAIL: lane %0d word %0d is %h, expected logical lane %0d data %h", p, n,
+                     words[p][n], named, tx_data[16 * named +: 16]);
+            errors++;
+            break;
+          end
+        end
+      end else if (prbs_errors(p) != 0) begin
+        $display("FAIL: lane %0d, which no entry names within its reach, does not carry PRBS7", p);
+        errors++;
+      end
+    end
+    $display("tb_purlin_tx: a shift map carries logical lanes 5 to 15 on lanes 6 to 16, lanes 0, 5 and 17 carry PRBS7");
+
     if (errors != 0) $fatal(1, "tb_purlin_tx: %0d errors", errors);
     $display("tb_purlin_tx: PASS");
     $finish;

@@ -257,16 +257,17 @@ module tb_round_trip #(
       errors++;
     end
     expect_lane = 5'(LANE);
-    write(12'h100 + 12'(4 * 2), 32'(LANE));
+    // Logical lane LANE - 2 reaches this lane through a shift of two, as a repair would send it
+    write(12'h100 + 12'(4 * (LANE - 2)), 32'(LANE));
     repeat (30) @(posedge rclk);
     measure(2'd2);
-    $display("tb_round_trip: transmitter map sends lane 2: frame_pass %0d lane_match %0d lane %0d",
-             frame_pass, lane_match, frame_lane);
-    if (!frame_pass || lane_match || frame_lane != 5'd2) begin
+    $display("tb_round_trip: transmitter map sends lane %0d: frame_pass %0d lane_match %0d lane %0d",
+             LANE - 2, frame_pass, lane_match, frame_lane);
+    if (!frame_pass || lane_match || frame_lane != 5'(LANE - 2)) begin
       $display("FAIL: wrong transmitted lane not reported");
       errors++;
     end
-    write(12'h100 + 12'(4 * 2), 32'd2);
+    write(12'h100 + 12'(4 * (LANE - 2)), 32'(LANE - 2));
 
     // Check PRBS7 at every offset
     write(12'h004, 32'h1);

@@ -51,7 +51,7 @@ You build the transmit die from `purlin_tx` and the receive die from `purlin_rx`
 
 ### Receive registers
 
-Every register answers with zero wait states. An unmapped address, or one whose two low bits are not zero, sets `pslverr`, on both dies. Writes to read-only registers are ignored. The receive die drives `prdata` whenever `psel` is high and the transmit die only in the access phase of a read, so sample it in the access phase.
+Every register answers with zero wait states. An unmapped address, or one whose two low bits are not zero, sets `pslverr`, on both dies. Writes to read-only registers are ignored. Both dies take the read data and the address check at the end of the setup phase and drive `prdata` and `pslverr` from registers in the access phase, so sample them there. A read returns the register as it stood one local cycle before the access phase.
 
 | address | name | access | reset | fields |
 |---|---|---|---|---|
@@ -91,10 +91,10 @@ CAL_FAIL means the trim reached code 0 or 127 or took 40 steps. TRAINED is set f
 | `prbs7_word` | combinational, sixteen PRBS7 steps from a 7-bit state |
 | `prbs7_gen` | PRBS7 from seed 0x7F, 16 bits a clk125 cycle |
 | `framed_gen` | the marker word with the lane number, then seven words of PRBS7 seeded from `{2'b01, lane}` |
-| `tx_lane_source` | finds which logical lane the map puts on this lane and selects mission data, PRBS7 or frames |
+| `tx_lane_source` | finds which logical lane within its reach the map puts on this lane and selects mission data, PRBS7 or frames |
 | `tx_gearbox` | 16 bits at clk125 to 8 bits at clk250 in the table's d0..d7 order |
 
-In MODE 0 a lane that a MAP entry names carries that logical lane's `tx_data`, and any other lane carries PRBS7. MODE 1 sends the same PRBS7 on every lane, and MODE 3 is reserved and does the same. In MODE 2 a lane sends frames with the logical lane number that names it, or with its own physical number when none does. When two MAP entries name one lane, the lower logical lane wins.
+A MAP entry k can put logical lane k on physical lane k, k + 1 or k + 2, where a shift repair puts it, or on a spare lane 16 or 17. A data lane therefore selects its mission word from three logical lanes, not from all sixteen. An entry that names any other lane is stored and read back but moves no data. In MODE 0 a lane that a MAP entry names within that reach carries that logical lane's `tx_data`, and any other lane carries PRBS7. MODE 1 sends the same PRBS7 on every lane, and MODE 3 is reserved and does the same. In MODE 2 a lane sends frames with the logical lane number that names it, or with its own physical number when none does. When two MAP entries name one lane, the lower logical lane wins. A new map takes effect one clk125 cycle after its write.
 
 | path | latency |
 |---|---|
@@ -132,24 +132,24 @@ The FIFO has four entries. After `rst` or `fifo_restart` it holds the write side
 
 ### Gearbox, slip and word delay
 
-The gearbox keeps the last four chunks as a 32-bit stream in time order, whose top byte is the chunk read from the FIFO in this cycle. In a `word_phase` cycle the word with slip s is stream bits s to s + 15, so with slip 0 the word is the chunks read two and three cycles earlier, and each step of slip takes bits one later. Word delay d gives the word of d `word_phase` cycles earlier, 2d rclk cycles. `word` is combinational from registers.
+The gearbox keeps the last four chunks as a 32-bit stream in time order, whose top byte is the chunk read from the FIFO in this cycle. In a `word_phase` cycle the word with slip s is stream bits s to s + 15, so with slip 0 the word is the chunks read two and three cycles earlier, and each step of slip takes bits one later. Word delay d gives the word of d `word_phase` cycles earlier, 2d rclk cycles. `word` is registered at the end of each `word_phase` cycle and holds for two cycles, so the checkers and `rx_data` take each word in the next `word_phase` cycle. The slip and delay selects and the frame check's compare did not fit one rclk cycle together at the slow corner.
 
 | path | latency |
 |---|---|
 | deserialiser output register loaded on `lclk` to the FIFO write | the next `lclk` edge |
 | FIFO write to the chunk at the top of the stream | 8 to 12 ns, then one rclk cycle |
-| chunk to `word` with slip 0 and word delay 0 | 2 to 3 rclk cycles |
+| chunk to `word` with slip 0 and word delay 0 | 3 to 4 rclk cycles |
 
 ### Measurements
 
-`meas_start` is taken on an rclk edge. The lane then waits 8 cycles, so only bits sampled after the last control change count, and opens its window. The PRBS7 check predicts each bit from the seven before it and fills that history during the wait. A SEARCH window of 9 words tests every bit position once, and `marker_slip` is the slip that puts the marker's first bit at word bit 0, whatever the current slip. A FRAME window of 24 output words takes the first marker at word bit 0, then needs seven PRBS7 words from `{2'b01, lane}`, a second marker with the same lane 8 words after the first and seven more PRBS7 words. `marker_phase` is `frame_count` in the cycle the first marker is output.
+`meas_start` is taken on an rclk edge. The lane then waits 8 cycles, so only bits sampled after the last control change count, and opens its window. The PRBS7 check predicts each bit from the seven before it and fills that history during the wait. A SEARCH window of 9 words tests every bit position once, and `marker_slip` is the slip that puts the marker's first bit at word bit 0, whatever the current slip. A FRAME window of 24 output words takes the first marker at word bit 0, then needs seven PRBS7 words from `{2'b01, lane}`, a second marker with the same lane 8 words after the first and seven more PRBS7 words. `marker_phase` is `frame_count` in the cycle the first marker is output. The lane takes its results two cycles after the window closes, because the marker search registers its hits before it keeps them.
 
 | mode | window | `meas_done` rises at the rclk edge after the one that takes `meas_start` |
 |---|---|---|
-| CAL | 4 chunks | 13th |
-| PRBS | 8 chunks | 17th |
-| FRAME | 24 words | 57th or 58th |
-| SEARCH | 9 words | 27th or 28th |
+| CAL | 4 chunks | 14th |
+| PRBS | 8 chunks | 18th |
+| FRAME | 24 words | 58th or 59th |
+| SEARCH | 9 words | 28th or 29th |
 
 ## Receiver control
 
@@ -163,7 +163,7 @@ The control runs on the local `clk125`, so a dead forwarded clock cannot stop it
 | `rx_offset_loop` | offset trim of every lane |
 | `rx_deskew_train` | deskew sweep, run choice, ramp, divider and FIFO restart, and tracking steps in service |
 | `rx_replica_track` | replica lock at R and R', with `rx_rescale` |
-| `rx_rescale` | each lane's tracking code, one lane at a time through a shared divider |
+| `rx_rescale` | each lane's tracking code, one lane at a time through a shared multiplier and divider |
 | `rx_align` | marker search, slip, framed checks and word delays |
 | `rx_repair` | shift repair map |
 | `rx_sequencer` | training states and time-outs |
@@ -198,13 +198,13 @@ Each lane then takes its lowest complete run, or else its longest run with NO_CO
 
 **Alignment.** A SEARCH gives each lane its slip. A FRAME check with word delay 0 flags FRAME_FAIL or WRONG_LANE and gives the word cycle of each lane's marker. The control picks the latest of those cycles that lies at most three words after every other, delays each lane by the difference, and a second FRAME check confirms that every marker now comes out in that one cycle. In ALIGN every lane expects its physical number, and in RECHECK each lane in use expects its logical number and the word delays are worked out again, so markers still leave in one word cycle after repair. A failure in RECHECK flags the lane and ends in FAILED, so a wrong transmitter map cannot reach LINK_UP.
 
-**Repair.** Logical lanes 0 to 15 take the unflagged physical lanes in order. More than two flagged lanes set TOO_MANY_BAD and FAILED. `rx_data` then carries logical lane k from physical lane MAP k.
+**Repair.** Logical lanes 0 to 15 take the unflagged physical lanes in order. More than two flagged lanes set TOO_MANY_BAD and FAILED. `rx_data` then carries logical lane k from physical lane MAP k, which is lane k, k + 1 or k + 2, so each logical lane takes a 3-to-1 select. After TOO_MANY_BAD a logical lane whose MAP entry lies outside that reach carries zeros.
 
 ### Tracking
 
 The replica lock starts with TRIM. The replica code moves one step a cycle between probe points, waits 6 cycles at each and reads one sample. R is the first code from 15 up where the rising-sampled flop reads 1 above a code that reads 0, and R' is the next code above R where the falling-sampled flop does the same. Starting at 15 leaves room for the insertion delay to grow in service. Once locked, the loop probes R, R - 1, R' and R' - 1 for 16 rounds and moves a point by one code only when all 16 samples agree, so a point whose sample flickers holds still instead of moving every lane. A round takes about 75 cycles, so a point follows drift at about one code in 1,200 cycles (10 us). R0 and R'0 are taken when deskew training ends, or zeros when the replica never locked.
 
-In LINK_UP with TRACK set, each lane steps one code a cycle toward c = R + (c0 - R0)(R' - R)/(R'0 - R0), rounded half away from zero and clamped to 0..126. One divider serves all lanes, 18 cycles a lane. When R'0 is not above R0 every lane stays at c0.
+In LINK_UP with TRACK set, each lane steps one code a cycle toward c = R + (c0 - R0)(R' - R)/(R'0 - R0), rounded half away from zero and clamped to 0..126. One shift-and-add multiplier and one shift-and-subtract divider serve all lanes, 28 cycles a lane. When R'0 is not above R0 every lane stays at c0.
 
 ### Retraining
 
@@ -233,7 +233,7 @@ The figures below are local cycles at 8 ns. A full run of `purlin_rx` with rando
 |---|---|---|
 | CLOCK | 45 | 45 |
 | TRIM, 2 measurements of 16 cycles and a decision a step | 20 steps, 750 | 40 steps, 1,520 |
-| DESKEW sweep, about 24 cycles a tested code | 40 codes, 960 | 64 even codes and three fine stretches, 2,100 |
+| DESKEW sweep, about 25 cycles a tested code | 40 codes, 960 | 64 even codes and three fine stretches, 2,100 |
 | search below a run from code 0, refinement, ramp to the centre, restart | 250 | 400 |
 | ALIGN and RECHECK, 3 measurements each | 200 | 220 |
 | total without the host's replies | 2,200 (18 us) | 4,300 (34 us) |
@@ -242,12 +242,12 @@ The worst case needs a lane that creeps through all 40 trim steps and a lane tha
 
 | scenario | training | TRAIN_CYCLES |
 |---|---|---|
-| `normal` | 10.0 us | 1,236 |
-| `repair` | 9.9 us | 1,221 |
-| `calfail` | 12.3 us | 1,526 |
-| `drift` | 12.2 us | 1,511 |
+| `normal` | 10.5 us | 1,291 |
+| `repair` | 10.7 us | 1,321 |
+| `calfail` | 13.0 us | 1,606 |
+| `drift` | 13.0 us | 1,606 |
 
-You get the `normal` row with `build/model/purlin_model --params tests/cases/tt_hand.txt --scenario normal` after `make -C model`, and the others by naming their scenario (`drift` also needs `--far-params tests/cases/tt_hand_far.txt`). The retrains of the `retrain` scenario take 10.0 to 13.0 us from START to LINK_UP.
+You get the `normal` row with `build/model/purlin_model --params tests/cases/tt_hand.txt --scenario normal` after `make -C model`, and the others by naming their scenario (`drift` also needs `--far-params tests/cases/tt_hand_far.txt`). The retrains of the `retrain` scenario take 10.4 to 13.9 us from START to LINK_UP.
 
 ## Tests
 
@@ -256,7 +256,7 @@ You get the `normal` row with `build/model/purlin_model --params tests/cases/tt_
 | bench | what it checks |
 |---|---|
 | `tb_tx_gearbox` | each word bit on the table's serialiser input and in the right clk250 cycle, and 200 random words |
-| `tb_purlin_tx` | registers, `pslverr`, PRBS7 on every lane, frames with lane numbers 0 to 17, the map in framed and mission modes |
+| `tb_purlin_tx` | registers, `pslverr`, PRBS7 on every lane, frames with lane numbers 0 to 17, the map in framed and mission modes, a shift map and an entry beyond its lane's reach |
 | `tb_lane_fifo` | order, time in the FIFO and the Gray pointer at nine phases of `rclk` against `lclk`, and a restart |
 | `tb_rx_lane_cal` | CAL majorities at 7 and 8 ones of 15 per slicer in both orders, and the settle |
 | `tb_round_trip` | `purlin_tx` through a bit-serial serialiser, slicer and deserialiser model to `rx_lane`, at 16 channel offsets: the marker at every slip, frames at every word delay, a slip one bit off, wrong lane numbers, PRBS7 and single flipped bits |
@@ -269,7 +269,8 @@ The round trip's serialiser and deserialiser models follow the circuits, not the
 |---|---|---|
 | `tb_offset_loop` | behavioural slicers, decision = (input - offset(code)) > 0, residues 4 mV apart in both orders: every step's direction, strides of 4 then 1 after a reversal, both slicers end inside; opposite saturation flagged by the first decision; code 0 and 127 flagged | reversed step, late opposite flag |
 | `tb_deskew_train` | a run touching code 0 skipped, the lowest complete run taken, the longest run with NO_COMPLETE_RUN, NO_RUN, a one-code fail band, a band hidden under a run from code 0, a lane passing everywhere stopped at code 91, refined edges, one step a cycle, codes still during measurements, early stop at code 42, a skipped lane, an abort in the middle of a sweep followed by a stray acknowledge | bottom run accepted, missing status bit, no single steps, no search below a run from code 0, abort ignored |
-| `tb_rescale` | the formula in both orders (span grown and shrunk, c0 above and below R0), halves, clamps, an unlocked replica, 200 random cases | factors swapped, no rounding |
+| `tb_repair` | known maps by hand, then every pattern of up to four flagged lanes and 5,000 random patterns against a walk over the lanes in order | a count that takes 17 lanes, a count that includes the lane itself |
+| `tb_rescale` | the formula in both orders (span grown and shrunk, c0 above and below R0), halves, clamps, an unlocked replica, 200 random cases | the wrong span multiplied, no shift in the multiply, no rounding |
 | `tb_replica_track` | lock at the first transition from code 15, no movement under a flickering sample, R and R' and the lane targets following a 150 ps growth | lock from code 1, no vote |
 | `tb_clock_detect` | clean after 64 to 80 `rclk250` cycles, dead 256 local cycles after the last edge, dead from the start, a slow clock neither clean nor dead | dead count of 128 |
 | `tb_rx_dead_clock` | `purlin_rx` with no forwarded clock: ID and reset values, `pslverr`, FAILED with CLOCK_DEAD after 257 cycles, back to IDLE | |
