@@ -315,6 +315,8 @@ module purlin_rx (
   );
 
   rx_repair #(.LANES(LANES), .LOGICAL(LOGICAL)) u_repair (
+    .clk          (clk125),
+    .rst_n        (local_rst_n),
     .flagged      (flagged),
     .map          (repair_map),
     .in_use       (repair_in_use),
@@ -325,9 +327,14 @@ module purlin_rx (
   // Step deskew by single codes once a run is 0.75 UI long. R' - R is half a
   // period of two lines in series, so one UI is 2(R' - R) lane codes. An
   // unlocked replica falls back to 30 codes, 0.75 UI at the typical step.
+  // Register fine_run, since the replica span's subtract, scale and limit would otherwise lie on
+  // the deskew sweep's decision path.
   assign replica_span = {1'b0, r_prime} - {1'b0, r};
-  assign fine_run     = r_prime <= r ? 7'd30 :
-                        replica_span > 8'd84 ? 7'd126 : 7'(replica_span + (replica_span >> 1));
+  always_ff @(posedge clk125 or negedge local_rst_n) begin
+    if (!local_rst_n) fine_run <= 7'd30;
+    else              fine_run <= r_prime <= r ? 7'd30 :
+                                  replica_span > 8'd84 ? 7'd126 : 7'(replica_span + (replica_span >> 1));
+  end
 
   // Replica lock and tracking
   rx_sync2 #(.WIDTH(2)) u_replica_sync (

@@ -79,6 +79,8 @@ module rx_deskew_train #(
   logic [1:0]       below_step;
 
   logic             all_at_target, all_complete, all_finished;
+  // Arrival at the targets, held a cycle
+  logic             at_target_held, fresh, settled;
   logic [LANES-1:0] longer, open_longer;
   logic [6:0]       next_point [LANES];
   logic [7:0]       run_length [LANES];
@@ -119,15 +121,21 @@ module rx_deskew_train #(
     end
   end
 
-  // Hold each lane's stop condition and next code
-  // SWEEP_CHECK gives them a cycle of their own, since the run lengths against fine_run and the
-  // reduction over all lanes did not fit one local cycle with the state update at the slow corner.
+  // Hold each lane's stop condition and next code, and the arrival at the targets
+  // SWEEP_CHECK gives the stop conditions a cycle of their own, since the run lengths against
+  // fine_run and the reduction over all lanes did not fit one local cycle with the state update
+  // at the slow corner. The held arrival is stale in the cycle after any target is written, which
+  // fresh marks, so settled waits one cycle more than the codes do.
+  assign settled = at_target_held && !fresh;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      stop_held <= '0;
+      stop_held      <= '0;
+      at_target_held <= 1'b0;
       for (int p = 0; p < LANES; p++) next_held[p] <= '0;
     end else begin
-      stop_held <= stop;
+      stop_held      <= stop;
+      at_target_held <= all_at_target;
       for (int p = 0; p < LANES; p++) next_held[p] <= next_point[p];
     end
   end
@@ -151,6 +159,7 @@ module rx_deskew_train #(
       have_bottom     <= '0;
       trying_lower    <= '0;
       below_step      <= '0;
+      fresh           <= 1'b0;
       for (int p = 0; p < LANES; p++) begin
         bottom_last[p]    <= '0;
         now[p]            <= '0;
@@ -168,6 +177,7 @@ module rx_deskew_train #(
       end
     end else begin
       meas_request <= 1'b0;
+      fresh        <= 1'b0;
 
       // Step each code one code toward its target
       for (int p = 0; p < LANES; p++) begin
@@ -191,6 +201,7 @@ module rx_deskew_train #(
         have_complete   <= '0;
         have_longest    <= '0;
         have_bottom     <= '0;
+        fresh           <= 1'b1;
         for (int p = 0; p < LANES; p++) begin
           point[p] <= '0;
           if (!skip[p]) target[p] <= '0;
@@ -202,7 +213,7 @@ module rx_deskew_train #(
           IDLE: ;
 
           // Coarse sweep over every second code
-          SWEEP_MOVE: if (all_at_target) begin
+          SWEEP_MOVE: if (settled) begin
             meas_request <= 1'b1;
             meas_command <= COMMAND_PRBS;
             state        <= SWEEP_WAIT;
@@ -244,6 +255,7 @@ module rx_deskew_train #(
             if (all_complete || all_finished) begin
               state <= CHOOSE;
             end else begin
+              fresh <= 1'b1;
               for (int p = 0; p < LANES; p++) begin
                 if (!finished[p]) begin
                   if (stop_held[p]) begin
@@ -295,13 +307,14 @@ module rx_deskew_train #(
             end else begin
               for (int p = 0; p < LANES; p++)
                 if (trying_lower[p]) target[p] <= 7'(lower_first[p] + 8'd1 - {6'd0, below_step});
+              fresh <= 1'b1;
               state <= BELOW_WAIT;
               timer <= '0;
             end
           end
           BELOW_WAIT: begin
             if (timer == 4'd0) begin
-              if (all_at_target) begin
+              if (settled) begin
                 meas_request <= 1'b1;
                 meas_command <= COMMAND_PRBS;
                 timer        <= 4'd1;
@@ -328,12 +341,13 @@ module rx_deskew_train #(
           LOW_MOVE: begin
             for (int p = 0; p < LANES; p++)
               if (refining[p] && first[p] != 7'd0) target[p] <= first[p] - 7'd1;
+            fresh <= 1'b1;
             state <= LOW_WAIT;
             timer <= '0;
           end
           LOW_WAIT: begin
             if (timer == 4'd0) begin
-              if (all_at_target) begin
+              if (settled) begin
                 meas_request <= 1'b1;
                 meas_command <= COMMAND_PRBS;
                 timer        <= 4'd1;
@@ -349,12 +363,13 @@ module rx_deskew_train #(
           HIGH_MOVE: begin
             for (int p = 0; p < LANES; p++)
               if (refining[p] && last[p] < TOP_CODE) target[p] <= last[p] + 7'd1;
+            fresh <= 1'b1;
             state <= HIGH_WAIT;
             timer <= '0;
           end
           HIGH_WAIT: begin
             if (timer == 4'd0) begin
-              if (all_at_target) begin
+              if (settled) begin
                 meas_request <= 1'b1;
                 meas_command <= COMMAND_PRBS;
                 timer        <= 4'd1;
@@ -372,8 +387,9 @@ module rx_deskew_train #(
             if (timer == 4'd0) begin
               for (int p = 0; p < LANES; p++)
                 if (refining[p]) target[p] <= 7'(({1'b0, first[p]} + {1'b0, last[p]}) >> 1);
+              fresh <= 1'b1;
               timer <= 4'd1;
-            end else if (all_at_target) begin
+            end else if (settled) begin
               for (int p = 0; p < LANES; p++) c0[p] <= now[p];
               lane_rst <= ~skip & ~no_run;
               timer    <= '0;
@@ -405,6 +421,7 @@ module rx_deskew_train #(
 
           // Follow tracking in service
           FINISHED: if (track_enable) begin
+            fresh <= 1'b1;
             for (int p = 0; p < LANES; p++)
               if (!skip[p] && !no_run[p]) target[p] <= track_target[7*p +: 7];
           end

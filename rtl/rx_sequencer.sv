@@ -89,6 +89,7 @@ module rx_sequencer #(
   logic [16:0] limit;
   logic        entered;
   logic [3:0]  settle;
+  logic [1:0]  repair_wait;
 
   assign flagged = cal_fail | cal_opposite | no_run | frame_fail | wrong_lane;
   assign busy    = state != IDLE && state != LINK_UP && state != FAILED;
@@ -113,6 +114,7 @@ module rx_sequencer #(
       timer           <= '0;
       entered         <= 1'b0;
       settle          <= '0;
+      repair_wait     <= '0;
       clock_enable    <= 1'b0;
       offset_start    <= 1'b0;
       deskew_start    <= 1'b0;
@@ -225,14 +227,18 @@ module rx_sequencer #(
               failed <= 1'b1;
               state  <= FAILED;
             end else begin
-              state   <= REPAIR;
-              entered <= 1'b1;
+              state       <= REPAIR;
+              repair_wait <= 2'd3;
             end
           end
 
           // Map the flagged lanes out
+          // The repair map follows the flags by three cycles, so the map is taken in the fourth.
           REPAIR: begin
-            if (entered) begin
+            if (repair_wait != 2'd0) begin
+              repair_wait <= repair_wait - 2'd1;
+              if (repair_wait == 2'd1) entered <= 1'b1;
+            end else if (entered) begin
               map    <= repair_map;
               in_use <= repair_in_use;
               if (repair_too_many) begin
@@ -281,6 +287,6 @@ module rx_sequencer #(
   assign link_up        = state == LINK_UP;
   assign tracking       = link_up && track;
   assign want_framed    = state == WAIT_FRAMED;
-  assign want_map       = state == REPAIR && !entered;
+  assign want_map       = state == REPAIR && !entered && repair_wait == 2'd0;
 
 endmodule

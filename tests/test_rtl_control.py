@@ -128,8 +128,8 @@ def test_repair(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("good_below[p] < COUNT_BITS'(LOGICAL)", "good_below[p] <= COUNT_BITS'(LOGICAL)"),
-    ("if (q < p) good_below[p]", "if (q <= p) good_below[p]"),
+    ("good_below_2[p] < COUNT_BITS'(LOGICAL)", "good_below_2[p] <= COUNT_BITS'(LOGICAL)"),
+    ("if (q / GROUP == p / GROUP && q < p)", "if (q / GROUP == p / GROUP && q <= p)"),
 ])
 def test_repair_bench_catches_a_wrong_count(tmp_path, old, new):
     rtl = copy_rtl(tmp_path)

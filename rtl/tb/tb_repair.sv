@@ -2,7 +2,7 @@
 
 // Compares the map with a walk over the lanes in order, for every pattern with
 // up to four flagged lanes and for 5,000 random patterns, after a few patterns
-// with known maps.
+// with known maps. Each pattern is held for the three cycles the map takes.
 `timescale 1ns / 1ps
 
 module tb_repair;
@@ -10,13 +10,24 @@ module tb_repair;
   localparam int LANES   = 18;
   localparam int LOGICAL = 16;
 
+  logic                 clk = 1'b0;
+  logic                 rst_n = 1'b0;
   logic [LANES-1:0]     flagged = '0;
   logic [5*LOGICAL-1:0] map;
   logic [LANES-1:0]     in_use;
   logic [5*LANES-1:0]   logical_of;
   logic                 too_many_bad;
 
-  rx_repair #(.LANES(LANES), .LOGICAL(LOGICAL)) dut (.flagged, .map, .in_use, .logical_of, .too_many_bad);
+  rx_repair #(.LANES(LANES), .LOGICAL(LOGICAL)) dut (.clk, .rst_n, .flagged, .map, .in_use, .logical_of, .too_many_bad);
+
+  always #4 clk = !clk;
+
+  // Apply flags and wait for the map
+  task automatic settle(logic [LANES-1:0] flags);
+    flagged = flags;
+    repeat (3) @(posedge clk);
+    #1;
+  endtask
 
   int errors = 0;
   int checked = 0;
@@ -49,8 +60,7 @@ module tb_repair;
   endfunction
 
   task automatic compare(logic [LANES-1:0] flags);
-    flagged = flags;
-    #1;
+    settle(flags);
     reference(flags);
     if (map !== want_map || in_use !== want_in_use || logical_of !== want_logical_of
         || too_many_bad !== want_too_many_bad) begin
@@ -63,8 +73,7 @@ module tb_repair;
   endtask
 
   task automatic known(logic [LANES-1:0] flags, int logical, int physical, logic too_many);
-    flagged = flags;
-    #1;
+    settle(flags);
     if (int'(map[5*logical +: 5]) != physical || too_many_bad !== too_many) begin
       $display("tb_repair: FAIL flags %05h: logical %0d on lane %0d too_many %b, expected lane %0d too_many %b",
                flags, logical, map[5*logical +: 5], too_many_bad, physical, too_many);
@@ -74,6 +83,10 @@ module tb_repair;
   endtask
 
   initial begin
+    @(posedge clk);
+    rst_n = 1'b1;
+    @(negedge clk);
+
     // Check maps known by hand
     $display("tb_repair: known maps");
     known(18'h00000, 15, 15, 1'b0);

@@ -190,7 +190,7 @@ You set START in CTRL to train, and clear it and set it again to retrain as the 
 
 **Trim.** Every lane starts at code 64. The loop takes a CAL measurement with `swap` = 0 and one with `swap` = 1, then decides each lane. When both majorities of a slicer are 0 the offset is too positive and the code goes up, and when both are 1 it goes down. When both slicers read different majorities the lane is done. When one slicer wants up and the other down, the lane gets CAL_OPPOSITE at once. Otherwise the lane steps for the saturated slicer by 4 codes, and by 1 code after any reversal. Reaching code 0 or 127, or needing a 41st step, sets CAL_FAIL. Flagged lanes keep their code.
 
-**Deskew.** The deskew training runs with every trimmed lane's threshold moved by SWEEP trim codes, about 24 mV from reset, and the trimmed codes return when it ends. At the centre threshold the model's eye at ss is 0.98 UI wide, so the fail band between two eyes is about 11 ps, narrower than one 20 ps code, and half the lanes never see it. At the moved threshold the eye is narrower and the band spans several codes. Codes move one code a cycle toward their targets, and a measurement starts only when every lane sits at its target. Each lane sweeps its own codes from 0, testing every second code, and every code while its current run is 0.75 to 1.1 UI long, so that a fail band between two eyes one code wide cannot hide between two tested codes. The control takes one UI as 2(R' - R) lane codes from the replica, or 40 codes when the replica is not locked. A lane stops once it has a complete run (it starts after a fail and ends at a fail, so it touches neither end), once it has tested code 126, or once its run is about 2.2 UI long, which no eye can be. The sweep ends when every lane has stopped.
+**Deskew.** The deskew training runs with every trimmed lane's threshold moved by SWEEP trim codes, about 24 mV from reset, and the trimmed codes return when it ends. At the centre threshold the model's eye at ss is 0.98 UI wide, so the fail band between two eyes is about 11 ps, narrower than one 20 ps code, and half the lanes never see it. At the moved threshold the eye is narrower and the band spans several codes. Codes move one code a cycle toward their targets, and a measurement starts only when every lane has sat at its target for a cycle, because the arrival check over all lanes is registered. Each lane sweeps its own codes from 0, testing every second code, and every code while its current run is 0.75 to 1.1 UI long, so that a fail band between two eyes one code wide cannot hide between two tested codes. The control takes one UI as 2(R' - R) lane codes from the replica, or 40 codes when the replica is not locked. A lane stops once it has a complete run (it starts after a fail and ends at a fail, so it touches neither end), once it has tested code 126, or once its run is about 2.2 UI long, which no eye can be. The sweep ends when every lane has stopped.
 
 A run from code 0 can hide a one-code band below the eye it ends in. When such a run ends at L below a complete run [a, b], the eye it ends in is the same eye one band period (b - L) earlier, so the control tests the codes from a - b + L + 1 down to a - b + L - 2, and the first that fails starts the lowest complete run. When none fails, [a, b] stays.
 
@@ -198,7 +198,7 @@ Each lane then takes its lowest complete run, or else its longest run with NO_CO
 
 **Alignment.** A SEARCH gives each lane its slip. A FRAME check with word delay 0 flags FRAME_FAIL or WRONG_LANE and gives the word cycle of each lane's marker. The control picks the latest of those cycles that lies at most three words after every other, delays each lane by the difference, and a second FRAME check confirms that every marker now comes out in that one cycle. In ALIGN every lane expects its physical number, and in RECHECK each lane in use expects its logical number and the word delays are worked out again, so markers still leave in one word cycle after repair. A failure in RECHECK flags the lane and ends in FAILED, so a wrong transmitter map cannot reach LINK_UP.
 
-**Repair.** Logical lanes 0 to 15 take the unflagged physical lanes in order. More than two flagged lanes set TOO_MANY_BAD and FAILED. `rx_data` then carries logical lane k from physical lane MAP k, which is lane k, k + 1 or k + 2, so each logical lane takes a 3-to-1 select. After TOO_MANY_BAD a logical lane whose MAP entry lies outside that reach carries zeros.
+**Repair.** Logical lanes 0 to 15 take the unflagged physical lanes in order. The repair map follows the flags through three registered stages, so the sequencer takes it in its fourth cycle in REPAIR, and WANT_MAP rises the cycle after. More than two flagged lanes set TOO_MANY_BAD and FAILED. `rx_data` then carries logical lane k from physical lane MAP k, which is lane k, k + 1 or k + 2, so each logical lane takes a 3-to-1 select. After TOO_MANY_BAD a logical lane whose MAP entry lies outside that reach carries zeros.
 
 ### Tracking
 
@@ -233,7 +233,7 @@ The figures below are local cycles at 8 ns. A full run of `purlin_rx` with rando
 |---|---|---|
 | CLOCK | 45 | 45 |
 | TRIM, 2 measurements of 16 cycles and a decision a step | 20 steps, 750 | 40 steps, 1,520 |
-| DESKEW sweep, about 25 cycles a tested code | 40 codes, 960 | 64 even codes and three fine stretches, 2,100 |
+| DESKEW sweep, about 26 cycles a tested code | 40 codes, 960 | 64 even codes and three fine stretches, 2,100 |
 | search below a run from code 0, refinement, ramp to the centre, restart | 250 | 400 |
 | ALIGN and RECHECK, 3 measurements each | 200 | 220 |
 | total without the host's replies | 2,200 (18 us) | 4,300 (34 us) |
@@ -242,12 +242,12 @@ The worst case needs a lane that creeps through all 40 trim steps and a lane tha
 
 | scenario | training | TRAIN_CYCLES |
 |---|---|---|
-| `normal` | 10.5 us | 1,291 |
-| `repair` | 10.7 us | 1,321 |
-| `calfail` | 13.0 us | 1,606 |
-| `drift` | 13.0 us | 1,606 |
+| `normal` | 10.9 us | 1,351 |
+| `repair` | 11.0 us | 1,356 |
+| `calfail` | 13.2 us | 1,636 |
+| `drift` | 13.3 us | 1,646 |
 
-You get the `normal` row with `build/model/purlin_model --params tests/cases/tt_hand.txt --scenario normal` after `make -C model`, and the others by naming their scenario (`drift` also needs `--far-params tests/cases/tt_hand_far.txt`). The retrains of the `retrain` scenario take 10.4 to 13.9 us from START to LINK_UP.
+You get the `normal` row with `build/model/purlin_model --params tests/cases/tt_hand.txt --scenario normal` after `make -C model`, and the others by naming their scenario (`drift` also needs `--far-params tests/cases/tt_hand_far.txt`). The retrains of the `retrain` scenario take 10.8 to 14.2 us from START to LINK_UP.
 
 ## Tests
 
