@@ -3,7 +3,8 @@
 // In each word_phase cycle of the window, tests whether the marker's first eleven bits
 // (0, nine ones, 0) start at stream bit s for each s in 0..15. Successive word_phase
 // cycles move the stream by 16 bits, so every bit position is tested once. The hits are
-// registered before they are kept, so a step's result lands one cycle after the step.
+// registered, then reduced to the first hit and a flag for more than one, which are registered
+// again before they are kept, so a step's result lands two cycles after the step.
 module marker_search (
   input  logic        clk,
   input  logic        start,
@@ -14,10 +15,11 @@ module marker_search (
 );
 
   logic [15:0] hits, hits_held;
-  logic        stepped;
+  logic        stepped, stepped_again;
   logic        seen;
   logic        conflict;
-  logic [3:0]  lowest, lowest_held;
+  logic [3:0]  lowest, lowest_held, lowest_again;
+  logic        any_again, several, several_again;
 
   // Test every start position
   always_comb begin
@@ -29,10 +31,25 @@ module marker_search (
     end
   end
 
+  // Find more than one hit
+  always_comb begin
+    logic below;
+    below   = 1'b0;
+    several = 1'b0;
+    for (int s = 0; s < 16; s++) begin
+      several = several | (hits_held[s] && below);
+      below   = below | hits_held[s];
+    end
+  end
+
   always_ff @(posedge clk) begin
-    stepped     <= step && !start;
-    hits_held   <= hits;
-    lowest_held <= lowest;
+    stepped       <= step && !start;
+    hits_held     <= hits;
+    lowest_held   <= lowest;
+    stepped_again <= stepped && !start;
+    any_again     <= hits_held != 0;
+    several_again <= several;
+    lowest_again  <= lowest_held;
   end
 
   // Keep the first position and note any other
@@ -41,12 +58,12 @@ module marker_search (
       seen     <= 1'b0;
       conflict <= 1'b0;
       slip     <= '0;
-    end else if (stepped && hits_held != 0) begin
+    end else if (stepped_again && any_again) begin
       if (!seen) begin
         seen <= 1'b1;
-        slip <= lowest_held;
+        slip <= lowest_again;
       end
-      if ((seen && lowest_held != slip) || (hits_held & (hits_held - 16'd1)) != 0) conflict <= 1'b1;
+      if ((seen && lowest_again != slip) || several_again) conflict <= 1'b1;
     end
   end
 

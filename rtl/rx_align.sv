@@ -36,7 +36,7 @@ module rx_align #(
   localparam logic [2:0] COMMAND_FRAME  = 3'd2;
   localparam logic [2:0] COMMAND_SEARCH = 3'd3;
 
-  typedef enum logic [2:0] {IDLE, SEARCH, SEARCH_WAIT, FRAME, FRAME_WAIT, CHOOSE, CONFIRM, CONFIRM_WAIT} state_t;
+  typedef enum logic [3:0] {IDLE, SEARCH, SEARCH_WAIT, FRAME, FRAME_WAIT, PICK, CHOOSE, CONFIRM, CONFIRM_WAIT} state_t;
 
   state_t           state;
   logic [2:0]       phase [LANES];
@@ -68,6 +68,23 @@ module rx_align #(
         found  = 1'b1;
         latest = 3'(c);
       end
+    end
+  end
+
+  // Hold the chosen cycle for CHOOSE
+  // PICK gives the search over eight cycles and all lanes a cycle of its own, since it did not
+  // fit one local cycle with the word delays at the slow corner. Its inputs stay still from
+  // FRAME_WAIT to CHOOSE.
+  logic       found_held;
+  logic [2:0] latest_held;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      found_held  <= 1'b0;
+      latest_held <= '0;
+    end else begin
+      found_held  <= found;
+      latest_held <= latest;
     end
   end
 
@@ -132,22 +149,23 @@ module rx_align #(
                 else if (!lane_match[p]) wrong_lane[p] <= 1'b1;
               end
             end
-            state <= CHOOSE;
+            state <= PICK;
           end
+          PICK: state <= CHOOSE;
 
           // Delay early lanes by whole words
           CHOOSE: begin
             if (good == '0) begin
               done  <= 1'b1;
               state <= IDLE;
-            end else if (!found) begin
+            end else if (!found_held) begin
               no_common_cycle <= 1'b1;
               done            <= 1'b1;
               state           <= IDLE;
             end else begin
-              chosen <= latest;
+              chosen <= latest_held;
               for (int p = 0; p < LANES; p++)
-                if (good[p]) word_delay[2*p +: 2] <= 2'(latest - phase[p]);
+                if (good[p]) word_delay[2*p +: 2] <= 2'(latest_held - phase[p]);
               state <= CONFIRM;
             end
           end

@@ -277,7 +277,14 @@ module rx_deskew_train #(
               refining[p]     <= 1'b0;
               trying_lower[p] <= 1'b0;
               if (!skip[p]) begin
-                if (have_complete[p]) begin
+                if (have_complete[p] && have_bottom[p] && lower_first[p] < 8'd3) begin
+                  // Take the run from code 0 when the eye it ends in starts at code 0 to 2
+                  // Whether code 0 passes then turns on noise, but the whole eye lies in range, so it
+                  // is the lowest complete eye.
+                  first[p]    <= 7'(lower_first[p]);
+                  last[p]     <= bottom_last[p];
+                  refining[p] <= 1'b1;
+                end else if (have_complete[p]) begin
                   first[p]        <= complete_first[p];
                   last[p]         <= complete_last[p];
                   refining[p]     <= 1'b1;

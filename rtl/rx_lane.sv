@@ -47,7 +47,7 @@ module rx_lane (
   logic        settling;
   logic        window;
   logic        finishing;
-  logic        closing;
+  logic [1:0]  closing;
   logic [4:0]  count;
   logic        last;
   logic        step;
@@ -127,7 +127,7 @@ module rx_lane (
       settling  <= 1'b0;
       window    <= 1'b0;
       finishing <= 1'b0;
-      closing   <= 1'b0;
+      closing   <= '0;
       count     <= '0;
       meas_done <= 1'b0;
     end else if (meas_start) begin
@@ -135,7 +135,7 @@ module rx_lane (
       settling  <= 1'b1;
       window    <= 1'b0;
       finishing <= 1'b0;
-      closing   <= 1'b0;
+      closing   <= '0;
       count     <= '0;
       meas_done <= 1'b0;
     end else if (settling) begin
@@ -152,12 +152,12 @@ module rx_lane (
         finishing <= 1'b1;
       end
     end else if (finishing) begin
-      // Wait one more cycle for the marker search's registered hits
+      // Wait two more cycles for the marker search's registered stages
       finishing <= 1'b0;
-      closing   <= 1'b1;
-    end else if (closing) begin
-      closing   <= 1'b0;
-      meas_done <= 1'b1;
+      closing   <= 2'd2;
+    end else if (closing != 2'd0) begin
+      closing <= closing - 2'd1;
+      if (closing == 2'd1) meas_done <= 1'b1;
     end
   end
 
@@ -199,7 +199,7 @@ module rx_lane (
       marker_phase <= '0;
       marker_found <= 1'b0;
       marker_slip  <= '0;
-    end else if (closing) begin
+    end else if (closing == 2'd1) begin
       case (mode)
         CAL: begin
           even_major <= even_ones >= 4'd8;

@@ -22,7 +22,7 @@ module rx_offset_loop #(
   output logic               done
 );
 
-  typedef enum logic [2:0] {IDLE, MEASURE_STRAIGHT, WAIT_STRAIGHT, MEASURE_SWAPPED, WAIT_SWAPPED, DECIDE, FINISHED} state_t;
+  typedef enum logic [2:0] {IDLE, MEASURE_STRAIGHT, WAIT_STRAIGHT, MEASURE_SWAPPED, WAIT_SWAPPED, PREPARE, DECIDE, FINISHED} state_t;
 
   state_t             state;
   logic [LANES-1:0]   even_straight, odd_straight;
@@ -59,6 +59,34 @@ module rx_offset_loop #(
       active[p] = !(lane_done[p] || cal_fail[p] || cal_opposite[p]);
       if (active[p] && !in_window[p] && !opposite[p] && steps[p] != 6'(MAX_STEPS)) all_finished = 1'b0;
       trim[7*p +: 7] = code[p];
+    end
+  end
+
+  // Hold every lane's decision for DECIDE
+  // PREPARE gives the decisions and next codes a cycle of their own, since the lane results, the
+  // step arithmetic and the range checks did not fit one local cycle at the slow corner. Their
+  // inputs stay still from WAIT_SWAPPED to DECIDE.
+  logic [LANES-1:0] in_window_held, opposite_held, up_held, single_held, active_held;
+  logic [7:0]       next_held [LANES];
+  logic             finished_held;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      in_window_held <= '0;
+      opposite_held  <= '0;
+      up_held        <= '0;
+      single_held    <= '0;
+      active_held    <= '0;
+      finished_held  <= 1'b0;
+      for (int p = 0; p < LANES; p++) next_held[p] <= '0;
+    end else begin
+      in_window_held <= in_window;
+      opposite_held  <= opposite;
+      up_held        <= up;
+      single_held    <= single;
+      active_held    <= active;
+      finished_held  <= all_finished;
+      for (int p = 0; p < LANES; p++) next_held[p] <= next[p];
     end
   end
 
@@ -113,35 +141,36 @@ module rx_offset_loop #(
             meas_request <= 1'b1;
             state        <= WAIT_SWAPPED;
           end
-          WAIT_SWAPPED: if (meas_ack) state <= DECIDE;
+          WAIT_SWAPPED: if (meas_ack) state <= PREPARE;
+          PREPARE: state <= DECIDE;
           DECIDE: begin
             for (int p = 0; p < LANES; p++) begin
-              if (active[p]) begin
-                if (in_window[p]) begin
+              if (active_held[p]) begin
+                if (in_window_held[p]) begin
                   lane_done[p] <= 1'b1;
-                end else if (opposite[p]) begin
+                end else if (opposite_held[p]) begin
                   cal_opposite[p] <= 1'b1;
                 end else if (steps[p] == 6'(MAX_STEPS)) begin
                   cal_fail[p] <= 1'b1;
                 end else begin
                   // Step, stopping at either end of the range
                   stepped[p]  <= 1'b1;
-                  last_up[p]  <= up[p];
-                  reversed[p] <= single[p];
+                  last_up[p]  <= up_held[p];
+                  reversed[p] <= single_held[p];
                   steps[p]    <= steps[p] + 6'd1;
-                  if (next[p][7] || next[p] == 8'd0) begin
-                    code[p]     <= up[p] ? 7'd127 : 7'd0;
+                  if (next_held[p][7] || next_held[p] == 8'd0) begin
+                    code[p]     <= up_held[p] ? 7'd127 : 7'd0;
                     cal_fail[p] <= 1'b1;
-                  end else if (next[p] == 8'd127) begin
+                  end else if (next_held[p] == 8'd127) begin
                     code[p]     <= 7'd127;
                     cal_fail[p] <= 1'b1;
                   end else begin
-                    code[p] <= next[p][6:0];
+                    code[p] <= next_held[p][6:0];
                   end
                 end
               end
             end
-            if (all_finished) begin
+            if (finished_held) begin
               state <= FINISHED;
               done  <= 1'b1;
             end else begin

@@ -21,7 +21,7 @@ module rx_rescale #(
 
   localparam int INDEX_BITS = $clog2(LANES);
 
-  typedef enum logic [2:0] {LOAD, SIGN, MULTIPLY, START, DIVIDE, STORE} state_t;
+  typedef enum logic [2:0] {LOAD, SIGN, MULTIPLY, START, DIVIDE, ROUND, STORE} state_t;
 
   state_t                 state;
   logic [INDEX_BITS-1:0]  lane;
@@ -51,6 +51,8 @@ module rx_rescale #(
   logic       [15:0] magnitude;
   logic        [8:0] shifted;
   logic signed [9:0] value;
+  logic              high, low;
+  logic        [6:0] value_held;
 
   always_comb begin
     code_offset  = $signed({1'b0, c0_held}) - $signed({1'b0, r_trained});
@@ -74,6 +76,9 @@ module rx_rescale #(
       remainder    <= '0;
       divisor      <= '0;
       base         <= '0;
+      high         <= 1'b0;
+      low          <= 1'b0;
+      value_held   <= '0;
       target       <= '0;
       updated      <= 1'b0;
       valid        <= 1'b0;
@@ -135,12 +140,19 @@ module rx_rescale #(
             quotient  <= {quotient[14:0], 1'b0};
           end
           count <= count - 5'd1;
-          if (count == 5'd1) state <= STORE;
+          if (count == 5'd1) state <= ROUND;
+        end
+        ROUND: begin
+          // Hold the signed result and its range apart from the store
+          high       <= quotient[15:9] != 0 || value > 10'sd126;
+          low        <= value < 0;
+          value_held <= value[6:0];
+          state      <= STORE;
         end
         STORE: begin
-          if (quotient[15:9] != 0 || value > 10'sd126) target[7*lane +: 7] <= negative ? 7'd0 : 7'd126;
-          else if (value < 0)                           target[7*lane +: 7] <= 7'd0;
-          else                                          target[7*lane +: 7] <= value[6:0];
+          if (high)     target[7*lane +: 7] <= negative ? 7'd0 : 7'd126;
+          else if (low) target[7*lane +: 7] <= 7'd0;
+          else          target[7*lane +: 7] <= value_held;
           state <= LOAD;
           if (32'(lane) == LANES - 1) begin
             lane    <= '0;

@@ -142,14 +142,14 @@ The gearbox keeps the last four chunks as a 32-bit stream in time order, whose t
 
 ### Measurements
 
-`meas_start` is taken on an rclk edge. The lane then waits 8 cycles, so only bits sampled after the last control change count, and opens its window. The PRBS7 check predicts each bit from the seven before it and fills that history during the wait. A SEARCH window of 9 words tests every bit position once, and `marker_slip` is the slip that puts the marker's first bit at word bit 0, whatever the current slip. A FRAME window of 24 output words takes the first marker at word bit 0, then needs seven PRBS7 words from `{2'b01, lane}`, a second marker with the same lane 8 words after the first and seven more PRBS7 words. `marker_phase` is `frame_count` in the cycle the first marker is output. The lane takes its results two cycles after the window closes, because the marker search registers its hits before it keeps them.
+`meas_start` is taken on an rclk edge. The lane then waits 8 cycles, so only bits sampled after the last control change count, and opens its window. The PRBS7 check predicts each bit from the seven before it and fills that history during the wait. A SEARCH window of 9 words tests every bit position once, and `marker_slip` is the slip that puts the marker's first bit at word bit 0, whatever the current slip. A FRAME window of 24 output words takes the first marker at word bit 0, then needs seven PRBS7 words from `{2'b01, lane}`, a second marker with the same lane 8 words after the first and seven more PRBS7 words. `marker_phase` is `frame_count` in the cycle the first marker is output. The lane takes its results three cycles after the window closes, because the marker search passes its hits through two registered stages before it keeps them.
 
 | mode | window | `meas_done` rises at the rclk edge after the one that takes `meas_start` |
 |---|---|---|
-| CAL | 4 chunks | 14th |
-| PRBS | 8 chunks | 18th |
-| FRAME | 24 words | 58th or 59th |
-| SEARCH | 9 words | 28th or 29th |
+| CAL | 4 chunks | 15th |
+| PRBS | 8 chunks | 19th |
+| FRAME | 24 words | 59th or 60th |
+| SEARCH | 9 words | 29th or 30th |
 
 ## Receiver control
 
@@ -164,7 +164,7 @@ The control runs on the local `clk125`, so a dead forwarded clock cannot stop it
 | `rx_deskew_train` | deskew sweep, run choice, ramp, divider and FIFO restart, and tracking steps in service |
 | `rx_replica_track` | replica lock at R and R', with `rx_rescale` |
 | `rx_rescale` | each lane's tracking code, one lane at a time through a shared multiplier and divider |
-| `rx_align` | marker search, slip, framed checks and word delays |
+| `rx_align` | marker search, slip, framed checks and word delays, with the common marker cycle found in a cycle of its own |
 | `rx_repair` | shift repair map |
 | `rx_sequencer` | training states and time-outs |
 | `rx_registers` | APB registers |
@@ -192,7 +192,7 @@ You set START in CTRL to train, and clear it and set it again to retrain as the 
 
 **Deskew.** The deskew training runs with every trimmed lane's threshold moved by SWEEP trim codes, about 24 mV from reset, and the trimmed codes return when it ends. At the centre threshold the model's eye at ss is 0.98 UI wide, so the fail band between two eyes is about 11 ps, narrower than one 20 ps code, and half the lanes never see it. At the moved threshold the eye is narrower and the band spans several codes. Codes move one code a cycle toward their targets, and a measurement starts only when every lane has sat at its target for a cycle, because the arrival check over all lanes is registered. Each lane sweeps its own codes from 0, testing every second code, and every code while its current run is 0.75 to 1.1 UI long, so that a fail band between two eyes one code wide cannot hide between two tested codes. The control takes one UI as 2(R' - R) lane codes from the replica, or 40 codes when the replica is not locked. A lane stops once it has a complete run (it starts after a fail and ends at a fail, so it touches neither end), once it has tested code 126, or once its run is about 2.2 UI long, which no eye can be. The sweep ends when every lane has stopped.
 
-A run from code 0 can hide a one-code band below the eye it ends in. When such a run ends at L below a complete run [a, b], the eye it ends in is the same eye one band period (b - L) earlier, so the control tests the codes from a - b + L + 1 down to a - b + L - 2, and the first that fails starts the lowest complete run. When none fails, [a, b] stays.
+A run from code 0 can hide a one-code band below the eye it ends in. When such a run ends at L below a complete run [a, b], the eye it ends in is the same eye one band period (b - L) earlier, so the control tests the codes from a - b + L + 1 down to a - b + L - 2, and the first that fails starts the lowest complete run. When none fails, [a, b] stays. When a - b + L is 0, 1 or 2, that earlier eye starts at the bottom of the range, where whether code 0 passes turns on noise, so the control takes the run from code 0 itself, from a - b + L up to L, as the lowest complete run.
 
 Each lane then takes its lowest complete run, or else its longest run with NO_COMPLETE_RUN, or NO_RUN and a flag when nothing passed. One measurement tests every lane's code below its first pass and one tests the code above its last pass. Each lane ramps to (first + last) / 2, its `lane_rst` is held for 4 cycles, and 8 cycles later every FIFO restarts.
 
@@ -204,7 +204,7 @@ Each lane then takes its lowest complete run, or else its longest run with NO_CO
 
 The replica lock starts with TRIM. The replica code moves one step a cycle between probe points, waits 6 cycles at each and reads one sample. R is the first code from 15 up where the rising-sampled flop reads 1 above a code that reads 0, and R' is the next code above R where the falling-sampled flop does the same. Starting at 15 leaves room for the insertion delay to grow in service. Once locked, the loop probes R, R - 1, R' and R' - 1 for 16 rounds and moves a point by one code only when all 16 samples agree, so a point whose sample flickers holds still instead of moving every lane. A round takes about 75 cycles, so a point follows drift at about one code in 1,200 cycles (10 us). R0 and R'0 are taken when deskew training ends, or zeros when the replica never locked.
 
-In LINK_UP with TRACK set, each lane steps one code a cycle toward c = R + (c0 - R0)(R' - R)/(R'0 - R0), rounded half away from zero and clamped to 0..126. One shift-and-add multiplier and one shift-and-subtract divider serve all lanes, 28 cycles a lane. When R'0 is not above R0 every lane stays at c0.
+In LINK_UP with TRACK set, each lane steps one code a cycle toward c = R + (c0 - R0)(R' - R)/(R'0 - R0), rounded half away from zero and clamped to 0..126. One shift-and-add multiplier and one shift-and-subtract divider serve all lanes, 29 cycles a lane. When R'0 is not above R0 every lane stays at c0.
 
 ### Retraining
 
@@ -268,7 +268,7 @@ The round trip's serialiser and deserialiser models follow the circuits, not the
 | bench | what it checks | planted bug it catches |
 |---|---|---|
 | `tb_offset_loop` | behavioural slicers, decision = (input - offset(code)) > 0, residues 4 mV apart in both orders: every step's direction, strides of 4 then 1 after a reversal, both slicers end inside; opposite saturation flagged by the first decision; code 0 and 127 flagged | reversed step, late opposite flag |
-| `tb_deskew_train` | a run touching code 0 skipped, the lowest complete run taken, the longest run with NO_COMPLETE_RUN, NO_RUN, a one-code fail band, a band hidden under a run from code 0, a lane passing everywhere stopped at code 91, refined edges, one step a cycle, codes still during measurements, early stop at code 42, a skipped lane, an abort in the middle of a sweep followed by a stray acknowledge | bottom run accepted, missing status bit, no single steps, no search below a run from code 0, abort ignored |
+| `tb_deskew_train` | a run touching code 0 skipped, the lowest complete run taken, the longest run with NO_COMPLETE_RUN, NO_RUN, a one-code fail band, a band hidden under a run from code 0, a lane passing everywhere stopped at code 91, refined edges, one step a cycle, codes still during measurements, early stop at code 42 with a run from code 0 one period below a complete run taken as the lowest eye, a skipped lane, an abort in the middle of a sweep followed by a stray acknowledge | bottom run accepted, missing status bit, no single steps, no search below a run from code 0, abort ignored |
 | `tb_repair` | known maps by hand, then every pattern of up to four flagged lanes and 5,000 random patterns against a walk over the lanes in order | a count that takes 17 lanes, a count that includes the lane itself |
 | `tb_rescale` | the formula in both orders (span grown and shrunk, c0 above and below R0), halves, clamps, an unlocked replica, 200 random cases | the wrong span multiplied, no shift in the multiply, no rounding |
 | `tb_replica_track` | lock at the first transition from code 15, no movement under a flickering sample, R and R' and the lane targets following a 150 ps growth | lock from code 1, no vote |
