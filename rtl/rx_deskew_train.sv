@@ -78,9 +78,9 @@ module rx_deskew_train #(
   logic [7:0]       lower_first   [LANES];
   logic [1:0]       below_step;
 
-  logic             all_at_target, all_complete, all_finished;
+  logic             all_complete, all_finished;
   // Arrival at the targets, held a cycle
-  logic             at_target_held, fresh, settled;
+  logic             all_arriving, at_target_held, fresh, settled;
   logic [LANES-1:0] longer, open_longer;
   logic [6:0]       next_point [LANES];
   logic [7:0]       run_length [LANES];
@@ -93,7 +93,7 @@ module rx_deskew_train #(
   assign fine_limit = {1'b0, fine_run} + {2'b00, fine_run[6:1]};
 
   always_comb begin
-    all_at_target = 1'b1;
+    all_arriving  = 1'b1;
     all_complete  = 1'b1;
     all_finished  = 1'b1;
     for (int p = 0; p < LANES; p++) begin
@@ -108,7 +108,7 @@ module rx_deskew_train #(
         next_point[p] = point[p] + 7'd1;
       else if (point[p] >= TOP_CODE - 7'd2)                 next_point[p] = TOP_CODE;
       else                                                  next_point[p] = point[p] + 7'd2;
-      if (now[p] != target[p]) all_at_target = 1'b0;
+      if (now[p] != target[p] && now[p] + 7'd1 != target[p] && now[p] != target[p] + 7'd1) all_arriving = 1'b0;
       if (!skip[p] && !have_complete[p]) all_complete = 1'b0;
       lower_first[p] = {1'b0, complete_first[p]} + {1'b0, bottom_last[p]} - {1'b0, complete_last[p]};
       // Compare the current run with the longest so far
@@ -124,8 +124,9 @@ module rx_deskew_train #(
   // Hold each lane's stop condition and next code, and the arrival at the targets
   // SWEEP_CHECK gives the stop conditions a cycle of their own, since the run lengths against
   // fine_run and the reduction over all lanes did not fit one local cycle with the state update
-  // at the slow corner. The held arrival is stale in the cycle after any target is written, which
-  // fresh marks, so settled waits one cycle more than the codes do.
+  // at the slow corner. Every code within one step of its target is held, since a code moves one
+  // step a cycle, so settled rises in the cycle the last code arrives. The held check is stale in
+  // the cycle after any target is written, which fresh marks.
   assign settled = at_target_held && !fresh;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -135,7 +136,7 @@ module rx_deskew_train #(
       for (int p = 0; p < LANES; p++) next_held[p] <= '0;
     end else begin
       stop_held      <= stop;
-      at_target_held <= all_at_target;
+      at_target_held <= all_arriving;
       for (int p = 0; p < LANES; p++) next_held[p] <= next_point[p];
     end
   end
@@ -277,14 +278,7 @@ module rx_deskew_train #(
               refining[p]     <= 1'b0;
               trying_lower[p] <= 1'b0;
               if (!skip[p]) begin
-                if (have_complete[p] && have_bottom[p] && lower_first[p] < 8'd3) begin
-                  // Take the run from code 0 when the eye it ends in starts at code 0 to 2
-                  // Whether code 0 passes then turns on noise, but the whole eye lies in range, so it
-                  // is the lowest complete eye.
-                  first[p]    <= 7'(lower_first[p]);
-                  last[p]     <= bottom_last[p];
-                  refining[p] <= 1'b1;
-                end else if (have_complete[p]) begin
+                if (have_complete[p]) begin
                   first[p]        <= complete_first[p];
                   last[p]         <= complete_last[p];
                   refining[p]     <= 1'b1;

@@ -152,9 +152,10 @@ module rx_lane (
         finishing <= 1'b1;
       end
     end else if (finishing) begin
-      // Wait two more cycles for the marker search's registered stages
+      // Wait two more cycles in SEARCH for the marker search's registered stages
       finishing <= 1'b0;
-      closing   <= 2'd2;
+      if (mode == SEARCH) closing   <= 2'd2;
+      else                meas_done <= 1'b1;
     end else if (closing != 2'd0) begin
       closing <= closing - 2'd1;
       if (closing == 2'd1) meas_done <= 1'b1;
@@ -199,7 +200,7 @@ module rx_lane (
       marker_phase <= '0;
       marker_found <= 1'b0;
       marker_slip  <= '0;
-    end else if (closing == 2'd1) begin
+    end else if ((finishing && mode != SEARCH) || closing == 2'd1) begin
       case (mode)
         CAL: begin
           even_major <= even_ones >= 4'd8;

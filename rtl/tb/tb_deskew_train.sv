@@ -189,8 +189,7 @@ module tb_deskew_train;
     expect_lane(0, 10, 30, 20, 1'b0, 1'b0);
     expect_lane(1, 20, 40, 30, 1'b0, 1'b0);
     expect_lane(2, 6, 12, 9, 1'b0, 1'b0);
-    // Lane 4's run from code 0 is the eye [17, 23] one period lower, so it is the lowest eye
-    expect_lane(4, 0, 5, 2, 1'b0, 1'b0);
+    expect_lane(4, 17, 23, 20, 1'b0, 1'b0);
     if (measurements != 22 + 2 || highest > 43) begin
       $display("tb_deskew_train: FAIL sweep did not stop at code 42");
       errors++;

@@ -142,13 +142,13 @@ The gearbox keeps the last four chunks as a 32-bit stream in time order, whose t
 
 ### Measurements
 
-`meas_start` is taken on an rclk edge. The lane then waits 8 cycles, so only bits sampled after the last control change count, and opens its window. The PRBS7 check predicts each bit from the seven before it and fills that history during the wait. A SEARCH window of 9 words tests every bit position once, and `marker_slip` is the slip that puts the marker's first bit at word bit 0, whatever the current slip. A FRAME window of 24 output words takes the first marker at word bit 0, then needs seven PRBS7 words from `{2'b01, lane}`, a second marker with the same lane 8 words after the first and seven more PRBS7 words. `marker_phase` is `frame_count` in the cycle the first marker is output. The lane takes its results three cycles after the window closes, because the marker search passes its hits through two registered stages before it keeps them.
+`meas_start` is taken on an rclk edge. The lane then waits 8 cycles, so only bits sampled after the last control change count, and opens its window. The PRBS7 check predicts each bit from the seven before it and fills that history during the wait. A SEARCH window of 9 words tests every bit position once, and `marker_slip` is the slip that puts the marker's first bit at word bit 0, whatever the current slip. A FRAME window of 24 output words takes the first marker at word bit 0, then needs seven PRBS7 words from `{2'b01, lane}`, a second marker with the same lane 8 words after the first and seven more PRBS7 words. `marker_phase` is `frame_count` in the cycle the first marker is output. A SEARCH takes its results two cycles later than the other modes, because the marker search passes its hits through two registered stages before it keeps them.
 
 | mode | window | `meas_done` rises at the rclk edge after the one that takes `meas_start` |
 |---|---|---|
-| CAL | 4 chunks | 15th |
-| PRBS | 8 chunks | 19th |
-| FRAME | 24 words | 59th or 60th |
+| CAL | 4 chunks | 13th |
+| PRBS | 8 chunks | 17th |
+| FRAME | 24 words | 57th or 58th |
 | SEARCH | 9 words | 29th or 30th |
 
 ## Receiver control
@@ -190,9 +190,9 @@ You set START in CTRL to train, and clear it and set it again to retrain as the 
 
 **Trim.** Every lane starts at code 64. The loop takes a CAL measurement with `swap` = 0 and one with `swap` = 1, then decides each lane. When both majorities of a slicer are 0 the offset is too positive and the code goes up, and when both are 1 it goes down. When both slicers read different majorities the lane is done. When one slicer wants up and the other down, the lane gets CAL_OPPOSITE at once. Otherwise the lane steps for the saturated slicer by 4 codes, and by 1 code after any reversal. Reaching code 0 or 127, or needing a 41st step, sets CAL_FAIL. Flagged lanes keep their code.
 
-**Deskew.** The deskew training runs with every trimmed lane's threshold moved by SWEEP trim codes, about 24 mV from reset, and the trimmed codes return when it ends. At the centre threshold the model's eye at ss is 0.98 UI wide, so the fail band between two eyes is about 11 ps, narrower than one 20 ps code, and half the lanes never see it. At the moved threshold the eye is narrower and the band spans several codes. Codes move one code a cycle toward their targets, and a measurement starts only when every lane has sat at its target for a cycle, because the arrival check over all lanes is registered. Each lane sweeps its own codes from 0, testing every second code, and every code while its current run is 0.75 to 1.1 UI long, so that a fail band between two eyes one code wide cannot hide between two tested codes. The control takes one UI as 2(R' - R) lane codes from the replica, or 40 codes when the replica is not locked. A lane stops once it has a complete run (it starts after a fail and ends at a fail, so it touches neither end), once it has tested code 126, or once its run is about 2.2 UI long, which no eye can be. The sweep ends when every lane has stopped.
+**Deskew.** The deskew training runs with every trimmed lane's threshold moved by SWEEP trim codes, about 24 mV from reset, and the trimmed codes return when it ends. At the centre threshold the model's eye at ss is 0.98 UI wide, so the fail band between two eyes is about 11 ps, narrower than one 20 ps code, and half the lanes never see it. At the moved threshold the eye is narrower and the band spans several codes. Codes move one code a cycle toward their targets, and a measurement starts only when every lane sits at its target. The arrival check over all lanes is registered a cycle ahead, from every code within one step of its target. Each lane sweeps its own codes from 0, testing every second code, and every code while its current run is 0.75 to 1.1 UI long, so that a fail band between two eyes one code wide cannot hide between two tested codes. The control takes one UI as 2(R' - R) lane codes from the replica, or 40 codes when the replica is not locked. A lane stops once it has a complete run (it starts after a fail and ends at a fail, so it touches neither end), once it has tested code 126, or once its run is about 2.2 UI long, which no eye can be. The sweep ends when every lane has stopped.
 
-A run from code 0 can hide a one-code band below the eye it ends in. When such a run ends at L below a complete run [a, b], the eye it ends in is the same eye one band period (b - L) earlier, so the control tests the codes from a - b + L + 1 down to a - b + L - 2, and the first that fails starts the lowest complete run. When none fails, [a, b] stays. When a - b + L is 0, 1 or 2, that earlier eye starts at the bottom of the range, where whether code 0 passes turns on noise, so the control takes the run from code 0 itself, from a - b + L up to L, as the lowest complete run.
+A run from code 0 can hide a one-code band below the eye it ends in. When such a run ends at L below a complete run [a, b], the eye it ends in is the same eye one band period (b - L) earlier, so the control tests the codes from a - b + L + 1 down to a - b + L - 2, and the first that fails starts the lowest complete run. When none fails, [a, b] stays.
 
 Each lane then takes its lowest complete run, or else its longest run with NO_COMPLETE_RUN, or NO_RUN and a flag when nothing passed. One measurement tests every lane's code below its first pass and one tests the code above its last pass. Each lane ramps to (first + last) / 2, its `lane_rst` is held for 4 cycles, and 8 cycles later every FIFO restarts.
 
@@ -233,7 +233,7 @@ The figures below are local cycles at 8 ns. A full run of `purlin_rx` with rando
 |---|---|---|
 | CLOCK | 45 | 45 |
 | TRIM, 2 measurements of 16 cycles and a decision a step | 20 steps, 750 | 40 steps, 1,520 |
-| DESKEW sweep, about 26 cycles a tested code | 40 codes, 960 | 64 even codes and three fine stretches, 2,100 |
+| DESKEW sweep, about 25 cycles a tested code | 40 codes, 960 | 64 even codes and three fine stretches, 2,100 |
 | search below a run from code 0, refinement, ramp to the centre, restart | 250 | 400 |
 | ALIGN and RECHECK, 3 measurements each | 200 | 220 |
 | total without the host's replies | 2,200 (18 us) | 4,300 (34 us) |
@@ -242,12 +242,12 @@ The worst case needs a lane that creeps through all 40 trim steps and a lane tha
 
 | scenario | training | TRAIN_CYCLES |
 |---|---|---|
-| `normal` | 10.9 us | 1,351 |
-| `repair` | 11.0 us | 1,356 |
-| `calfail` | 13.2 us | 1,636 |
-| `drift` | 13.3 us | 1,646 |
+| `normal` | 10.3 us | 1,263 |
+| `repair` | 10.5 us | 1,288 |
+| `calfail` | 12.8 us | 1,583 |
+| `drift` | 12.7 us | 1,568 |
 
-You get the `normal` row with `build/model/purlin_model --params tests/cases/tt_hand.txt --scenario normal` after `make -C model`, and the others by naming their scenario (`drift` also needs `--far-params tests/cases/tt_hand_far.txt`). The retrains of the `retrain` scenario take 10.8 to 14.2 us from START to LINK_UP.
+You get the `normal` row with `build/model/purlin_model --params tests/cases/tt_hand.txt --scenario normal` after `make -C model`, and the others by naming their scenario (`drift` also needs `--far-params tests/cases/tt_hand_far.txt`). The retrains of the `retrain` scenario take 10.0 to 13.5 us from START to LINK_UP.
 
 ## Tests
 
@@ -268,7 +268,7 @@ The round trip's serialiser and deserialiser models follow the circuits, not the
 | bench | what it checks | planted bug it catches |
 |---|---|---|
 | `tb_offset_loop` | behavioural slicers, decision = (input - offset(code)) > 0, residues 4 mV apart in both orders: every step's direction, strides of 4 then 1 after a reversal, both slicers end inside; opposite saturation flagged by the first decision; code 0 and 127 flagged | reversed step, late opposite flag |
-| `tb_deskew_train` | a run touching code 0 skipped, the lowest complete run taken, the longest run with NO_COMPLETE_RUN, NO_RUN, a one-code fail band, a band hidden under a run from code 0, a lane passing everywhere stopped at code 91, refined edges, one step a cycle, codes still during measurements, early stop at code 42 with a run from code 0 one period below a complete run taken as the lowest eye, a skipped lane, an abort in the middle of a sweep followed by a stray acknowledge | bottom run accepted, missing status bit, no single steps, no search below a run from code 0, abort ignored |
+| `tb_deskew_train` | a run touching code 0 skipped, the lowest complete run taken, the longest run with NO_COMPLETE_RUN, NO_RUN, a one-code fail band, a band hidden under a run from code 0, a lane passing everywhere stopped at code 91, refined edges, one step a cycle, codes still during measurements, early stop at code 42, a skipped lane, an abort in the middle of a sweep followed by a stray acknowledge | bottom run accepted, missing status bit, no single steps, no search below a run from code 0, abort ignored |
 | `tb_repair` | known maps by hand, then every pattern of up to four flagged lanes and 5,000 random patterns against a walk over the lanes in order | a count that takes 17 lanes, a count that includes the lane itself |
 | `tb_rescale` | the formula in both orders (span grown and shrunk, c0 above and below R0), halves, clamps, an unlocked replica, 200 random cases | the wrong span multiplied, no shift in the multiply, no rounding |
 | `tb_replica_track` | lock at the first transition from code 15, no movement under a flickering sample, R and R' and the lane targets following a 150 ps growth | lock from code 1, no vote |

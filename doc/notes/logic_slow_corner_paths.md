@@ -15,7 +15,7 @@ The flow's run on d78f43d, stopped before routing ended (`flow/README.md`), show
 
 ## Third round
 
-Commits de96f50, 04c304a and adf41e7 pipeline the paths that the run on d78f43d found, and the ones that a timing run of each placed netlist showed next (OpenROAD with the slow Liberty and placement parasitics, ideal clocks).
+Commits de96f50, 04c304a, adf41e7 and the one after 531f556 pipeline the paths that the run on d78f43d found, and the ones that a timing run of each placed netlist showed next (OpenROAD with the slow Liberty and placement parasitics, ideal clocks).
 
 | path | cause | fix |
 |---|---|---|
@@ -24,11 +24,11 @@ Commits de96f50, 04c304a and adf41e7 pipeline the paths that the run on d78f43d 
 | `rx_data` | an 18-to-1 select of lane words at `rclk250` | a 3-to-1 select from a shift registered on the local clock |
 | `prdata`, `pslverr` on both dies | the read select ran from the address ports to the data ports in one cycle | the read data and the address check are taken at the end of the setup phase |
 | rescale product and result | multiply, absolute value, rounding add and range checks in one cycle | a shift-and-add multiply over eight cycles, a sign cycle and a rounding cycle |
-| deskew sweep decisions | run lengths against `fine_run`, the stop over all lanes and the arrival check over all lanes fed the state in one cycle | stop conditions and next codes held in a SWEEP_CHECK cycle, the arrival check held a cycle, `fine_run` registered |
+| deskew sweep decisions | run lengths against `fine_run`, the stop over all lanes and the arrival check over all lanes fed the state in one cycle | stop conditions and next codes held in a SWEEP_CHECK cycle, the arrival check held from every code within one step of its target, `fine_run` registered |
 | offset loop decisions | lane results, step arithmetic and range checks in one cycle | decisions and next codes held in a PREPARE cycle |
 | alignment's common cycle | a search over eight cycles and 18 lanes before the word delays | held in a PICK cycle |
 | lane gearbox and marker search | slip select, word delay select and the frame check's compare in one `rclk250` cycle, and the marker search's reduction | the gearbox word is registered, and the marker hits pass two registered stages |
 
-Each fix keeps what the logic decides. Every model scenario on `tests/cases/tt_hand.txt` passes with 0 failed checks, `make train` gives 0 differences and `make test` passes 477 tests, and training takes 11.1 us in `normal` instead of 10.0 us. One scenario needed a change of rule, which `doc/notes/deskew_eye_at_code_zero.md` describes.
+Each fix keeps what the logic decides. Every model scenario on `tests/cases/tt_hand.txt` passes with 0 failed checks, `make train` gives 0 differences and `make test` passes 477 tests, and training takes 10.3 us in `normal` instead of 10.0 us. A first version spent two cycles more on each deskew step and measurement and pushed training at ff past 20 us, which `doc/notes/deskew_eye_at_code_zero.md` describes.
 
 The worst setup slack after the tree and its repair went from -17.5 ns at d78f43d to -4.0 ns at adf41e7, still over 7,156 endpoints. A timing run of the placed netlist of adf41e7 before the tree names what is left. The static slip setting of each lane crosses from the local clock through the 16-to-1 slip select within the 4 ns crossing bound and misses by 3.8 ns on its worst path. The register read select and the rescale's divide step miss by up to 6.5 ns, and the deskew sweep's next codes, the offset loop's next codes and the `trim` and `deskew_en` outputs to the front end by 4.6 to 5.7 ns. Most of these paths cross a sparse core placed without timing, so a retimed copy of each static setting beside its lane, registered front-end outputs and timing-driven placement are the next steps.
