@@ -59,7 +59,7 @@ The receiver's SDC bounds whole clock pairs, and `purlin_rx/crossings.tcl` lists
 
 | launch | capture | registers that may launch |
 |---|---|---|
-| `clk125` | `rclk250` | handshake request toggle and held command, data path reset, sequencer state (its LINK_UP decode feeds `u_link_sync`), slip, word delay, expected lane and map |
+| `clk125` | `rclk250` | handshake request toggle and held command, data path reset, sequencer state (its LINK_UP decode feeds `u_link_sync`), slip, word delay, expected lane and each logical lane's map shift |
 | `rclk250` | `clk125` | handshake acknowledge toggle, clock detector divider bit, lane results |
 | `lclkN` | `rclk250` | lane N's FIFO entries and write pointer |
 | `rclk250` | `lclkN` | lane N's FIFO write-side reset |
@@ -100,20 +100,38 @@ To run one design or one stage by hand, call the driver, for example `flow/run.s
 
 ## Results
 
-No run has yet reached the end of the flow, so the bench has printed no figures. Two runs were stopped part of the way. The first ran on commit e75896a from 12:31 to 13:10 on the shared 8-core machine, the receiver on 2 threads and the transmitter on 1, and was stopped in global routing. The second ran on commit d78f43d, whose RTL registers the transmitter's map search and picks the receiver's register fields and rescale code by index (`doc/notes/logic_slow_corner_paths.md`), with the repair after the tree bounded at 300 iterations and the repair after global routing skipped. It ran from 13:21 to 14:47 at nice 19 with the receiver on 4 threads and the transmitter on 2, mostly beside a CI run, so its times say little. It was stopped in the receiver's global routing and at 90% of the transmitter's detailed routing. Slack is the flow's own after the tree, with both corners loaded, and cells and area are the synthesised netlist's.
+No run has yet reached the end of the flow on both designs, so the bench has printed no figures. Three runs are recorded, each on RTL that the run before it led to change (`doc/notes/logic_slow_corner_paths.md`).
 
-| figure | `purlin_rx` at e75896a | `purlin_tx` at e75896a | `purlin_rx` at d78f43d | `purlin_tx` at d78f43d |
-|---|---|---|---|---|
-| synthesised cells | 51,754 | 10,693 | 48,194 | 6,999 |
-| synthesised area | 482,574 um^2 | 89,013 um^2 | 456,244 um^2 | 83,546 um^2 |
-| worst setup slack after the tree, before and after repair | -23.61 ns after | -0.32 ns after | -27.87 and -17.53 ns | -0.68 and -0.37 ns |
-| endpoints missing setup after the tree | | | 6,370 | 223 |
-| hold after the tree | 85 endpoints repaired with 18 buffers | no violation | 88 endpoints repaired | no violation |
-| route violations | not reached | not reached | not reached | 7,952 at 90% of detailed routing |
+| run | RTL | host | how far |
+|---|---|---|---|
+| first | e75896a | receiver on 2 threads, transmitter on 1, shared 8-core machine | stopped in global routing |
+| second | d78f43d | receiver on 4 threads, transmitter on 2, at nice 19 beside a CI run | stopped in the receiver's global routing and at 90% of the transmitter's detailed routing |
+| third | transmitter de96f50, receiver adf41e7 | transmitter on 2 threads, receiver on 6, the receiver's detailed routing at nice 19 beside two CI runs | transmitter finished, receiver in detailed routing (below) |
 
-The receiver still misses setup by far because of its RTL, not the flow. After the changes of d78f43d its worst paths end in the sequencer's repair map and failure flags and in the rescale's quotient, whose 8-bit product, absolute value and rounding add still share one `clk125` cycle. The transmitter misses by 0.37 ns on its lane word select. Each needs a pipeline stage or a multicycle path that the logic guarantees.
+Slack here is the flow's own after the tree and its repair, with both corners loaded, and cells and area are the synthesised netlist's. The transmitter of the third run is the same RTL as at adf41e7 and after, since later commits change only the receiver.
 
-The receiver's size sets the run time. Repair churned for 15 minutes on each design after the tree in the first run, pin access took 6 minutes on the transmitter's 11,000 cells and runs twice, and synthesis of the receiver took 8 minutes. From those, the receiver alone needs by estimate more than an hour to route, so the flow is a make target and not yet a bench of CI (`doc/notes/flow_run_time.md`).
+| figure | `purlin_rx` e75896a | `purlin_tx` e75896a | `purlin_rx` d78f43d | `purlin_tx` d78f43d | `purlin_rx` adf41e7 | `purlin_tx` de96f50 |
+|---|---|---|---|---|---|---|
+| synthesised cells | 51,754 | 10,693 | 48,194 | 6,999 | 48,431 | 4,993 |
+| synthesised area, um^2 | 482,574 | 89,013 | 456,244 | 83,546 | 471,676 | 52,883 |
+| worst setup slack after the tree, before and after repair | -23.61 after | -0.32 after | -27.87, -17.53 | -0.68, -0.37 | -6.87, -4.03 | -0.97, +0.001 |
+| endpoints missing setup after repair | | | 6,370 | 223 | 7,156 | 0 |
+| hold after the tree | 85 endpoints repaired | no violation | 88 endpoints repaired | no violation | no violation after repair | no violation |
+| detailed-routing violations | not reached | not reached | not reached | 7,952 at 90% | 44,560 after the first pass | 0 |
+
+The transmitter of de96f50 finished the flow in 26.5 minutes of wall time and 47.5 CPU minutes on 2 threads on an otherwise idle host. Its shift and spare selects removed the crossbar that had crowded its routing, so it now has 4,993 cells instead of 6,999 and routes clean. Detailed routing took 21 of those minutes, 12 in the router's own passes and the rest in three rounds of antenna repair, each of which runs pin access and routing again.
+
+| stage | `purlin_tx` de96f50, 2 threads | `purlin_rx` adf41e7, 6 threads |
+|---|---|---|
+| synthesis | 19 s | 4 min 38 s |
+| floorplan | 14 s | 48 s |
+| placement | 38 s | 3 min 46 s |
+| clock tree and repair | 20 s | 7 min 16 s |
+| global routing | 2 min 9 s | 5 min 30 s |
+| detailed routing | 21 min 27 s | first pass 15 min, not finished |
+| finishing | 45 s | not reached |
+
+The receiver still misses setup at the slow corner after the tree, by 4.0 ns over 7,156 endpoints, down from 17.5 ns at d78f43d. Its detailed routing started with 44,560 violations, far more than the transmitter's 4,161, so it needs many more passes. The receiver's size sets its run time, and at 48,431 cells the flow of both dies costs several times the 15 to 20 CPU minutes that the plan gives it in CI (`doc/notes/flow_run_time.md`).
 
 ## Tests
 
