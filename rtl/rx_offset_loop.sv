@@ -22,7 +22,9 @@ module rx_offset_loop #(
   output logic               done
 );
 
-  typedef enum logic [2:0] {IDLE, MEASURE_STRAIGHT, WAIT_STRAIGHT, MEASURE_SWAPPED, WAIT_SWAPPED, PREPARE, DECIDE, FINISHED} state_t;
+  typedef enum logic [2:0] {
+    IDLE, MEASURE_STRAIGHT, WAIT_STRAIGHT, MEASURE_SWAPPED, WAIT_SWAPPED, PREPARE, DECIDE, FINISHED
+  } state_t;
 
   state_t             state;
   logic [LANES-1:0]   even_straight, odd_straight;

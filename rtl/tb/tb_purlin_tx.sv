@@ -105,6 +105,23 @@ module tb_purlin_tx;
     repeat (WORDS) @(posedge clk125);
   endtask
 
+  // Check one lane's mission words, or PRBS7 where no logical lane is named
+  task automatic check_mission(input int p, input int named);
+    if (named >= 0) begin
+      for (int n = 2; n < word_count; n++) begin
+        if (words[p][n] != tx_data[16 * named +: 16]) begin
+          $display("FAIL: lane %0d word %0d is %h, expected logical lane %0d data %h", p, n,
+                   words[p][n], named, tx_data[16 * named +: 16]);
+          errors++;
+          break;
+        end
+      end
+    end else if (prbs_errors(p) != 0) begin
+      $display("FAIL: lane %0d, which no map entry names within its reach, does not carry PRBS7", p);
+      errors++;
+    end
+  endtask
+
   // Step PRBS7 as the plan gives it
   task automatic prbs_bits(inout logic [6:0] state, output logic [15:0] bits);
     logic bit_out;
@@ -231,19 +248,7 @@ module tb_purlin_tx;
       for (int k = 0; k < 16; k++) begin
         if ((k == 3 && p == 17) || (k == 9 && p == 16) || (k != 3 && k != 9 && k == p)) named = k;
       end
-      if (named >= 0) begin
-        for (int n = 2; n < word_count; n++) begin
-          if (words[p][n] != tx_data[16 * named +: 16]) begin
-            $display("FAIL: lane %0d word %0d is %h, expected logical lane %0d data %h", p, n,
-                     words[p][n], named, tx_data[16 * named +: 16]);
-            errors++;
-            break;
-          end
-        end
-      end else if (prbs_errors(p) != 0) begin
-        $display("FAIL: unnamed lane %0d does not carry PRBS7 in mission mode", p);
-        errors++;
-      end
+      check_mission(p, named);
     end
     $display("tb_purlin_tx: mission data follows the map, unnamed lanes 3 and 9 carry PRBS7");
 
@@ -253,22 +258,7 @@ module tb_purlin_tx;
     expect_read(12'h100, 32'd9);
     repeat (4) @(posedge clk125);
     collect();
-    for (int p = 0; p < LANES; p++) begin
-      named = p == 0 || p == 5 || p == 17 ? -1 : p < 5 ? p : p - 1;
-      if (named >= 0) begin
-        for (int n = 2; n < word_count; n++) begin
-          if (words[p][n] != tx_data[16 * named +: 16]) begin
-            $display("FAIL: lane %0d word %0d is %h, expected logical lane %0d data %h", p, n,
-                     words[p][n], named, tx_data[16 * named +: 16]);
-            errors++;
-            break;
-          end
-        end
-      end else if (prbs_errors(p) != 0) begin
-        $display("FAIL: lane %0d, which no entry names within its reach, does not carry PRBS7", p);
-        errors++;
-      end
-    end
+    for (int p = 0; p < LANES; p++) check_mission(p, p == 0 || p == 5 || p == 17 ? -1 : p < 5 ? p : p - 1);
     $display("tb_purlin_tx: a shift map carries logical lanes 5 to 15 on lanes 6 to 16, lanes 0, 5 and 17 carry PRBS7");
 
     if (errors != 0) $fatal(1, "tb_purlin_tx: %0d errors", errors);
