@@ -31,7 +31,7 @@ The leaf blocks and their ports are listed in `spice/README.md`. The levels abov
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 1a375f2 with 8 cores, which ended SIGNOFF OPEN for `signoff/purlin.toml` and `signoff/frontend.toml` and SIGNOFF PASS for `signoff/review.toml`. Its transistor figures simulate the extracted preamp and slicers (capacitance only, identical parallel fingers merged) with every other block on its schematic, in `signoff/purlin.toml` and in the `ss_cold` lane of `signoff/review.toml`. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters that bench characterised itself at that corner with the extracted front end. The `ss_cold` lane ran in the same CI at trim code 64 and deskew code 14. The rows marked not run by CI stand in `signoff/pending`. Every figure is the same as in the CI run of 0bba004 but the ss lane's deskew code (30 there), the training times (10.4, 9.1 and 17.3 us there) and the error-rate estimate at ff (1e-6124 there), which moved with the pipelined logic of this run. The 0bba004 figures were in turn those of a81469c and eefe7a5. `doc/notes/lane_cost_before_after.md` sets every figure beside the one before the package, solver and netlist changes of the release before. `doc/datasheet/datasheet.md` is built from this run's reports.
+The figures below come from one `.ci/run` on a clean clone of commit 6d71712 with 8 cores, and the run of 1a375f2 gave the same, which ended SIGNOFF OPEN for `signoff/purlin.toml` and `signoff/frontend.toml` and SIGNOFF PASS for `signoff/review.toml`. Its transistor figures simulate the extracted preamp and slicers (capacitance only, identical parallel fingers merged) with every other block on its schematic, in `signoff/purlin.toml` and in the `ss_cold` lane of `signoff/review.toml`. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters that bench characterised itself at that corner with the extracted front end. The `ss_cold` lane ran in the same CI at trim code 64 and deskew code 14. The rows marked not run by CI stand in `signoff/pending`. Every figure is the same as in the CI run of 0bba004 but the ss lane's deskew code (30 there), the training times (10.4, 9.1 and 17.3 us there) and the error-rate estimate at ff (1e-6124 there), which moved with the pipelined logic of this run. The 0bba004 figures were in turn those of a81469c and eefe7a5. `doc/notes/lane_cost_before_after.md` sets every figure beside the one before the package, solver and netlist changes of the release before. `doc/datasheet/datasheet.md` is built from this run's reports.
 
 | row of the specification | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
@@ -251,7 +251,7 @@ These come from `make train FW=fw/train.c` on the hand-made link `benches/offset
 
 `flow/run.sh` runs the stock OpenROAD flow on `purlin_rx` and `purlin_tx` for sky130hd with the settings of `signoff help closing`, the kit's `ss_100C_1v60` and `ff_n40C_1v95` Liberty as its slow and fast corners, a hold margin and a 5% derate in the SDC. The clock crossings of the lane FIFOs and the handshakes are its only asynchronous paths. `flow/flow_bench.py` runs both designs and then times each routed layout with one corner's Liberty loaded at a time, and prints `route_violations`, `setup_slack_ns`, `hold_slack_ns` and `derate_pct` as it reads them from the reports. `make flow` runs it. `flow/README.md` gives the settings, the crossings and the results.
 
-The flow is not yet a bench of `signoff/purlin.toml`, so its four locked rows stand in `signoff/pending`. Three runs are recorded in `flow/README.md`, each on RTL that the run before it led to change (`doc/notes/logic_slow_corner_paths.md`). In the third, the transmitter of commit de96f50, whose lane map now reaches only the lanes where a shift repair or a spare puts a logical lane, routed with no violation and met setup after the tree, in 26.5 minutes and 47.5 CPU minutes on 2 threads. The receiver of commit adf41e7, with its repair map, rescale, sweep, offset and alignment decisions, register reads and lane gearbox pipelined, missed setup at the slow corner by 4.0 ns after the tree instead of 17.5 ns at d78f43d, and held 44,560 violations after its first pass of detailed routing. Setup is thus missed after three recorded attempts and stays open until the rest of the specification is built. The receiver's 48,431 cells make the flow cost several times the 15 to 20 CPU minutes that the plan gives it in CI (`doc/notes/flow_run_time.md`).
+The flow is not yet a bench of `signoff/purlin.toml`, so its four locked rows stand in `signoff/pending`. Three runs are recorded in `flow/README.md`, each on RTL that the run before it led to change (`doc/notes/logic_slow_corner_paths.md`). In the third, the transmitter of commit de96f50, whose lane map now reaches only the lanes where a shift repair or a spare puts a logical lane, routed with no violation and met setup after the tree, in 26.5 minutes and 47.5 CPU minutes on 2 threads. The receiver of commit adf41e7, with its repair map, rescale, sweep, offset and alignment decisions, register reads and lane gearbox pipelined, missed setup at the slow corner by 4.0 ns after the tree instead of 17.5 ns at d78f43d, and still held 26,261 violations after three passes of detailed routing, 5.6 CPU hours, when the run was stopped. Setup is thus missed after three recorded attempts and stays open until the rest of the specification is built. The receiver's 48,431 cells make the flow cost several times the 15 to 20 CPU minutes that the plan gives it in CI (`doc/notes/flow_run_time.md`).
 
 ## Planted faults
 
@@ -266,7 +266,7 @@ The flow is not yet a bench of `signoff/purlin.toml`, so its four locked rows st
 
 A fault reruns its row at every corner, so the circuit and logic faults aim at short benches. Bench `deskew_model` (`benches/deskew_model.py`) simulates only the part of the characterisation that the deskew training needs, the lane-loaded deskew line at the table's five codes, and runs the model's `skew` scenario on the hand-made link `benches/offset_link.txt` with that table in place of its own. The line's simulation is the only block simulation the bench makes, so the model's other parameters there are the hand-made link's, and the table is not moved by the clock path's offset, which the bench does not measure. Without a fault it passes at tt, ss and ff for about 170 CPU seconds a corner.
 
-In the CI run of 1a375f2 every fault was caught, and the faults took 192 s of the run in `signoff/purlin.toml` and 7 s in `signoff/frontend.toml`. The runs of 0bba004 and a81469c caught them with the same figures in 167 s.
+In the CI runs of 6d71712 and 1a375f2 every fault was caught, and the faults took 239 and 192 s of the run in `signoff/purlin.toml` and 7 s in `signoff/frontend.toml`. The runs of 0bba004 and a81469c caught them with the same figures in 167 s.
 
 | fault | row and corners that failed | worst figure |
 |---|---|---|
@@ -306,7 +306,7 @@ The layout forced small changes in the schematics (`doc/notes/frontend_layout_sc
 
 `.ci/run` installs the packages it uses, checks that Verilator, Icarus, ngspice, Yosys, OpenROAD, Magic, netgen and `signoff` are there and that `$PDK_ROOT` and `$FLOW_HOME` name folders, confirms that the generated tables, netlist and bit-order headers are their generators' output, builds the Verilated logic into the link model, and draws the front end and merges its extracted fingers with `make frontend`. It then runs `make test` and `signoff run` on each configuration in `signoff/` side by side. These are `purlin.toml`, which includes the locked limits, `frontend.toml`, which checks and extracts the drawn front end, and `review.toml`, which holds the cases of the design reviews at their own corner. When every one has passed it builds the datasheet from the run's reports into `build/datasheet/`, and it prints `signoff/pending` at the end.
 
-The whole of `.ci/run` took 2354 s on 8 cores for commit 1a375f2, with the receiver's flow routing at nice 19 beside it, and exited 0. It took 2157 s for commit 0bba004, with nothing else running, and exited 0, inside the 45 minutes that CI may take but past the 30 aimed at. The run of a81469c took 2816 s with a run of `make flow` at nice 19 beside it, and the runs before this release's changes took 2716 s for eefe7a5, 2808 s for 7bc9236 and 2932 s for 16127c7. Against the run of 16127c7, whose logs give the times of each step, the set-up before the sign-off runs took 2 minutes instead of about 5, because the logic builds on 8 jobs and the tests run beside the sign-off runs. The four planted faults ran side by side in 167 s instead of 479 s for the one logic fault, because that fault now reruns the short `deskew_model` bench instead of the logic bench's three characterisations, and the spec checks of `purlin.toml` took 1886 s instead of 2123 s. No bench takes another's results. Each lane, model and logic bench characterises the blocks for itself, ten whole characterisations in all, and bench `deskew_model` measures the deskew line alone. `doc/notes/ci_time_lane_bound.md` says where the time went.
+The whole of `.ci/run` took 2740 s on 8 cores for commit 6d71712 and 2354 s for commit 1a375f2, each with the receiver's flow routing on 6 threads at nice 19 beside it, and both exited 0. The run of 6d71712 is 40 s past the 45 minutes that CI may take, with that load beside it. It took 2157 s for commit 0bba004, with nothing else running, and exited 0, inside the 45 minutes that CI may take but past the 30 aimed at. The run of a81469c took 2816 s with a run of `make flow` at nice 19 beside it, and the runs before this release's changes took 2716 s for eefe7a5, 2808 s for 7bc9236 and 2932 s for 16127c7. Against the run of 16127c7, whose logs give the times of each step, the set-up before the sign-off runs took 2 minutes instead of about 5, because the logic builds on 8 jobs and the tests run beside the sign-off runs. The four planted faults ran side by side in 167 s instead of 479 s for the one logic fault, because that fault now reruns the short `deskew_model` bench instead of the logic bench's three characterisations, and the spec checks of `purlin.toml` took 1886 s instead of 2123 s. No bench takes another's results. Each lane, model and logic bench characterises the blocks for itself, ten whole characterisations in all, and bench `deskew_model` measures the deskew line alone. `doc/notes/ci_time_lane_bound.md` says where the time went.
 
 The table gives the CPU seconds of each bench in the run of 0bba004, as each bench printed them (`cpu_s`, with the ngspice runs it waited for), and the lane run's CPU seconds a bit. Many runs shared the 8 cores, so every figure is higher than on an idle host.
 

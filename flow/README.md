@@ -106,7 +106,7 @@ No run has yet reached the end of the flow on both designs, so the bench has pri
 |---|---|---|---|
 | first | e75896a | receiver on 2 threads, transmitter on 1, shared 8-core machine | stopped in global routing |
 | second | d78f43d | receiver on 4 threads, transmitter on 2, at nice 19 beside a CI run | stopped in the receiver's global routing and at 90% of the transmitter's detailed routing |
-| third | transmitter de96f50, receiver adf41e7 | transmitter on 2 threads, receiver on 6, the receiver's detailed routing at nice 19 beside two CI runs | transmitter finished, receiver in detailed routing (below) |
+| third | transmitter de96f50, receiver adf41e7 | transmitter on 2 threads, receiver on 6, the receiver's detailed routing mostly at nice 19 beside three CI runs | transmitter finished, receiver stopped in its fourth pass of detailed routing |
 
 Slack here is the flow's own after the tree and its repair, with both corners loaded, and cells and area are the synthesised netlist's. The transmitter of the third run is the same RTL as at adf41e7 and after, since later commits change only the receiver.
 
@@ -117,7 +117,7 @@ Slack here is the flow's own after the tree and its repair, with both corners lo
 | worst setup slack after the tree, before and after repair | -23.61 after | -0.32 after | -27.87, -17.53 | -0.68, -0.37 | -6.87, -4.03 | -0.97, +0.001 |
 | endpoints missing setup after repair | | | 6,370 | 223 | 7,156 | 0 |
 | hold after the tree | 85 endpoints repaired | no violation | 88 endpoints repaired | no violation | no violation after repair | no violation |
-| detailed-routing violations | not reached | not reached | not reached | 7,952 at 90% | 44,560 after the first pass | 0 |
+| detailed-routing violations | not reached | not reached | not reached | 7,952 at 90% | 44,560, 27,865 and 26,261 after the first three passes | 0 |
 
 The transmitter of de96f50 finished the flow in 26.5 minutes of wall time and 47.5 CPU minutes on 2 threads on an otherwise idle host. Its shift and spare selects removed the crossbar that had crowded its routing, so it now has 4,993 cells instead of 6,999 and routes clean. Detailed routing took 21 of those minutes, 12 in the router's own passes and the rest in three rounds of antenna repair, each of which runs pin access and routing again.
 
@@ -128,10 +128,10 @@ The transmitter of de96f50 finished the flow in 26.5 minutes of wall time and 47
 | placement | 38 s | 3 min 46 s |
 | clock tree and repair | 20 s | 7 min 16 s |
 | global routing | 2 min 9 s | 5 min 30 s |
-| detailed routing | 21 min 27 s | first pass 15 min, not finished |
+| detailed routing | 21 min 27 s | three passes in 2 h 27 min and 4.7 CPU hours, stopped in the fourth after 2 h 42 min and 5.6 CPU hours in all |
 | finishing | 45 s | not reached |
 
-The receiver still misses setup at the slow corner after the tree, by 4.0 ns over 7,156 endpoints, down from 17.5 ns at d78f43d. Its detailed routing started with 44,560 violations, far more than the transmitter's 4,161, so it needs many more passes. The receiver's size sets its run time, and at 48,431 cells the flow of both dies costs several times the 15 to 20 CPU minutes that the plan gives it in CI (`doc/notes/flow_run_time.md`).
+The receiver still misses setup at the slow corner after the tree, by 4.0 ns over 7,156 endpoints, down from 17.5 ns at d78f43d. Its detailed routing started with 44,560 violations, ten times the transmitter's 4,161, and each pass cost about 1.5 CPU hours but removed fewer, so the run was stopped after 2 h 42 min and 5.6 CPU hours of detailed routing with 26,261 left. The receiver's size sets its run time, and at 48,431 cells the flow of both dies costs several times the 15 to 20 CPU minutes that the plan gives it in CI (`doc/notes/flow_run_time.md`).
 
 ## Tests
 
