@@ -15,7 +15,7 @@ The flow's run on d78f43d, stopped before routing ended (`flow/README.md`), show
 
 ## Third round
 
-Commits de96f50, 04c304a, adf41e7 and the one after 531f556 pipeline the paths that the run on d78f43d found, and the ones that a timing run of each placed netlist showed next (OpenROAD with the slow Liberty and placement parasitics, ideal clocks).
+Commits de96f50, 04c304a, adf41e7 and 0a3edd2 pipeline the paths that the run on d78f43d found, and the ones that a timing run of each placed netlist showed next (OpenROAD with the slow Liberty and placement parasitics, ideal clocks).
 
 | path | cause | fix |
 |---|---|---|
