@@ -238,7 +238,7 @@ The figures below are local cycles at 8 ns. A full run of `purlin_rx` with rando
 | ALIGN and RECHECK, 3 measurements each | 200 | 220 |
 | total without the host's replies | 2,200 (18 us) | 4,300 (34 us) |
 
-The worst case needs a lane that creeps through all 40 trim steps and a lane that finds no complete run until code 126, and both end with a flag. The link model runs the logic Verilated with a host that answers at once. On the hand-made tt parameters of `tests/cases/` it gives the times below from reset release to the host's read of LINK_UP, with seed 1.
+The worst case needs a lane that creeps through all 40 trim steps and a lane that finds no complete run until code 126, and both end with a flag. The link model runs the logic Verilated with a host that answers at once. On the hand-made tt parameters of `tests/cases/`, at commit 0a3edd2, it gives the times below from reset release to the host's read of LINK_UP, with seed 1.
 
 | scenario | training | TRAIN_CYCLES |
 |---|---|---|
