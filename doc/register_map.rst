@@ -380,14 +380,14 @@ You start and steer training in CTRL and SWEEP, and you read its progress and re
      - LANE
      - RO
      - k
-     - physical lane that carries logical lane k on ``rx_data``
+     - physical lane that carries logical lane k on ``rx_data``, or 31 when no good lane is left for it
 
 Training and the registers
 --------------------------
 
 You train the link with the same few writes each time. Set START, answer WANT_FRAMED by setting the transmitter to MODE 2 and then FRAMED_READY, and answer WANT_MAP by copying the receiver's MAP into the transmitter's and then setting MAP_WRITTEN. STATUS then shows LINK_UP or FAILED. The sequencer clears FRAMED_READY and MAP_WRITTEN when it leaves IDLE, and that clear wins over a write in the same cycle, so you may write CTRL read-modify-write without an old reply passing a new training early.
 
-STATUS, TRAIN_CYCLES, FLAGGED, REPLICA, LANE p, LANE_CODES p and MAP k hold what the last training found and keep it in FAILED. Their reset values stand only until training starts, so the register map test reads them at reset only. When the sequencer leaves IDLE it clears TRAIN_CYCLES, MAP and the flags in STATUS, and each training step clears the lane flags it sets when it starts.
+STATUS, TRAIN_CYCLES, FLAGGED, REPLICA, LANE p, LANE_CODES p and MAP k hold what the last training found and keep it in FAILED. After TOO_MANY_BAD the logical lanes that no good lane is left for read 31 in MAP k, a lane number that does not exist, so no physical lane appears twice in the map. Their reset values stand only until training starts, so the register map test reads them at reset only. When the sequencer leaves IDLE it clears TRAIN_CYCLES, MAP and the flags in STATUS, and each training step clears the lane flags it sets when it starts.
 
 The plan put LANE_CODES p at 0x0C0 + 4p for all 18 lanes, but for the spare lanes 16 and 17 those are the addresses of MAP 0 and MAP 1. MAP keeps the addresses that match the transmitter's, and you read the spares' LANE_CODES at 0x140 and 0x144.
 

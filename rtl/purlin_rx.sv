@@ -4,8 +4,10 @@
 // sides, gearboxes, checkers, word delays and rx_data run on rclk250. The two
 // meet only through the handshake and the synchronisers below. Lane settings
 // (slip, word delay, expected lane number, the map) are static while they are
-// used: the control changes them only between measurements, and every
-// measurement waits out its settle time first.
+// used: the control changes them only between measurements, and each lane and
+// each rx_data word loads an rclk250 copy of them at every meas_start, so that
+// they cross register to register. Every control of the front end leaves the
+// logic straight from a flip-flop.
 module purlin_rx (
   input  logic          clk125,
   input  logic          rst_n,
@@ -21,6 +23,7 @@ module purlin_rx (
   output logic          swap,
   output logic          refsel,
   output logic [6:0]    replica_code,
+  output logic [126:0]  replica_en,
   input  logic          replica_rise,
   input  logic          replica_fall,
   output logic [255:0]  rx_data,
@@ -69,6 +72,7 @@ module purlin_rx (
   logic [7:0]           replica_span;
   logic [3:0]           state, timeout_state;
   logic                 busy, link_up, failed, clock_dead_flag, want_framed, want_map;
+  logic                 calibrating;
   logic                 too_many_bad, timeout;
   logic [31:0]          train_cycles;
   logic [7*LANES-1:0]   trim_code;
@@ -195,21 +199,38 @@ module purlin_rx (
     end
   end
 
+  // Copy the shifts into rclk250 at each measurement start, as each lane copies its settings
+  // The map is last written in REPAIR, before the measurements of RECHECK.
+  logic [2*LOGICAL-1:0] lane_shift_held;
+  always_ff @(posedge rclk250 or negedge rclk_rst_n) begin
+    if (!rclk_rst_n)     lane_shift_held <= '0;
+    else if (meas_start) lane_shift_held <= lane_shift;
+  end
+
   always_ff @(posedge rclk250 or negedge rclk_rst_n) begin
     if (!rclk_rst_n) begin
-      rx_data  <= '0;
-      rx_valid <= 1'b0;
-    end else begin
-      rx_valid <= word_phase && link_up_rclk;
-      if (word_phase)
-        for (int k = 0; k < LOGICAL; k++)
-          case (lane_shift[2*k +: 2])
-            2'd0:    rx_data[16*k +: 16] <= lane_word[16*k +: 16];
-            2'd1:    rx_data[16*k +: 16] <= lane_word[16*(k + 1) +: 16];
-            2'd2:    rx_data[16*k +: 16] <= lane_word[16*(k + 2) +: 16];
-            default: rx_data[16*k +: 16] <= '0;
-          endcase
+      rx_data <= '0;
+    end else if (word_phase) begin
+      for (int k = 0; k < LOGICAL; k++)
+        case (lane_shift_held[2*k +: 2])
+          2'd0:    rx_data[16*k +: 16] <= lane_word[16*k +: 16];
+          2'd1:    rx_data[16*k +: 16] <= lane_word[16*(k + 1) +: 16];
+          2'd2:    rx_data[16*k +: 16] <= lane_word[16*(k + 2) +: 16];
+          default: rx_data[16*k +: 16] <= '0;
+        endcase
     end
+  end
+
+  // Clear rx_valid as soon as the link leaves LINK_UP
+  // The clear comes from link_up_local on the local clock, so rx_valid falls even after rclk250
+  // has stopped. Its release is asynchronous to rclk250, but link_up_rclk still holds the flop's
+  // input at 0 for two more rclk250 cycles, so the output stays 0 whichever edge comes first.
+  logic valid_rst_n;
+  assign valid_rst_n = rclk_rst_n && link_up_local;
+
+  always_ff @(posedge rclk250 or negedge valid_rst_n) begin
+    if (!valid_rst_n) rx_valid <= 1'b0;
+    else              rx_valid <= word_phase && link_up_rclk;
   end
 
   // Measurement handshake
@@ -257,13 +278,18 @@ module purlin_rx (
     else if (deskew_done)    sweep_biased <= 1'b0;
   end
 
-  always_comb begin
-    for (int p = 0; p < LANES; p++) begin
-      if (sweep_biased && !cal_fail[p] && !cal_opposite[p])
-        trim[7*p +: 7] = 7'(({1'b0, trim_code[7*p +: 7]} + {1'b0, sweep_bias} > 8'd127)
-                            ? 8'd127 : {1'b0, trim_code[7*p +: 7]} + {1'b0, sweep_bias});
-      else
-        trim[7*p +: 7] = trim_code[7*p +: 7];
+  // Register the biased codes, one cycle behind the loop's, so that each trim pin leaves a flop
+  always_ff @(posedge clk125 or negedge local_rst_n) begin
+    if (!local_rst_n) begin
+      trim <= '0;
+    end else begin
+      for (int p = 0; p < LANES; p++) begin
+        if (sweep_biased && !cal_fail[p] && !cal_opposite[p])
+          trim[7*p +: 7] <= 7'(({1'b0, trim_code[7*p +: 7]} + {1'b0, sweep_bias} > 8'd127)
+                               ? 8'd127 : {1'b0, trim_code[7*p +: 7]} + {1'b0, sweep_bias});
+        else
+          trim[7*p +: 7] <= trim_code[7*p +: 7];
+      end
     end
   end
 
@@ -281,6 +307,7 @@ module purlin_rx (
     .meas_request    (deskew_request),
     .meas_command    (deskew_command),
     .code            (deskew_code),
+    .enable          (deskew_en),
     .lane_rst        (deskew_lane_rst),
     .no_run          (no_run),
     .no_complete_run (no_complete_run),
@@ -354,6 +381,7 @@ module purlin_rx (
     .fall_sync       (replica_sync[1]),
     .trained_code    (trained_code),
     .replica_code    (replica_code),
+    .line_enable     (replica_en),
     .r               (r),
     .r_prime         (r_prime),
     .r_trained       (r_trained),
@@ -393,7 +421,7 @@ module purlin_rx (
     .repair_too_many  (repair_too_many),
     .datapath_reset   (datapath_reset),
     .lane_hold        (lane_hold),
-    .cal              (cal),
+    .cal              (calibrating),
     .replica_enable   (replica_enable),
     .replica_capture  (replica_capture),
     .tracking         (tracking),
@@ -416,13 +444,17 @@ module purlin_rx (
     .train_cycles     (train_cycles)
   );
 
-  assign lane_rst = lane_hold | deskew_lane_rst;
-  assign trained  = link_up ? in_use : '0;
+  assign trained = link_up ? in_use : '0;
 
-  // Thermometer deskew enables
-  always_comb begin
-    for (int p = 0; p < LANES; p++)
-      for (int i = 0; i < 127; i++) deskew_en[127*p + i] = i < int'(deskew_code[7*p +: 7]);
+  // Register the divider resets and the calibration mode for the front end
+  always_ff @(posedge clk125 or negedge local_rst_n) begin
+    if (!local_rst_n) begin
+      lane_rst <= '1;
+      cal      <= 1'b0;
+    end else begin
+      lane_rst <= lane_hold | deskew_lane_rst;
+      cal      <= calibrating;
+    end
   end
 
   // Registers

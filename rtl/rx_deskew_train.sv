@@ -36,6 +36,7 @@ module rx_deskew_train #(
   output logic               meas_request,
   output logic [2:0]         meas_command,      // 1 PRBS, 4 FIFO restart
   output logic [7*LANES-1:0] code,
+  output logic [127*LANES-1:0] enable,          // thermometer of code, lane p at [127p +: 127]
   output logic [LANES-1:0]   lane_rst,
   output logic [LANES-1:0]   no_run,
   output logic [LANES-1:0]   no_complete_run,
@@ -59,6 +60,7 @@ module rx_deskew_train #(
   logic [LANES-1:0] finished;
   logic [3:0]       timer;
   logic [6:0]       now    [LANES];
+  logic [126:0]     thermometer [LANES];
   logic [6:0]       target [LANES];
   logic [6:0]       first  [LANES];
   logic [6:0]       last   [LANES];
@@ -115,6 +117,7 @@ module rx_deskew_train #(
       longer[p]      = !have_longest[p] || run_last[p] - run_first[p] > longest_last[p] - longest_first[p];
       open_longer[p] = in_run[p] && longer[p];
       code[7*p +: 7]         = now[p];
+      enable[127*p +: 127]   = thermometer[p];
       first_pass[7*p +: 7]   = first[p];
       last_pass[7*p +: 7]    = last[p];
       trained_code[7*p +: 7] = c0[p];
@@ -138,6 +141,21 @@ module rx_deskew_train #(
       stop_held      <= stop;
       at_target_held <= all_arriving;
       for (int p = 0; p < LANES; p++) next_held[p] <= next_point[p];
+    end
+  end
+
+  // Shift each lane's thermometer with its code
+  // The enables leave the logic straight from these flops, so a step of one code switches exactly
+  // one load. A decode of the binary code could pass through other codes across a carry while a
+  // clock edge is in the line.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int p = 0; p < LANES; p++) thermometer[p] <= '0;
+    end else begin
+      for (int p = 0; p < LANES; p++) begin
+        if (now[p] < target[p])      thermometer[p] <= {thermometer[p][125:0], 1'b1};
+        else if (now[p] > target[p]) thermometer[p] <= {1'b0, thermometer[p][126:1]};
+      end
     end
   end
 

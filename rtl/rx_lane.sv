@@ -61,6 +61,24 @@ module rx_lane (
   logic [2:0]  checked_phase;
   logic        search_found;
   logic [3:0]  search_slip;
+  logic [3:0]  slip_held;
+  logic [1:0]  word_delay_held;
+  logic [4:0]  expect_held;
+
+  // Copy the static settings into this clock at each measurement start
+  // The control changes them only between measurements and holds them from before its request
+  // crosses, so each is stable at meas_start and crosses register to register.
+  always_ff @(posedge rclk) begin
+    if (rst) begin
+      slip_held       <= '0;
+      word_delay_held <= '0;
+      expect_held     <= '0;
+    end else if (meas_start) begin
+      slip_held       <= slip;
+      word_delay_held <= word_delay;
+      expect_held     <= expect_lane;
+    end
+  end
 
   lane_fifo fifo (
     .wclk(lclk), .wdata({deser_odd, deser_even}), .rclk(rclk), .rst(rst), .restart(fifo_restart),
@@ -73,7 +91,7 @@ module rx_lane (
   end
 
   rx_gearbox gearbox (
-    .clk(rclk), .chunk(chunk), .word_phase(word_phase), .slip(slip), .word_delay(word_delay),
+    .clk(rclk), .chunk(chunk), .word_phase(word_phase), .slip(slip_held), .word_delay(word_delay_held),
     .stream(stream), .word(word)
   );
 
@@ -210,7 +228,7 @@ module rx_lane (
         PRBS: prbs_pass <= !prbs_error && prbs_ones && fifo_valid;
         FRAME: begin
           frame_pass   <= frame_complete && frame_ok;
-          lane_match   <= frame_complete && frame_ok && checked_lane == expect_lane;
+          lane_match   <= frame_complete && frame_ok && checked_lane == expect_held;
           frame_lane   <= checked_lane;
           marker_phase <= checked_phase;
         end

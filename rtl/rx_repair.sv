@@ -13,7 +13,7 @@ module rx_repair #(
   input  logic                 clk,
   input  logic                 rst_n,
   input  logic [LANES-1:0]     flagged,
-  output logic [5*LOGICAL-1:0] map,              // logical k at [5k +: 5]: physical lane
+  output logic [5*LOGICAL-1:0] map,              // logical k at [5k +: 5]: physical lane, 31 for none
   output logic [LANES-1:0]     in_use,
   output logic [5*LANES-1:0]   logical_of,       // physical p at [5p +: 5]: logical lane it carries
   output logic                 too_many_bad
@@ -22,6 +22,7 @@ module rx_repair #(
   localparam int GROUP      = 6;
   localparam int GROUPS     = (LANES + GROUP - 1) / GROUP;
   localparam int COUNT_BITS = $clog2(LANES + 1);
+  localparam logic [4:0] UNFILLED = 5'd31;
 
   // Stage 1: count good lanes within each group
   logic [LANES-1:0]      flagged_1;
@@ -82,12 +83,23 @@ module rx_repair #(
   logic [LANES-1:0]     in_use_2;
   logic [5*LOGICAL-1:0] map_2;
 
+  // An entry that no good lane fills, as after TOO_MANY_BAD, names UNFILLED, so that no physical
+  // lane appears twice in the map.
   always_comb begin
     for (int p = 0; p < LANES; p++) in_use_2[p] = !flagged_2[p] && good_below_2[p] < COUNT_BITS'(LOGICAL);
-    map_2 = '0;
-    for (int k = 0; k < LOGICAL; k++)
-      for (int p = 0; p < LANES; p++)
-        if (in_use_2[p] && good_below_2[p] == COUNT_BITS'(k)) map_2[5*k +: 5] = map_2[5*k +: 5] | 5'(p);
+    for (int k = 0; k < LOGICAL; k++) begin
+      logic [4:0] entry;
+      logic       filled;
+      entry  = '0;
+      filled = 1'b0;
+      for (int p = 0; p < LANES; p++) begin
+        if (in_use_2[p] && good_below_2[p] == COUNT_BITS'(k)) begin
+          entry  = entry | 5'(p);
+          filled = 1'b1;
+        end
+      end
+      map_2[5*k +: 5] = filled ? entry : UNFILLED;
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -14,6 +14,8 @@
 // flickers therefore holds still instead of dithering, which would move every
 // lane through the rescale. A round takes about 75 cycles, so a point follows
 // drift at about one code in 1,200 cycles (10 us).
+// The lines' 127 enables shift with the code, one flop each, so that every
+// step switches one load.
 module rx_replica_track #(
   parameter int LANES         = 18,
   parameter int SETTLE_CYCLES = 6,
@@ -29,6 +31,7 @@ module rx_replica_track #(
   input  logic               fall_sync,
   input  logic [7*LANES-1:0] trained_code,
   output logic [6:0]         replica_code,
+  output logic [126:0]       line_enable,       // thermometer of replica_code for both series lines
   output logic [6:0]         r,
   output logic [6:0]         r_prime,
   output logic [6:0]         r_trained,
@@ -62,6 +65,7 @@ module rx_replica_track #(
       previous        <= 1'b0;
       previous_valid  <= 1'b0;
       replica_code    <= '0;
+      line_enable     <= '0;
       locked          <= 1'b0;
       round           <= '0;
       ones_r          <= '0;
@@ -91,9 +95,13 @@ module rx_replica_track #(
             state          <= MOVE;
           end
           MOVE: begin
-            if (replica_code < probe) replica_code <= replica_code + 7'd1;
-            else if (replica_code > probe) replica_code <= replica_code - 7'd1;
-            else begin
+            if (replica_code < probe) begin
+              replica_code   <= replica_code + 7'd1;
+              line_enable    <= {line_enable[125:0], 1'b1};
+            end else if (replica_code > probe) begin
+              replica_code   <= replica_code - 7'd1;
+              line_enable    <= {1'b0, line_enable[126:1]};
+            end else begin
               wait_count <= '0;
               state      <= SETTLE;
             end

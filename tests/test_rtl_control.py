@@ -121,6 +121,12 @@ def test_deskew_bench_catches_a_sweep_that_outlives_an_abort(tmp_path):
     assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path, rtl) > 0
 
 
+def test_deskew_bench_catches_enables_that_never_step_down(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_deskew_train.sv", "thermometer[p] <= {1'b0, thermometer[p][126:1]};", "thermometer[p] <= thermometer[p];")
+    assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path, rtl) > 0
+
+
 # Repair map
 
 def test_repair(tmp_path):
@@ -134,6 +140,12 @@ def test_repair(tmp_path):
 def test_repair_bench_catches_a_wrong_count(tmp_path, old, new):
     rtl = copy_rtl(tmp_path)
     patch(rtl, "rx_repair.sv", old, new)
+    assert bench_errors("tb_repair", ["rx_repair.sv"], tmp_path, rtl) > 0
+
+
+def test_repair_bench_catches_an_unfilled_entry_on_lane_zero(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_repair.sv", "map_2[5*k +: 5] = filled ? entry : UNFILLED;", "map_2[5*k +: 5] = entry;")
     assert bench_errors("tb_repair", ["rx_repair.sv"], tmp_path, rtl) > 0
 
 
@@ -171,6 +183,12 @@ def test_replica_track(tmp_path):
 def test_replica_bench_catches_a_low_lock_or_dither(tmp_path, old, new):
     rtl = copy_rtl(tmp_path)
     patch(rtl, "rx_replica_track.sv", old, new)
+    assert bench_errors("tb_replica_track", REPLICA, tmp_path, rtl) > 0
+
+
+def test_replica_bench_catches_enables_that_never_step_down(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_replica_track.sv", "line_enable    <= {1'b0, line_enable[126:1]};", "line_enable    <= line_enable;")
     assert bench_errors("tb_replica_track", REPLICA, tmp_path, rtl) > 0
 
 

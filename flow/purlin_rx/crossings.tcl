@@ -5,11 +5,12 @@
 set crossing_list {}
 
 # Control to data path
-# The handshake's request toggle and held command, the data path reset, the static
-# lane settings and map shifts, and the sequencer state whose LINK_UP decode feeds u_link_sync
+# The handshake's request toggle and held command, the data path reset, the registered
+# LINK_UP that feeds u_link_sync and clears rx_valid, and the static lane settings and map
+# shifts, which each lane and rx_data word copies into rclk250 at every meas_start
 lappend crossing_list {clk125 rclk250 {
     u_handshake.req_toggle* u_handshake.held_command*
-    u_sequencer.datapath_reset* u_sequencer.state*
+    u_sequencer.datapath_reset* link_up_local*
     u_align.slip* u_align.word_delay* u_sequencer.expect_lane* lane_shift*
 }}
 

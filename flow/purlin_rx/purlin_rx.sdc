@@ -27,8 +27,9 @@ set_load 0.010 [all_outputs]
 # Clock-domain crossings
 # The paths between clk125 and rclk250 are the handshake's request and acknowledge
 # toggles into rx_sync2, the command and lane results that the toggles guard, the
-# static lane settings, the link_up and divider synchronisers and the data path
-# reset synchroniser, and nothing else. Between rclk250 and each lclk they are the
+# static lane settings into their rclk250 copies, the registered link_up into its
+# synchroniser and the clear of rx_valid, the divider synchroniser and the data
+# path reset synchroniser, and nothing else. Between rclk250 and each lclk they are the
 # lane FIFO's entries, its Gray write pointer and its write-side reset. The bench
 # checks both lists on the routed design with flow/crossings.tcl and fails when a
 # crossing path starts or ends anywhere else. Each crossing gets a one-period bound
@@ -47,7 +48,7 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
 # Port groups
 set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set apb_outputs [get_ports {prdata[*] pready pslverr}]
-set frontend_outputs [get_ports {trim[*] deskew_en[*] deskew_code[*] lane_rst[*] cal swap refsel replica_code[*]}]
+set frontend_outputs [get_ports {trim[*] deskew_en[*] deskew_code[*] lane_rst[*] cal swap refsel replica_code[*] replica_en[*]}]
 set data_outputs [get_ports {rx_data[*] rx_valid}]
 
 # Port budgets

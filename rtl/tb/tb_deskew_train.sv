@@ -22,6 +22,7 @@ module tb_deskew_train;
   logic               meas_request, done;
   logic [2:0]         meas_command;
   logic [7*LANES-1:0] code, first_pass, last_pass, trained_code;
+  logic [127*LANES-1:0] enable;
   logic [LANES-1:0]   lane_rst, no_run, no_complete_run;
 
   rx_deskew_train #(.LANES(LANES)) dut (
@@ -30,7 +31,7 @@ module tb_deskew_train;
     .fine_run     (7'd30),
     .track_enable (1'b0),
     .track_target ('0),
-    .meas_request, .meas_command, .code, .lane_rst, .no_run, .no_complete_run,
+    .meas_request, .meas_command, .code, .enable, .lane_rst, .no_run, .no_complete_run,
     .first_pass, .last_pass, .trained_code, .done
   );
 
@@ -55,6 +56,21 @@ module tb_deskew_train;
     return (c >= low_a[p] && c <= high_a[p]) || (c >= low_b[p] && c <= high_b[p]) ||
            (c >= low_c[p] && c <= high_c[p]);
   endfunction
+
+  // Hold every lane's enables to the thermometer of its code
+  int enable_errors = 0;
+
+  always @(negedge clk) begin
+    for (int p = 0; p < LANES; p++) begin
+      logic [126:0] expected;
+      for (int i = 0; i < 127; i++) expected[i] = i < code_of(p);
+      if (enable[127*p +: 127] !== expected && enable_errors++ < 3) begin
+        $display("tb_deskew_train: FAIL lane %0d enables %0d ones, code %0d", p, $countones(enable[127*p +: 127]),
+                 code_of(p));
+        errors++;
+      end
+    end
+  end
 
   // Answer each request, holding the codes still meanwhile
   always @(posedge clk) begin

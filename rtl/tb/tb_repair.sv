@@ -38,11 +38,12 @@ module tb_repair;
   logic                 want_too_many_bad;
 
   // Walk the lanes in order, giving each good lane the next logical number
+  // An entry that no good lane fills names lane 31.
   function automatic void reference(logic [LANES-1:0] flags);
     int next, bad;
     next              = 0;
     bad               = 0;
-    want_map          = '0;
+    want_map          = {LOGICAL{5'd31}};
     want_in_use       = '0;
     want_logical_of   = '0;
     for (int p = 0; p < LANES; p++) begin
@@ -69,6 +70,14 @@ module tb_repair;
                  flags, map, in_use, too_many_bad, want_map, want_in_use, want_too_many_bad);
       errors++;
     end
+    for (int k = 0; k < LOGICAL; k++)
+      for (int j = k + 1; j < LOGICAL; j++)
+        if (map[5*k +: 5] != 5'd31 && map[5*k +: 5] == map[5*j +: 5]) begin
+          if (errors < 10)
+            $display("tb_repair: FAIL flags %05h: logical lanes %0d and %0d both on lane %0d", flags, k, j,
+                     map[5*k +: 5]);
+          errors++;
+        end
     checked++;
   endtask
 
@@ -97,6 +106,10 @@ module tb_repair;
     known(18'h00110, 7, 9, 1'b0);
     known(18'h20000, 15, 15, 1'b0);
     known(18'h00007, 0, 3, 1'b1);
+    known(18'h00007, 15, 31, 1'b1);
+    known(18'h00A20, 9, 12, 1'b1);
+    known(18'h00A20, 14, 17, 1'b1);
+    known(18'h00A20, 15, 31, 1'b1);
 
     // Compare patterns of up to four flags with the walk
     // Lane number LANES stands for no flag, and only trails the others.

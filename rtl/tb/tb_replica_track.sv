@@ -18,12 +18,13 @@ module tb_replica_track;
   logic               rise_sync = 1'b0, fall_sync = 1'b0;
   logic [7*LANES-1:0] trained_code;
   logic [6:0]         replica_code, r, r_prime, r_trained, r_prime_trained;
+  logic [126:0]       line_enable;
   logic [7*LANES-1:0] target;
   logic               target_valid;
 
   rx_replica_track #(.LANES(LANES)) dut (
     .clk, .rst_n, .enable, .capture, .track, .rise_sync, .fall_sync, .trained_code,
-    .replica_code, .r, .r_prime, .r_trained, .r_prime_trained, .target, .target_valid
+    .replica_code, .line_enable, .r, .r_prime, .r_trained, .r_prime_trained, .target, .target_valid
   );
 
   always #4 clk = !clk;
@@ -38,6 +39,18 @@ module tb_replica_track;
     phase = delay % 1000;
     rise_sync <= (phase > 495 && phase < 505) || (phase > 995 || phase < 5) ? 1'($urandom) : phase > 500;
     fall_sync <= (phase > 495 && phase < 505) || (phase > 995 || phase < 5) ? 1'($urandom) : phase > 0 && phase <= 500;
+  end
+
+  // Hold the lines' enables to the thermometer of the code
+  int enable_errors = 0;
+
+  always @(negedge clk) begin
+    logic [126:0] expected;
+    for (int i = 0; i < 127; i++) expected[i] = i < int'(replica_code);
+    if (rst_n && line_enable !== expected && enable_errors++ < 3) begin
+      $display("tb_replica_track: FAIL %0d enables on, replica code %0d", $countones(line_enable), replica_code);
+      errors++;
+    end
   end
 
   // Count moves of R and R' once locked

@@ -30,6 +30,7 @@ module tb_reset;
   logic [17:0]   lane_rst;
   logic          cal, swap, refsel;
   logic [6:0]    replica_code;
+  logic [126:0]  replica_en;
   logic [255:0]  rx_data;
   logic          rx_valid;
   logic [31:0]   rx_prdata;
@@ -44,7 +45,7 @@ module tb_reset;
 
   purlin_rx u_rx (
     .clk125 (rx_clk125), .rst_n (rx_rst_n), .rclk250, .lclk, .deser_even, .deser_odd,
-    .trim, .deskew_en, .deskew_code, .lane_rst, .cal, .swap, .refsel, .replica_code,
+    .trim, .deskew_en, .deskew_code, .lane_rst, .cal, .swap, .refsel, .replica_code, .replica_en,
     .replica_rise, .replica_fall, .rx_data, .rx_valid,
     .psel (rx_psel), .penable (rx_penable), .pwrite (rx_pwrite), .paddr (rx_paddr), .pwdata (rx_pwdata),
     .prdata (rx_prdata), .pready (rx_pready), .pslverr (rx_pslverr)
@@ -168,6 +169,7 @@ module tb_reset;
     count("purlin_rx.swap", 2286'(swap), 1);
     count("purlin_rx.refsel", 2286'(refsel), 1);
     count("purlin_rx.replica_code", 2286'(replica_code), 7);
+    count("purlin_rx.replica_en", 2286'(replica_en), 127);
     count("purlin_rx.rx_data", 2286'(rx_data), 256);
     count("purlin_rx.rx_valid", 2286'(rx_valid), 1);
     count("purlin_rx.prdata", 2286'(rx_prdata), 32);

@@ -20,6 +20,7 @@ module tb_rx_dead_clock;
   logic [17:0]   lane_rst;
   logic          cal, swap, refsel;
   logic [6:0]    replica_code;
+  logic [126:0]  replica_en;
   logic [255:0]  rx_data;
   logic          rx_valid;
   logic [31:0]   prdata;
@@ -27,7 +28,7 @@ module tb_rx_dead_clock;
 
   purlin_rx dut (
     .clk125, .rst_n, .rclk250, .lclk, .deser_even, .deser_odd, .trim, .deskew_en, .deskew_code,
-    .lane_rst, .cal, .swap, .refsel, .replica_code,
+    .lane_rst, .cal, .swap, .refsel, .replica_code, .replica_en,
     .replica_rise (1'b0), .replica_fall (1'b0),
     .rx_data, .rx_valid, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr
   );

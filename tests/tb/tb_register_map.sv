@@ -44,13 +44,14 @@ module tb_register_map #(parameter int DIE = 1);
   logic [17:0]   lane_rst;
   logic          cal, swap, refsel;
   logic [6:0]    replica_code;
+  logic [126:0]  replica_en;
   logic [255:0]  rx_data;
   logic          rx_valid;
 
   if (DIE == 1) begin : g_receiver
     purlin_rx receiver (
       .clk125, .rst_n, .rclk250(1'b0), .lclk(18'd0), .deser_even(72'd0), .deser_odd(72'd0),
-      .trim, .deskew_en, .deskew_code, .lane_rst, .cal, .swap, .refsel, .replica_code,
+      .trim, .deskew_en, .deskew_code, .lane_rst, .cal, .swap, .refsel, .replica_code, .replica_en,
       .replica_rise(1'b0), .replica_fall(1'b0), .rx_data, .rx_valid,
       .psel(rx_psel), .penable(rx_penable), .pwrite(rx_pwrite), .paddr(rx_paddr),
       .pwdata(rx_pwdata), .prdata(rx_prdata), .pready(rx_pready), .pslverr(rx_pslverr)

@@ -59,7 +59,7 @@ The receiver's SDC bounds whole clock pairs, and `purlin_rx/crossings.tcl` lists
 
 | launch | capture | registers that may launch |
 |---|---|---|
-| `clk125` | `rclk250` | handshake request toggle and held command, data path reset, sequencer state (its LINK_UP decode feeds `u_link_sync`), slip, word delay, expected lane and each logical lane's map shift |
+| `clk125` | `rclk250` | handshake request toggle and held command, data path reset, the registered LINK_UP `link_up_local` (into `u_link_sync` and the clear of `rx_valid`), slip, word delay, expected lane and each logical lane's map shift (each into its rclk250 copy) |
 | `rclk250` | `clk125` | handshake acknowledge toggle, clock detector divider bit, lane results |
 | `lclkN` | `rclk250` | lane N's FIFO entries and write pointer |
 | `rclk250` | `lclkN` | lane N's FIFO write-side reset |
@@ -73,7 +73,7 @@ The receiver's SDC bounds whole clock pairs, and `purlin_rx/crossings.tcl` lists
 | `purlin_tx` | `tx_data` | `clk125` | 2.0 ns | 0.1 ns | the die's core logic, a quarter period |
 | `purlin_tx` | `ser_d` | `clk250` | 1.0 ns | -0.05 ns | wires and the serialiser flop's setup and hold |
 | `purlin_rx` | `deser_even`, `deser_odd` of lane N | `lclkN` | 1.0 ns | 0.1 ns | the deserialiser's output register, a quarter period |
-| `purlin_rx` | `trim`, `deskew_en`, `deskew_code`, `lane_rst`, `cal`, `swap`, `refsel`, `replica_code` | `clk125` | 2.0 ns | 0.0 ns | the front end's controls, a quarter period |
+| `purlin_rx` | `trim`, `deskew_en`, `deskew_code`, `lane_rst`, `cal`, `swap`, `refsel`, `replica_code`, `replica_en` | `clk125` | 2.0 ns | 0.0 ns | the front end's controls, a quarter period |
 | `purlin_rx` | `rx_data`, `rx_valid` | `rclk250` | 1.0 ns | 0.0 ns | the die's core logic, a quarter period |
 | both | `rst_n`, and `replica_rise`, `replica_fall` on the receiver | none | 4.0 ns | no hold check | asynchronous inputs into synchronisers |
 

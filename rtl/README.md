@@ -30,16 +30,21 @@ You build the transmit die from `purlin_tx` and the receive die from `purlin_rx`
 | `rclk250` | in | 1 | forwarded clock divided by four, which runs the data path |
 | `lclk` | in | 18 | each lane's divided slicer clock, FIFO write side only |
 | `deser_even`, `deser_odd` | in | 72 each | lane p at [4p +: 4] = q0..q3 |
-| `trim` | out | 126 | offset trim, lane p at [7p +: 7], raised by SWEEP while deskew training runs |
-| `deskew_en` | out | 2286 | thermometer, lane p at [127p +: 127], en[i] = (i < code) |
+| `trim` | out | 126 | offset trim, lane p at [7p +: 7], raised by SWEEP while deskew training runs, one local cycle behind the offset loop's code |
+| `deskew_en` | out | 2286 | thermometer, lane p at [127p +: 127], en[i] = (i < code), shifted one bit with each step of the code |
 | `deskew_code` | out | 126 | the same codes in binary, lane p at [7p +: 7] |
 | `lane_rst` | out | 18 | each lane's div4 reset, active high |
 | `cal`, `swap`, `refsel` | out | 1 each | receiver input mode for the whole slice |
-| `replica_code` | out | 7 | code of both series replica lines |
+| `replica_code` | out | 7 | code of both series replica lines, for reading back |
+| `replica_en` | out | 127 | thermometer of `replica_code` that switches the loads of both series replica lines |
 | `replica_rise`, `replica_fall` | in | 1 each | replica output sampled on fclk and on its complement, asynchronous |
 | `rx_data` | out | 256 | logical lane k at [16k +: 16], on `rclk250` |
-| `rx_valid` | out | 1 | one `rclk250` cycle in two while the link is up |
+| `rx_valid` | out | 1 | one `rclk250` cycle in two while the link is up, cleared at once when the link leaves LINK_UP |
 | `psel` .. `pslverr` | | | APB, as on `purlin_tx` |
+
+Every control of the front end, `trim`, `deskew_en`, `deskew_code`, `lane_rst`, `cal`, `swap`, `refsel`, `replica_code` and `replica_en`, leaves the logic straight from a flip-flop on `clk125`, so none of them can glitch while a clock edge passes the lines. A decode of the binary code at the outputs could pass through other codes when a tracking step crosses a carry, 63 to 64 for example, and switch dozens of loads while an edge of the forwarded clock is in the line. The thermometers therefore shift by one bit with each step of their code, and a step changes exactly one enable. `tools/netlist_check.py` synthesises the receiver with Yosys and fails unless every bit of those ports is driven by a flip-flop, and `tests/test_netlist_check.py` runs it.
+
+`rx_valid` is cleared asynchronously by the registered LINK_UP of the local clock, so it falls within the clock detector's time-out even when the forwarded clock, and with it `rclk250`, has stopped.
 
 ### Transmit registers
 
@@ -64,7 +69,7 @@ Every register answers with zero wait states. An unmapped address, or one whose 
 | 0x018 | SWEEP | RW | 24 | [6:0] trim codes added to every trimmed lane while deskew training runs, 0 to sweep at the trimmed threshold |
 | 0x040 + 4p | LANE p (p = 0..17) | RO | 0 | [6:0] trim found by the offset loop, without the SWEEP bias, [14:8] deskew code now, [19:16] slip, [21:20] word delay, bit24 CAL_FAIL, bit25 CAL_OPPOSITE, bit26 NO_RUN, bit27 NO_COMPLETE_RUN, bit28 FRAME_FAIL, bit29 WRONG_LANE, bit30 TRAINED |
 | 0x0C0 + 4p | LANE_CODES p (p = 0..15) | RO | 0 | [6:0] trained code c0, [14:8] first passing code, [22:16] last passing code, [28:24] received lane number |
-| 0x100 + 4k | MAP k (k = 0..15) | RO | k | [4:0] physical lane that carries logical lane k |
+| 0x100 + 4k | MAP k (k = 0..15) | RO | k | [4:0] physical lane that carries logical lane k, or 31 when no good lane is left for it |
 | 0x140, 0x144 | LANE_CODES 16, 17 | RO | 0 | as LANE_CODES p |
 
 The plan puts LANE_CODES p at 0x0C0 + 4p for all 18 lanes, but for lanes 16 and 17 that is 0x100 and 0x104, the addresses of MAP 0 and MAP 1. MAP keeps its addresses, which match the transmitter's, and you read the two spares' LANE_CODES at 0x140 and 0x144.
@@ -115,7 +120,7 @@ The gearbox finds the halfway edge from a toggle flop on clk125 sampled on clk25
 | `rclk`, `rst` | in | `rclk250` and an active-high reset in its domain, which also clears the write side |
 | `fifo_restart` | in | one cycle, restarts both FIFO pointers |
 | `word_phase`, `frame_count[2:0]` | in | slice-wide word phase and word counter |
-| `slip[3:0]`, `word_delay[1:0]`, `expect_lane[4:0]` | in | static settings |
+| `slip[3:0]`, `word_delay[1:0]`, `expect_lane[4:0]` | in | static settings of the local clock, copied into `rclk` at each `meas_start` |
 | `meas_start`, `meas_mode[1:0]` | in | one-cycle request, mode 0 CAL, 1 PRBS, 2 FRAME, 3 SEARCH |
 | `meas_done` | out | results valid, cleared by the next `meas_start` |
 | `even_major`, `odd_major` | out | CAL majorities of the first 15 decisions of each slicer |
@@ -153,7 +158,7 @@ The gearbox keeps the last four chunks as a 32-bit stream in time order, whose t
 
 ## Receiver control
 
-The control runs on the local `clk125`, so a dead forwarded clock cannot stop it. It talks to the data path through one toggle handshake. A request carries a command, 0 to 3 for a CAL, PRBS, FRAME or SEARCH measurement in every lane and 4 for a restart of every lane FIFO. The data path pulses `meas_start`, waits until every lane shows `meas_done` and toggles the acknowledge back. Each toggle crosses through a two-flop synchroniser, and the results stay stable until the next request, so the control reads them after the acknowledge without synchronising them. A measurement takes 16 local cycles from request to acknowledge on average. Slip, word delay, the expected lane number and the map cross as static settings, because the control changes them only between measurements and every measurement waits 8 `rclk250` cycles first.
+The control runs on the local `clk125`, so a dead forwarded clock cannot stop it. It talks to the data path through one toggle handshake. A request carries a command, 0 to 3 for a CAL, PRBS, FRAME or SEARCH measurement in every lane and 4 for a restart of every lane FIFO. The data path pulses `meas_start`, waits until every lane shows `meas_done` and toggles the acknowledge back. Each toggle crosses through a two-flop synchroniser, and the results stay stable until the next request, so the control reads them after the acknowledge without synchronising them. A measurement takes 16 local cycles from request to acknowledge on average. Slip, word delay, the expected lane number and the map cross as static settings. The control changes them only between measurements, and they stand still from before its request toggles until after the acknowledge, so each lane loads an `rclk250` copy of its slip, word delay and expected lane at every `meas_start`, and each `rx_data` word loads a copy of its map shift there too. Every crossing of a setting is then register to register, and the measurement's 8-cycle settle covers the cycle the copy takes.
 
 | module | what it does |
 |---|---|
@@ -198,7 +203,7 @@ Each lane then takes its lowest complete run, or else its longest run with NO_CO
 
 **Alignment.** A SEARCH gives each lane its slip. A FRAME check with word delay 0 flags FRAME_FAIL or WRONG_LANE and gives the word cycle of each lane's marker. The control picks the latest of those cycles that lies at most three words after every other, delays each lane by the difference, and a second FRAME check confirms that every marker now comes out in that one cycle. In ALIGN every lane expects its physical number, and in RECHECK each lane in use expects its logical number and the word delays are worked out again, so markers still leave in one word cycle after repair. A failure in RECHECK flags the lane and ends in FAILED, so a wrong transmitter map cannot reach LINK_UP.
 
-**Repair.** Logical lanes 0 to 15 take the unflagged physical lanes in order. The repair map follows the flags through three registered stages, so the sequencer takes it in its fourth cycle in REPAIR, and WANT_MAP rises the cycle after. More than two flagged lanes set TOO_MANY_BAD and FAILED. `rx_data` then carries logical lane k from physical lane MAP k, which is lane k, k + 1 or k + 2, so each logical lane takes a 3-to-1 select. After TOO_MANY_BAD a logical lane whose MAP entry lies outside that reach carries zeros.
+**Repair.** Logical lanes 0 to 15 take the unflagged physical lanes in order. The repair map follows the flags through three registered stages, so the sequencer takes it in its fourth cycle in REPAIR, and WANT_MAP rises the cycle after. More than two flagged lanes set TOO_MANY_BAD and FAILED. The logical lanes that no good lane is left for then read 31 in MAP, so no physical lane appears twice. `rx_data` carries logical lane k from physical lane MAP k, which is lane k, k + 1 or k + 2, so each logical lane takes a 3-to-1 select. After TOO_MANY_BAD a logical lane whose MAP entry lies outside that reach, 31 among them, carries zeros.
 
 ### Tracking
 
@@ -268,10 +273,10 @@ The round trip's serialiser and deserialiser models follow the circuits, not the
 | bench | what it checks | planted bug it catches |
 |---|---|---|
 | `tb_offset_loop` | behavioural slicers, decision = (input - offset(code)) > 0, residues 4 mV apart in both orders: every step's direction, strides of 4 then 1 after a reversal, both slicers end inside; opposite saturation flagged by the first decision; code 0 and 127 flagged | reversed step, late opposite flag |
-| `tb_deskew_train` | a run touching code 0 skipped, the lowest complete run taken, the longest run with NO_COMPLETE_RUN, NO_RUN, a one-code fail band, a band hidden under a run from code 0, a lane passing everywhere stopped at code 91, refined edges, one step a cycle, codes still during measurements, early stop at code 42, a skipped lane, an abort in the middle of a sweep followed by a stray acknowledge | bottom run accepted, missing status bit, no single steps, no search below a run from code 0, abort ignored |
-| `tb_repair` | known maps by hand, then every pattern of up to four flagged lanes and 5,000 random patterns against a walk over the lanes in order | a count that takes 17 lanes, a count that includes the lane itself |
+| `tb_deskew_train` | a run touching code 0 skipped, the lowest complete run taken, the longest run with NO_COMPLETE_RUN, NO_RUN, a one-code fail band, a band hidden under a run from code 0, a lane passing everywhere stopped at code 91, refined edges, one step a cycle, codes still during measurements, early stop at code 42, a skipped lane, an abort in the middle of a sweep followed by a stray acknowledge, and in every cycle each lane's enables the thermometer of its code | bottom run accepted, missing status bit, no single steps, no search below a run from code 0, abort ignored, enables that never step down |
+| `tb_repair` | known maps by hand, among them lanes 5, 9 and 11 flagged with logical 15 reading 31, then every pattern of up to four flagged lanes and 5,000 random patterns against a walk over the lanes in order, and no physical lane twice in any map | a count that takes 17 lanes, a count that includes the lane itself, an unfilled entry reading lane 0 |
 | `tb_rescale` | the formula in both orders (span grown and shrunk, c0 above and below R0), halves, clamps, an unlocked replica, 200 random cases | the wrong span multiplied, no shift in the multiply, no rounding |
-| `tb_replica_track` | lock at the first transition from code 15, no movement under a flickering sample, R and R' and the lane targets following a 150 ps growth | lock from code 1, no vote |
+| `tb_replica_track` | lock at the first transition from code 15, no movement under a flickering sample, R and R' and the lane targets following a 150 ps growth, and in every cycle the lines' enables the thermometer of the code | lock from code 1, no vote, enables that never step down |
 | `tb_clock_detect` | clean after 64 to 80 `rclk250` cycles, dead 256 local cycles after the last edge, dead from the start, a slow clock neither clean nor dead | dead count of 128 |
 | `tb_rx_dead_clock` | `purlin_rx` with no forwarded clock: ID and reset values, `pslverr`, FAILED with CLOCK_DEAD after 257 cycles, back to IDLE | |
 
