@@ -10,7 +10,7 @@ VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 RTL := $(wildcard $(ROOT)/rtl/*.sv)
 RTL_HEADERS := $(wildcard $(ROOT)/rtl/*.svh)
 EQUATIONS := params.cpp link.cpp
-HEADERS := params.h link.h bit_order.h firmware_host.h $(ROOT)/fw/purlin_host.h
+HEADERS := params.h link.h bit_order.h firmware_host.h link_run.h scenarios.h $(ROOT)/fw/purlin_host.h
 VERILATOR_FLAGS := --cc -O2 -Wno-fatal -I$(ROOT)/rtl
 SUBMAKE_FLAGS := OPT_FAST=$(OPT) OPT_SLOW=-O1 OPT_GLOBAL=$(OPT) CXX=$(CXX)
 CXXFLAGS := -std=c++17 $(OPT) -Wall -I. -I$(BUILD)/tx -I$(BUILD)/rx \
@@ -21,7 +21,8 @@ FIRMWARE ?= $(ROOT)/fw/train.c
 FIRMWARE_BUILD ?= $(BUILD)
 FIRMWARE_HEADERS := $(ROOT)/fw/purlin_host.h $(ROOT)/fw/purlin_regs.h
 FIRMWARE_CFLAGS := -std=c11 $(OPT) -Wall -Wextra -pedantic -I$(ROOT)/fw
-MODEL_OBJECTS := $(BUILD)/main.o $(BUILD)/firmware_host.o $(EQUATIONS:%.cpp=$(BUILD)/%.o)
+MODEL_OBJECTS := $(BUILD)/main.o $(BUILD)/scenarios.o $(BUILD)/link_run.o $(BUILD)/firmware_host.o \
+                 $(EQUATIONS:%.cpp=$(BUILD)/%.o)
 VERILATED := $(BUILD)/tx/Vpurlin_tx__ALL.a $(BUILD)/rx/Vpurlin_rx__ALL.a
 
 .PHONY: all test clean FORCE
@@ -41,12 +42,13 @@ $(BUILD)/rx/Vpurlin_rx__ALL.a: $(RTL) $(RTL_HEADERS) Makefile
 	$(VERILATOR) $(VERILATOR_FLAGS) --top-module purlin_rx --prefix Vpurlin_rx -Mdir $(BUILD)/rx $(RTL)
 	$(MAKE) -C $(BUILD)/rx -f Vpurlin_rx.mk $(SUBMAKE_FLAGS) Vpurlin_rx__ALL.a
 
-# Compile the equations once for the model and the test program
+# Compile each source once, the equations for both the model and the test program
 $(BUILD)/%.o: %.cpp $(HEADERS) Makefile
 	@mkdir -p $(BUILD)
 	$(CXX) $(CXXFLAGS) -c -o $@ $<
 
-$(BUILD)/main.o: main.cpp $(HEADERS) Makefile $(BUILD)/tx/Vpurlin_tx__ALL.a $(BUILD)/rx/Vpurlin_rx__ALL.a
+# Compile the link run only after Verilator has written the headers of both dies
+$(BUILD)/link_run.o: link_run.cpp $(HEADERS) Makefile $(VERILATED)
 	$(CXX) $(CXXFLAGS) -c -o $@ $<
 
 # Record which firmware file the build takes, so that naming another one relinks
