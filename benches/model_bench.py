@@ -16,7 +16,7 @@ import lane  # noqa: E402
 import model_run  # noqa: E402
 
 SCENARIOS = ["normal", "repair", "calfail", "slicer_gap", "skew", "slip", "align", "deadclock", "opposite", "drift",
-             "retrain"]
+             "retrain", "clockstop", "toomanybad"]
 FIGURES = ["training_us", "log10_ber", "eye_height_mv", "eye_width_ui", "margin_ps", "margin_mv", "errors", "bits",
            "failures", "timeouts_flagged", "lane0_trim", "lane0_deskew", "skew_failures"]
 

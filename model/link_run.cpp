@@ -96,7 +96,15 @@ void Link::eval_rx() {
     cal_ = rx_->cal;
     swap_ = rx_->swap;
     refsel_ = rx_->refsel;
-    replica_code_ = rx_->replica_code;
+
+    // Take the replica code the lines see from their enables, and hold it against the binary code
+    int replica_ones = 0;
+    for (int i = 0; i < 127; i += 32) replica_ones += __builtin_popcount(field(rx_->replica_en, i, std::min(32, 127 - i)));
+    bool replica_thermometer = replica_ones == 0 || field(rx_->replica_en, replica_ones - 1, 1);
+    replica_code_ = replica_ones;
+    if ((int(rx_->replica_code) != replica_ones || !replica_thermometer) && result_.replica_mismatches++ < 3)
+        std::printf("model: FAIL replica_en holds %d ones%s but replica_code is %d at %.3f us\n", replica_ones,
+                    replica_thermometer ? "" : " not as a thermometer", int(rx_->replica_code), now_ * 1e-6);
     lane_rst_ = rx_->lane_rst;
     for (int p = 0; p < kLanes; ++p) {
         trim_[p] = int(field(rx_->trim, 7 * p, 7));
@@ -174,6 +182,13 @@ void Link::on_local_rise() {
     apb_edge(true, true);
     rx_->clk125 = 1;
     eval_rx();
+
+    // Watch rx_valid once the forwarded clock has stopped and its last rclk250 edge has passed
+    if (stop_time_ >= 0 && now_ >= stop_time_ + 20000) {
+        if (result_.valid_at_stop < 0) result_.valid_at_stop = rx_->rx_valid;
+        if (rx_->rx_valid) result_.last_valid_after_stop_ns = (now_ - stop_time_) * 1e-3;
+        result_.stopped_for_us = (now_ - stop_time_) * 1e-6;
+    }
     apb_edge(true, false);
     if (ops_.empty()) host_step();
     in_local_rise_ = false;
@@ -191,7 +206,7 @@ void Link::on_fclk(int64_t m) {
     }
     if ((m & 3) == rclk_phase_) {
         int64_t t = now_ + std::llround(params_.div4_ps);
-        at(t, Rclk);
+        at(t, Rclk, 0, m);
         at(t + 2 * kForwardedPeriod, RclkFall);
     }
 
@@ -206,7 +221,16 @@ void Link::on_fclk(int64_t m) {
     replica_rise_ = sampled(0.0);
     replica_fall_ = sampled(high);
 
-    // Next edge of the forwarded clock
+    // Stop the forwarded clock after this edge, or schedule the next one
+    if (m == stop_after_) {
+        stop_time_ = now_ + kForwardedPeriod;
+        result_.clock_stopped = true;
+        result_.stop_us = (stop_time_ - kResetRelease) * 1e-6;
+        end_time_ = stop_time_ + int64_t(setup_.stop_hold_us * 1e6);
+        std::printf("model: the forwarded clock stops after edge %d of a word at %.3f us\n", setup_.clock_stop_edge,
+                    result_.stop_us);
+        return;
+    }
     int64_t next = kTxStart + kForwardedPeriod * (m + 1) + std::llround(params_.clock_pad_ps + params_.clock_rx_ps);
     at(std::max(next, now_ + 1), Fclk, 0, m + 1);
 }
@@ -256,7 +280,7 @@ void Link::on_lclk(int p, int64_t m) {
     rx_dirty_ = true;
 }
 
-void Link::on_rclk() {
+void Link::on_rclk(int64_t m) {
     settle();
     if (rx_rclk_seen_) {
         rx_->rclk250 = 0;
@@ -323,7 +347,13 @@ void Link::on_rclk() {
     training_.bits += 16 * kLogical;
     ++training_.words;
     bool walked = !walking_ || now_ - walk_start_ >= int64_t((setup_.walk_us + setup_.hold_us) * 1e6);
-    if (training_.words >= setup_.mission_words && walked && end_time_ < 0) end_training();
+    if (training_.words < setup_.mission_words || !walked || end_time_ >= 0) return;
+    if (setup_.clock_stop_edge < 0) {
+        end_training();
+    } else if (stop_after_ < 0) {
+        // Stop the clock in the next word, whose edge 0 is eight forwarded-clock edges on
+        stop_after_ = m + 8 + setup_.clock_stop_edge;
+    }
 }
 
 void Link::apb_edge(bool rx, bool before) {
@@ -811,7 +841,7 @@ Result Link::run() {
             rx_->lclk &= ~(1u << e.lane);
             rx_dirty_ = true;
             break;
-        case Rclk: on_rclk(); break;
+        case Rclk: on_rclk(e.index); break;
         case RclkFall:
             rx_->rclk250 = 0;
             rx_dirty_ = true;

@@ -114,6 +114,10 @@ struct Setup {
     double retrain_at_us = 0;
     bool firmware_host = false;
     bool read_tx_map = false;
+    // Stop the forwarded clock after this edge of a mission word, counted from the edge whose rclk250
+    // edge raises rx_valid, and run on for stop_hold_us; -1 keeps the clock running
+    int clock_stop_edge = -1;
+    double stop_hold_us = 10;
     Setup() { forced_phase.fill(-1); }
 };
 
@@ -149,7 +153,12 @@ struct Result {
     std::vector<int> phases_used;
     long errors = 0, bits = 0, words = 0;
     int latency = 0;
-    int deskew_mismatches = 0;
+    int deskew_mismatches = 0, replica_mismatches = 0;
+    // Forwarded clock stopped in mission: when, rx_valid as the clock stopped, the last local edge
+    // that saw rx_valid high, and how long the run went on
+    bool clock_stopped = false;
+    double stop_us = 0, stopped_for_us = 0, last_valid_after_stop_ns = -1;
+    int valid_at_stop = -1;
     std::string latency_report;
     Params final_params;
 };
@@ -209,7 +218,7 @@ class Link {
     void on_fclk(int64_t m);
     void on_sclk(int p, int64_t m, bool odd);
     void on_lclk(int p, int64_t m);
-    void on_rclk();
+    void on_rclk(int64_t m);
     void apb_edge(bool rx, bool before);
     void host_step();
     void begin_retrain();
@@ -252,6 +261,7 @@ class Link {
     uint32_t lane_rst_ = 0;
     bool cal_ = false, swap_ = false, refsel_ = false;
     int replica_code_ = 0;
+    int64_t stop_after_ = -1, stop_time_ = -1;
     bool replica_rise_ = false, replica_fall_ = false;
     std::mt19937_64 replica_rng_{12345};
 

@@ -23,7 +23,7 @@ namespace purlin {
 // Scenario names
 const std::vector<std::string> kScenarios = {"normal", "repair", "calfail", "slicer_gap", "skew", "slip",
                                              "align", "deadclock", "opposite", "drift", "offset", "retrain",
-                                             "retrain_spares"};
+                                             "retrain_spares", "clockstop", "toomanybad"};
 const std::vector<std::string> kCppHostOnly = {"slip", "retrain"};
 
 namespace {
@@ -318,6 +318,66 @@ void write_record(const Options &o, const Params &near, const Result &r, int fai
     if (!out) throw UsageError("cannot write " + o.record);
 }
 
+// Forwarded-clock edges of a mission word after which clockstop stops the clock, counted from the
+// edge whose rclk250 edge raises rx_valid. rclk250 rises at edges 0 and 4, so the first three leave
+// rx_valid high as the clock stops and the last two leave it low.
+const std::array<int, 5> kStopEdges = {0, 2, 3, 5, 7};
+
+// Local cycles from the stop by which rx_valid must read 0. The clock detector declares the clock
+// dead 256 local cycles after the last change of its divided toggle that it saw, which comes up to
+// 16 ns before the stop and reaches it through a two-flop synchroniser. The sequencer and the
+// registered LINK_UP add a cycle each, and 8 cycles cover all of that.
+constexpr int kDeadCycles = 256, kDeadAllowanceCycles = 8;
+
+// Check one run whose forwarded clock stopped in mission
+void clock_stop_checks(Checker &check, const Setup &setup, const Result &r, const std::string &label) {
+    double bound_ns = (kDeadCycles + kDeadAllowanceCycles) * kLocalPeriod * 1e-3;
+    check.expect(r.link_up, label + ": the training never reached LINK_UP");
+    check.expect(r.latency_found && r.bits >= setup.mission_words * 256 && r.errors == 0,
+                 label + ": expected " + std::to_string(setup.mission_words * 256) +
+                     " bits of mission data without error before the stop, saw " + std::to_string(r.errors) +
+                     " errors in " + std::to_string(r.bits) + " bits");
+    check.expect(r.clock_stopped, label + ": the forwarded clock never stopped");
+    check.expect((r.status & kFailed) && (r.status & kClockDead),
+                 label + ": expected FAILED and CLOCK_DEAD after the stop, saw " + status_names(r.status));
+    check.expect(r.stopped_for_us >= setup.stop_hold_us,
+                 label + ": the run went on for " + std::to_string(r.stopped_for_us) + " of the " +
+                     std::to_string(int(setup.stop_hold_us)) + " us after the stop");
+    check.expect(r.last_valid_after_stop_ns <= bound_ns,
+                 label + ": rx_valid still read 1 at " + std::to_string(r.last_valid_after_stop_ns) +
+                     " ns after the stop, beyond the clock detector's " + std::to_string(bound_ns) + " ns");
+    std::printf("model: %s: rx_valid %d as the clock stopped, last read 1 %s, status %s\n", label.c_str(),
+                r.valid_at_stop,
+                r.last_valid_after_stop_ns < 0 ? "before the stop" :
+                    (std::to_string(int(r.last_valid_after_stop_ns)) + " ns after it").c_str(),
+                status_names(r.status).c_str());
+}
+
+// Check the map after more flagged lanes than spares: no lane twice, and the unfilled entries at 31
+void unfilled_map_checks(Checker &check, const Result &r, uint32_t expected_mask, const std::string &label) {
+    std::array<int, kLanes> seen;
+    seen.fill(-1);
+    int next = 0;
+    for (int p = 0; p < kLanes && next < kLogical; ++p) {
+        if ((expected_mask >> p) & 1) continue;
+        check.expect(r.map[next] == uint32_t(p), label + ": MAP " + std::to_string(next) + " reads " +
+                                                     std::to_string(r.map[next]) + ", the walk over the good lanes "
+                                                     "gives lane " + std::to_string(p));
+        ++next;
+    }
+    for (int k = next; k < kLogical; ++k)
+        check.expect(r.map[k] == 31, label + ": MAP " + std::to_string(k) + ", which no good lane fills, reads " +
+                                         std::to_string(r.map[k]) + " instead of 31");
+    for (int k = 0; k < kLogical; ++k) {
+        if (r.map[k] >= uint32_t(kLanes)) continue;
+        int physical = int(r.map[k]);
+        check.expect(seen[physical] < 0, label + ": physical lane " + std::to_string(physical) +
+                                             " appears in MAP " + std::to_string(seen[physical]) + " and MAP " +
+                                             std::to_string(k));
+        seen[physical] = k;
+    }
+}
+
 // One scenario's link set-up, its parameters and the lanes it expects the training to flag
 struct Case {
     Setup setup;
@@ -362,6 +422,16 @@ Case set_up(const Options &o, const Params &near) {
     } else if (sc == "deadclock") {
         setup.clock_dead = true;
         setup.limit_us = 20;
+    } else if (sc == "clockstop") {
+        // Stop the forwarded clock in mission, at the first of the five edges that the checks try
+        setup.clock_stop_edge = kStopEdges[0];
+        setup.mission_words = 500;
+        setup.limit_us = 60;
+    } else if (sc == "toomanybad") {
+        setup.lanes[5].stuck = true;
+        setup.lanes[9].mismatch_mv = 90;
+        setup.lanes[11].stuck = true;
+        expect_flagged = {5, 9, 11};
     } else if (sc == "opposite") {
         params = rails(near, 1.05, 0.95);
         std::printf("model: transmitter rail +5%% (pulse and vmid x 1.05), receiver rail -5%% (ladder x 0.95)\n");
@@ -577,9 +647,11 @@ int run_model(const Options &o) {
                                    ", expected 0x50524c52");
     check.expect(r.tx_id == kTxId, "TX ID did not read 0x50524c54");
     check.expect(r.deskew_mismatches == 0, "deskew_en and deskew_code disagreed");
+    check.expect(r.replica_mismatches == 0, "replica_en and replica_code disagreed");
 
     std::vector<int> in_use;
-    for (int k = 0; k < kLogical; ++k) in_use.push_back(int(r.map[k]));
+    for (int k = 0; k < kLogical; ++k)
+        if (r.map[k] < uint32_t(kLanes)) in_use.push_back(int(r.map[k]));
     uint32_t expected_mask = 0;
     for (int p : expect_flagged) expected_mask |= 1u << p;
     int timeouts_flagged = 0;
@@ -617,6 +689,36 @@ int run_model(const Options &o) {
                      "deadclock: expected CLOCK_DEAD and FAILED, saw " + status_names(r.status));
         check.expect(r.failed && r.failed_us < setup.limit_us,
                      "deadclock: FAILED not seen within " + std::to_string(int(setup.limit_us)) + " us");
+        f.add("training_us", r.failed_us);
+    } else if (sc == "clockstop") {
+        // Stop the clock at each of five edges of a word, each in a run of its own
+        double latest = -1;
+        for (size_t i = 0; i < kStopEdges.size(); ++i) {
+            Result run = r;
+            if (i > 0) {
+                Setup other = setup;
+                other.clock_stop_edge = kStopEdges[i];
+                std::printf("\nmodel: clockstop with the clock stopped after edge %d of a word\n", kStopEdges[i]);
+                Link again(params, nullptr, other, o.seed, nullptr);
+                run = again.run();
+                check.expect(run.replica_mismatches == 0 && run.deskew_mismatches == 0,
+                             "clockstop: the enables and codes disagreed");
+                check.expect(!run.stopped_at_limit, "clockstop: a run reached its limit before its checks finished");
+            }
+            clock_stop_checks(check, setup, run, "clockstop after edge " + std::to_string(kStopEdges[i]));
+            latest = std::max(latest, run.last_valid_after_stop_ns);
+        }
+        f.add("training_us", r.training_us);
+        f.add("valid_after_stop_ns", latest);
+    } else if (sc == "toomanybad") {
+        check.expect(!r.link_up, "toomanybad: LINK_UP with three lanes flagged and two spares");
+        check.expect((r.status & kFailed) && (r.status & kTooManyBad),
+                     "toomanybad: expected FAILED and TOO_MANY_BAD, saw " + status_names(r.status));
+        check.expect(r.flagged == expected_mask, "toomanybad: expected flagged lanes 0x" + hex(expected_mask, 5) +
+                                                     ", saw 0x" + hex(r.flagged, 5));
+        check.expect(r.failed && r.failed_us < setup.limit_us,
+                     "toomanybad: FAILED not seen within " + std::to_string(int(setup.limit_us)) + " us");
+        unfilled_map_checks(check, r, expected_mask, "toomanybad");
         f.add("training_us", r.failed_us);
     } else {
         link_checks(r, sc);

@@ -317,3 +317,25 @@ def test_retrains_match_the_first_training(model):
     values, failed = scenario(model, "retrain")
     assert failed == []
     assert values["failures"] == 0
+
+
+def test_stopped_clock_clears_valid_at_every_phase(model):
+    # Five stops across a word, three of which leave rx_valid high as the clock stops
+    values, failed = scenario(model, "clockstop")
+    assert failed == []
+    assert values["failures"] == 0
+    assert 2000 < values["valid_after_stop_ns"] <= 264 * 8.0013
+
+
+def test_clockstop_stopped_before_its_hold_ends_fails(model):
+    # Training and 500 mission words take about 15 us, so 20 us stops the hold after the stop short
+    values, failed = scenario(model, "clockstop", "--limit-us", 20)
+    assert values["failures"] >= 1
+    assert any("us after the stop" in line for line in failed)
+
+
+def test_too_many_bad_lanes_leave_no_lane_twice_in_the_map(model):
+    values, failed = scenario(model, "toomanybad")
+    assert failed == []
+    assert values["failures"] == 0
+

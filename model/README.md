@@ -47,6 +47,8 @@ Every scenario starts from the same stimuli. Physical lanes 1 to 17 get a skew o
 | `drift` | lane 5 stuck and lane 9 beyond trim, so both spares carry data; every parameter walks linearly to `--far-params` over 400 µs in service, then holds 10 µs | zero errors with tracking on, and the walk and hold run to their end within the limit of 450 µs |
 | `retrain` | after the first LINK_UP the host retrains four times by the steps in Purlin logic, section Retraining, once from LINK_UP and once each restarted again in TRIM, in DESKEW and in ALIGN. The same runs follow with lane 5 stuck (one spare) and with lane 9 beyond trim too (both spares) | every training reaches LINK_UP within 20 µs with the first training's flagged lanes and map, each lane in use with its trim within 4 codes and its trained deskew code within 1 code of the first training and the same lane flags, zero errors over 1000 words a lane after each training |
 | `retrain_spares` | lane 5 stuck and lane 9 beyond trim, so both spares carry data, and after 1000 mission words the host retrains once from LINK_UP at 40 µs after reset release | as `retrain` for its one retrain, and that the first mission ended before 40 µs |
+| `clockstop` | after 500 mission words the forwarded clock stops after edge 0, 2, 3, 5 or 7 of a word, counted from the edge whose rclk250 edge raises `rx_valid`, one run each, and the run goes on 10 µs | LINK_UP and clean mission data before the stop, FAILED and CLOCK_DEAD after it, and `rx_valid` 0 from 264 local cycles after the stop on, the clock detector's 256 and 8 for its synchroniser and the registered LINK_UP; prints `valid_after_stop_ns`, the latest time after a stop at which `rx_valid` still read 1 |
+| `toomanybad` | lanes 5 and 11 stuck and lane 9 beyond trim, one more bad lane than there are spares | FAILED with TOO_MANY_BAD and those three lanes flagged, MAP k naming the good lanes in order, 31 in the one entry that no good lane fills, and no physical lane twice |
 | `offset` | lane 0 decides from the measured offsets of `--lane-offsets`, with the ladder step and preamp gain given there | lane 0 ends with both slicers within 1 mV of the window when some code puts them inside it, and is flagged otherwise; prints `offset_code`, `offset_flagged`, `offset_even_mv` and `offset_odd_mv` |
 
 Every scenario that trains also asserts that each lane in use was trimmed inside the calibration window, with both slicers' residual offsets at the trained code within ±(2 × `vref_step_mv` + 1 mV). The extra millivolt allows for the majority of 15 noisy decisions at the window's edge. In `retrain` the trim may differ from the first training's by one stride of the offset loop, because the loop stops at the first code inside the window and a lane at the window's edge stops there or one stride later depending on the noise.
@@ -79,11 +81,11 @@ where `pulse` is read from `pulse_mv` by linear interpolation, starting `pulse_s
 
 The noise is Gaussian with σ = sqrt(preamp_noise² + (slicer noise / preamp_gain)²).
 
-**Clock path.** fclk rises `clock_rx_ps` after each pad crossing. Lane p's even slicer samples the pad at fclk + deskew_sclk_ps(code) - front_end_ps and its odd slicer at fclk + deskew_sclk_b_ps(code) - front_end_ps, each interpolated over `deskew_codes`, with the code read from the logic's `deskew_en` at the fclk edge. The model checks that `deskew_en` is a thermometer of `deskew_code`.
+**Clock path.** fclk rises `clock_rx_ps` after each pad crossing. Lane p's even slicer samples the pad at fclk + deskew_sclk_ps(code) - front_end_ps and its odd slicer at fclk + deskew_sclk_b_ps(code) - front_end_ps, each interpolated over `deskew_codes`, with the code read from the logic's `deskew_en` at the fclk edge. The model checks that `deskew_en` is a thermometer of `deskew_code`, and fails a run where the two ever disagree.
 
 **Deserialisers.** Each deserialiser loads its word on lclk retimed by its own clock, as `deser4` does. The odd word holds the decisions of the four sclk_b rises before the sclk rise that made lclk, and the even word those of the four sclk rises up to and including it, q0 the oldest in each, so the odd q0 is the oldest bit of the chunk. lclk rises `div4_ps` after every fourth sclk rise. When `lane_rst` falls the divider restarts at a random one of the four sclk phases. At each lclk rise the logic samples the old words and then the new ones appear. rclk250 is fclk divided by four at a random fixed phase, also `div4_ps` late. The receiver's local clk125 is a separate oscillator of 8001.3 ps with a random phase.
 
-**Replica.** The replica delay is `replica_ps` at `replica_code`. The rising-sampled flop reads 1 when the delayed fclk is high at the fclk rising edge, the falling-sampled flop when it is high at the falling edge, `clock_duty` of a period later. Both samples carry the assumed jitter, so a sample right at a transition is random.
+**Replica.** The replica delay is `replica_ps` at the code that the logic's `replica_en` holds, which the model checks against `replica_code` as it checks the deskew enables. The rising-sampled flop reads 1 when the delayed fclk is high at the fclk rising edge, the falling-sampled flop when it is high at the falling edge, `clock_duty` of a period later. Both samples carry the assumed jitter, so a sample right at a transition is random.
 
 **Drift.** In `drift` every parameter is the linear blend of `--params` and `--far-params`, recomputed every 50 ns of the walk. The far pulse is resampled on the near pulse's grid.
 
@@ -91,7 +93,7 @@ The noise is Gaussian with σ = sqrt(preamp_noise² + (slicer noise / preamp_gai
 
 | figure | meaning |
 |---|---|
-| `training_us` | reset release to the host's first read of LINK_UP (to FAILED in `deadclock`) |
+| `training_us` | reset release to the host's first read of LINK_UP (to FAILED in `deadclock` and `toomanybad`) |
 | `log10_ber` | the worst lane in use, from its statistical eye |
 | `eye_height_mv`, `eye_width_ui` | lane 0's eye at the pad over one PRBS7 period, as `benches/measure.py` measures the transistor lane |
 | `margin_ps`, `margin_mv` | lane 0's distance from its final sampling instants to where its eye closes at its own threshold, and from that threshold to the nearest level, the worse of its two slicers |
