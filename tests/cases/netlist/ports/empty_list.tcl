@@ -1,0 +1,3 @@
+# Single-clock case with an empty list
+
+set crossing_list {}

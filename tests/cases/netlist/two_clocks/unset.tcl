@@ -1,0 +1,3 @@
+# Two-clock case that sets no list
+
+set crossings {}
