@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any block was designed. That review found ten faults (R1 to R10), and the plan was fixed. A second reading of the fixed plan, with nothing simulated, worked three more cases through it (S1 to S3), and each was then checked against the design as built. After the first transistor lane, a further review of the plan against its measured figures found six faults (S1m and R11 to R15), which the rows after S3 hold. The transistor lane then showed one more (L1). A third review of the trained and drawn slice found C1 to C11, and a review of the plan revised after it found D1 to D5. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fault yet, the row says so, and the part it needs stands in ``signoff/pending``.
+The plan was reviewed before any block was designed. That review found ten faults (R1 to R10), and the plan was fixed. A second reading of the fixed plan, with nothing simulated, worked three more cases through it (S1 to S3), and each was then checked against the design as built. After the first transistor lane, a further review of the plan against its measured figures found six faults (S1m and R11 to R15), which the rows after S3 hold. The transistor lane then showed one more (L1). A third review of the trained and drawn slice found C1 to C11, and a review of the plan revised after it found D1 to D5. A fourth review of the hardened logic found E1 to E8, and the rows E2 to E6 hold the faults of the receive logic that are mended on its present module boundaries. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fault yet, the row says so, and the part it needs stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,28 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Serious
      - The pending list names the rows that the front-end and clock-path work is to mend, and any change to a patched file brings its patch up to date and reruns the faults.
      - A planning fault. ``signoff/pending`` names the design review row that carries each open row. Two circuit faults stand in ``signoff/purlin.toml``: the deskew line's odd loads tied off (``tests/faults/deskew_odd_loads_tied_off.patch``), caught by the model row ``deskew_model_skew``, and a termination of 15 segments (``tests/faults/term50_half_segments.patch``), caught by ``return_loss_rx``. Work that changes ``spice/deskew_line.spice`` or ``spice/term50.spice`` brings its patch up to date.
+   * - E2
+     - The deskew enables were a combinational decode of the code registers at the logic's outputs. A tracking step across a carry, 63 to 64, could pass through other codes and switch dozens of 12.5 ps loads while an edge of the 1 GHz clock is in the line, and the replica's 127 loads had only a 7-bit code with no decoder built.
+     - Serious
+     - Every control of the front end leaves the logic straight from a flip-flop. Each lane's deskew thermometer and the replica lines' new 127-bit ``replica_en`` shift by one bit with each step of their code, so a step switches exactly one load, and ``trim``, ``cal`` and ``lane_rst`` are registered.
+     - ``tests/test_netlist_check.py`` synthesises the receiver with Yosys (``read_slang``) through ``tools/netlist_check.py`` and fails unless every bit of ``trim``, ``deskew_en``, ``deskew_code``, ``replica_code``, ``replica_en``, ``lane_rst``, ``cal``, ``swap`` and ``refsel`` is driven by a flip-flop. On the RTL of 93047b9 in a scratch copy it failed. ``tb_deskew_train`` and ``tb_replica_track`` hold the enables to the thermometer of the code in every cycle, and each catches enables that never step down. The link model takes every code from the enables and fails any run in which they disagree with the binary code.
+   * - E3
+     - When the forwarded clock stopped in mission, STATUS read FAILED CLOCK_DEAD 2.09 us later, but ``rx_valid`` froze at its last value, 1 in three of five stop phases, because only the data-path reset cleared it and that needs ``rclk250``.
+     - Serious
+     - The registered LINK_UP of the local clock clears ``rx_valid`` asynchronously. Its release cannot upset the flop, whose input the synchronised LINK_UP holds at 0 for two more cycles.
+     - The logic bench's ``clockstop`` scenario stops the clock after edges 0, 2, 3, 5 and 7 of a mission word and requires ``rx_valid`` to read 0 from 264 local cycles after the stop on, with FAILED and CLOCK_DEAD. On the hand-made link at 991a0a2 the latest ``rx_valid`` high came 2,061 ns after a stop, against 2,112 ns allowed. With the old clear in a scratch copy the scenario failed 3 checks, at edges 0, 2 and 3, where ``rx_valid`` still read 1 ten microseconds after the stop.
+   * - E4
+     - With lanes 5 and 11 stuck and lane 9 beyond the trim range, the link ended FAILED TOO_MANY_BAD, but the receive MAP read ``15:0``, so physical lane 0 appeared twice.
+     - Minor
+     - An entry that no good lane fills reads 31, which ``doc/register_map.rst`` states.
+     - The logic bench's ``toomanybad`` scenario runs that case and checks the map against a walk over the good lanes, 31 in the unfilled entry, and no physical lane twice. With the old map in a scratch copy it failed 2 checks. ``tb_repair`` checks every map of up to four flagged lanes and 5,000 random ones for a lane named twice, and catches an unfilled entry that reads lane 0.
+   * - E5
+     - ``flow/purlin_rx/crossings.tcl`` named ``u_sequencer.state*`` as the register that crosses into the link-up synchroniser, but since d78f43d that register is ``link_up_local`` at the top, so the flow bench's crossing check could not pass.
+     - Serious
+     - The list names ``link_up_local``, which now also clears ``rx_valid``.
+     - ``tests/test_netlist_check.py`` finds every register that starts a path into another clock in the synthesised receiver, fails on any that the list does not name and on any pattern that names no register. It found ``link_up_local`` unlisted and ``u_sequencer.state*`` stale on the RTL of 93047b9. The flow bench runs the same check on the routed receiver with its timing, but CI does not run the flow yet (``flow`` in ``signoff/pending``).
+   * - E6
+     - The slip, word delay, expected lane and map shift crossed into ``rclk250`` logic through combinational selects under the SDC's 4 ns bound, and the slip path missed it by 3.8 ns at adf41e7.
+     - Serious
+     - Each lane loads an ``rclk250`` copy of its slip, word delay and expected lane at every ``meas_start``, and each ``rx_data`` word a copy of its map shift, while the control holds them, so each crossing is register to register.
+     - ``tests/test_netlist_check.py`` fails unless every ``rclk250`` register that those settings reach takes them straight from the launching register with no gate between. The flow's ``logic_setup`` row, which times those paths at the slow corner, stands in ``signoff/pending`` until CI runs the flow.

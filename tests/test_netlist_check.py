@@ -155,7 +155,7 @@ def test_patterns_follow_tcl_string_match():
 def test_flow_list_evaluates_in_tclsh():
     checker = load_checker()
     clocks = ["clk125", "rclk250"] + [f"lclk{lane}" for lane in range(18)]
-    names = ["u_sequencer.state[0]", "divider[2]", "divider[1]", "g_lane[3].u_lane.fifo.entries[0][5]",
+    names = ["link_up_local", "divider[2]", "divider[1]", "g_lane[3].u_lane.fifo.entries[0][5]",
              "g_lane[13].u_lane.fifo.entries[0][5]", "g_lane[3].u_lane.even_major"]
     entries, _ = checker.run_matcher(FLOW_LIST, clocks, names, [], 60)
     report(f"{FLOW_LIST.relative_to(ROOT)} gives {len(entries)} entries")
@@ -163,7 +163,7 @@ def test_flow_list_evaluates_in_tclsh():
     first = entries[0]
     assert (first["launches"], first["captures"]) == (["clk125"], ["rclk250"])
     patterns = {pattern: [names[index] for index in found] for pattern, found in first["patterns"].values()}
-    assert patterns["u_sequencer.state*"] == ["u_sequencer.state[0]"]
+    assert patterns["link_up_local*"] == ["link_up_local"]
     second = {pattern: [names[index] for index in found] for pattern, found in entries[1]["patterns"].values()}
     assert second["divider\\[2\\]*"] == ["divider[2]"]
     assert second["g_lane\\[*\\].u_lane.even_major*"] == ["g_lane[3].u_lane.even_major"]

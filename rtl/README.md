@@ -243,14 +243,16 @@ The figures below are local cycles at 8 ns. A full run of `purlin_rx` with rando
 | ALIGN and RECHECK, 3 measurements each | 200 | 220 |
 | total without the host's replies | 2,200 (18 us) | 4,300 (34 us) |
 
-The worst case needs a lane that creeps through all 40 trim steps and a lane that finds no complete run until code 126, and both end with a flag. The link model runs the logic Verilated with a host that answers at once. On the hand-made tt parameters of `tests/cases/`, at commit 0a3edd2, it gives the times below from reset release to the host's read of LINK_UP, with seed 1.
+The worst case needs a lane that creeps through all 40 trim steps and a lane that finds no complete run until code 126, and both end with a flag. The link model runs the logic Verilated with a host that answers at once. On the hand-made tt parameters of `tests/cases/`, at commit 991a0a2, it gives the times below from reset release to the host's read of LINK_UP, with seed 1.
 
 | scenario | training | TRAIN_CYCLES |
 |---|---|---|
-| `normal` | 10.3 us | 1,263 |
+| `normal` | 10.4 us | 1,283 |
 | `repair` | 10.5 us | 1,288 |
-| `calfail` | 12.8 us | 1,583 |
+| `calfail` | 12.7 us | 1,563 |
 | `drift` | 12.7 us | 1,568 |
+
+The registered trim, calibration and divider-reset outputs of that commit reach the front end one local cycle later than before, which moves every later slicer decision to another draw of the model's noise. The `normal` training therefore takes 20 cycles more than at 0a3edd2, and a few lanes settle one offset-loop stride or one deskew code away, as `doc/notes/registered_controls_noise_draws.md` records.
 
 You get the `normal` row with `build/model/purlin_model --params tests/cases/tt_hand.txt --scenario normal` after `make -C model`, and the others by naming their scenario (`drift` also needs `--far-params tests/cases/tt_hand_far.txt`). The retrains of the `retrain` scenario take 10.0 to 13.5 us from START to LINK_UP.
 
