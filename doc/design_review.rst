@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any block was designed. That review found ten faults (R1 to R10), and the plan was fixed. A second reading of the fixed plan, with nothing simulated, worked three more cases through it (S1 to S3), and each was then checked against the design as built. After the first transistor lane, a further review of the plan against its measured figures found six faults (S1m and R11 to R15), which the rows after S3 hold. The transistor lane then showed one more (L1). A third review of the trained and drawn slice found C1 to C11, and a review of the plan revised after it found D1 to D5. A fourth review of the hardened logic found E1 to E8, and the rows E2 to E6 hold the faults of the receive logic that are mended on its present module boundaries. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fault yet, the row says so, and the part it needs stands in ``signoff/pending``.
+The plan was reviewed before any block was designed. That review found ten faults (R1 to R10), and the plan was fixed. A second reading of the fixed plan, with nothing simulated, worked three more cases through it (S1 to S3), and each was then checked against the design as built. After the first transistor lane, a further review of the plan against its measured figures found six faults (S1m and R11 to R15), which the rows after S3 hold. The transistor lane then showed one more (L1). A third review of the trained and drawn slice found C1 to C11, and a review of the plan revised after it found D1 to D5. A fourth review of the hardened logic found E1 to E8. Rows E2 to E6 hold the faults of the receive logic that are mended on its present module boundaries, and rows E1, E7 and E8 the work still to come. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fault yet, the row says so, and the part it needs stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +192,11 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Serious
      - The pending list names the rows that the front-end and clock-path work is to mend, and any change to a patched file brings its patch up to date and reruns the faults.
      - A planning fault. ``signoff/pending`` names the design review row that carries each open row. Two circuit faults stand in ``signoff/purlin.toml``: the deskew line's odd loads tied off (``tests/faults/deskew_odd_loads_tied_off.patch``), caught by the model row ``deskew_model_skew``, and a termination of 15 segments (``tests/faults/term50_half_segments.patch``), caught by ``return_loss_rx``. Work that changes ``spice/deskew_line.spice`` or ``spice/term50.spice`` brings its patch up to date.
+   * - E1
+     - The receive logic is 47,000 cells and 3,071 ports, 78% of it copied for each lane, and its flow cannot finish within a CI run.
+     - Serious
+     - A lane slice that holds what runs once a lane, under a top that shares one measurement sequencer, hardened once and placed 18 times by the stock flow, with the flow a bench of ``signoff/purlin.toml``.
+     - None yet. ``signoff/pending`` holds the four flow rows, ``flow`` and ``review_logic_slice``.
    * - E2
      - The deskew enables were a combinational decode of the code registers at the logic's outputs. A tracking step across a carry, 63 to 64, could pass through other codes and switch dozens of 12.5 ps loads while an edge of the 1 GHz clock is in the line, and the replica's 127 loads had only a 7-bit code with no decoder built.
      - Serious
@@ -217,3 +222,13 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Serious
      - Each lane loads an ``rclk250`` copy of its slip, word delay and expected lane at every ``meas_start``, and each ``rx_data`` word a copy of its map shift, while the control holds them, so each crossing is register to register.
      - ``tests/test_netlist_check.py`` fails unless every ``rclk250`` register that those settings reach takes them straight from the launching register with no gate between. The flow's ``logic_setup`` row, which times those paths at the slow corner, stands in ``signoff/pending`` until CI runs the flow.
+   * - E7
+     - In the CI run's 30 offset samples the loop never leaves code 64, because every untrimmed front end already lies inside the window, so the cross-connected window trim steps only on the model.
+     - Serious
+     - The offset bench also walks the logic's loop against each corner's transistor tables with +45 mV and -45 mV added at the input, and confirms each residual by bisecting the whole front end at the code the loop lands on.
+     - None yet, with ``review_trim_walk`` in ``signoff/pending``.
+   * - E8
+     - The eye plot, the crossed-corner ``vmid`` rows and several figures of the README name no run or come from runs before the package, the extraction and the 92 pF filter, and two misses are not in ``signoff/pending``.
+     - Serious
+     - Plots made by a committed script from a named run, stale figures rerun or marked superseded, and the misses listed.
+     - None yet, with ``review_stale_figures`` in ``signoff/pending``.

@@ -164,6 +164,7 @@ The two commands last ran on a fresh clone of commit 4595a53 with an empty HOME.
 | `make tables`, `make channel` | regenerate the sizing tables and the package netlist with its loss plot |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `python3 tools/run_deck.py DECK --corner X` | runs one block deck from `benches/blocks/` at a locked corner |
+| `python3 tools/netlist_check.py --registered PORT ... --crossings FILE --direct LAUNCH CAPTURE PATTERN ...` | synthesises the receive logic with Yosys and checks that the named ports leave flip-flops, that `flow/purlin_rx/crossings.tcl` names every register that starts a clock crossing, and that the named settings cross register to register (`doc/netlist_check.md`) |
 
 An unknown corner or scenario stops `make lane` or `make model` with an error.
 
@@ -172,6 +173,8 @@ The six commands that integrators type ran from clean clones after the CI run of
 ## Training on the model
 
 The receiver's sequencer runs on the die's local 125 MHz clock. It waits for 64 clean cycles of the forwarded clock, trims every receiver's offset on the calibration taps, sweeps each lane's deskew code one step a logic cycle and takes the centre of the lowest complete passing run, asks the host for the framed pattern, slips each lane's gearbox onto the marker and delays early lanes by whole words, maps flagged lanes onto the spares, asks the host to copy the map to the transmitter, checks every lane in use again and brings the link up. `rtl/README.md` gives each step, its time-out and the registers. In service the logic keeps a replica of the deskew line locked at two points half a clock period apart and rescales each lane's code from them.
+
+Every control that the logic sends to the front end leaves it straight from a flip-flop, so none can glitch while the forwarded clock runs. The deskew and replica enables shift by one bit with each step of their codes, so a tracking step switches one load. The lane settings cross into the data path's clock register to register, `rx_valid` falls as soon as the link leaves LINK_UP, even when the forwarded clock has stopped, and a MAP entry that no good lane fills reads 31. `tests/test_netlist_check.py` checks the first and the crossings in a synthesised netlist, and the logic bench's `clockstop` and `toomanybad` scenarios check the last two.
 
 `model/README.md` gives the model's equations and scenarios. The model takes every parameter from `benches/characterise.py`, which simulates the lane's own cells at the corner through the header and netlist that `signoff` passes: the pulse response at the receiver pad, the clock pad's mean (`vmid`) and crossing, the clock receiver's delay, the deskew line's and the replica's delay against code, the front end's sampling instant, the preamp's offset at all 128 codes, its gain, bandwidth and noise, and the ladder taps. Physical lane 0 of the model has no skew and no mismatch, like the transistor lane, and the lane bench takes lane 0's codes.
 

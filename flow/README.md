@@ -64,6 +64,8 @@ The receiver's SDC bounds whole clock pairs, and `purlin_rx/crossings.tcl` lists
 | `lclkN` | `rclk250` | lane N's FIFO entries and write pointer |
 | `rclk250` | `lclkN` | lane N's FIFO write-side reset |
 
+`tests/test_netlist_check.py` checks the same list without the flow. It synthesises the receiver with Yosys through `tools/netlist_check.py`, fails on any register that starts a crossing and that the list does not name, and on any pattern that names no such register, and it requires the slip, word delay, expected lane and map shift to reach their `rclk250` copies with no gate between.
+
 ### Port budgets
 
 | design | ports | clock | max | min | what the budget is |
