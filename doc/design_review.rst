@@ -36,7 +36,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - A range near 1 UI puts most eyes across both ends, and the centre of the longest run can be 0.19 UI off.
      - Serious
      - A range of 1.7 UI at ff, and the centre of the longest passing run that touches neither end.
-     - The link model's ``skew`` scenario spreads 17 lanes across one UI and requires each trained code within 2 codes of the eye centre with no NO_COMPLETE_RUN status. It runs in the logic bench at tt and in bench ``model`` at tt, ss and ff (row ``model_skew_centre``). At ss the model's fail band between eyes is narrower than one code, so the training now runs at a threshold moved by 24 trim codes, where the band spans several codes (``doc/notes/deskew_sweep_sub_code_band.md``). In CI at 7492f8b the scenario then passed at tt, ss and ff with every lane on a complete run, and the logic bench passed every scenario.
+     - The link model's ``skew`` scenario spreads 17 lanes across one UI and requires each trained code within 2 codes of the eye centre with no NO_COMPLETE_RUN status. It runs in the logic bench at tt and in bench ``model`` at tt, ss and ff (row ``model_skew_centre``). At ss the model's fail band between eyes is narrower than one code, so the training now runs at a threshold moved by 24 trim codes, where the band spans several codes (``doc/notes/deskew_sweep_sub_code_band.md``). In CI at 7492f8b the scenario then passed at tt, ss and ff with every lane on a complete run, and the logic bench passed every scenario. A lane whose eye edge lies at code 0 within three times the decision's noise may take that eye or the next one up, because the sweep's one read of code 0 is then random, and the check accepts either for that lane alone (``doc/notes/deskew_eye_at_code_zero.md``). A copy of the logic that takes every run from code 0 as complete still fails it in ``tests/test_model.py``.
    * - R6
      - A width-ratio trim made hot and run cold drifts from 40 mV of cancelled offset to about 18 mV of residue, because ID/gm rises with temperature at constant current.
      - Serious

@@ -155,9 +155,10 @@ int sweep_trim(uint32_t lane, uint32_t sweep) {
 }
 
 // Centre of the lowest complete run of codes at which both slicers see an open eye without noise
-double true_centre(const Params &p, const LaneStimulus &s, int trim) {
-    std::vector<double> codes;
-    std::vector<bool> pass;
+// Runs of codes, scanned every 0.1 code, at which both slicers see an open eye without noise
+std::vector<std::pair<double, double>> passing_runs(const Params &p, const LaneStimulus &s, int trim) {
+    std::vector<std::pair<double, double>> runs;
+    bool open = false;
     for (int i = 0; i <= 1260; ++i) {
         double code = i * 0.1;
         bool ok = true;
@@ -165,17 +166,62 @@ double true_centre(const Params &p, const LaneStimulus &s, int trim) {
             double threshold = p.vmid_mv + lane_offset_mv(p, trim, s, k);
             ok = eye_slack_mv(p, lane_phase(p, s, code, k), threshold) > 0;
         }
-        codes.push_back(code);
-        pass.push_back(ok);
+        if (ok && !open) runs.push_back({code, code});
+        if (ok) runs.back().second = code;
+        open = ok;
     }
-    for (size_t i = 1; i < pass.size(); ++i) {
-        if (!pass[i] || pass[i - 1]) continue;
-        size_t j = i;
-        while (j + 1 < pass.size() && pass[j + 1]) ++j;
-        if (j + 1 < pass.size()) return 0.5 * (codes[i] + codes[j]);
-        break;
+    return runs;
+}
+
+// Centre of the lowest complete run, which starts after a fail and ends at a fail
+double true_centre(const Params &p, const LaneStimulus &s, int trim) {
+    for (const auto &[first, last] : passing_runs(p, s, trim)) {
+        if (first <= 0.0) continue;
+        if (last >= 126.0) break;
+        return 0.5 * (first + last);
     }
     return -1;
+}
+
+// Eye at the end of the line
+// The sweep decides from one 64-bit PRBS window at code 0 whether a lane's lowest run touches the
+// end of the line, and the window's noise and jitter make that read random when the noise-free
+// eye's edge lies at code 0. Such a lane may take the lowest eye or the next one up, and the
+// skew check accepts either. It judges every other lane as before.
+struct EndOfLine {
+    bool at_end = false;
+    double slack_mv = 0, limit_mv = 0, other_centre = -1;
+};
+
+constexpr double kEndSigmas = 3.0;
+
+EndOfLine end_of_line(const Params &p, const LaneStimulus &s, int trim) {
+    EndOfLine end;
+    end.slack_mv = 1e9;
+    double slope = 0;
+    for (int k = 0; k < 2; ++k) {
+        double threshold = p.vmid_mv + lane_offset_mv(p, trim, s, k);
+        double phase = lane_phase(p, s, 0.0, k);
+        end.slack_mv = std::min(end.slack_mv, eye_slack_mv(p, phase, threshold));
+        slope = std::max(slope, std::fabs(eye_slack_mv(p, phase + 0.5, threshold) -
+                                          eye_slack_mv(p, phase - 0.5, threshold)));
+    }
+    double sigma = std::sqrt(std::pow(noise_sigma_mv(p), 2) + std::pow(slope * kJitterPs, 2));
+    end.limit_mv = kEndSigmas * sigma;
+    end.at_end = std::fabs(end.slack_mv) < end.limit_mv;
+    if (!end.at_end) return end;
+
+    // Take the run the sweep would choose had code 0 read the other way
+    auto runs = passing_runs(p, s, trim);
+    if (runs.empty()) return end;
+    if (runs[0].first <= 0.0) {
+        // Code 0 passes, so a read of fail makes the run from code 0 complete from code 1
+        if (runs[0].second < 126.0) end.other_centre = 0.5 * (1.0 + runs[0].second);
+    } else if (runs.size() > 1 && runs[1].second < 126.0) {
+        // Code 0 fails, so a read of pass joins the lowest eye to the end and leaves the next one
+        end.other_centre = 0.5 * (runs[1].first + runs[1].second);
+    }
+    return end;
 }
 
 struct Figures {
@@ -555,9 +601,22 @@ void scenario_checks(Checker &check, const Options &o, const Params &near, const
             double centre = true_centre(near, setup.lanes[p], sweep_trim(r.lane[p], r.sweep));
             std::printf("model: lane %2d skew %6.1f ps, chosen code %3d, eye centre %6.1f (run %u..%u)\n", p,
                         setup.lanes[p].skew_ps, chosen, centre, (r.codes[p] >> 8) & 0x7F, (r.codes[p] >> 16) & 0x7F);
-            check.expect(centre >= 0 && std::fabs(chosen - centre) <= 2.0,
-                         "skew: lane " + std::to_string(p) + " chose code " + std::to_string(chosen) +
-                             ", the eye centre is " + std::to_string(centre));
+            bool near_centre = centre >= 0 && std::fabs(chosen - centre) <= 2.0;
+            EndOfLine end = end_of_line(near, setup.lanes[p], sweep_trim(r.lane[p], r.sweep));
+            if (end.at_end) {
+                std::printf("model: lane %2d lies at the end of the line, slack %+.2f mV at code 0 within %.2f mV, so "
+                            "the eye at %.1f and the eye at %.1f are both accepted\n",
+                            p, end.slack_mv, end.limit_mv, centre, end.other_centre);
+                if (end.other_centre >= 0 && std::fabs(chosen - end.other_centre) <= 2.0) near_centre = true;
+            }
+            check.expect(near_centre, "skew: lane " + std::to_string(p) + " chose code " + std::to_string(chosen) +
+                                          ", the eye centre is " + std::to_string(centre));
+            if (!near_centre) {
+                std::printf("model: lane %2d passes at codes", p);
+                for (const auto &[first, last] : passing_runs(near, setup.lanes[p], sweep_trim(r.lane[p], r.sweep)))
+                    std::printf(" %.1f..%.1f", first, last);
+                std::printf("\n");
+            }
             check.expect(!(r.lane[p] & kNoCompleteRun), "skew: lane " + std::to_string(p) + " shows NO_COMPLETE_RUN");
         }
     } else if (sc == "slip") {

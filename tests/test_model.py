@@ -1,6 +1,7 @@
 """Link model tests"""
 
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -338,4 +339,29 @@ def test_too_many_bad_lanes_leave_no_lane_twice_in_the_map(model):
     values, failed = scenario(model, "toomanybad")
     assert failed == []
     assert values["failures"] == 0
+
+
+def test_skew_trains_every_lane_near_its_eye_centre(model):
+    values, failed = scenario(model, "skew")
+    assert failed == []
+    assert values["failures"] == 0
+
+
+def test_skew_check_catches_a_run_from_code_zero_taken_as_complete(tmp_path):
+    # The check accepts two eyes only for a lane whose eye edge lies at code 0, so a sweep that takes
+    # every run from code 0 as complete must still fail it on the lanes whose edge lies elsewhere
+    for folder in ["rtl", "model", "fw"]:
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    path = tmp_path / "rtl" / "rx_deskew_train.sv"
+    text = path.read_text()
+    old = "if (!run_bottom[p] && !have_complete[p]) begin"
+    assert old in text, "rx_deskew_train.sv no longer holds the line the planted bug replaces"
+    path.write_text(text.replace(old, "if (!have_complete[p]) begin", 1))
+    print("model: building the link model with every run from code 0 taken as complete", flush=True)
+    result = subprocess.run(["make", "-C", str(tmp_path / "model"), "-j4", "../build/model/purlin_model"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    values, failed = scenario(tmp_path / "build" / "model" / "purlin_model", "skew")
+    assert values["failures"] >= 8
+    assert sum("FAIL skew: lane" in line and "chose code" in line for line in failed) >= 8
 

@@ -39,7 +39,7 @@ Every scenario starts from the same stimuli. Physical lanes 1 to 17 get a skew o
 | `repair` | lane 5 stuck at 0 | lane 5 flagged and mapped out, every lane in use trained and clean |
 | `calfail` | lane 9 offset +90 mV, beyond the trim range | lane 9 flagged with CAL_FAIL and mapped out, link clean |
 | `slicer_gap` | lane 3 slicer residues 4 mV apart input-referred, lane 7 residues ±20 mV | lane 3 trains with both slicers inside the window, lane 7 flagged CAL_OPPOSITE at code 64 |
-| `skew` | lanes 1 to 17 skewed across one UI | each lane's trained code within 2 codes of the eye centre the model computes, no NO_COMPLETE_RUN |
+| `skew` | lanes 1 to 17 skewed across one UI | each lane's trained code within 2 codes of the eye centre the model computes, no NO_COMPLETE_RUN, and for a lane whose eye edge lies at code 0 the centre of that eye or of the next one up |
 | `slip` | lanes 1 to 16 delayed by 0 to 15 whole bits | link clean and slips consistent with each lane's delay, then a second run with logical lanes 2 and 3 swapped in the transmitter map must end in WRONG_LANE or FAILED |
 | `align` | lane p's divider always restarts at phase p mod 4 | every lane delivers its word in the same cycle, seen through rx_data at one latency |
 | `deadclock` | no forwarded clock | CLOCK_DEAD and FAILED within 20 µs, registers still readable |
@@ -53,7 +53,7 @@ Every scenario starts from the same stimuli. Physical lanes 1 to 17 get a skew o
 
 Every scenario that trains also asserts that each lane in use was trimmed inside the calibration window, with both slicers' residual offsets at the trained code within ±(2 × `vref_step_mv` + 1 mV). The extra millivolt allows for the majority of 15 noisy decisions at the window's edge. In `retrain` the trim may differ from the first training's by one stride of the offset loop, because the loop stops at the first code inside the window and a lane at the window's edge stops there or one stride later depending on the noise.
 
-The model's eye centre for `skew` is the middle of the lowest complete run of codes, scanned every 0.1 code, at which both slicers see an open eye without noise at the thresholds that the deskew training used. Those are the trimmed thresholds moved by the logic's SWEEP register, which the model reads back, except on a lane flagged by the offset loop, which keeps its code. That is the run the logic's rule should find.
+The model's eye centre for `skew` is the middle of the lowest complete run of codes, scanned every 0.1 code, at which both slicers see an open eye without noise at the thresholds that the deskew training used. Those are the trimmed thresholds moved by the logic's SWEEP register, which the model reads back, except on a lane flagged by the offset loop, which keeps its code. That is the run the logic's rule should find. The sweep reads code 0 once, in a 64-bit window, to tell whether a lane's lowest run touches the end of the line. When the noise-free slack at code 0, the worse of the two slicers, lies within three times the decision's noise there, that read is random, so the check accepts the centre of the next eye up as well, or of the run from code 0 taken from code 1 when code 0 passes. It prints each such lane. The noise is the slicers' and preamp's noise with 2 ps rms of jitter on the eye's slope at code 0 (`doc/notes/deskew_eye_at_code_zero.md`).
 
 ## Hosts
 
