@@ -215,8 +215,8 @@ EndOfLine end_of_line(const Params &p, const LaneStimulus &s, int trim) {
     auto runs = passing_runs(p, s, trim);
     if (runs.empty()) return end;
     if (runs[0].first <= 0.0) {
-        // Code 0 passes, so a read of fail makes the run from code 0 complete from code 1
-        if (runs[0].second < 126.0) end.other_centre = 0.5 * (1.0 + runs[0].second);
+        // Code 0 passes, so a read of fail makes the run from code 0 complete from code 1, if it reaches it
+        if (runs[0].second >= 1.0 && runs[0].second < 126.0) end.other_centre = 0.5 * (1.0 + runs[0].second);
     } else if (runs.size() > 1 && runs[1].second < 126.0) {
         // Code 0 fails, so a read of pass joins the lowest eye to the end and leaves the next one
         end.other_centre = 0.5 * (runs[1].first + runs[1].second);
@@ -603,11 +603,15 @@ void scenario_checks(Checker &check, const Options &o, const Params &near, const
                         setup.lanes[p].skew_ps, chosen, centre, (r.codes[p] >> 8) & 0x7F, (r.codes[p] >> 16) & 0x7F);
             bool near_centre = centre >= 0 && std::fabs(chosen - centre) <= 2.0;
             EndOfLine end = end_of_line(near, setup.lanes[p], sweep_trim(r.lane[p], r.sweep));
-            if (end.at_end) {
+            if (end.at_end && end.other_centre >= 0) {
                 std::printf("model: lane %2d lies at the end of the line, slack %+.2f mV at code 0 within %.2f mV, so "
                             "the eye at %.1f and the eye at %.1f are both accepted\n",
                             p, end.slack_mv, end.limit_mv, centre, end.other_centre);
-                if (end.other_centre >= 0 && std::fabs(chosen - end.other_centre) <= 2.0) near_centre = true;
+                if (std::fabs(chosen - end.other_centre) <= 2.0) near_centre = true;
+            } else if (end.at_end) {
+                std::printf("model: lane %2d lies at the end of the line, slack %+.2f mV at code 0 within %.2f mV, but "
+                            "no other eye is complete, so only the eye at %.1f is accepted\n",
+                            p, end.slack_mv, end.limit_mv, centre);
             }
             check.expect(near_centre, "skew: lane " + std::to_string(p) + " chose code " + std::to_string(chosen) +
                                           ", the eye centre is " + std::to_string(centre));

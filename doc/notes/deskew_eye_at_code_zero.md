@@ -24,4 +24,4 @@ The `skew` scenario was then run with seeds 1 to 40 on the parameters that the s
 
 Every failing lane had its eye edge at code 0. At tt lane 11 read a pass at code 0 where the noise-free eye missed it by 1.3 to 1.9 mV, and at ss lane 6 read a fail where the eye held it by 0.8 to 1.7 mV. The decision's noise there is the slicers' and preamp's noise together with 2 ps of jitter on the eye's edge, about 1.4 to 1.9 mV rms, so such a read is random. The three changes to the logic only move where the random reads fall, and each costs training time at ff, where the `skew` scenario already takes 19.7 us at seed 1. None was kept.
 
-The check now says so instead of asserting the draw. A lane whose noise-free slack at code 0 lies within three times that noise, both slicers taken, may take its lowest eye or the next one up, and the check accepts the centre of either. It prints each such lane. It judges every other lane as before. With it the same 120 runs of 69dfd29 all pass, with 10, 24 and 39 lane checks at the end of the line at tt, ss and ff out of 640 each. A copy of the logic that takes every run from code 0 as complete still fails 14, 14 and 13 checks at seed 1 on those parameters, and `tests/test_model.py` plants that bug and requires at least 8.
+The check now says so instead of asserting the draw. A lane whose noise-free slack at code 0 lies within three times that noise, both slicers taken, may take its lowest eye or the next one up, and the check accepts the centre of either. It prints each such lane. It judges every other lane as before. The other eye is the next complete run up when code 0 fails without noise, and the run from code 0 taken from code 1 when code 0 passes, if that run reaches code 1. With the check the same 120 runs all pass. It accepted two eyes in 10 of 640 lane checks at tt and 24 at ss. At ff 39 lanes lay at the end, but none had another complete eye, so only their lowest eye was accepted. A copy of the logic that takes every run from code 0 as complete still fails 14, 14 and 13 checks at seed 1 on those parameters, and `tests/test_model.py` plants that bug and requires at least 8.
