@@ -98,9 +98,8 @@ void Link::eval_rx() {
     refsel_ = rx_->refsel;
 
     // Take the replica code the lines see from their enables, and hold it against the binary code
-    int replica_ones = 0;
-    for (int i = 0; i < 127; i += 32) replica_ones += __builtin_popcount(field(rx_->replica_en, i, std::min(32, 127 - i)));
-    bool replica_thermometer = replica_ones == 0 || field(rx_->replica_en, replica_ones - 1, 1);
+    bool replica_thermometer = true;
+    int replica_ones = thermometer_code(rx_->replica_en, 0, &replica_thermometer);
     replica_code_ = replica_ones;
     if ((int(rx_->replica_code) != replica_ones || !replica_thermometer) && result_.replica_mismatches++ < 3)
         std::printf("model: FAIL replica_en holds %d ones%s but replica_code is %d at %.3f us\n", replica_ones,
@@ -110,14 +109,10 @@ void Link::eval_rx() {
         trim_[p] = int(field(rx_->trim, 7 * p, 7));
 
         // Take the code the loads see, the thermometer, and hold it against the binary code
-        int ones = 0;
-        for (int i = 0; i < 127; i += 32) {
-            int width = std::min(32, 127 - i);
-            ones += __builtin_popcount(field(rx_->deskew_en, 127 * p + i, width));
-        }
+        bool thermometer = true;
+        int ones = thermometer_code(rx_->deskew_en, 127 * p, &thermometer);
         code_[p] = ones;
         int binary = int(field(rx_->deskew_code, 7 * p, 7));
-        bool thermometer = ones == 0 || field(rx_->deskew_en, 127 * p + ones - 1, 1);
         if ((binary != ones || !thermometer) && result_.deskew_mismatches++ < 3)
             std::printf("model: FAIL lane %d deskew_en holds %d ones%s but deskew_code is %d at %.3f us\n", p, ones,
                         thermometer ? "" : " not as a thermometer", binary, now_ * 1e-6);

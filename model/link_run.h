@@ -1,6 +1,7 @@
 // Link run
 #pragma once
 
+#include <algorithm>
 #include <array>
 #include <cstdint>
 #include <deque>
@@ -74,6 +75,16 @@ void set_field(Wide &w, int lsb, int width, uint32_t value) {
         if ((value >> i) & 1) w[b >> 5] |= mask;
         else w[b >> 5] &= ~mask;
     }
+}
+
+// Read the code that a 127-bit thermometer at lsb holds as its count of ones, and whether its
+// highest one sits where a thermometer of that code puts it
+template <class Wide>
+int thermometer_code(const Wide &w, int lsb, bool *top_set) {
+    int ones = 0;
+    for (int i = 0; i < 127; i += 32) ones += __builtin_popcount(field(w, lsb + i, std::min(32, 127 - i)));
+    *top_set = ones == 0 || field(w, lsb + ones - 1, 1);
+    return ones;
 }
 
 // Names of the lane flags and status bits set in a register
