@@ -154,7 +154,6 @@ int sweep_trim(uint32_t lane, uint32_t sweep) {
     return std::min(127, trim + int(sweep & 0x7F));
 }
 
-// Centre of the lowest complete run of codes at which both slicers see an open eye without noise
 // Runs of codes, scanned every 0.1 code, at which both slicers see an open eye without noise
 std::vector<std::pair<double, double>> passing_runs(const Params &p, const LaneStimulus &s, int trim) {
     std::vector<std::pair<double, double>> runs;
@@ -174,14 +173,16 @@ std::vector<std::pair<double, double>> passing_runs(const Params &p, const LaneS
 }
 
 // Centre of the lowest complete run, which starts after a fail and ends at a fail
-double true_centre(const Params &p, const LaneStimulus &s, int trim) {
-    for (const auto &[first, last] : passing_runs(p, s, trim)) {
+double lowest_centre(const std::vector<std::pair<double, double>> &runs) {
+    for (const auto &[first, last] : runs) {
         if (first <= 0.0) continue;
         if (last >= 126.0) break;
         return 0.5 * (first + last);
     }
     return -1;
 }
+
+double true_centre(const Params &p, const LaneStimulus &s, int trim) { return lowest_centre(passing_runs(p, s, trim)); }
 
 // Eye at the end of the line
 // The sweep decides from one 64-bit PRBS window at code 0 whether a lane's lowest run touches the
@@ -195,7 +196,8 @@ struct EndOfLine {
 
 constexpr double kEndSigmas = 3.0;
 
-EndOfLine end_of_line(const Params &p, const LaneStimulus &s, int trim) {
+EndOfLine end_of_line(const Params &p, const LaneStimulus &s, int trim,
+                      const std::vector<std::pair<double, double>> &runs) {
     EndOfLine end;
     end.slack_mv = 1e9;
     double slope = 0;
@@ -212,7 +214,6 @@ EndOfLine end_of_line(const Params &p, const LaneStimulus &s, int trim) {
     if (!end.at_end) return end;
 
     // Take the run the sweep would choose had code 0 read the other way
-    auto runs = passing_runs(p, s, trim);
     if (runs.empty()) return end;
     if (runs[0].first <= 0.0) {
         // Code 0 passes, so a read of fail makes the run from code 0 complete from code 1, if it reaches it
@@ -598,11 +599,13 @@ void scenario_checks(Checker &check, const Options &o, const Params &near, const
         for (int p : in_use) {
             int chosen = int(r.codes[p] & 0x7F);
             // Judge the run at the threshold the training used
-            double centre = true_centre(near, setup.lanes[p], sweep_trim(r.lane[p], r.sweep));
+            int trim = sweep_trim(r.lane[p], r.sweep);
+            auto runs = passing_runs(near, setup.lanes[p], trim);
+            double centre = lowest_centre(runs);
             std::printf("model: lane %2d skew %6.1f ps, chosen code %3d, eye centre %6.1f (run %u..%u)\n", p,
                         setup.lanes[p].skew_ps, chosen, centre, (r.codes[p] >> 8) & 0x7F, (r.codes[p] >> 16) & 0x7F);
             bool near_centre = centre >= 0 && std::fabs(chosen - centre) <= 2.0;
-            EndOfLine end = end_of_line(near, setup.lanes[p], sweep_trim(r.lane[p], r.sweep));
+            EndOfLine end = end_of_line(near, setup.lanes[p], trim, runs);
             if (end.at_end && end.other_centre >= 0) {
                 std::printf("model: lane %2d lies at the end of the line, slack %+.2f mV at code 0 within %.2f mV, so "
                             "the eye at %.1f and the eye at %.1f are both accepted\n",
@@ -617,8 +620,7 @@ void scenario_checks(Checker &check, const Options &o, const Params &near, const
                                           ", the eye centre is " + std::to_string(centre));
             if (!near_centre) {
                 std::printf("model: lane %2d passes at codes", p);
-                for (const auto &[first, last] : passing_runs(near, setup.lanes[p], sweep_trim(r.lane[p], r.sweep)))
-                    std::printf(" %.1f..%.1f", first, last);
+                for (const auto &[first, last] : runs) std::printf(" %.1f..%.1f", first, last);
                 std::printf("\n");
             }
             check.expect(!(r.lane[p] & kNoCompleteRun), "skew: lane " + std::to_string(p) + " shows NO_COMPLETE_RUN");
