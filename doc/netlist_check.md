@@ -31,7 +31,7 @@ The command exits with 0 when every check passes, 1 when a check fails and 2 whe
 
 The checker reads every `.sv` file of the folder with `read_slang -I DIR` and runs a word-level script that keeps the flip-flops as cells. It marks each register variable before any optimisation, flattens, folds enables and synchronous resets into the flip-flops, maps the memories to flip-flops, and then splits the flip-flops into single bits so that identical bits merge as they do in the flow.
 
-| script on `purlin_rx` at one core | time | peak memory |
+| script on `purlin_rx`, one core of the developers' 8-core host, at 93047b9 | time | peak memory |
 |---|---|---|
 | `synth -flatten -top purlin_rx` | 118 s | 1.1 GB |
 | the checker's script | 37 to 42 s | 0.23 GB |
