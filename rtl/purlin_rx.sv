@@ -1,5 +1,9 @@
 // Purlin receiver logic
 
+// The receiver is 18 lane slices (rx_lane_slice) under this top, which keeps
+// what the slices share: the controllers of each training step, the measurement
+// sequencer, the sequencer, the replica loop, the repair map, the registers and
+// the delivery of the logical lanes.
 // Control, time-outs and registers run on the local clk125. The lane FIFO read
 // sides, gearboxes, checkers, word delays and rx_data run on rclk250. The two
 // meet only through the handshake and the synchronisers below. Lane settings
@@ -54,8 +58,19 @@ module purlin_rx (
   logic [LANES-1:0]     align_mask;
   logic                 meas_request, meas_ack;
   logic [2:0]           meas_command;
-  logic [LANES-1:0]     cal_fail, cal_opposite;
-  logic [LANES-1:0]     no_run, no_complete_run, deskew_lane_rst, lane_hold;
+  logic [LANES-1:0]     cal_fail, cal_opposite, offset_finished;
+  logic                 offset_capture, offset_decide;
+  logic [LANES-1:0]     no_run, no_complete_run, lane_hold;
+  logic [LANES-1:0]     deskew_arriving, deskew_complete, deskew_finished, trying_lower;
+  logic                 deskew_abort, deskew_begin, sweep_record, sweep_advance, deskew_choose;
+  logic                 below_move, below_record, low_move, low_record, high_move, high_record;
+  logic                 centre_move, centre_capture, release_lanes, follow;
+  logic [1:0]           below_step;
+  logic [7:0]           fine_limit;
+  logic [LANES-1:0]     align_good;
+  logic [8*LANES-1:0]   align_fits, align_hit;
+  logic                 align_begin, search_record, frame_record, align_choose, confirm_record;
+  logic [2:0]           chosen;
   logic [LANES-1:0]     align_frame_fail, align_wrong_lane, frame_fail, wrong_lane;
   logic [LANES-1:0]     flagged, in_use, trained;
   logic [7*LANES-1:0]   first_pass, last_pass, trained_code, track_target;
@@ -85,14 +100,10 @@ module purlin_rx (
   logic                 word_phase;
   logic [2:0]           frame_count;
   logic                 restart_pending, fifo_restart, handshake_restart;
-  logic                 meas_start;
-  logic [1:0]           meas_mode;
+  logic                 meas_start, meas_done;
+  logic [1:0]           meas_mode, mode;
+  logic                 meas_window, meas_fourth, meas_step, meas_hold;
   logic                 link_up_rclk;
-  logic [LANES-1:0]     meas_done, even_major, odd_major, prbs_pass;
-  logic [LANES-1:0]     frame_pass, lane_match, marker_found;
-  logic [5*LANES-1:0]   frame_lane;
-  logic [3*LANES-1:0]   marker_phase;
-  logic [4*LANES-1:0]   marker_slip;
   logic [16*LANES-1:0]  lane_word;
 
   // Reset the local domain
@@ -141,33 +152,99 @@ module purlin_rx (
     end
   end
 
-  // Lanes
+  // Time every measurement of the slice
+  rx_measure u_measure (
+    .clk        (rclk250),
+    .rst        (!rclk_rst_n),
+    .word_phase (word_phase),
+    .meas_start (meas_start),
+    .meas_mode  (meas_mode),
+    .mode       (mode),
+    .window     (meas_window),
+    .fourth     (meas_fourth),
+    .step       (meas_step),
+    .hold       (meas_hold),
+    .meas_done  (meas_done)
+  );
+
+  // Lane slices
   for (genvar p = 0; p < LANES; p++) begin : g_lane
-    rx_lane u_lane (
-      .lclk         (lclk[p]),
-      .deser_even   (deser_even[4*p +: 4]),
-      .deser_odd    (deser_odd[4*p +: 4]),
-      .rclk         (rclk250),
-      .rst          (!rclk_rst_n),
-      .fifo_restart (fifo_restart),
-      .word_phase   (word_phase),
-      .frame_count  (frame_count),
-      .slip         (slip[4*p +: 4]),
-      .word_delay   (word_delay[2*p +: 2]),
-      .expect_lane  (expect_lane[5*p +: 5]),
-      .meas_start   (meas_start),
-      .meas_mode    (meas_mode),
-      .meas_done    (meas_done[p]),
-      .even_major   (even_major[p]),
-      .odd_major    (odd_major[p]),
-      .prbs_pass    (prbs_pass[p]),
-      .frame_pass   (frame_pass[p]),
-      .lane_match   (lane_match[p]),
-      .frame_lane   (frame_lane[5*p +: 5]),
-      .marker_phase (marker_phase[3*p +: 3]),
-      .marker_found (marker_found[p]),
-      .marker_slip  (marker_slip[4*p +: 4]),
-      .word         (lane_word[16*p +: 16])
+    rx_lane_slice u_slice (
+      .clk125          (clk125),
+      .rst_n           (local_rst_n),
+      .rclk250         (rclk250),
+      .rclk_rst        (!rclk_rst_n),
+      .lclk            (lclk[p]),
+      .deser_even      (deser_even[4*p +: 4]),
+      .deser_odd       (deser_odd[4*p +: 4]),
+      .trim            (trim[7*p +: 7]),
+      .deskew_en       (deskew_en[127*p +: 127]),
+      .deskew_code     (deskew_code[7*p +: 7]),
+      .lane_rst        (lane_rst[p]),
+      .fifo_restart    (fifo_restart),
+      .word_phase      (word_phase),
+      .frame_count     (frame_count),
+      .meas_start      (meas_start),
+      .meas_mode       (mode),
+      .meas_window     (meas_window),
+      .meas_fourth     (meas_fourth),
+      .meas_step       (meas_step),
+      .meas_hold       (meas_hold),
+      .word            (lane_word[16*p +: 16]),
+      .expect_lane     (expect_lane[5*p +: 5]),
+      .lane_hold       (lane_hold[p]),
+      .offset_start    (offset_start),
+      .offset_capture  (offset_capture),
+      .offset_decide   (offset_decide),
+      .sweep_biased    (sweep_biased),
+      .sweep_bias      (sweep_bias),
+      .trim_code       (trim_code[7*p +: 7]),
+      .cal_fail        (cal_fail[p]),
+      .cal_opposite    (cal_opposite[p]),
+      .offset_finished (offset_finished[p]),
+      .fine_run        (fine_run),
+      .fine_limit      (fine_limit),
+      .track_target    (track_target[7*p +: 7]),
+      .deskew_abort    (deskew_abort),
+      .deskew_start    (deskew_begin),
+      .sweep_record    (sweep_record),
+      .sweep_advance   (sweep_advance),
+      .deskew_choose   (deskew_choose),
+      .below_move      (below_move),
+      .below_record    (below_record),
+      .below_step      (below_step),
+      .low_move        (low_move),
+      .low_record      (low_record),
+      .high_move       (high_move),
+      .high_record     (high_record),
+      .centre_move     (centre_move),
+      .centre_capture  (centre_capture),
+      .release_lane    (release_lanes),
+      .follow          (follow),
+      .no_run          (no_run[p]),
+      .no_complete_run (no_complete_run[p]),
+      .first_pass      (first_pass[7*p +: 7]),
+      .last_pass       (last_pass[7*p +: 7]),
+      .trained_code    (trained_code[7*p +: 7]),
+      .deskew_arriving (deskew_arriving[p]),
+      .deskew_complete (deskew_complete[p]),
+      .deskew_finished (deskew_finished[p]),
+      .trying_lower    (trying_lower[p]),
+      .align_mask      (align_mask[p]),
+      .align_start     (align_begin),
+      .search_record   (search_record),
+      .frame_record    (frame_record),
+      .align_choose    (align_choose),
+      .confirm_record  (confirm_record),
+      .chosen          (chosen),
+      .slip            (slip[4*p +: 4]),
+      .word_delay      (word_delay[2*p +: 2]),
+      .frame_fail      (align_frame_fail[p]),
+      .wrong_lane      (align_wrong_lane[p]),
+      .received_lane   (received_lane[5*p +: 5]),
+      .align_good      (align_good[p]),
+      .align_fits      (align_fits[8*p +: 8]),
+      .align_hit       (align_hit[8*p +: 8])
     );
   end
 
@@ -237,7 +314,7 @@ module purlin_rx (
   assign meas_request = offset_request || deskew_request || align_request;
   assign meas_command = offset_request ? 3'd0 : deskew_request ? deskew_command : align_command;
 
-  rx_handshake #(.LANES(LANES)) u_handshake (
+  rx_handshake u_handshake (
     .clk          (clk125),
     .rst_n        (local_rst_n),
     .clear        (datapath_reset),
@@ -254,18 +331,16 @@ module purlin_rx (
 
   // Training steps
   rx_offset_loop #(.LANES(LANES)) u_offset (
-    .clk          (clk125),
-    .rst_n        (local_rst_n),
-    .start        (offset_start),
-    .meas_ack     (meas_ack),
-    .even_major   (even_major),
-    .odd_major    (odd_major),
-    .meas_request (offset_request),
-    .swap         (swap),
-    .trim         (trim_code),
-    .cal_fail     (cal_fail),
-    .cal_opposite (cal_opposite),
-    .done         (offset_done)
+    .clk           (clk125),
+    .rst_n         (local_rst_n),
+    .start         (offset_start),
+    .meas_ack      (meas_ack),
+    .lane_finished (offset_finished),
+    .meas_request  (offset_request),
+    .swap          (swap),
+    .capture       (offset_capture),
+    .decide        (offset_decide),
+    .done          (offset_done)
   );
 
   // Bias the trimmed thresholds while the deskew training runs. Clear the bias
@@ -278,43 +353,36 @@ module purlin_rx (
     else if (deskew_done)    sweep_biased <= 1'b0;
   end
 
-  // Register the biased codes, one cycle behind the loop's, so that each trim pin leaves a flop
-  always_ff @(posedge clk125 or negedge local_rst_n) begin
-    if (!local_rst_n) begin
-      trim <= '0;
-    end else begin
-      for (int p = 0; p < LANES; p++) begin
-        if (sweep_biased && !cal_fail[p] && !cal_opposite[p])
-          trim[7*p +: 7] <= 7'(({1'b0, trim_code[7*p +: 7]} + {1'b0, sweep_bias} > 8'd127)
-                               ? 8'd127 : {1'b0, trim_code[7*p +: 7]} + {1'b0, sweep_bias});
-        else
-          trim[7*p +: 7] <= trim_code[7*p +: 7];
-      end
-    end
-  end
-
   rx_deskew_train #(.LANES(LANES)) u_deskew (
-    .clk             (clk125),
-    .rst_n           (local_rst_n),
-    .start           (deskew_start),
-    .abort           (datapath_reset),
-    .skip            (cal_fail | cal_opposite),
-    .meas_ack        (meas_ack),
-    .prbs_pass       (prbs_pass),
-    .fine_run        (fine_run),
-    .track_enable    (tracking && target_valid),
-    .track_target    (track_target),
-    .meas_request    (deskew_request),
-    .meas_command    (deskew_command),
-    .code            (deskew_code),
-    .enable          (deskew_en),
-    .lane_rst        (deskew_lane_rst),
-    .no_run          (no_run),
-    .no_complete_run (no_complete_run),
-    .first_pass      (first_pass),
-    .last_pass       (last_pass),
-    .trained_code    (trained_code),
-    .done            (deskew_done)
+    .clk               (clk125),
+    .rst_n             (local_rst_n),
+    .start             (deskew_start),
+    .abort             (datapath_reset),
+    .meas_ack          (meas_ack),
+    .track_enable      (tracking && target_valid),
+    .lane_arriving     (deskew_arriving),
+    .lane_complete     (deskew_complete),
+    .lane_finished     (deskew_finished),
+    .lane_trying_lower (trying_lower),
+    .meas_request      (deskew_request),
+    .meas_command      (deskew_command),
+    .lane_abort        (deskew_abort),
+    .lane_start        (deskew_begin),
+    .sweep_record      (sweep_record),
+    .sweep_advance     (sweep_advance),
+    .choose            (deskew_choose),
+    .below_move        (below_move),
+    .below_record      (below_record),
+    .below_step        (below_step),
+    .low_move          (low_move),
+    .low_record        (low_record),
+    .high_move         (high_move),
+    .high_record       (high_record),
+    .centre_move       (centre_move),
+    .centre_capture    (centre_capture),
+    .release_lanes     (release_lanes),
+    .follow            (follow),
+    .done              (deskew_done)
   );
 
   rx_align #(.LANES(LANES)) u_align (
@@ -322,21 +390,18 @@ module purlin_rx (
     .rst_n           (local_rst_n),
     .start           (align_start),
     .abort           (datapath_reset),
-    .mask            (align_mask),
     .meas_ack        (meas_ack),
-    .marker_found    (marker_found),
-    .marker_slip     (marker_slip),
-    .frame_pass      (frame_pass),
-    .lane_match      (lane_match),
-    .frame_lane      (frame_lane),
-    .marker_phase    (marker_phase),
+    .lane_good       (align_good),
+    .lane_fits       (align_fits),
+    .lane_hit        (align_hit),
     .meas_request    (align_request),
     .meas_command    (align_command),
-    .slip            (slip),
-    .word_delay      (word_delay),
-    .frame_fail      (align_frame_fail),
-    .wrong_lane      (align_wrong_lane),
-    .received_lane   (received_lane),
+    .lane_start      (align_begin),
+    .search_record   (search_record),
+    .frame_record    (frame_record),
+    .choose          (align_choose),
+    .confirm_record  (confirm_record),
+    .chosen          (chosen),
     .no_common_cycle (align_no_common),
     .done            (align_done)
   );
@@ -357,6 +422,7 @@ module purlin_rx (
   // Register fine_run, since the replica span's subtract, scale and limit would otherwise lie on
   // the deskew sweep's decision path.
   assign replica_span = {1'b0, r_prime} - {1'b0, r};
+  assign fine_limit   = {1'b0, fine_run} + {2'b00, fine_run[6:1]};
   always_ff @(posedge clk125 or negedge local_rst_n) begin
     if (!local_rst_n) fine_run <= 7'd30;
     else              fine_run <= r_prime <= r ? 7'd30 :
@@ -446,15 +512,10 @@ module purlin_rx (
 
   assign trained = link_up ? in_use : '0;
 
-  // Register the divider resets and the calibration mode for the front end
+  // Register the calibration mode for the front end
   always_ff @(posedge clk125 or negedge local_rst_n) begin
-    if (!local_rst_n) begin
-      lane_rst <= '1;
-      cal      <= 1'b0;
-    end else begin
-      lane_rst <= lane_hold | deskew_lane_rst;
-      cal      <= calibrating;
-    end
+    if (!local_rst_n) cal <= 1'b0;
+    else              cal <= calibrating;
   end
 
   // Registers

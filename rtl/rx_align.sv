@@ -5,8 +5,9 @@
 // comes out. The slice picks the latest of those cycles that lies at most three
 // words after every lane's, delays each lane by the difference in whole words,
 // and confirms with a second framed check that every marker now comes out in
-// that one cycle. Abort returns to IDLE from any state, so that a check left
-// waiting under a data path reset cannot take a later acknowledge as its own.
+// that one cycle. Each rx_align_lane keeps its own slip, delay and flags. Abort
+// returns to IDLE from any state, so that a check left waiting under a data path
+// reset cannot take a later acknowledge as its own.
 module rx_align #(
   parameter int LANES = 18
 ) (
@@ -14,21 +15,19 @@ module rx_align #(
   input  logic               rst_n,
   input  logic               start,             // one cycle
   input  logic               abort,             // data path in reset
-  input  logic [LANES-1:0]   mask,              // lanes that take part
   input  logic               meas_ack,
-  input  logic [LANES-1:0]   marker_found,
-  input  logic [4*LANES-1:0] marker_slip,
-  input  logic [LANES-1:0]   frame_pass,
-  input  logic [LANES-1:0]   lane_match,
-  input  logic [5*LANES-1:0] frame_lane,
-  input  logic [3*LANES-1:0] marker_phase,
+  input  logic [LANES-1:0]   lane_good,
+  input  logic [8*LANES-1:0] lane_fits,
+  input  logic [8*LANES-1:0] lane_hit,
   output logic               meas_request,
   output logic [2:0]         meas_command,      // 2 FRAME, 3 SEARCH
-  output logic [4*LANES-1:0] slip,
-  output logic [2*LANES-1:0] word_delay,
-  output logic [LANES-1:0]   frame_fail,
-  output logic [LANES-1:0]   wrong_lane,
-  output logic [5*LANES-1:0] received_lane,
+  // Steps for the lanes, one cycle each
+  output logic               lane_start,
+  output logic               search_record,
+  output logic               frame_record,
+  output logic               choose,
+  output logic               confirm_record,
+  output logic [2:0]         chosen,            // the cycle that choose delays the lanes to
   output logic               no_common_cycle,   // markers spread over more than four words
   output logic               done
 );
@@ -38,12 +37,9 @@ module rx_align #(
 
   typedef enum logic [3:0] {IDLE, SEARCH, SEARCH_WAIT, FRAME, FRAME_WAIT, PICK, CHOOSE, CONFIRM, CONFIRM_WAIT} state_t;
 
-  state_t           state;
-  logic [2:0]       phase [LANES];
-  logic [2:0]       chosen;
-  logic [LANES-1:0] good;
-
-  assign good = mask & ~frame_fail & ~wrong_lane;
+  state_t     state;
+  logic       running;
+  logic [2:0] confirmed;
 
   // Find the latest marker cycle within three words of every lane
   logic       found;
@@ -57,12 +53,8 @@ module rx_align #(
       fits = 1'b1;
       hit  = 1'b0;
       for (int p = 0; p < LANES; p++) begin
-        logic [2:0] delta;
-        delta = 3'(c) - phase[p];
-        if (good[p]) begin
-          if (delta > 3'd3) fits = 1'b0;
-          if (delta == 3'd0) hit = 1'b1;
-        end
+        fits = fits & lane_fits[8*p + c];
+        hit  = hit | lane_hit[8*p + c];
       end
       if (fits && hit && !found) begin
         found  = 1'b1;
@@ -88,20 +80,24 @@ module rx_align #(
     end
   end
 
+  // Decode the lanes' steps
+  // CHOOSE gives the lanes the held cycle, and the confirmation the cycle that CHOOSE kept.
+  assign running        = !abort && !start;
+  assign lane_start     = !abort && start;
+  assign search_record  = running && state == SEARCH_WAIT && meas_ack;
+  assign frame_record   = running && state == FRAME_WAIT && meas_ack;
+  assign choose         = running && state == CHOOSE && lane_good != '0 && found_held;
+  assign confirm_record = running && state == CONFIRM_WAIT && meas_ack;
+  assign chosen         = state == CHOOSE ? latest_held : confirmed;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state           <= IDLE;
       meas_request    <= 1'b0;
       meas_command    <= COMMAND_SEARCH;
-      slip            <= '0;
-      word_delay      <= '0;
-      frame_fail      <= '0;
-      wrong_lane      <= '0;
-      received_lane   <= '0;
       no_common_cycle <= 1'b0;
       done            <= 1'b0;
-      chosen          <= '0;
-      for (int p = 0; p < LANES; p++) phase[p] <= '0;
+      confirmed       <= '0;
     end else begin
       meas_request <= 1'b0;
       if (abort) begin
@@ -109,11 +105,8 @@ module rx_align #(
         done  <= 1'b0;
       end else if (start) begin
         state           <= SEARCH;
-        frame_fail      <= '0;
-        wrong_lane      <= '0;
         no_common_cycle <= 1'b0;
         done            <= 1'b0;
-        for (int p = 0; p < LANES; p++) if (mask[p]) word_delay[2*p +: 2] <= '0;
       end else begin
         case (state)
           IDLE: ;
@@ -124,15 +117,7 @@ module rx_align #(
             meas_command <= COMMAND_SEARCH;
             state        <= SEARCH_WAIT;
           end
-          SEARCH_WAIT: if (meas_ack) begin
-            for (int p = 0; p < LANES; p++) begin
-              if (mask[p]) begin
-                if (marker_found[p]) slip[4*p +: 4] <= marker_slip[4*p +: 4];
-                else                 frame_fail[p]  <= 1'b1;
-              end
-            end
-            state <= FRAME;
-          end
+          SEARCH_WAIT: if (meas_ack) state <= FRAME;
 
           // Check two frames and note each marker's word cycle
           FRAME: begin
@@ -140,22 +125,12 @@ module rx_align #(
             meas_command <= COMMAND_FRAME;
             state        <= FRAME_WAIT;
           end
-          FRAME_WAIT: if (meas_ack) begin
-            for (int p = 0; p < LANES; p++) begin
-              if (good[p]) begin
-                received_lane[5*p +: 5] <= frame_lane[5*p +: 5];
-                phase[p]                <= marker_phase[3*p +: 3];
-                if (!frame_pass[p])      frame_fail[p] <= 1'b1;
-                else if (!lane_match[p]) wrong_lane[p] <= 1'b1;
-              end
-            end
-            state <= PICK;
-          end
+          FRAME_WAIT: if (meas_ack) state <= PICK;
           PICK: state <= CHOOSE;
 
           // Delay early lanes by whole words
           CHOOSE: begin
-            if (good == '0) begin
+            if (lane_good == '0) begin
               done  <= 1'b1;
               state <= IDLE;
             end else if (!found_held) begin
@@ -163,10 +138,8 @@ module rx_align #(
               done            <= 1'b1;
               state           <= IDLE;
             end else begin
-              chosen <= latest_held;
-              for (int p = 0; p < LANES; p++)
-                if (good[p]) word_delay[2*p +: 2] <= 2'(latest_held - phase[p]);
-              state <= CONFIRM;
+              confirmed <= latest_held;
+              state     <= CONFIRM;
             end
           end
 
@@ -177,12 +150,6 @@ module rx_align #(
             state        <= CONFIRM_WAIT;
           end
           CONFIRM_WAIT: if (meas_ack) begin
-            for (int p = 0; p < LANES; p++) begin
-              if (good[p]) begin
-                if (!frame_pass[p] || marker_phase[3*p +: 3] != chosen) frame_fail[p] <= 1'b1;
-                else if (!lane_match[p])                               wrong_lane[p] <= 1'b1;
-              end
-            end
             done  <= 1'b1;
             state <= IDLE;
           end

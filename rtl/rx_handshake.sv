@@ -2,12 +2,10 @@
 
 // A request from the local clock carries a command: 0 to 3 start a measurement
 // of that mode in every lane, 4 restarts every lane FIFO. The data path
-// acknowledges once every lane reports meas_done (or after the restart pulse).
+// acknowledges once rx_measure reports meas_done (or after the restart pulse).
 // The command and the lane results stay stable while the toggles cross, so
 // they need no synchroniser of their own.
-module rx_handshake #(
-  parameter int LANES = 18
-) (
+module rx_handshake (
   // Local side
   input  logic             clk,
   input  logic             rst_n,
@@ -18,7 +16,7 @@ module rx_handshake #(
   // Data path side
   input  logic             rclk,
   input  logic             rrst_n,
-  input  logic [LANES-1:0] meas_done,
+  input  logic             meas_done,       // every lane holds its result
   output logic             meas_start,
   output logic [1:0]       meas_mode,
   output logic             fifo_restart
@@ -94,7 +92,7 @@ module rx_handshake #(
         // Skip the cycles in which meas_done still shows the last result
         if (wait_count != 0) begin
           wait_count <= wait_count - 2'd1;
-        end else if (&meas_done) begin
+        end else if (meas_done) begin
           waiting    <= 1'b0;
           ack_toggle <= ~ack_toggle;
         end

@@ -1,5 +1,7 @@
 // Receive data path of one lane
 
+// The slice's rx_measure times every measurement, and this lane counts, checks
+// and holds its own result in the window that it gives.
 module rx_lane (
   input  logic        lclk,
   input  logic [3:0]  deser_even,
@@ -13,8 +15,11 @@ module rx_lane (
   input  logic [1:0]  word_delay,
   input  logic [4:0]  expect_lane,
   input  logic        meas_start,
-  input  logic [1:0]  meas_mode,
-  output logic        meas_done,
+  input  logic [1:0]  mode,
+  input  logic        window,
+  input  logic        fourth,
+  input  logic        step,
+  input  logic        hold,
   output logic        even_major,
   output logic        odd_major,
   output logic        prbs_pass,
@@ -33,24 +38,11 @@ module rx_lane (
   localparam logic [1:0] PRBS = 2'd1;
   localparam logic [1:0] FRAME = 2'd2;
   localparam logic [1:0] SEARCH = 2'd3;
-  localparam int SETTLE = 8;
-  localparam int CAL_CHUNKS = 4;
-  localparam int PRBS_CHUNKS = 8;
-  localparam int FRAME_WORDS = 24;
-  localparam int SEARCH_WORDS = 9;
 
   logic [7:0]  fifo_data;
   logic        fifo_valid;
   logic [7:0]  chunk;
   logic [31:0] stream;
-  logic [1:0]  mode;
-  logic        settling;
-  logic        window;
-  logic        finishing;
-  logic [1:0]  closing;
-  logic [4:0]  count;
-  logic        last;
-  logic        step;
   logic [3:0]  even_ones, odd_ones;
   logic [2:0]  chunk_even_ones, chunk_odd_ones;
   logic        prbs_error;
@@ -97,7 +89,7 @@ module rx_lane (
 
   // Count the ones of each slicer in a chunk
   // The last bit of each slicer in the fourth chunk is left out, so 15 decisions count.
-  function automatic logic [5:0] slicer_ones(input logic [7:0] bits, input logic fourth);
+  function automatic logic [5:0] slicer_ones(input logic [7:0] bits, input logic last_chunk);
     logic [2:0] even_count, odd_count;
     int         last_even, last_odd;
     even_count = '0;
@@ -109,7 +101,7 @@ module rx_lane (
       else                  last_even = k;
     end
     for (int k = 0; k < 8; k++) begin
-      if (!(fourth && (k == last_even || k == last_odd))) begin
+      if (!(last_chunk && (k == last_even || k == last_odd))) begin
         if (BIT_ORDER_ODD[k]) odd_count = odd_count + 3'(bits[k]);
         else                  even_count = even_count + 3'(bits[k]);
       end
@@ -117,7 +109,7 @@ module rx_lane (
     return {even_count, odd_count};
   endfunction
 
-  assign {chunk_even_ones, chunk_odd_ones} = slicer_ones(stream[31:24], count == 5'(CAL_CHUNKS - 1));
+  assign {chunk_even_ones, chunk_odd_ones} = slicer_ones(stream[31:24], fourth);
 
   // Predict each bit from the seven before it
   function automatic logic prbs_check(input logic [14:0] bits);
@@ -126,59 +118,6 @@ module rx_lane (
   endfunction
 
   assign chunk_error = prbs_check(stream[31:17]);
-
-  // Sequence the measurement
-  always_comb begin
-    case (mode)
-      CAL:     last = count == 5'(CAL_CHUNKS - 1);
-      PRBS:    last = count == 5'(PRBS_CHUNKS - 1);
-      FRAME:   last = word_phase && count == 5'(FRAME_WORDS - 1);
-      default: last = word_phase && count == 5'(SEARCH_WORDS - 1);
-    endcase
-  end
-
-  assign step = window && word_phase;
-
-  always_ff @(posedge rclk) begin
-    if (rst) begin
-      mode      <= CAL;
-      settling  <= 1'b0;
-      window    <= 1'b0;
-      finishing <= 1'b0;
-      closing   <= '0;
-      count     <= '0;
-      meas_done <= 1'b0;
-    end else if (meas_start) begin
-      mode      <= meas_mode;
-      settling  <= 1'b1;
-      window    <= 1'b0;
-      finishing <= 1'b0;
-      closing   <= '0;
-      count     <= '0;
-      meas_done <= 1'b0;
-    end else if (settling) begin
-      count <= count + 5'd1;
-      if (count == 5'(SETTLE - 1)) begin
-        settling <= 1'b0;
-        window   <= 1'b1;
-        count    <= '0;
-      end
-    end else if (window) begin
-      if (mode == CAL || mode == PRBS || word_phase) count <= count + 5'd1;
-      if (last) begin
-        window    <= 1'b0;
-        finishing <= 1'b1;
-      end
-    end else if (finishing) begin
-      // Wait two more cycles in SEARCH for the marker search's registered stages
-      finishing <= 1'b0;
-      if (mode == SEARCH) closing   <= 2'd2;
-      else                meas_done <= 1'b1;
-    end else if (closing != 2'd0) begin
-      closing <= closing - 2'd1;
-      if (closing == 2'd1) meas_done <= 1'b1;
-    end
-  end
 
   // Accumulate CAL and PRBS counts
   always_ff @(posedge rclk) begin
@@ -218,7 +157,7 @@ module rx_lane (
       marker_phase <= '0;
       marker_found <= 1'b0;
       marker_slip  <= '0;
-    end else if ((finishing && mode != SEARCH) || closing == 2'd1) begin
+    end else if (hold) begin
       case (mode)
         CAL: begin
           even_major <= even_ones >= 4'd8;

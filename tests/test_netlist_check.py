@@ -17,7 +17,7 @@ FLOW_LIST = ROOT / "flow" / "purlin_rx" / "crossings.tcl"
 BUILD = ROOT / "build" / "netlist_check"
 
 FRONT_END = ["trim", "deskew_en", "deskew_code", "replica_code", "replica_en", "lane_rst", "cal", "swap", "refsel"]
-SETTINGS = ["u_align.slip*", "u_align.word_delay*", "u_sequencer.expect_lane*", "lane_shift*"]
+SETTINGS = ["g_lane[*].u_slice.u_align.slip*", "g_lane[*].u_slice.u_align.word_delay*", "u_sequencer.expect_lane*", "lane_shift*"]
 
 
 def report(message):
@@ -155,8 +155,8 @@ def test_patterns_follow_tcl_string_match():
 def test_flow_list_evaluates_in_tclsh():
     checker = load_checker()
     clocks = ["clk125", "rclk250"] + [f"lclk{lane}" for lane in range(18)]
-    names = ["link_up_local", "divider[2]", "divider[1]", "g_lane[3].u_lane.fifo.entries[0][5]",
-             "g_lane[13].u_lane.fifo.entries[0][5]", "g_lane[3].u_lane.even_major"]
+    names = ["link_up_local", "divider[2]", "divider[1]", "g_lane[3].u_slice.u_lane.fifo.entries[0][5]",
+             "g_lane[13].u_slice.u_lane.fifo.entries[0][5]", "g_lane[3].u_slice.u_lane.even_major"]
     entries, _ = checker.run_matcher(FLOW_LIST, clocks, names, [], 60)
     report(f"{FLOW_LIST.relative_to(ROOT)} gives {len(entries)} entries")
     assert len(entries) == 2 + 2 * 18
@@ -166,11 +166,11 @@ def test_flow_list_evaluates_in_tclsh():
     assert patterns["link_up_local*"] == ["link_up_local"]
     second = {pattern: [names[index] for index in found] for pattern, found in entries[1]["patterns"].values()}
     assert second["divider\\[2\\]*"] == ["divider[2]"]
-    assert second["g_lane\\[*\\].u_lane.even_major*"] == ["g_lane[3].u_lane.even_major"]
+    assert second["g_lane\\[*\\].u_slice.u_lane.even_major*"] == ["g_lane[3].u_slice.u_lane.even_major"]
     lane = entries[2 + 2 * 3]
     assert (lane["launches"], lane["captures"]) == (["lclk3"], ["rclk250"])
     fifo = {pattern: [names[index] for index in found] for pattern, found in lane["patterns"].values()}
-    assert fifo["g_lane\\[3\\].u_lane.fifo.entries*"] == ["g_lane[3].u_lane.fifo.entries[0][5]"]
+    assert fifo["g_lane\\[3\\].u_slice.u_lane.fifo.entries*"] == ["g_lane[3].u_slice.u_lane.fifo.entries[0][5]"]
 
 
 # Settings register to register

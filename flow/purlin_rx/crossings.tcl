@@ -11,7 +11,8 @@ set crossing_list {}
 lappend crossing_list {clk125 rclk250 {
     u_handshake.req_toggle* u_handshake.held_command*
     u_sequencer.datapath_reset* link_up_local*
-    u_align.slip* u_align.word_delay* u_sequencer.expect_lane* lane_shift*
+    {g_lane\[*\].u_slice.u_align.slip*} {g_lane\[*\].u_slice.u_align.word_delay*}
+    u_sequencer.expect_lane* lane_shift*
 }}
 
 # Data path to control
@@ -19,16 +20,16 @@ lappend crossing_list {clk125 rclk250 {
 # results that the acknowledge guards
 lappend crossing_list {rclk250 clk125 {
     u_handshake.ack_toggle* {divider\[2\]*}
-    {g_lane\[*\].u_lane.even_major*} {g_lane\[*\].u_lane.odd_major*} {g_lane\[*\].u_lane.prbs_pass*}
-    {g_lane\[*\].u_lane.frame_pass*} {g_lane\[*\].u_lane.lane_match*} {g_lane\[*\].u_lane.frame_lane*}
-    {g_lane\[*\].u_lane.marker_phase*} {g_lane\[*\].u_lane.marker_found*} {g_lane\[*\].u_lane.marker_slip*}
+    {g_lane\[*\].u_slice.u_lane.even_major*} {g_lane\[*\].u_slice.u_lane.odd_major*} {g_lane\[*\].u_slice.u_lane.prbs_pass*}
+    {g_lane\[*\].u_slice.u_lane.frame_pass*} {g_lane\[*\].u_slice.u_lane.lane_match*} {g_lane\[*\].u_slice.u_lane.frame_lane*}
+    {g_lane\[*\].u_slice.u_lane.marker_phase*} {g_lane\[*\].u_slice.u_lane.marker_found*} {g_lane\[*\].u_slice.u_lane.marker_slip*}
 }}
 
 # Lane FIFOs
 # The entries and the write pointer, whose top bit synthesis may keep in write_binary,
 # and the write-side reset from the read side
 for {set lane 0} {$lane < 18} {incr lane} {
-    set fifo "g_lane\\\[$lane\\\].u_lane.fifo"
+    set fifo "g_lane\\\[$lane\\\].u_slice.u_lane.fifo"
     lappend crossing_list [list lclk$lane rclk250 [list $fifo.entries* $fifo.write_gray* $fifo.write_binary*]]
     lappend crossing_list [list rclk250 lclk$lane [list $fifo.write_clear*]]
 }

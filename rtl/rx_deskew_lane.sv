@@ -1,0 +1,258 @@
+// Deskew training of one lane
+
+// The slice's rx_deskew_train runs the steps of the training for every lane at
+// once, and each lane keeps its own code, runs and decisions here.
+// A lane sweeps on its own codes: every second code, but every code while its
+// current run is between fine_run and 1.5 fine_run codes long (0.75 to 1.1 UI),
+// so that a fail band between two eyes only one code wide cannot hide between
+// two tested codes. A lane stops once it has a complete run or has tested 126,
+// or once its open run is 2 fine_limit codes (about 2.2 UI) long, which no
+// single eye can be: its check cannot see errors, and only framing can tell.
+// A lane that has passed nowhere in its first 2 fine_run codes (1.5 UI) stops
+// too, because the eye repeats every UI and so cannot lie further up.
+// A run from code 0 can hide a band below the eye it ends in, where single steps
+// would cost too much. When such a run [0, L] lies below the complete run
+// [a, b], the eye it ends in is taken to be the same eye one band period
+// (b - L) earlier, starting near a - b + L. The codes from a - b + L + 1 down
+// to a - b + L - 2 are tested in turn, and the first that fails starts that
+// eye, which is then the lowest complete run. Nothing failing keeps [a, b].
+// The code moves one step a cycle toward its target, never in a jump, because
+// switching many loads at once squeezes the clock half period. While the lane
+// sweeps, its target is the code under test.
+module rx_deskew_lane (
+  input  logic         clk,
+  input  logic         rst_n,
+  input  logic         skip,              // flagged lane takes no part
+  input  logic         prbs_pass,
+  input  logic [6:0]   fine_run,          // run length in codes after which the lane steps by one
+  input  logic [7:0]   fine_limit,        // 1.5 fine_run
+  input  logic [6:0]   track_target,
+  // Steps of the training, one cycle each
+  input  logic         abort,
+  input  logic         start,
+  input  logic         sweep_record,      // the sweep's reading is valid
+  input  logic         sweep_advance,     // move to the next code or stop
+  input  logic         choose,
+  input  logic         below_move,
+  input  logic         below_record,
+  input  logic [1:0]   below_step,
+  input  logic         low_move,
+  input  logic         low_record,
+  input  logic         high_move,
+  input  logic         high_record,
+  input  logic         centre_move,
+  input  logic         centre_capture,
+  input  logic         release_lane,
+  input  logic         follow,
+  // Codes and results
+  output logic [6:0]   code,
+  output logic [126:0] enable,            // thermometer of code
+  output logic         lane_rst,
+  output logic         no_run,
+  output logic         no_complete_run,
+  output logic [6:0]   first_pass,
+  output logic [6:0]   last_pass,
+  output logic [6:0]   trained_code,
+  // Terms of the slice's reductions
+  output logic         arriving,          // code within one step of its target
+  output logic         complete,          // skipped or holding a complete run
+  output logic         finished,          // skipped, stopped or stopping
+  output logic         trying_lower
+);
+
+  localparam logic [6:0] TOP_CODE = 7'd126;
+
+  logic [6:0] target;
+  logic       done_sweeping;
+  // Run trackers
+  logic       in_run, run_bottom, have_complete, have_longest, refining;
+  logic [6:0] run_first, run_last;
+  logic [6:0] complete_first, complete_last;
+  logic [6:0] longest_first, longest_last;
+  // Run from code 0, closed by a fail, and the eye it may end in
+  logic       have_bottom;
+  logic [6:0] bottom_last;
+  logic [7:0] lower_first;
+  // Stop condition and next code, held for the advance
+  logic       stop, stop_held;
+  logic [6:0] next_point, next_held;
+  logic [7:0] run_length;
+  logic       overlong, barren, longer, open_longer;
+
+  always_comb begin
+    // Stop a lane whose run is longer than any eye
+    run_length = {1'b0, target - run_first};
+    overlong   = in_run && {1'b0, run_length} >= {fine_limit, 1'b0};
+    barren     = !in_run && !have_longest && {1'b0, target} >= {fine_run, 1'b0};
+    stop       = have_complete || target == TOP_CODE || overlong || barren;
+    // Step by one code where the next eye may begin
+    if (in_run && run_length >= {1'b0, fine_run} && run_length < fine_limit) next_point = target + 7'd1;
+    else if (target >= TOP_CODE - 7'd2)                                      next_point = TOP_CODE;
+    else                                                                      next_point = target + 7'd2;
+    lower_first = {1'b0, complete_first} + {1'b0, bottom_last} - {1'b0, complete_last};
+    // Compare the current run with the longest so far
+    longer      = !have_longest || run_last - run_first > longest_last - longest_first;
+    open_longer = in_run && longer;
+  end
+
+  assign arriving = code == target || code + 7'd1 == target || code == target + 7'd1;
+  assign complete = skip || have_complete;
+  assign finished = done_sweeping || stop_held;
+
+  // Hold the stop condition and next code
+  // The controller gives them a cycle of their own, since the run lengths against fine_run and
+  // the reduction over all lanes did not fit one local cycle with the state update at the slow
+  // corner.
+  always_ff @(posedge clk) begin
+    stop_held <= stop;
+    next_held <= next_point;
+  end
+
+  // Step the code and shift the thermometer with it
+  // The enables leave the logic straight from these flops, so a step of one code switches exactly
+  // one load. A decode of the binary code could pass through other codes across a carry while a
+  // clock edge is in the line.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code   <= '0;
+      enable <= '0;
+    end else if (code < target) begin
+      code   <= code + 7'd1;
+      enable <= {enable[125:0], 1'b1};
+    end else if (code > target) begin
+      code   <= code - 7'd1;
+      enable <= {1'b0, enable[126:1]};
+    end
+  end
+
+  // Keep the runs of the sweep
+  // Nothing reads these before the sweep writes them, so they have no reset.
+  always_ff @(posedge clk) begin
+    if (sweep_record && !done_sweeping) begin
+      if (prbs_pass) begin
+        if (!in_run) run_first <= target;
+        run_last <= target;
+      end else if (in_run) begin
+        if (run_bottom) bottom_last <= run_last;
+        if (!run_bottom && !have_complete) begin
+          complete_first <= run_first;
+          complete_last  <= run_last;
+        end
+        if (longer) begin
+          longest_first <= run_first;
+          longest_last  <= run_last;
+        end
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      target          <= '0;
+      done_sweeping   <= 1'b0;
+      lane_rst        <= 1'b0;
+      no_run          <= 1'b0;
+      no_complete_run <= 1'b0;
+      in_run          <= 1'b0;
+      run_bottom      <= 1'b0;
+      have_complete   <= 1'b0;
+      have_longest    <= 1'b0;
+      refining        <= 1'b0;
+      have_bottom     <= 1'b0;
+      trying_lower    <= 1'b0;
+      first_pass      <= '0;
+      last_pass       <= '0;
+      trained_code    <= '0;
+    end else if (abort) begin
+      lane_rst <= 1'b0;
+    end else if (start) begin
+      done_sweeping   <= skip;
+      lane_rst        <= 1'b0;
+      no_run          <= 1'b0;
+      no_complete_run <= 1'b0;
+      in_run          <= 1'b0;
+      run_bottom      <= 1'b0;
+      have_complete   <= 1'b0;
+      have_longest    <= 1'b0;
+      have_bottom     <= 1'b0;
+      first_pass      <= '0;
+      last_pass       <= '0;
+      if (!skip) target <= '0;
+    end else begin
+      // Coarse sweep
+      if (sweep_record && !done_sweeping) begin
+        if (prbs_pass) begin
+          if (!in_run) begin
+            in_run     <= 1'b1;
+            run_bottom <= target == 7'd0;
+          end
+        end else if (in_run) begin
+          // Close a run that ended at a fail
+          in_run <= 1'b0;
+          if (run_bottom)                    have_bottom   <= 1'b1;
+          if (!run_bottom && !have_complete) have_complete <= 1'b1;
+          if (longer)                        have_longest  <= 1'b1;
+        end
+      end
+      if (sweep_advance && !done_sweeping) begin
+        if (stop_held) done_sweeping <= 1'b1;
+        else           target        <= next_held;
+      end
+
+      // Take the lowest complete run, else the longest run
+      if (choose) begin
+        refining     <= 1'b0;
+        trying_lower <= 1'b0;
+        if (!skip) begin
+          if (have_complete) begin
+            first_pass   <= complete_first;
+            last_pass    <= complete_last;
+            refining     <= 1'b1;
+            trying_lower <= have_bottom && lower_first >= 8'd3 && lower_first < 8'd126;
+          end else if (open_longer) begin
+            first_pass      <= run_first;
+            last_pass       <= run_last;
+            refining        <= 1'b1;
+            no_complete_run <= 1'b1;
+          end else if (have_longest) begin
+            first_pass      <= longest_first;
+            last_pass       <= longest_last;
+            refining        <= 1'b1;
+            no_complete_run <= 1'b1;
+          end else begin
+            no_run <= 1'b1;
+          end
+        end
+      end
+
+      // Look for the band below the eye that a run from code 0 ends in
+      if (below_move && trying_lower) target <= 7'(lower_first + 8'd1 - {6'd0, below_step});
+      if (below_record) begin
+        if (trying_lower && !prbs_pass) begin
+          first_pass   <= 7'(lower_first + 8'd2 - {6'd0, below_step});
+          last_pass    <= bottom_last;
+          trying_lower <= 1'b0;
+        end
+        if (below_step == 2'd3) trying_lower <= 1'b0;
+      end
+
+      // Try the code below the first pass, then the code above the last pass
+      if (low_move && refining && first_pass != 7'd0) target <= first_pass - 7'd1;
+      if (low_record && refining && first_pass != 7'd0 && prbs_pass) first_pass <= first_pass - 7'd1;
+      if (high_move && refining && last_pass < TOP_CODE) target <= last_pass + 7'd1;
+      if (high_record && refining && last_pass < TOP_CODE && prbs_pass) last_pass <= last_pass + 7'd1;
+
+      // Ramp to the centre of the run, then reset the divider
+      if (centre_move && refining) target <= 7'(({1'b0, first_pass} + {1'b0, last_pass}) >> 1);
+      if (centre_capture) begin
+        trained_code <= code;
+        lane_rst     <= !skip && !no_run;
+      end
+      if (release_lane) lane_rst <= 1'b0;
+
+      // Follow tracking in service
+      if (follow && !skip && !no_run) target <= track_target;
+    end
+  end
+
+endmodule
