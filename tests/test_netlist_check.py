@@ -17,7 +17,7 @@ FLOW_LIST = ROOT / "flow" / "purlin_rx" / "crossings.tcl"
 BUILD = ROOT / "build" / "netlist_check"
 
 FRONT_END = ["trim", "deskew_en", "deskew_code", "replica_code", "replica_en", "lane_rst", "cal", "swap", "refsel"]
-SETTINGS = ["g_lane[*].u_slice.u_align.slip*", "g_lane[*].u_slice.u_align.word_delay*", "u_sequencer.expect_lane*", "lane_shift*"]
+SETTINGS = ["g_lane\\[*\\].u_slice.u_align.slip*", "g_lane\\[*\\].u_slice.u_align.word_delay*", "u_sequencer.expect_lane*", "lane_shift*"]
 
 
 def report(message):
