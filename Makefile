@@ -6,7 +6,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 .PHONY: all test rtl frontend lane preamp model plots logic reset drift ramp lane-ramp flow crossed tables channel signoff \
-        check-generated blocks train layout datasheet clean
+        check-generated blocks train layout datasheet size clean
 
 # Netlists of the drawn front end that the benches simulate
 FRONTEND = build/extracted/merged/preamp.spice build/extracted/merged/slicer.spice
@@ -67,6 +67,10 @@ ramp: $(FRONTEND)
 # segments side by side. It takes about an hour on 4 cores, so CI leaves it out and its result is recorded.
 lane-ramp: $(FRONTEND)
 	$(SIGNOFF) run benches/lane_ramp.toml
+
+# Synthesise the lane slice and the receiver's top and print their sizes against their targets
+size:
+	yosys -q -c flow/size.tcl
 
 # Harden the logic of both dies in the stock flow and time it at the slow and fast corners
 flow:

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 PLATFORM = "sky130hd"
 DESIGNS = ("purlin_rx", "purlin_tx")
-SHORT_NAMES = {"purlin_rx": "rx", "purlin_tx": "tx"}
+SHORT_NAMES = {"purlin_rx": "rx", "purlin_tx": "tx", "rx_lane_slice": "slice"}
 CORNER_LIBERTY = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
                   "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 STAGES = (("synth", "synthesising"), ("floorplan", "floorplanning"), ("place", "placing"),
@@ -26,7 +26,18 @@ STAGES = (("synth", "synthesising"), ("floorplan", "floorplanning"), ("place", "
 # bench keeps three cores busy. FLOW_THREADS_RX and FLOW_THREADS_TX give a run on
 # an idle host more.
 THREADS = {"purlin_rx": int(os.environ.get("FLOW_THREADS_RX", 2)),
-           "purlin_tx": int(os.environ.get("FLOW_THREADS_TX", 1))}
+           "purlin_tx": int(os.environ.get("FLOW_THREADS_TX", 1)),
+           "rx_lane_slice": int(os.environ.get("FLOW_THREADS_SLICE", 2))}
+
+# Stage logs of the stock flow, in order, each ending with the time line of TIME_CMD
+STAGE_LOGS = (("synthesis", ("1_1_yosys_canonicalize", "1_2_yosys")),
+              ("floorplan", ("2_1_floorplan", "2_2_floorplan_macro", "2_3_floorplan_tapcell", "2_4_floorplan_pdn")),
+              ("placement", ("3_1_place_gp_skip_io", "3_2_place_iop", "3_3_place_gp", "3_4_place_resized",
+                             "3_5_place_dp")),
+              ("clock tree and repair", ("4_1_cts",)),
+              ("global routing", ("5_1_grt",)),
+              ("detailed routing", ("5_2_route", "5_3_fillcell")),
+              ("finishing", ("6_1_fill", "6_1_merge", "6_report")))
 
 VIOLATIONS = re.compile(r"^\[INFO DRT-\d+\]\s+Number of violations = (\d+)\.\s*$", re.MULTILINE)
 ROUTE_DONE = re.compile(r"^\[INFO DRT-\d+\] Complete detail routing\.\s*$", re.MULTILINE)
@@ -36,6 +47,8 @@ DERATE = re.compile(r"^set_timing_derate\b(.*)$", re.MULTILINE)
 CELL_USAGE = re.compile(r"^Cell type report:", re.MULTILINE)
 USAGE_ROW = re.compile(r"^\s+(\S.*?)\s+(\d+)\s+([\d.]+)\s*$")
 CROSSINGS = re.compile(r"^crossings: (\d+) starts, (\d+) unlisted\s*$", re.MULTILINE)
+STAGE_TIME = re.compile(r"^Elapsed time: (?:(\d+):)?(\d+):([\d.]+)\[h:\]min:sec\. "
+                        r"CPU time: user ([\d.]+) sys ([\d.]+)", re.MULTILINE)
 UNIT_SCALE = {"m": 1e6, "u": 1e3, "n": 1.0, "p": 1e-3, "f": 1e-6, None: 1e9}
 
 # Cell classes that hold no logic
@@ -136,6 +149,16 @@ def unlisted_crossings(text, name="crossing report"):
     return unlisted
 
 
+def stage_time(text, name="stage log"):
+    """Return the wall and CPU seconds of the time line that ends a stage log."""
+    found = STAGE_TIME.findall(text)
+    if not found:
+        raise FlowError(f"{name}: no time line")
+    hours, minutes, seconds, user, system = found[-1]
+    wall = 3600 * int(hours or 0) + 60 * int(minutes) + float(seconds)
+    return wall, float(user) + float(system)
+
+
 def worst(values, what):
     """Return the least of the values found."""
     values = [value for value in values if value is not None]
@@ -154,8 +177,9 @@ def read_report(path):
 
 
 class Design:
-    def __init__(self, name, work):
+    def __init__(self, name, work, settings=()):
         self.name = name
+        self.settings = list(settings)
         self.work = work / name
         self.results = self.work / "results" / PLATFORM / name / "base"
         self.logs = self.work / "logs" / PLATFORM / name / "base"
@@ -174,7 +198,7 @@ class Design:
         for target, action in STAGES:
             echo(f"flow: {action} {self.name}")
             with log.open("a") as output:
-                result = subprocess.run([str(FLOW / "run.sh"), self.name, target], cwd=ROOT,
+                result = subprocess.run([str(FLOW / "run.sh"), self.name, *self.settings, target], cwd=ROOT,
                                         env=environment, stdout=output, stderr=subprocess.STDOUT)
             if result.returncode != 0:
                 tail = "\n".join(log.read_text(errors="replace").splitlines()[-15:])
@@ -207,6 +231,17 @@ class Design:
             tail = "\n".join(text.splitlines()[-15:])
             raise FlowError(f"{self.name}: timing at {corner} failed (exit {result.returncode}), "
                             f"see {log}:\n{tail}")
+
+    def stage_times(self):
+        """Return {stage: (wall s, CPU s)} from the stage logs of the flow run."""
+        times = {}
+        for stage, logs in STAGE_LOGS:
+            found = [self.logs / f"{log}.log" for log in logs if (self.logs / f"{log}.log").is_file()]
+            if not found:
+                raise FlowError(f"{self.name}: no log of the {stage} stage in {self.logs}")
+            pairs = [stage_time(path.read_text(errors="replace"), f"{self.name} {path.name}") for path in found]
+            times[stage] = (sum(wall for wall, _ in pairs), sum(cpu for _, cpu in pairs))
+        return times
 
     def figures(self, corners):
         """Read the figures of the finished design from its reports."""
@@ -247,9 +282,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "flow",
                         help="folder of the flow's work folders (default: build/flow)")
+    parser.add_argument("--design", action="append", choices=sorted(SHORT_NAMES),
+                        help="harden this design; give it again for more (default: purlin_rx and purlin_tx)")
+    parser.add_argument("--set", action="append", default=[], metavar="VARIABLE=VALUE",
+                        help="pass a setting to the stock flow's make, for example CORE_UTILIZATION=30")
     parser.add_argument("--reuse", action="store_true",
                         help="time and read the finished layouts in the work folder without running the flow")
     args = parser.parse_args(argv)
+    for setting in args.set:
+        if not re.fullmatch(r"[A-Z][A-Z0-9_]*=\S+", setting):
+            parser.error(f"--set takes VARIABLE=VALUE, got {setting!r}")
+    chosen = tuple(dict.fromkeys(args.design)) if args.design else DESIGNS
     started = time.monotonic()
     lock = threading.Lock()
 
@@ -266,7 +309,7 @@ def main(argv=None):
         return 1
 
     # Harden both designs side by side
-    designs = {name: Design(name, args.work.resolve()) for name in DESIGNS}
+    designs = {name: Design(name, args.work.resolve(), args.set) for name in chosen}
     corners = tuple(CORNER_LIBERTY)
     failures = []
     workers = [threading.Thread(target=harden, args=(design, corners, args.reuse, echo, failures))
@@ -283,26 +326,41 @@ def main(argv=None):
     # Read the figures
     try:
         figures = {name: design.figures(corners) for name, design in designs.items()}
-        for name in DESIGNS:
+        for name in chosen:
             for corner in corners:
                 echo(f"flow: {name} {corner}: setup slack {figures[name][f'setup_{corner}']:.3f} ns, "
                      f"hold slack {figures[name][f'hold_{corner}']:.3f} ns")
         results = {
-            "route_violations": sum(figures[name]["violations"] for name in DESIGNS),
-            "setup_slack_ns": worst([figures[name][f"setup_{corner}"] for name in DESIGNS for corner in corners],
+            "route_violations": sum(figures[name]["violations"] for name in chosen),
+            "setup_slack_ns": worst([figures[name][f"setup_{corner}"] for name in chosen for corner in corners],
                                     "setup slack"),
-            "hold_slack_ns": worst([figures[name][f"hold_{corner}"] for name in DESIGNS for corner in corners],
+            "hold_slack_ns": worst([figures[name][f"hold_{corner}"] for name in chosen for corner in corners],
                                    "hold slack"),
-            "derate_pct": worst([figures[name][f"derate_{corner}"] for name in DESIGNS for corner in corners],
+            "derate_pct": worst([figures[name][f"derate_{corner}"] for name in chosen for corner in corners],
                                 "derate"),
         }
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
-    for name in DESIGNS:
+    for name in chosen:
         results[f"cells_{SHORT_NAMES[name]}"] = figures[name]["cells"]
-    for name in DESIGNS:
+    for name in chosen:
         results[f"area_{SHORT_NAMES[name]}_um2"] = figures[name]["area"]
+    for name in chosen:
+        for corner in corners:
+            results[f"setup_{SHORT_NAMES[name]}_{corner}_ns"] = figures[name][f"setup_{corner}"]
+            results[f"hold_{SHORT_NAMES[name]}_{corner}_ns"] = figures[name][f"hold_{corner}"]
+        results[f"violations_{SHORT_NAMES[name]}"] = figures[name]["violations"]
+
+    # Give each stage's wall and CPU time
+    if not args.reuse:
+        try:
+            for name in chosen:
+                for stage, (wall, cpu) in designs[name].stage_times().items():
+                    echo(f"flow: {name} {stage}: {wall:.0f} s wall, {cpu:.0f} s CPU")
+        except FlowError as error:
+            print(f"flow: {error}", file=sys.stderr)
+            return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     results["cpu_s"] = usage.ru_utime + usage.ru_stime
     results["wall_s"] = time.monotonic() - started

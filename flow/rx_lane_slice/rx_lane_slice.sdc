@@ -39,9 +39,16 @@ set word_outputs [get_ports {word[*]}]
 set deser_inputs [get_ports {deser_even[*] deser_odd[*]}]
 set data_inputs [get_ports {rclk_rst fifo_restart word_phase frame_count[*] meas_start meas_mode[*]
                             meas_window meas_fourth meas_step meas_hold}]
-set control_inputs [remove_from_collection [all_inputs] \
-    [add_to_collection [get_ports {clk125 rclk250 lclk}] [add_to_collection $deser_inputs $data_inputs]]]
-set control_outputs [remove_from_collection [all_outputs] [add_to_collection $frontend_outputs $word_outputs]]
+set control_inputs [get_ports {rst_n expect_lane[*] lane_hold offset_start offset_capture offset_decide
+                               sweep_biased sweep_bias[*] fine_run[*] fine_limit[*] track_target[*]
+                               deskew_abort deskew_start sweep_record sweep_advance deskew_choose
+                               below_move below_record below_step[*] low_move low_record high_move high_record
+                               centre_move centre_capture release_lane follow align_mask align_start
+                               search_record frame_record align_choose confirm_record chosen[*]}]
+set control_outputs [get_ports {trim_code[*] cal_fail cal_opposite offset_finished no_run no_complete_run
+                                first_pass[*] last_pass[*] trained_code[*] deskew_arriving deskew_complete
+                                deskew_finished trying_lower slip[*] word_delay[*] frame_fail wrong_lane
+                                received_lane[*] align_good align_fits[*] align_hit[*]}]
 
 # Port budgets
 set at_clk125 [at_mean_arrival clk125]
