@@ -1,6 +1,6 @@
 # Purlin logic
 
-The logic is synthesisable SystemVerilog, one plain module a file. It builds with Icarus 13 (`iverilog -g2012 -I rtl`), lints clean with Verilator 5 (`--lint-only -Wall`) and reads into Yosys with `read_slang`. This guide gives the two tops and their registers, then the data path (the bit order, the transmit die and the receive lane that `purlin_rx` instantiates once for each physical lane), then the receiver's training control.
+The logic is synthesisable SystemVerilog, one plain module a file. It builds with Icarus 13 (`iverilog -g2012 -I rtl`), lints clean with Verilator 5 (`--lint-only -Wall`) and reads into Yosys with `read_slang`. This guide gives the two tops and their registers, then the data path (the bit order, the transmit die, and the receive lane inside the lane slice that `purlin_rx` instantiates once for each physical lane), then the lane slice and the receiver's training control.
 
 ## The two tops
 
@@ -112,7 +112,7 @@ The gearbox finds the halfway edge from a toggle flop on clk125 sampled on clk25
 
 ## Receive lane
 
-`rx_lane` takes the two deserialiser words of one lane on its `lclk`, passes them through `lane_fifo` to `rclk250`, puts each chunk in time order with the bit-order table, and feeds the gearbox (`rx_gearbox`), the checkers (`frame_check`, `marker_search`, and the PRBS7 and CAL counts inside `rx_lane`) and the word output.
+`rx_lane` takes the two deserialiser words of one lane on its `lclk`, passes them through `lane_fifo` to `rclk250`, puts each chunk in time order with the bit-order table, and feeds the gearbox (`rx_gearbox`), the checkers (`frame_check`, `marker_search`, and the PRBS7 and CAL counts inside `rx_lane`) and the word output. Every lane measures over the same window, so the slice's one `rx_measure` times the measurement for all 18 lanes and each `rx_lane` counts and checks in the window it gives.
 
 | port | direction | meaning |
 |---|---|---|
@@ -121,8 +121,8 @@ The gearbox finds the halfway edge from a toggle flop on clk125 sampled on clk25
 | `fifo_restart` | in | one cycle, restarts both FIFO pointers |
 | `word_phase`, `frame_count[2:0]` | in | slice-wide word phase and word counter |
 | `slip[3:0]`, `word_delay[1:0]`, `expect_lane[4:0]` | in | static settings of the local clock, copied into `rclk` at each `meas_start` |
-| `meas_start`, `meas_mode[1:0]` | in | one-cycle request, mode 0 CAL, 1 PRBS, 2 FRAME, 3 SEARCH |
-| `meas_done` | out | results valid, cleared by the next `meas_start` |
+| `meas_start` | in | one cycle, starts a measurement |
+| `mode[1:0]`, `window`, `fourth`, `step`, `hold` | in | from `rx_measure`: the mode (0 CAL, 1 PRBS, 2 FRAME, 3 SEARCH), the counting window, the last CAL chunk, one word of the window, and the cycle that holds the result |
 | `even_major`, `odd_major` | out | CAL majorities of the first 15 decisions of each slicer |
 | `prbs_pass` | out | no self-synchronising PRBS7 error in 64 bits, and at least one 1 among them |
 | `frame_pass`, `lane_match`, `frame_lane[4:0]`, `marker_phase[2:0]` | out | FRAME results |
@@ -147,29 +147,53 @@ The gearbox keeps the last four chunks as a 32-bit stream in time order, whose t
 
 ### Measurements
 
-`meas_start` is taken on an rclk edge. The lane then waits 8 cycles, so only bits sampled after the last control change count, and opens its window. The PRBS7 check predicts each bit from the seven before it and fills that history during the wait. A SEARCH window of 9 words tests every bit position once, and `marker_slip` is the slip that puts the marker's first bit at word bit 0, whatever the current slip. A FRAME window of 24 output words takes the first marker at word bit 0, then needs seven PRBS7 words from `{2'b01, lane}`, a second marker with the same lane 8 words after the first and seven more PRBS7 words. `marker_phase` is `frame_count` in the cycle the first marker is output. A SEARCH takes its results two cycles later than the other modes, because the marker search passes its hits through two registered stages before it keeps them.
+`meas_start` is taken on an rclk edge. `rx_measure` then waits 8 cycles, so only bits sampled after the last control change count, and opens its window. The PRBS7 check predicts each bit from the seven before it and fills that history during the wait. A SEARCH window of 9 words tests every bit position once, and `marker_slip` is the slip that puts the marker's first bit at word bit 0, whatever the current slip. A FRAME window of 24 output words takes the first marker at word bit 0, then needs seven PRBS7 words from `{2'b01, lane}`, a second marker with the same lane 8 words after the first and seven more PRBS7 words. `marker_phase` is `frame_count` in the cycle the first marker is output. A SEARCH takes its results two cycles later than the other modes, because the marker search passes its hits through two registered stages before it keeps them.
 
-| mode | window | `meas_done` rises at the rclk edge after the one that takes `meas_start` |
+| mode | window | `rx_measure`'s `meas_done` rises at the rclk edge after the one that takes `meas_start` |
 |---|---|---|
 | CAL | 4 chunks | 13th |
 | PRBS | 8 chunks | 17th |
 | FRAME | 24 words | 57th or 58th |
 | SEARCH | 9 words | 29th or 30th |
 
+## Lane slice
+
+`rx_lane_slice` holds everything the receiver runs once a physical lane, and `purlin_rx` instantiates it 18 times. The slice is one block for the flow, hardened once and placed for every lane. It holds the lane's data path (`rx_lane`), its offset trim (`rx_offset_lane`), its deskew training (`rx_deskew_lane`) and its word alignment (`rx_align_lane`), each with its own state, decision arithmetic and one-code-a-cycle stepper, and the registered controls of its front end. The top keeps what the lanes share. Its controllers `rx_offset_loop`, `rx_deskew_train` and `rx_align` run the steps of each training for every slice at once, and each step reaches the slices as a one-cycle strobe. The slices answer with the terms of the reductions that the controllers need, such as each lane's arrival at its deskew target, and the controllers reduce them over the 18 lanes.
+
+| port group | direction | clock | what it carries |
+|---|---|---|---|
+| `clk125`, `rst_n`, `rclk250`, `rclk_rst`, `lclk` | in | | the three clocks, the local reset released by the top's synchroniser, and the data path's synchronous reset |
+| `deser_even`, `deser_odd` | in | `lclk` | the lane's deserialiser words |
+| `trim`, `deskew_en`, `deskew_code`, `lane_rst` | out | `clk125` | the lane's front-end controls, each straight from a flip-flop |
+| `fifo_restart`, `word_phase`, `frame_count`, `meas_start`, `meas_mode`, `meas_window`, `meas_fourth`, `meas_step`, `meas_hold` | in | `rclk250` | the handshake's strobes and `rx_measure`'s window |
+| `word` | out | `rclk250` | the lane's word for `rx_data` |
+| `expect_lane`, `lane_hold` | in | `clk125` | the sequencer's expected lane number and divider hold |
+| `offset_start`, `offset_capture`, `offset_decide`, `sweep_biased`, `sweep_bias` | in | `clk125` | steps of the offset loop and the SWEEP bias |
+| `trim_code`, `cal_fail`, `cal_opposite`, `offset_finished` | out | `clk125` | the loop's code, flags, and whether the lane has nothing left to step |
+| `fine_run`, `fine_limit`, `track_target`, `deskew_abort`, `deskew_start`, `sweep_record` .. `follow`, `below_step` | in | `clk125` | the replica's run lengths, the tracking target, and the steps of the deskew training |
+| `no_run`, `no_complete_run`, `first_pass`, `last_pass`, `trained_code`, `deskew_arriving`, `deskew_complete`, `deskew_finished`, `trying_lower` | out | `clk125` | the lane's deskew results and the terms of the controller's reductions |
+| `align_mask`, `align_start`, `search_record`, `frame_record`, `align_choose`, `confirm_record`, `chosen` | in | `clk125` | the lanes that take part and the steps of the alignment |
+| `slip`, `word_delay`, `frame_fail`, `wrong_lane`, `received_lane`, `align_good`, `align_fits`, `align_hit` | out | `clk125` | the lane's alignment, its flags, and whether it allows and hits each of the eight word cycles |
+
+The slice was split out of the flat receiver of c96ebe2 without changing what it does. On the hand-made tt link of `tests/cases/tt_hand.txt`, every scenario of the link model with both hosts and seed 1 writes the same training record, trace and report as at c96ebe2, every register and every code at every logged step alike.
+
+`make size` runs `flow/size.tcl` in Yosys. It synthesises the slice alone and the top with its 18 slices left as black boxes, each with `read_slang` and the kit's typical Liberty, and prints both sizes against their targets of 2,300 and 10,000 cells. `flow/README.md` gives the figures.
+
 ## Receiver control
 
-The control runs on the local `clk125`, so a dead forwarded clock cannot stop it. It talks to the data path through one toggle handshake. A request carries a command, 0 to 3 for a CAL, PRBS, FRAME or SEARCH measurement in every lane and 4 for a restart of every lane FIFO. The data path pulses `meas_start`, waits until every lane shows `meas_done` and toggles the acknowledge back. Each toggle crosses through a two-flop synchroniser, and the results stay stable until the next request, so the control reads them after the acknowledge without synchronising them. A measurement takes 16 local cycles from request to acknowledge on average. Slip, word delay, the expected lane number and the map cross as static settings. The control changes them only between measurements, and they stand still from before its request toggles until after the acknowledge, so each lane loads an `rclk250` copy of its slip, word delay and expected lane at every `meas_start`, and each `rx_data` word loads a copy of its map shift there too. Every crossing of a setting is then register to register, and the measurement's 8-cycle settle covers the cycle the copy takes.
+The control runs on the local `clk125`, so a dead forwarded clock cannot stop it. It talks to the data path through one toggle handshake. A request carries a command, 0 to 3 for a CAL, PRBS, FRAME or SEARCH measurement in every lane and 4 for a restart of every lane FIFO. The data path pulses `meas_start`, waits until `rx_measure` shows `meas_done` and toggles the acknowledge back. Each toggle crosses through a two-flop synchroniser, and the results stay stable until the next request, so the control reads them after the acknowledge without synchronising them. A measurement takes 16 local cycles from request to acknowledge on average. Slip, word delay, the expected lane number and the map cross as static settings. The control changes them only between measurements, and they stand still from before its request toggles until after the acknowledge, so each lane loads an `rclk250` copy of its slip, word delay and expected lane at every `meas_start`, and each `rx_data` word loads a copy of its map shift there too. Every crossing of a setting is then register to register, and the measurement's 8-cycle settle covers the cycle the copy takes.
 
 | module | what it does |
 |---|---|
 | `rx_sync2`, `rx_reset_sync` | two-flop synchroniser, reset synchroniser |
 | `rx_clock_detect` | forwarded-clock detector on the local clock |
 | `rx_handshake` | request and acknowledge toggles between the two domains |
-| `rx_offset_loop` | offset trim of every lane |
-| `rx_deskew_train` | deskew sweep, run choice, ramp, divider and FIFO restart, and tracking steps in service |
+| `rx_measure` | one measurement window for every lane, on `rclk250` |
+| `rx_offset_loop` | steps of the offset trim for every lane, with `rx_offset_lane` in each slice deciding and stepping its own code |
+| `rx_deskew_train` | steps of the deskew sweep, run choice, ramp, divider and FIFO restart, and tracking in service, with `rx_deskew_lane` in each slice keeping its own code, thermometer, runs and decisions |
 | `rx_replica_track` | replica lock at R and R', with `rx_rescale` |
 | `rx_rescale` | each lane's tracking code, one lane at a time through a shared multiplier and divider |
-| `rx_align` | marker search, slip, framed checks and word delays, with the common marker cycle found in a cycle of its own |
+| `rx_align` | steps of the marker search, framed checks and word delays, with the common marker cycle found in a cycle of its own, and `rx_align_lane` in each slice keeping its slip, delay and flags |
 | `rx_repair` | shift repair map |
 | `rx_sequencer` | training states and time-outs |
 | `rx_registers` | APB registers |
