@@ -73,6 +73,7 @@ module rx_deskew_lane (
   logic       have_bottom;
   logic [6:0] bottom_last;
   logic [7:0] lower_first;
+  logic [6:0] below_code;
   // Stop condition and next code, held for the advance
   logic       stop, stop_held;
   logic [6:0] next_point, next_held;
@@ -90,6 +91,7 @@ module rx_deskew_lane (
     else if (target >= TOP_CODE - 7'd2)                                      next_point = TOP_CODE;
     else                                                                      next_point = target + 7'd2;
     lower_first = {1'b0, complete_first} + {1'b0, bottom_last} - {1'b0, complete_last};
+    below_code  = 7'(lower_first) + 7'd1 - {5'd0, below_step};
     // Compare the current run with the longest so far
     longer      = !have_longest || run_last - run_first > longest_last - longest_first;
     open_longer = in_run && longer;
@@ -112,16 +114,21 @@ module rx_deskew_lane (
   // The enables leave the logic straight from these flops, so a step of one code switches exactly
   // one load. A decode of the binary code could pass through other codes across a carry while a
   // clock edge is in the line.
+  // Each enable's next value is one gate of the bit and its two neighbours. enable is always the
+  // thermometer of code, so these terms give exactly the shift up, the shift down or the hold.
+  logic step_up, step_down;
+
+  assign step_up   = code < target;
+  assign step_down = code > target;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code   <= '0;
       enable <= '0;
-    end else if (code < target) begin
-      code   <= code + 7'd1;
-      enable <= {enable[125:0], 1'b1};
-    end else if (code > target) begin
-      code   <= code - 7'd1;
-      enable <= {1'b0, enable[126:1]};
+    end else begin
+      if (step_up)        code <= code + 7'd1;
+      else if (step_down) code <= code - 7'd1;
+      enable <= ({enable[125:0], 1'b1} & {127{step_up}}) | (enable & {127{!step_down}}) | {1'b0, enable[126:1]};
     end
   end
 
@@ -226,10 +233,10 @@ module rx_deskew_lane (
       end
 
       // Look for the band below the eye that a run from code 0 ends in
-      if (below_move && trying_lower) target <= 7'(lower_first + 8'd1 - {6'd0, below_step});
+      if (below_move && trying_lower) target <= below_code;
       if (below_record) begin
         if (trying_lower && !prbs_pass) begin
-          first_pass   <= 7'(lower_first + 8'd2 - {6'd0, below_step});
+          first_pass   <= below_code + 7'd1;
           last_pass    <= bottom_last;
           trying_lower <= 1'b0;
         end
