@@ -27,15 +27,15 @@ module frame_check (
 
   assign is_marker = word[10:0] == 11'b01111111110;
 
+  // Clear the check at the start
+  // position and state are read only once seen is set, and the first marker writes them.
   always_ff @(posedge clk) begin
     if (start) begin
       seen         <= 1'b0;
       error        <= 1'b0;
       complete     <= 1'b0;
-      position     <= '0;
       lane         <= '0;
       marker_phase <= '0;
-      state        <= '0;
     end else if (step && !complete) begin
       if (!seen) begin
         // Start at the first marker
