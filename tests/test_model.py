@@ -352,11 +352,14 @@ def test_skew_check_catches_a_run_from_code_zero_taken_as_complete(tmp_path):
     # every run from code 0 as complete must still fail it on the lanes whose edge lies elsewhere
     for folder in ["rtl", "model", "fw"]:
         shutil.copytree(ROOT / folder, tmp_path / folder)
-    path = tmp_path / "rtl" / "rx_deskew_train.sv"
+    path = tmp_path / "rtl" / "rx_deskew_lane.sv"
     text = path.read_text()
-    old = "if (!run_bottom[p] && !have_complete[p]) begin"
-    assert old in text, "rx_deskew_train.sv no longer holds the line the planted bug replaces"
-    path.write_text(text.replace(old, "if (!have_complete[p]) begin", 1))
+    for old, new in [("if (!run_bottom && !have_complete) begin", "if (!have_complete) begin"),
+                     ("if (!run_bottom && !have_complete) have_complete <= 1'b1;",
+                      "if (!have_complete) have_complete <= 1'b1;")]:
+        assert old in text, "rx_deskew_lane.sv no longer holds the line the planted bug replaces"
+        text = text.replace(old, new, 1)
+    path.write_text(text)
     print("model: building the link model with every run from code 0 taken as complete", flush=True)
     result = subprocess.run(["make", "-C", str(tmp_path / "model"), "-j4", "../build/model/purlin_model"],
                             capture_output=True, text=True)

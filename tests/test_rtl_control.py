@@ -67,64 +67,76 @@ def all_modules(rtl=RTL):
 
 # Offset loop
 
+OFFSET = ["tb/offset_slice.sv", "rx_offset_loop.sv", "rx_offset_lane.sv"]
+
+
 def test_offset_loop(tmp_path):
-    assert bench_errors("tb_offset_loop", ["rx_offset_loop.sv"], tmp_path) == 0
+    assert bench_errors("tb_offset_loop", OFFSET, tmp_path) == 0
 
 
 def test_offset_loop_bench_catches_a_reversed_step(tmp_path):
     rtl = copy_rtl(tmp_path)
-    patch(rtl, "rx_offset_loop.sv", "even_up || odd_up};", "even_down || odd_down};")
-    assert bench_errors("tb_offset_loop", ["rx_offset_loop.sv"], tmp_path, rtl) > 0
+    patch(rtl, "rx_offset_lane.sv", "even_up || odd_up};", "even_down || odd_down};")
+    assert bench_errors("tb_offset_loop", OFFSET, tmp_path, rtl) > 0
 
 
 def test_offset_loop_bench_catches_a_late_opposite_flag(tmp_path):
     rtl = copy_rtl(tmp_path)
-    patch(rtl, "rx_offset_loop.sv", "(even_up && odd_down) || (even_down && odd_up)", "1'b0")
-    assert bench_errors("tb_offset_loop", ["rx_offset_loop.sv"], tmp_path, rtl) > 0
+    patch(rtl, "rx_offset_lane.sv", "(even_up && odd_down) || (even_down && odd_up)", "1'b0")
+    assert bench_errors("tb_offset_loop", OFFSET, tmp_path, rtl) > 0
 
 
 # Deskew training
 
+DESKEW = ["tb/deskew_slice.sv", "rx_deskew_train.sv", "rx_deskew_lane.sv"]
+
+
 def test_deskew_train(tmp_path):
-    assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path) == 0
+    assert bench_errors("tb_deskew_train", DESKEW, tmp_path) == 0
 
 
 def test_deskew_bench_catches_a_run_at_the_bottom(tmp_path):
+    # Take a run from code 0 as complete both where the lane keeps its ends and where it flags it
     rtl = copy_rtl(tmp_path)
-    patch(rtl, "rx_deskew_train.sv", "if (!run_bottom[p] && !have_complete[p]) begin",
-          "if (!have_complete[p]) begin")
-    assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path, rtl) > 0
+    patch(rtl, "rx_deskew_lane.sv", "if (!run_bottom && !have_complete) begin", "if (!have_complete) begin")
+    patch(rtl, "rx_deskew_lane.sv", "if (!run_bottom && !have_complete) have_complete <= 1'b1;",
+          "if (!have_complete) have_complete <= 1'b1;")
+    assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
 
 
 def test_deskew_bench_catches_a_missing_status_bit(tmp_path):
     rtl = copy_rtl(tmp_path)
-    patch(rtl, "rx_deskew_train.sv", "no_complete_run[p] <= 1'b1;\n                end else begin",
-          "no_complete_run[p] <= 1'b0;\n                end else begin")
-    assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path, rtl) > 0
+    patch(rtl, "rx_deskew_lane.sv", "no_complete_run <= 1'b1;\n          end else begin",
+          "no_complete_run <= 1'b0;\n          end else begin")
+    assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
 
 
 def test_deskew_bench_catches_a_hidden_fail_band(tmp_path):
     rtl = copy_rtl(tmp_path)
-    patch(rtl, "rx_deskew_train.sv", "next_point[p] = point[p] + 7'd1;", "next_point[p] = point[p] + 7'd2;")
-    assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path, rtl) > 0
+    patch(rtl, "rx_deskew_lane.sv", "next_point = target + 7'd1;", "next_point = target + 7'd2;")
+    assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
 
 
 def test_deskew_bench_catches_a_band_hidden_under_a_bottom_run(tmp_path):
     rtl = copy_rtl(tmp_path)
-    patch(rtl, "rx_deskew_train.sv", "trying_lower[p] <= have_bottom[p] &&", "trying_lower[p] <= 1'b0 &&")
-    assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path, rtl) > 0
+    patch(rtl, "rx_deskew_lane.sv", "trying_lower <= have_bottom &&", "trying_lower <= 1'b0 &&")
+    assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
 
 
 def test_deskew_bench_catches_a_sweep_that_outlives_an_abort(tmp_path):
+    # Ignore abort in the controller's state and in every step it gives the lanes
     rtl = copy_rtl(tmp_path)
     patch(rtl, "rx_deskew_train.sv", "      if (abort) begin", "      if (1'b0) begin")
-    assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path, rtl) > 0
+    patch(rtl, "rx_deskew_train.sv", "assign running        = !abort && !start;", "assign running        = !start;")
+    patch(rtl, "rx_deskew_train.sv", "assign lane_abort     = abort;", "assign lane_abort     = 1'b0;")
+    patch(rtl, "rx_deskew_train.sv", "assign lane_start     = !abort && start;", "assign lane_start     = start;")
+    assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
 
 
 def test_deskew_bench_catches_enables_that_never_step_down(tmp_path):
     rtl = copy_rtl(tmp_path)
-    patch(rtl, "rx_deskew_train.sv", "thermometer[p] <= {1'b0, thermometer[p][126:1]};", "thermometer[p] <= thermometer[p];")
-    assert bench_errors("tb_deskew_train", ["rx_deskew_train.sv"], tmp_path, rtl) > 0
+    patch(rtl, "rx_deskew_lane.sv", "enable <= {1'b0, enable[126:1]};", "enable <= enable;")
+    assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
 
 
 # Repair map

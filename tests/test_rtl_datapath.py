@@ -17,7 +17,7 @@ BUILD = ROOT / "build" / "rtl_datapath"
 
 PRBS = ["prbs7_word.sv"]
 TX = ["purlin_tx.sv", "tx_regs.sv", "tx_lane_source.sv", "framed_gen.sv", "prbs7_gen.sv", "tx_gearbox.sv"] + PRBS
-RX = ["rx_lane.sv", "lane_fifo.sv", "rx_gearbox.sv", "frame_check.sv", "marker_search.sv"] + PRBS
+RX = ["rx_lane.sv", "rx_measure.sv", "lane_fifo.sv", "rx_gearbox.sv", "frame_check.sv", "marker_search.sv"] + PRBS
 
 CIRCUIT_TABLE = """bit,serialiser_input,slicer,deserialiser_output
 0,d0,odd,q0

@@ -25,7 +25,7 @@ module tb_deskew_train;
   logic [127*LANES-1:0] enable;
   logic [LANES-1:0]   lane_rst, no_run, no_complete_run;
 
-  rx_deskew_train #(.LANES(LANES)) dut (
+  deskew_slice #(.LANES(LANES)) dut (
     .clk, .rst_n, .start, .abort, .skip, .prbs_pass,
     .meas_ack     (meas_ack || stray_ack),
     .fine_run     (7'd30),

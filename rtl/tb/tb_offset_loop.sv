@@ -18,7 +18,7 @@ module tb_offset_loop;
   logic [7*LANES-1:0] trim;
   logic [LANES-1:0]   cal_fail, cal_opposite;
 
-  rx_offset_loop #(.LANES(LANES)) dut (
+  offset_slice #(.LANES(LANES)) dut (
     .clk, .rst_n, .start, .meas_ack, .even_major, .odd_major,
     .meas_request, .swap, .trim, .cal_fail, .cal_opposite, .done
   );

@@ -110,6 +110,8 @@ module tb_round_trip #(
   logic [2:0] marker_phase;
   logic [3:0] marker_slip;
   logic [15:0] word;
+  logic [1:0] mode;
+  logic       window, fourth, step, hold;
 
   initial begin
     #(RCLK_PHASE);
@@ -126,6 +128,7 @@ module tb_round_trip #(
     if (word_phase) frame_count <= frame_count + 3'd1;
   end
 
+  rx_measure sequencer (.clk(rclk), .*);
   rx_lane receiver (.*);
 
   // Do one APB write

@@ -28,8 +28,11 @@ module tb_rx_lane_cal;
   logic [2:0]  marker_phase;
   logic [3:0]  marker_slip;
   logic [15:0] word;
+  logic [1:0]  mode;
+  logic        window, fourth, step, hold;
   int          errors = 0;
 
+  rx_measure sequencer (.clk(rclk), .*);
   rx_lane dut (.*);
 
   initial begin
