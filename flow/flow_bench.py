@@ -30,7 +30,7 @@ THREADS = {"purlin_rx": int(os.environ.get("FLOW_THREADS_RX", 2)),
            "rx_lane_slice": int(os.environ.get("FLOW_THREADS_SLICE", 2))}
 
 # Stage logs of the stock flow, in order, each ending with the time line of TIME_CMD
-STAGE_LOGS = (("synthesis", ("1_1_yosys_canonicalize", "1_2_yosys")),
+STAGE_LOGS = (("synthesis", ("1_1_yosys_canonicalize", "1_2_yosys", "1_synth")),
               ("floorplan", ("2_1_floorplan", "2_2_floorplan_macro", "2_3_floorplan_tapcell", "2_4_floorplan_pdn")),
               ("placement", ("3_1_place_gp_skip_io", "3_2_place_iop", "3_3_place_gp", "3_4_place_resized",
                              "3_5_place_dp")),

@@ -135,7 +135,7 @@ def test_deskew_bench_catches_a_sweep_that_outlives_an_abort(tmp_path):
 
 def test_deskew_bench_catches_enables_that_never_step_down(tmp_path):
     rtl = copy_rtl(tmp_path)
-    patch(rtl, "rx_deskew_lane.sv", "enable <= {1'b0, enable[126:1]};", "enable <= enable;")
+    patch(rtl, "rx_deskew_lane.sv", "(enable & {127{!step_down}})", "enable")
     assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
 
 

@@ -39,7 +39,8 @@ set word_outputs [get_ports {word[*]}]
 set deser_inputs [get_ports {deser_even[*] deser_odd[*]}]
 set data_inputs [get_ports {rclk_rst fifo_restart word_phase frame_count[*] meas_start meas_mode[*]
                             meas_window meas_fourth meas_step meas_hold}]
-set control_inputs [get_ports {rst_n expect_lane[*] lane_hold offset_start offset_capture offset_decide
+set settings_inputs [get_ports {expect_lane[*]}]
+set control_inputs [get_ports {rst_n lane_hold offset_start offset_capture offset_decide
                                sweep_biased sweep_bias[*] fine_run[*] fine_limit[*] track_target[*]
                                deskew_abort deskew_start sweep_record sweep_advance deskew_choose
                                below_move below_record below_step[*] low_move low_record high_move high_record
@@ -63,6 +64,12 @@ set_input_delay {*}$at_clk125 -max 4.0 $control_inputs
 set_input_delay {*}$at_clk125 -min 0.1 $control_inputs
 set_output_delay {*}$at_clk125 -max 4.0 $control_outputs
 set_output_delay {*}$at_clk125 -min 0.0 $control_outputs
+
+# Expected lane number straight from the sequencer's register
+# It crosses into the lane's rclk250 copy under the one-period bound, so it gets the
+# delay of a register and its wiring rather than half the period.
+set_input_delay {*}$at_clk125 -max 1.0 $settings_inputs
+set_input_delay {*}$at_clk125 -min 0.1 $settings_inputs
 
 # Front-end controls, the receiver's quarter period and 0.5 ns of wiring to its ports
 set_output_delay {*}$at_clk125 -max 2.5 $frontend_outputs
