@@ -10,8 +10,9 @@
 // (slip, word delay, expected lane number, the map) are static while they are
 // used: the control changes them only between measurements, and each lane and
 // each rx_data word loads an rclk250 copy of them at every meas_start, so that
-// they cross register to register. Every control of the front end leaves the
-// logic straight from a flip-flop.
+// they cross register to register. Each slice copies its lane's results into
+// clk125 in the same way, so the training decides from local flops. Every control
+// of the front end leaves the logic straight from a flip-flop.
 module purlin_rx (
   input  logic          clk125,
   input  logic          rst_n,

@@ -95,6 +95,10 @@ module rx_lane_slice (
   logic [4:0] frame_lane;
   logic [2:0] marker_phase;
   logic [3:0] marker_slip;
+  logic       even_local, odd_local, prbs_local, frame_pass_local, lane_match_local, marker_found_local;
+  logic [4:0] frame_lane_local;
+  logic [2:0] marker_phase_local;
+  logic [3:0] marker_slip_local;
   logic       deskew_lane_rst;
 
   // Data path
@@ -128,6 +132,35 @@ module rx_lane_slice (
     .word         (word)
   );
 
+  // Copy the lane's results into clk125
+  // The data path changes them only at the end of a measurement, and the handshake's
+  // acknowledge reaches the control at least three local cycles later, so these copies hold
+  // the results from before the acknowledge until the next request. Every result then
+  // crosses register to register, and the training's decisions start from clk125 flops.
+  always_ff @(posedge clk125 or negedge rst_n) begin
+    if (!rst_n) begin
+      even_local         <= 1'b0;
+      odd_local          <= 1'b0;
+      prbs_local         <= 1'b0;
+      frame_pass_local   <= 1'b0;
+      lane_match_local   <= 1'b0;
+      frame_lane_local   <= '0;
+      marker_phase_local <= '0;
+      marker_found_local <= 1'b0;
+      marker_slip_local  <= '0;
+    end else begin
+      even_local         <= even_major;
+      odd_local          <= odd_major;
+      prbs_local         <= prbs_pass;
+      frame_pass_local   <= frame_pass;
+      lane_match_local   <= lane_match;
+      frame_lane_local   <= frame_lane;
+      marker_phase_local <= marker_phase;
+      marker_found_local <= marker_found;
+      marker_slip_local  <= marker_slip;
+    end
+  end
+
   // Offset trim
   rx_offset_lane u_offset (
     .clk          (clk125),
@@ -135,8 +168,8 @@ module rx_lane_slice (
     .start        (offset_start),
     .capture      (offset_capture),
     .decide       (offset_decide),
-    .even_major   (even_major),
-    .odd_major    (odd_major),
+    .even_major   (even_local),
+    .odd_major    (odd_local),
     .code         (trim_code),
     .cal_fail     (cal_fail),
     .cal_opposite (cal_opposite),
@@ -158,7 +191,7 @@ module rx_lane_slice (
     .clk             (clk125),
     .rst_n           (rst_n),
     .skip            (cal_fail || cal_opposite),
-    .prbs_pass       (prbs_pass),
+    .prbs_pass       (prbs_local),
     .fine_run        (fine_run),
     .fine_limit      (fine_limit),
     .track_target    (track_target),
@@ -209,12 +242,12 @@ module rx_lane_slice (
     .choose         (align_choose),
     .confirm_record (confirm_record),
     .chosen         (chosen),
-    .marker_found   (marker_found),
-    .marker_slip    (marker_slip),
-    .frame_pass     (frame_pass),
-    .lane_match     (lane_match),
-    .frame_lane     (frame_lane),
-    .marker_phase   (marker_phase),
+    .marker_found   (marker_found_local),
+    .marker_slip    (marker_slip_local),
+    .frame_pass     (frame_pass_local),
+    .lane_match     (lane_match_local),
+    .frame_lane     (frame_lane_local),
+    .marker_phase   (marker_phase_local),
     .slip           (slip),
     .word_delay     (word_delay),
     .frame_fail     (frame_fail),

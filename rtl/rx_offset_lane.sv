@@ -20,7 +20,7 @@ module rx_offset_lane #(
   output logic [6:0] code,
   output logic       cal_fail,          // end of range or step limit
   output logic       cal_opposite,      // slicers saturated in opposite directions
-  output logic       finished           // nothing left to step
+  output logic       finished           // nothing was left to step, a cycle ago
 );
 
   logic       even_straight, odd_straight;
@@ -41,7 +41,7 @@ module rx_offset_lane #(
                 even_up || odd_up};
   endfunction
 
-  logic       in_window, opposite, up, single, active;
+  logic       in_window, opposite, up, single, active, idle;
   logic [7:0] next;
 
   always_comb begin
@@ -49,7 +49,7 @@ module rx_offset_lane #(
     single   = reversed || (stepped && up != last_up);
     next     = up ? {1'b0, code} + (single ? 8'd1 : 8'd4) : {1'b0, code} - (single ? 8'd1 : 8'd4);
     active   = !(lane_done || cal_fail || cal_opposite);
-    finished = !(active && !in_window && !opposite && steps != 6'(MAX_STEPS));
+    idle     = !(active && !in_window && !opposite && steps != 6'(MAX_STEPS));
   end
 
   // Hold the decision for the deciding cycle
@@ -58,6 +58,14 @@ module rx_offset_lane #(
   // corner. Their inputs stay still from the swapped reading to the decision.
   logic       in_window_held, opposite_held, up_held, single_held, active_held;
   logic [7:0] next_held;
+
+  // Hold whether the lane has anything left to step
+  // The controller reduces the held values over the lanes, so the reduction leaves the slice
+  // from flip-flops and the slice's output carries no lane logic.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) finished <= 1'b0;
+    else        finished <= idle;
+  end
 
   always_ff @(posedge clk) begin
     in_window_held <= in_window;

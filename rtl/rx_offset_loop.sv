@@ -10,7 +10,7 @@ module rx_offset_loop #(
   input  logic             rst_n,
   input  logic             start,             // one cycle: trim every lane from code 64
   input  logic             meas_ack,
-  input  logic [LANES-1:0] lane_finished,
+  input  logic [LANES-1:0] lane_finished,     // held a cycle by each lane
   output logic             meas_request,      // CAL measurement
   output logic             swap,
   output logic             capture,           // lanes take the straight readings
@@ -23,16 +23,9 @@ module rx_offset_loop #(
   } state_t;
 
   state_t state;
-  logic   finished_held;
 
   assign capture = !start && state == WAIT_STRAIGHT && meas_ack;
   assign decide  = !start && state == DECIDE;
-
-  // Hold the lanes' reduction for DECIDE
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) finished_held <= 1'b0;
-    else        finished_held <= &lane_finished;
-  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -63,7 +56,7 @@ module rx_offset_loop #(
           WAIT_SWAPPED: if (meas_ack) state <= PREPARE;
           PREPARE: state <= DECIDE;
           DECIDE: begin
-            if (finished_held) begin
+            if (&lane_finished) begin
               state <= FINISHED;
               done  <= 1'b1;
             end else begin

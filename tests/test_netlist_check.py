@@ -17,6 +17,9 @@ FLOW_LIST = ROOT / "flow" / "purlin_rx" / "crossings.tcl"
 BUILD = ROOT / "build" / "netlist_check"
 
 FRONT_END = ["trim", "deskew_en", "deskew_code", "replica_code", "replica_en", "lane_rst", "cal", "swap", "refsel"]
+RESULTS = [f"g_lane\\[*\\].u_slice.u_lane.{name}*" for name in
+           ("even_major", "odd_major", "prbs_pass", "frame_pass", "lane_match", "frame_lane", "marker_phase",
+            "marker_found", "marker_slip")]
 SETTINGS = ["g_lane\\[*\\].u_slice.u_align.slip*", "g_lane\\[*\\].u_slice.u_align.word_delay*", "u_sequencer.expect_lane*", "lane_shift*"]
 
 
@@ -315,3 +318,8 @@ def test_receiver_crossings_match_the_flow_list(receiver):
 def test_receiver_settings_cross_register_to_register(receiver):
     code, output = check("--netlist", receiver, "--top", "purlin_rx", "--direct", "clk125", "rclk250", *SETTINGS)
     assert code == 0, "a lane setting crosses from clk125 into rclk250 through logic"
+
+
+def test_receiver_results_cross_register_to_register(receiver):
+    code, output = check("--netlist", receiver, "--top", "purlin_rx", "--direct", "rclk250", "clk125", *RESULTS)
+    assert code == 0, "a lane result crosses from rclk250 into clk125 through logic"
