@@ -420,14 +420,21 @@ module purlin_rx (
   // Step deskew by single codes once a run is 0.75 UI long. R' - R is half a
   // period of two lines in series, so one UI is 2(R' - R) lane codes. An
   // unlocked replica falls back to 30 codes, 0.75 UI at the typical step.
-  // Register fine_run, since the replica span's subtract, scale and limit would otherwise lie on
-  // the deskew sweep's decision path.
+  // Register fine_run and its 1.5 times, since the replica span's subtract, scale and limit
+  // would otherwise lie on the deskew sweep's decision path. Both leave flops, so every slice
+  // takes them straight from a register.
+  logic [6:0] fine_next;
   assign replica_span = {1'b0, r_prime} - {1'b0, r};
-  assign fine_limit   = {1'b0, fine_run} + {2'b00, fine_run[6:1]};
+  assign fine_next    = r_prime <= r ? 7'd30 :
+                        replica_span > 8'd84 ? 7'd126 : 7'(replica_span + (replica_span >> 1));
   always_ff @(posedge clk125 or negedge local_rst_n) begin
-    if (!local_rst_n) fine_run <= 7'd30;
-    else              fine_run <= r_prime <= r ? 7'd30 :
-                                  replica_span > 8'd84 ? 7'd126 : 7'(replica_span + (replica_span >> 1));
+    if (!local_rst_n) begin
+      fine_run   <= 7'd30;
+      fine_limit <= 8'd45;
+    end else begin
+      fine_run   <= fine_next;
+      fine_limit <= {1'b0, fine_next} + {2'b00, fine_next[6:1]};
+    end
   end
 
   // Replica lock and tracking

@@ -39,44 +39,51 @@ set word_outputs [get_ports {word[*]}]
 set deser_inputs [get_ports {deser_even[*] deser_odd[*]}]
 set data_inputs [get_ports {rclk_rst fifo_restart word_phase frame_count[*] meas_start meas_mode[*]
                             meas_window meas_fourth meas_step meas_hold}]
-set settings_inputs [get_ports {expect_lane[*]}]
-set control_inputs [get_ports {rst_n lane_hold offset_start offset_capture offset_decide
-                               sweep_biased sweep_bias[*] fine_run[*] fine_limit[*] track_target[*]
-                               deskew_abort deskew_start sweep_record sweep_advance deskew_choose
-                               below_move below_record below_step[*] low_move low_record high_move high_record
-                               centre_move centre_capture release_lane follow align_mask align_start
-                               search_record frame_record align_choose confirm_record chosen[*]}]
-set control_outputs [get_ports {trim_code[*] cal_fail cal_opposite offset_finished no_run no_complete_run
-                                first_pass[*] last_pass[*] trained_code[*] deskew_arriving deskew_complete
-                                deskew_finished trying_lower slip[*] word_delay[*] frame_fail wrong_lane
-                                received_lane[*] align_good align_fits[*] align_hit[*]}]
+set held_inputs [get_ports {rst_n expect_lane[*] lane_hold sweep_biased sweep_bias[*] fine_run[*] fine_limit[*]
+                            track_target[*] below_step[*] align_mask chosen[*]}]
+set step_inputs [get_ports {offset_start offset_capture offset_decide deskew_abort deskew_start sweep_record
+                            deskew_choose below_record low_move low_record high_move high_record centre_move
+                            centre_capture release_lane follow align_start search_record frame_record
+                            confirm_record}]
+set reduced_steps [get_ports {sweep_advance below_move align_choose}]
+set reduction_outputs [get_ports {offset_finished deskew_arriving deskew_complete deskew_finished trying_lower
+                                  align_good align_fits[*] align_hit[*]}]
+set result_outputs [get_ports {trim_code[*] cal_fail cal_opposite no_run no_complete_run first_pass[*]
+                               last_pass[*] trained_code[*] slip[*] word_delay[*] frame_fail wrong_lane
+                               received_lane[*]}]
 
 # Port budgets
 set at_clk125 [at_mean_arrival clk125]
 set at_rclk250 [at_mean_arrival rclk250]
 set at_lclk [at_mean_arrival lclk]
 
-# Steps and settings from the top's controllers, half the clk125 period
-# A step is decoded in the top from its state and the reductions of every slice's
-# outputs, so a path leaves one slice, crosses the top and ends in another slice.
-# Each side gets half the period.
-set_input_delay {*}$at_clk125 -max 4.0 $control_inputs
-set_input_delay {*}$at_clk125 -min 0.1 $control_inputs
-set_output_delay {*}$at_clk125 -max 4.0 $control_outputs
-set_output_delay {*}$at_clk125 -min 0.0 $control_outputs
+# Settings and codes straight from the top's registers, or through one select
+set_input_delay {*}$at_clk125 -max 1.5 $held_inputs
+set_input_delay {*}$at_clk125 -min 0.1 $held_inputs
 
-# Expected lane number straight from the sequencer's register
-# It crosses into the lane's rclk250 copy under the one-period bound, so it gets the
-# delay of a register and its wiring rather than half the period.
-set_input_delay {*}$at_clk125 -max 1.0 $settings_inputs
-set_input_delay {*}$at_clk125 -min 0.1 $settings_inputs
+# Steps that the top's controllers decode from their state and the acknowledge
+set_input_delay {*}$at_clk125 -max 2.0 $step_inputs
+set_input_delay {*}$at_clk125 -min 0.1 $step_inputs
+
+# Steps that also take a reduction over every slice, and the terms of those reductions
+# A path leaves one slice's flops, crosses the top's reduction and ends in another slice,
+# and each side gets half the clk125 period.
+set_input_delay {*}$at_clk125 -max 4.0 $reduced_steps
+set_input_delay {*}$at_clk125 -min 0.1 $reduced_steps
+set_output_delay {*}$at_clk125 -max 4.0 $reduction_outputs
+set_output_delay {*}$at_clk125 -min 0.0 $reduction_outputs
+
+# Results and codes, each from a flop, into the top's registers and sequencer
+set_output_delay {*}$at_clk125 -max 4.0 $result_outputs
+set_output_delay {*}$at_clk125 -min 0.0 $result_outputs
 
 # Front-end controls, the receiver's quarter period and 0.5 ns of wiring to its ports
 set_output_delay {*}$at_clk125 -max 2.5 $frontend_outputs
 set_output_delay {*}$at_clk125 -min 0.0 $frontend_outputs
 
-# Measurement strobes from rx_measure and the handshake, and the word to rx_data
-set_input_delay {*}$at_rclk250 -max 1.5 $data_inputs
+# Measurement strobes from rx_measure and the handshake, each a flop or one gate after one,
+# and the word to rx_data
+set_input_delay {*}$at_rclk250 -max 1.0 $data_inputs
 set_input_delay {*}$at_rclk250 -min 0.1 $data_inputs
 set_output_delay {*}$at_rclk250 -max 1.5 $word_outputs
 set_output_delay {*}$at_rclk250 -min 0.0 $word_outputs
