@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any block was designed. That review found ten faults (R1 to R10), and the plan was fixed. A second reading of the fixed plan, with nothing simulated, worked three more cases through it (S1 to S3), and each was then checked against the design as built. After the first transistor lane, a further review of the plan against its measured figures found six faults (S1m and R11 to R15), which the rows after S3 hold. The transistor lane then showed one more (L1). A third review of the trained and drawn slice found C1 to C11, and a review of the plan revised after it found D1 to D5. A fourth review of the hardened logic found E1 to E8. Rows E2 to E6 hold the faults of the receive logic that are mended on its present module boundaries, and rows E1, E7 and E8 the work still to come. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fault yet, the row says so, and the part it needs stands in ``signoff/pending``.
+The plan was reviewed before any block was designed. That review found ten faults (R1 to R10), and the plan was fixed. A second reading of the fixed plan, with nothing simulated, worked three more cases through it (S1 to S3), and each was then checked against the design as built. After the first transistor lane, a further review of the plan against its measured figures found six faults (S1m and R11 to R15), which the rows after S3 hold. The transistor lane then showed one more (L1). A third review of the trained and drawn slice found C1 to C11, and a review of the plan revised after it found D1 to D5. A fourth review of the hardened logic found E1 to E8. Rows E2 to E6 hold the faults of the receive logic that were mended on its module boundaries of that time. Row E1 is mended in part, since the receiver is now built from a lane slice that has been hardened alone, and its flow in CI is still to come. Rows E7 and E8 hold the work still to come. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fault yet, the row says so, and the part it needs stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -195,8 +195,8 @@ The plan was reviewed before any block was designed. That review found ten fault
    * - E1
      - The receive logic is 47,000 cells and 3,071 ports, 78% of it copied for each lane, and its flow cannot finish within a CI run.
      - Serious
-     - A lane slice that holds what runs once a lane, under a top that shares one measurement sequencer, hardened once and placed 18 times by the stock flow, with the flow a bench of ``signoff/purlin.toml``.
-     - None yet. ``signoff/pending`` holds the four flow rows, ``flow`` and ``review_logic_slice``.
+     - A lane slice, ``rx_lane_slice``, holds what runs once a lane: the data path, the offset, deskew and alignment state with their own decisions and code steppers, the lane's registered controls, its retimed settings and the ``clk125`` copies of its results. The top keeps the shared controllers and one measurement sequencer, ``rx_measure``. The slice is to be hardened once and placed 18 times by the stock flow, with the flow a bench of ``signoff/purlin.toml``.
+     - So far three runs. ``make size`` (``flow/size.tcl``, ``tests/test_size.py``) synthesises the slice at 2,286 cells and the top at 8,554 at commit 98b2251, against their targets of 2,300 and 10,000. ``python3 flow/flow_bench.py --design rx_lane_slice`` hardened the slice alone with no routing violation at 45% and at 30% utilisation, and ``flow/README.md`` records its slacks and stage times. ``tools/compare_training.py --base c96ebe2`` found all 23 trainings of the link model on ``tests/cases/tt_hand.txt`` the same as before the split. Still to come is the flow bench of both dies in CI, which places the hardened slice 18 times through the stock flow's ``BLOCKS`` with its slow and fast views. Until it runs, ``signoff/pending`` holds the four flow rows, ``flow`` and ``review_logic_slice``.
    * - E2
      - The deskew enables were a combinational decode of the code registers at the logic's outputs. A tracking step across a carry, 63 to 64, could pass through other codes and switch dozens of 12.5 ps loads while an edge of the 1 GHz clock is in the line, and the replica's 127 loads had only a 7-bit code with no decoder built.
      - Serious

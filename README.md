@@ -2,7 +2,7 @@
 
 Purlin is a die-to-die PHY slice for chiplets on an organic package, built on SKY130 at 1.8 V. A slice carries 16 data lanes at 2 Gb/s NRZ, two spare lanes and a forwarded half-rate clock at 1 GHz. Each receiver trims its own input offset at power-up by the cross-connected window method: a 7-bit segmented PMOS input pair is stepped until the receiver, looking at two reference taps 6 mV apart once straight and once swapped, gives different answers.
 
-This release trains itself. The SystemVerilog logic of both dies (`rtl/`) trims every receiver's offset, sweeps every lane's deskew line, aligns the words on a framed pattern, maps failed lanes onto the spares and then tracks the sampling point in service with a replica of the deskew line. The C++ link model (`model/`) runs that logic, Verilated, around 18 lanes whose analog behaviour it takes from short block simulations at the corner. The transistor lane then carries PRBS7 at the trim and deskew codes that the logic found on the model. The front end, the preamp and both slicers, is drawn with gdstk, passes DRC and LVS, and every bench of the slice simulates its extracted netlist. The offset, deskew and return-loss benches run at every corner. The training firmware in `fw/` trains and retrains the link on the model through both register blocks, and gives the same codes and maps as the model's own host. The logic of both dies goes through the kit's stock OpenROAD flow by one script in `flow/`, which CI does not run yet because the receiver takes longer to route than CI may take. `make datasheet` builds `doc/datasheet/` from the reports of the last sign-off run. Everything not yet met stands in `signoff/pending`.
+This release trains itself. The SystemVerilog logic of both dies (`rtl/`) trims every receiver's offset, sweeps every lane's deskew line, aligns the words on a framed pattern, maps failed lanes onto the spares and then tracks the sampling point in service with a replica of the deskew line. The C++ link model (`model/`) runs that logic, Verilated, around 18 lanes whose analog behaviour it takes from short block simulations at the corner. The transistor lane then carries PRBS7 at the trim and deskew codes that the logic found on the model. The front end, the preamp and both slicers, is drawn with gdstk, passes DRC and LVS, and every bench of the slice simulates its extracted netlist. The offset, deskew and return-loss benches run at every corner. The training firmware in `fw/` trains and retrains the link on the model through both register blocks, and gives the same codes and maps as the model's own host. The receive logic is built from a lane slice, which the kit's stock OpenROAD flow hardens on its own in under 8 minutes. The flow of both dies runs by one script in `flow/`, which CI does not run yet. `make datasheet` builds `doc/datasheet/` from the reports of the last sign-off run. Everything not yet met stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -158,6 +158,9 @@ The two commands last ran on a fresh clone of commit 4595a53 with an empty HOME.
 | `make ramp` | ramps the deskew code from 0 to 127 one step a logic cycle at ss, which CI does only from 111 to 127 |
 | `make lane-ramp` | ramps the deskew code from 0 to 127 through the whole transistor lane at ss while it carries PRBS7 (`benches/lane_ramp.toml`), which CI leaves out |
 | `make flow` | hardens the logic of both dies in the kit's stock OpenROAD flow and times it at the slow and fast corners (`flow/README.md`) |
+| `make size` | synthesises the receiver's lane slice and its top with Yosys and prints their cells against their targets (`flow/size.tcl`) |
+| `python3 flow/flow_bench.py --design rx_lane_slice` | hardens the lane slice alone in the stock flow and prints its figures and stage times (`--set VARIABLE=VALUE` passes a flow setting) |
+| `python3 tools/compare_training.py --base COMMIT` | builds the link model at COMMIT and from the working tree, trains both on the hand-made link with every scenario and host, and names any record, trace or report that differs |
 | `make datasheet` | builds `doc/datasheet/datasheet.md` from the reports of the last `signoff run` (`REPORTS=DIR`, `DATASHEET=DIR` to choose other folders) |
 | `make layout` | draws the front end, runs `signoff/frontend.toml` on it and reruns the lane at ss |
 | `make crossed` | runs every block deck at the four crossed corners of `benches/crossed.toml`, which CI leaves out |
@@ -166,7 +169,7 @@ The two commands last ran on a fresh clone of commit 4595a53 with an empty HOME.
 | `make tables`, `make channel` | regenerate the sizing tables and the package netlist with its loss plot |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `python3 tools/run_deck.py DECK --corner X` | runs one block deck from `benches/blocks/` at a locked corner |
-| `python3 tools/netlist_check.py --registered PORT ... --crossings FILE --direct LAUNCH CAPTURE PATTERN ...` | synthesises the receive logic with Yosys and checks that the named ports leave flip-flops, that `flow/purlin_rx/crossings.tcl` names every register that starts a clock crossing, and that the named settings cross register to register (`doc/netlist_check.md`) |
+| `python3 tools/netlist_check.py --registered PORT ... --crossings FILE --direct LAUNCH CAPTURE PATTERN ...` | synthesises the receive logic with Yosys and checks that the named ports leave flip-flops, that `flow/purlin_rx/crossings.tcl` names every register that starts a clock crossing, and that the named settings and results cross register to register (`doc/netlist_check.md`) |
 
 An unknown corner or scenario stops `make lane` or `make model` with an error.
 
@@ -255,6 +258,8 @@ These come from `make train FW=fw/train.c` on the hand-made link `benches/offset
 ## Logic flow
 
 `flow/run.sh` runs the stock OpenROAD flow on `purlin_rx` and `purlin_tx` for sky130hd with the settings of `signoff help closing`, the kit's `ss_100C_1v60` and `ff_n40C_1v95` Liberty as its slow and fast corners, a hold margin and a 5% derate in the SDC. The clock crossings of the lane FIFOs and the handshakes are its only asynchronous paths. `flow/flow_bench.py` runs both designs and then times each routed layout with one corner's Liberty loaded at a time, and prints `route_violations`, `setup_slack_ns`, `hold_slack_ns` and `derate_pct` as it reads them from the reports. `make flow` runs it. `flow/README.md` gives the settings, the crossings and the results.
+
+The receiver is now 18 lane slices under a top that keeps the shared controllers (`rtl/README.md`). `make size` gives 2,286 cells for the slice and 8,554 for the top at commit 98b2251, against targets of 2,300 and 10,000. The slice alone went through the stock flow at a 45% core with timing-driven placement and at a 30% core without it. On the developers' 8-core host, on 3 threads each, both routed with no violation in under 8 minutes and about 1,070 CPU seconds, and missed setup at the slow corner by 1.85 and 2.21 ns on the slice's own paths, which `flow/README.md` lists. Their fast-corner setup and their hold were met. The split into slices changed no decision. `tools/compare_training.py --base c96ebe2` trained the link model on `tests/cases/tt_hand.txt` with every scenario and both hosts at 98b2251 and at c96ebe2, and all 23 records, traces and reports were the same.
 
 The flow is not yet a bench of `signoff/purlin.toml`, so its four locked rows stand in `signoff/pending`. Three runs are recorded in `flow/README.md`, each on RTL that the run before it led to change (`doc/notes/logic_slow_corner_paths.md`). In the third, the transmitter of commit de96f50, whose lane map now reaches only the lanes where a shift repair or a spare puts a logical lane, routed with no violation and met setup after the tree, in 26.5 minutes and 47.5 CPU minutes on 2 threads. The receiver of commit adf41e7, with its repair map, rescale, sweep, offset and alignment decisions, register reads and lane gearbox pipelined, missed setup at the slow corner by 4.0 ns after the tree instead of 17.5 ns at d78f43d, and still held 26,261 violations after three passes of detailed routing, 5.6 CPU hours, when the run was stopped. Setup is thus missed after three recorded attempts and stays open until the rest of the specification is built. The receiver's 48,431 cells make the flow cost several times the 15 to 20 CPU minutes that the plan gives it in CI (`doc/notes/flow_run_time.md`).
 

@@ -4,15 +4,18 @@
 
 ## The receiver
 
-The receiver must pass all three of these commands. Each one synthesises `purlin_rx` afresh from every `rtl/*.sv`.
+The receiver must pass all four of these commands. Each one synthesises `purlin_rx` afresh from every `rtl/*.sv`.
 
 ```
 python3 tools/netlist_check.py --registered trim deskew_en deskew_code replica_code replica_en lane_rst cal swap refsel
 python3 tools/netlist_check.py --crossings flow/purlin_rx/crossings.tcl
-python3 tools/netlist_check.py --direct clk125 rclk250 'u_align.slip*' 'u_align.word_delay*' 'u_sequencer.expect_lane*' 'lane_shift*'
+python3 tools/netlist_check.py --direct clk125 rclk250 'g_lane\[*\].u_slice.u_align.slip*' \
+    'g_lane\[*\].u_slice.u_align.word_delay*' 'u_sequencer.expect_lane*' 'lane_shift*'
+python3 tools/netlist_check.py --direct rclk250 clk125 'g_lane\[*\].u_slice.u_lane.even_major*' \
+    'g_lane\[*\].u_slice.u_lane.odd_major*' 'g_lane\[*\].u_slice.u_lane.prbs_pass*' ...
 ```
 
-You can give all the options to one command, which synthesises once. To check a netlist more than once, write it with `--write-netlist FILE` and then pass `--netlist FILE`. `tests/test_netlist_check.py` runs the three checks on the receiver in this way, besides the checker's own cases in `tests/cases/netlist/`.
+The last command names all nine results of each lane, which `tests/test_netlist_check.py` lists. You can give all the options to one command, which synthesises once. To check a netlist more than once, write it with `--write-netlist FILE` and then pass `--netlist FILE`. `tests/test_netlist_check.py` runs the four checks on the receiver in this way, besides the checker's own cases in `tests/cases/netlist/`.
 
 | option | meaning |
 |---|---|
@@ -53,7 +56,7 @@ For each port you name, the checker counts the bits that are the Q of a flip-flo
 
 The checker names each flip-flop's clock after the input port its clock pin comes from, a one-bit port by its name and bit N of a bus by the bus name and N, so `lclk[3]` is `lclk3` as in the SDC. It then follows every input of every flip-flop but its clock, which includes D, the enable, and the synchronous and asynchronous resets, back through the combinational cells to the flip-flops and ports that start those paths. A flip-flop of one clock that reaches a flip-flop of another is a crossing start.
 
-A start is named after the register it was declared as, with its bit, such as `u_align.slip[5]` or `g_lane[3].u_lane.fifo.write_gray[0]`. A generate block appears as `g_lane[3]`, so a pattern escapes its brackets, `g_lane\[3\]`. A mapped memory word is named after the memory, such as `g_lane[3].u_lane.fifo.entries[2][7]`. When synthesis merges two identical flip-flops, the start carries both names and an entry that names either lists it.
+A start is named after the register it was declared as, with its bit, such as `u_sequencer.expect_lane[5]` or `g_lane[3].u_slice.u_lane.fifo.write_gray[0]`. A generate block appears as `g_lane[3]`, so a pattern escapes its brackets, `g_lane\[3\]`. A mapped memory word is named after the memory, such as `g_lane[3].u_slice.u_lane.fifo.entries[2][7]`. When synthesis merges two identical flip-flops, the start carries both names and an entry that names either lists it.
 
 The checker evaluates the crossing list with `tclsh` and matches the clocks and patterns of each entry with Tcl's `string match`, as `report_crossings` in `flow/crossings.tcl` does. It prints one line for each wire of each clock pair.
 

@@ -1,21 +1,22 @@
 # Purlin logic hardening
 
-This folder takes the two logic tops, `purlin_rx` and `purlin_tx`, from the RTL in `rtl/` to a routed sky130hd layout with the stock OpenROAD flow in `$FLOW_HOME`, and times each finished layout at the slow and the fast corner. The bench `flow/flow_bench.py` runs both and prints the figures that sign-off judges.
+This folder takes the two logic tops, `purlin_rx` and `purlin_tx`, and the receiver's lane slice `rx_lane_slice` from the RTL in `rtl/` to a routed sky130hd layout with the stock OpenROAD flow in `$FLOW_HOME`, and times each finished layout at the slow and the fast corner. The bench `flow/flow_bench.py` runs the two tops by default, or the designs you name, and prints the figures that sign-off judges. `flow/size.tcl` measures the slice and the receiver's top in Yosys against their targets.
 
 ## What it runs
 
-`flow/run.sh DESIGN [TARGET ...]` runs the stock flow's Makefile on one design, by default up to `finish`. It runs make from the design's work folder `build/flow/DESIGN/`, so every result, log and report of the flow lands there and nothing is written into `$FLOW_HOME` or the source tree.
+`flow/run.sh DESIGN [SETTING=VALUE ...] [TARGET ...]` runs the stock flow's Makefile on one design, by default up to `finish`. It runs make from the design's work folder `build/flow/DESIGN/`, so every result, log and report of the flow lands there and nothing is written into `$FLOW_HOME` or the source tree.
 
 | file | what it holds |
 |---|---|
 | `run.sh` | the driver that calls the stock flow for one design |
 | `common.mk` | settings that both designs share |
-| `purlin_rx/config.mk`, `purlin_tx/config.mk` | each design's floorplan and placement density |
-| `purlin_rx/purlin_rx.sdc`, `purlin_tx/purlin_tx.sdc` | clocks, derates, port budgets and crossings |
+| `purlin_rx/config.mk`, `purlin_tx/config.mk`, `rx_lane_slice/config.mk` | each design's floorplan and placement density |
+| `purlin_rx/purlin_rx.sdc`, `purlin_tx/purlin_tx.sdc`, `rx_lane_slice/rx_lane_slice.sdc` | clocks, derates, port budgets and crossings |
 | `post_cts.tcl` | the timing repair after the clock tree |
 | `sta_corner.tcl` | the timing session of one corner on the final layout |
-| `crossings.tcl`, `purlin_rx/crossings.tcl` | the crossing check and the receiver's list of crossings |
+| `crossings.tcl`, `purlin_rx/crossings.tcl`, `rx_lane_slice/crossings.tcl` | the crossing check, and the receiver's and the slice's lists of crossings |
 | `flow_bench.py` | the bench |
+| `size.tcl` | the Yosys script that gives the slice's and the receiver top's cells against their targets |
 
 Yosys reads the RTL with its built-in `read_slang` (`SYNTH_HDL_FRONTEND = slang`). The RTL carries no settings for the flow, but the flow's timing led to the changes of commit d78f43d.
 
@@ -100,7 +101,80 @@ Each timing session is one `openroad` run of `sta_corner.tcl` with only that cor
 
 To run one design or one stage by hand, call the driver, for example `flow/run.sh purlin_tx floorplan`.
 
-## Results
+## Lane slice
+
+The receiver is 18 lane slices under a top (`rtl/README.md`). The slice is the block that the flow hardens once, so that the receiver's flow places it 18 times instead of routing 18 copies of its logic flat.
+
+### Size
+
+`make size` runs `yosys -q -c flow/size.tcl`. The script synthesises `rx_lane_slice` alone, then `purlin_rx` with its 18 slices left as black boxes, each with `read_slang`, `synth -flatten`, `dfflibmap` and `abc` on the kit's `tt_025C_1v80` Liberty, and prints the cells, flip-flops and area of each against its target. `tests/test_size.py` runs it and fails when either block passes its target. At commit 98b2251 on the developers' 8-core host it printed the lines below, in about 25 s.
+
+    size: rx_lane_slice 2286 cells (551 flip-flops), 25020 um^2, target 2300, within
+    size: purlin_rx top without its slices 8554 cells (1553 flip-flops), 78200 um^2, target 10000, within
+    size: purlin_rx whole 49702 cells, 528564 um^2
+
+The whole receiver is larger than the 46,998 cells of 93047b9 (measured module by module), because each slice now holds its 127 registered deskew enables, which that commit decoded from the code at the outputs, and because 18 copies of a slice cannot share logic across lanes. Within the slice the deskew lane holds about 1,030 cells, of which 127 flip-flops and 127 gates are its thermometer. The gearbox holds about 240, the marker search 160, the offset lane 150, the frame check 130 and the FIFO 120. The slice has no reset on data registers that nothing reads before the training writes them, such as the deskew runs, the offset loop's held decision and the frame check's position, and it steps each code with one comparison and each enable with one gate.
+
+### Settings and budgets
+
+`rx_lane_slice/config.mk` takes the settings of `common.mk` with a 45% core, a placement density of 0.55 and timing-driven placement. You give other values on the command line of the bench, for example `--set CORE_UTILIZATION=30 --set PLACE_DENSITY=0.40 --set GPL_TIMING_DRIVEN=0`.
+
+`rx_lane_slice/rx_lane_slice.sdc` has the receiver's clocks, uncertainty, 5% derate, drivers, loads and crossing bounds, with `lclk` for the slice's one lane. Its port budgets follow where each port comes from or goes to in the top.
+
+| ports | clock | max | what the budget is |
+|---|---|---|---|
+| settings and codes from the top's registers (`expect_lane`, `lane_hold`, `sweep_bias`, `fine_run`, `fine_limit`, `track_target`, `below_step`, `align_mask`, `chosen`, `rst_n`) | `clk125` | 1.5 ns in | a register and at most one select |
+| steps that the controllers decode from their state and the acknowledge | `clk125` | 2.0 ns in | a few gates after a register |
+| steps that also take a reduction over the slices (`sweep_advance`, `below_move`, `align_choose`), and the slices' terms of those reductions | `clk125` | 4.0 ns in, 4.0 ns out | half the period on each side of a path that leaves one slice, crosses the top and ends in another |
+| results, flags and codes for the registers and the sequencer | `clk125` | 4.0 ns out | each leaves a flop |
+| `trim`, `deskew_en`, `deskew_code`, `lane_rst` | `clk125` | 2.5 ns out | the receiver's 2.0 ns and 0.5 ns of wiring to its ports |
+| measurement strobes from `rx_measure` and the handshake | `rclk250` | 1.0 ns in | a flop or one gate after one |
+| `word` to `rx_data` | `rclk250` | 1.5 ns out | the top's select before its register |
+| `deser_even`, `deser_odd` | `lclk` | 1.0 ns in | as in the receiver |
+
+`rx_lane_slice/crossings.tcl` lists the slip and word delay into their `rclk250` copies, the nine lane results into their `clk125` copies, and the FIFO's entries, write pointer and write-side reset.
+
+### Runs
+
+The bench hardened the slice twice at each of two settings, each pair side by side on 3 threads each on the developers' 8-core host (AMD EPYC) with nothing else heavy running. Each run started from a clean clone of its commit, since the flow reads `rtl/` and reruns every stage when a source is newer than its results. The first pair, at 1c65eb0, had every `clk125` input at a 4.0 ns budget, and its fast-corner misses were feed-through paths from an input to an output of the slice that the budgets above then gave their real share. The second pair, at 98b2251, is the one to read. Cells and area are the final layout's, without fill and tap cells.
+
+| figure | 45%, density 0.55, timing-driven, 98b2251 | 30%, density 0.40, not timing-driven, 98b2251 | 45%, 1c65eb0 | 30%, 1c65eb0 |
+|---|---|---|---|---|
+| core area | 58,908 um^2 | 88,375 um^2 | | |
+| cells, area | 3,080, 34,049 um^2 | 2,927, 33,552 um^2 | 3,087, 33,959 um^2 | 2,905, 33,416 um^2 |
+| detailed-routing violations, by pass | 905, 440, 328, 24, 0 | 1,097, 310, 290, 10, 0 | 0 at the end | 0 at the end |
+| worst setup slack, slow and fast | -1.85 ns, +1.51 ns | -2.21 ns, +1.47 ns | -1.86 ns, -0.74 ns | -2.30 ns, -0.72 ns |
+| worst hold slack, slow and fast | +0.43 ns, +0.14 ns | +0.46 ns, +0.13 ns | +0.41 ns, +0.11 ns | +0.45 ns, +0.13 ns |
+| unlisted crossings | 0 of 60 starts | 0 of 60 starts | 0 | 0 |
+| CPU, wall | 1,070 s, 472 s | 1,068 s, 467 s | 1,095 s, 504 s | 1,513 s, 643 s |
+
+Wall and CPU time by stage, at 98b2251, as the bench read them from the stage logs:
+
+| stage | 45%, timing-driven | 30% |
+|---|---|---|
+| synthesis | 11 s, 11 s CPU | 12 s, 12 s CPU |
+| floorplan | 10 s, 12 s CPU | 10 s, 12 s CPU |
+| placement | 25 s, 39 s CPU | 17 s, 25 s CPU |
+| clock tree and repair | 15 s, 24 s CPU | 17 s, 31 s CPU |
+| global routing | 90 s, 255 s CPU | 101 s, 291 s CPU |
+| detailed routing | 271 s, 673 s CPU | 255 s, 636 s CPU |
+| finishing | 16 s, 17 s CPU | 17 s, 18 s CPU |
+
+Both settings route with no violation in four passes and under 8 minutes. At 98b2251 they took the same time within 1%, and at 1c65eb0 the 30% core took 28% longer, so neither is reliably faster. The 45% core with timing-driven placement is two thirds of the area and misses setup by 0.36 ns less, so it stays the slice's setting, and 18 slices of it cover about 1.06 mm^2 of core. Global routing costs more than its share, about 90 s for 3,000 cells, and 78 s of it go to pin access, which the stock flow runs before the global route and which took 226 CPU s on 3 threads.
+
+### What the slice still misses
+
+At the slow corner the slice misses setup on its own paths, before any path of the top.
+
+| path | worst slack | what it is |
+|---|---|---|
+| deskew `bottom_last` and `complete_first`, `complete_last` to `first_pass` and `target` | -1.85 ns | the start of the eye below a run from code 0 is an add and a subtract of three codes, then the step below it, in one `clk125` cycle |
+| FIFO read word to `even_ones`, `odd_ones` | -1.78 ns | the CAL count of a chunk and the running sum in one `rclk250` cycle |
+| `slip_held` to the gearbox's `word` | -1.32 ns | the 16-way slip and the word delay's select in one `rclk250` cycle |
+
+Each needs a change of the RTL, a register between the steps, that the flow of both dies takes up with its rows.
+
+## Results of the two tops
 
 No run has yet reached the end of the flow on both designs, so the bench has printed no figures. Three runs are recorded, each on RTL that the run before it led to change (`doc/notes/logic_slow_corner_paths.md`).
 
