@@ -113,9 +113,9 @@ module rx_deskew_lane (
   // Step the code and shift the thermometer with it
   // The enables leave the logic straight from these flops, so a step of one code switches exactly
   // one load. A decode of the binary code could pass through other codes across a carry while a
-  // clock edge is in the line.
-  // Each enable's next value is one gate of the bit and its two neighbours. enable is always the
-  // thermometer of code, so these terms give exactly the shift up, the shift down or the hold.
+  // clock edge is in the line. Each enable's next value is one gate of the bit and its two
+  // neighbours, which gives exactly the shift up, the shift down or the hold while enable is the
+  // thermometer of code.
   logic step_up, step_down;
 
   assign step_up   = code < target;
