@@ -31,7 +31,7 @@ The leaf blocks and their ports are listed in `spice/README.md`. The levels abov
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit f690c00 with 8 cores, which ended SIGNOFF OPEN for `signoff/purlin.toml` and `signoff/frontend.toml` and SIGNOFF PASS for `signoff/review.toml`. Its transistor figures simulate the extracted preamp and slicers (capacitance only, identical parallel fingers merged) with every other block on its schematic, in `signoff/purlin.toml` and in the `ss_cold` lane of `signoff/review.toml`. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters that bench characterised itself at that corner with the extracted front end. The `ss_cold` lane ran in the same CI at trim code 64 and deskew code 14. The rows marked not run by CI stand in `signoff/pending`. Against the CI run of 6d71712 the lane deskew codes at tt and ss, the tt eye height, the model agreement at tt, the training times and the ff error-rate estimate moved, because the registered front-end controls of this release reach the front end a cycle later and so move every later decision to another draw of the model's noise (`doc/notes/registered_controls_noise_draws.md`). Every other figure is the same as there and in the runs of 0bba004, a81469c and eefe7a5. An earlier CI run of this release, at 69dfd29, failed `model_skew_centre` and the logic bench at tt by one check each, as a paragraph below describes. `doc/notes/lane_cost_before_after.md` sets every figure beside the one before the package, solver and netlist changes of the release before. `doc/datasheet/datasheet.md` is built from this run's reports.
+The figures below come from one `.ci/run` on a clean clone of commit f690c00 with 8 cores, which ended SIGNOFF OPEN for `signoff/purlin.toml` and `signoff/frontend.toml` and SIGNOFF PASS for `signoff/review.toml`. Its transistor figures simulate the extracted preamp and slicers (capacitance only, identical parallel fingers merged) with every other block on its schematic, in `signoff/purlin.toml` and in the `ss_cold` lane of `signoff/review.toml`. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters that bench characterised itself at that corner with the extracted front end. The `ss_cold` lane ran in the same CI at trim code 64 and deskew code 14. The rows marked not run by CI stand in `signoff/pending`. Against the CI run of 6d71712 the lane deskew codes at tt and ss, the tt eye height, the model agreement at tt, the training times and the ff error-rate estimate moved, because the registered front-end controls of this release reach the front end a cycle later and so move every later decision to another draw of the model's noise (`doc/notes/registered_controls_noise_draws.md`). Every other figure is the same as there and in the runs of 0bba004, a81469c and eefe7a5. An earlier CI run of this release, at 69dfd29, failed `model_skew_centre` and the logic bench at tt by one check each, as a paragraph below describes. `doc/notes/lane_cost_before_after.md` sets every figure beside the one before the package, solver and netlist changes of the release before. A `.ci/run` on a clean clone of 403bed0, whose receiver is built from lane slices, gave every figure of these tables again unchanged, and `doc/datasheet/datasheet.md` is built from that run's reports.
 
 | row of the specification | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
@@ -316,7 +316,7 @@ The layout forced small changes in the schematics (`doc/notes/frontend_layout_sc
 
 `.ci/run` installs the packages it uses, checks that Verilator, Icarus, ngspice, Yosys, OpenROAD, Magic, netgen and `signoff` are there and that `$PDK_ROOT` and `$FLOW_HOME` name folders, confirms that the generated tables, netlist and bit-order headers are their generators' output, builds the Verilated logic into the link model, and draws the front end and merges its extracted fingers with `make frontend`. It then runs `make test` and `signoff run` on each configuration in `signoff/` side by side. These are `purlin.toml`, which includes the locked limits, `frontend.toml`, which checks and extracts the drawn front end, and `review.toml`, which holds the cases of the design reviews at their own corner. When every one has passed it builds the datasheet from the run's reports into `build/datasheet/`, and it prints `signoff/pending` at the end.
 
-The whole of `.ci/run` took 2286 s on the developers' 8-core host for commit f690c00, with nothing else running, and exited 0. On the same host it took 2417 s for 1e16cd5, which passed, and 2464 s for 69dfd29, which failed the skew check as the Results section says. A last run on a clean clone of aada46e, whose two commits after f690c00 only restructure the model's code with byte-identical output, took 2104 s on the same host, exited 0 with the same verdicts, and gave the same training times, lane figures and skew judgements. Before this release it took 2740 s for commit 6d71712 and 2354 s for commit 1a375f2, each with the receiver's flow routing on 6 threads at nice 19 beside it, and both exited 0. The run of 6d71712 is 40 s past the 45 minutes that CI may take, with that load beside it. It took 2157 s for commit 0bba004, with nothing else running, and exited 0, inside the 45 minutes that CI may take but past the 30 aimed at. The run of a81469c took 2816 s with a run of `make flow` at nice 19 beside it, and the runs before this release's changes took 2716 s for eefe7a5, 2808 s for 7bc9236 and 2932 s for 16127c7. Against the run of 16127c7, whose logs give the times of each step, the set-up before the sign-off runs took 2 minutes instead of about 5, because the logic builds on 8 jobs and the tests run beside the sign-off runs. The four planted faults ran side by side in 167 s instead of 479 s for the one logic fault, because that fault now reruns the short `deskew_model` bench instead of the logic bench's three characterisations, and the spec checks of `purlin.toml` took 1886 s instead of 2123 s. No bench takes another's results. Each lane, model and logic bench characterises the blocks for itself, ten whole characterisations in all, and bench `deskew_model` measures the deskew line alone. `doc/notes/ci_time_lane_bound.md` says where the time went.
+The whole of `.ci/run` took 2286 s on the developers' 8-core host for commit f690c00, with nothing else running, and exited 0. On the same host it took 2417 s for 1e16cd5, which passed, and 2464 s for 69dfd29, which failed the skew check as the Results section says. A last run on a clean clone of aada46e, whose two commits after f690c00 only restructure the model's code with byte-identical output, took 2104 s on the same host, exited 0 with the same verdicts, and gave the same training times, lane figures and skew judgements. A run on a clean clone of 403bed0, which builds the receiver from lane slices, took 2260 s on the same host with nothing else running and an empty HOME. It exited 0 with the same verdicts and figures, caught all four planted faults, and passed 539 tests. Before this release it took 2740 s for commit 6d71712 and 2354 s for commit 1a375f2, each with the receiver's flow routing on 6 threads at nice 19 beside it, and both exited 0. The run of 6d71712 is 40 s past the 45 minutes that CI may take, with that load beside it. It took 2157 s for commit 0bba004, with nothing else running, and exited 0, inside the 45 minutes that CI may take but past the 30 aimed at. The run of a81469c took 2816 s with a run of `make flow` at nice 19 beside it, and the runs before this release's changes took 2716 s for eefe7a5, 2808 s for 7bc9236 and 2932 s for 16127c7. Against the run of 16127c7, whose logs give the times of each step, the set-up before the sign-off runs took 2 minutes instead of about 5, because the logic builds on 8 jobs and the tests run beside the sign-off runs. The four planted faults ran side by side in 167 s instead of 479 s for the one logic fault, because that fault now reruns the short `deskew_model` bench instead of the logic bench's three characterisations, and the spec checks of `purlin.toml` took 1886 s instead of 2123 s. No bench takes another's results. Each lane, model and logic bench characterises the blocks for itself, ten whole characterisations in all, and bench `deskew_model` measures the deskew line alone. `doc/notes/ci_time_lane_bound.md` says where the time went.
 
 The table gives the CPU seconds of each bench in the run of 0bba004, as each bench printed them (`cpu_s`, with the ngspice runs it waited for), and the lane run's CPU seconds a bit. Many runs shared the 8 cores, so every figure is higher than on an idle host.
 
