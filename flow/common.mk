@@ -13,13 +13,15 @@ export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export VERILOG_INCLUDE_DIRS = $(PROJECT_DIR)/rtl
 
 # Time both corners
+# A design with blocks adds their slow and fast views, which the stock flow's BLOCKS
+# gathers in ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS but reads at no corner itself.
 KIT_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib $(ADDITIONAL_SLOW_LIBS)
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib $(ADDITIONAL_FAST_LIBS)
 
 # Repair timing after the tree
-export SDC_FILE = $(FLOW_DIR)/$(DESIGN_NAME)/$(DESIGN_NAME).sdc
+export SDC_FILE = $(abspath $(dir $(DESIGN_CONFIG)))/$(DESIGN_NAME).sdc
 export PURLIN_SDC = $(SDC_FILE)
 export HOLD_SLACK_MARGIN = 0.05
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -33,8 +35,8 @@ export NUM_CORES ?= 2
 export ABC_CLOCK_PERIOD_IN_PS = 4000
 
 # Place without the timing-driven pass
-# Its virtual repair added 16% of area and minutes of run time on the receiver,
-# and timing is repaired after the tree and after global routing anyway.
+# Its virtual repair added 16% of area and minutes of run time on the flat receiver,
+# and timing is repaired after the tree anyway.
 export GPL_TIMING_DRIVEN = 0
 
 # Repair the worst fifth of the failing endpoints, and skip the stage reports

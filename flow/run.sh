@@ -2,7 +2,7 @@
 # Purlin logic through the stock flow
 set -euo pipefail
 
-usage="usage: flow/run.sh purlin_rx|purlin_tx [ORFS target ...]"
+usage="usage: flow/run.sh purlin_rx|purlin_tx|purlin_rx/rx_lane_slice [SETTING=VALUE ...] [ORFS target ...]"
 design=${1:?$usage}
 shift
 targets=("$@")
@@ -16,7 +16,8 @@ config=$here/$design/config.mk
 : "${PDK_ROOT:?flow: PDK_ROOT is not set}"
 
 # Run make from the work folder, since some steps write into the current folder
-work=${PURLIN_FLOW_WORK:-$root/build/flow}/$design
+# A block works in its parent's folder, where the stock BLOCKS rule looks for its results.
+work=${PURLIN_FLOW_WORK:-$root/build/flow}/${design%%/*}
 mkdir -p "$work"
 cd "$work"
 exec make --no-print-directory -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" \

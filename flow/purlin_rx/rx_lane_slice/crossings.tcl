@@ -21,4 +21,4 @@ lappend crossing_list {rclk250 clk125 {
 lappend crossing_list {lclk rclk250 {u_lane.fifo.entries* u_lane.fifo.write_gray* u_lane.fifo.write_binary*}}
 lappend crossing_list {rclk250 lclk {u_lane.fifo.write_clear*}}
 
-source [file join [file dirname [info script]] .. crossings.tcl]
+source [file join [file dirname [info script]] .. .. crossings.tcl]
