@@ -46,6 +46,7 @@ TIME_UNIT = re.compile(r"^\s*time\s+1(m|u|n|p|f)?s\s*$", re.MULTILINE)
 DERATE = re.compile(r"^set_timing_derate\b(.*)$", re.MULTILINE)
 CELL_USAGE = re.compile(r"^Cell type report:", re.MULTILINE)
 USAGE_ROW = re.compile(r"^\s+(\S.*?)\s+(\d+)\s+([\d.]+)\s*$")
+LIBERTY_SUMMARY = re.compile(r"^liberty: (\d+) instances, (\d+) without a Liberty cell\s*$", re.MULTILINE)
 CROSSINGS = re.compile(r"^crossings: (\d+) starts, (\d+) unlisted\s*$", re.MULTILINE)
 STAGE_TIME = re.compile(r"^Elapsed time: (?:(\d+):)?(\d+):([\d.]+)\[h:\]min:sec\. "
                         r"CPU time: user ([\d.]+) sys ([\d.]+)", re.MULTILINE)
@@ -149,6 +150,17 @@ def unlisted_crossings(text, name="crossing report"):
     return unlisted
 
 
+def unbound_instances(text, name="Liberty report"):
+    """Return the instances that the timing session found no Liberty cell for."""
+    found = LIBERTY_SUMMARY.findall(text)
+    if len(found) != 1:
+        raise FlowError(f"{name}: no Liberty summary")
+    instances, unbound = (int(value) for value in found[0])
+    if instances == 0:
+        raise FlowError(f"{name}: no instance was checked")
+    return unbound
+
+
 def stage_time(text, name="stage log"):
     """Return the wall and CPU seconds of the time line that ends a stage log."""
     found = STAGE_TIME.findall(text)
@@ -177,33 +189,58 @@ def read_report(path):
 
 
 class Design:
-    def __init__(self, name, work, settings=()):
+    """One design of the flow, or a block that its parent places through the stock flow's BLOCKS."""
+
+    def __init__(self, name, work, settings=(), parent=None, blocks=()):
         self.name = name
         self.settings = list(settings)
-        self.work = work / name
-        self.results = self.work / "results" / PLATFORM / name / "base"
-        self.logs = self.work / "logs" / PLATFORM / name / "base"
-        self.reports = self.work / "reports" / PLATFORM / name / "base"
-        self.sta = self.work / "sta"
-        self.sdc = FLOW / name / f"{name}.sdc"
-        self.crossings = FLOW / name / "crossings.tcl"
+        self.parent = parent
+        self.blocks = list(blocks)
+        self.path = f"{parent}/{name}" if parent else name
+        self.nickname = f"{parent}_{name}" if parent else name
+        self.work = work / (parent or name)
+        self.results = self.work / "results" / PLATFORM / self.nickname / "base"
+        self.logs = self.work / "logs" / PLATFORM / self.nickname / "base"
+        self.reports = self.work / "reports" / PLATFORM / self.nickname / "base"
+        self.sta = self.work / "sta" / name
+        self.sdc = FLOW / self.path / f"{name}.sdc"
+        self.crossings = FLOW / self.path / "crossings.tcl"
+
+    def clear(self):
+        """Remove what an earlier run left, a block's own folders only."""
+        if self.parent is None:
+            shutil.rmtree(self.work, ignore_errors=True)
+            return
+        for kind in ("results", "logs", "reports", "objects"):
+            shutil.rmtree(self.work / kind / PLATFORM / self.nickname, ignore_errors=True)
+        shutil.rmtree(self.sta, ignore_errors=True)
 
     def run_flow(self, echo):
-        """Run every stage of the stock flow."""
-        shutil.rmtree(self.work, ignore_errors=True)
-        self.work.mkdir(parents=True)
-        log = self.work / "flow.log"
+        """Run every stage of the stock flow, and a block's abstract views after it."""
+        self.work.mkdir(parents=True, exist_ok=True)
+        log = self.work / f"flow_{self.name}.log"
         environment = dict(os.environ, NUM_CORES=str(THREADS[self.name]),
                            PURLIN_FLOW_WORK=str(self.work.parent))
-        for target, action in STAGES:
+        stages = STAGES + ((("generate_abstract", "writing the abstract views of"),) if self.parent else ())
+        for target, action in stages:
             echo(f"flow: {action} {self.name}")
             with log.open("a") as output:
-                result = subprocess.run([str(FLOW / "run.sh"), self.name, *self.settings, target], cwd=ROOT,
+                result = subprocess.run([str(FLOW / "run.sh"), self.path, *self.settings, target], cwd=ROOT,
                                         env=environment, stdout=output, stderr=subprocess.STDOUT)
             if result.returncode != 0:
                 tail = "\n".join(log.read_text(errors="replace").splitlines()[-15:])
                 raise FlowError(f"{self.name}: make {target} failed (exit {result.returncode}), "
                                 f"see {log}:\n{tail}")
+
+    def block_views(self, corner):
+        """Return the Liberty views of this design's blocks at one corner."""
+        views = []
+        for block in self.blocks:
+            view = block.results / f"{block.name}_{corner}.lib"
+            if not view.is_file():
+                raise FlowError(f"{self.name}: missing {corner} view of block {block.name}: {view}")
+            views.append(view)
+        return views
 
     def run_timing(self, corner, echo):
         """Time the final layout at one corner in a session of its own."""
@@ -211,6 +248,7 @@ class Design:
         liberty = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / CORNER_LIBERTY[corner]
         if not liberty.is_file():
             raise FlowError(f"missing Liberty {liberty}")
+        views = [liberty, *self.block_views(corner)]
         for name in ("6_final.odb", "6_final.spef"):
             if not (self.results / name).is_file():
                 raise FlowError(f"{self.name}: missing final layout file {self.results / name}")
@@ -218,7 +256,7 @@ class Design:
         shutil.rmtree(reports, ignore_errors=True)
         reports.mkdir(parents=True)
         environment = dict(os.environ, PURLIN_DESIGN=self.name, PURLIN_RESULTS=str(self.results),
-                           PURLIN_SDC=str(self.sdc), PURLIN_LIBERTY=str(liberty),
+                           PURLIN_SDC=str(self.sdc), PURLIN_LIBERTY=" ".join(str(view) for view in views),
                            PURLIN_REPORTS=str(reports),
                            PURLIN_CROSSINGS=str(self.crossings) if self.crossings.is_file() else "")
         log = reports / "sta.log"
@@ -252,6 +290,10 @@ class Design:
         for corner in corners:
             folder = self.sta / corner
             label = f"{self.name} {corner}"
+            unbound = unbound_instances(read_report(folder / "liberty.rpt"), f"{label} liberty.rpt")
+            if unbound:
+                raise FlowError(f"{label}: {unbound} instances have no Liberty cell, so their paths went "
+                                f"untimed, see {folder / 'liberty.rpt'}")
             unit = time_unit_ns(read_report(folder / "units.rpt"), f"{label} units.rpt")
             found[f"setup_{corner}"] = worst_slack(read_report(folder / "setup_worst.rpt"), unit,
                                                    f"{label} setup_worst.rpt")
@@ -268,12 +310,15 @@ class Design:
 
 
 def harden(design, corners, skip_flow, echo, failures):
-    """Run one design through the flow and time it, keeping any failure."""
+    """Run one design and its blocks through the flow and time each, keeping any failure."""
     try:
         if not skip_flow:
-            design.run_flow(echo)
-        for corner in corners:
-            design.run_timing(corner, echo)
+            design.clear()
+        for part in (*design.blocks, design):
+            if not skip_flow:
+                part.run_flow(echo)
+            for corner in corners:
+                part.run_timing(corner, echo)
     except FlowError as error:
         failures.append(str(error))
 
@@ -308,8 +353,18 @@ def main(argv=None):
         print("flow: openroad is not installed", file=sys.stderr)
         return 1
 
-    # Harden both designs side by side
-    designs = {name: Design(name, args.work.resolve(), args.set) for name in chosen}
+    # Harden the designs side by side, each block before its parent
+    work = args.work.resolve()
+    slice_block = Design("rx_lane_slice", work, args.set, parent="purlin_rx")
+    designs = {}
+    for name in chosen:
+        if name == "rx_lane_slice":
+            if "purlin_rx" not in chosen:
+                designs[name] = slice_block
+        elif name == "purlin_rx":
+            designs[name] = Design(name, work, args.set, blocks=[slice_block])
+        else:
+            designs[name] = Design(name, work, args.set)
     corners = tuple(CORNER_LIBERTY)
     failures = []
     workers = [threading.Thread(target=harden, args=(design, corners, args.reuse, echo, failures))
@@ -322,10 +377,15 @@ def main(argv=None):
         for failure in failures:
             print(f"flow: {failure}", file=sys.stderr)
         return 1
+    parts = {}
+    for design in designs.values():
+        for part in (*design.blocks, design):
+            parts[part.name] = part
+    chosen = tuple(parts)
 
     # Read the figures
     try:
-        figures = {name: design.figures(corners) for name, design in designs.items()}
+        figures = {name: part.figures(corners) for name, part in parts.items()}
         for name in chosen:
             for corner in corners:
                 echo(f"flow: {name} {corner}: setup slack {figures[name][f'setup_{corner}']:.3f} ns, "
@@ -356,7 +416,7 @@ def main(argv=None):
     if not args.reuse:
         try:
             for name in chosen:
-                for stage, (wall, cpu) in designs[name].stage_times().items():
+                for stage, (wall, cpu) in parts[name].stage_times().items():
                     echo(f"flow: {name} {stage}: {wall:.0f} s wall, {cpu:.0f} s CPU")
         except FlowError as error:
             print(f"flow: {error}", file=sys.stderr)

@@ -11,8 +11,10 @@ set results $::env(PURLIN_RESULTS)
 set reports $::env(PURLIN_REPORTS)
 file mkdir $reports
 
-# Load the final layout with this corner's Liberty alone
-read_liberty $::env(PURLIN_LIBERTY)
+# Load the final layout with this corner's Liberty alone, and its blocks' views
+foreach liberty $::env(PURLIN_LIBERTY) {
+    read_liberty $liberty
+}
 read_db $results/6_final.odb
 set_propagated_clock [all_clocks]
 
@@ -30,6 +32,21 @@ proc write_report {name args} {
     sta::redirect_file_end
     if {$failed} { error $message }
 }
+
+# List the instances without a Liberty cell
+# Their paths would go untimed, so the bench fails on any of them.
+set out [open $reports/liberty.rpt w]
+set instances 0
+set unbound 0
+foreach cell [get_cells *] {
+    incr instances
+    if {[catch {get_property $cell liberty_cell} found] || $found eq ""} {
+        incr unbound
+        puts $out "unbound [get_full_name $cell] [get_property $cell ref_name]"
+    }
+}
+puts $out "liberty: $instances instances, $unbound without a Liberty cell"
+close $out
 
 # Write what the session holds
 write_report units.rpt report_units

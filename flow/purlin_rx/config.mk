@@ -1,13 +1,30 @@
 # Receive logic
 
 export DESIGN_NAME = purlin_rx
-include $(dir $(lastword $(MAKEFILE_LIST)))../common.mk
+RECEIVER_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+include $(RECEIVER_DIR)/../common.mk
+
+# Place the hardened lane slice 18 times
+# The stock flow builds the block from rx_lane_slice/config.mk in this folder, and
+# common.mk adds the views it writes to the slow and fast Liberty lists.
+export BLOCKS = rx_lane_slice
 
 # Floorplan
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.40
+# Two rows of nine slices face a band of the top's logic, each slice with its front
+# end ports toward the die's edge. The die is 3,396 sites by 352 rows, and floorplan.tcl
+# sets where the slices stand.
+export DIE_AREA = 0 0 1562.16 957.44
+export CORE_AREA = 5.52 5.44 1556.64 952.0
+export MACRO_PLACEMENT_TCL = $(RECEIVER_DIR)/macros.tcl
+export MACRO_PLACE_HALO = 4 4
+export IO_CONSTRAINTS = $(RECEIVER_DIR)/pins.tcl
+export PLACE_DENSITY = 0.45
+
+# Place for timing
+# The shared controllers reach all 18 slices, so their paths are set by wire.
+export GPL_TIMING_DRIVEN = 1
 
 # Place without the routability-driven pass
-# Its inflation rounds never reached their target on the receiver and took most of
-# an eight-minute global placement on two threads.
+# Its inflation rounds never reached their target on the flat receiver and took most
+# of an eight-minute global placement on two threads.
 export GPL_ROUTABILITY_DRIVEN = 0

@@ -9,10 +9,11 @@ include $(SLICE_DIR)/../../common.mk
 export DESIGN_NICKNAME = purlin_rx_rx_lane_slice
 
 # Floorplan
-# A square of 250 um, which the receiver places in two rows of nine. Timing-driven
-# placement keeps the slice's clk125 decision paths short.
-export DIE_AREA = 0 0 250.24 250.24
-export CORE_AREA = 5.52 5.44 244.72 244.8
+# A narrow slice, 160 um by 400 um, which the receiver places in two rows of nine, so
+# that a row spans 1.5 mm. Timing-driven placement keeps the slice's clk125 decision
+# paths short.
+export DIE_AREA = 0 0 160.08 399.84
+export CORE_AREA = 5.52 5.44 154.56 394.4
 export PLACE_DENSITY = 0.55
 export GPL_TIMING_DRIVEN = 1
 
