@@ -61,6 +61,26 @@ def test_crossing_summary_known():
     assert flow_bench.unlisted_crossings("UNLISTED a -> b x\ncrossings: 1224 starts, 4 unlisted\n") == 4
 
 
+def test_liberty_summary_known():
+    report("reading the count of instances without a Liberty cell")
+    assert flow_bench.unbound_instances("liberty: 8620 instances, 0 without a Liberty cell\n") == 0
+    text = ("unbound g_lane[0].u_slice rx_lane_slice\nunbound g_lane[1].u_slice rx_lane_slice\n"
+            "liberty: 8620 instances, 2 without a Liberty cell\n")
+    assert flow_bench.unbound_instances(text) == 2
+
+
+def test_block_views_found(tmp_path):
+    report("finding a block's slow and fast views, and failing on a missing one")
+    block = flow_bench.Design("rx_lane_slice", tmp_path, parent="purlin_rx")
+    top = flow_bench.Design("purlin_rx", tmp_path, blocks=[block])
+    assert block.results == tmp_path / "purlin_rx/results/sky130hd/purlin_rx_rx_lane_slice/base"
+    block.results.mkdir(parents=True)
+    (block.results / "rx_lane_slice_slow.lib").write_text("library (rx_lane_slice_slow) {}\n")
+    assert top.block_views("slow") == [block.results / "rx_lane_slice_slow.lib"]
+    with pytest.raises(flow_bench.FlowError, match="missing fast view of block rx_lane_slice"):
+        top.block_views("fast")
+
+
 # Worst value
 
 @pytest.mark.parametrize("values, expected", [
@@ -114,9 +134,13 @@ def test_missing_report_fails(tmp_path):
     (flow_bench.cell_usage, "nothing here\n"),
     (flow_bench.unlisted_crossings, "listed   a -> b x\n"),
     (flow_bench.unlisted_crossings, "crossings: 0 starts, 0 unlisted\n"),
+    (flow_bench.unbound_instances, "unbound g_lane[0].u_slice rx_lane_slice\n"),
+    (flow_bench.unbound_instances, "liberty: 0 instances, 0 without a Liberty cell\n"),
+    (flow_bench.unbound_instances, "liberty: 10 instances, 0 without a Liberty cell\n" * 2),
 ], ids=["route empty", "route no count", "slack empty", "slack no value", "slack word", "slack infinite",
         "slack twice", "no time unit", "early only", "derate word", "no derate", "cells no total",
-        "cells only fill", "cells no report", "crossings no summary", "crossings none found"])
+        "cells only fill", "cells no report", "crossings no summary", "crossings none found",
+        "liberty no summary", "liberty none checked", "liberty twice"])
 def test_garbled_report_fails(reader, text):
     report(f"a garbled report for {reader.__name__}")
     with pytest.raises(flow_bench.FlowError):

@@ -11,10 +11,10 @@ export BLOCKS = rx_lane_slice
 
 # Floorplan
 # Two rows of nine slices face a band of the top's logic, each slice with its front
-# end ports toward the die's edge. The die is 3,396 sites by 352 rows, and floorplan.tcl
-# sets where the slices stand.
-export DIE_AREA = 0 0 1562.16 957.44
-export CORE_AREA = 5.52 5.44 1556.64 952.0
+# end ports toward the die's edge. The die is 3,396 sites by 418 rows with a band
+# 300 um tall, and floorplan.tcl sets where the slices stand.
+export DIE_AREA = 0 0 1562.16 1136.96
+export CORE_AREA = 5.52 5.44 1556.64 1131.52
 export MACRO_PLACEMENT_TCL = $(RECEIVER_DIR)/macros.tcl
 export MACRO_PLACE_HALO = 4 4
 export IO_CONSTRAINTS = $(RECEIVER_DIR)/pins.tcl

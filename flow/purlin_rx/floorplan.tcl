@@ -2,10 +2,11 @@
 
 # Set where the slices stand, for macros.tcl and pins.tcl
 # Lanes 0 to 8 stand along the bottom edge and 9 to 17 along the top, each row
-# 20 um in from the edge and 10 um between slices.
-set slice_edge_x 20.24
-set slice_edge_y 19.04
-set slice_gap 10.12
+# 20 um in from the edge and 10 um between slices. The stock flow sources this file
+# inside a procedure, so the settings are global by name.
+set ::slice_edge_x 20.24
+set ::slice_edge_y 19.04
+set ::slice_gap 10.12
 
 # Return the slice's master and its width and height in um
 proc slice_size {} {
@@ -16,6 +17,5 @@ proc slice_size {} {
 
 # Return the left edge of a lane's slice in um
 proc slice_left {lane width} {
-    global slice_edge_x slice_gap
-    return [expr {$slice_edge_x + ($lane % 9) * ($width + $slice_gap)}]
+    return [expr {$::slice_edge_x + ($lane % 9) * ($width + $::slice_gap)}]
 }

@@ -22,10 +22,10 @@ if {[dict size $slices] != 18} {
 # Place lanes 0 to 8 mirrored, so that their front end ports face the bottom edge
 dict for {lane inst} $slices {
     if {$lane < 9} {
-        set y $slice_edge_y
+        set y $::slice_edge_y
         set orientation MX
     } else {
-        set y [expr {$die_height - $slice_edge_y - $height}]
+        set y [expr {$die_height - $::slice_edge_y - $height}]
         set orientation R0
     }
     place_macro -macro_name [$inst getName] -location [list [slice_left $lane $width] $y] \
