@@ -25,6 +25,7 @@ for {set lane 0} {$lane < 18} {incr lane} {
 }
 
 # Place the host's ports on the left and the data and replica ports on the right
+# Both stay beside the band, since the slices leave no room for their wires.
 set left_ports {}
 set right_ports {}
 foreach port [get_ports *] {
@@ -38,5 +39,8 @@ foreach port [get_ports *] {
         lappend right_ports $name
     }
 }
-set_io_pin_constraint -pin_names $left_ports -region left:*
-set_io_pin_constraint -pin_names $right_ports -region right:*
+set die_height [ord::dbu_to_microns [[[ord::get_db_block] getDieArea] dy]]
+set band_bottom [expr {$::slice_edge_y + $height}]
+set band_top [expr {$die_height - $::slice_edge_y - $height}]
+set_io_pin_constraint -pin_names $left_ports -region left:$band_bottom-$band_top
+set_io_pin_constraint -pin_names $right_ports -region right:$band_bottom-$band_top
