@@ -22,6 +22,10 @@ export GPL_TIMING_DRIVEN = 1
 # receiver, and every other port leaves the bottom edge toward the receiver's logic.
 export IO_CONSTRAINTS = $(SLICE_DIR)/pins.tcl
 
+# Allow a pin on every track
+# The bottom edge's 171 ports would fill all 170 places at the stock two tracks apart.
+export PLACE_PINS_ARGS = -min_distance 1 -min_distance_in_tracks
+
 # Keep met5 free for the receiver
 # The slice's grid ends in met4 straps, which the receiver's met5 straps meet.
 export PDN_TCL = $(SLICE_DIR)/pdn.tcl
