@@ -72,7 +72,9 @@ module rx_deskew_lane (
   // Run from code 0, closed by a fail, and the eye it may end in
   logic       have_bottom;
   logic [6:0] bottom_last;
-  logic [7:0] lower_first;
+  logic [7:0] lower_sum;
+  logic [6:0] lower_first;
+  logic       lower_fits;
   logic [6:0] below_code;
   // Stop condition and next code, held for the advance
   logic       stop, stop_held;
@@ -90,8 +92,8 @@ module rx_deskew_lane (
     if (in_run && run_length >= {1'b0, fine_run} && run_length < fine_limit) next_point = target + 7'd1;
     else if (target >= TOP_CODE - 7'd2)                                      next_point = TOP_CODE;
     else                                                                      next_point = target + 7'd2;
-    lower_first = {1'b0, complete_first} + {1'b0, bottom_last} - {1'b0, complete_last};
-    below_code  = 7'(lower_first) + 7'd1 - {5'd0, below_step};
+    lower_sum   = {1'b0, complete_first} + {1'b0, bottom_last} - {1'b0, complete_last};
+    below_code  = lower_first + 7'd1 - {5'd0, below_step};
     // Compare the current run with the longest so far
     longer      = !have_longest || run_last - run_first > longest_last - longest_first;
     open_longer = in_run && longer;
@@ -108,6 +110,15 @@ module rx_deskew_lane (
   always_ff @(posedge clk) begin
     stop_held <= stop;
     next_held <= next_point;
+  end
+
+  // Hold the start of the eye below a run from code 0
+  // The sum of three codes and the step below it did not fit one local cycle with the update of
+  // first_pass and target at the slow corner. The sweep writes the codes at its last record,
+  // and the controller chooses at least two cycles later, so the held sum is ready for the choice.
+  always_ff @(posedge clk) begin
+    lower_first <= lower_sum[6:0];
+    lower_fits  <= lower_sum >= 8'd3 && lower_sum < 8'd126;
   end
 
   // Step the code and shift the thermometer with it
@@ -215,7 +226,7 @@ module rx_deskew_lane (
             first_pass   <= complete_first;
             last_pass    <= complete_last;
             refining     <= 1'b1;
-            trying_lower <= have_bottom && lower_first >= 8'd3 && lower_first < 8'd126;
+            trying_lower <= have_bottom && lower_fits;
           end else if (open_longer) begin
             first_pass      <= run_first;
             last_pass       <= run_last;

@@ -2,10 +2,12 @@
 
 // stream holds the last four chunks in time order, stream[31:24] being the chunk read from
 // the FIFO in this cycle. In a word_phase cycle the word with slip s is stream[s +: 16],
-// and word delay d gives the word of d word_phase cycles earlier. word is registered at the
-// end of each word_phase cycle, so the consumers see each word one word later, in the next
-// word_phase cycle. The slip and delay selects and the frame check's compare did not fit
-// one rclk250 cycle together at the slow corner.
+// and word delay d gives the word of d word_phase cycles earlier. The slipped word is
+// registered at the end of each word_phase cycle, and word is selected from it and the
+// earlier words and registered at the end of the next cycle, so the consumers see each word
+// one word later, in the next word_phase cycle. The slip select, the delay select and the
+// frame check's compare did not fit one rclk250 cycle together at the slow corner, nor did
+// the two selects alone.
 module rx_gearbox (
   input  logic        clk,
   input  logic [7:0]  chunk,
@@ -18,7 +20,8 @@ module rx_gearbox (
 
   logic [23:0] history;
   logic [15:0] slipped;
-  logic [15:0] delayed [3];
+  logic [15:0] delayed [4];
+  logic        selecting;
 
   // Keep the last three chunks
   always_ff @(posedge clk) begin
@@ -30,23 +33,18 @@ module rx_gearbox (
 
   // Delay by whole words
   always_ff @(posedge clk) begin
+    selecting <= word_phase;
     if (word_phase) begin
       delayed[0] <= slipped;
       delayed[1] <= delayed[0];
       delayed[2] <= delayed[1];
+      delayed[3] <= delayed[2];
     end
   end
 
-  // Register the selected word
+  // Register the selected word in the cycle after word_phase
   always_ff @(posedge clk) begin
-    if (word_phase) begin
-      case (word_delay)
-        2'd0:    word <= slipped;
-        2'd1:    word <= delayed[0];
-        2'd2:    word <= delayed[1];
-        default: word <= delayed[2];
-      endcase
-    end
+    if (selecting) word <= delayed[word_delay];
   end
 
 endmodule

@@ -44,7 +44,9 @@ module rx_lane (
   logic [7:0]  chunk;
   logic [31:0] stream;
   logic [3:0]  even_ones, odd_ones;
+  logic [3:0]  even_sum, odd_sum;
   logic [2:0]  chunk_even_ones, chunk_odd_ones;
+  logic        counting;
   logic        prbs_error;
   logic        prbs_ones;
   logic        chunk_error;
@@ -109,7 +111,15 @@ module rx_lane (
     return {even_count, odd_count};
   endfunction
 
-  assign {chunk_even_ones, chunk_odd_ones} = slicer_ones(stream[31:24], fourth);
+  // Hold each chunk's counts a cycle before they are added
+  // The count of a chunk and the running sum did not fit one rclk250 cycle at the slow corner.
+  always_ff @(posedge rclk) begin
+    {chunk_even_ones, chunk_odd_ones} <= slicer_ones(stream[31:24], fourth);
+    counting                          <= window;
+  end
+
+  assign even_sum = even_ones + 4'(chunk_even_ones);
+  assign odd_sum  = odd_ones + 4'(chunk_odd_ones);
 
   // Predict each bit from the seven before it
   function automatic logic prbs_check(input logic [14:0] bits);
@@ -126,11 +136,15 @@ module rx_lane (
       odd_ones   <= '0;
       prbs_error <= 1'b0;
       prbs_ones  <= 1'b0;
-    end else if (window) begin
-      even_ones  <= even_ones + 4'(chunk_even_ones);
-      odd_ones   <= odd_ones + 4'(chunk_odd_ones);
-      prbs_error <= prbs_error | chunk_error;
-      prbs_ones  <= prbs_ones | (|stream[31:24]);
+    end else begin
+      if (counting) begin
+        even_ones <= even_sum;
+        odd_ones  <= odd_sum;
+      end
+      if (window) begin
+        prbs_error <= prbs_error | chunk_error;
+        prbs_ones  <= prbs_ones | (|stream[31:24]);
+      end
     end
   end
 
@@ -159,9 +173,10 @@ module rx_lane (
       marker_slip  <= '0;
     end else if (hold) begin
       case (mode)
+        // Decide on the sums that take in the last chunk's counts in this cycle
         CAL: begin
-          even_major <= even_ones >= 4'd8;
-          odd_major  <= odd_ones >= 4'd8;
+          even_major <= even_sum >= 4'd8;
+          odd_major  <= odd_sum >= 4'd8;
         end
         // Refuse a window of zeros, which the recurrence cannot tell from PRBS7
         PRBS: prbs_pass <= !prbs_error && prbs_ones && fifo_valid;
