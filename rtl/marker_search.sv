@@ -18,38 +18,33 @@ module marker_search (
   logic        stepped, stepped_again;
   logic        seen;
   logic        conflict;
-  logic [3:0]  lowest, lowest_held, lowest_again;
+  logic [3:0]  lowest, lowest_again;
   logic        any_again, several, several_again;
 
   // Test every start position
   always_comb begin
-    hits   = '0;
-    lowest = '0;
-    for (int s = 15; s >= 0; s--) begin
-      hits[s] = stream[s +: 11] == 11'b01111111110;
-      if (hits[s]) lowest = 4'(s);
-    end
+    for (int s = 0; s < 16; s++) hits[s] = stream[s +: 11] == 11'b01111111110;
   end
 
-  // Find more than one hit
+  // Find the first hit and more than one
+  // Two markers start at least ten bits apart, since the nine ones of one cannot hold the zero
+  // that starts the next, so a second hit lies ten or more bits above a hit at 0 to 5.
   always_comb begin
-    logic below;
-    below   = 1'b0;
+    lowest  = '0;
     several = 1'b0;
-    for (int s = 0; s < 16; s++) begin
-      several = several | (hits_held[s] && below);
-      below   = below | hits_held[s];
+    for (int s = 15; s >= 0; s--) begin
+      if (hits_held[s]) lowest = 4'(s);
     end
+    for (int s = 0; s < 6; s++) several = several | (hits_held[s] && (hits_held >> (s + 10)) != '0);
   end
 
   always_ff @(posedge clk) begin
     stepped       <= step && !start;
     hits_held     <= hits;
-    lowest_held   <= lowest;
     stepped_again <= stepped && !start;
     any_again     <= hits_held != 0;
     several_again <= several;
-    lowest_again  <= lowest_held;
+    lowest_again  <= lowest;
   end
 
   // Keep the first position and note any other

@@ -54,7 +54,7 @@ module rx_deskew_lane (
   output logic [6:0]   last_pass,
   output logic [6:0]   trained_code,
   // Terms of the slice's reductions
-  output logic         arriving,          // code within one step of its target
+  output logic         arriving,          // code within one step of its target, a cycle ago
   output logic         complete,          // skipped or holding a complete run
   output logic         finished,          // skipped, stopped or stopping
   output logic         trying_lower
@@ -72,36 +72,42 @@ module rx_deskew_lane (
   // Run from code 0, closed by a fail, and the eye it may end in
   logic       have_bottom;
   logic [6:0] bottom_last;
-  logic [7:0] lower_sum;
-  logic [6:0] lower_first;
-  logic       lower_fits;
+  logic [7:0] lower_sum, lower_first;
   logic [6:0] below_code;
+  logic [6:0] centre;
   // Stop condition and next code, held for the advance
   logic       stop, stop_held;
   logic [6:0] next_point, next_held;
-  logic [7:0] run_length;
-  logic       overlong, barren, longer, open_longer;
+  logic [6:0] run_length;
+  logic       overlong, barren, longer, longer_held, open_longer;
 
   always_comb begin
     // Stop a lane whose run is longer than any eye
-    run_length = {1'b0, target - run_first};
-    overlong   = in_run && {1'b0, run_length} >= {fine_limit, 1'b0};
+    overlong   = in_run && {2'b0, run_length} >= {fine_limit, 1'b0};
     barren     = !in_run && !have_longest && {1'b0, target} >= {fine_run, 1'b0};
     stop       = have_complete || target == TOP_CODE || overlong || barren;
     // Step by one code where the next eye may begin
-    if (in_run && run_length >= {1'b0, fine_run} && run_length < fine_limit) next_point = target + 7'd1;
-    else if (target >= TOP_CODE - 7'd2)                                      next_point = TOP_CODE;
-    else                                                                      next_point = target + 7'd2;
+    if (in_run && run_length >= fine_run && {1'b0, run_length} < fine_limit) next_point = target + 7'd1;
+    else if (target >= TOP_CODE - 7'd2)                                     next_point = TOP_CODE;
+    else                                                                     next_point = target + 7'd2;
     lower_sum   = {1'b0, complete_first} + {1'b0, bottom_last} - {1'b0, complete_last};
-    below_code  = lower_first + 7'd1 - {5'd0, below_step};
+    below_code  = 7'(lower_first) + 7'd1 - {5'd0, below_step};
     // Compare the current run with the longest so far
     longer      = !have_longest || run_last - run_first > longest_last - longest_first;
-    open_longer = in_run && longer;
+    open_longer = in_run && longer_held;
+    centre      = 7'(({1'b0, first_pass} + {1'b0, last_pass}) >> 1);
   end
 
-  assign arriving = code == target || code + 7'd1 == target || code == target + 7'd1;
   assign complete = skip || have_complete;
   assign finished = done_sweeping || stop_held;
+
+  // Hold whether the code is within one step of its target
+  // The controller reduces the held values over the slices, so the reduction leaves the slice
+  // from flip-flops and the slice's output carries no lane logic.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) arriving <= 1'b0;
+    else        arriving <= code == target || code + 7'd1 == target || code == target + 7'd1;
+  end
 
   // Hold the stop condition and next code
   // The controller gives them a cycle of their own, since the run lengths against fine_run and
@@ -112,13 +118,23 @@ module rx_deskew_lane (
     next_held <= next_point;
   end
 
+  // Hold the length of the open run and whether it is the longest
+  // Each subtraction and the comparisons after it did not fit one local cycle at the slow corner.
+  // The runs change only at a record, records lie a measurement apart, and the controller spends
+  // a cycle between a record and the advance and between the last record and the choice. A record
+  // that opens a run starts it at the code under test, so it also starts its length at 0.
+  always_ff @(posedge clk) begin
+    if (sweep_record && !done_sweeping && prbs_pass && !in_run) run_length <= '0;
+    else                                                       run_length <= target - run_first;
+    longer_held <= longer;
+  end
+
   // Hold the start of the eye below a run from code 0
   // The sum of three codes and the step below it did not fit one local cycle with the update of
   // first_pass and target at the slow corner. The sweep writes the codes at its last record,
   // and the controller chooses at least two cycles later, so the held sum is ready for the choice.
   always_ff @(posedge clk) begin
-    lower_first <= lower_sum[6:0];
-    lower_fits  <= lower_sum >= 8'd3 && lower_sum < 8'd126;
+    lower_first <= lower_sum;
   end
 
   // Step the code and shift the thermometer with it
@@ -156,7 +172,7 @@ module rx_deskew_lane (
           complete_first <= run_first;
           complete_last  <= run_last;
         end
-        if (longer) begin
+        if (longer_held) begin
           longest_first <= run_first;
           longest_last  <= run_last;
         end
@@ -164,9 +180,27 @@ module rx_deskew_lane (
     end
   end
 
+  // Move the target
+  // Each step comes in a state of its own, so at most one moves the target in a cycle. The moves
+  // that arrive last come first and so nearest the flop: below_move after the code below,
+  // sweep_advance after the reduction over the slices and centre_move after the sum of the ends.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      target          <= '0;
+      target <= '0;
+    end else if (start && !abort) begin
+      if (!skip) target <= '0;
+    end else if (!abort) begin
+      if (below_move && trying_lower)                         target <= below_code;
+      else if (sweep_advance && !done_sweeping && !stop_held) target <= next_held;
+      else if (centre_move && refining)                       target <= centre;
+      else if (low_move && refining && first_pass != 7'd0)    target <= first_pass - 7'd1;
+      else if (high_move && refining && last_pass < TOP_CODE) target <= last_pass + 7'd1;
+      else if (follow && !skip && !no_run)                    target <= track_target;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
       done_sweeping   <= 1'b0;
       lane_rst        <= 1'b0;
       no_run          <= 1'b0;
@@ -195,7 +229,6 @@ module rx_deskew_lane (
       have_bottom     <= 1'b0;
       first_pass      <= '0;
       last_pass       <= '0;
-      if (!skip) target <= '0;
     end else begin
       // Coarse sweep
       if (sweep_record && !done_sweeping) begin
@@ -209,13 +242,10 @@ module rx_deskew_lane (
           in_run <= 1'b0;
           if (run_bottom)                    have_bottom   <= 1'b1;
           if (!run_bottom && !have_complete) have_complete <= 1'b1;
-          if (longer)                        have_longest  <= 1'b1;
+          if (longer_held)                   have_longest  <= 1'b1;
         end
       end
-      if (sweep_advance && !done_sweeping) begin
-        if (stop_held) done_sweeping <= 1'b1;
-        else           target        <= next_held;
-      end
+      if (sweep_advance && !done_sweeping && stop_held) done_sweeping <= 1'b1;
 
       // Take the lowest complete run, else the longest run
       if (choose) begin
@@ -226,7 +256,7 @@ module rx_deskew_lane (
             first_pass   <= complete_first;
             last_pass    <= complete_last;
             refining     <= 1'b1;
-            trying_lower <= have_bottom && lower_fits;
+            trying_lower <= have_bottom && lower_first >= 8'd3 && lower_first < 8'd126;
           end else if (open_longer) begin
             first_pass      <= run_first;
             last_pass       <= run_last;
@@ -244,32 +274,26 @@ module rx_deskew_lane (
       end
 
       // Look for the band below the eye that a run from code 0 ends in
-      if (below_move && trying_lower) target <= below_code;
       if (below_record) begin
+        // Start the run above the code under test, which below_move made the target
         if (trying_lower && !prbs_pass) begin
-          first_pass   <= below_code + 7'd1;
+          first_pass   <= target + 7'd1;
           last_pass    <= bottom_last;
           trying_lower <= 1'b0;
         end
         if (below_step == 2'd3) trying_lower <= 1'b0;
       end
 
-      // Try the code below the first pass, then the code above the last pass
-      if (low_move && refining && first_pass != 7'd0) target <= first_pass - 7'd1;
+      // Widen the run to the code below and the code above where they pass
       if (low_record && refining && first_pass != 7'd0 && prbs_pass) first_pass <= first_pass - 7'd1;
-      if (high_move && refining && last_pass < TOP_CODE) target <= last_pass + 7'd1;
       if (high_record && refining && last_pass < TOP_CODE && prbs_pass) last_pass <= last_pass + 7'd1;
 
-      // Ramp to the centre of the run, then reset the divider
-      if (centre_move && refining) target <= 7'(({1'b0, first_pass} + {1'b0, last_pass}) >> 1);
+      // Capture the centre of the run, then reset the divider
       if (centre_capture) begin
         trained_code <= code;
         lane_rst     <= !skip && !no_run;
       end
       if (release_lane) lane_rst <= 1'b0;
-
-      // Follow tracking in service
-      if (follow && !skip && !no_run) target <= track_target;
     end
   end
 

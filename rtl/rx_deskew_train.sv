@@ -14,7 +14,7 @@ module rx_deskew_train #(
   input  logic             abort,             // data path in reset
   input  logic             meas_ack,
   input  logic             track_enable,
-  input  logic [LANES-1:0] lane_arriving,
+  input  logic [LANES-1:0] lane_arriving,     // held a cycle by each lane
   input  logic [LANES-1:0] lane_complete,
   input  logic [LANES-1:0] lane_finished,
   input  logic [LANES-1:0] lane_trying_lower,
@@ -52,23 +52,24 @@ module rx_deskew_train #(
   logic [2:0] timer;
   logic       running;
   logic       trying;
-  // Arrival at the targets, held a cycle
-  logic       at_target_held, fresh, settled;
+  logic       fresh, settled;
 
-  // Every code within one step of its target is held, since a code moves one step a cycle, so
-  // settled rises in the cycle the last code arrives. The held check is stale in the cycle after
-  // any target is written, which fresh marks.
-  assign settled = at_target_held && !fresh;
+  // Every code within one step of its target is held by its lane, since a code moves one step a
+  // cycle, so settled rises in the cycle the last code arrives. The held check is stale in the
+  // cycle after any target is written, which fresh marks.
+  assign settled = &lane_arriving && !fresh;
   assign trying  = lane_trying_lower != '0;
 
   // Decode the lanes' steps
+  // below_move leaves out whether any lane tries lower, since a lane moves on it only while it
+  // tries lower itself. The slices then take it as a plain step and not after the reduction.
   assign running        = !abort && !start;
   assign lane_abort     = abort;
   assign lane_start     = !abort && start;
   assign sweep_record   = running && state == SWEEP_WAIT && meas_ack;
   assign sweep_advance  = running && state == SWEEP_NEXT && !(&lane_complete || &lane_finished);
   assign choose         = running && state == CHOOSE;
-  assign below_move     = running && state == BELOW_MOVE && trying;
+  assign below_move     = running && state == BELOW_MOVE;
   assign below_record   = running && state == BELOW_WAIT && timer != 3'd0 && meas_ack;
   assign low_move       = running && state == LOW_MOVE;
   assign low_record     = running && state == LOW_WAIT && timer != 3'd0 && meas_ack;
@@ -78,11 +79,6 @@ module rx_deskew_train #(
   assign centre_capture = running && state == CENTRE && timer != 3'd0 && settled;
   assign release_lanes  = running && state == RESET_LANES && timer == 3'd3;
   assign follow         = running && state == FINISHED && track_enable;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) at_target_held <= 1'b0;
-    else        at_target_held <= &lane_arriving;
-  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -50,6 +50,7 @@ module rx_lane (
   logic        prbs_error;
   logic        prbs_ones;
   logic        chunk_error;
+  logic        word_marker;
   logic        frame_complete, frame_ok;
   logic [4:0]  checked_lane;
   logic [2:0]  checked_phase;
@@ -58,6 +59,13 @@ module rx_lane (
   logic [3:0]  slip_held;
   logic [1:0]  word_delay_held;
   logic [4:0]  expect_held;
+  logic [1:0]  mode_held;
+
+  // Hold the mode a cycle
+  // rx_measure changes it only at meas_start, and nothing reads it before the window.
+  always_ff @(posedge rclk) begin
+    mode_held <= mode;
+  end
 
   // Copy the static settings into this clock at each measurement start
   // The control changes them only between measurements and holds them from before its request
@@ -86,7 +94,7 @@ module rx_lane (
 
   rx_gearbox gearbox (
     .clk(rclk), .chunk(chunk), .word_phase(word_phase), .slip(slip_held), .word_delay(word_delay_held),
-    .stream(stream), .word(word)
+    .stream(stream), .word(word), .marker(word_marker)
   );
 
   // Count the ones of each slicer in a chunk
@@ -111,23 +119,23 @@ module rx_lane (
     return {even_count, odd_count};
   endfunction
 
-  // Hold each chunk's counts a cycle before they are added
-  // The count of a chunk and the running sum did not fit one rclk250 cycle at the slow corner.
-  always_ff @(posedge rclk) begin
-    {chunk_even_ones, chunk_odd_ones} <= slicer_ones(stream[31:24], fourth);
-    counting                          <= window;
-  end
-
-  assign even_sum = even_ones + 4'(chunk_even_ones);
-  assign odd_sum  = odd_ones + 4'(chunk_odd_ones);
-
   // Predict each bit from the seven before it
   function automatic logic prbs_check(input logic [14:0] bits);
     prbs_check = 1'b0;
     for (int i = 7; i < 15; i++) prbs_check = prbs_check | (bits[i] ^ bits[i - 6] ^ bits[i - 7]);
   endfunction
 
-  assign chunk_error = prbs_check(stream[31:17]);
+  // Hold each chunk's counts and check a cycle before they are added
+  // The count or check of a chunk and the running result did not fit one rclk250 cycle at the
+  // slow corner.
+  always_ff @(posedge rclk) begin
+    {chunk_even_ones, chunk_odd_ones} <= slicer_ones(stream[31:24], fourth);
+    chunk_error                       <= prbs_check(stream[31:17]);
+    counting                          <= window;
+  end
+
+  assign even_sum = even_ones + 4'(chunk_even_ones);
+  assign odd_sum  = odd_ones + 4'(chunk_odd_ones);
 
   // Accumulate CAL and PRBS counts
   always_ff @(posedge rclk) begin
@@ -138,24 +146,22 @@ module rx_lane (
       prbs_ones  <= 1'b0;
     end else begin
       if (counting) begin
-        even_ones <= even_sum;
-        odd_ones  <= odd_sum;
-      end
-      if (window) begin
+        even_ones  <= even_sum;
+        odd_ones   <= odd_sum;
         prbs_error <= prbs_error | chunk_error;
-        prbs_ones  <= prbs_ones | (|stream[31:24]);
       end
+      if (window) prbs_ones <= prbs_ones | (|stream[31:24]);
     end
   end
 
   frame_check framed (
-    .clk(rclk), .start(meas_start), .step(step && mode == FRAME), .word(word),
-    .frame_count(frame_count), .complete(frame_complete), .pass(frame_ok),
+    .clk(rclk), .start(meas_start), .step(step && mode_held == FRAME), .word(word),
+    .marker(word_marker), .frame_count(frame_count), .complete(frame_complete), .pass(frame_ok),
     .lane(checked_lane), .marker_phase(checked_phase)
   );
 
   marker_search search (
-    .clk(rclk), .start(meas_start), .step(step && mode == SEARCH), .stream(stream[25:0]),
+    .clk(rclk), .start(meas_start), .step(step && mode_held == SEARCH), .stream(stream[25:0]),
     .found(search_found), .slip(search_slip)
   );
 
@@ -172,14 +178,14 @@ module rx_lane (
       marker_found <= 1'b0;
       marker_slip  <= '0;
     end else if (hold) begin
-      case (mode)
-        // Decide on the sums that take in the last chunk's counts in this cycle
+      // Decide on the sums and check that take in the last chunk in this cycle
+      case (mode_held)
         CAL: begin
           even_major <= even_sum >= 4'd8;
           odd_major  <= odd_sum >= 4'd8;
         end
         // Refuse a window of zeros, which the recurrence cannot tell from PRBS7
-        PRBS: prbs_pass <= !prbs_error && prbs_ones && fifo_valid;
+        PRBS: prbs_pass <= !(prbs_error || chunk_error) && prbs_ones && fifo_valid;
         FRAME: begin
           frame_pass   <= frame_complete && frame_ok;
           lane_match   <= frame_complete && frame_ok && checked_lane == expect_held;

@@ -42,10 +42,10 @@ set data_inputs [get_ports {rclk_rst fifo_restart word_phase frame_count[*] meas
 set held_inputs [get_ports {rst_n expect_lane[*] lane_hold sweep_biased sweep_bias[*] fine_run[*] fine_limit[*]
                             track_target[*] below_step[*] align_mask chosen[*]}]
 set step_inputs [get_ports {offset_start offset_capture offset_decide deskew_abort deskew_start sweep_record
-                            deskew_choose below_record low_move low_record high_move high_record centre_move
-                            centre_capture release_lane follow align_start search_record frame_record
+                            deskew_choose below_move below_record low_move low_record high_move high_record
+                            centre_move release_lane follow align_start search_record frame_record
                             confirm_record}]
-set reduced_steps [get_ports {sweep_advance below_move align_choose}]
+set reduced_steps [get_ports {sweep_advance centre_capture align_choose}]
 set reduction_outputs [get_ports {offset_finished deskew_arriving deskew_complete deskew_finished trying_lower
                                   align_good align_fits[*] align_hit[*]}]
 set result_outputs [get_ports {trim_code[*] cal_fail cal_opposite no_run no_complete_run first_pass[*]

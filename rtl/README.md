@@ -137,7 +137,7 @@ The FIFO has four entries. After `rst` or `fifo_restart` it holds the write side
 
 ### Gearbox, slip and word delay
 
-The gearbox keeps the last four chunks as a 32-bit stream in time order, whose top byte is the chunk read from the FIFO in this cycle. In a `word_phase` cycle the word with slip s is stream bits s to s + 15, so with slip 0 the word is the chunks read two and three cycles earlier, and each step of slip takes bits one later. Word delay d gives the word of d `word_phase` cycles earlier, 2d rclk cycles. The slipped word is registered at the end of each `word_phase` cycle into a line of four words, and `word` is selected from that line and registered at the end of the next cycle. It holds for two cycles from the next `word_phase` cycle, in which the checkers and `rx_data` take it. The slip select, the delay select and the frame check's compare did not fit one rclk cycle together at the slow corner, and the two selects alone did not fit either.
+The gearbox keeps the last four chunks as a 32-bit stream in time order, whose top byte is the chunk read from the FIFO in this cycle. In a `word_phase` cycle the word with slip s is stream bits s to s + 15, so with slip 0 the word is the chunks read two and three cycles earlier, and each step of slip takes bits one later. Word delay d gives the word of d `word_phase` cycles earlier, 2d rclk cycles. The gearbox slips by whole nibbles and then by bits and registers the slipped word in every cycle. At the end of the cycle after each `word_phase` cycle that word joins a line of the three words before it, and `word` takes the one that the word delay selects, with a flag for a word that starts with the marker. `word` then holds for two cycles from the next `word_phase` cycle, in which the checkers and `rx_data` take it. The slip select, the delay select and the frame check's compare did not fit one rclk cycle together at the slow corner, and the two selects alone did not fit either.
 
 | path | latency |
 |---|---|
@@ -147,7 +147,7 @@ The gearbox keeps the last four chunks as a 32-bit stream in time order, whose t
 
 ### Measurements
 
-`meas_start` is taken on an rclk edge. `rx_measure` then waits 8 cycles, so only bits sampled after the last control change count, and opens its window. The PRBS7 check predicts each bit from the seven before it and fills that history during the wait. A SEARCH window of 9 words tests every bit position once, and `marker_slip` is the slip that puts the marker's first bit at word bit 0, whatever the current slip. A FRAME window of 24 output words takes the first marker at word bit 0, then needs seven PRBS7 words from `{2'b01, lane}`, a second marker with the same lane 8 words after the first and seven more PRBS7 words. `marker_phase` is `frame_count` in the cycle the first marker is output. A SEARCH takes its results two cycles later than the other modes, because the marker search passes its hits through two registered stages before it keeps them. A CAL registers each chunk's counts a cycle before it adds them, so the last chunk's counts are not yet in the sums in the cycle of `hold`, and the lane decides on the sums with them added.
+`meas_start` is taken on an rclk edge. `rx_measure` then waits 8 cycles, so only bits sampled after the last control change count, and opens its window. The PRBS7 check predicts each bit from the seven before it and fills that history during the wait. A SEARCH window of 9 words tests every bit position once, and `marker_slip` is the slip that puts the marker's first bit at word bit 0, whatever the current slip. A FRAME window of 24 output words takes the first marker at word bit 0, then needs seven PRBS7 words from `{2'b01, lane}`, a second marker with the same lane 8 words after the first and seven more PRBS7 words. `marker_phase` is `frame_count` in the cycle the first marker is output. A SEARCH takes its results two cycles later than the other modes, because the marker search passes its hits through two registered stages before it keeps them. CAL and PRBS register each chunk's counts and check a cycle before they add them, so the last chunk's are not yet in the sums in the cycle of `hold`, and the lane decides on the sums with them added. The frame check likewise registers a word that differs a cycle before it adds it to its error, and its pass takes that word in.
 
 | mode | window | `rx_measure`'s `meas_done` rises at the rclk edge after the one that takes `meas_start` |
 |---|---|---|
