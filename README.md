@@ -259,7 +259,7 @@ These come from `make train FW=fw/train.c` on the hand-made link `benches/offset
 
 `flow/run.sh` runs the stock OpenROAD flow on `purlin_rx` and `purlin_tx` for sky130hd with the settings of `signoff help closing`, the kit's `ss_100C_1v60` and `ff_n40C_1v95` Liberty as its slow and fast corners, a hold margin and a 5% derate in the SDC. The clock crossings of the lane FIFOs and the handshakes are its only asynchronous paths. `flow/flow_bench.py` runs both designs and then times each routed layout with one corner's Liberty loaded at a time, and prints `route_violations`, `setup_slack_ns`, `hold_slack_ns` and `derate_pct` as it reads them from the reports. `make flow` runs it. `flow/README.md` gives the settings, the crossings and the results.
 
-The receiver is now 18 lane slices under a top that keeps the shared controllers (`rtl/README.md`). `make size` gives 2,286 cells for the slice and 8,554 for the top at commit 98b2251, against targets of 2,300 and 10,000. The slice alone went through the stock flow at a 45% core with timing-driven placement and at a 30% core without it. On the developers' 8-core host, on 3 threads each, both routed with no violation in under 8 minutes and about 1,070 CPU seconds, and missed setup at the slow corner by 1.85 and 2.21 ns on the slice's own paths, which `flow/README.md` lists. Their fast-corner setup and their hold were met. The split into slices changed no decision. `tools/compare_training.py --base c96ebe2` trained the link model on `tests/cases/tt_hand.txt` with every scenario and both hosts at 98b2251 and at c96ebe2, and all 23 records, traces and reports were the same.
+The receiver is now 18 lane slices under a top that keeps the shared controllers (`rtl/README.md`). `make size` gives 2,286 cells for the slice and 8,554 for the top at commit 98b2251, against targets of 2,300 and 10,000. The slice alone went through the stock flow at a 45% core with timing-driven placement and at a 30% core without it. On the developers' 8-core host, on 3 threads each, both routed with no violation in under 8 minutes and about 1,070 CPU seconds, and missed setup at the slow corner by 1.85 and 2.21 ns on the slice's own paths. Registers between the steps of those paths, and of the paths behind them, then brought the slice to 2,240 cells at f57146d, and the bench hardened it at 1864c7f on 2 threads with no routing violation and setup and hold met at both corners, by 0.03 ns at the slow one, in 563 s of wall time (`flow/README.md`). The split into slices and the registers changed no decision. `tools/compare_training.py --base c96ebe2` trained the link model on `tests/cases/tt_hand.txt` with every scenario and both hosts at 98b2251, at f57146d and at c96ebe2, and all 23 records, traces and reports were the same.
 
 The flow is not yet a bench of `signoff/purlin.toml`, so its four locked rows stand in `signoff/pending`. Three runs are recorded in `flow/README.md`, each on RTL that the run before it led to change (`doc/notes/logic_slow_corner_paths.md`). In the third, the transmitter of commit de96f50, whose lane map now reaches only the lanes where a shift repair or a spare puts a logical lane, routed with no violation and met setup after the tree, in 26.5 minutes and 47.5 CPU minutes on 2 threads. The receiver of commit adf41e7, with its repair map, rescale, sweep, offset and alignment decisions, register reads and lane gearbox pipelined, missed setup at the slow corner by 4.0 ns after the tree instead of 17.5 ns at d78f43d, and still held 26,261 violations after three passes of detailed routing, 5.6 CPU hours, when the run was stopped. Setup is thus missed after three recorded attempts and stays open until the rest of the specification is built. The receiver's 48,431 cells make the flow cost several times the 15 to 20 CPU minutes that the plan gives it in CI (`doc/notes/flow_run_time.md`).
 

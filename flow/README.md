@@ -107,13 +107,13 @@ The receiver is 18 lane slices under a top (`rtl/README.md`). The slice is the b
 
 ### Size
 
-`make size` runs `yosys -q -c flow/size.tcl`. The script synthesises `rx_lane_slice` alone, then `purlin_rx` with its 18 slices left as black boxes, each with `read_slang`, `synth -flatten`, `dfflibmap` and `abc` on the kit's `tt_025C_1v80` Liberty, and prints the cells, flip-flops and area of each against its target. `tests/test_size.py` runs it and fails when either block passes its target. At commit 98b2251 on the developers' 8-core host it printed the lines below, in about 25 s.
+`make size` runs `yosys -q -c flow/size.tcl`. The script synthesises `rx_lane_slice` alone, then `purlin_rx` with its 18 slices left as black boxes, each with `read_slang`, `synth -flatten`, `dfflibmap` and `abc` on the kit's `tt_025C_1v80` Liberty, and prints the cells, flip-flops and area of each against its target. `tests/test_size.py` runs it and fails when either block passes its target. On the RTL of f57146d on the developers' 8-core host it printed the lines below, in about 25 s. At 98b2251, before the slice's slow-corner paths gained their registers, it printed 2,286 cells (551 flip-flops) for the slice and 8,554 for the top. ABC moves the slice's count by about 20 cells from one small change of the RTL to the next.
 
-    size: rx_lane_slice 2286 cells (551 flip-flops), 25020 um^2, target 2300, within
-    size: purlin_rx top without its slices 8554 cells (1553 flip-flops), 78200 um^2, target 10000, within
-    size: purlin_rx whole 49702 cells, 528564 um^2
+    size: rx_lane_slice 2240 cells (609 flip-flops), 25776 um^2, target 2300, within
+    size: purlin_rx top without its slices 8774 cells (1552 flip-flops), 78593 um^2, target 10000, within
+    size: purlin_rx whole 49094 cells, 542560 um^2
 
-The whole receiver is larger than the 46,998 cells of 93047b9 (measured module by module), because each slice now holds its 127 registered deskew enables, which that commit decoded from the code at the outputs, and because 18 copies of a slice cannot share logic across lanes. Within the slice the deskew lane holds about 1,030 cells, of which 127 flip-flops and 127 gates are its thermometer. The gearbox holds about 240, the marker search 160, the offset lane 150, the frame check 130 and the FIFO 120. The slice has no reset on data registers that nothing reads before the training writes them, such as the deskew runs, the offset loop's held decision and the frame check's position, and it steps each code with one comparison and each enable with one gate.
+The whole receiver is larger than the 46,998 cells of 93047b9 (measured module by module), because each slice now holds its 127 registered deskew enables, which that commit decoded from the code at the outputs, and because 18 copies of a slice cannot share logic across lanes. Within the slice the deskew lane holds about 1,040 cells, of which 127 flip-flops and 127 gates are its thermometer. The gearbox holds about 180, the offset lane 150, the frame check 150, the marker search 140 and the FIFO 120. The gearbox shrank by 60 cells when it came to slip by whole nibbles and then by bits, which pays for most of the 58 flip-flops that the slow-corner paths gained. The slice has no reset on data registers that nothing reads before the training writes them, such as the deskew runs, the offset loop's held decision and the frame check's position, and it steps each code with one comparison and each enable with one gate.
 
 ### Settings and budgets
 
@@ -162,17 +162,41 @@ Wall and CPU time by stage, at 98b2251, as the bench read them from the stage lo
 
 Both settings route with no violation in four passes and under 8 minutes. At 98b2251 they took the same time within 1%, and at 1c65eb0 the 30% core took 28% longer, so neither is reliably faster. The 45% core with timing-driven placement is two thirds of the area and misses setup by 0.36 ns less, so it stays the slice's setting, and 18 slices of it cover about 1.06 mm^2 of core. Global routing costs more than its share, about 90 s for 3,000 cells, and 78 s of it go to pin access, which the stock flow runs before the global route and which took 226 CPU s on 3 threads.
 
-### What the slice still misses
+Two more runs hardened the slice while its slow-corner paths were shortened, each on 2 threads on the same host beside other flow runs, and each from a clean clone of its commit. The first, at 0e24fec with the 250 um square, ran `flow/run.sh purlin_rx/rx_lane_slice finish` and `sta_corner.tcl` at each corner by hand, since the bench of that commit still looked for the slice in `flow/rx_lane_slice/`. The second is the bench's run of 1864c7f, which holds the RTL of f57146d and the slice's 160 by 400 um floorplan of 5aa43c0. Its reports are in `build/flow/purlin_rx/sta/rx_lane_slice/`.
 
-At the slow corner the slice misses setup on its own paths, before any path of the top.
-
-| path | worst slack | what it is |
+| figure | 0e24fec, 250 um square, by hand | 1864c7f, 160 by 400 um, bench |
 |---|---|---|
-| deskew `bottom_last` and `complete_first`, `complete_last` to `first_pass` and `target` | -1.85 ns | the start of the eye below a run from code 0 is an add and a subtract of three codes, then the step below it, in one `clk125` cycle |
-| FIFO read word to `even_ones`, `odd_ones` | -1.78 ns | the CAL count of a chunk and the running sum in one `rclk250` cycle |
-| `slip_held` to the gearbox's `word` | -1.32 ns | the 16-way slip and the word delay's select in one `rclk250` cycle |
+| cells, area | 3,045, 34,382 um^2 | 2,788, 32,492 um^2 |
+| detailed-routing violations | 0 at the end | 0 at the end |
+| worst setup slack, slow and fast | -0.63 ns, +1.59 ns | +0.03 ns, +1.60 ns |
+| worst hold slack, slow and fast | +0.44 ns, +0.12 ns | +0.12 ns, +0.04 ns |
+| unlisted crossings | 0 of 60 starts | 0 of 60 starts |
+| CPU, wall | 1,208 s, 716 s | 960 s, 563 s |
+| global routing, detailed routing | 125 s, 460 s wall | 111 s, 314 s wall |
 
-Each needs a change of the RTL, a register between the steps, that the flow of both dies takes up with its rows.
+### Slow-corner timing
+
+The hardened slice meets setup and hold at both corners from f57146d on. At 98b2251 it missed setup at the slow corner by 1.85 ns on three of its own paths. Registers between their steps removed those misses in 0e24fec, and the next paths behind them, which had missed by up to 0.63 ns, were shortened in f57146d. No training decision and no cycle of any training moved: `tools/compare_training.py --base c96ebe2` found all 23 runs alike at both commits.
+
+| path at 98b2251 | slack then | change |
+|---|---|---|
+| deskew `bottom_last`, `complete_first`, `complete_last` to `first_pass` and `target` | -1.85 ns | the sum of the three codes is held in `lower_first`, which the sweep's last record reaches two cycles before the choice |
+| FIFO read word to `even_ones`, `odd_ones` | -1.78 ns | each chunk's counts are held a cycle before they are added, and the CAL decision takes the last chunk's counts into its sums |
+| `slip_held` to the gearbox's `word` | -1.32 ns | the slipped word is held in a flop without an enable, and `word` takes the selected word one cycle later, still before the next `word_phase` cycle |
+
+| path at 0e24fec | slack then | change |
+|---|---|---|
+| deskew `code` to `deskew_arriving` | -0.63 ns | each lane holds its arrival in a flop, and `rx_deskew_train` reduces the held terms without a register of its own, so the cycles are the same |
+| deskew `target`, `run_first` to `next_held`, `stop_held` | -0.61 ns | the open run's length is held, starting at 0 when a record opens a run |
+| deskew `run_first` to `first_pass`, `last_pass`, `longest_first`, `longest_last` | -0.52 ns | whether the open run is the longest is held |
+| marker search hits to `lowest_held` | -0.43 ns | the first hit is found after the hits' register, and a second hit is looked for only ten or more bits above a hit at 0 to 5 |
+| frame check `state` to `error` | -0.29 ns | the expected word and a word that differs are each held a cycle, and the gearbox flags a marker word as it registers it |
+| `below_move` to deskew `target` | -0.29 ns | `below_move` no longer takes the reduction over the slices, and the late moves of the target sit nearest its flop |
+| chunk to `prbs_error`, `even_major`, step to the frame check | -0.17 ns to -0.01 ns | the PRBS check of each chunk and the measurement mode are held a cycle |
+
+With `centre_capture` now after the reduction of the arrivals, the slice's SDC gives it the 4.0 ns of the reduced steps, and `below_move` the 2.0 ns of a plain step.
+
+The margins are thin. At f57146d the slowest paths at the slow corner met setup by 0.03 ns: the slip select into `words`, the frame check's step into `lane` and `marker_phase`, and the longest-run comparison into `longer_held`. The repair after the tree brings paths to zero slack and no further, so a change of the RTL or the floorplan can leave one of them a few tens of picoseconds short, as the partial runs to the clock tree did while these changes were made.
 
 ## Results of the two tops
 

@@ -175,7 +175,7 @@ The gearbox keeps the last four chunks as a 32-bit stream in time order, whose t
 | `align_mask`, `align_start`, `search_record`, `frame_record`, `align_choose`, `confirm_record`, `chosen` | in | `clk125` | the lanes that take part and the steps of the alignment |
 | `slip`, `word_delay`, `frame_fail`, `wrong_lane`, `received_lane`, `align_good`, `align_fits`, `align_hit` | out | `clk125` | the lane's alignment, its flags, and whether it allows and hits each of the eight word cycles |
 
-The slice was split out of the flat receiver of c96ebe2 without changing what it does. `python3 tools/compare_training.py --base c96ebe2` builds the link model at both commits and trains it on the hand-made tt link of `tests/cases/tt_hand.txt` with every scenario, both hosts and seed 1. On the RTL of 98b2251 all 23 runs wrote the same training record, trace and report as at c96ebe2, every register and every code at every logged step alike. The training times below therefore hold for the slice too.
+The slice was split out of the flat receiver of c96ebe2 without changing what it does. `python3 tools/compare_training.py --base c96ebe2` builds the link model at both commits and trains it on the hand-made tt link of `tests/cases/tt_hand.txt` with every scenario, both hosts and seed 1. On the RTL of 98b2251 all 23 runs wrote the same training record, trace and report as at c96ebe2, every register and every code at every logged step alike, and so did they on the RTL of f57146d, whose slice holds its slow-corner paths in more registers. The training times below therefore hold for the slice too.
 
 `make size` runs `flow/size.tcl` in Yosys. It synthesises the slice alone and the top with its 18 slices left as black boxes, each with `read_slang` and the kit's typical Liberty, and prints both sizes against their targets of 2,300 and 10,000 cells. `flow/README.md` gives the figures.
 
