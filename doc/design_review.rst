@@ -196,7 +196,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - The receive logic is 47,000 cells and 3,071 ports, 78% of it copied for each lane, and its flow cannot finish within a CI run.
      - Serious
      - A lane slice, ``rx_lane_slice``, holds what runs once a lane: the data path, the offset, deskew and alignment state with their own decisions and code steppers, the lane's registered controls, its retimed settings and the ``clk125`` copies of its results. The top keeps the shared controllers and one measurement sequencer, ``rx_measure``. The slice is to be hardened once and placed 18 times by the stock flow, with the flow a bench of ``signoff/purlin.toml``.
-     - So far three runs. ``make size`` (``flow/size.tcl``, ``tests/test_size.py``) synthesises the slice at 2,240 cells and the top at 8,774 at commit f57146d, against their targets of 2,300 and 10,000. ``python3 flow/flow_bench.py --design rx_lane_slice`` hardened the slice alone with no routing violation at 45% and at 30% utilisation at 98b2251, and at 1864c7f with setup and hold met at both corners, and ``flow/README.md`` records its slacks and stage times. ``tools/compare_training.py --base c96ebe2`` found all 23 trainings of the link model on ``tests/cases/tt_hand.txt`` the same as before the split, at 98b2251 and at f57146d. Still to come is the flow bench of both dies in CI, which places the hardened slice 18 times through the stock flow's ``BLOCKS`` with its slow and fast views. Until it runs, ``signoff/pending`` holds the four flow rows, ``flow`` and ``review_logic_slice``.
+     - So far three runs. ``make size`` (``flow/size.tcl``, ``tests/test_size.py``) synthesises the slice at 2,240 cells and the top at 8,774 at commit f57146d, against their targets of 2,300 and 10,000. ``python3 flow/flow_bench.py --design rx_lane_slice`` hardened the slice alone with no routing violation at 45% and at 30% utilisation at 98b2251, and at 1864c7f with setup and hold met at both corners, and ``flow/README.md`` records its slacks and stage times. ``tools/compare_training.py --base c96ebe2`` found all 23 trainings of the link model on ``tests/cases/tt_hand.txt`` the same as before the split, at 98b2251 and at f57146d. The flow bench ``flow/flow_bench.py`` now hardens the slice, places it 18 times through the stock flow's ``BLOCKS`` with its slow and fast views in every session, fails on any instance without Liberty, and runs the crossing check on the slice and the top. At 49fd291 both routed with no violation and met hold, and the top missed setup by 4.42 ns (``flow/README.md``, ``doc/notes/receiver_top_flow_cost.md``). The top's detailed routing took 73 minutes on 3 threads, so the bench is not yet in CI, and ``signoff/pending`` holds the four flow rows, ``flow`` and ``review_logic_slice``.
    * - E2
      - The deskew enables were a combinational decode of the code registers at the logic's outputs. A tracking step across a carry, 63 to 64, could pass through other codes and switch dozens of 12.5 ps loads while an edge of the 1 GHz clock is in the line, and the replica's 127 loads had only a 7-bit code with no decoder built.
      - Serious

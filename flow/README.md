@@ -10,11 +10,13 @@ This folder takes the two logic tops, `purlin_rx` and `purlin_tx`, and the recei
 |---|---|
 | `run.sh` | the driver that calls the stock flow for one design |
 | `common.mk` | settings that both designs share |
-| `purlin_rx/config.mk`, `purlin_tx/config.mk`, `rx_lane_slice/config.mk` | each design's floorplan and placement density |
-| `purlin_rx/purlin_rx.sdc`, `purlin_tx/purlin_tx.sdc`, `rx_lane_slice/rx_lane_slice.sdc` | clocks, derates, port budgets and crossings |
+| `purlin_rx/config.mk`, `purlin_tx/config.mk`, `purlin_rx/rx_lane_slice/config.mk` | each design's floorplan and placement density |
+| `purlin_rx/floorplan.tcl`, `macros.tcl`, `pins.tcl`, `tapcell.tcl` | where the receiver's 18 slices stand, its pins and its rows |
+| `purlin_rx/rx_lane_slice/pins.tcl`, `pdn.tcl` | the slice's pins and its power grid |
+| `purlin_rx/purlin_rx.sdc`, `purlin_tx/purlin_tx.sdc`, `purlin_rx/rx_lane_slice/rx_lane_slice.sdc` | clocks, derates, port budgets and crossings |
 | `post_cts.tcl` | the timing repair after the clock tree |
 | `sta_corner.tcl` | the timing session of one corner on the final layout |
-| `crossings.tcl`, `purlin_rx/crossings.tcl`, `rx_lane_slice/crossings.tcl` | the crossing check, and the receiver's and the slice's lists of crossings |
+| `crossings.tcl`, `purlin_rx/crossings.tcl`, `purlin_rx/rx_lane_slice/crossings.tcl` | the crossing check, and the receiver's and the slice's lists of crossings |
 | `flow_bench.py` | the bench |
 | `size.tcl` | the Yosys script that gives the slice's and the receiver top's cells against their targets |
 
@@ -25,14 +27,14 @@ Yosys reads the RTL with its built-in `read_slang` (`SYNTH_HDL_FRONTEND = slang`
 | setting | value | why |
 |---|---|---|
 | `CORNERS` | `slow fast` | the flow repairs setup and hold at both corners |
-| `SLOW_LIB_FILES` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | the kit's slow corner |
-| `FAST_LIB_FILES` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | the kit's fast corner |
+| `SLOW_LIB_FILES` | `sky130_fd_sc_hd__ss_100C_1v60.lib` and the blocks' slow views | the kit's slow corner |
+| `FAST_LIB_FILES` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` and the blocks' fast views | the kit's fast corner |
 | `HOLD_SLACK_MARGIN` | 0.05 ns | hold repair leaves a small margin for the sign-off timer |
 | `SKIP_CTS_REPAIR_TIMING` | 1 | `post_cts.tcl` repairs instead, after reading the SDC again |
 | `ABC_CLOCK_PERIOD_IN_PS` | 4000 | the fastest clock, given in ps |
-| `NUM_CORES` | 2 for the receiver, 1 for the transmitter, or `FLOW_THREADS_RX` and `FLOW_THREADS_TX` | the bench runs both at once on three cores |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 30 % and 0.40 on the receiver, 25 % and 0.35 on the transmitter | sparse enough to route quickly |
-| `GPL_TIMING_DRIVEN` | 0 | its virtual repair cost minutes and 16 % of area on the receiver |
+| `NUM_CORES` | 2 for the slice and the receiver, 1 for the transmitter, or `FLOW_THREADS_SLICE`, `FLOW_THREADS_RX` and `FLOW_THREADS_TX` | the bench runs the receiver and the transmitter side by side |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | a fixed die at 0.30 on the receiver, a fixed die at 0.55 on the slice, 25 % and 0.35 on the transmitter | sparse enough to route, see the sections below |
+| `GPL_TIMING_DRIVEN` | 1 on the receiver and the slice, 0 on the transmitter | the receiver's wires to 18 slices set its paths, and the flat receiver's 16 % of area no longer applies |
 | `GPL_ROUTABILITY_DRIVEN` | 0 on the receiver, 1 on the transmitter | it never converged on the receiver, and the transmitter's crossbar overflows global routing without it |
 | `CELL_PAD_IN_SITES_DETAIL_PLACEMENT` | 1 | a one-site gap between cells more than halves the time of pin access |
 | `TNS_END_PERCENT` | 20 | repair works on the worst fifth of the failing endpoints |
@@ -86,18 +88,18 @@ You run the bench from the project's root.
 
     python3 flow/flow_bench.py
 
-It removes and rebuilds `build/flow/purlin_rx/` and `build/flow/purlin_tx/`, runs both designs side by side, times each one at both corners, prints its progress and ends with the figures below. With `--reuse` it skips the flow and times the layouts already in the work folders. A missing or unreadable report, a failed tool or an unlisted crossing ends it with a message and exit code 1.
+It removes and rebuilds `build/flow/purlin_rx/` and `build/flow/purlin_tx/`, runs the two dies side by side, hardens the lane slice before the receiver that places it, times each layout at both corners, prints its progress and ends with the figures below. `--design rx_lane_slice` hardens the slice alone, in the receiver's work folder. With `--reuse` it skips the flow and times the layouts already in the work folders. A missing or unreadable report, a failed tool or an unlisted crossing ends it with a message and exit code 1.
 
 | figure | what it is |
 |---|---|
-| `route_violations` | detailed-routing violations left in both designs, from `5_2_route.log` |
-| `setup_slack_ns`, `hold_slack_ns` | the worst over both designs and both corners |
+| `route_violations` | detailed-routing violations left in the slice and both dies, from `5_2_route.log` |
+| `setup_slack_ns`, `hold_slack_ns` | the worst over the slice, both dies and both corners |
 | `derate_pct` | the smaller of the early and late derates that the timing sessions wrote back with `write_sdc` |
-| `cells_rx`, `cells_tx` | final instances without fill, tap and antenna cells, from `6_report.log` |
+| `cells_slice`, `cells_rx`, `cells_tx` | final instances without fill, tap and antenna cells, from `6_report.log` |
 | `area_rx_um2`, `area_tx_um2` | the final design area that `report_design_area` gives |
 | `cpu_s`, `wall_s` | CPU seconds of every child process and the bench's wall time |
 
-Each timing session is one `openroad` run of `sta_corner.tcl` with only that corner's Liberty loaded. It reads `6_final.odb`, the flow's extracted `6_final.spef` and the design's SDC with its derate, and writes its reports to `build/flow/DESIGN/sta/CORNER/`.
+Each timing session is one `openroad` run of `sta_corner.tcl` with only that corner's Liberty loaded, and on the receiver the slice's view of that corner. It reads `6_final.odb`, the flow's extracted `6_final.spef` and the design's SDC with its derate, and writes its reports to `build/flow/WORK/sta/DESIGN/CORNER/`. It lists every instance without a Liberty cell in `liberty.rpt`, and the bench fails on any, since its paths would go untimed.
 
 To run one design or one stage by hand, call the driver, for example `flow/run.sh purlin_tx floorplan`.
 
@@ -117,9 +119,9 @@ The whole receiver is larger than the 46,998 cells of 93047b9 (measured module b
 
 ### Settings and budgets
 
-`rx_lane_slice/config.mk` takes the settings of `common.mk` with a 45% core, a placement density of 0.55 and timing-driven placement. You give other values on the command line of the bench, for example `--set CORE_UTILIZATION=30 --set PLACE_DENSITY=0.40 --set GPL_TIMING_DRIVEN=0`.
+`purlin_rx/rx_lane_slice/config.mk` takes the settings of `common.mk` with a die of 160 by 400 um, a placement density of 0.55 and timing-driven placement. Its folder lies inside the receiver's, where the stock flow's `BLOCKS` rule looks for it, and its results carry the name `purlin_rx_rx_lane_slice`. `pins.tcl` puts the front end's ports on the top edge and every other port on the bottom edge, a pin on every track. `pdn.tcl` ends the slice's grid in met4 straps, and the slice routes on met1 to met4, so that the receiver's met5 straps cross it. The abstract step writes a typical view beside the slow and fast ones, since the stock rule names the block's Liberty `rx_lane_slice_typ.lib` and the receiver's synthesis reads it to black-box the slice. Before 5aa43c0 the slice had a core of 45% of its own choosing, and the runs of 98b2251 below used it.
 
-`rx_lane_slice/rx_lane_slice.sdc` has the receiver's clocks, uncertainty, 5% derate, drivers, loads and crossing bounds, with `lclk` for the slice's one lane. Its port budgets follow where each port comes from or goes to in the top.
+`purlin_rx/rx_lane_slice/rx_lane_slice.sdc` has the receiver's clocks, uncertainty, 5% derate, drivers, loads and crossing bounds, with `lclk` for the slice's one lane. Its port budgets follow where each port comes from or goes to in the top.
 
 | ports | clock | max | what the budget is |
 |---|---|---|---|
@@ -132,7 +134,7 @@ The whole receiver is larger than the 46,998 cells of 93047b9 (measured module b
 | `word` to `rx_data` | `rclk250` | 1.5 ns out | the top's select before its register |
 | `deser_even`, `deser_odd` | `lclk` | 1.0 ns in | as in the receiver |
 
-`rx_lane_slice/crossings.tcl` lists the slip and word delay into their `rclk250` copies, the nine lane results into their `clk125` copies, and the FIFO's entries, write pointer and write-side reset.
+`purlin_rx/rx_lane_slice/crossings.tcl` lists the slip and word delay into their `rclk250` copies, the nine lane results into their `clk125` copies, and the FIFO's entries, write pointer and write-side reset.
 
 ### Runs
 
@@ -198,9 +200,127 @@ With `centre_capture` now after the reduction of the arrivals, the slice's SDC g
 
 The margins are thin. At f57146d the slowest paths at the slow corner met setup by 0.03 ns: the slip select into `words`, the frame check's step into `lane` and `marker_phase`, and the longest-run comparison into `longer_held`. The repair after the tree brings paths to zero slack and no further, so a change of the RTL or the floorplan can leave one of them a few tens of picoseconds short, as the partial runs to the clock tree did while these changes were made.
 
-## Results of the two tops
+## Receiver through BLOCKS
 
-No run has yet reached the end of the flow on both designs, so the bench has printed no figures. Three runs are recorded, each on RTL that the run before it led to change (`doc/notes/logic_slow_corner_paths.md`).
+`purlin_rx/config.mk` names the slice in `BLOCKS`, so the stock flow hardens it from `purlin_rx/rx_lane_slice/config.mk` in the receiver's work folder and places its abstract 18 times. `common.mk` adds the slice's slow and fast views, which the stock rule gathers in `ADDITIONAL_SLOW_LIBS` and `ADDITIONAL_FAST_LIBS` but reads at no corner, to `SLOW_LIB_FILES` and `FAST_LIB_FILES`. Every stage of the receiver and every timing session of the bench thus times the slices through their models, and the bench fails on any instance without Liberty.
+
+| file | what it sets |
+|---|---|
+| `floorplan.tcl` | slices 20 um in from the die's edges and 15 um apart |
+| `macros.tcl` | lanes 0 to 8 along the bottom, mirrored, and lanes 9 to 17 along the top, each with its front end ports toward the die's edge |
+| `pins.tcl` | each lane's front end ports on the die's edge beside its slice, the host's ports on the left and the data and replica ports on the right, both beside the band |
+| `tapcell.tcl` | rows only in the band between the two rows of slices |
+
+The die is 1.60 by 1.34 mm, with a band of 500 um for the top's logic. The ports are unbuffered, since a front end port joins its slice's pin across a channel with no rows. The slice gives its deskew code on its logic edge, because the registers read it back. `doc/notes/receiver_top_flow_cost.md` gives the three floorplans that led here.
+
+### Runs
+
+The receiver of attempt 3 ran in a clean clone of 5aa43c0 with the settings of 49fd291, so its slice is the RTL of 98b2251, without the registers of f57146d. It ran on the developers' 8-core host (AMD EPYC), the slice on 2 threads and the top on 3, beside the transmitter's runs. `python3 flow/flow_bench.py --reuse --design purlin_rx` then timed both layouts.
+
+| figure | slice | receiver's top |
+|---|---|---|
+| routing violations | 0 | 0 |
+| setup slack, slow and fast | -1.78 ns, +1.49 ns | -4.42 ns, -0.66 ns |
+| hold slack, slow and fast | +0.40 ns, +0.14 ns | +0.21 ns, +0.06 ns |
+| cells, area | 3,099, 34,217 um^2 | 11,449 and 18 slices, 1,272,255 um^2 |
+| crossing starts, unlisted | 60, 0 | 101, 0 |
+| instances without Liberty | 0 | 0 of 106,591 |
+| derate read back | 5% | 5% |
+
+| stage of the top | wall | CPU |
+|---|---|---|
+| synthesis | 44 s | 45 s |
+| floorplan | 24 s | 26 s |
+| placement | 1 min 55 s | 177 s |
+| clock tree and repair | 1 min 6 s | 109 s |
+| global routing | 3 min 8 s | 487 s |
+| detailed routing | 73 min 25 s | 11,646 s |
+| finishing | 59 s | 63 s |
+
+Detailed routing sets the cost. Its first route began at 17,560 violations and took 13 passes, and five rounds of antenna repair each ran the whole route again over 1,956 mm of wire. The top alone took 4,896 s of wall time, so the flow of both dies cannot run within CI's 60 minutes on 8 cores, and the bench is not yet a bench of `signoff/purlin.toml`. A 2-core host would need about 4 hours for the receiver alone.
+
+## Transmitter
+
+`purlin_tx/config.mk` hardens the transmitter on a 25% core at a placement density of 0.35, with routability-driven placement. Four settings were measured on one host to choose it.
+
+    FLOW_THREADS_TX=2 python3 flow/flow_bench.py --design purlin_tx --set CORE_UTILIZATION=45 --set PLACE_DENSITY=0.55 --set GPL_TIMING_DRIVEN=1 Each run started from a clean clone of its commit and ran on 2 threads (`FLOW_THREADS_TX=2`) on the developers' 8-core host (AMD EPYC, under KVM), two runs side by side. Receiver flows and Verilator builds shared the host at a load average of 3.5 to 8, so the CPU times compare better than the wall times.
+
+| run | commit | core | density | placement | port buffers | pins |
+|---|---|---|---|---|---|---|
+| A | 058a059 | 25% | 0.35 | routability-driven | stock | stock |
+| B | 058a059 | 45% | 0.55 | timing- and routability-driven | stock | stock |
+| C | 2490bb8 | 25% | 0.35 | routability-driven | `sky130_fd_sc_hd__buf_4` | by lane |
+| D | e9d76bb | 25% | 0.35 | routability-driven | `sky130_fd_sc_hd__buf_4` | stock |
+
+Runs A and B set the core with `--set`. The commits between 058a059 and the branch point 5aa43c0 change nothing that the transmitter's flow reads. They add block views that the transmitter does not have, and `common.mk` now finds the SDC beside the configuration, where it already was.
+
+### Results
+
+Slack is the bench's own, from one timing session a corner on the final layout with its SPEF. Cells and area are the final layout's without fill, tap and antenna cells.
+
+| figure | A | B | C | D |
+|---|---|---|---|---|
+| routing violations at the end | 0 | 0 | 0 | 0 |
+| worst setup slack, slow, ns | -0.120 | +0.070 | -0.610 | -0.270 |
+| worst hold slack, slow, ns | +0.220 | +0.290 | +0.300 | +0.250 |
+| worst setup slack, fast, ns | +2.310 | +2.270 | +2.350 | +2.370 |
+| worst hold slack, fast, ns | +0.070 | +0.110 | +0.110 | +0.090 |
+| cells | 5,804 | 5,688 | 5,785 | 5,792 |
+| area, um^2 | 64,071 | 62,024 | 62,892 | 63,157 |
+| antenna diodes | 41 | 30 | 284 | 39 |
+| rounds of antenna repair after detailed routing | 2 | 2 | 4 | 2 |
+| CPU, min | 41.5 | 82.5 | 57.1 | 42.0 |
+| wall, min | 22.8 | 44.6 | 31.0 | 22.9 |
+
+Each stage took the wall and CPU seconds below on its 2 threads. Detailed routing includes the fill cells. The two timing sessions take the rest of the total, under a minute.
+
+| stage | A | B | C | D |
+|---|---|---|---|---|
+| synthesis | 17, 17 | 17, 18 | 18, 19 | 20, 20 |
+| floorplan | 11, 12 | 12, 12 | 13, 13 | 12, 13 |
+| placement | 29, 42 | 45, 66 | 34, 51 | 33, 49 |
+| clock tree and repair | 13, 18 | 14, 17 | 14, 19 | 15, 19 |
+| global routing | 104, 199 | 123, 236 | 125, 240 | 115, 220 |
+| detailed routing | 1109, 2110 | 2393, 4523 | 1574, 2998 | 1101, 2116 |
+| finishing | 39, 39 | 28, 30 | 32, 34 | 30, 32 |
+
+### Detailed routing
+
+The router's passes left these violations. After each complete route the flow checks antennas, inserts diodes and runs the whole detailed route again, pin access included.
+
+| route | A | B | C | D |
+|---|---|---|---|---|
+| first | 4161, 2183, 1855, 91, 0 | 4741, 2848, 2581, 381, 76, 54, 54, 0 | 3950, 2275, 2017, 203, 6, 0 | 4155, 2171, 2057, 180, 10, 0 |
+| antenna violations, diodes | 22, 27 | 22, 24 | 30, 40 | 26, 30 |
+| second | 630, 116, 92, 0 | 1134, 338, 299, 26, 15, 0 | 1414, 521, 425, 42, 5, 5, 0 | 632, 173, 133, 7, 0 |
+| antenna violations, diodes | 4, 5 | 1, 2 | 6, 7 | 1, 1 |
+| third | 124, 8, 10, 0 | 124, 48, 49, 3, 0 | 271, 70, 69, 0 | 64, 30, 12, 0 |
+| antenna violations, diodes | none | none | 2, 2 | none |
+| fourth and fifth | | | 47, 0 and 28, 1, 0 | |
+
+Three things set the time.
+
+1. Every first route starts at about 4,000 violations, mostly shorts on met1. The routes lie mostly on met1 and met2, 158 and 173 mm of A's 391 mm, with little on met3 and met4. The passes of A's first route took 18.5 CPU minutes.
+2. Global routing repairs every antenna that its estimate finds, but the detailed routes differ and leave 22 to 30 more. Each further round costs 2.6 to 3.4 CPU minutes of pin access on the whole design and 2.5 to 7 of routing. The two rounds of A took 12 CPU minutes, a third of its detailed routing. The repaired nets are mostly the `tx_data` port buffers, each of which reaches three data lanes and both spares, and the clock inputs.
+3. In B the last 54 violations sat in one spot of about 35 by 6 um among the spare lanes' selects, where the frame words of lanes 16 and 17 cross `mode`. The router's last pass took 1057 CPU seconds on them alone.
+
+The stock flow gives the antenna repair only its round limits, `MAX_REPAIR_ANTENNAS_ITER_GRT` and `MAX_REPAIR_ANTENNAS_ITER_DRT` (5 each), and switches to skip it. No setting asks global routing for a margin, and `SKIP_ANTENNA_REPAIR_PRE_GRT` is read by no script of this ORFS. A lower round limit would only end the repair before the check passes, so the transmitter keeps the stock values.
+
+### Pins
+
+The stock pin placer puts each pin where the placement without pins wants it, so each lane's `tx_data` and `ser_d` end up side by side in a ring round all four edges. Run C placed them as the die will, `tx_data` along the top edge and `ser_d` along the bottom, each lane in its eighteenth of the edge, with the register bus, clocks and reset on the left. The pins' nets then doubled in length (178,773 um against 89,101 um), global routing found 127 antenna violations instead of 61, and detailed routing needed four rounds of repair. The spare lanes' selects drew from the whole width of the top edge and missed setup by 0.61 ns. Constrain the pins only when the die's floorplan needs them, and expect these costs when it does.
+
+### Port buffers
+
+The stock port buffering inserts `sky130_fd_sc_hd__clkdlybuf4s15_1`, a delay cell, on all 276 inputs and 159 outputs, and the repair after the tree leaves most of them, 235 inputs and all outputs in A. At the slow corner one of them takes 1.2 to 1.4 ns, and the worst setup path of A and of B runs from `tx_data` through one into a spare lane's word register. Run D buffered the ports with `sky130_fd_sc_hd__buf_4` (`BUFFER_PORTS_ARGS`), which cleared those paths. The spare lane's select from its own `logical` register then missed by 0.27 ns after routing, against +0.005 ns estimated after the tree.
+
+### Choice
+
+The transmitter keeps run A's setting. Run B is the only one that routes clean and meets setup and hold at both corners, but it costs 82.5 CPU minutes and 44.6 minutes of wall time on 2 threads, twice run A, because the dense core makes the first route slower and leaves the knot of violations above. Run A misses setup at the slow corner by 0.12 ns through a port buffer that the stock flow made a delay cell, and the receiver misses by far more, so the setup row stays open either way. When the flow joins CI, its time matters more than those 0.12 ns. A 25% core with `buf_4` port buffers and the repair after global routing may meet setup at run A's cost, and has not yet been run.
+
+## Earlier flat runs
+
+Before the lane slice the receiver went through the flow flat. Three runs are recorded, each on RTL that the run before it led to change (`doc/notes/logic_slow_corner_paths.md`). None reached the end of the receiver's flow.
 
 | run | RTL | host | how far |
 |---|---|---|---|
@@ -232,6 +352,10 @@ The transmitter of de96f50 finished the flow in 26.5 minutes of wall time and 47
 | finishing | 45 s | not reached |
 
 The receiver still misses setup at the slow corner after the tree, by 4.0 ns over 7,156 endpoints, down from 17.5 ns at d78f43d. Its detailed routing started with 44,560 violations, ten times the transmitter's 4,161, and each pass cost about 1.5 CPU hours but removed fewer, so the run was stopped after 2 h 42 min and 5.6 CPU hours of detailed routing with 26,261 left. The receiver's size sets its run time, and at 48,431 cells the flow of both dies costs several times the 15 to 20 CPU minutes that the plan gives it in CI (`doc/notes/flow_run_time.md`).
+
+## Cost
+
+CI ran on a clean clone of 39f6d83 with an empty HOME in 1928 s on the developers' 8-core host, without the flow. The flow of both dies would add about 1,000 CPU s for the slice, 12,900 for the receiver's top and 2,500 for the transmitter at run A's setting, and the receiver's top alone took 82 minutes of wall time on 3 threads. Cutting its detailed routing, by a smaller top with registered slice inputs and fewer antenna rounds, is the first step to bring the flow into CI.
 
 ## Tests
 
