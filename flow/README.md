@@ -237,7 +237,7 @@ The receiver of attempt 3 ran in a clean clone of 5aa43c0 with the settings of 4
 | detailed routing | 73 min 25 s | 11,646 s |
 | finishing | 59 s | 63 s |
 
-Detailed routing sets the cost. Its first route began at 17,560 violations and took 13 passes, and five rounds of antenna repair each ran the whole route again over 1,956 mm of wire. The top alone took 4,896 s of wall time, so the flow of both dies cannot run within CI's 60 minutes on 8 cores, and the bench is not yet a bench of `signoff/purlin.toml`. A 2-core host would need about 4 hours for the receiver alone.
+Detailed routing sets the cost. Its first route began at 17,560 violations and took 13 passes, and five rounds of antenna repair each ran the whole route again over 1,956 mm of wire. The top alone took 4,896 s of wall time, so the flow of both dies cannot run within CI's 60 minutes on 8 cores, and the bench is not yet a bench of `signoff/purlin.toml`. On a 2-core host the receiver's top alone would take at least 1.7 hours, its 12,550 CPU s with both cores busy throughout, which no measured run has shown.
 
 ## Transmitter
 
@@ -355,7 +355,7 @@ The receiver still misses setup at the slow corner after the tree, by 4.0 ns ove
 
 ## Cost
 
-CI ran on a clean clone of 39f6d83 with an empty HOME in 1928 s on the developers' 8-core host, without the flow. The flow of both dies would add about 1,000 CPU s for the slice, 12,900 for the receiver's top and 2,500 for the transmitter at run A's setting, and the receiver's top alone took 82 minutes of wall time on 3 threads. Cutting its detailed routing, by a smaller top with registered slice inputs and fewer antenna rounds, is the first step to bring the flow into CI.
+CI ran on a clean clone of 39f6d83 with an empty HOME in 1928 s on the developers' 8-core host, without the flow. The flow of both dies would add about 1,000 CPU s for the slice, 12,550 for the receiver's top and 2,500 for the transmitter at run A's setting, and the receiver's top alone took 82 minutes of wall time on 3 threads. Cutting its detailed routing, by a smaller top with registered slice inputs and fewer antenna rounds, is the first step to bring the flow into CI.
 
 ## Tests
 

@@ -12,7 +12,7 @@ The receiver now goes through the stock flow as a top that places the hardened l
 
 In the first two attempts the top's cells sat in the gaps between slices and in the channels at the die's edge, where rows were left, and their wires had to cross slices whose abstracts block met1 to met4. The registers also read each lane's deskew code, which left the slice on its front end edge. Now `tapcell.tcl` cuts the rows around each slice, the ports are unbuffered, the slice gives its deskew code on its logic edge, and the band is 500 um tall, since about 900 wires of the slices' status, terms and words cross its middle on each side.
 
-Attempt 3 routed with no violation. Its detailed routing took 73 minutes of wall time and 11,634 CPU s on 3 threads. The first route began at 17,560 violations and needed 13 passes, and five rounds of antenna repair each ran the whole route again over 1,956 mm of wire. The whole top took 4,896 s of wall time. That alone is beyond CI's 60 minutes on 8 cores, so the flow bench is not yet a bench of `signoff/purlin.toml`.
+Attempt 3 routed with no violation. Its detailed routing took 73 minutes of wall time and 11,641 CPU s on 3 threads. The first route began at 17,560 violations and needed 13 passes, and five rounds of antenna repair each ran the whole route again over 1,956 mm of wire. The whole top took 4,896 s of wall time. That alone is beyond CI's 60 minutes on 8 cores, so the flow bench is not yet a bench of `signoff/purlin.toml`.
 
 ## Setup
 
