@@ -28,9 +28,12 @@ $(FRONTEND) &: layout/frontend.py tools/merge_extracted.py spice/preamp.spice sp
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
+# Run one bench at CORNER through signoff sim and show its log on the terminal as it runs
+run_bench = tools/follow_bench.sh build/signoff/purlin.sim.$(1) $(SIGNOFF) sim signoff/purlin.toml $(1) --corner $(CORNER)
+
 # Train on the model, then carry PRBS7 through the transistor lane at one corner
 lane: rtl $(FRONTEND)
-	$(SIGNOFF) sim signoff/purlin.toml lane --corner $(CORNER)
+	$(call run_bench,lane)
 
 # Run the preamp gain and bandwidth deck at one corner
 preamp: $(FRONTEND)
@@ -38,7 +41,7 @@ preamp: $(FRONTEND)
 
 # Run one scenario of the link model at one corner and show what the logic did
 model: rtl $(FRONTEND)
-	SCENARIO=$(SCEN) $(SIGNOFF) sim signoff/purlin.toml model --corner $(CORNER)
+	SCENARIO=$(SCEN) $(call run_bench,model)
 
 # Draw the training trace and the bathtub of the calfail scenario at tt
 PLOT_RUN = build/signoff/purlin.sim.model/spec/model/tt/model
@@ -100,9 +103,9 @@ signoff: rtl $(FRONTEND)
 
 # Run the offset, deskew and return-loss benches at one corner
 blocks: rtl $(FRONTEND)
-	$(SIGNOFF) sim signoff/purlin.toml offset --corner $(CORNER)
-	$(SIGNOFF) sim signoff/purlin.toml deskew --corner $(CORNER)
-	$(SIGNOFF) sim signoff/purlin.toml rl --corner $(CORNER)
+	$(call run_bench,offset)
+	$(call run_bench,deskew)
+	$(call run_bench,rl)
 
 # Draw, check and extract the front end, then rerun the lane at ss with it
 layout: rtl $(FRONTEND)

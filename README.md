@@ -171,7 +171,7 @@ The two commands last ran on a fresh clone of commit 4595a53 with an empty HOME.
 | `python3 tools/run_deck.py DECK --corner X` | runs one block deck from `benches/blocks/` at a locked corner |
 | `python3 tools/netlist_check.py --registered PORT ... --crossings FILE --direct LAUNCH CAPTURE PATTERN ...` | synthesises the receive logic with Yosys and checks that the named ports leave flip-flops, that `flow/purlin_rx/crossings.tcl` names every register that starts a clock crossing, and that the named settings and results cross register to register (`doc/netlist_check.md`) |
 
-An unknown corner or scenario stops `make lane` or `make model` with an error.
+While `make lane`, `make model` or `make blocks` runs, you see the bench's progress on the terminal and then signoff's summary, and the target fails when signoff does. You find the bench's whole log as `command.log` in its run folder, for example `build/signoff/purlin.sim.lane/spec/lane/tt/` for the lane at tt, and the return-loss deck's as `run.log`. An unknown corner or scenario stops `make lane` or `make model` with an error.
 
 On a clean clone of f690c00, after its CI run, `make train FW=fw/train.c` gave 0 differences in its three cases and `make model SCEN=repair` passed with lane 5 flagged and mapped out, in 10.8 us of training at tt, and `make test` passed 528 tests inside that CI run. The six commands that integrators type ran from clean clones after the CI run of a81469c. `make model SCEN=repair`, `make blocks` (at tt), `make train FW=fw/train.c` and `make datasheet` (with `REPORTS` set to that CI run's reports) ran on clones of 7620efe, and `make layout`, which runs `make lane CORNER=ss` after the front end's sign-off, on a clone of 4595a53, where the lane carried 142 bits at ss with no error. A first `make layout` on a clone of 7620efe stopped because the target did not build the model before its lane, which 4595a53 mends. `make datasheet` on a clone with no sign-off run of its own stops and says that the reports are missing.
 
