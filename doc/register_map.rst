@@ -243,6 +243,12 @@ You start and steer training in CTRL and SWEEP, and you read its progress and re
      - RO
      - 0
      - the state that ran out of time
+   * - STATUS
+     - [16]
+     - NO_LOCK
+     - RO
+     - 0
+     - the replica had not locked when its scan reached code 127, so the deskew sweep ran on the fallback of 40 codes a UI
    * - TRAIN_CYCLES
      - [31:0]
      - TRAIN_CYCLES

@@ -59,6 +59,7 @@
 #define RX_STATUS_TOO_MANY_BAD (1u << 10)
 #define RX_STATUS_TIMEOUT (1u << 11)
 #define RX_STATUS_TIMEOUT_STATE(v) (((v) >> 12) & 0xFu)
+#define RX_STATUS_NO_LOCK (1u << 16)
 
 /* Sequencer states */
 #define RX_STATE_IDLE 0u

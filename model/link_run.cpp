@@ -44,6 +44,7 @@ std::string status_names(uint32_t status) {
     add(kWantFramed, "WANT_FRAMED");
     add(kWantMap, "WANT_MAP");
     add(kTooManyBad, "TOO_MANY_BAD");
+    add(kNoLock, "NO_LOCK");
     if (status & kTimeout) s << " TIMEOUT(state " << ((status >> 12) & 15) << ")";
     return s.str();
 }
@@ -501,7 +502,7 @@ void Link::host_step() {
             if (host_ != Polling) return;
             result_.status = status;
             int state = int(status & 15);
-            if (!setup_.retrains.empty() && state != last_state_)
+            if (state != last_state_)
                 std::printf("model: %s at %.3f us after START\n", state_name(state).c_str(),
                             (now_ - start_time_) * 1e-6);
             last_state_ = state;
@@ -690,7 +691,7 @@ void Link::firmware_access_done(const FirmwareTask::Pending &p, uint32_t data, b
         uint32_t status = data;
         int state = int(status & 15);
         result_.status = status;
-        if (!setup_.retrains.empty() && state != last_state_)
+        if (state != last_state_)
             std::printf("model: %s at %.3f us after START\n", state_name(state).c_str(), (now_ - start_time_) * 1e-6);
         last_state_ = state;
         if ((status & kWantFramed) && !training_.saw_want_framed) {

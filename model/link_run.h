@@ -46,7 +46,7 @@ inline uint32_t codes_address(int p) { return p < 16 ? kCodesBase + 4 * p : kCod
 constexpr uint32_t kStart = 1u << 0, kRefsel = 1u << 1, kTrack = 1u << 2, kFramedReady = 1u << 3,
                    kMapWritten = 1u << 4;
 constexpr uint32_t kLinkUp = 1u << 5, kFailed = 1u << 6, kClockDead = 1u << 7, kWantFramed = 1u << 8,
-                   kWantMap = 1u << 9, kTooManyBad = 1u << 10, kTimeout = 1u << 11;
+                   kWantMap = 1u << 9, kTooManyBad = 1u << 10, kTimeout = 1u << 11, kNoLock = 1u << 16;
 constexpr uint32_t kCalFail = 1u << 24, kCalOpposite = 1u << 25, kNoRun = 1u << 26, kNoCompleteRun = 1u << 27,
                    kFrameFail = 1u << 28, kWrongLane = 1u << 29, kTrained = 1u << 30;
 constexpr uint32_t kRxId = 0x50524C52, kTxId = 0x50524C54;

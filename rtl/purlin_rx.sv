@@ -62,8 +62,8 @@ module purlin_rx (
   logic [LANES-1:0]     cal_fail, cal_opposite, offset_finished;
   logic                 offset_capture, offset_decide;
   logic [LANES-1:0]     no_run, no_complete_run, lane_hold;
-  logic [LANES-1:0]     deskew_arriving, deskew_complete, deskew_finished, trying_lower;
-  logic                 deskew_abort, deskew_begin, sweep_record, sweep_advance, deskew_choose;
+  logic [LANES-1:0]     deskew_arriving, deskew_finished, trying_lower;
+  logic                 deskew_abort, deskew_begin, sweep_record, deskew_choose;
   logic                 below_move, below_record, low_move, low_record, high_move, high_record;
   logic                 centre_move, centre_capture, release_lanes, follow;
   logic [1:0]           below_step;
@@ -82,6 +82,7 @@ module purlin_rx (
   logic [LANES-1:0]     repair_in_use;
   logic                 repair_too_many;
   logic                 replica_enable, replica_capture, tracking, target_valid;
+  logic                 replica_locked, replica_missed, no_lock;
   logic [1:0]           replica_sync;
   logic [6:0]           r, r_prime, r_trained, r_prime_trained;
   logic [6:0]           fine_run;
@@ -209,7 +210,6 @@ module purlin_rx (
       .deskew_abort    (deskew_abort),
       .deskew_start    (deskew_begin),
       .sweep_record    (sweep_record),
-      .sweep_advance   (sweep_advance),
       .deskew_choose   (deskew_choose),
       .below_move      (below_move),
       .below_record    (below_record),
@@ -228,7 +228,6 @@ module purlin_rx (
       .last_pass       (last_pass[7*p +: 7]),
       .trained_code    (trained_code[7*p +: 7]),
       .deskew_arriving (deskew_arriving[p]),
-      .deskew_complete (deskew_complete[p]),
       .deskew_finished (deskew_finished[p]),
       .trying_lower    (trying_lower[p]),
       .align_mask      (align_mask[p]),
@@ -285,8 +284,13 @@ module purlin_rx (
     else if (meas_start) lane_shift_held <= lane_shift;
   end
 
+  // Deliver zeros while the link is not up
+  // The map of a failed training can name lanes beyond every word's reach, and the shifts' copies
+  // load only at a measurement, so the synchronised LINK_UP clears the words instead.
   always_ff @(posedge rclk250 or negedge rclk_rst_n) begin
     if (!rclk_rst_n) begin
+      rx_data <= '0;
+    end else if (word_phase && !link_up_rclk) begin
       rx_data <= '0;
     end else if (word_phase) begin
       for (int k = 0; k < LOGICAL; k++)
@@ -362,7 +366,6 @@ module purlin_rx (
     .meas_ack          (meas_ack),
     .track_enable      (tracking && target_valid),
     .lane_arriving     (deskew_arriving),
-    .lane_complete     (deskew_complete),
     .lane_finished     (deskew_finished),
     .lane_trying_lower (trying_lower),
     .meas_request      (deskew_request),
@@ -370,7 +373,6 @@ module purlin_rx (
     .lane_abort        (deskew_abort),
     .lane_start        (deskew_begin),
     .sweep_record      (sweep_record),
-    .sweep_advance     (sweep_advance),
     .choose            (deskew_choose),
     .below_move        (below_move),
     .below_record      (below_record),
@@ -418,14 +420,14 @@ module purlin_rx (
   );
 
   // Step deskew by single codes once a run is 0.75 UI long. R' - R is half a
-  // period of two lines in series, so one UI is 2(R' - R) lane codes. An
-  // unlocked replica falls back to 30 codes, 0.75 UI at the typical step.
+  // period of two lines in series, so one UI is 2(R' - R) lane codes. A replica
+  // that has not locked falls back to 30 codes, 0.75 UI at the typical step.
   // Register fine_run and its 1.5 times, since the replica span's subtract, scale and limit
   // would otherwise lie on the deskew sweep's decision path. Both leave flops, so every slice
   // takes them straight from a register.
   logic [6:0] fine_next;
   assign replica_span = {1'b0, r_prime} - {1'b0, r};
-  assign fine_next    = r_prime <= r ? 7'd30 :
+  assign fine_next    = !replica_locked || r_prime <= r ? 7'd30 :
                         replica_span > 8'd84 ? 7'd126 : 7'(replica_span + (replica_span >> 1));
   always_ff @(posedge clk125 or negedge local_rst_n) begin
     if (!local_rst_n) begin
@@ -456,6 +458,8 @@ module purlin_rx (
     .trained_code    (trained_code),
     .replica_code    (replica_code),
     .line_enable     (replica_en),
+    .locked          (replica_locked),
+    .lock_missed     (replica_missed),
     .r               (r),
     .r_prime         (r_prime),
     .r_trained       (r_trained),
@@ -478,6 +482,8 @@ module purlin_rx (
     .clock_enable     (clock_enable),
     .offset_start     (offset_start),
     .offset_done      (offset_done),
+    .replica_locked   (replica_locked),
+    .replica_missed   (replica_missed),
     .cal_fail         (cal_fail),
     .cal_opposite     (cal_opposite),
     .deskew_start     (deskew_start),
@@ -515,6 +521,7 @@ module purlin_rx (
     .too_many_bad     (too_many_bad),
     .timeout          (timeout),
     .timeout_state    (timeout_state),
+    .no_lock          (no_lock),
     .train_cycles     (train_cycles)
   );
 
@@ -555,6 +562,7 @@ module purlin_rx (
     .too_many_bad    (too_many_bad),
     .timeout         (timeout),
     .timeout_state   (timeout_state),
+    .no_lock         (no_lock),
     .train_cycles    (train_cycles),
     .flagged         (flagged),
     .r               (r),

@@ -16,9 +16,18 @@
 // (b - L) earlier, starting near a - b + L. The codes from a - b + L + 1 down
 // to a - b + L - 2 are tested in turn, and the first that fails starts that
 // eye, which is then the lowest complete run. Nothing failing keeps [a, b].
+// A retrain keeps the eye that holds the lane's last trained code while that
+// eye is complete, so the lane's latency does not move by a UI when a noisy read
+// at either end of the line decides whether a run touches that end. The lane
+// sweeps on past a lower complete run until it has seen that eye. A run that
+// touches an end counts as that eye when the last training's eye also came
+// within two codes of that end, and the lane keeps the last training's
+// NO_COMPLETE_RUN with the eye.
 // The code moves one step a cycle toward its target, never in a jump, because
 // switching many loads at once squeezes the clock half period. While the lane
-// sweeps, its target is the code under test.
+// sweeps, its target is the code under test, and each record of a reading also
+// moves the target to the next code, which the lane worked out for a pass and
+// for a fail while the reading was under way.
 module rx_deskew_lane (
   input  logic         clk,
   input  logic         rst_n,
@@ -30,8 +39,7 @@ module rx_deskew_lane (
   // Steps of the training, one cycle each
   input  logic         abort,
   input  logic         start,
-  input  logic         sweep_record,      // the sweep's reading is valid
-  input  logic         sweep_advance,     // move to the next code or stop
+  input  logic         sweep_record,      // the sweep's reading is valid: record it and move on
   input  logic         choose,
   input  logic         below_move,
   input  logic         below_record,
@@ -55,8 +63,7 @@ module rx_deskew_lane (
   output logic [6:0]   trained_code,
   // Terms of the slice's reductions
   output logic         arriving,          // code within one step of its target, a cycle ago
-  output logic         complete,          // skipped or holding a complete run
-  output logic         finished,          // skipped, stopped or stopping
+  output logic         finished,          // skipped or stopped
   output logic         trying_lower
 );
 
@@ -75,21 +82,48 @@ module rx_deskew_lane (
   logic [7:0] lower_sum, lower_first;
   logic [6:0] below_code;
   logic [6:0] centre;
-  // Stop condition and next code, held for the advance
-  logic       stop, stop_held;
-  logic [6:0] next_point, next_held;
-  logic [6:0] run_length;
-  logic       overlong, barren, longer, longer_held, open_longer;
+  // Eye of the last training
+  logic       have_keep, keep_low, keep_high, keep_incomplete, kept;
+  logic [6:0] keep;
+  logic       longer, longer_held, open_longer;
+
+  // Work out the next code for a pass and for a fail
+  // The state stands still from one record to the next, so both outcomes are ready a cycle after
+  // a record and the record itself only selects one of them.
+  logic [6:0] first_if_pass, length_if_pass, step_if_pass, step_if_fail;
+  logic       bottom_if_pass, reaches_kept;
+  logic       stop_if_pass, stop_if_fail, holds_keep, closes_kept, complete_if_fail, longest_if_fail;
+  logic       pass_stop, fail_stop, stopping;
+  logic [6:0] pass_next, fail_next;
+
+  assign stopping = prbs_pass ? pass_stop : fail_stop;
 
   always_comb begin
-    // Stop a lane whose run is longer than any eye
-    overlong   = in_run && {2'b0, run_length} >= {fine_limit, 1'b0};
-    barren     = !in_run && !have_longest && {1'b0, target} >= {fine_run, 1'b0};
-    stop       = have_complete || target == TOP_CODE || overlong || barren;
-    // Step by one code where the next eye may begin
-    if (in_run && run_length >= fine_run && {1'b0, run_length} < fine_limit) next_point = target + 7'd1;
-    else if (target >= TOP_CODE - 7'd2)                                     next_point = TOP_CODE;
-    else                                                                     next_point = target + 7'd2;
+    // Pass: the run opens at the code under test or goes on
+    first_if_pass  = in_run ? run_first : target;
+    bottom_if_pass = in_run ? run_bottom : target == 7'd0;
+    length_if_pass = target - first_if_pass;
+    reaches_kept   = target == TOP_CODE && have_keep && keep_high && first_if_pass <= keep &&
+                     (!bottom_if_pass || keep_low);
+    if (length_if_pass >= fine_run && {1'b0, length_if_pass} < fine_limit) step_if_pass = target + 7'd1;
+    else if (target >= TOP_CODE - 7'd2)                                     step_if_pass = TOP_CODE;
+    else                                                                     step_if_pass = target + 7'd2;
+    // Stop once the run is longer than any eye, or once a complete run is in hand and the run
+    // under way cannot hold the kept code
+    stop_if_pass = target == TOP_CODE || {2'b0, length_if_pass} >= {fine_limit, 1'b0} ||
+                   (have_complete && (!have_keep || kept || first_if_pass > keep));
+
+    // Fail: an open run closes at the last pass
+    holds_keep       = have_keep && run_first <= keep && keep <= run_last;
+    closes_kept      = in_run && holds_keep && (!run_bottom || keep_low);
+    complete_if_fail = have_complete || (in_run && !run_bottom) || closes_kept;
+    longest_if_fail  = have_longest || (in_run && longer_held);
+    step_if_fail     = target >= TOP_CODE - 7'd2 ? TOP_CODE : target + 7'd2;
+    // Stop a lane that has passed nowhere in 1.5 UI, since the eye repeats every UI
+    stop_if_fail = target == TOP_CODE ||
+                   (!longest_if_fail && {1'b0, target} >= {fine_run, 1'b0}) ||
+                   (complete_if_fail && (!have_keep || kept || closes_kept || target >= keep));
+
     lower_sum   = {1'b0, complete_first} + {1'b0, bottom_last} - {1'b0, complete_last};
     below_code  = 7'(lower_first) + 7'd1 - {5'd0, below_step};
     // Compare the current run with the longest so far
@@ -98,8 +132,7 @@ module rx_deskew_lane (
     centre      = 7'(({1'b0, first_pass} + {1'b0, last_pass}) >> 1);
   end
 
-  assign complete = skip || have_complete;
-  assign finished = done_sweeping || stop_held;
+  assign finished = done_sweeping;
 
   // Hold whether the code is within one step of its target
   // The controller reduces the held values over the slices, so the reduction leaves the slice
@@ -109,23 +142,13 @@ module rx_deskew_lane (
     else        arriving <= code == target || code + 7'd1 == target || code == target + 7'd1;
   end
 
-  // Hold the stop condition and next code
-  // The controller gives them a cycle of their own, since the run lengths against fine_run and
-  // the reduction over all lanes did not fit one local cycle with the state update at the slow
-  // corner.
+  // Hold both outcomes for the record
+  // A record comes at least a measurement after the last, so the held values are ready for it.
   always_ff @(posedge clk) begin
-    stop_held <= stop;
-    next_held <= next_point;
-  end
-
-  // Hold the length of the open run and whether it is the longest
-  // Each subtraction and the comparisons after it did not fit one local cycle at the slow corner.
-  // The runs change only at a record, records lie a measurement apart, and the controller spends
-  // a cycle between a record and the advance and between the last record and the choice. A record
-  // that opens a run starts it at the code under test, so it also starts its length at 0.
-  always_ff @(posedge clk) begin
-    if (sweep_record && !done_sweeping && prbs_pass && !in_run) run_length <= '0;
-    else                                                       run_length <= target - run_first;
+    pass_stop   <= stop_if_pass;
+    fail_stop   <= stop_if_fail;
+    pass_next   <= step_if_pass;
+    fail_next   <= step_if_fail;
     longer_held <= longer;
   end
 
@@ -160,15 +183,20 @@ module rx_deskew_lane (
   end
 
   // Keep the runs of the sweep
-  // Nothing reads these before the sweep writes them, so they have no reset.
+  // Nothing reads these before the sweep writes them, so they have no reset. A run that holds the
+  // kept code takes the place of a lower complete run.
   always_ff @(posedge clk) begin
     if (sweep_record && !done_sweeping) begin
       if (prbs_pass) begin
         if (!in_run) run_first <= target;
         run_last <= target;
+        if (reaches_kept) begin
+          complete_first <= first_if_pass;
+          complete_last  <= target;
+        end
       end else if (in_run) begin
         if (run_bottom) bottom_last <= run_last;
-        if (!run_bottom && !have_complete) begin
+        if (closes_kept || (!run_bottom && !have_complete)) begin
           complete_first <= run_first;
           complete_last  <= run_last;
         end
@@ -183,7 +211,8 @@ module rx_deskew_lane (
   // Move the target
   // Each step comes in a state of its own, so at most one moves the target in a cycle. The moves
   // that arrive last come first and so nearest the flop: below_move after the code below,
-  // sweep_advance after the reduction over the slices and centre_move after the sum of the ends.
+  // sweep_record after the synchronised acknowledge and centre_move after the sum of the ends.
+  // A lane that stops at a record keeps the code it tested.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       target <= '0;
@@ -191,7 +220,7 @@ module rx_deskew_lane (
       if (!skip) target <= '0;
     end else if (!abort) begin
       if (below_move && trying_lower)                         target <= below_code;
-      else if (sweep_advance && !done_sweeping && !stop_held) target <= next_held;
+      else if (sweep_record && !done_sweeping && !stopping)   target <= prbs_pass ? pass_next : fail_next;
       else if (centre_move && refining)                       target <= centre;
       else if (low_move && refining && first_pass != 7'd0)    target <= first_pass - 7'd1;
       else if (high_move && refining && last_pass < TOP_CODE) target <= last_pass + 7'd1;
@@ -215,6 +244,12 @@ module rx_deskew_lane (
       first_pass      <= '0;
       last_pass       <= '0;
       trained_code    <= '0;
+      kept            <= 1'b0;
+      have_keep       <= 1'b0;
+      keep_low        <= 1'b0;
+      keep_high       <= 1'b0;
+      keep_incomplete <= 1'b0;
+      keep            <= '0;
     end else if (abort) begin
       lane_rst <= 1'b0;
     end else if (start) begin
@@ -227,6 +262,7 @@ module rx_deskew_lane (
       have_complete   <= 1'b0;
       have_longest    <= 1'b0;
       have_bottom     <= 1'b0;
+      kept            <= 1'b0;
       first_pass      <= '0;
       last_pass       <= '0;
     end else begin
@@ -237,26 +273,32 @@ module rx_deskew_lane (
             in_run     <= 1'b1;
             run_bottom <= target == 7'd0;
           end
+          if (reaches_kept) begin
+            have_complete <= 1'b1;
+            kept          <= 1'b1;
+          end
         end else if (in_run) begin
           // Close a run that ended at a fail
-          in_run <= 1'b0;
-          if (run_bottom)                    have_bottom   <= 1'b1;
-          if (!run_bottom && !have_complete) have_complete <= 1'b1;
-          if (longer_held)                   have_longest  <= 1'b1;
+          in_run        <= 1'b0;
+          have_complete <= complete_if_fail;
+          have_longest  <= longest_if_fail;
+          if (run_bottom)  have_bottom <= 1'b1;
+          if (closes_kept) kept        <= 1'b1;
         end
+        if (stopping) done_sweeping <= 1'b1;
       end
-      if (sweep_advance && !done_sweeping && stop_held) done_sweeping <= 1'b1;
 
-      // Take the lowest complete run, else the longest run
+      // Take the lowest complete run or the kept one, else the longest run
       if (choose) begin
         refining     <= 1'b0;
         trying_lower <= 1'b0;
         if (!skip) begin
           if (have_complete) begin
-            first_pass   <= complete_first;
-            last_pass    <= complete_last;
-            refining     <= 1'b1;
-            trying_lower <= have_bottom && lower_first >= 8'd3 && lower_first < 8'd126;
+            first_pass      <= complete_first;
+            last_pass       <= complete_last;
+            refining        <= 1'b1;
+            no_complete_run <= kept && keep_incomplete;
+            trying_lower <= have_bottom && !kept && lower_first >= 8'd3 && lower_first < 8'd126;
           end else if (open_longer) begin
             first_pass      <= run_first;
             last_pass       <= run_last;
@@ -289,9 +331,15 @@ module rx_deskew_lane (
       if (high_record && refining && last_pass < TOP_CODE && prbs_pass) last_pass <= last_pass + 7'd1;
 
       // Capture the centre of the run, then reset the divider
+      // Keep the eye for a retrain
       if (centre_capture) begin
-        trained_code <= code;
-        lane_rst     <= !skip && !no_run;
+        trained_code    <= code;
+        lane_rst        <= !skip && !no_run;
+        have_keep       <= !skip && !no_run;
+        keep            <= code;
+        keep_low        <= first_pass <= 7'd2;
+        keep_high       <= last_pass >= TOP_CODE - 7'd2;
+        keep_incomplete <= no_complete_run;
       end
       if (release_lane) lane_rst <= 1'b0;
     end

@@ -2,7 +2,11 @@
 
 // Runs the steps of the deskew training for every rx_deskew_lane of the slice at
 // once. A measurement is only requested once every lane's code sits at its
-// target. Abort drops any sweep or measurement in flight and returns to IDLE. The
+// target, except in the sweep: there each acknowledge records the reading, moves
+// every lane on by at most two codes and requests the next reading in the same
+// cycle, because the measurement's settle covers those two steps and the receive
+// pipeline behind them. Once every lane has stopped, the sweep lets the reading
+// still in flight finish. Abort drops any sweep or measurement in flight and returns to IDLE. The
 // data path reset clears the handshake under a waiting sweep, and a sweep left
 // waiting would take the next training's offset acknowledge as its own.
 module rx_deskew_train #(
@@ -15,7 +19,6 @@ module rx_deskew_train #(
   input  logic             meas_ack,
   input  logic             track_enable,
   input  logic [LANES-1:0] lane_arriving,     // held a cycle by each lane
-  input  logic [LANES-1:0] lane_complete,
   input  logic [LANES-1:0] lane_finished,
   input  logic [LANES-1:0] lane_trying_lower,
   output logic             meas_request,
@@ -24,7 +27,6 @@ module rx_deskew_train #(
   output logic             lane_abort,
   output logic             lane_start,
   output logic             sweep_record,
-  output logic             sweep_advance,
   output logic             choose,
   output logic             below_move,
   output logic             below_record,
@@ -44,7 +46,7 @@ module rx_deskew_train #(
   localparam logic [2:0] COMMAND_RESTART = 3'd4;
 
   typedef enum logic [4:0] {
-    IDLE, SWEEP_MOVE, SWEEP_WAIT, SWEEP_CHECK, SWEEP_NEXT, CHOOSE, BELOW_MOVE, BELOW_WAIT, LOW_MOVE, LOW_WAIT,
+    IDLE, SWEEP_MOVE, SWEEP_WAIT, SWEEP_DRAIN, CHOOSE, BELOW_MOVE, BELOW_WAIT, LOW_MOVE, LOW_WAIT,
     HIGH_MOVE, HIGH_WAIT, CENTRE, RESET_LANES, RELEASE_LANES, RESTART_WAIT, FINISHED
   } state_t;
 
@@ -53,6 +55,7 @@ module rx_deskew_train #(
   logic       running;
   logic       trying;
   logic       fresh, settled;
+  logic       request_next;
 
   // Every code within one step of its target is held by its lane, since a code moves one step a
   // cycle, so settled rises in the cycle the last code arrives. The held check is stale in the
@@ -67,7 +70,6 @@ module rx_deskew_train #(
   assign lane_abort     = abort;
   assign lane_start     = !abort && start;
   assign sweep_record   = running && state == SWEEP_WAIT && meas_ack;
-  assign sweep_advance  = running && state == SWEEP_NEXT && !(&lane_complete || &lane_finished);
   assign choose         = running && state == CHOOSE;
   assign below_move     = running && state == BELOW_MOVE;
   assign below_record   = running && state == BELOW_WAIT && timer != 3'd0 && meas_ack;
@@ -79,18 +81,19 @@ module rx_deskew_train #(
   assign centre_capture = running && state == CENTRE && timer != 3'd0 && settled;
   assign release_lanes  = running && state == RESET_LANES && timer == 3'd3;
   assign follow         = running && state == FINISHED && track_enable;
+  assign meas_request   = request_next || sweep_record;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= IDLE;
       timer        <= '0;
-      meas_request <= 1'b0;
+      request_next <= 1'b0;
       meas_command <= COMMAND_PRBS;
       done         <= 1'b0;
       below_step   <= '0;
       fresh        <= 1'b0;
     end else begin
-      meas_request <= 1'b0;
+      request_next <= 1'b0;
       fresh        <= 1'b0;
 
       if (abort) begin
@@ -106,20 +109,12 @@ module rx_deskew_train #(
 
           // Coarse sweep
           SWEEP_MOVE: if (settled) begin
-            meas_request <= 1'b1;
+            request_next <= 1'b1;
             meas_command <= COMMAND_PRBS;
             state        <= SWEEP_WAIT;
           end
-          SWEEP_WAIT: if (meas_ack) state <= SWEEP_CHECK;
-          SWEEP_CHECK: state <= SWEEP_NEXT;
-          SWEEP_NEXT: begin
-            if (sweep_advance) begin
-              fresh <= 1'b1;
-              state <= SWEEP_MOVE;
-            end else begin
-              state <= CHOOSE;
-            end
-          end
+          SWEEP_WAIT: if (!meas_ack && &lane_finished) state <= SWEEP_DRAIN;
+          SWEEP_DRAIN: if (meas_ack) state <= CHOOSE;
 
           CHOOSE: begin
             below_step <= '0;
@@ -139,7 +134,7 @@ module rx_deskew_train #(
           BELOW_WAIT: begin
             if (timer == 3'd0) begin
               if (settled) begin
-                meas_request <= 1'b1;
+                request_next <= 1'b1;
                 meas_command <= COMMAND_PRBS;
                 timer        <= 3'd1;
               end
@@ -159,7 +154,7 @@ module rx_deskew_train #(
           LOW_WAIT: begin
             if (timer == 3'd0) begin
               if (settled) begin
-                meas_request <= 1'b1;
+                request_next <= 1'b1;
                 meas_command <= COMMAND_PRBS;
                 timer        <= 3'd1;
               end
@@ -177,7 +172,7 @@ module rx_deskew_train #(
           HIGH_WAIT: begin
             if (timer == 3'd0) begin
               if (settled) begin
-                meas_request <= 1'b1;
+                request_next <= 1'b1;
                 meas_command <= COMMAND_PRBS;
                 timer        <= 3'd1;
               end
@@ -209,7 +204,7 @@ module rx_deskew_train #(
           RELEASE_LANES: begin
             timer <= timer + 3'd1;
             if (timer == 3'd7) begin
-              meas_request <= 1'b1;
+              request_next <= 1'b1;
               meas_command <= COMMAND_RESTART;
               state        <= RESTART_WAIT;
             end

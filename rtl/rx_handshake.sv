@@ -10,9 +10,9 @@ module rx_handshake (
   input  logic             clk,
   input  logic             rst_n,
   input  logic             clear,           // local: data path held in reset
-  input  logic             request,         // one cycle, ignored while busy
+  input  logic             request,         // one cycle, ignored while busy unless ack is high
   input  logic [2:0]       command,
-  output logic             ack,             // one cycle
+  output logic             ack,             // one cycle, from the synchroniser
   // Data path side
   input  logic             rclk,
   input  logic             rrst_n,
@@ -25,10 +25,15 @@ module rx_handshake (
   localparam logic [2:0] RESTART = 3'd4;
 
   // Local request toggle and held command
+  // The acknowledge leaves the synchroniser straight to the control, and a request in the same
+  // cycle is taken at once, so a controller can request its next measurement as it records one.
   logic       req_toggle;
   logic [2:0] held_command;
   logic       ack_sync, ack_last;
-  logic       busy;
+  logic       busy, free;
+
+  assign ack  = busy && !clear && ack_sync != ack_last;
+  assign free = !busy || ack;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -36,22 +41,18 @@ module rx_handshake (
       held_command <= '0;
       ack_last     <= 1'b0;
       busy         <= 1'b0;
-      ack          <= 1'b0;
     end else if (clear) begin
       req_toggle <= 1'b0;
       ack_last   <= 1'b0;
       busy       <= 1'b0;
-      ack        <= 1'b0;
     end else begin
-      ack      <= 1'b0;
       ack_last <= ack_sync;
-      if (request && !busy) begin
+      if (request && free) begin
         req_toggle   <= ~req_toggle;
         held_command <= command;
         busy         <= 1'b1;
-      end else if (busy && ack_sync != ack_last) begin
+      end else if (ack) begin
         busy <= 1'b0;
-        ack  <= 1'b1;
       end
     end
   end

@@ -51,7 +51,6 @@ module rx_lane_slice (
   input  logic         deskew_abort,
   input  logic         deskew_start,
   input  logic         sweep_record,
-  input  logic         sweep_advance,
   input  logic         deskew_choose,
   input  logic         below_move,
   input  logic         below_record,
@@ -70,7 +69,6 @@ module rx_lane_slice (
   output logic [6:0]   last_pass,
   output logic [6:0]   trained_code,
   output logic         deskew_arriving,
-  output logic         deskew_complete,
   output logic         deskew_finished,
   output logic         trying_lower,
   // Word alignment
@@ -133,9 +131,10 @@ module rx_lane_slice (
   );
 
   // Copy the lane's results into clk125
-  // The data path changes them only at the end of a measurement, and the handshake's
-  // acknowledge reaches the control at least three local cycles later, so these copies hold
-  // the results from before the acknowledge until the next request. Every result then
+  // The data path changes them only at the end of a measurement, and the handshake toggles its
+  // acknowledge an rclk250 cycle later, which then passes two synchroniser flops. These copies
+  // therefore hold the results from the local edge before the acknowledge until the next request,
+  // and a flop that decides from a copy holds its decision in the acknowledge's cycle. Every result then
   // crosses register to register, and the training's decisions start from clk125 flops.
   always_ff @(posedge clk125 or negedge rst_n) begin
     if (!rst_n) begin
@@ -198,7 +197,6 @@ module rx_lane_slice (
     .abort           (deskew_abort),
     .start           (deskew_start),
     .sweep_record    (sweep_record),
-    .sweep_advance   (sweep_advance),
     .choose          (deskew_choose),
     .below_move      (below_move),
     .below_record    (below_record),
@@ -220,7 +218,6 @@ module rx_lane_slice (
     .last_pass       (last_pass),
     .trained_code    (trained_code),
     .arriving        (deskew_arriving),
-    .complete        (deskew_complete),
     .finished        (deskew_finished),
     .trying_lower    (trying_lower)
   );

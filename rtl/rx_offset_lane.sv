@@ -53,9 +53,9 @@ module rx_offset_lane #(
   end
 
   // Hold the decision for the deciding cycle
-  // The controller gives the decision and next code a cycle of their own, since the lane
-  // results, the step arithmetic and the range checks did not fit one local cycle at the slow
-  // corner. Their inputs stay still from the swapped reading to the decision.
+  // The lane results, the step arithmetic and the range checks did not fit one local cycle at the
+  // slow corner, so they are held a cycle. The swapped readings reach the clk125 copies a cycle
+  // before the acknowledge, so the held values are ready in the cycle that decides.
   logic       in_window_held, opposite_held, up_held, single_held, active_held;
   logic [7:0] next_held;
 

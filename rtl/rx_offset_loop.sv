@@ -1,8 +1,10 @@
 // Offset trim control
 
-// Reads every lane straight and swapped, then gives each rx_offset_lane of the
-// slice a cycle to hold its decision and one to step. The loop ends when no lane
-// has anything left to step.
+// Reads every lane straight and swapped, then lets each rx_offset_lane of the
+// slice step on its held decision. The loop ends when no lane has anything left
+// to step. Each acknowledge records its reading and requests the next one in the
+// same cycle, and swap moves with the request, so the measurement's settle
+// covers the swap, the new trim and the receive pipeline together.
 module rx_offset_loop #(
   parameter int LANES = 18
 ) (
@@ -18,53 +20,44 @@ module rx_offset_loop #(
   output logic             done
 );
 
-  typedef enum logic [2:0] {
-    IDLE, MEASURE_STRAIGHT, WAIT_STRAIGHT, MEASURE_SWAPPED, WAIT_SWAPPED, PREPARE, DECIDE, FINISHED
-  } state_t;
+  typedef enum logic [1:0] {IDLE, WAIT_STRAIGHT, WAIT_SWAPPED, FINISHED} state_t;
 
   state_t state;
+  logic   first, last;
 
-  assign capture = !start && state == WAIT_STRAIGHT && meas_ack;
-  assign decide  = !start && state == DECIDE;
+  // Decode the steps
+  // Each lane holds whether it has anything left to step from the readings it decides on, and
+  // those readings are in its clk125 copies a cycle before the acknowledge, so the reduction
+  // below already tells whether this decision is the last.
+  assign last         = &lane_finished;
+  assign capture      = !start && state == WAIT_STRAIGHT && meas_ack;
+  assign decide       = !start && state == WAIT_SWAPPED && meas_ack;
+  assign meas_request = first || capture || (decide && !last);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state        <= IDLE;
-      meas_request <= 1'b0;
-      swap         <= 1'b0;
-      done         <= 1'b0;
+      state <= IDLE;
+      first <= 1'b0;
+      swap  <= 1'b0;
+      done  <= 1'b0;
     end else begin
-      meas_request <= 1'b0;
+      first <= 1'b0;
       if (start) begin
-        state <= MEASURE_STRAIGHT;
+        state <= WAIT_STRAIGHT;
+        first <= 1'b1;
         swap  <= 1'b0;
         done  <= 1'b0;
-      end else begin
-        case (state)
-          IDLE, FINISHED: ;
-          MEASURE_STRAIGHT: begin
-            swap         <= 1'b0;
-            meas_request <= 1'b1;
-            state        <= WAIT_STRAIGHT;
-          end
-          WAIT_STRAIGHT: if (meas_ack) state <= MEASURE_SWAPPED;
-          MEASURE_SWAPPED: begin
-            swap         <= 1'b1;
-            meas_request <= 1'b1;
-            state        <= WAIT_SWAPPED;
-          end
-          WAIT_SWAPPED: if (meas_ack) state <= PREPARE;
-          PREPARE: state <= DECIDE;
-          DECIDE: begin
-            if (&lane_finished) begin
-              state <= FINISHED;
-              done  <= 1'b1;
-            end else begin
-              state <= MEASURE_STRAIGHT;
-            end
-          end
-          default: state <= IDLE;
-        endcase
+      end else if (capture) begin
+        state <= WAIT_SWAPPED;
+        swap  <= 1'b1;
+      end else if (decide) begin
+        swap <= 1'b0;
+        if (last) begin
+          state <= FINISHED;
+          done  <= 1'b1;
+        end else begin
+          state <= WAIT_STRAIGHT;
+        end
       end
     end
   end

@@ -48,6 +48,7 @@ module rx_registers #(
   input  logic                 too_many_bad,
   input  logic                 timeout,
   input  logic [3:0]           timeout_state,
+  input  logic                 no_lock,
   input  logic [31:0]          train_cycles,
   input  logic [LANES-1:0]     flagged,
   input  logic [6:0]           r,
@@ -161,7 +162,7 @@ module rx_registers #(
     case (word)
       10'd0: read_data = ID;
       10'd1: read_data = {27'd0, control};
-      10'd2: read_data = {16'd0, timeout_state, timeout, too_many_bad, want_map, want_framed,
+      10'd2: read_data = {15'd0, no_lock, timeout_state, timeout, too_many_bad, want_map, want_framed,
                           clock_dead, failed, link_up, busy, state};
       10'd3: read_data = train_cycles;
       10'd4: read_data = {{(32 - LANES){1'b0}}, flagged};

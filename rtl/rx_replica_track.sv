@@ -1,11 +1,17 @@
 // Replica lock and lane tracking
 
-// The replica code visits the probe points one step a cycle. At each probe it
-// waits SETTLE_CYCLES for the line, the asynchronous sampling flop and the
-// synchroniser, then reads one sample.
+// The lock scans the replica code up from LOW_CODE - 1, holding each code for
+// two cycles, and reads each code's samples two cycles after it left it. A
+// sample read then was taken by the first synchroniser flop at least two edges
+// after its code was set, so it belongs to that code whatever the phase of the
+// forwarded clock, and the scan moves a code every two cycles instead of
+// waiting out the synchroniser at each one.
 //   R   lowest code from LOW_CODE up whose rising-sampled flop reads 1 above a
 //       code reading 0
 //   R'  next such code above R for the falling-sampled flop
+// A scan that reaches code 127 without both sets lock_missed and starts again.
+// Once locked, the code visits the probe points one step a cycle and waits
+// SETTLE_CYCLES at each for the line, the sampling flop and the synchroniser.
 // R starts at least LOW_CODE codes above code 0 so that the insertion delay can
 // grow in service without pushing the transition out of the range.
 // Once locked, the loop probes R, R - 1, R', R' - 1 in turn for VOTES rounds.
@@ -32,6 +38,8 @@ module rx_replica_track #(
   input  logic [7*LANES-1:0] trained_code,
   output logic [6:0]         replica_code,
   output logic [126:0]       line_enable,       // thermometer of replica_code for both series lines
+  output logic               locked,            // R and R' found
+  output logic               lock_missed,       // a scan reached code 127 unlocked since enable rose
   output logic [6:0]         r,
   output logic [6:0]         r_prime,
   output logic [6:0]         r_trained,
@@ -40,7 +48,7 @@ module rx_replica_track #(
   output logic               target_valid
 );
 
-  typedef enum logic [1:0] {IDLE, MOVE, SETTLE, DECIDE} state_t;
+  typedef enum logic [2:0] {IDLE, MOVE, SCAN, SETTLE, DECIDE} state_t;
   typedef enum logic [2:0] {ACQUIRE_RISE, ACQUIRE_FALL, PROBE_R, PROBE_BELOW_R, PROBE_P, PROBE_BELOW_P} step_t;
 
   localparam logic [4:0] ALL = 5'(VOTES);
@@ -49,12 +57,14 @@ module rx_replica_track #(
   step_t      step;
   logic [6:0] probe;
   logic [3:0] wait_count;
-  logic       previous, previous_valid, sample, locked;
+  logic       previous, previous_valid, sample;
+  logic       phase, scan_valid;
+  logic [6:0] scan_code;
   logic [4:0] round;
   logic [4:0] ones_r, ones_below_r, ones_p, ones_below_p, ones_below_p_now;
 
   assign ones_below_p_now = ones_below_p + {4'd0, sample};
-  assign sample = (step == ACQUIRE_FALL || step == PROBE_P || step == PROBE_BELOW_P) ? fall_sync : rise_sync;
+  assign sample = (step == PROBE_P || step == PROBE_BELOW_P) ? fall_sync : rise_sync;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -67,6 +77,10 @@ module rx_replica_track #(
       replica_code    <= '0;
       line_enable     <= '0;
       locked          <= 1'b0;
+      lock_missed     <= 1'b0;
+      phase           <= 1'b0;
+      scan_valid      <= 1'b0;
+      scan_code       <= '0;
       round           <= '0;
       ones_r          <= '0;
       ones_below_r    <= '0;
@@ -85,6 +99,7 @@ module rx_replica_track #(
       if (!enable) begin
         state          <= IDLE;
         locked         <= 1'b0;
+        lock_missed    <= 1'b0;
         previous_valid <= 1'b0;
       end else begin
         case (state)
@@ -101,9 +116,53 @@ module rx_replica_track #(
             end else if (replica_code > probe) begin
               replica_code   <= replica_code - 7'd1;
               line_enable    <= {1'b0, line_enable[126:1]};
+            end else if (!locked) begin
+              phase      <= 1'b0;
+              scan_valid <= 1'b0;
+              state      <= SCAN;
             end else begin
               wait_count <= '0;
               state      <= SETTLE;
+            end
+          end
+
+          // Scan upward for each transition, a code every two cycles
+          SCAN: begin
+            phase <= !phase;
+            if (phase) begin
+              scan_valid <= 1'b1;
+              scan_code  <= replica_code;
+              if (replica_code != 7'd127) begin
+                replica_code <= replica_code + 7'd1;
+                line_enable  <= {line_enable[125:0], 1'b1};
+              end
+              if (scan_valid) begin
+                if (step == ACQUIRE_RISE && previous_valid && !previous && rise_sync) begin
+                  r        <= scan_code;
+                  step     <= ACQUIRE_FALL;
+                  previous <= fall_sync;
+                end else if (step == ACQUIRE_FALL && previous_valid && !previous && fall_sync) begin
+                  r_prime      <= scan_code;
+                  locked       <= 1'b1;
+                  step         <= PROBE_R;
+                  probe        <= r;
+                  state        <= MOVE;
+                  round        <= '0;
+                  ones_r       <= '0;
+                  ones_below_r <= '0;
+                  ones_p       <= '0;
+                  ones_below_p <= '0;
+                end else if (scan_code == 7'd127) begin
+                  lock_missed    <= 1'b1;
+                  previous_valid <= 1'b0;
+                  step           <= ACQUIRE_RISE;
+                  probe          <= 7'(LOW_CODE - 1);
+                  state          <= MOVE;
+                end else begin
+                  previous       <= step == ACQUIRE_FALL ? fall_sync : rise_sync;
+                  previous_valid <= 1'b1;
+                end
+              end
             end
           end
           SETTLE: begin
@@ -113,35 +172,6 @@ module rx_replica_track #(
           DECIDE: begin
             state <= MOVE;
             case (step)
-              // Scan upward for each transition
-              ACQUIRE_RISE, ACQUIRE_FALL: begin
-                if (previous_valid && !previous && sample) begin
-                  previous_valid <= 1'b0;
-                  if (step == ACQUIRE_RISE) begin
-                    r     <= probe;
-                    step  <= ACQUIRE_FALL;
-                    probe <= probe;
-                  end else begin
-                    r_prime      <= probe;
-                    locked       <= 1'b1;
-                    step         <= PROBE_R;
-                    probe        <= r;
-                    round        <= '0;
-                    ones_r       <= '0;
-                    ones_below_r <= '0;
-                    ones_p       <= '0;
-                    ones_below_p <= '0;
-                  end
-                end else if (probe == 7'd127) begin
-                  previous_valid <= 1'b0;
-                  step           <= ACQUIRE_RISE;
-                  probe          <= 7'(LOW_CODE - 1);
-                end else begin
-                  previous       <= sample;
-                  previous_valid <= 1'b1;
-                  probe          <= probe + 7'd1;
-                end
-              end
               // Count the samples at each point and below it
               PROBE_R: begin
                 ones_r <= ones_r + {4'd0, sample};

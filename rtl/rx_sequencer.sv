@@ -31,6 +31,8 @@ module rx_sequencer #(
   // Step blocks
   output logic                 offset_start,
   input  logic                 offset_done,
+  input  logic                 replica_locked,
+  input  logic                 replica_missed,
   input  logic [LANES-1:0]     cal_fail,
   input  logic [LANES-1:0]     cal_opposite,
   output logic                 deskew_start,
@@ -71,6 +73,7 @@ module rx_sequencer #(
   output logic                 too_many_bad,
   output logic                 timeout,
   output logic [3:0]           timeout_state,
+  output logic                 no_lock,
   output logic [31:0]          train_cycles
 );
 
@@ -133,6 +136,7 @@ module rx_sequencer #(
       too_many_bad    <= 1'b0;
       timeout         <= 1'b0;
       timeout_state   <= '0;
+      no_lock         <= 1'b0;
       train_cycles    <= '0;
       for (int k = 0; k < LOGICAL; k++) map[5*k +: 5] <= 5'(k);
     end else begin
@@ -176,6 +180,7 @@ module rx_sequencer #(
             too_many_bad    <= 1'b0;
             timeout         <= 1'b0;
             timeout_state   <= '0;
+            no_lock         <= 1'b0;
             train_cycles    <= '0;
             for (int k = 0; k < LOGICAL; k++) map[5*k +: 5] <= 5'(k);
           end
@@ -198,10 +203,13 @@ module rx_sequencer #(
             end
           end
 
-          TRIM: if (offset_done && !offset_start) begin
+          // Start the sweep only on a locked replica, since its stride and single-code stretch
+          // come from the replica's codes a UI, or once a whole scan has found no lock
+          TRIM: if (offset_done && !offset_start && (replica_locked || replica_missed)) begin
             state        <= DESKEW;
             timer        <= '0;
             deskew_start <= 1'b1;
+            no_lock      <= !replica_locked;
           end
 
           DESKEW: if (deskew_done && !deskew_start) begin

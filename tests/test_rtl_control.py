@@ -98,9 +98,10 @@ def test_deskew_train(tmp_path):
 def test_deskew_bench_catches_a_run_at_the_bottom(tmp_path):
     # Take a run from code 0 as complete both where the lane keeps its ends and where it flags it
     rtl = copy_rtl(tmp_path)
-    patch(rtl, "rx_deskew_lane.sv", "if (!run_bottom && !have_complete) begin", "if (!have_complete) begin")
-    patch(rtl, "rx_deskew_lane.sv", "if (!run_bottom && !have_complete) have_complete <= 1'b1;",
-          "if (!have_complete) have_complete <= 1'b1;")
+    patch(rtl, "rx_deskew_lane.sv", "if (closes_kept || (!run_bottom && !have_complete)) begin",
+          "if (closes_kept || !have_complete) begin")
+    patch(rtl, "rx_deskew_lane.sv", "complete_if_fail = have_complete || (in_run && !run_bottom) || closes_kept;",
+          "complete_if_fail = have_complete || in_run || closes_kept;")
     assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
 
 
@@ -113,7 +114,7 @@ def test_deskew_bench_catches_a_missing_status_bit(tmp_path):
 
 def test_deskew_bench_catches_a_hidden_fail_band(tmp_path):
     rtl = copy_rtl(tmp_path)
-    patch(rtl, "rx_deskew_lane.sv", "next_point = target + 7'd1;", "next_point = target + 7'd2;")
+    patch(rtl, "rx_deskew_lane.sv", "step_if_pass = target + 7'd1;", "step_if_pass = target + 7'd2;")
     assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
 
 
@@ -130,6 +131,18 @@ def test_deskew_bench_catches_a_sweep_that_outlives_an_abort(tmp_path):
     patch(rtl, "rx_deskew_train.sv", "assign running        = !abort && !start;", "assign running        = !start;")
     patch(rtl, "rx_deskew_train.sv", "assign lane_abort     = abort;", "assign lane_abort     = 1'b0;")
     patch(rtl, "rx_deskew_train.sv", "assign lane_start     = !abort && start;", "assign lane_start     = start;")
+    assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
+
+
+def test_deskew_bench_catches_a_retrain_that_forgets_the_eye(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_deskew_lane.sv", "have_keep       <= !skip && !no_run;", "have_keep       <= 1'b0;")
+    assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
+
+
+def test_deskew_bench_catches_a_choice_under_a_reading_in_flight(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_deskew_train.sv", "state <= SWEEP_DRAIN;", "state <= CHOOSE;")
     assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
 
 
@@ -191,8 +204,9 @@ def test_replica_track(tmp_path):
 @pytest.mark.parametrize("old, new", [
     ("parameter int LOW_CODE      = 15", "parameter int LOW_CODE      = 1"),
     ("parameter int VOTES         = 16", "parameter int VOTES         = 1"),
+    ("                  r        <= scan_code;", "                  r        <= replica_code;"),
 ])
-def test_replica_bench_catches_a_low_lock_or_dither(tmp_path, old, new):
+def test_replica_bench_catches_a_wrong_lock_or_dither(tmp_path, old, new):
     rtl = copy_rtl(tmp_path)
     patch(rtl, "rx_replica_track.sv", old, new)
     assert bench_errors("tb_replica_track", REPLICA, tmp_path, rtl) > 0

@@ -30,12 +30,12 @@ module deskew_slice #(
   output logic                 done
 );
 
-  logic             lane_abort, lane_start, sweep_record, sweep_advance, choose;
+  logic             lane_abort, lane_start, sweep_record, choose;
   logic             below_move, below_record, low_move, low_record, high_move, high_record;
   logic             centre_move, centre_capture, release_lanes, follow;
   logic [1:0]       below_step;
   logic [7:0]       fine_limit;
-  logic [LANES-1:0] arriving, complete, finished, trying_lower;
+  logic [LANES-1:0] arriving, finished, trying_lower;
 
   assign fine_limit = {1'b0, fine_run} + {2'b00, fine_run[6:1]};
 
@@ -47,7 +47,6 @@ module deskew_slice #(
     .meas_ack          (meas_ack),
     .track_enable      (track_enable),
     .lane_arriving     (arriving),
-    .lane_complete     (complete),
     .lane_finished     (finished),
     .lane_trying_lower (trying_lower),
     .meas_request      (meas_request),
@@ -55,7 +54,6 @@ module deskew_slice #(
     .lane_abort        (lane_abort),
     .lane_start        (lane_start),
     .sweep_record      (sweep_record),
-    .sweep_advance     (sweep_advance),
     .choose            (choose),
     .below_move        (below_move),
     .below_record      (below_record),
@@ -83,7 +81,6 @@ module deskew_slice #(
       .abort           (lane_abort),
       .start           (lane_start),
       .sweep_record    (sweep_record),
-      .sweep_advance   (sweep_advance),
       .choose          (choose),
       .below_move      (below_move),
       .below_record    (below_record),
@@ -105,7 +102,6 @@ module deskew_slice #(
       .last_pass       (last_pass[7*p +: 7]),
       .trained_code    (trained_code[7*p +: 7]),
       .arriving        (arriving[p]),
-      .complete        (complete[p]),
       .finished        (finished[p]),
       .trying_lower    (trying_lower[p])
     );

@@ -73,13 +73,20 @@ module tb_deskew_train;
   end
 
   // Answer each request, holding the codes still meanwhile
+  // The sweep requests its next reading as it moves each lane by up to two codes, and the
+  // measurement's settle covers those two steps, so the codes count from two cycles after the
+  // request. The results change a cycle before the acknowledge, as the slice's copies do.
   always @(posedge clk) begin
     meas_ack <= 1'b0;
     if (meas_request) begin
       logic [7*LANES-1:0] held;
       bit dropped;
-      held    = code;
       dropped = 1'b0;
+      repeat (2) begin
+        @(posedge clk);
+        if (abort) dropped = 1'b1;
+      end
+      #1 held = code;
       if (meas_command == 3'd4) begin
         if (!reset_seen) begin
           $display("tb_deskew_train: FAIL FIFO restart before the divider reset");
@@ -89,7 +96,7 @@ module tb_deskew_train;
         repeat (3) @(posedge clk);
       end else begin
         measurements++;
-        repeat (10) begin
+        repeat (7) begin
           @(posedge clk);
           if (abort) dropped = 1'b1;
         end
@@ -101,6 +108,8 @@ module tb_deskew_train;
           prbs_pass[p] <= passes(p, code_of(p));
           if (!skip[p] && code_of(p) > highest) highest = code_of(p);
         end
+        @(posedge clk);
+        if (abort) dropped = 1'b1;
       end
       meas_ack <= !dropped;
     end
@@ -158,6 +167,15 @@ module tb_deskew_train;
     end
   endtask
 
+  // Power the lanes up afresh, so the next training keeps no eye of the last
+  task automatic power_up();
+    @(posedge clk);
+    rst_n <= 1'b0;
+    @(posedge clk);
+    rst_n <= 1'b1;
+    repeat (2) @(posedge clk);
+  endtask
+
   task automatic expect_lane(int p, int first, int last, int centre, bit none, bit incomplete);
     if (int'(first_pass[7*p +: 7]) != first || int'(last_pass[7*p +: 7]) != last ||
         int'(trained_code[7*p +: 7]) != centre || code_of(p) != centre ||
@@ -201,12 +219,14 @@ module tb_deskew_train;
     low_a[4] = 0;  high_a[4] = 5;  low_b[4] = 17; high_b[4] = 23;
     skip = 5'b01000;
     $display("tb_deskew_train: early stop");
+    power_up();
     train();
     expect_lane(0, 10, 30, 20, 1'b0, 1'b0);
     expect_lane(1, 20, 40, 30, 1'b0, 1'b0);
     expect_lane(2, 6, 12, 9, 1'b0, 1'b0);
     expect_lane(4, 17, 23, 20, 1'b0, 1'b0);
-    if (measurements != 22 + 2 || highest > 43) begin
+    // The sweep's 22 readings, the one in flight when the last lane stopped, low and high
+    if (measurements != 22 + 1 + 2 || highest > 43) begin
       $display("tb_deskew_train: FAIL sweep did not stop at code 42");
       errors++;
     end
@@ -225,6 +245,7 @@ module tb_deskew_train;
     low_a[4] = 0;  high_a[4] = 126; low_b[4] = 1; high_b[4] = 0;
     skip = 5'b01000;
     $display("tb_deskew_train: band hidden below the first eye");
+    power_up();
     train();
     expect_lane(0, 10, 47, 28, 1'b0, 1'b0);
     expect_lane(1, 33, 70, 51, 1'b0, 1'b0);
@@ -259,11 +280,36 @@ module tb_deskew_train;
       $display("tb_deskew_train: FAIL the aborted sweep went on");
       errors++;
     end
+    // Retrain on the same eyes after the abort: every lane keeps its eye
     train();
     expect_lane(0, 10, 47, 28, 1'b0, 1'b0);
     expect_lane(1, 33, 70, 51, 1'b0, 1'b0);
     expect_lane(2, 5, 40, 22, 1'b0, 1'b0);
     expect_lane(4, 0, 92, 46, 1'b0, 1'b1);
+
+    // Lane 0: code 0 fails, so the lowest complete run is the eye from code 1
+    low_a[0] = 1;  high_a[0] = 30;  low_b[0] = 33; high_b[0] = 70;  low_c[0] = 1; high_c[0] = 0;
+    // Lane 1: code 0 passes, so the run from code 0 is no complete run and the eye above is taken
+    low_a[1] = 0;  high_a[1] = 30;  low_b[1] = 33; high_b[1] = 70;  low_c[1] = 1; high_c[1] = 0;
+    // Lane 2: the upper eye ends at 124 with a fail at 125
+    low_a[2] = 0;  high_a[2] = 20;  low_b[2] = 40; high_b[2] = 124; low_c[2] = 1; high_c[2] = 0;
+    // Lane 4: the upper eye ends at a fail at 125 too
+    low_a[4] = 0;  high_a[4] = 20;  low_b[4] = 40; high_b[4] = 124; low_c[4] = 1; high_c[4] = 0;
+    $display("tb_deskew_train: eyes at the ends of the line");
+    power_up();
+    train();
+    expect_lane(0, 1, 30, 15, 1'b0, 1'b0);
+    expect_lane(1, 33, 70, 51, 1'b0, 1'b0);
+    expect_lane(2, 40, 124, 82, 1'b0, 1'b0);
+
+    // Retrain with each noisy end read the other way: every lane keeps the eye it trained in
+    low_a[0] = 0;  low_a[1] = 1;  high_b[2] = 126;
+    $display("tb_deskew_train: retrain with the ends read the other way");
+    train();
+    expect_lane(0, 0, 30, 15, 1'b0, 1'b0);
+    expect_lane(1, 33, 70, 51, 1'b0, 1'b0);
+    expect_lane(2, 40, 126, 83, 1'b0, 1'b0);
+    expect_lane(4, 40, 124, 82, 1'b0, 1'b0);
 
     $display("tb_deskew_train: errors = %0d", errors);
     $finish;

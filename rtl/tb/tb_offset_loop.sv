@@ -48,22 +48,25 @@ module tb_offset_loop;
   endfunction
 
   // Answer each CAL request
+  // The majorities change a cycle before the acknowledge, as the slice's clk125 copies do, and the
+  // next request may come in the acknowledge's own cycle.
   int requests = 0;
 
   always @(posedge clk) begin
     meas_ack <= 1'b0;
     if (meas_request) begin
       requests++;
+      repeat (9) @(posedge clk);
       // Opposite saturation must be flagged by the first decision
       if (requests == 3 && !cal_opposite[2]) begin
         $display("tb_offset_loop: FAIL lane 2 not flagged after the first decision");
         errors++;
       end
-      repeat (10) @(posedge clk);
       for (int p = 0; p < LANES; p++) begin
         even_major[p] <= decision(p, 1'b0, swap);
         odd_major[p]  <= decision(p, 1'b1, swap);
       end
+      @(posedge clk);
       meas_ack <= 1'b1;
     end
   end

@@ -3,7 +3,9 @@
 // The replica output is fclk delayed by insertion + 25 ps a code (two lines in
 // series at 12.5 ps). A flop on fclk rising reads 1 when the delay modulo the
 // 1000 ps period lies in (500, 1000]; one on fclk falling when it lies in
-// (0, 500]. Within 5 ps of a transition both read at random. R must lock at
+// (0, 500]. Within 5 ps of a transition both read at random. Each flop passes
+// a two-flop synchroniser whose first flop takes the flop's value from either of
+// the last two codes, as an asynchronous sample may. R must lock at
 // the first rising transition from code 15, R' at the next falling one, hold
 // still under the flicker, and follow a growing insertion delay.
 `timescale 1ns / 1ps
@@ -18,13 +20,14 @@ module tb_replica_track;
   logic               rise_sync = 1'b0, fall_sync = 1'b0;
   logic [7*LANES-1:0] trained_code;
   logic [6:0]         replica_code, r, r_prime, r_trained, r_prime_trained;
+  logic               locked, lock_missed;
   logic [126:0]       line_enable;
   logic [7*LANES-1:0] target;
   logic               target_valid;
 
   rx_replica_track #(.LANES(LANES)) dut (
     .clk, .rst_n, .enable, .capture, .track, .rise_sync, .fall_sync, .trained_code,
-    .replica_code, .line_enable, .r, .r_prime, .r_trained, .r_prime_trained, .target, .target_valid
+    .replica_code, .line_enable, .locked, .lock_missed, .r, .r_prime, .r_trained, .r_prime_trained, .target, .target_valid
   );
 
   always #4 clk = !clk;
@@ -32,13 +35,27 @@ module tb_replica_track;
   int insertion_ps = 1210;
   int errors = 0;
 
-  // Sample the replica at its present code
-  always @(posedge clk) begin
+  // Sample the replica and pass it through the synchroniser
+  logic [6:0] older_code = '0;
+  logic       rise_first = 1'b0, fall_first = 1'b0;
+
+  function automatic logic [1:0] samples(logic [6:0] code);
     int delay, phase;
-    delay = insertion_ps + 25 * int'(replica_code);
-    phase = delay % 1000;
-    rise_sync <= (phase > 495 && phase < 505) || (phase > 995 || phase < 5) ? 1'($urandom) : phase > 500;
-    fall_sync <= (phase > 495 && phase < 505) || (phase > 995 || phase < 5) ? 1'($urandom) : phase > 0 && phase <= 500;
+    bit edge_near;
+    delay     = insertion_ps + 25 * int'(code);
+    phase     = delay % 1000;
+    edge_near = (phase > 495 && phase < 505) || phase > 995 || phase < 5;
+    samples   = edge_near ? 2'($urandom) : {phase > 0 && phase <= 500, phase > 500};
+  endfunction
+
+  always @(posedge clk) begin
+    logic [1:0] taken;
+    taken = $urandom % 2 ? samples(replica_code) : samples(older_code);
+    older_code <= replica_code;
+    rise_first <= taken[0];
+    fall_first <= taken[1];
+    rise_sync  <= rise_first;
+    fall_sync  <= fall_first;
   end
 
   // Hold the lines' enables to the thermometer of the code
@@ -73,6 +90,13 @@ module tb_replica_track;
     // Lock: transitions at delay 2500 (code 51.6) and 3000 (code 71.6)
     $display("tb_replica_track: locking with 1210 ps insertion");
     enable <= 1'b1;
+    // Scan from code 14 to 72 at two cycles a code, after the walk up from code 0
+    repeat (14 + 2 * (72 - 14) + 8) @(posedge clk);
+    $display("tb_replica_track: scan locked %0d at R %0d R' %0d", locked, r, r_prime);
+    if (!locked || lock_missed || r != 7'd52 || r_prime != 7'd72) begin
+      $display("tb_replica_track: FAIL the scan did not lock at R 52 and R' 72 within two cycles a code");
+      errors++;
+    end
     repeat (3000) @(posedge clk);
     $display("tb_replica_track: R %0d R' %0d", r, r_prime);
     if (r != 7'd52 || r_prime != 7'd72) begin

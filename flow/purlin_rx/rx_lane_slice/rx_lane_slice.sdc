@@ -45,8 +45,8 @@ set step_inputs [get_ports {offset_start offset_capture offset_decide deskew_abo
                             deskew_choose below_move below_record low_move low_record high_move high_record
                             centre_move release_lane follow align_start search_record frame_record
                             confirm_record}]
-set reduced_steps [get_ports {sweep_advance centre_capture align_choose}]
-set reduction_outputs [get_ports {offset_finished deskew_arriving deskew_complete deskew_finished trying_lower
+set reduced_steps [get_ports {centre_capture align_choose}]
+set reduction_outputs [get_ports {offset_finished deskew_arriving deskew_finished trying_lower
                                   align_good align_fits[*] align_hit[*]}]
 set result_outputs [get_ports {trim_code[*] cal_fail cal_opposite no_run no_complete_run first_pass[*]
                                last_pass[*] trained_code[*] slip[*] word_delay[*] frame_fail wrong_lane

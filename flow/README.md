@@ -127,7 +127,7 @@ The whole receiver is larger than the 46,998 cells of 93047b9 (measured module b
 |---|---|---|---|
 | settings and codes from the top's registers (`expect_lane`, `lane_hold`, `sweep_bias`, `fine_run`, `fine_limit`, `track_target`, `below_step`, `align_mask`, `chosen`, `rst_n`) | `clk125` | 1.5 ns in | a register and at most one select |
 | steps that the controllers decode from their state and the acknowledge | `clk125` | 2.0 ns in | a few gates after a register |
-| steps that also take a reduction over the slices (`sweep_advance`, `centre_capture`, `align_choose`), and the slices' terms of those reductions | `clk125` | 4.0 ns in, 4.0 ns out | half the period on each side of a path that leaves one slice, crosses the top and ends in another |
+| steps that also take a reduction over the slices (`centre_capture`, `align_choose`), and the slices' terms of those reductions | `clk125` | 4.0 ns in, 4.0 ns out | half the period on each side of a path that leaves one slice, crosses the top and ends in another |
 | results, flags and codes for the registers and the sequencer | `clk125` | 4.0 ns out | each leaves a flop |
 | `trim`, `deskew_en`, `deskew_code`, `lane_rst` | `clk125` | 2.5 ns out | the receiver's 2.0 ns and 0.5 ns of wiring to its ports |
 | measurement strobes from `rx_measure` and the handshake | `rclk250` | 1.0 ns in | a flop or one gate after one |
