@@ -770,6 +770,9 @@ void Link::finish_readback() {
     auto read_tx = [&](uint32_t addr, uint32_t *into) {
         ops_.push_back({false, false, addr, 0, [into](uint32_t v, bool) { *into = v; }});
     };
+    result_.data_lanes_nonzero = 0;
+    for (int k = 0; k < kLogical; ++k)
+        if (field(rx_->rx_data, 16 * k, 16) != 0) ++result_.data_lanes_nonzero;
     read(kId, &result_.id);
     read(kStatus, &result_.status);
     read(kTrainCycles, &result_.train_cycles);

@@ -43,6 +43,8 @@ constexpr uint32_t kId = 0x000, kCtrl = 0x004, kStatus = 0x008, kTrainCycles = 0
 // LANE_CODES 16 and 17 at 0x0C0 + 4p would overlap MAP 0 and 1, so the logic puts them at 0x140 and 0x144
 constexpr uint32_t kCodesSpareBase = 0x140;
 inline uint32_t codes_address(int p) { return p < 16 ? kCodesBase + 4 * p : kCodesSpareBase + 4 * (p - 16); }
+// SWEEP's reset value, the trim bias of the deskew training, which no host changes
+constexpr int kSweepReset = 24;
 constexpr uint32_t kStart = 1u << 0, kRefsel = 1u << 1, kTrack = 1u << 2, kFramedReady = 1u << 3,
                    kMapWritten = 1u << 4;
 constexpr uint32_t kLinkUp = 1u << 5, kFailed = 1u << 6, kClockDead = 1u << 7, kWantFramed = 1u << 8,
@@ -164,6 +166,8 @@ struct Result {
     std::vector<int> phases_used;
     long errors = 0, bits = 0, words = 0;
     int latency = 0;
+    // Logical lanes of rx_data that held anything but zeros when the registers were read back
+    int data_lanes_nonzero = 0;
     int deskew_mismatches = 0, replica_mismatches = 0;
     // Forwarded clock stopped in mission: when, rx_valid as the clock stopped, the last local edge
     // that saw rx_valid high, and how long the run went on

@@ -23,7 +23,8 @@ namespace purlin {
 // Scenario names
 const std::vector<std::string> kScenarios = {"normal", "repair", "calfail", "slicer_gap", "skew", "slip",
                                              "align", "deadclock", "opposite", "drift", "offset", "retrain",
-                                             "retrain_spares", "clockstop", "toomanybad"};
+                                             "retrain_spares", "clockstop", "toomanybad", "slowest",
+                                             "retrain_edge"};
 const std::vector<std::string> kCppHostOnly = {"slip", "retrain"};
 
 namespace {
@@ -223,6 +224,56 @@ EndOfLine end_of_line(const Params &p, const LaneStimulus &s, int trim,
         end.other_centre = 0.5 * (runs[1].first + runs[1].second);
     }
     return end;
+}
+
+// Lowest complete run of a lane, or -1 and -1 when it has none
+std::pair<double, double> lowest_complete(const std::vector<std::pair<double, double>> &runs) {
+    for (const auto &[first, last] : runs) {
+        if (first <= 0.0) continue;
+        if (last >= 126.0) break;
+        return {first, last};
+    }
+    return {-1, -1};
+}
+
+// Trim the offset loop walks a lane to without noise, from code 64 in strides of 4
+int settled_trim(const Params &p, const LaneStimulus &s) {
+    double window = 2 * p.vref_step_mv;
+    int code = 64;
+    for (int step = 0; step < 40 && code > 0 && code < 127; ++step) {
+        double even = lane_offset_mv(p, code, s, 0), odd = lane_offset_mv(p, code, s, 1);
+        if (std::fabs(even) < window && std::fabs(odd) < window) break;
+        code += std::max(even, odd) > 0 ? 4 : -4;
+    }
+    return std::clamp(code, 0, 127);
+}
+
+// Replica points that the lock's scan finds without noise, both 0 when it finds none
+struct ReplicaPoints {
+    int r = 0, r_prime = 0;
+};
+
+ReplicaPoints replica_scan(const Params &p) {
+    double period = double(kForwardedPeriod), high = p.clock_duty * period;
+    auto high_at = [&](int code, double offset) {
+        double phase = std::fmod(offset - p.replica.at(code), period);
+        return (phase < 0 ? phase + period : phase) < high;
+    };
+    ReplicaPoints points;
+    bool rising = true, previous = high_at(14, 0.0);
+    for (int code = 15; code <= 127; ++code) {
+        bool now = high_at(code, rising ? 0.0 : high);
+        if (!previous && now && rising) {
+            points.r = code;
+            rising = false;
+            now = high_at(code, high);
+        } else if (!previous && now) {
+            points.r_prime = code;
+            return points;
+        }
+        previous = now;
+    }
+    return {};
 }
 
 struct Figures {
@@ -506,6 +557,69 @@ Case set_up(const Options &o, const Params &near) {
         setup.retrains = {kStateLinkUp, kStateTrim, kStateDeskew, kStateAlign};
         setup.mission_words = 1000;
         setup.limit_us = 400;
+    } else if (sc == "slowest") {
+        // Both spares in use, as in retrain_spares
+        setup.lanes[5].stuck = true;
+        setup.lanes[9].mismatch_mv = 90;
+        expect_flagged = {5, 9};
+
+        // Walk lane 3 to code 118 through a window that its slicers, 11 mV apart, share for only 1 mV
+        double g = near.preamp_gain;
+        setup.lanes[3].residue_mv[0] = +5.5 * g;
+        setup.lanes[3].residue_mv[1] = -5.5 * g;
+        setup.lanes[3].mismatch_mv = -near.offset_mv(118);
+
+        // Skew lane 13 so that its lowest complete run ends as high in the line as it can
+        LaneStimulus &late = setup.lanes[13];
+        late.mismatch_mv = 0;
+        late.residue_mv[0] = late.residue_mv[1] = 0;
+        int biased = std::min(127, settled_trim(near, late) + kSweepReset);
+        double best_skew = 0, best_last = -1;
+        for (double skew = 0; skew < near.ui_ps; skew += 5) {
+            late.skew_ps = skew;
+            auto [first, last] = lowest_complete(passing_runs(near, late, biased));
+            if (first > 0 && last <= 122 && last > best_last) best_last = last, best_skew = skew;
+        }
+        late.skew_ps = best_skew;
+
+        // Shift the replica's delay so that the lock's scan ends at its highest code below 121
+        double best_shift = 0;
+        int best_prime = 0;
+        for (double shift = 0; shift < double(kForwardedPeriod); shift += 5) {
+            Params moved = near;
+            for (auto &v : moved.replica.values) v += shift;
+            ReplicaPoints points = replica_scan(moved);
+            if (points.r_prime > best_prime && points.r_prime <= 120) best_prime = points.r_prime, best_shift = shift;
+        }
+        for (auto &v : params.replica.values) v += best_shift;
+        std::printf("model: lane 3 trims toward code 118 with slicers 11 mV apart, lane 13 skewed %.0f ps so that "
+                    "its lowest complete run ends at code %.1f, replica delayed %.0f ps so that R' lies at code %d\n",
+                    best_skew, best_last, best_shift, best_prime);
+    } else if (sc == "retrain_edge") {
+        // Skew lane 13 so that its eye's lower edge lies at code 0, where the sweep's one read is random
+        LaneStimulus &edge = setup.lanes[13];
+        edge.mismatch_mv = 0;
+        edge.residue_mv[0] = edge.residue_mv[1] = 0;
+        int biased = std::min(127, settled_trim(near, edge) + kSweepReset);
+        auto slack = [&](double code) {
+            double worst = 1e9;
+            for (int k = 0; k < 2; ++k)
+                worst = std::min(worst, eye_slack_mv(near, lane_phase(near, edge, code, k),
+                                                     near.vmid_mv + lane_offset_mv(near, biased, edge, k)));
+            return worst;
+        };
+        double best_skew = 0, best_slack = 1e9;
+        for (double skew = 0; skew < near.ui_ps; skew += 0.5) {
+            edge.skew_ps = skew;
+            double at_zero = slack(0.0);
+            if (slack(4.0) > 0 && std::fabs(at_zero) < std::fabs(best_slack)) best_slack = at_zero, best_skew = skew;
+        }
+        edge.skew_ps = best_skew;
+        std::printf("model: lane 13 skewed %.1f ps, its slack at code 0 %+.2f mV at trim %d\n", best_skew,
+                    best_slack, biased);
+        setup.retrains.assign(5, kStateLinkUp);
+        setup.mission_words = 500;
+        setup.limit_us = 200;
     } else if (sc == "retrain_spares") {
         // Both spares in use, and one retrain from LINK_UP at a fixed time after the first mission
         setup.lanes[5].stuck = true;
@@ -575,6 +689,8 @@ void scenario_checks(Checker &check, const Options &o, const Params &near, const
             Result w = again.run();
             retrain_checks(check, params, other, w, mask, label);
         }
+    } else if (sc == "retrain_edge") {
+        retrain_checks(check, params, setup, r, expected_mask, "retrain_edge");
     } else if (sc == "repair") {
         std::printf("model: stuck lane 5 was flagged with %s\n", flag_names(r.lane[5]).c_str());
     } else if (sc == "calfail") {
@@ -775,6 +891,8 @@ int run_model(const Options &o) {
         }
         f.add("training_us", r.training_us);
         f.add("valid_after_stop_ns", latest);
+        check.expect(r.training_us <= 20.0, sc + ": training took " + std::to_string(r.training_us) +
+                                               " us, the specification allows 20 us");
     } else if (sc == "toomanybad") {
         check.expect(!r.link_up, "toomanybad: LINK_UP with three lanes flagged and two spares");
         check.expect((r.status & kFailed) && (r.status & kTooManyBad),
@@ -784,14 +902,14 @@ int run_model(const Options &o) {
         check.expect(r.failed && r.failed_us < setup.limit_us,
                      "toomanybad: FAILED not seen within " + std::to_string(int(setup.limit_us)) + " us");
         unfilled_map_checks(check, r, expected_mask, "toomanybad");
+        check.expect(r.data_lanes_nonzero == 0, "toomanybad: " + std::to_string(r.data_lanes_nonzero) +
+                                                    " logical lanes of rx_data carry data after FAILED, expected zeros");
         f.add("training_us", r.failed_us);
     } else {
         link_checks(r, sc);
         f.add("training_us", r.training_us);
-        if (sc == "normal" || sc == "align" || sc == "skew" || sc == "opposite" || sc == "retrain" ||
-            sc == "retrain_spares")
-            check.expect(r.training_us <= 20.0, sc + ": training took " + std::to_string(r.training_us) +
-                                                   " us, the specification allows 20 us");
+        check.expect(r.training_us <= 20.0, sc + ": training took " + std::to_string(r.training_us) +
+                                               " us, the specification allows 20 us");
     }
 
     check.expect(!r.stopped_at_limit, sc + ": the run reached its limit of " + std::to_string(int(setup.limit_us)) +
@@ -861,6 +979,17 @@ int run_model(const Options &o) {
     f.add("errors", double(r.errors));
     f.add("bits", double(r.bits));
     f.add("timeouts_flagged", timeouts_flagged);
+
+    // Cycles of the first training, and the slowest retrain
+    f.add("train_cycles", r.trainings.empty() ? r.train_cycles : r.trainings[0].train_cycles);
+    double retrain_us = 0, retrain_cycles = 0;
+    for (size_t i = 1; i < r.trainings.size(); ++i)
+        if (r.trainings[i].training_us > retrain_us)
+            retrain_us = r.trainings[i].training_us, retrain_cycles = r.trainings[i].train_cycles;
+    if (r.trainings.size() > 1) {
+        f.add("retrain_us", retrain_us);
+        f.add("retrain_cycles", retrain_cycles);
+    }
     f.add("failures", check.failures);
 
     std::printf("\n");
@@ -879,7 +1008,7 @@ int run_model(const Options &o) {
     if (!o.record.empty()) write_record(o, near, r, check.failures);
     std::printf("model: %s %s with %d failures\n", sc.c_str(), check.failures ? "finished" : "passed",
                 check.failures);
-    return 0;
+    return check.failures ? 1 : 0;
 }
 
 }  // namespace purlin

@@ -62,7 +62,7 @@ module purlin_rx (
   logic [LANES-1:0]     cal_fail, cal_opposite, offset_finished;
   logic                 offset_capture, offset_decide;
   logic [LANES-1:0]     no_run, no_complete_run, lane_hold;
-  logic [LANES-1:0]     deskew_arriving, deskew_finished, trying_lower;
+  logic [LANES-1:0]     deskew_arriving, deskew_finished, trying_lower, high_needed;
   logic                 deskew_abort, deskew_begin, sweep_record, deskew_choose;
   logic                 below_move, below_record, low_move, low_record, high_move, high_record;
   logic                 centre_move, centre_capture, release_lanes, follow;
@@ -230,6 +230,7 @@ module purlin_rx (
       .deskew_arriving (deskew_arriving[p]),
       .deskew_finished (deskew_finished[p]),
       .trying_lower    (trying_lower[p]),
+      .high_needed     (high_needed[p]),
       .align_mask      (align_mask[p]),
       .align_start     (align_begin),
       .search_record   (search_record),
@@ -368,6 +369,7 @@ module purlin_rx (
     .lane_arriving     (deskew_arriving),
     .lane_finished     (deskew_finished),
     .lane_trying_lower (trying_lower),
+    .lane_high_needed  (high_needed),
     .meas_request      (deskew_request),
     .meas_command      (deskew_command),
     .lane_abort        (deskew_abort),

@@ -64,7 +64,8 @@ module rx_deskew_lane (
   // Terms of the slice's reductions
   output logic         arriving,          // code within one step of its target, a cycle ago
   output logic         finished,          // skipped or stopped
-  output logic         trying_lower
+  output logic         trying_lower,
+  output logic         high_needed        // the code above the run's last pass is still untested
 );
 
   localparam logic [6:0] TOP_CODE = 7'd126;
@@ -76,6 +77,8 @@ module rx_deskew_lane (
   logic [6:0] run_first, run_last;
   logic [6:0] complete_first, complete_last;
   logic [6:0] longest_first, longest_last;
+  // Whether a fail right above the run's last pass closed it
+  logic       complete_adjacent, longest_adjacent, bottom_adjacent, last_adjacent;
   // Run from code 0, closed by a fail, and the eye it may end in
   logic       have_bottom;
   logic [6:0] bottom_last;
@@ -142,6 +145,14 @@ module rx_deskew_lane (
     else        arriving <= code == target || code + 7'd1 == target || code == target + 7'd1;
   end
 
+  // Hold whether the high refinement has anything to test
+  // The sweep tests every code near the end of an eye's run, so the fail that closed the run
+  // usually lies right above its last pass already, and the controller then skips the high step.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) high_needed <= 1'b0;
+    else        high_needed <= refining && last_pass < TOP_CODE && !last_adjacent;
+  end
+
   // Hold both outcomes for the record
   // A record comes at least a measurement after the last, so the held values are ready for it.
   always_ff @(posedge clk) begin
@@ -191,18 +202,24 @@ module rx_deskew_lane (
         if (!in_run) run_first <= target;
         run_last <= target;
         if (reaches_kept) begin
-          complete_first <= first_if_pass;
-          complete_last  <= target;
+          complete_first    <= first_if_pass;
+          complete_last     <= target;
+          complete_adjacent <= 1'b1;
         end
       end else if (in_run) begin
-        if (run_bottom) bottom_last <= run_last;
+        if (run_bottom) begin
+          bottom_last     <= run_last;
+          bottom_adjacent <= target == run_last + 7'd1;
+        end
         if (closes_kept || (!run_bottom && !have_complete)) begin
-          complete_first <= run_first;
-          complete_last  <= run_last;
+          complete_first    <= run_first;
+          complete_last     <= run_last;
+          complete_adjacent <= target == run_last + 7'd1;
         end
         if (longer_held) begin
-          longest_first <= run_first;
-          longest_last  <= run_last;
+          longest_first    <= run_first;
+          longest_last     <= run_last;
+          longest_adjacent <= target == run_last + 7'd1;
         end
       end
     end
@@ -241,6 +258,7 @@ module rx_deskew_lane (
       refining        <= 1'b0;
       have_bottom     <= 1'b0;
       trying_lower    <= 1'b0;
+      last_adjacent   <= 1'b0;
       first_pass      <= '0;
       last_pass       <= '0;
       trained_code    <= '0;
@@ -298,17 +316,20 @@ module rx_deskew_lane (
             last_pass       <= complete_last;
             refining        <= 1'b1;
             no_complete_run <= kept && keep_incomplete;
+            last_adjacent   <= complete_adjacent;
             trying_lower <= have_bottom && !kept && lower_first >= 8'd3 && lower_first < 8'd126;
           end else if (open_longer) begin
             first_pass      <= run_first;
             last_pass       <= run_last;
             refining        <= 1'b1;
             no_complete_run <= 1'b1;
+            last_adjacent   <= 1'b0;
           end else if (have_longest) begin
             first_pass      <= longest_first;
             last_pass       <= longest_last;
             refining        <= 1'b1;
             no_complete_run <= 1'b1;
+            last_adjacent   <= longest_adjacent;
           end else begin
             no_run <= 1'b1;
           end
@@ -319,9 +340,10 @@ module rx_deskew_lane (
       if (below_record) begin
         // Start the run above the code under test, which below_move made the target
         if (trying_lower && !prbs_pass) begin
-          first_pass   <= target + 7'd1;
-          last_pass    <= bottom_last;
-          trying_lower <= 1'b0;
+          first_pass    <= target + 7'd1;
+          last_pass     <= bottom_last;
+          last_adjacent <= bottom_adjacent;
+          trying_lower  <= 1'b0;
         end
         if (below_step == 2'd3) trying_lower <= 1'b0;
       end

@@ -21,6 +21,7 @@ module rx_deskew_train #(
   input  logic [LANES-1:0] lane_arriving,     // held a cycle by each lane
   input  logic [LANES-1:0] lane_finished,
   input  logic [LANES-1:0] lane_trying_lower,
+  input  logic [LANES-1:0] lane_high_needed,  // held a cycle by each lane
   output logic             meas_request,
   output logic [2:0]       meas_command,      // 1 PRBS, 4 FIFO restart
   // Steps for the lanes, one cycle each
@@ -159,7 +160,12 @@ module rx_deskew_train #(
                 timer        <= 3'd1;
               end
             end else if (meas_ack) begin
-              state <= HIGH_MOVE;
+              if (lane_high_needed != '0) begin
+                state <= HIGH_MOVE;
+              end else begin
+                state <= CENTRE;
+                timer <= '0;
+              end
             end
           end
 

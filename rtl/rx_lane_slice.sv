@@ -71,6 +71,7 @@ module rx_lane_slice (
   output logic         deskew_arriving,
   output logic         deskew_finished,
   output logic         trying_lower,
+  output logic         high_needed,
   // Word alignment
   input  logic         align_mask,
   input  logic         align_start,
@@ -219,7 +220,8 @@ module rx_lane_slice (
     .trained_code    (trained_code),
     .arriving        (deskew_arriving),
     .finished        (deskew_finished),
-    .trying_lower    (trying_lower)
+    .trying_lower    (trying_lower),
+    .high_needed     (high_needed)
   );
 
   // Register the divider reset

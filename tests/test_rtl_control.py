@@ -107,8 +107,8 @@ def test_deskew_bench_catches_a_run_at_the_bottom(tmp_path):
 
 def test_deskew_bench_catches_a_missing_status_bit(tmp_path):
     rtl = copy_rtl(tmp_path)
-    patch(rtl, "rx_deskew_lane.sv", "no_complete_run <= 1'b1;\n          end else begin",
-          "no_complete_run <= 1'b0;\n          end else begin")
+    patch(rtl, "rx_deskew_lane.sv", "no_complete_run <= 1'b1;\n            last_adjacent   <= longest_adjacent;",
+          "no_complete_run <= 1'b0;\n            last_adjacent   <= longest_adjacent;")
     assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
 
 
@@ -131,6 +131,12 @@ def test_deskew_bench_catches_a_sweep_that_outlives_an_abort(tmp_path):
     patch(rtl, "rx_deskew_train.sv", "assign running        = !abort && !start;", "assign running        = !start;")
     patch(rtl, "rx_deskew_train.sv", "assign lane_abort     = abort;", "assign lane_abort     = 1'b0;")
     patch(rtl, "rx_deskew_train.sv", "assign lane_start     = !abort && start;", "assign lane_start     = start;")
+    assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
+
+
+def test_deskew_bench_catches_a_skipped_high_refinement(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_deskew_lane.sv", "complete_adjacent <= target == run_last + 7'd1;", "complete_adjacent <= 1'b1;")
     assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
 
 

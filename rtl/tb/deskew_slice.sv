@@ -35,7 +35,7 @@ module deskew_slice #(
   logic             centre_move, centre_capture, release_lanes, follow;
   logic [1:0]       below_step;
   logic [7:0]       fine_limit;
-  logic [LANES-1:0] arriving, finished, trying_lower;
+  logic [LANES-1:0] arriving, finished, trying_lower, high_needed;
 
   assign fine_limit = {1'b0, fine_run} + {2'b00, fine_run[6:1]};
 
@@ -49,6 +49,7 @@ module deskew_slice #(
     .lane_arriving     (arriving),
     .lane_finished     (finished),
     .lane_trying_lower (trying_lower),
+    .lane_high_needed  (high_needed),
     .meas_request      (meas_request),
     .meas_command      (meas_command),
     .lane_abort        (lane_abort),
@@ -103,7 +104,8 @@ module deskew_slice #(
       .trained_code    (trained_code[7*p +: 7]),
       .arriving        (arriving[p]),
       .finished        (finished[p]),
-      .trying_lower    (trying_lower[p])
+      .trying_lower    (trying_lower[p]),
+      .high_needed     (high_needed[p])
     );
   end
 
