@@ -158,7 +158,7 @@ def run_host(model, params, scenario, host, folder, seed):
     except OSError as error:
         raise RecordError(f"cannot run the model with {host} host: {error}") from None
     (folder / "model.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    if result.returncode not in (0, 1):
         lines = result.stderr.strip().splitlines()
         detail = ([line for line in lines if "error" in line] or lines or [f"exit code {result.returncode}"])[-1]
         raise RecordError(f"the model stopped with {host} host: {detail} (log in {folder / 'model.log'})")
@@ -169,6 +169,8 @@ def run_host(model, params, scenario, host, folder, seed):
         raise RecordError(str(error)) from None
     if "failures" not in report:
         raise RecordError(f"{folder / 'report.txt'} has no failures figure")
+    if (report["failures"] > 0) != (result.returncode == 1):
+        raise RecordError(f"the model exited {result.returncode} with {report['failures']:g} failures with {host} host")
     if record["host"] != host or record["scenario"] != scenario:
         raise RecordError(f"{folder / 'record.txt'} is the record of {record['host']} host in "
                           f"{record['scenario']}, expected {host} host in {scenario}")

@@ -59,10 +59,15 @@ def run(params, scenario, folder, far_params=None, extra=(), root=ROOT, echo=Tru
         for line in result.stdout.splitlines():
             if line.startswith("model:"):
                 print(f"{scenario}: {line}", flush=True)
-    if result.returncode != 0:
+    # Take the figures of a run whose checks failed, since the rows judge its failures figure
+    if result.returncode not in (0, 1):
         detail = (result.stderr.strip().splitlines() or [f"exit code {result.returncode}"])[-1]
         raise ModelError(f"the model failed in scenario {scenario}: {detail} (log in {folder / 'model.log'})")
-    return read_report(folder / "report.txt")
+    report = read_report(folder / "report.txt")
+    if (report.get("failures", 0) > 0) != (result.returncode == 1):
+        raise ModelError(f"the model exited {result.returncode} in scenario {scenario} with "
+                         f"{report.get('failures', 'no')} failures (log in {folder / 'model.log'})")
+    return report
 
 
 if __name__ == "__main__":

@@ -981,7 +981,7 @@ int run_model(const Options &o) {
     f.add("timeouts_flagged", timeouts_flagged);
 
     // Cycles of the first training, and the slowest retrain
-    f.add("train_cycles", r.trainings.empty() ? r.train_cycles : r.trainings[0].train_cycles);
+    f.add("train_cycles", r.trainings.size() > 1 ? r.trainings[0].train_cycles : r.train_cycles);
     double retrain_us = 0, retrain_cycles = 0;
     for (size_t i = 1; i < r.trainings.size(); ++i)
         if (r.trainings[i].training_us > retrain_us)

@@ -91,9 +91,11 @@ module rx_deskew_lane (
   logic       longer, longer_held, open_longer;
 
   // Work out the next code for a pass and for a fail
-  // The state stands still from one record to the next, so both outcomes are ready a cycle after
-  // a record and the record itself only selects one of them.
-  logic [6:0] first_if_pass, length_if_pass, step_if_pass, step_if_fail;
+  // The state stands still from one record to the next, so both outcomes are ready two cycles
+  // after a record and the record itself only selects one of them. The run's length is held a
+  // cycle first, since its subtraction, the comparisons with fine_run and fine_limit and the step
+  // did not fit one local cycle at the slow corner.
+  logic [6:0] first_if_pass, length_if_pass, pass_length, step_if_pass, step_if_fail;
   logic       bottom_if_pass, reaches_kept;
   logic       stop_if_pass, stop_if_fail, holds_keep, closes_kept, complete_if_fail, longest_if_fail;
   logic       pass_stop, fail_stop, stopping;
@@ -108,12 +110,12 @@ module rx_deskew_lane (
     length_if_pass = target - first_if_pass;
     reaches_kept   = target == TOP_CODE && have_keep && keep_high && first_if_pass <= keep &&
                      (!bottom_if_pass || keep_low);
-    if (length_if_pass >= fine_run && {1'b0, length_if_pass} < fine_limit) step_if_pass = target + 7'd1;
+    if (pass_length >= fine_run && {1'b0, pass_length} < fine_limit)       step_if_pass = target + 7'd1;
     else if (target >= TOP_CODE - 7'd2)                                     step_if_pass = TOP_CODE;
     else                                                                     step_if_pass = target + 7'd2;
     // Stop once the run is longer than any eye, or once a complete run is in hand and the run
     // under way cannot hold the kept code
-    stop_if_pass = target == TOP_CODE || {2'b0, length_if_pass} >= {fine_limit, 1'b0} ||
+    stop_if_pass = target == TOP_CODE || {2'b0, pass_length} >= {fine_limit, 1'b0} ||
                    (have_complete && (!have_keep || kept || first_if_pass > keep));
 
     // Fail: an open run closes at the last pass
@@ -156,6 +158,7 @@ module rx_deskew_lane (
   // Hold both outcomes for the record
   // A record comes at least a measurement after the last, so the held values are ready for it.
   always_ff @(posedge clk) begin
+    pass_length <= length_if_pass;
     pass_stop   <= stop_if_pass;
     fail_stop   <= stop_if_fail;
     pass_next   <= step_if_pass;

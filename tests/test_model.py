@@ -51,9 +51,13 @@ def figures(text):
 
 
 def run(program, *args):
+    """Run the model and return its figures and output, holding its exit code to its failed checks."""
     result = subprocess.run([str(program), *map(str, args)], capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return figures(result.stdout), result.stdout
+    values = figures(result.stdout)
+    expected = 1 if values.get("failures", 0) else 0
+    assert result.returncode == expected, f"exit code {result.returncode} with {values.get('failures')} failures\n" + \
+        result.stderr
+    return values, result.stdout
 
 
 def with_pulse(path, samples, start=0.0, step=10.0):
@@ -313,6 +317,17 @@ def test_training_stopped_at_its_limit_fails(model):
     assert any("reached its limit of 5 us" in line for line in failed)
 
 
+def test_failed_checks_end_with_exit_code_one_and_the_figures(model):
+    # A script sees the failure in the exit code and still reads every figure
+    result = subprocess.run([str(model), "--params", HAND, "--scenario", "normal", "--limit-us", 5],
+                            capture_output=True, text=True)
+    values = figures(result.stdout)
+    print(f"model: normal stopped at 5 us exited {result.returncode} with {values.get('failures')} failures")
+    assert result.returncode == 1
+    assert values["failures"] >= 1
+    assert "training_us" in values and "eye_height_mv" in values
+
+
 def test_retrains_match_the_first_training(model):
     # Restarts after LINK_UP and in TRIM, DESKEW and ALIGN, with no spare, one and both in use
     values, failed = scenario(model, "retrain")
@@ -335,6 +350,22 @@ def test_clockstop_stopped_before_its_hold_ends_fails(model):
     assert any("us after the stop" in line for line in failed)
 
 
+def test_slowest_training_ends_within_its_limit(model):
+    # Both spares, a lane walked to the far end of the trim range, a late eye and a late replica lock
+    values, failed = scenario(model, "slowest")
+    assert failed == []
+    assert values["failures"] == 0
+    assert values["training_us"] <= 20
+    assert values["train_cycles"] > 0
+
+
+def test_retrains_keep_an_eye_whose_edge_lies_at_code_zero(model):
+    values, failed = scenario(model, "retrain_edge")
+    assert failed == []
+    assert values["failures"] == 0
+    assert values["retrain_us"] <= 20
+
+
 def test_too_many_bad_lanes_leave_no_lane_twice_in_the_map(model):
     values, failed = scenario(model, "toomanybad")
     assert failed == []
@@ -354,9 +385,10 @@ def test_skew_check_catches_a_run_from_code_zero_taken_as_complete(tmp_path):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     path = tmp_path / "rtl" / "rx_deskew_lane.sv"
     text = path.read_text()
-    for old, new in [("if (!run_bottom && !have_complete) begin", "if (!have_complete) begin"),
-                     ("if (!run_bottom && !have_complete) have_complete <= 1'b1;",
-                      "if (!have_complete) have_complete <= 1'b1;")]:
+    for old, new in [("if (closes_kept || (!run_bottom && !have_complete)) begin",
+                      "if (closes_kept || !have_complete) begin"),
+                     ("complete_if_fail = have_complete || (in_run && !run_bottom) || closes_kept;",
+                      "complete_if_fail = have_complete || in_run || closes_kept;")]:
         assert old in text, "rx_deskew_lane.sv no longer holds the line the planted bug replaces"
         text = text.replace(old, new, 1)
     path.write_text(text)
