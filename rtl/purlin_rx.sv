@@ -60,7 +60,7 @@ module purlin_rx (
   logic                 meas_request, meas_ack;
   logic [2:0]           meas_command;
   logic [LANES-1:0]     cal_fail, cal_opposite, offset_finished;
-  logic                 offset_capture, offset_decide;
+  logic                 offset_decide;
   logic [LANES-1:0]     no_run, no_complete_run, lane_hold;
   logic [LANES-1:0]     deskew_arriving, deskew_finished, trying_lower, high_needed;
   logic                 deskew_abort, deskew_begin, sweep_record, deskew_choose;
@@ -104,7 +104,7 @@ module purlin_rx (
   logic                 restart_pending, fifo_restart, handshake_restart;
   logic                 meas_start, meas_done;
   logic [1:0]           meas_mode, mode;
-  logic                 meas_window, meas_fourth, meas_step, meas_hold;
+  logic                 meas_window, meas_fourth, meas_step, meas_hold_first, meas_hold;
   logic                 link_up_rclk;
   logic [16*LANES-1:0]  lane_word;
 
@@ -165,6 +165,7 @@ module purlin_rx (
     .window     (meas_window),
     .fourth     (meas_fourth),
     .step       (meas_step),
+    .hold_first (meas_hold_first),
     .hold       (meas_hold),
     .meas_done  (meas_done)
   );
@@ -191,12 +192,12 @@ module purlin_rx (
       .meas_window     (meas_window),
       .meas_fourth     (meas_fourth),
       .meas_step       (meas_step),
+      .meas_hold_first (meas_hold_first),
       .meas_hold       (meas_hold),
       .word            (lane_word[16*p +: 16]),
       .expect_lane     (expect_lane[5*p +: 5]),
       .lane_hold       (lane_hold[p]),
       .offset_start    (offset_start),
-      .offset_capture  (offset_capture),
       .offset_decide   (offset_decide),
       .sweep_biased    (sweep_biased),
       .sweep_bias      (sweep_bias),
@@ -344,7 +345,6 @@ module purlin_rx (
     .lane_finished (offset_finished),
     .meas_request  (offset_request),
     .swap          (swap),
-    .capture       (offset_capture),
     .decide        (offset_decide),
     .done          (offset_done)
   );

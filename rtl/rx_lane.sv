@@ -19,7 +19,10 @@ module rx_lane (
   input  logic        window,
   input  logic        fourth,
   input  logic        step,
+  input  logic        hold_first,
   input  logic        hold,
+  output logic        even_straight,
+  output logic        odd_straight,
   output logic        even_major,
   output logic        odd_major,
   output logic        prbs_pass,
@@ -139,7 +142,7 @@ module rx_lane (
 
   // Accumulate CAL and PRBS counts
   always_ff @(posedge rclk) begin
-    if (meas_start) begin
+    if (meas_start || hold_first) begin
       even_ones  <= '0;
       odd_ones   <= '0;
       prbs_error <= 1'b0;
@@ -168,6 +171,8 @@ module rx_lane (
   // Hold the results of the finished mode
   always_ff @(posedge rclk) begin
     if (rst) begin
+      even_straight <= 1'b0;
+      odd_straight  <= 1'b0;
       even_major   <= 1'b0;
       odd_major    <= 1'b0;
       prbs_pass    <= 1'b0;
@@ -177,6 +182,9 @@ module rx_lane (
       marker_phase <= '0;
       marker_found <= 1'b0;
       marker_slip  <= '0;
+    end else if (hold_first) begin
+      even_straight <= even_sum >= 4'd8;
+      odd_straight  <= odd_sum >= 4'd8;
     end else if (hold) begin
       // Decide on the sums and check that take in the last chunk in this cycle
       case (mode_held)

@@ -29,6 +29,7 @@ module rx_lane_slice (
   input  logic         meas_window,
   input  logic         meas_fourth,
   input  logic         meas_step,
+  input  logic         meas_hold_first,
   input  logic         meas_hold,
   output logic [15:0]  word,
   // Lane controls, on clk125
@@ -36,7 +37,6 @@ module rx_lane_slice (
   input  logic         lane_hold,
   // Offset trim
   input  logic         offset_start,
-  input  logic         offset_capture,
   input  logic         offset_decide,
   input  logic         sweep_biased,
   input  logic [6:0]   sweep_bias,
@@ -90,10 +90,11 @@ module rx_lane_slice (
   output logic [7:0]   align_hit
 );
 
-  logic       even_major, odd_major, prbs_pass, frame_pass, lane_match, marker_found;
+  logic       even_straight, odd_straight, even_major, odd_major, prbs_pass, frame_pass, lane_match, marker_found;
   logic [4:0] frame_lane;
   logic [2:0] marker_phase;
   logic [3:0] marker_slip;
+  logic       even_straight_local, odd_straight_local;
   logic       even_local, odd_local, prbs_local, frame_pass_local, lane_match_local, marker_found_local;
   logic [4:0] frame_lane_local;
   logic [2:0] marker_phase_local;
@@ -118,7 +119,10 @@ module rx_lane_slice (
     .window       (meas_window),
     .fourth       (meas_fourth),
     .step         (meas_step),
+    .hold_first   (meas_hold_first),
     .hold         (meas_hold),
+    .even_straight(even_straight),
+    .odd_straight (odd_straight),
     .even_major   (even_major),
     .odd_major    (odd_major),
     .prbs_pass    (prbs_pass),
@@ -139,6 +143,8 @@ module rx_lane_slice (
   // crosses register to register, and the training's decisions start from clk125 flops.
   always_ff @(posedge clk125 or negedge rst_n) begin
     if (!rst_n) begin
+      even_straight_local <= 1'b0;
+      odd_straight_local  <= 1'b0;
       even_local         <= 1'b0;
       odd_local          <= 1'b0;
       prbs_local         <= 1'b0;
@@ -149,6 +155,8 @@ module rx_lane_slice (
       marker_found_local <= 1'b0;
       marker_slip_local  <= '0;
     end else begin
+      even_straight_local <= even_straight;
+      odd_straight_local  <= odd_straight;
       even_local         <= even_major;
       odd_local          <= odd_major;
       prbs_local         <= prbs_pass;
@@ -166,8 +174,9 @@ module rx_lane_slice (
     .clk          (clk125),
     .rst_n        (rst_n),
     .start        (offset_start),
-    .capture      (offset_capture),
     .decide       (offset_decide),
+    .even_straight(even_straight_local),
+    .odd_straight (odd_straight_local),
     .even_major   (even_local),
     .odd_major    (odd_local),
     .code         (trim_code),

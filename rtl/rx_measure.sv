@@ -5,6 +5,12 @@
 // the cycle in which each lane holds its result. SEARCH waits two more cycles for
 // the marker search's registered stages. meas_done rises in the cycle after every
 // lane has held its result.
+// CAL reads every lane straight and then swapped in one measurement. The offset
+// loop raises swap eight local cycles after its request toggles, which is after
+// the straight window's last counted decision was sampled whatever the phase of
+// the two clocks. The swapped window then opens SETTLE cycles after the straight
+// one closes, which is at least 36 ns after swap rises and so covers the front
+// end and the receive pipeline.
 module rx_measure (
   input  logic       clk,
   input  logic       rst,
@@ -15,6 +21,7 @@ module rx_measure (
   output logic       window,            // lanes accumulate
   output logic       fourth,            // last CAL chunk
   output logic       step,              // one word of the window
+  output logic       hold_first,        // lanes hold the straight CAL result
   output logic       hold,              // lanes hold the mode's result
   output logic       meas_done
 );
@@ -34,6 +41,7 @@ module rx_measure (
   logic [1:0] closing;
   logic [4:0] count;
   logic       last;
+  logic       second;
 
   // Pick the end of the window
   always_comb begin
@@ -47,7 +55,8 @@ module rx_measure (
 
   assign step   = window && word_phase;
   assign fourth = count == 5'(CAL_CHUNKS - 1);
-  assign hold   = (finishing && mode != SEARCH) || closing == 2'd1;
+  assign hold_first = finishing && mode == CAL && !second;
+  assign hold       = (finishing && mode != SEARCH && !hold_first) || closing == 2'd1;
 
   always_ff @(posedge clk) begin
     if (rst) begin
@@ -57,9 +66,11 @@ module rx_measure (
       finishing <= 1'b0;
       closing   <= '0;
       count     <= '0;
+      second    <= 1'b0;
       meas_done <= 1'b0;
     end else if (meas_start) begin
       mode      <= meas_mode;
+      second    <= 1'b0;
       settling  <= 1'b1;
       window    <= 1'b0;
       finishing <= 1'b0;
@@ -81,8 +92,16 @@ module rx_measure (
       end
     end else if (finishing) begin
       finishing <= 1'b0;
-      if (mode == SEARCH) closing   <= 2'd2;
-      else              meas_done <= 1'b1;
+      if (hold_first) begin
+        // Settle again for the swapped reading
+        second   <= 1'b1;
+        settling <= 1'b1;
+        count    <= '0;
+      end else if (mode == SEARCH) begin
+        closing <= 2'd2;
+      end else begin
+        meas_done <= 1'b1;
+      end
     end else if (closing != 2'd0) begin
       closing <= closing - 2'd1;
       if (closing == 2'd1) meas_done <= 1'b1;

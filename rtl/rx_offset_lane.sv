@@ -4,8 +4,8 @@
 //   0, 0  offset too positive, code up (raising the code lowers the offset)
 //   1, 1  offset too negative, code down
 //   differ  inside the window
-// The slice's rx_offset_loop takes both readings for every lane at once and says
-// when to capture the straight pair and when to decide. The lane steps by 4
+// The slice's rx_offset_loop takes both readings for every lane at once in one
+// CAL measurement and says when to decide. The lane steps by 4
 // codes, and by single codes once its direction has reversed.
 module rx_offset_lane #(
   parameter int MAX_STEPS = 40
@@ -13,9 +13,10 @@ module rx_offset_lane #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,             // one cycle: trim from code 64
-  input  logic       capture,           // one cycle: the straight readings are valid
   input  logic       decide,            // one cycle: step or stop on the held decision
-  input  logic       even_major,
+  input  logic       even_straight,     // majorities of the straight reading
+  input  logic       odd_straight,
+  input  logic       even_major,        // majorities of the swapped reading
   input  logic       odd_major,
   output logic [6:0] code,
   output logic       cal_fail,          // end of range or step limit
@@ -23,7 +24,6 @@ module rx_offset_lane #(
   output logic       finished           // nothing was left to step, a cycle ago
 );
 
-  logic       even_straight, odd_straight;
   logic       stepped, last_up, reversed, lane_done;
   logic [5:0] steps;
 
@@ -78,8 +78,6 @@ module rx_offset_lane #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      even_straight <= 1'b0;
-      odd_straight  <= 1'b0;
       stepped       <= 1'b0;
       last_up       <= 1'b0;
       reversed      <= 1'b0;
@@ -96,9 +94,6 @@ module rx_offset_lane #(
       lane_done    <= 1'b0;
       steps        <= '0;
       code         <= 7'd64;
-    end else if (capture) begin
-      even_straight <= even_major;
-      odd_straight  <= odd_major;
     end else if (decide && active_held) begin
       if (in_window_held) begin
         lane_done <= 1'b1;

@@ -86,6 +86,13 @@ def test_offset_loop_bench_catches_a_late_opposite_flag(tmp_path):
     assert bench_errors("tb_offset_loop", OFFSET, tmp_path, rtl) > 0
 
 
+def test_offset_bench_catches_an_early_swap(tmp_path):
+    # Raise swap while the straight window still counts
+    rtl = copy_rtl(tmp_path)
+    patch(rtl, "rx_offset_loop.sv", "parameter int SWAP_CYCLES = 8", "parameter int SWAP_CYCLES = 4")
+    assert bench_errors("tb_offset_loop", OFFSET, tmp_path, rtl) > 0
+
+
 # Deskew training
 
 DESKEW = ["tb/deskew_slice.sv", "rx_deskew_train.sv", "rx_deskew_lane.sv"]

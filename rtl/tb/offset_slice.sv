@@ -9,6 +9,8 @@ module offset_slice #(
   input  logic               rst_n,
   input  logic               start,
   input  logic               meas_ack,
+  input  logic [LANES-1:0]   even_straight,
+  input  logic [LANES-1:0]   odd_straight,
   input  logic [LANES-1:0]   even_major,
   input  logic [LANES-1:0]   odd_major,
   output logic               meas_request,
@@ -19,7 +21,7 @@ module offset_slice #(
   output logic               done
 );
 
-  logic             capture, decide;
+  logic             decide;
   logic [LANES-1:0] finished;
 
   rx_offset_loop #(.LANES(LANES)) u_loop (
@@ -30,7 +32,6 @@ module offset_slice #(
     .lane_finished (finished),
     .meas_request  (meas_request),
     .swap          (swap),
-    .capture       (capture),
     .decide        (decide),
     .done          (done)
   );
@@ -40,8 +41,9 @@ module offset_slice #(
       .clk          (clk),
       .rst_n        (rst_n),
       .start        (start),
-      .capture      (capture),
       .decide       (decide),
+      .even_straight(even_straight[p]),
+      .odd_straight (odd_straight[p]),
       .even_major   (even_major[p]),
       .odd_major    (odd_major[p]),
       .code         (trim[7*p +: 7]),

@@ -13,13 +13,13 @@ module tb_offset_loop;
   logic               rst_n = 1'b0;
   logic               start = 1'b0;
   logic               meas_ack = 1'b0;
-  logic [LANES-1:0]   even_major = '0, odd_major = '0;
+  logic [LANES-1:0]   even_straight = '0, odd_straight = '0, even_major = '0, odd_major = '0;
   logic               meas_request, swap, done;
   logic [7*LANES-1:0] trim;
   logic [LANES-1:0]   cal_fail, cal_opposite;
 
   offset_slice #(.LANES(LANES)) dut (
-    .clk, .rst_n, .start, .meas_ack, .even_major, .odd_major,
+    .clk, .rst_n, .start, .meas_ack, .even_straight, .odd_straight, .even_major, .odd_major,
     .meas_request, .swap, .trim, .cal_fail, .cal_opposite, .done
   );
 
@@ -47,24 +47,41 @@ module tb_offset_loop;
     return (input_uv - offset_uv(p, code_of(p), odd)) > 0;
   endfunction
 
-  // Answer each CAL request
-  // The majorities change a cycle before the acknowledge, as the slice's clk125 copies do, and the
-  // next request may come in the acknowledge's own cycle.
+  // Answer each CAL request with a straight and a swapped reading
+  // The straight window's decisions are sampled up to 7 cycles after the request and the swapped
+  // window's from 9 cycles on, so swap must read 0 and 1 there. The majorities change a cycle before
+  // the acknowledge, as the slice's clk125 copies do, and the next request may come in the
+  // acknowledge's own cycle.
   int requests = 0;
+  int swap_errors = 0;
 
   always @(posedge clk) begin
     meas_ack <= 1'b0;
     if (meas_request) begin
       requests++;
-      repeat (9) @(posedge clk);
-      // Opposite saturation must be flagged by the first decision
-      if (requests == 3 && !cal_opposite[2]) begin
-        $display("tb_offset_loop: FAIL lane 2 not flagged after the first decision");
+      repeat (7) @(posedge clk);
+      if (swap !== 1'b0 && swap_errors++ < 3) begin
+        $display("tb_offset_loop: FAIL swap rose before the straight window ended");
         errors++;
       end
       for (int p = 0; p < LANES; p++) begin
-        even_major[p] <= decision(p, 1'b0, swap);
-        odd_major[p]  <= decision(p, 1'b1, swap);
+        even_straight[p] <= decision(p, 1'b0, 1'b0);
+        odd_straight[p]  <= decision(p, 1'b1, 1'b0);
+      end
+      repeat (2) @(posedge clk);
+      if (swap !== 1'b1 && swap_errors++ < 3) begin
+        $display("tb_offset_loop: FAIL swap not up for the swapped window");
+        errors++;
+      end
+      // Opposite saturation must be flagged by the first decision
+      if (requests == 2 && !cal_opposite[2]) begin
+        $display("tb_offset_loop: FAIL lane 2 not flagged after the first decision");
+        errors++;
+      end
+      repeat (6) @(posedge clk);
+      for (int p = 0; p < LANES; p++) begin
+        even_major[p] <= decision(p, 1'b0, 1'b1);
+        odd_major[p]  <= decision(p, 1'b1, 1'b1);
       end
       @(posedge clk);
       meas_ack <= 1'b1;

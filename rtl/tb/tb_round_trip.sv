@@ -105,13 +105,14 @@ module tb_round_trip #(
   logic [4:0] expect_lane = 5'(LANE);
   logic       meas_start = 1'b0;
   logic [1:0] meas_mode = '0;
-  logic       meas_done, even_major, odd_major, prbs_pass, frame_pass, lane_match, marker_found;
+  logic       meas_done, even_straight, odd_straight, even_major, odd_major, prbs_pass, frame_pass, lane_match;
+  logic       marker_found;
   logic [4:0] frame_lane;
   logic [2:0] marker_phase;
   logic [3:0] marker_slip;
   logic [15:0] word;
   logic [1:0] mode;
-  logic       window, fourth, step, hold;
+  logic       window, fourth, step, hold_first, hold;
 
   initial begin
     #(RCLK_PHASE);

@@ -38,7 +38,7 @@ You build the transmit die from `purlin_tx` and the receive die from `purlin_rx`
 | `replica_code` | out | 7 | code of both series replica lines, for reading back |
 | `replica_en` | out | 127 | thermometer of `replica_code` that switches the loads of both series replica lines |
 | `replica_rise`, `replica_fall` | in | 1 each | replica output sampled on fclk and on its complement, asynchronous |
-| `rx_data` | out | 256 | logical lane k at [16k +: 16], on `rclk250` |
+| `rx_data` | out | 256 | logical lane k at [16k +: 16], on `rclk250`, zeros while the link is not up |
 | `rx_valid` | out | 1 | one `rclk250` cycle in two while the link is up, cleared at once when the link leaves LINK_UP |
 | `psel` .. `pslverr` | | | APB, as on `purlin_tx` |
 
@@ -62,7 +62,7 @@ Every register answers with zero wait states. An unmapped address, or one whose 
 |---|---|---|---|---|
 | 0x000 | ID | RO | 0x50524C52 | |
 | 0x004 | CTRL | RW | 0x4 | bit0 START, bit1 REFSEL, bit2 TRACK, bit3 FRAMED_READY, bit4 MAP_WRITTEN |
-| 0x008 | STATUS | RO | 0 | [3:0] STATE, bit4 BUSY, bit5 LINK_UP, bit6 FAILED, bit7 CLOCK_DEAD, bit8 WANT_FRAMED, bit9 WANT_MAP, bit10 TOO_MANY_BAD, bit11 TIMEOUT, [15:12] state that timed out |
+| 0x008 | STATUS | RO | 0 | [3:0] STATE, bit4 BUSY, bit5 LINK_UP, bit6 FAILED, bit7 CLOCK_DEAD, bit8 WANT_FRAMED, bit9 WANT_MAP, bit10 TOO_MANY_BAD, bit11 TIMEOUT, [15:12] state that timed out, bit16 NO_LOCK |
 | 0x00C | TRAIN_CYCLES | RO | 0 | local cycles from START to LINK_UP or FAILED |
 | 0x010 | FLAGGED | RO | 0 | [17:0] physical lanes with CAL_FAIL, CAL_OPPOSITE, NO_RUN, FRAME_FAIL or WRONG_LANE; those flagged before REPAIR are mapped out |
 | 0x014 | REPLICA | RO | 0 | [6:0] R, [14:8] R', [22:16] R0, [30:24] R'0 |
@@ -181,7 +181,7 @@ The slice was split out of the flat receiver of c96ebe2 without changing what it
 
 ## Receiver control
 
-The control runs on the local `clk125`, so a dead forwarded clock cannot stop it. It talks to the data path through one toggle handshake. A request carries a command, 0 to 3 for a CAL, PRBS, FRAME or SEARCH measurement in every lane and 4 for a restart of every lane FIFO. The data path pulses `meas_start`, waits until `rx_measure` shows `meas_done` and toggles the acknowledge back. Each toggle crosses through a two-flop synchroniser, and the results stay stable until the next request, so the control reads them after the acknowledge without synchronising them. A measurement takes 16 local cycles from request to acknowledge on average. Slip, word delay, the expected lane number and the map cross as static settings. The control changes them only between measurements, and they stand still from before its request toggles until after the acknowledge, so each lane loads an `rclk250` copy of its slip, word delay and expected lane at every `meas_start`, and each `rx_data` word loads a copy of its map shift there too. Every crossing of a setting is then register to register, and the measurement's 8-cycle settle covers the cycle the copy takes. In the other direction each slice copies its lane's results into `clk125` flops in every local cycle. The results change only at the end of a measurement, at least three local cycles before the acknowledge, so the copies hold them in every cycle in which the training reads them, and each result crosses register to register as well.
+The control runs on the local `clk125`, so a dead forwarded clock cannot stop it. It talks to the data path through one toggle handshake. A request carries a command, 0 to 3 for a CAL, PRBS, FRAME or SEARCH measurement in every lane and 4 for a restart of every lane FIFO. The data path pulses `meas_start`, waits until `rx_measure` shows `meas_done` and toggles the acknowledge back. Each toggle crosses through a two-flop synchroniser, and the results stay stable until the next request, so the control reads them after the acknowledge without synchronising them. The acknowledge reaches the controllers straight from its synchroniser, and a request in the acknowledge's own cycle is taken at once. The offset loop and the deskew sweep use that to record a reading and request the next in one cycle, with the new trim, swap or code leaving its flop at the same edge as the request toggle. The measurement's settle of 8 `rclk250` cycles then starts at least 8 ns after the toggle, and its window opens at least 36 ns after the last control change, which covers the front end, the deserialiser, the FIFO and the gearbox (about 28 ns). A CAL measurement then takes 11 to 12 local cycles from request to acknowledge, and a PRBS measurement 12 to 13. Slip, word delay, the expected lane number and the map cross as static settings. The control changes them only between measurements, and they stand still from before its request toggles until after the acknowledge, so each lane loads an `rclk250` copy of its slip, word delay and expected lane at every `meas_start`, and each `rx_data` word loads a copy of its map shift there too. Every crossing of a setting is then register to register, and the measurement's 8-cycle settle covers the cycle the copy takes. In the other direction each slice copies its lane's results into `clk125` flops in every local cycle. The results change only at the end of a measurement, an `rclk250` cycle before the acknowledge toggles, and the toggle then passes two synchroniser flops. The copies therefore hold the results from the local edge before the acknowledge's cycle, and a flop that decides from a copy, such as the offset lane's held decision, holds its value in the acknowledge's cycle. Each result crosses register to register as well.
 
 | module | what it does |
 |---|---|
@@ -206,7 +206,7 @@ You set START in CTRL to train, and clear it and set it again to retrain as the 
 |---|---|---|---|---|
 | 0 | IDLE | data path in reset, `lane_rst` high, any step under way aborted | START is set | none |
 | 1 | CLOCK | counts `rclk250` through a divide-by-eight toggle | 64 clean cycles, then 8 cycles for the data path to leave reset and restart its FIFOs | 1,024 |
-| 2 | TRIM | `cal` = 1, offset loop, replica lock starts | every lane done or flagged | 4,096 |
+| 2 | TRIM | `cal` = 1, offset loop, replica lock starts | every lane done or flagged, and the replica locked or its scan ended at code 127 without a lock | 4,096 |
 | 3 | DESKEW | `cal` = 0, sweep, refine, ramp, `lane_rst`, FIFO restart | every lane restarted | 8,192 |
 | 4 | WAIT_FRAMED | WANT_FRAMED | you set FRAMED_READY | 65,535 |
 | 5 | ALIGN | search, framed check, word delays, confirm | alignment done | 2,048 |
@@ -217,21 +217,25 @@ You set START in CTRL to train, and clear it and set it again to retrain as the 
 
 **Clock.** The data path counts `rclk250` into a three-bit divider whose top bit changes every 16 ns. The local clock samples it through a synchroniser and counts the intervals between changes. Sixteen intervals in a row, none longer than 7 local cycles, make 64 clean cycles. The first change only starts the count, because the interval before it may be partial. No change for 256 local cycles is a dead clock.
 
-**Trim.** Every lane starts at code 64. The loop takes a CAL measurement with `swap` = 0 and one with `swap` = 1, then decides each lane. When both majorities of a slicer are 0 the offset is too positive and the code goes up, and when both are 1 it goes down. When both slicers read different majorities the lane is done. When one slicer wants up and the other down, the lane gets CAL_OPPOSITE at once. Otherwise the lane steps for the saturated slicer by 4 codes, and by 1 code after any reversal. Reaching code 0 or 127, or needing a 41st step, sets CAL_FAIL. Flagged lanes keep their code.
+**Trim.** Every lane starts at code 64. The loop takes a CAL measurement with `swap` = 0 and one with `swap` = 1, then decides each lane. When both majorities of a slicer are 0 the offset is too positive and the code goes up, and when both are 1 it goes down. When both slicers read different majorities the lane is done. When one slicer wants up and the other down, the lane gets CAL_OPPOSITE at once. Otherwise the lane steps for the saturated slicer by 4 codes, and by 1 code after any reversal. Reaching code 0 or 127, or needing a 41st step, sets CAL_FAIL. Flagged lanes keep their code. The straight reading's acknowledge raises `swap` and requests the swapped reading, and the swapped reading's acknowledge steps every lane and requests the next straight reading, so a step takes two measurements and about 22 local cycles. Each lane holds its decision a cycle ahead from its `clk125` copies, and the loop ends at the acknowledge whose decisions leave no lane anything to step.
 
-**Deskew.** The deskew training runs with every trimmed lane's threshold moved by SWEEP trim codes, about 24 mV from reset, and the trimmed codes return when it ends. At the centre threshold the model's eye at ss is 0.98 UI wide, so the fail band between two eyes is about 11 ps, narrower than one 20 ps code, and half the lanes never see it. At the moved threshold the eye is narrower and the band spans several codes. Codes move one code a cycle toward their targets, and a measurement starts only when every lane sits at its target. The arrival check over all lanes is registered a cycle ahead, from every code within one step of its target. Each lane sweeps its own codes from 0, testing every second code, and every code while its current run is 0.75 to 1.1 UI long, so that a fail band between two eyes one code wide cannot hide between two tested codes. The control takes one UI as 2(R' - R) lane codes from the replica, or 40 codes when the replica is not locked. A lane stops once it has a complete run (it starts after a fail and ends at a fail, so it touches neither end), once it has tested code 126, or once its run is about 2.2 UI long, which no eye can be. The sweep ends when every lane has stopped.
+TRIM also waits for the replica lock, because the deskew sweep takes its stretch of single codes and its UI from R and R'. A lock that does not come within one scan to code 127 lets DESKEW start on the fallback of 40 codes a UI and sets NO_LOCK.
+
+**Deskew.** The deskew training runs with every trimmed lane's threshold moved by SWEEP trim codes, about 24 mV from reset, and the trimmed codes return when it ends. At the centre threshold the model's eye at ss is 0.98 UI wide, so the fail band between two eyes is about 11 ps, narrower than one 20 ps code, and half the lanes never see it. At the moved threshold the eye is narrower and the band spans several codes. Codes move one code a cycle toward their targets. The sweep's first measurement, and every measurement after it ends, starts only when every lane sits at its target, which the arrival check over all lanes, registered a cycle ahead from every code within one step of its target, tells. Inside the sweep each acknowledge records the reading, moves each lane's target on by one or two codes and requests the next reading in the same cycle, because the measurement's settle covers both steps. Each lane works out its next code and whether it stops for a pass and for a fail while the reading is under way, and the record only selects one, so a tested code costs about 12.5 local cycles. The acknowledge that stops the last lane has requested one more reading, which the sweep lets finish before any code moves again. Each lane sweeps its own codes from 0, testing every second code, and every code while its current run is 0.75 to 1.1 UI long, so that a fail band between two eyes one code wide cannot hide between two tested codes. The control takes one UI as 2(R' - R) lane codes from the replica, or 40 codes when the replica is not locked. A lane stops once it has a complete run (it starts after a fail and ends at a fail, so it touches neither end), once it has tested code 126, or once its run is about 2.2 UI long, which no eye can be. The sweep ends when every lane has stopped.
 
 A run from code 0 can hide a one-code band below the eye it ends in. When such a run ends at L below a complete run [a, b], the eye it ends in is the same eye one band period (b - L) earlier, so the control tests the codes from a - b + L + 1 down to a - b + L - 2, and the first that fails starts the lowest complete run. When none fails, [a, b] stays.
 
-Each lane then takes its lowest complete run, or else its longest run with NO_COMPLETE_RUN, or NO_RUN and a flag when nothing passed. One measurement tests every lane's code below its first pass and one tests the code above its last pass. Each lane ramps to (first + last) / 2, its `lane_rst` is held for 4 cycles, and 8 cycles later every FIFO restarts.
+Each lane then takes its lowest complete run, or else its longest run with NO_COMPLETE_RUN, or NO_RUN and a flag when nothing passed. One measurement tests every lane's code below its first pass and one tests the code above its last pass. The second is skipped when the fail that closed every lane's run lies right above its last pass, which the single codes near the end of an eye's run usually give.
+
+A retrain keeps each lane in the eye that holds its last trained code while that eye is complete, so that its latency does not move by a UI. At ff the line is only 1.9 UI long, and a lane whose eye edge lies at code 0 or at code 126 reads that end at random, which used to decide between its two eyes. The lane sweeps on past a lower complete run until it has seen the eye that holds the kept code. A run that touches an end of the line counts as that eye when the last training's eye also came within two codes of the same end, and the lane then keeps the last training's NO_COMPLETE_RUN with it. A lane whose kept eye is not complete takes the lowest complete run as before. The first training after power-up has no eye to keep. Each lane ramps to (first + last) / 2, its `lane_rst` is held for 4 cycles, and 8 cycles later every FIFO restarts.
 
 **Alignment.** A SEARCH gives each lane its slip. A FRAME check with word delay 0 flags FRAME_FAIL or WRONG_LANE and gives the word cycle of each lane's marker. The control picks the latest of those cycles that lies at most three words after every other, delays each lane by the difference, and a second FRAME check confirms that every marker now comes out in that one cycle. In ALIGN every lane expects its physical number, and in RECHECK each lane in use expects its logical number and the word delays are worked out again, so markers still leave in one word cycle after repair. A failure in RECHECK flags the lane and ends in FAILED, so a wrong transmitter map cannot reach LINK_UP.
 
-**Repair.** Logical lanes 0 to 15 take the unflagged physical lanes in order. The repair map follows the flags through three registered stages, so the sequencer takes it in its fourth cycle in REPAIR, and WANT_MAP rises the cycle after. More than two flagged lanes set TOO_MANY_BAD and FAILED. The logical lanes that no good lane is left for then read 31 in MAP, so no physical lane appears twice. `rx_data` carries logical lane k from physical lane MAP k, which is lane k, k + 1 or k + 2, so each logical lane takes a 3-to-1 select. After TOO_MANY_BAD a logical lane whose MAP entry lies outside that reach, 31 among them, carries zeros.
+**Repair.** Logical lanes 0 to 15 take the unflagged physical lanes in order. The repair map follows the flags through three registered stages, so the sequencer takes it in its fourth cycle in REPAIR, and WANT_MAP rises the cycle after. More than two flagged lanes set TOO_MANY_BAD and FAILED. The logical lanes that no good lane is left for then read 31 in MAP, so no physical lane appears twice. `rx_data` carries logical lane k from physical lane MAP k, which is lane k, k + 1 or k + 2, so each logical lane takes a 3-to-1 select. `rx_data` carries zeros whenever the synchronised LINK_UP is low, so after TOO_MANY_BAD every logical lane carries zeros, whatever its MAP entry.
 
 ### Tracking
 
-The replica lock starts with TRIM. The replica code moves one step a cycle between probe points, waits 6 cycles at each and reads one sample. R is the first code from 15 up where the rising-sampled flop reads 1 above a code that reads 0, and R' is the next code above R where the falling-sampled flop does the same. Starting at 15 leaves room for the insertion delay to grow in service. Once locked, the loop probes R, R - 1, R' and R' - 1 for 16 rounds and moves a point by one code only when all 16 samples agree, so a point whose sample flickers holds still instead of moving every lane. A round takes about 75 cycles, so a point follows drift at about one code in 1,200 cycles (10 us). R0 and R'0 are taken when deskew training ends, or zeros when the replica never locked.
+The replica lock starts with TRIM. The lock scans the replica code up from 14, holding each code for two cycles, and reads each code's samples two cycles after it left it. The first synchroniser flop took such a sample at least two local edges after its code was set, so the sample belongs to that code whatever the phase of the forwarded clock, and the scan takes two cycles a code. R is the first code from 15 up where the rising-sampled flop reads 1 above a code that reads 0, and R' is the next code above R where the falling-sampled flop does the same. A scan that reaches code 127 without both starts again from 14 and tells the sequencer, which then leaves TRIM with NO_LOCK. After the lock the replica code moves one step a cycle between probe points, waits 6 cycles at each and reads one sample. Starting at 15 leaves room for the insertion delay to grow in service. Once locked, the loop probes R, R - 1, R' and R' - 1 for 16 rounds and moves a point by one code only when all 16 samples agree, so a point whose sample flickers holds still instead of moving every lane. A round takes about 75 cycles, so a point follows drift at about one code in 1,200 cycles (10 us). R0 and R'0 are taken when deskew training ends, or zeros when the replica never locked.
 
 In LINK_UP with TRACK set, each lane steps one code a cycle toward c = R + (c0 - R0)(R' - R)/(R'0 - R0), rounded half away from zero and clamped to 0..126. One shift-and-add multiplier and one shift-and-subtract divider serve all lanes, 29 cycles a lane. When R'0 is not above R0 every lane stays at c0.
 
