@@ -11,7 +11,7 @@ lappend crossing_list {clk125 rclk250 {u_align.slip* u_align.word_delay*}}
 # Data path to control
 # The lane results that the handshake's acknowledge guards
 lappend crossing_list {rclk250 clk125 {
-    u_lane.even_major* u_lane.odd_major* u_lane.prbs_pass* u_lane.frame_pass* u_lane.lane_match*
+    u_lane.even_straight* u_lane.odd_straight* u_lane.even_major* u_lane.odd_major* u_lane.prbs_pass* u_lane.frame_pass* u_lane.lane_match*
     u_lane.frame_lane* u_lane.marker_phase* u_lane.marker_found* u_lane.marker_slip*
 }}
 

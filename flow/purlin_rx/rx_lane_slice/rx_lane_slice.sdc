@@ -38,10 +38,10 @@ set frontend_outputs [get_ports {trim[*] deskew_en[*] deskew_code[*] lane_rst}]
 set word_outputs [get_ports {word[*]}]
 set deser_inputs [get_ports {deser_even[*] deser_odd[*]}]
 set data_inputs [get_ports {rclk_rst fifo_restart word_phase frame_count[*] meas_start meas_mode[*]
-                            meas_window meas_fourth meas_step meas_hold}]
+                            meas_window meas_fourth meas_step meas_hold_first meas_hold}]
 set held_inputs [get_ports {rst_n expect_lane[*] lane_hold sweep_biased sweep_bias[*] fine_run[*] fine_limit[*]
                             track_target[*] below_step[*] align_mask chosen[*]}]
-set step_inputs [get_ports {offset_start offset_capture offset_decide deskew_abort deskew_start sweep_record
+set step_inputs [get_ports {offset_start offset_decide deskew_abort deskew_start sweep_record
                             deskew_choose below_move below_record low_move low_record high_move high_record
                             centre_move release_lane follow align_start search_record frame_record
                             confirm_record}]
