@@ -20,6 +20,7 @@ lappend crossing_list {clk125 rclk250 {
 # results that the acknowledge guards
 lappend crossing_list {rclk250 clk125 {
     u_handshake.ack_toggle* {divider\[2\]*}
+    {g_lane\[*\].u_slice.u_lane.even_straight*} {g_lane\[*\].u_slice.u_lane.odd_straight*}
     {g_lane\[*\].u_slice.u_lane.even_major*} {g_lane\[*\].u_slice.u_lane.odd_major*} {g_lane\[*\].u_slice.u_lane.prbs_pass*}
     {g_lane\[*\].u_slice.u_lane.frame_pass*} {g_lane\[*\].u_slice.u_lane.lane_match*} {g_lane\[*\].u_slice.u_lane.frame_lane*}
     {g_lane\[*\].u_slice.u_lane.marker_phase*} {g_lane\[*\].u_slice.u_lane.marker_found*} {g_lane\[*\].u_slice.u_lane.marker_slip*}
