@@ -62,7 +62,7 @@ module purlin_rx (
   logic [LANES-1:0]     cal_fail, cal_opposite, offset_finished;
   logic                 offset_decide;
   logic [LANES-1:0]     no_run, no_complete_run, lane_hold;
-  logic [LANES-1:0]     deskew_arriving, deskew_finished, trying_lower, high_needed;
+  logic [LANES-1:0]     deskew_arriving, deskew_finished, deskew_finishing, trying_lower, high_needed;
   logic                 deskew_abort, deskew_begin, sweep_record, deskew_choose;
   logic                 below_move, below_record, low_move, low_record, high_move, high_record;
   logic                 centre_move, centre_capture, release_lanes, follow;
@@ -230,6 +230,7 @@ module purlin_rx (
       .trained_code    (trained_code[7*p +: 7]),
       .deskew_arriving (deskew_arriving[p]),
       .deskew_finished (deskew_finished[p]),
+      .deskew_finishing(deskew_finishing[p]),
       .trying_lower    (trying_lower[p]),
       .high_needed     (high_needed[p]),
       .align_mask      (align_mask[p]),
@@ -368,6 +369,7 @@ module purlin_rx (
     .track_enable      (tracking && target_valid),
     .lane_arriving     (deskew_arriving),
     .lane_finished     (deskew_finished),
+    .lane_finishing    (deskew_finishing),
     .lane_trying_lower (trying_lower),
     .lane_high_needed  (high_needed),
     .meas_request      (deskew_request),

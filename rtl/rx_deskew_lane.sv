@@ -64,6 +64,7 @@ module rx_deskew_lane (
   // Terms of the slice's reductions
   output logic         arriving,          // code within one step of its target, a cycle ago
   output logic         finished,          // skipped or stopped
+  output logic         finishing,         // stopped, or stops at the record of the reading just copied
   output logic         trying_lower,
   output logic         high_needed        // the code above the run's last pass is still untested
 );
@@ -138,6 +139,14 @@ module rx_deskew_lane (
   end
 
   assign finished = done_sweeping;
+
+  // Hold whether the lane stops at the coming record
+  // The reading reaches the clk125 copy a cycle before the acknowledge, so this flop holds the
+  // answer in the acknowledge's cycle, where the controller reads it over the slices.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) finishing <= 1'b0;
+    else        finishing <= done_sweeping || stopping;
+  end
 
   // Hold whether the code is within one step of its target
   // The controller reduces the held values over the slices, so the reduction leaves the slice

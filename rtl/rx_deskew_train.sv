@@ -5,8 +5,7 @@
 // target, except in the sweep: there each acknowledge records the reading, moves
 // every lane on by at most two codes and requests the next reading in the same
 // cycle, because the measurement's settle covers those two steps and the receive
-// pipeline behind them. Once every lane has stopped, the sweep lets the reading
-// still in flight finish. Abort drops any sweep or measurement in flight and returns to IDLE. The
+// pipeline behind them. The acknowledge at which every lane stops requests nothing. Abort drops any sweep or measurement in flight and returns to IDLE. The
 // data path reset clears the handshake under a waiting sweep, and a sweep left
 // waiting would take the next training's offset acknowledge as its own.
 module rx_deskew_train #(
@@ -20,6 +19,7 @@ module rx_deskew_train #(
   input  logic             track_enable,
   input  logic [LANES-1:0] lane_arriving,     // held a cycle by each lane
   input  logic [LANES-1:0] lane_finished,
+  input  logic [LANES-1:0] lane_finishing,    // held a cycle by each lane
   input  logic [LANES-1:0] lane_trying_lower,
   input  logic [LANES-1:0] lane_high_needed,  // held a cycle by each lane
   output logic             meas_request,
@@ -47,7 +47,7 @@ module rx_deskew_train #(
   localparam logic [2:0] COMMAND_RESTART = 3'd4;
 
   typedef enum logic [4:0] {
-    IDLE, SWEEP_MOVE, SWEEP_WAIT, SWEEP_DRAIN, CHOOSE, BELOW_MOVE, BELOW_WAIT, LOW_MOVE, LOW_WAIT,
+    IDLE, SWEEP_MOVE, SWEEP_WAIT, SWEEP_DRAIN, SWEEP_END, CHOOSE, BELOW_MOVE, BELOW_WAIT, LOW_MOVE, LOW_WAIT,
     HIGH_MOVE, HIGH_WAIT, CENTRE, RESET_LANES, RELEASE_LANES, RESTART_WAIT, FINISHED
   } state_t;
 
@@ -82,7 +82,7 @@ module rx_deskew_train #(
   assign centre_capture = running && state == CENTRE && timer != 3'd0 && settled;
   assign release_lanes  = running && state == RESET_LANES && timer == 3'd3;
   assign follow         = running && state == FINISHED && track_enable;
-  assign meas_request   = request_next || sweep_record;
+  assign meas_request   = request_next || (sweep_record && !(&lane_finishing));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -114,8 +114,14 @@ module rx_deskew_train #(
             meas_command <= COMMAND_PRBS;
             state        <= SWEEP_WAIT;
           end
-          SWEEP_WAIT: if (!meas_ack && &lane_finished) state <= SWEEP_DRAIN;
+          // Leave a cycle after the last record, which the lanes' held sums below need, and let a
+          // reading in flight finish when every lane had stopped before it
+          SWEEP_WAIT: begin
+            if (meas_ack && &lane_finishing)   state <= SWEEP_END;
+            else if (!meas_ack && &lane_finished) state <= SWEEP_DRAIN;
+          end
           SWEEP_DRAIN: if (meas_ack) state <= CHOOSE;
+          SWEEP_END: state <= CHOOSE;
 
           CHOOSE: begin
             below_step <= '0;

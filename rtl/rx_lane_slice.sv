@@ -70,6 +70,7 @@ module rx_lane_slice (
   output logic [6:0]   trained_code,
   output logic         deskew_arriving,
   output logic         deskew_finished,
+  output logic         deskew_finishing,
   output logic         trying_lower,
   output logic         high_needed,
   // Word alignment
@@ -229,6 +230,7 @@ module rx_lane_slice (
     .trained_code    (trained_code),
     .arriving        (deskew_arriving),
     .finished        (deskew_finished),
+    .finishing       (deskew_finishing),
     .trying_lower    (trying_lower),
     .high_needed     (high_needed)
   );

@@ -35,7 +35,7 @@ module deskew_slice #(
   logic             centre_move, centre_capture, release_lanes, follow;
   logic [1:0]       below_step;
   logic [7:0]       fine_limit;
-  logic [LANES-1:0] arriving, finished, trying_lower, high_needed;
+  logic [LANES-1:0] arriving, finished, finishing, trying_lower, high_needed;
 
   assign fine_limit = {1'b0, fine_run} + {2'b00, fine_run[6:1]};
 
@@ -48,6 +48,7 @@ module deskew_slice #(
     .track_enable      (track_enable),
     .lane_arriving     (arriving),
     .lane_finished     (finished),
+    .lane_finishing    (finishing),
     .lane_trying_lower (trying_lower),
     .lane_high_needed  (high_needed),
     .meas_request      (meas_request),
@@ -104,6 +105,7 @@ module deskew_slice #(
       .trained_code    (trained_code[7*p +: 7]),
       .arriving        (arriving[p]),
       .finished        (finished[p]),
+      .finishing       (finishing[p]),
       .trying_lower    (trying_lower[p]),
       .high_needed     (high_needed[p])
     );

@@ -225,8 +225,8 @@ module tb_deskew_train;
     expect_lane(1, 20, 40, 30, 1'b0, 1'b0);
     expect_lane(2, 6, 12, 9, 1'b0, 1'b0);
     expect_lane(4, 17, 23, 20, 1'b0, 1'b0);
-    // The sweep's 22 readings, the one in flight when the last lane stopped, low and high
-    if (measurements != 22 + 1 + 2 || highest > 43) begin
+    // The sweep's 22 readings, low and high
+    if (measurements != 22 + 2 || highest > 43) begin
       $display("tb_deskew_train: FAIL sweep did not stop at code 42");
       errors++;
     end

@@ -46,7 +46,7 @@ set step_inputs [get_ports {offset_start offset_decide deskew_abort deskew_start
                             centre_move release_lane follow align_start search_record frame_record
                             confirm_record}]
 set reduced_steps [get_ports {centre_capture align_choose}]
-set reduction_outputs [get_ports {offset_finished deskew_arriving deskew_finished trying_lower high_needed
+set reduction_outputs [get_ports {offset_finished deskew_arriving deskew_finished deskew_finishing trying_lower high_needed
                                   align_good align_fits[*] align_hit[*]}]
 set result_outputs [get_ports {trim_code[*] cal_fail cal_opposite no_run no_complete_run first_pass[*]
                                last_pass[*] trained_code[*] slip[*] word_delay[*] frame_fail wrong_lane
