@@ -77,8 +77,9 @@ module rx_deskew_lane (
   logic       in_run, run_bottom, have_complete, have_longest, refining;
   logic [6:0] run_first, run_last;
   logic [6:0] complete_first, complete_last;
-  logic [6:0] longest_first, longest_last;
-  // Whether a fail right above the run's last pass closed it
+  logic [6:0] longest_first, longest_last, longest_span;
+  // Whether a fail right above the run's last pass closed it, which the single step to the
+  // failing code tells
   logic       complete_adjacent, longest_adjacent, bottom_adjacent, last_adjacent;
   // Run from code 0, closed by a fail, and the eye it may end in
   logic       have_bottom;
@@ -90,50 +91,52 @@ module rx_deskew_lane (
   logic       have_keep, keep_low, keep_high, keep_incomplete, kept;
   logic [6:0] keep;
   logic       longer, longer_held, open_longer;
+  logic       step_up, step_down;
 
-  // Work out the next code for a pass and for a fail
+  // Work out what a pass and a fail would do
   // The state stands still from one record to the next, so both outcomes are ready two cycles
   // after a record and the record itself only selects one of them. The run's length is held a
   // cycle first, since its subtraction, the comparisons with fine_run and fine_limit and the step
   // did not fit one local cycle at the slow corner.
-  logic [6:0] first_if_pass, length_if_pass, pass_length, step_if_pass, step_if_fail;
-  logic       bottom_if_pass, reaches_kept;
-  logic       stop_if_pass, stop_if_fail, holds_keep, closes_kept, complete_if_fail, longest_if_fail;
-  logic       pass_stop, fail_stop, stopping;
-  logic [6:0] pass_next, fail_next;
+  logic [6:0] first_if_pass, length_if_pass, pass_length, next_code;
+  logic       open_kept, within_keep, above_keep, single;
+  logic       fine_if_pass, stop_if_pass, stop_if_fail, closes_kept, complete_if_fail, longest_if_fail;
+  logic       pass_fine, pass_stop, fail_stop, stopping;
 
-  assign stopping = prbs_pass ? pass_stop : fail_stop;
+  assign stopping  = prbs_pass ? pass_stop : fail_stop;
+  assign next_code = prbs_pass && pass_fine     ? target + 7'd1 :
+                     target >= TOP_CODE - 7'd2 ? TOP_CODE : target + 7'd2;
 
   always_comb begin
     // Pass: the run opens at the code under test or goes on
     first_if_pass  = in_run ? run_first : target;
-    bottom_if_pass = in_run ? run_bottom : target == 7'd0;
     length_if_pass = target - first_if_pass;
-    reaches_kept   = target == TOP_CODE && have_keep && keep_high && first_if_pass <= keep &&
-                     (!bottom_if_pass || keep_low);
-    if (pass_length >= fine_run && {1'b0, pass_length} < fine_limit)       step_if_pass = target + 7'd1;
-    else if (target >= TOP_CODE - 7'd2)                                     step_if_pass = TOP_CODE;
-    else                                                                     step_if_pass = target + 7'd2;
+    within_keep    = !(first_if_pass > keep);
+    above_keep     = target > keep;
+    fine_if_pass   = pass_length >= fine_run && {1'b0, pass_length} < fine_limit;
     // Stop once the run is longer than any eye, or once a complete run is in hand and the run
     // under way cannot hold the kept code
     stop_if_pass = target == TOP_CODE || {2'b0, pass_length} >= {fine_limit, 1'b0} ||
-                   (have_complete && (!have_keep || kept || first_if_pass > keep));
+                   (have_complete && (!have_keep || kept || !within_keep));
 
-    // Fail: an open run closes at the last pass
-    holds_keep       = have_keep && run_first <= keep && keep <= run_last;
-    closes_kept      = in_run && holds_keep && (!run_bottom || keep_low);
+    // An open run that reached the top holds the kept code
+    open_kept = in_run && target == TOP_CODE && have_keep && keep_high && within_keep && (!run_bottom || keep_low);
+
+    // Fail: an open run closes at the last pass, and holds the kept code when that lies from its
+    // start up to the failing code, the last pass and the code skipped after it included
+    closes_kept      = in_run && have_keep && within_keep && above_keep && (!run_bottom || keep_low);
     complete_if_fail = have_complete || (in_run && !run_bottom) || closes_kept;
     longest_if_fail  = have_longest || (in_run && longer_held);
-    step_if_fail     = target >= TOP_CODE - 7'd2 ? TOP_CODE : target + 7'd2;
     // Stop a lane that has passed nowhere in 1.5 UI, since the eye repeats every UI
     stop_if_fail = target == TOP_CODE ||
                    (!longest_if_fail && {1'b0, target} >= {fine_run, 1'b0}) ||
-                   (complete_if_fail && (!have_keep || kept || closes_kept || target >= keep));
+                   (complete_if_fail && (!have_keep || kept || closes_kept || above_keep));
 
     lower_sum   = {1'b0, complete_first} + {1'b0, bottom_last} - {1'b0, complete_last};
     below_code  = 7'(lower_first) + 7'd1 - {5'd0, below_step};
     // Compare the current run with the longest so far
-    longer      = !have_longest || run_last - run_first > longest_last - longest_first;
+    // Measure a run to the code that closed it, or to the last code tested while it is open
+    longer      = !have_longest || pass_length > longest_span;
     open_longer = in_run && longer_held;
     centre      = 7'(({1'b0, first_pass} + {1'b0, last_pass}) >> 1);
   end
@@ -168,10 +171,9 @@ module rx_deskew_lane (
   // A record comes at least a measurement after the last, so the held values are ready for it.
   always_ff @(posedge clk) begin
     pass_length <= length_if_pass;
+    pass_fine   <= fine_if_pass;
     pass_stop   <= stop_if_pass;
     fail_stop   <= stop_if_fail;
-    pass_next   <= step_if_pass;
-    fail_next   <= step_if_fail;
     longer_held <= longer;
   end
 
@@ -189,7 +191,6 @@ module rx_deskew_lane (
   // clock edge is in the line. Each enable's next value is one gate of the bit and its two
   // neighbours, which gives exactly the shift up, the shift down or the hold while enable is the
   // thermometer of code.
-  logic step_up, step_down;
 
   assign step_up   = code < target;
   assign step_down = code > target;
@@ -210,28 +211,25 @@ module rx_deskew_lane (
   // kept code takes the place of a lower complete run.
   always_ff @(posedge clk) begin
     if (sweep_record && !done_sweeping) begin
+      single <= prbs_pass && pass_fine;
       if (prbs_pass) begin
         if (!in_run) run_first <= target;
         run_last <= target;
-        if (reaches_kept) begin
-          complete_first    <= first_if_pass;
-          complete_last     <= target;
-          complete_adjacent <= 1'b1;
-        end
       end else if (in_run) begin
         if (run_bottom) begin
           bottom_last     <= run_last;
-          bottom_adjacent <= target == run_last + 7'd1;
+          bottom_adjacent <= single;
         end
         if (closes_kept || (!run_bottom && !have_complete)) begin
           complete_first    <= run_first;
           complete_last     <= run_last;
-          complete_adjacent <= target == run_last + 7'd1;
+          complete_adjacent <= single;
         end
         if (longer_held) begin
           longest_first    <= run_first;
           longest_last     <= run_last;
-          longest_adjacent <= target == run_last + 7'd1;
+          longest_span     <= pass_length;
+          longest_adjacent <= single;
         end
       end
     end
@@ -249,7 +247,7 @@ module rx_deskew_lane (
       if (!skip) target <= '0;
     end else if (!abort) begin
       if (below_move && trying_lower)                         target <= below_code;
-      else if (sweep_record && !done_sweeping && !stopping)   target <= prbs_pass ? pass_next : fail_next;
+      else if (sweep_record && !done_sweeping && !stopping)   target <= next_code;
       else if (centre_move && refining)                       target <= centre;
       else if (low_move && refining && first_pass != 7'd0)    target <= first_pass - 7'd1;
       else if (high_move && refining && last_pass < TOP_CODE) target <= last_pass + 7'd1;
@@ -303,10 +301,6 @@ module rx_deskew_lane (
             in_run     <= 1'b1;
             run_bottom <= target == 7'd0;
           end
-          if (reaches_kept) begin
-            have_complete <= 1'b1;
-            kept          <= 1'b1;
-          end
         end else if (in_run) begin
           // Close a run that ended at a fail
           in_run        <= 1'b0;
@@ -323,7 +317,12 @@ module rx_deskew_lane (
         refining     <= 1'b0;
         trying_lower <= 1'b0;
         if (!skip) begin
-          if (have_complete) begin
+          if (open_kept) begin
+            first_pass      <= run_first;
+            last_pass       <= run_last;
+            refining        <= 1'b1;
+            no_complete_run <= keep_incomplete;
+          end else if (have_complete) begin
             first_pass      <= complete_first;
             last_pass       <= complete_last;
             refining        <= 1'b1;

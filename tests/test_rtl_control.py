@@ -121,7 +121,7 @@ def test_deskew_bench_catches_a_missing_status_bit(tmp_path):
 
 def test_deskew_bench_catches_a_hidden_fail_band(tmp_path):
     rtl = copy_rtl(tmp_path)
-    patch(rtl, "rx_deskew_lane.sv", "step_if_pass = target + 7'd1;", "step_if_pass = target + 7'd2;")
+    patch(rtl, "rx_deskew_lane.sv", "pass_fine     ? target + 7'd1 :", "pass_fine     ? target + 7'd2 :")
     assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
 
 
@@ -143,7 +143,7 @@ def test_deskew_bench_catches_a_sweep_that_outlives_an_abort(tmp_path):
 
 def test_deskew_bench_catches_a_skipped_high_refinement(tmp_path):
     rtl = copy_rtl(tmp_path)
-    patch(rtl, "rx_deskew_lane.sv", "complete_adjacent <= target == run_last + 7'd1;", "complete_adjacent <= 1'b1;")
+    patch(rtl, "rx_deskew_lane.sv", "complete_adjacent <= single;", "complete_adjacent <= 1'b1;")
     assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
 
 

@@ -122,8 +122,9 @@ The gearbox finds the halfway edge from a toggle flop on clk125 sampled on clk25
 | `word_phase`, `frame_count[2:0]` | in | slice-wide word phase and word counter |
 | `slip[3:0]`, `word_delay[1:0]`, `expect_lane[4:0]` | in | static settings of the local clock, copied into `rclk` at each `meas_start` |
 | `meas_start` | in | one cycle, starts a measurement |
-| `mode[1:0]`, `window`, `fourth`, `step`, `hold` | in | from `rx_measure`: the mode (0 CAL, 1 PRBS, 2 FRAME, 3 SEARCH), the counting window, the last CAL chunk, one word of the window, and the cycle that holds the result |
-| `even_major`, `odd_major` | out | CAL majorities of the first 15 decisions of each slicer |
+| `mode[1:0]`, `window`, `fourth`, `step`, `hold_first`, `hold` | in | from `rx_measure`: the mode (0 CAL, 1 PRBS, 2 FRAME, 3 SEARCH), the counting window, the last CAL chunk, one word of the window, the cycle that holds the straight CAL result, and the cycle that holds the result |
+| `even_straight`, `odd_straight` | out | CAL majorities of the first 15 decisions of each slicer in the straight window |
+| `even_major`, `odd_major` | out | the same in the swapped window |
 | `prbs_pass` | out | no self-synchronising PRBS7 error in 64 bits, and at least one 1 among them |
 | `frame_pass`, `lane_match`, `frame_lane[4:0]`, `marker_phase[2:0]` | out | FRAME results |
 | `marker_found`, `marker_slip[3:0]` | out | SEARCH results |
@@ -151,7 +152,7 @@ The gearbox keeps the last four chunks as a 32-bit stream in time order, whose t
 
 | mode | window | `rx_measure`'s `meas_done` rises at the rclk edge after the one that takes `meas_start` |
 |---|---|---|
-| CAL | 4 chunks | 13th |
+| CAL | 4 chunks straight, 8 cycles, 4 chunks swapped | 26th |
 | PRBS | 8 chunks | 17th |
 | FRAME | 24 words | 57th or 58th |
 | SEARCH | 9 words | 29th or 30th |
@@ -165,7 +166,7 @@ The gearbox keeps the last four chunks as a 32-bit stream in time order, whose t
 | `clk125`, `rst_n`, `rclk250`, `rclk_rst`, `lclk` | in | | the three clocks, the local reset released by the top's synchroniser, and the data path's synchronous reset |
 | `deser_even`, `deser_odd` | in | `lclk` | the lane's deserialiser words |
 | `trim`, `deskew_en`, `deskew_code`, `lane_rst` | out | `clk125` | the lane's front-end controls, each straight from a flip-flop |
-| `fifo_restart`, `word_phase`, `frame_count`, `meas_start`, `meas_mode`, `meas_window`, `meas_fourth`, `meas_step`, `meas_hold` | in | `rclk250` | the handshake's strobes and `rx_measure`'s window |
+| `fifo_restart`, `word_phase`, `frame_count`, `meas_start`, `meas_mode`, `meas_window`, `meas_fourth`, `meas_step`, `meas_hold_first`, `meas_hold` | in | `rclk250` | the handshake's strobes and `rx_measure`'s window |
 | `word` | out | `rclk250` | the lane's word for `rx_data` |
 | `expect_lane`, `lane_hold` | in | `clk125` | the sequencer's expected lane number and divider hold |
 | `offset_start`, `offset_capture`, `offset_decide`, `sweep_biased`, `sweep_bias` | in | `clk125` | steps of the offset loop and the SWEEP bias |
@@ -181,7 +182,7 @@ The slice was split out of the flat receiver of c96ebe2 without changing what it
 
 ## Receiver control
 
-The control runs on the local `clk125`, so a dead forwarded clock cannot stop it. It talks to the data path through one toggle handshake. A request carries a command, 0 to 3 for a CAL, PRBS, FRAME or SEARCH measurement in every lane and 4 for a restart of every lane FIFO. The data path pulses `meas_start`, waits until `rx_measure` shows `meas_done` and toggles the acknowledge back. Each toggle crosses through a two-flop synchroniser, and the results stay stable until the next request, so the control reads them after the acknowledge without synchronising them. The acknowledge reaches the controllers straight from its synchroniser, and a request in the acknowledge's own cycle is taken at once. The offset loop and the deskew sweep use that to record a reading and request the next in one cycle, with the new trim, swap or code leaving its flop at the same edge as the request toggle. The measurement's settle of 8 `rclk250` cycles then starts at least 8 ns after the toggle, and its window opens at least 36 ns after the last control change, which covers the front end, the deserialiser, the FIFO and the gearbox (about 28 ns). A CAL measurement then takes 11 to 12 local cycles from request to acknowledge, and a PRBS measurement 12 to 13. Slip, word delay, the expected lane number and the map cross as static settings. The control changes them only between measurements, and they stand still from before its request toggles until after the acknowledge, so each lane loads an `rclk250` copy of its slip, word delay and expected lane at every `meas_start`, and each `rx_data` word loads a copy of its map shift there too. Every crossing of a setting is then register to register, and the measurement's 8-cycle settle covers the cycle the copy takes. In the other direction each slice copies its lane's results into `clk125` flops in every local cycle. The results change only at the end of a measurement, an `rclk250` cycle before the acknowledge toggles, and the toggle then passes two synchroniser flops. The copies therefore hold the results from the local edge before the acknowledge's cycle, and a flop that decides from a copy, such as the offset lane's held decision, holds its value in the acknowledge's cycle. Each result crosses register to register as well.
+The control runs on the local `clk125`, so a dead forwarded clock cannot stop it. It talks to the data path through one toggle handshake. A request carries a command, 0 to 3 for a CAL, PRBS, FRAME or SEARCH measurement in every lane and 4 for a restart of every lane FIFO. The data path pulses `meas_start`, waits until `rx_measure` shows `meas_done` and toggles the acknowledge back. Each toggle crosses through a two-flop synchroniser, and the results stay stable until the next request, so the control reads them after the acknowledge without synchronising them. The acknowledge reaches the controllers straight from its synchroniser, and a request in the acknowledge's own cycle is taken at once. The offset loop and the deskew sweep use that to record a reading and request the next in one cycle, with the new trim, swap or code leaving its flop at the same edge as the request toggle. The measurement's settle of 8 `rclk250` cycles then starts at least 8 ns after the toggle, and its window opens at least 36 ns after the last control change, which covers the front end, the deserialiser, the FIFO and the gearbox (about 28 ns). A PRBS measurement then takes 12 to 13 local cycles from request to acknowledge, and a CAL measurement, which reads straight and swapped, about 18. Slip, word delay, the expected lane number and the map cross as static settings. The control changes them only between measurements, and they stand still from before its request toggles until after the acknowledge, so each lane loads an `rclk250` copy of its slip, word delay and expected lane at every `meas_start`, and each `rx_data` word loads a copy of its map shift there too. Every crossing of a setting is then register to register, and the measurement's 8-cycle settle covers the cycle the copy takes. In the other direction each slice copies its lane's results into `clk125` flops in every local cycle. The results change only at the end of a measurement, an `rclk250` cycle before the acknowledge toggles, and the toggle then passes two synchroniser flops. The copies therefore hold the results from the local edge before the acknowledge's cycle, and a flop that decides from a copy, such as the offset lane's held decision, holds its value in the acknowledge's cycle. Each result crosses register to register as well.
 
 | module | what it does |
 |---|---|
@@ -217,11 +218,13 @@ You set START in CTRL to train, and clear it and set it again to retrain as the 
 
 **Clock.** The data path counts `rclk250` into a three-bit divider whose top bit changes every 16 ns. The local clock samples it through a synchroniser and counts the intervals between changes. Sixteen intervals in a row, none longer than 7 local cycles, make 64 clean cycles. The first change only starts the count, because the interval before it may be partial. No change for 256 local cycles is a dead clock.
 
-**Trim.** Every lane starts at code 64. The loop takes a CAL measurement with `swap` = 0 and one with `swap` = 1, then decides each lane. When both majorities of a slicer are 0 the offset is too positive and the code goes up, and when both are 1 it goes down. When both slicers read different majorities the lane is done. When one slicer wants up and the other down, the lane gets CAL_OPPOSITE at once. Otherwise the lane steps for the saturated slicer by 4 codes, and by 1 code after any reversal. Reaching code 0 or 127, or needing a 41st step, sets CAL_FAIL. Flagged lanes keep their code. The straight reading's acknowledge raises `swap` and requests the swapped reading, and the swapped reading's acknowledge steps every lane and requests the next straight reading, so a step takes two measurements and about 22 local cycles. Each lane holds its decision a cycle ahead from its `clk125` copies, and the loop ends at the acknowledge whose decisions leave no lane anything to step.
+**Trim.** Every lane starts at code 64. The loop takes a CAL measurement with `swap` = 0 and one with `swap` = 1, then decides each lane. When both majorities of a slicer are 0 the offset is too positive and the code goes up, and when both are 1 it goes down. When both slicers read different majorities the lane is done. When one slicer wants up and the other down, the lane gets CAL_OPPOSITE at once. Otherwise the lane steps for the saturated slicer by 4 codes, and by 1 code after any reversal. Reaching code 0 or 127, or needing a 41st step, sets CAL_FAIL. Flagged lanes keep their code.
+
+One CAL measurement reads both. `rx_measure` counts a straight window of 4 chunks after its 8-cycle settle, holds its majorities, settles 8 cycles more and counts a swapped window. The loop raises `swap` 8 local cycles after its request toggles (64 ns). The straight window's last counted decision was sampled at most 52 ns after the toggle, since the request reaches `rx_measure` 12 to 20 ns after it and the receive pipeline takes at least 16 ns, and the swapped window's first decision at least 68 ns after it, since the pipeline takes at most 28 ns. Neither window therefore sees the other's inputs whatever the phase between the clocks, with 12 ns to spare before the swap and 4 ns after it for the input switch and the preamp to settle. The acknowledge steps every lane, lowers `swap` and requests the next reading in the same cycle, so a step takes one measurement, about 18 local cycles. Each lane holds its decision a cycle ahead from its `clk125` copies, and the loop ends at the acknowledge whose decisions leave no lane anything to step.
 
 TRIM also waits for the replica lock, because the deskew sweep takes its stretch of single codes and its UI from R and R'. A lock that does not come within one scan to code 127 lets DESKEW start on the fallback of 40 codes a UI and sets NO_LOCK.
 
-**Deskew.** The deskew training runs with every trimmed lane's threshold moved by SWEEP trim codes, about 24 mV from reset, and the trimmed codes return when it ends. At the centre threshold the model's eye at ss is 0.98 UI wide, so the fail band between two eyes is about 11 ps, narrower than one 20 ps code, and half the lanes never see it. At the moved threshold the eye is narrower and the band spans several codes. Codes move one code a cycle toward their targets. The sweep's first measurement, and every measurement after it ends, starts only when every lane sits at its target, which the arrival check over all lanes, registered a cycle ahead from every code within one step of its target, tells. Inside the sweep each acknowledge records the reading, moves each lane's target on by one or two codes and requests the next reading in the same cycle, because the measurement's settle covers both steps. Each lane works out its next code and whether it stops for a pass and for a fail while the reading is under way, and the record only selects one, so a tested code costs about 12.5 local cycles. The acknowledge that stops the last lane has requested one more reading, which the sweep lets finish before any code moves again. Each lane sweeps its own codes from 0, testing every second code, and every code while its current run is 0.75 to 1.1 UI long, so that a fail band between two eyes one code wide cannot hide between two tested codes. The control takes one UI as 2(R' - R) lane codes from the replica, or 40 codes when the replica is not locked. A lane stops once it has a complete run (it starts after a fail and ends at a fail, so it touches neither end), once it has tested code 126, or once its run is about 2.2 UI long, which no eye can be. The sweep ends when every lane has stopped.
+**Deskew.** The deskew training runs with every trimmed lane's threshold moved by SWEEP trim codes, about 24 mV from reset, and the trimmed codes return when it ends. At the centre threshold the model's eye at ss is 0.98 UI wide, so the fail band between two eyes is about 11 ps, narrower than one 20 ps code, and half the lanes never see it. At the moved threshold the eye is narrower and the band spans several codes. Codes move one code a cycle toward their targets. The sweep's first measurement, and every measurement after it ends, starts only when every lane sits at its target, which the arrival check over all lanes, registered a cycle ahead from every code within one step of its target, tells. Inside the sweep each acknowledge records the reading, moves each lane's target on by one or two codes and requests the next reading in the same cycle, because the measurement's settle covers both steps. Each lane works out its next code and whether it stops for a pass and for a fail while the reading is under way, and the record only selects one, so a tested code costs about 12.5 local cycles. Each lane also holds whether the reading just copied stops it, so the acknowledge that stops the last lane requests nothing more. Each lane sweeps its own codes from 0, testing every second code, and every code while its current run is 0.75 to 1.1 UI long, so that a fail band between two eyes one code wide cannot hide between two tested codes. The control takes one UI as 2(R' - R) lane codes from the replica, or 40 codes when the replica is not locked. A lane stops once it has a complete run (it starts after a fail and ends at a fail, so it touches neither end), once it has tested code 126, or once its run is about 2.2 UI long, which no eye can be. The sweep ends when every lane has stopped.
 
 A run from code 0 can hide a one-code band below the eye it ends in. When such a run ends at L below a complete run [a, b], the eye it ends in is the same eye one band period (b - L) earlier, so the control tests the codes from a - b + L + 1 down to a - b + L - 2, and the first that fails starts the lowest complete run. When none fails, [a, b] stays.
 
