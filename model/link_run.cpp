@@ -503,7 +503,7 @@ void Link::host_step() {
             result_.status = status;
             int state = int(status & 15);
             if (state != last_state_)
-                std::printf("model: %s at %.3f us after START\n", state_name(state).c_str(),
+                std::printf("model: state %s at %.3f us after START\n", state_name(state).c_str(),
                             (now_ - start_time_) * 1e-6);
             last_state_ = state;
 
@@ -692,7 +692,7 @@ void Link::firmware_access_done(const FirmwareTask::Pending &p, uint32_t data, b
         int state = int(status & 15);
         result_.status = status;
         if (state != last_state_)
-            std::printf("model: %s at %.3f us after START\n", state_name(state).c_str(), (now_ - start_time_) * 1e-6);
+            std::printf("model: state %s at %.3f us after START\n", state_name(state).c_str(), (now_ - start_time_) * 1e-6);
         last_state_ = state;
         if ((status & kWantFramed) && !training_.saw_want_framed) {
             training_.saw_want_framed = true;

@@ -319,7 +319,7 @@ def test_training_stopped_at_its_limit_fails(model):
 
 def test_failed_checks_end_with_exit_code_one_and_the_figures(model):
     # A script sees the failure in the exit code and still reads every figure
-    result = subprocess.run([str(model), "--params", HAND, "--scenario", "normal", "--limit-us", 5],
+    result = subprocess.run([str(model), "--params", str(HAND), "--scenario", "normal", "--limit-us", "5"],
                             capture_output=True, text=True)
     values = figures(result.stdout)
     print(f"model: normal stopped at 5 us exited {result.returncode} with {values.get('failures')} failures")

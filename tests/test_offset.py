@@ -231,7 +231,7 @@ def test_table_of_the_wrong_sign_fails_the_scenario(model, tmp_path):
     print("offset: offsets that rise with the code send the loop the wrong way")
     rising = [(-even, -odd) for even, odd in falling(42.0)]
     result, figures = run_model(tmp_path, lane_offsets(tmp_path / "lane.txt", rising))
-    assert result.returncode == 0, result.stderr
+    assert result.returncode == 1, result.stderr
     assert figures["failures"] >= 1
 
 
