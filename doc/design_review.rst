@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any block was designed. That review found ten faults (R1 to R10), and the plan was fixed. A second reading of the fixed plan, with nothing simulated, worked three more cases through it (S1 to S3), and each was then checked against the design as built. After the first transistor lane, a further review of the plan against its measured figures found six faults (S1m and R11 to R15), which the rows after S3 hold. The transistor lane then showed one more (L1). A third review of the trained and drawn slice found C1 to C11, and a review of the plan revised after it found D1 to D5. A fourth review of the hardened logic found E1 to E8. Rows E2 to E6 hold the faults of the receive logic that were mended on its module boundaries of that time. Row E1 is mended in part, since the receiver is now built from a lane slice that has been hardened alone, and its flow in CI is still to come. Rows E7 and E8 hold the work still to come. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fault yet, the row says so, and the part it needs stands in ``signoff/pending``.
+The plan was reviewed before any block was designed. That review found ten faults (R1 to R10), and the plan was fixed. A second reading of the fixed plan, with nothing simulated, worked three more cases through it (S1 to S3), and each was then checked against the design as built. After the first transistor lane, a further review of the plan against its measured figures found six faults (S1m and R11 to R15), which the rows after S3 hold. The transistor lane then showed one more (L1). A third review of the trained and drawn slice found C1 to C11, and a review of the plan revised after it found D1 to D5. A fourth review of the hardened logic found E1 to E8. Rows E2 to E6 hold the faults of the receive logic that were mended on its module boundaries of that time. Row E1 is mended in part, since the receiver is now built from a lane slice that has been hardened alone, and its flow in CI is still to come. Rows E7 and E8 hold the work still to come. A fifth review of the registered controls, the lane slice and the receiver's flow found G1 to G8. Rows G1 to G5 are mended, and rows G6 to G8 hold the work still to come. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fault yet, the row says so, and the part it needs stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,43 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Serious
      - Plots made by a committed script from a named run, stale figures rerun or marked superseded, and the misses listed.
      - None yet, with ``review_stale_figures`` in ``signoff/pending``.
+   * - G1
+     - On the parameters that CI's model bench characterised, training at ff passed 20 us in most seeds whenever a lane had failed (up to 21.9 us, 22.6 us on a retrain), the logic took about 25 cycles a tested deskew code and 38 a trim step, its own worst case was 34 us, and CI read one seed of ``normal``.
+     - Serious
+     - Each acknowledge records its reading and requests the next in the same cycle. One CAL measurement reads straight and swapped, with ``swap`` raised 8 local cycles after the request. The deskew lanes work out both outcomes of a reading while it runs. The replica lock scans at two cycles a code, and DESKEW waits for it or sets NO_LOCK. The high refinement is skipped where the closing fail already lies above the last pass. Every scenario that ends in LINK_UP checks 20 us, and the model's ``slowest`` scenario builds the slowest training that still ends in LINK_UP.
+     - The model bench (row ``training_time``) takes the worst over seeds 1 to 10 of ``normal``, ``repair``, ``calfail``, ``retrain_spares`` with its retrain, and ``slowest``, and of ``retrain_edge`` at seed 1, at tt, ss and ff, and row ``model_seed_sweep`` holds their checks to zero. On the RTL of e5345e1 and parameters characterised from the schematic blocks at each corner, ``normal``, ``calfail``, ``retrain_spares`` and ``slowest`` with seeds 1 to 10 and ``retrain_edge`` at seed 1 passed every check at every corner, and the worst training was 11.9, 10.0 and 16.3 us at tt, ss and ff (``slowest``), against an aim of 16 us at ff. A trim step takes about 18 local cycles against the plan's 15 and a tested deskew code about 12.5 against 13. ``rtl/README.md`` gives the cycle table. A training that creeps through all 40 trim steps would take about 19.4 us at ff, and no scenario builds one. ``tb_offset_loop`` catches ``swap`` raised too early, ``tb_replica_track`` a sample read for the wrong code, and ``tb_deskew_train`` a choice made while a reading is in flight. A scratch build with ``swap`` raised at 7 and at 9 cycles trained ``slowest`` at ss and ff, seeds 1 to 3, to the same times with no failed check.
+   * - G2
+     - In 5 of 40 ``retrain_spares`` runs at ff a lane moved by 66 codes, one UI, to its other eye on the retrain, and in 13 its NO_COMPLETE_RUN flag changed, because a noisy read at an end of the 1.9 UI line picked the eye.
+     - Minor
+     - A retrain keeps each lane in the eye that holds its last trained code while that eye is complete. A run that touches an end counts as that eye when the last training's eye also came within two codes of the same end, and the lane keeps the last training's NO_COMPLETE_RUN with it.
+     - The model's ``retrain_edge`` scenario skews lane 13 so that its eye edge lies at code 0 within 0.01 mV at the sweep's threshold and retrains it five times, and the model bench runs it at every corner under row ``model_seed_sweep``. A scratch build without the kept eye failed it at ff in seeds 1, 2 and 3, with lanes moving between codes 30 and 96 and NO_COMPLETE_RUN changing. ``tb_deskew_train`` retrains eyes whose ends touch code 0 and code 126 with those ends read the other way, and catches a retrain that forgets the eye.
+   * - G3
+     - After TOO_MANY_BAD, ``rx_data`` carried the lanes of ALIGN, logical 15 from physical 15 although MAP 15 read 31, where the text promised zeros.
+     - Minor
+     - ``rx_data`` carries zeros whenever the synchronised LINK_UP is low.
+     - The ``toomanybad`` scenario checks every logical lane of ``rx_data`` for zeros after FAILED, in the logic bench and in ``tests/test_model.py``. A scratch build with the old ``rx_data`` failed it at tt and ff with 14 logical lanes carrying data.
+   * - G4
+     - The model printed its failed checks and exited 0, so a script that ran it saw success.
+     - Minor
+     - The model exits 1 after a failed check and still prints every figure and writes its report, and the benches take the figures of such a run.
+     - ``tests/test_model.py`` requires exit code 1 with the figures from ``normal`` stopped at 5 us, and every whole-scenario test holds the exit code to its failures figure. ``benches/model_run.py`` refuses a run whose exit code and failures figure disagree.
+   * - G5
+     - ``make lane``, ``make model`` and ``make blocks`` printed their ``signoff sim`` line and then nothing for minutes, and the README did not name the log.
+     - Minor
+     - ``tools/follow_bench.sh`` runs ``signoff sim`` and shows each bench's command log on the terminal as it grows, then signoff's summary, and passes on signoff's exit status. The README names the log.
+     - ``make model CORNER=tt SCEN=normal`` showed the characterisation's progress from its first seconds and exited 0, and ``make model CORNER=nokit`` exited 2. ``make lane`` and a whole ``make blocks`` were not run with it.
+   * - G6
+     - The slice's abstract has no antenna data on its 315 signal pins, and the flow bench reports 0 violations with 3 antenna violations left.
+     - Serious
+     - The abstract carries each pin's antenna areas, and the bench counts the last antenna check's violations.
+     - None yet, with ``review_antenna_edge`` in ``signoff/pending``.
+   * - G7
+     - The receiver's top costs 11,095 CPU s of detailed routing on 8 threads, three times what CI can give the flow.
+     - Serious
+     - Routability-driven placement, broadcast nets registered near each row, the clock root clear of the band's centre, antenna repair that does not rerun the whole route, and the slow corner's boundary paths registered.
+     - None yet, with ``review_flow_cost`` in ``signoff/pending``.
+   * - G8
+     - The README's flow section, sizes and test counts, the datasheet's pending section and two CPU figures disagree with the runs.
+     - Minor
+     - The documents are brought to the flow bench's CI run.
+     - None yet, with ``review_stale_documents`` in ``signoff/pending``.

@@ -7,7 +7,7 @@ Every bench here runs under `signoff`, which supplies the corner's models, tempe
 | bench | file | what it prints |
 |---|---|---|
 | `lane` | `lane.py` | PRBS7 errors and bits compared through the whole transistor lane at the codes the logic found on the model, the eye at the receiver pad, energy a bit and `vmid` settling |
-| `model` | `model_bench.py` | training time, the estimated error rate and the failed checks of the model's scenarios at the corner |
+| `model` | `model_bench.py` | training time as the worst over seeds 1 to 10 of `normal`, `repair`, `calfail`, `retrain_spares` (training and retrain) and `slowest`, and of `retrain_edge` at seed 1, with the failed checks of those runs, the estimated error rate and the failed checks of the model's scenarios at the corner |
 | `logic` | `logic_bench.py` | failed checks of every scenario of the logic around the model, and the lanes flagged where calibration cannot succeed |
 | `reset` | `reset_test.py` | outputs still unknown after reset in Icarus |
 | `offset` | `offset.py` | each sample's input offset after trim, before trim and at the other end of temperature, with the code the logic's loop chose |
@@ -17,7 +17,7 @@ Every bench here runs under `signoff`, which supplies the corner's models, tempe
 | `rl` | `rl.sp` | return loss at the transmitter pad in both driver states and at the receiver pad |
 | `preamp` | `preamp_ac.sp` | the preamp's gain, bandwidth and output common mode at code 64, loaded by both slicers |
 
-`characterise.py` measures the link model's parameters at the corner for the lane, model and logic benches. Each bench characterises for itself, and none reads what another bench wrote. `operating_point.py` runs a deck's operating point with the default solver and then the deck under KLU from there, which the lane, the characterisation's transients, the offset bisections, the deskew bench and the ramp use. `model_run.py` runs the built model, `measure.py` holds the eye and bit-compare measurements, and `sources.py` writes the clock and data sources with their source resistance and edges. `offset_link.txt` is the hand-made link on which the offset bench runs the logic's loop, the deskew model bench trains on its measured line and `make train` compares the firmware with the sequencer. `firmware_cases.py` runs those comparisons for `make train` and the logic bench.
+`characterise.py` measures the link model's parameters at the corner for the lane, model and logic benches. Each bench characterises for itself, and none reads what another bench wrote. `operating_point.py` runs a deck's operating point with the default solver and then the deck under KLU from there, which the lane, the characterisation's transients, the offset bisections, the deskew bench and the ramp use. `model_run.py` runs the built model and takes the figures of a run whose checks failed, which the model ends with exit code 1, `measure.py` holds the eye and bit-compare measurements, and `sources.py` writes the clock and data sources with their source resistance and edges. `offset_link.txt` is the hand-made link on which the offset bench runs the logic's loop, the deskew model bench trains on its measured line and `make train` compares the firmware with the sequencer. `firmware_cases.py` runs those comparisons for `make train` and the logic bench.
 
 ## Other configurations
 

@@ -25,7 +25,7 @@ build/model/purlin_model --params FILE --scenario NAME [--far-params FILE] [--re
 | `--host NAME` | `cpp` (default) for the model's own host, `firmware` for the linked firmware of `fw/` |
 | `--record FILE` | writes every lane's LANE and LANE_CODES, FLAGGED, STATUS and both dies' maps as read back at the end of the run |
 
-An unknown scenario or host, a missing or garbled parameter or offset file, `drift` without `--far-params`, `offset` without `--lane-offsets`, or `slip` or `retrain` with `--host firmware` stops the model with exit code 2. A scenario that runs to the end exits with 0 and counts its failed assertions in the `failures` figure, and each failed assertion prints a line starting `model: FAIL` with what it expected and what it saw. A run that reaches its time limit before its mission words, its walk or its checks have finished counts a failure, whatever else it saw.
+An unknown scenario or host, a missing or garbled parameter or offset file, `drift` without `--far-params`, `offset` without `--lane-offsets`, or `slip` or `retrain` with `--host firmware` stops the model with exit code 2. A scenario that runs to the end counts its failed assertions in the `failures` figure, prints every figure and writes its report, and exits with 0 when no assertion failed and with 1 when one did, so a script sees the failure and can still read the figures. Each failed assertion prints a line starting `model: FAIL` with what it expected and what it saw. A run that reaches its time limit before its mission words, its walk or its checks have finished counts a failure, whatever else it saw.
 
 `python3 model/plot.py --trace FILE --output trace.png` draws a training trace and `python3 model/plot.py --bathtub FILE --output bathtub.png` a bathtub. Each plot names the run that made it in its title.
 
@@ -48,10 +48,12 @@ Every scenario starts from the same stimuli. Physical lanes 1 to 17 get a skew o
 | `retrain` | after the first LINK_UP the host retrains four times by the steps in Purlin logic, section Retraining, once from LINK_UP and once each restarted again in TRIM, in DESKEW and in ALIGN. The same runs follow with lane 5 stuck (one spare) and with lane 9 beyond trim too (both spares) | every training reaches LINK_UP within 20 µs with the first training's flagged lanes and map, each lane in use with its trim within 4 codes and its trained deskew code within 1 code of the first training and the same lane flags, zero errors over 1000 words a lane after each training |
 | `retrain_spares` | lane 5 stuck and lane 9 beyond trim, so both spares carry data, and after 1000 mission words the host retrains once from LINK_UP at 40 µs after reset release | as `retrain` for its one retrain, and that the first mission ended before 40 µs |
 | `clockstop` | after 500 mission words the forwarded clock stops after edge 0, 2, 3, 5 or 7 of a word, counted from the edge whose rclk250 edge raises `rx_valid`, one run each, and the run goes on 10 µs | LINK_UP and clean mission data before the stop, FAILED and CLOCK_DEAD after it, and `rx_valid` 0 from 264 local cycles after the stop on, the clock detector's 256 and 8 for its synchroniser and the registered LINK_UP; prints `valid_after_stop_ns`, the latest time after a stop at which `rx_valid` still read 1 |
-| `toomanybad` | lanes 5 and 11 stuck and lane 9 beyond trim, one more bad lane than there are spares | FAILED with TOO_MANY_BAD and those three lanes flagged, MAP k naming the good lanes in order, 31 in the one entry that no good lane fills, and no physical lane twice |
+| `toomanybad` | lanes 5 and 11 stuck and lane 9 beyond trim, one more bad lane than there are spares | FAILED with TOO_MANY_BAD and those three lanes flagged, MAP k naming the good lanes in order, 31 in the one entry that no good lane fills, no physical lane twice, and zeros on every logical lane of `rx_data` |
+| `slowest` | lanes 5 stuck and 9 beyond trim, so both spares carry data; lane 3 trimmed toward code 118 with its slicers 11 mV apart; lane 13 skewed so that its lowest complete run ends as high in the line as the corner allows; the replica's delay shifted so that the lock's R' lies at its highest code below 121, all placed from the corner's parameters | as `repair`, with both lanes flagged and mapped out; prints where it placed lane 13 and R' |
+| `retrain_edge` | lane 13 skewed so that the lower edge of its eye lies at code 0, where the sweep's one read is random, and five retrains from LINK_UP | as `retrain` for each retrain: the first training's map and flags, trims within 4 codes and trained deskew codes within 1 code |
 | `offset` | lane 0 decides from the measured offsets of `--lane-offsets`, with the ladder step and preamp gain given there | lane 0 ends with both slicers within 1 mV of the window when some code puts them inside it, and is flagged otherwise; prints `offset_code`, `offset_flagged`, `offset_even_mv` and `offset_odd_mv` |
 
-Every scenario that trains also asserts that each lane in use was trimmed inside the calibration window, with both slicers' residual offsets at the trained code within ±(2 × `vref_step_mv` + 1 mV). The extra millivolt allows for the majority of 15 noisy decisions at the window's edge. In `retrain` the trim may differ from the first training's by one stride of the offset loop, because the loop stops at the first code inside the window and a lane at the window's edge stops there or one stride later depending on the noise.
+Every scenario whose training ends in LINK_UP asserts that it took at most 20 µs, retrains included. Every scenario that trains also asserts that each lane in use was trimmed inside the calibration window, with both slicers' residual offsets at the trained code within ±(2 × `vref_step_mv` + 1 mV). The extra millivolt allows for the majority of 15 noisy decisions at the window's edge. In `retrain` the trim may differ from the first training's by one stride of the offset loop, because the loop stops at the first code inside the window and a lane at the window's edge stops there or one stride later depending on the noise.
 
 The model's eye centre for `skew` is the middle of the lowest complete run of codes, scanned every 0.1 code, at which both slicers see an open eye without noise at the thresholds that the deskew training used. Those are the trimmed thresholds moved by the logic's SWEEP register, which the model reads back, except on a lane flagged by the offset loop, which keeps its code. That is the run the logic's rule should find. The sweep reads code 0 once, in a 64-bit window, to tell whether a lane's lowest run touches the end of the line. When the noise-free slack at code 0, the worse of the two slicers, lies within three times the decision's noise there, that read is random, so the check accepts the centre of the next eye up as well, or of the run from code 0 taken from code 1 when code 0 passes. It prints each such lane. The noise is the slicers' and preamp's noise with 2 ps rms of jitter on the eye's slope at code 0 (`doc/notes/deskew_eye_at_code_zero.md`).
 
@@ -94,6 +96,8 @@ The noise is Gaussian with σ = sqrt(preamp_noise² + (slicer noise / preamp_gai
 | figure | meaning |
 |---|---|
 | `training_us` | reset release to the host's first read of LINK_UP (to FAILED in `deadclock` and `toomanybad`) |
+| `train_cycles` | TRAIN_CYCLES of the first training |
+| `retrain_us`, `retrain_cycles` | the slowest retrain, START to the host's read of LINK_UP, and its TRAIN_CYCLES, in scenarios that retrain |
 | `log10_ber` | the worst lane in use, from its statistical eye |
 | `eye_height_mv`, `eye_width_ui` | lane 0's eye at the pad over one PRBS7 period, as `benches/measure.py` measures the transistor lane |
 | `margin_ps`, `margin_mv` | lane 0's distance from its final sampling instants to where its eye closes at its own threshold, and from that threshold to the nearest level, the worse of its two slicers |

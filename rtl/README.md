@@ -263,29 +263,28 @@ A retrain gives the first training's results within the noise of the calibration
 
 ### Training time
 
-The figures below are local cycles at 8 ns. A full run of `purlin_rx` with random data measured 40 cycles in CLOCK and 1,535 cycles for a DESKEW that tests all 64 even codes, and 16 cycles from request to acknowledge for a measurement.
+The figures below are local cycles at 8 ns, measured on the link model, which runs the logic Verilated with a host that answers at once. The parameters are the ones that the model bench characterised from the schematic blocks at each corner on the developers' 8-core host, and the RTL is that of e5345e1.
 
-| step | typical | worst case |
+| step | cost | count in the slowest training |
 |---|---|---|
-| CLOCK | 45 | 45 |
-| TRIM, 2 measurements of 16 cycles and a decision a step | 20 steps, 750 | 40 steps, 1,520 |
-| DESKEW sweep, about 25 cycles a tested code | 40 codes, 960 | 64 even codes and three fine stretches, 2,100 |
-| search below a run from code 0, refinement, ramp to the centre, restart | 250 | 400 |
-| ALIGN and RECHECK, 3 measurements each | 200 | 220 |
-| total without the host's replies | 2,200 (18 us) | 4,300 (34 us) |
+| CLOCK | 42 cycles | once |
+| TRIM, one CAL measurement (straight and swapped) and a decision a step | about 18 cycles a step | up to 40 steps, 16 for a lane beyond the trim range |
+| replica lock, in parallel with TRIM | 2 cycles a code from code 14 to R' | up to 240 cycles |
+| DESKEW sweep | about 12.5 cycles a tested code | the 64 even codes of the line and two stretches of single codes |
+| search below a run from code 0, refinement, ramp to the centre, restart | 1 cycle a code of ramp and about 16 a measurement | up to 6 measurements |
+| ALIGN and RECHECK | about 100 cycles each | once each |
 
-The worst case needs a lane that creeps through all 40 trim steps and a lane that finds no complete run until code 126, and both end with a flag. The link model runs the logic Verilated with a host that answers at once. On the hand-made tt parameters of `tests/cases/`, at commit 991a0a2, it gives the times below from reset release to the host's read of LINK_UP, with seed 1.
+The `slowest` scenario of the link model builds the slowest training that still ends in LINK_UP. Lane 5 is stuck and lane 9 lies beyond the trim range, so both spares carry data. Lane 3 trims toward code 118 with slicers 11 mV apart, whose common window is only 1 mV wide, so it overshoots and reverses. Lane 13 is skewed so that its lowest complete run ends as high in the line as the corner allows, and the replica's delay is shifted so that R' lies at its highest code below 121. The model bench runs it with seeds 1 to 10 at every corner, and its worst seed at each corner gave the times below, from the host's reads of STATUS.
 
-| scenario | training | TRAIN_CYCLES |
-|---|---|---|
-| `normal` | 10.4 us | 1,283 |
-| `repair` | 10.5 us | 1,288 |
-| `calfail` | 12.7 us | 1,563 |
-| `drift` | 12.7 us | 1,568 |
+| corner, seed | TRIM | DESKEW | WAIT_FRAMED to LINK_UP, with the host's replies | TRAIN_CYCLES | training, from reset release |
+|---|---|---|---|---|---|
+| tt, 7 | 310 | 840 | 283 | 1,475 | 11.9 us |
+| ss, 2 | 310 | 595 | 283 | 1,230 | 10.0 us |
+| ff, 6 | 345 | 1,355 | 283 | 2,025 | 16.3 us |
 
-The registered trim, calibration and divider-reset outputs of that commit reach the front end one local cycle later than before, which moves every later slicer decision to another draw of the model's noise. The `normal` training therefore takes 20 cycles more than at 0a3edd2, and a few lanes settle one offset-loop stride or one deskew code away, as `doc/notes/registered_controls_noise_draws.md` records.
+A lane can creep through all 40 trim steps only by dithering at the edge of a common window narrower than one code. Such a training takes (41 - 19) x 18, about 400 cycles, more than the ff row, about 2,430 cycles or 19.4 us, and 15.3 and 13.4 us at tt and ss. At ff the UI is about 66 codes, so the sweep covers the most codes there.
 
-You get the `normal` row with `build/model/purlin_model --params tests/cases/tt_hand.txt --scenario normal` after `make -C model`, and the others by naming their scenario (`drift` also needs `--far-params tests/cases/tt_hand_far.txt`). The retrains of the `retrain` scenario take 10.0 to 13.5 us from START to LINK_UP.
+The `normal` training at seed 1 takes 970 cycles (7.9 us) at tt and 1,550 cycles (12.5 us) at ff. Over seeds 1 to 10 the worst trainings of `normal`, `repair`, `calfail` and `retrain_spares` at ff take 14.6, 14.6, 16.1 and 16.1 us, and the retrain of `retrain_spares` 14.7 us.
 
 ## Tests
 
@@ -296,7 +295,7 @@ You get the `normal` row with `build/model/purlin_model --params tests/cases/tt_
 | `tb_tx_gearbox` | each word bit on the table's serialiser input and in the right clk250 cycle, and 200 random words |
 | `tb_purlin_tx` | registers, `pslverr`, PRBS7 on every lane, frames with lane numbers 0 to 17, the map in framed and mission modes, a shift map and an entry beyond its lane's reach |
 | `tb_lane_fifo` | order, time in the FIFO and the Gray pointer at nine phases of `rclk` against `lclk`, and a restart |
-| `tb_rx_lane_cal` | CAL majorities at 7 and 8 ones of 15 per slicer in both orders, and the settle |
+| `tb_rx_lane_cal` | CAL majorities at 7 and 8 ones of 15 per slicer in both orders in the straight window and in the swapped window, each from its own pattern, and the settle |
 | `tb_round_trip` | `purlin_tx` through a bit-serial serialiser, slicer and deserialiser model to `rx_lane`, at 16 channel offsets: the marker at every slip, frames at every word delay, a slip one bit off, wrong lane numbers, PRBS7 and single flipped bits |
 
 The round trip's serialiser and deserialiser models follow the circuits, not the table, so a regenerated table with two rows swapped makes it fail, and the tests show that for whole rows and for single columns.
@@ -305,11 +304,11 @@ The round trip's serialiser and deserialiser models follow the circuits, not the
 
 | bench | what it checks | planted bug it catches |
 |---|---|---|
-| `tb_offset_loop` | behavioural slicers, decision = (input - offset(code)) > 0, residues 4 mV apart in both orders: every step's direction, strides of 4 then 1 after a reversal, both slicers end inside; opposite saturation flagged by the first decision; code 0 and 127 flagged | reversed step, late opposite flag |
-| `tb_deskew_train` | a run touching code 0 skipped, the lowest complete run taken, the longest run with NO_COMPLETE_RUN, NO_RUN, a one-code fail band, a band hidden under a run from code 0, a lane passing everywhere stopped at code 91, refined edges, one step a cycle, codes still during measurements, early stop at code 42, a skipped lane, an abort in the middle of a sweep followed by a stray acknowledge, and in every cycle each lane's enables the thermometer of its code | bottom run accepted, missing status bit, no single steps, no search below a run from code 0, abort ignored, enables that never step down |
+| `tb_offset_loop` | behavioural slicers, decision = (input - offset(code)) > 0, residues 4 mV apart in both orders: every step's direction, strides of 4 then 1 after a reversal, both slicers end inside; opposite saturation flagged by the first decision; code 0 and 127 flagged; `swap` low through the straight window and high through the swapped one | reversed step, late opposite flag, swap raised after 4 cycles |
+| `tb_deskew_train` | a run touching code 0 skipped, the lowest complete run taken, the longest run with NO_COMPLETE_RUN, NO_RUN, a one-code fail band, a band hidden under a run from code 0, a lane passing everywhere stopped at code 91, refined edges, one step a cycle, codes still during measurements, early stop at code 42, a skipped lane, an abort in the middle of a sweep followed by a stray acknowledge, a retrain after the abort that keeps every eye, eyes whose ends touch code 0 or code 126 retrained with those ends read the other way, and in every cycle each lane's enables the thermometer of its code. Codes may move in the two cycles after a request and must then stand still | bottom run accepted, missing status bit, no single steps, no search below a run from code 0, abort ignored, enables that never step down, the high refinement skipped after a coarse step, a retrain that forgets the eye, a choice while a reading is in flight |
 | `tb_repair` | known maps by hand, among them lanes 5, 9 and 11 flagged with logical 15 reading 31, then every pattern of up to four flagged lanes and 5,000 random patterns against a walk over the lanes in order, and no physical lane twice in any map | a count that takes 17 lanes, a count that includes the lane itself, an unfilled entry reading lane 0 |
 | `tb_rescale` | the formula in both orders (span grown and shrunk, c0 above and below R0), halves, clamps, an unlocked replica, 200 random cases | the wrong span multiplied, no shift in the multiply, no rounding |
-| `tb_replica_track` | lock at the first transition from code 15, no movement under a flickering sample, R and R' and the lane targets following a 150 ps growth, and in every cycle the lines' enables the thermometer of the code | lock from code 1, no vote, enables that never step down |
+| `tb_replica_track` | lock at the first transition from code 15 within two cycles a code, with each sample passing a two-flop synchroniser that may take the last code or the one before, no movement under a flickering sample, R and R' and the lane targets following a 150 ps growth, and in every cycle the lines' enables the thermometer of the code | lock from code 1, no vote, a sample taken for the code being scanned, enables that never step down |
 | `tb_clock_detect` | clean after 64 to 80 `rclk250` cycles, dead 256 local cycles after the last edge, dead from the start, a slow clock neither clean nor dead | dead count of 128 |
 | `tb_rx_dead_clock` | `purlin_rx` with no forwarded clock: ID and reset values, `pslverr`, FAILED with CLOCK_DEAD after 257 cycles, back to IDLE | |
 
