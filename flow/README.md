@@ -200,6 +200,17 @@ With `centre_capture` now after the reduction of the arrivals, the slice's SDC g
 
 The margins are thin. At f57146d the slowest paths at the slow corner met setup by 0.03 ns: the slip select into `words`, the frame check's step into `lane` and `marker_phase`, and the longest-run comparison into `longer_held`. The repair after the tree brings paths to zero slack and no further, so a change of the RTL or the floorplan can leave one of them a few tens of picoseconds short, as the partial runs to the clock tree did while these changes were made.
 
+The faster training added to the slice the deskew lane's outcomes of a reading worked out in advance, the eye it keeps for a retrain and the CAL measurement's straight majorities. Its first version missed setup at the slow corner by 0.20 ns from `run_first` to the next code held for a pass (`doc/notes/slice_deskew_next_code.md`). The runs below each hardened the slice alone with `FLOW_THREADS_SLICE=3 python3 flow/flow_bench.py --design rx_lane_slice` on a clean clone of its commit, on the developers' 8-core host (AMD EPYC) beside model runs and the test suite.
+
+| commit | cells | setup slow, fast | hold slow, fast | CPU s, wall s |
+|---|---|---|---|---|
+| a41fbfe | 2,990 | -0.20, +1.58 ns | +0.34, +0.14 ns | 618, 286 |
+| d09a030 | 3,036 | +0.02 ns at slow | +0.12 ns worst | not recorded |
+| 2f2b764 | 3,041 | -0.12, +1.54 ns | +0.29, +0.12 ns | 874, 393 |
+| 83a2007 | 2,892 | +0.06, +1.56 ns | +0.29, +0.12 ns | 657, 304 |
+
+Every run routed with no violation. The miss at 2f2b764 lay on the frame check, from the gearbox's word to `differed`, which the change did not touch. At 83a2007 detailed routing took 485 CPU s of the 657.
+
 ## Receiver through BLOCKS
 
 `purlin_rx/config.mk` names the slice in `BLOCKS`, so the stock flow hardens it from `purlin_rx/rx_lane_slice/config.mk` in the receiver's work folder and places its abstract 18 times. `common.mk` adds the slice's slow and fast views, which the stock rule gathers in `ADDITIONAL_SLOW_LIBS` and `ADDITIONAL_FAST_LIBS` but reads at no corner, to `SLOW_LIB_FILES` and `FAST_LIB_FILES`. Every stage of the receiver and every timing session of the bench thus times the slices through their models, and the bench fails on any instance without Liberty.
