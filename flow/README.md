@@ -205,7 +205,7 @@ The faster training added to the slice the deskew lane's outcomes of a reading w
 | commit | cells | setup slow, fast | hold slow, fast | CPU s, wall s |
 |---|---|---|---|---|
 | a41fbfe | 2,990 | -0.20, +1.58 ns | +0.34, +0.14 ns | 618, 286 |
-| d09a030 | 3,036 | +0.02 ns at slow | +0.12 ns worst | not recorded |
+| d09a030 | 3,036 | +0.02, +1.55 ns | +0.30, +0.12 ns | 757, 342 |
 | 2f2b764 | 3,041 | -0.12, +1.54 ns | +0.29, +0.12 ns | 874, 393 |
 | 83a2007 | 2,892 | +0.06, +1.56 ns | +0.29, +0.12 ns | 657, 304 |
 
