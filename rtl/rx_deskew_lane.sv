@@ -136,6 +136,8 @@ module rx_deskew_lane (
     below_code  = 7'(lower_first) + 7'd1 - {5'd0, below_step};
     // Compare the current run with the longest so far
     // Measure a run to the code that closed it, or to the last code tested while it is open
+    // The comparison is held two cycles after a record, through pass_length and longer_held, so
+    // the controller chooses three cycles after the sweep's last record.
     longer      = !have_longest || pass_length > longest_span;
     open_longer = in_run && longer_held;
     centre      = 7'(({1'b0, first_pass} + {1'b0, last_pass}) >> 1);

@@ -5,9 +5,10 @@
 // target, except in the sweep: there each acknowledge records the reading, moves
 // every lane on by at most two codes and requests the next reading in the same
 // cycle, because the measurement's settle covers those two steps and the receive
-// pipeline behind them. The acknowledge at which every lane stops requests nothing. Abort drops any sweep or measurement in flight and returns to IDLE. The
-// data path reset clears the handshake under a waiting sweep, and a sweep left
-// waiting would take the next training's offset acknowledge as its own.
+// pipeline behind them. The acknowledge at which every lane stops requests
+// nothing. Abort drops any sweep or measurement in flight and returns to IDLE.
+// The data path reset clears the handshake under a waiting sweep, and a sweep
+// left waiting would take the next training's offset acknowledge as its own.
 module rx_deskew_train #(
   parameter int LANES = 18
 ) (
@@ -114,14 +115,22 @@ module rx_deskew_train #(
             meas_command <= COMMAND_PRBS;
             state        <= SWEEP_WAIT;
           end
-          // Leave a cycle after the last record, which the lanes' held sums below need, and let a
-          // reading in flight finish when every lane had stopped before it
+          // Leave two cycles after the last record, since the lanes hold the sum below a run from
+          // code 0 a cycle after it and the comparison of the open run with the longest two, and let
+          // a reading in flight finish when every lane had stopped before it
           SWEEP_WAIT: begin
-            if (meas_ack && &lane_finishing)   state <= SWEEP_END;
-            else if (!meas_ack && &lane_finished) state <= SWEEP_DRAIN;
+            if (meas_ack && &lane_finishing) begin
+              state <= SWEEP_END;
+              timer <= '0;
+            end else if (!meas_ack && &lane_finished) begin
+              state <= SWEEP_DRAIN;
+            end
           end
           SWEEP_DRAIN: if (meas_ack) state <= CHOOSE;
-          SWEEP_END: state <= CHOOSE;
+          SWEEP_END: begin
+            timer <= timer + 3'd1;
+            if (timer == 3'd1) state <= CHOOSE;
+          end
 
           CHOOSE: begin
             below_step <= '0;

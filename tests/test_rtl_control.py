@@ -157,8 +157,7 @@ def test_deskew_bench_catches_a_choice_under_a_reading_in_flight(tmp_path):
     rtl = copy_rtl(tmp_path)
     # Request at every record and choose at once once every lane has stopped
     patch(rtl, "rx_deskew_train.sv", "(sweep_record && !(&lane_finishing))", "sweep_record")
-    patch(rtl, "rx_deskew_train.sv", "if (meas_ack && &lane_finishing)   state <= SWEEP_END;",
-          "if (1'b0)   state <= SWEEP_END;")
+    patch(rtl, "rx_deskew_train.sv", "if (meas_ack && &lane_finishing) begin", "if (1'b0) begin")
     patch(rtl, "rx_deskew_train.sv", "SWEEP_DRAIN: if (meas_ack) state <= CHOOSE;", "SWEEP_DRAIN: state <= CHOOSE;")
     assert bench_errors("tb_deskew_train", DESKEW, tmp_path, rtl) > 0
 
