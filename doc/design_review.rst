@@ -236,7 +236,7 @@ The plan was reviewed before any block was designed. That review found ten fault
      - On the parameters that CI's model bench characterised, training at ff passed 20 us in most seeds whenever a lane had failed (up to 21.9 us, 22.6 us on a retrain), the logic took about 25 cycles a tested deskew code and 38 a trim step, its own worst case was 34 us, and CI read one seed of ``normal``.
      - Serious
      - Each acknowledge records its reading and requests the next in the same cycle. One CAL measurement reads straight and swapped, with ``swap`` raised 8 local cycles after the request. The deskew lanes work out both outcomes of a reading while it runs. The replica lock scans at two cycles a code, and DESKEW waits for it or sets NO_LOCK. The high refinement is skipped where the closing fail already lies above the last pass. Every scenario that ends in LINK_UP checks 20 us, and the model's ``slowest`` scenario builds the slowest training that still ends in LINK_UP.
-     - The model bench (row ``training_time``) takes the worst over seeds 1 to 10 of ``normal``, ``repair``, ``calfail``, ``retrain_spares`` with its retrain, and ``slowest``, and of ``retrain_edge`` at seed 1, at tt, ss and ff, and row ``model_seed_sweep`` holds their checks to zero. On the RTL of e5345e1 and parameters characterised from the schematic blocks at each corner, ``normal``, ``calfail``, ``retrain_spares`` and ``slowest`` with seeds 1 to 10 and ``retrain_edge`` at seed 1 passed every check at every corner, and the worst training was 11.9, 10.0 and 16.3 us at tt, ss and ff (``slowest``), against an aim of 16 us at ff. A trim step takes about 18 local cycles against the plan's 15 and a tested deskew code about 12.5 against 13. ``rtl/README.md`` gives the cycle table. A training that creeps through all 40 trim steps would take about 19.4 us at ff, and no scenario builds one. ``tb_offset_loop`` catches ``swap`` raised too early, ``tb_replica_track`` a sample read for the wrong code, and ``tb_deskew_train`` a choice made while a reading is in flight. A scratch build with ``swap`` raised at 7 and at 9 cycles trained ``slowest`` at ss and ff, seeds 1 to 3, to the same times with no failed check.
+     - The model bench (row ``training_time``) takes the worst over seeds 1 to 10 of ``normal``, ``repair``, ``calfail``, ``retrain_spares`` with its retrain, and ``slowest``, and of ``retrain_edge`` at seed 1, at tt, ss and ff, and row ``model_seed_sweep`` holds their checks to zero. On the RTL of e5345e1 and parameters characterised from the schematic blocks at each corner, ``normal``, ``calfail``, ``retrain_spares`` and ``slowest`` with seeds 1 to 10 and ``retrain_edge`` at seed 1 passed every check at every corner, and the worst training was 11.9, 10.0 and 16.3 us at tt, ss and ff (``slowest``), against an aim of 16 us at ff. The CI run of c2ed680 gave the same worst figures, 11.9, 10.0 and 16.3 us, with row ``model_seed_sweep`` at 0 at every corner. A trim step takes about 18 local cycles against the plan's 15 and a tested deskew code about 12.5 against 13. ``rtl/README.md`` gives the cycle table. A training that creeps through all 40 trim steps would take about 19.4 us at ff, and no scenario builds one. ``tb_offset_loop`` catches ``swap`` raised too early, ``tb_replica_track`` a sample read for the wrong code, and ``tb_deskew_train`` a choice made while a reading is in flight. A scratch build with ``swap`` raised at 7 and at 9 cycles trained ``slowest`` at ss and ff, seeds 1 to 3, to the same times with no failed check.
    * - G2
      - In 5 of 40 ``retrain_spares`` runs at ff a lane moved by 66 codes, one UI, to its other eye on the retrain, and in 13 its NO_COMPLETE_RUN flag changed, because a noisy read at an end of the 1.9 UI line picked the eye.
      - Minor

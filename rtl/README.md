@@ -284,7 +284,7 @@ The `slowest` scenario of the link model builds the slowest training that still 
 
 A lane can creep through all 40 trim steps only by dithering at the edge of a common window narrower than one code. Such a training takes (41 - 19) x 18, about 400 cycles, more than the ff row, about 2,430 cycles or 19.4 us, and 15.3 and 13.4 us at tt and ss. At ff the UI is about 66 codes, so the sweep covers the most codes there.
 
-The `normal` training at seed 1 takes 970 cycles (7.9 us) at tt and 1,550 cycles (12.5 us) at ff. Over seeds 1 to 10 the worst trainings of `normal`, `repair`, `calfail` and `retrain_spares` at ff take 14.6, 14.6, 16.1 and 16.1 us, and the retrain of `retrain_spares` 14.7 us.
+The model bench of the CI run of c2ed680, on the parameters it characterised with the extracted front end, found the same worst trainings to within 0.01 us, `slowest` at seeds 2, 2 and 6 at tt, ss and ff. The `normal` training at seed 1 takes 970 cycles (7.9 us) at tt and 1,550 cycles (12.5 us) at ff. Over seeds 1 to 10 the worst trainings of `normal`, `repair`, `calfail` and `retrain_spares` at ff take 14.6, 14.6, 16.1 and 16.1 us, and the retrain of `retrain_spares` 14.7 us.
 
 ## Tests
 
