@@ -26,8 +26,8 @@
 // The code moves one step a cycle toward its target, never in a jump, because
 // switching many loads at once squeezes the clock half period. While the lane
 // sweeps, its target is the code under test, and each record of a reading also
-// moves the target to the next code, which the lane worked out for a pass and
-// for a fail while the reading was under way.
+// moves the target to the next code. Whether a pass steps by a single code and
+// whether either outcome stops the lane are worked out while the reading runs.
 module rx_deskew_lane (
   input  logic         clk,
   input  logic         rst_n,

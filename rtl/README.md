@@ -169,10 +169,10 @@ The gearbox keeps the last four chunks as a 32-bit stream in time order, whose t
 | `fifo_restart`, `word_phase`, `frame_count`, `meas_start`, `meas_mode`, `meas_window`, `meas_fourth`, `meas_step`, `meas_hold_first`, `meas_hold` | in | `rclk250` | the handshake's strobes and `rx_measure`'s window |
 | `word` | out | `rclk250` | the lane's word for `rx_data` |
 | `expect_lane`, `lane_hold` | in | `clk125` | the sequencer's expected lane number and divider hold |
-| `offset_start`, `offset_capture`, `offset_decide`, `sweep_biased`, `sweep_bias` | in | `clk125` | steps of the offset loop and the SWEEP bias |
+| `offset_start`, `offset_decide`, `sweep_biased`, `sweep_bias` | in | `clk125` | steps of the offset loop and the SWEEP bias |
 | `trim_code`, `cal_fail`, `cal_opposite`, `offset_finished` | out | `clk125` | the loop's code, flags, and whether the lane has nothing left to step |
 | `fine_run`, `fine_limit`, `track_target`, `deskew_abort`, `deskew_start`, `sweep_record` .. `follow`, `below_step` | in | `clk125` | the replica's run lengths, the tracking target, and the steps of the deskew training |
-| `no_run`, `no_complete_run`, `first_pass`, `last_pass`, `trained_code`, `deskew_arriving`, `deskew_finished`, `trying_lower` | out | `clk125` | the lane's deskew results and the terms of the controller's reductions |
+| `no_run`, `no_complete_run`, `first_pass`, `last_pass`, `trained_code`, `deskew_arriving`, `deskew_finished`, `deskew_finishing`, `trying_lower`, `high_needed` | out | `clk125` | the lane's deskew results and the terms of the controller's reductions |
 | `align_mask`, `align_start`, `search_record`, `frame_record`, `align_choose`, `confirm_record`, `chosen` | in | `clk125` | the lanes that take part and the steps of the alignment |
 | `slip`, `word_delay`, `frame_fail`, `wrong_lane`, `received_lane`, `align_good`, `align_fits`, `align_hit` | out | `clk125` | the lane's alignment, its flags, and whether it allows and hits each of the eight word cycles |
 
