@@ -169,7 +169,7 @@ def run_host(model, params, scenario, host, folder, seed):
         raise RecordError(str(error)) from None
     if "failures" not in report:
         raise RecordError(f"{folder / 'report.txt'} has no failures figure")
-    if (report["failures"] > 0) != (result.returncode == 1):
+    if not model_run.exit_agrees(report, result.returncode):
         raise RecordError(f"the model exited {result.returncode} with {report['failures']:g} failures with {host} host")
     if record["host"] != host or record["scenario"] != scenario:
         raise RecordError(f"{folder / 'record.txt'} is the record of {record['host']} host in "

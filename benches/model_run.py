@@ -44,6 +44,11 @@ def read_report(path):
     return figures
 
 
+def exit_agrees(report, returncode):
+    """Return whether the model's exit code, 1 after a failed check and 0 otherwise, agrees with its report."""
+    return (report.get("failures", 0) > 0) == (returncode == 1)
+
+
 def run(params, scenario, folder, far_params=None, extra=(), root=ROOT, echo=True):
     """Run one scenario in its own folder and return its report."""
     folder = Path(folder)
@@ -64,7 +69,7 @@ def run(params, scenario, folder, far_params=None, extra=(), root=ROOT, echo=Tru
         detail = (result.stderr.strip().splitlines() or [f"exit code {result.returncode}"])[-1]
         raise ModelError(f"the model failed in scenario {scenario}: {detail} (log in {folder / 'model.log'})")
     report = read_report(folder / "report.txt")
-    if (report.get("failures", 0) > 0) != (result.returncode == 1):
+    if not exit_agrees(report, result.returncode):
         raise ModelError(f"the model exited {result.returncode} in scenario {scenario} with "
                          f"{report.get('failures', 'no')} failures (log in {folder / 'model.log'})")
     return report
