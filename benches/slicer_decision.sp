@@ -13,12 +13,16 @@ vdd vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 1n 40p 40p 460p 1n)
 rclock clock_source clock 100
 
-* Inputs of -5, +5, -5, +5 and -5 mV on the edges at 1 to 5 ns, so q toggles at every edge
-* Each step comes 0.25 ns after an edge and settles within 0.1 mV before the next one.
+* Inputs on the edges at 1 to 12 ns
+* The first five alternate, so q moves at every edge. The next seven hold one sign for four edges
+* and the other for three, so a slicer whose next decision leans on its last shows it. Each step
+* comes 0.25 ns after an edge and settles within 0.1 mV before the next one.
 vdrive_p drive_p 0 pwl(0 {cm-0.0025} 1.25n {cm-0.0025} 1.27n {cm+0.0025} 2.25n {cm+0.0025}
-+ 2.27n {cm-0.0025} 3.25n {cm-0.0025} 3.27n {cm+0.0025} 4.25n {cm+0.0025} 4.27n {cm-0.0025})
++ 2.27n {cm-0.0025} 3.25n {cm-0.0025} 3.27n {cm+0.0025} 4.25n {cm+0.0025} 4.27n {cm-0.0025}
++ 8.25n {cm-0.0025} 8.27n {cm+0.0025})
 vdrive_n drive_n 0 pwl(0 {cm+0.0025} 1.25n {cm+0.0025} 1.27n {cm-0.0025} 2.25n {cm-0.0025}
-+ 2.27n {cm+0.0025} 3.25n {cm+0.0025} 3.27n {cm-0.0025} 4.25n {cm-0.0025} 4.27n {cm+0.0025})
++ 2.27n {cm+0.0025} 3.25n {cm+0.0025} 3.27n {cm-0.0025} 4.25n {cm-0.0025} 4.27n {cm+0.0025}
++ 8.25n {cm+0.0025} 8.27n {cm-0.0025})
 rsource_p drive_p inp {rsource}
 rsource_n drive_n inn {rsource}
 csource_p inp 0 {csource}
@@ -31,14 +35,21 @@ cflop_qb qb 0 10f
 
 .control
 set num_threads=1
-tran 1p 6.1n
+tran 1p 13.1n
 let half = v(vdd)[0] / 2
-let inputs = vector(5)
+let inputs = vector(12)
 let inputs[0] = -5
 let inputs[1] = 5
 let inputs[2] = -5
 let inputs[3] = 5
 let inputs[4] = -5
+let inputs[5] = -5
+let inputs[6] = -5
+let inputs[7] = -5
+let inputs[8] = 5
+let inputs[9] = 5
+let inputs[10] = 5
+let inputs[11] = 5
 let wrong = 0
 let measured = 0
 let worst = 0
@@ -84,5 +95,23 @@ if measured = 4
 else
   echo slicer_decision: error, only $&measured of 4 decisions timed, no decision_ps
 end
+
+* Check the decisions of the held run on the edges at 6 to 12 ns
+let held_wrong = 0
+let j = 5
+while j < 12
+  let check = 1e-9 * (j + 1) + 0.9e-9
+  let input = inputs[j]
+  let level = -1
+  meas tran level find v(q) at=$&check
+  if (level > half) = (input > 0)
+    echo slicer_decision: held input $&input mV decided right
+  else
+    echo slicer_decision: error, held input $&input mV decided wrong with q at $&level V
+    let held_wrong = held_wrong + 1
+  end
+  let j = j + 1
+end
+echo held_wrong_decisions = $&held_wrong
 .endc
 .end

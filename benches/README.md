@@ -14,6 +14,7 @@ Every bench here runs under `signoff`, which supplies the corner's models, tempe
 | `deskew` | `deskew_run.py`, `deskew.sp`, `deskew_figures.py` | the deskew line's range and its largest and smallest step over every code, loaded as in the lane |
 | `deskew_model` | `deskew_model.py` | failed checks of the model's skew scenario trained on the deskew line measured alone at the corner, and the line's range |
 | `deskew_ramp` | `deskew_ramp.py` | the shortest slicer-clock half period and the divider's miscounts while the code ramps one step a logic cycle |
+| `cal_window` | `cal_window.py` | the calibration readings of both slicers over every start of their window, straight and swapped, at the two trim codes nearest 8 mV either side of zero, with the real forwarded clock path, and how many can differ while the offset lies outside ±6 mV |
 | `rl` | `rl.sp` | return loss at the transmitter pad in both driver states and at the receiver pad |
 | `preamp` | `preamp_ac.sp` | the preamp's gain, bandwidth and output common mode at code 64, loaded by both slicers |
 
@@ -27,4 +28,4 @@ Every bench here runs under `signoff`, which supplies the corner's models, tempe
 | `lane_ramp.toml` | the whole lane carrying PRBS7 while the deskew code ramps from 0 to 127 at ss, by `lane_ramp.py` | `make lane-ramp` |
 | `crossed.toml` | every block deck at four crossed corners, with `block_figures.py` turning the decks' text into figures | `make crossed` |
 
-`blocks/` holds the block decks, one a leaf, each with its own pass and fail lines. Run one with `python3 tools/run_deck.py benches/blocks/DECK.sp --corner tt`. `slicer_decision.sp` is the slicer's row of `signoff/frontend.toml`.
+`blocks/` holds the block decks, one a leaf, each with its own pass and fail lines. Run one with `python3 tools/run_deck.py benches/blocks/DECK.sp --corner tt`. `slicer_decision.sp` is the slicer's bench of `signoff/frontend.toml`. It times four alternating 5 mV decisions and then checks a run of seven that keep their sign for three and four edges.
