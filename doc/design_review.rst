@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any block was designed. That review found ten faults (R1 to R10), and the plan was fixed. A second reading of the fixed plan, with nothing simulated, worked three more cases through it (S1 to S3), and each was then checked against the design as built. After the first transistor lane, a further review of the plan against its measured figures found six faults (S1m and R11 to R15), which the rows after S3 hold. The transistor lane then showed one more (L1). A third review of the trained and drawn slice found C1 to C11, and a review of the plan revised after it found D1 to D5. A fourth review of the hardened logic found E1 to E8. Rows E2 to E6 hold the faults of the receive logic that were mended on its module boundaries of that time. Row E1 is mended in part, since the receiver is now built from a lane slice that has been hardened alone, and its flow in CI is still to come. Rows E7 and E8 hold the work still to come. A fifth review of the registered controls, the lane slice and the receiver's flow found G1 to G8. Rows G1 to G5 are mended, and rows G6 to G8 hold the work still to come. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fault yet, the row says so, and the part it needs stands in ``signoff/pending``.
+The plan was reviewed before any block was designed. That review found ten faults (R1 to R10), and the plan was fixed. A second reading of the fixed plan, with nothing simulated, worked three more cases through it (S1 to S3), and each was then checked against the design as built. After the first transistor lane, a further review of the plan against its measured figures found six faults (S1m and R11 to R15), which the rows after S3 hold. The transistor lane then showed one more (L1). A third review of the trained and drawn slice found C1 to C11, and a review of the plan revised after it found D1 to D5. A fourth review of the hardened logic found E1 to E8. Rows E2 to E6 hold the faults of the receive logic that were mended on its module boundaries of that time. Row E1 is mended in part, since the receiver is now built from a lane slice that has been hardened alone, and its flow in CI is still to come. Rows E7 and E8 hold the work still to come. A fifth review of the registered controls, the lane slice and the receiver's flow found G1 to G8. Rows G1 to G5 are mended, and rows G6 to G8 hold the work still to come. Row H1 holds a later fault of the drawn slicer, still open. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where no test covers a fault yet, the row says so, and the part it needs stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,8 @@ The plan was reviewed before any block was designed. That review found ten fault
      - Minor
      - The documents are brought to the flow bench's CI run.
      - None yet, with ``review_stale_documents`` in ``signoff/pending``.
+   * - H1
+     - At ss the drawn slicer leans against its last decision, so CAL readings can differ with the offset 8 mV outside the window.
+     - Minor
+     - None kept, because each repair decided over a tenth slower.
+     - Rows ``cal_window_outside`` and ``slicer_held``, both pending.

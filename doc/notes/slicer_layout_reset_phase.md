@@ -23,7 +23,7 @@ Three further drawings were tried and set aside. With the clock inverter at the 
 
 ## Sizing for the drawn loads
 
-The drawing above keeps its placement. Three pairs of widths, changed alike in `spice/slicer.spice` and in `layout/frontend.py`, now fit the slicer to its drawn loads, and the extracted slicer decides every 5 mV and 2 mV input right at tt, ss and ff.
+The drawing above keeps its placement. Three pairs of widths, changed alike in `spice/slicer.spice` and in `layout/frontend.py`, now fit the slicer to its drawn loads, and the extracted slicer decides every 5 mV and 2 mV input right at tt, ss and ff while the input changes sign at every edge. At ss it leans against its last decision, so an input that keeps its sign and lies below about 15 mV is read 1, 0, 1, 0 (`slicer_memory_calibration_window.md`).
 
 | device | before | now | why |
 |---|---|---|---|
@@ -47,7 +47,7 @@ Each attempt below ran `benches/slicer_decision.sp` on an extracted netlist, at 
 | 1.4 | 1 | 6 | 0.5 | 336, 353, 271 ps | 346, 359, 286 ps |
 | 1.4 | 1 | 6 | 0.6, kept | 343, 362, 272 ps | 356, 368, 289 ps |
 
-A wider clock pfet did not help. With 9 um the clock pin grew by 4 fF and the schematic lost 5 ps at ss, so it stays at 6 um. Drawing the p row below the n row took only 0.4 fF off each latch node and made the slicer slower, at 348, 365 and 278 ps, so the rows keep their order. The wider buffer pull-ups raise the buffers' threshold and cost the schematic about 3 ps. The lighter middle nodes win most of it back, so the schematic decides 3 ps sooner at ss and up to 3 ps later at tt and ff than before, at every common mode of the resolve bench. The clock pin, the supply current and the kickback stay within 1 fF, 1% and 1 mV of their earlier values. The extracted slicer also decides 1 mV right at every corner, in 362, 372 and 302 ps.
+A wider clock pfet did not help. With 9 um the clock pin grew by 4 fF and the schematic lost 5 ps at ss, so it stays at 6 um. Drawing the p row below the n row took only 0.4 fF off each latch node and made the slicer slower, at 348, 365 and 278 ps, so the rows keep their order. The wider buffer pull-ups raise the buffers' threshold and cost the schematic about 3 ps. The lighter middle nodes win most of it back, so the schematic decides 3 ps sooner at ss and up to 3 ps later at tt and ff than before, at every common mode of the resolve bench. The clock pin, the supply current and the kickback stay within 1 fF, 1% and 1 mV of their earlier values. With the sign alternating, the extracted slicer also decides 1 mV right at every corner, in 362, 372 and 302 ps.
 
 ## Results
 
@@ -61,4 +61,4 @@ The extracted figures come from `signoff run signoff/frontend.toml` with the sli
 
 ## What is left
 
-The extracted slicer now decides right at every corner, but it still takes 272 to 362 ps against the 200 ps of the row `slicer_decision`, which stays pending. Without its wiring it decides in about 197 ps at tt, so the rest is the 20 fF on each latch node and the 16 fF on each middle node. To go further you can draw the latch, its reset devices and the buffers as one tight group so that the latch nodes reach fewer channels, which the drawing's channel per row does not allow. The lane can take the slicer's extracted netlist now, since it decides right at all three corners and the deserialiser samples q a whole clock period after the edge.
+The extracted slicer decides alternating inputs right at every corner, but it still takes 272 to 362 ps against the 200 ps of the row `slicer_decision`, which stays pending. Without its wiring it decides in about 197 ps at tt, so the rest is the 20 fF on each latch node and the 16 fF on each middle node. To go further you can draw the latch, its reset devices and the buffers as one tight group so that the latch nodes reach fewer channels, which the drawing's channel per row does not allow. The lane can take the slicer's extracted netlist, since its data at the slicer are far larger than the slicer's memory and the deserialiser samples q a whole clock period after the edge.
