@@ -71,7 +71,7 @@ The project adds rows of its own from the plan's preamp budget and from the revi
 | preamp gain at code 64, loaded by both slicers (`preamp_gain`) | at least 5 | 6.04 | 5.38 | | 7.45 | front end extracted, deck `benches/preamp_ac.sp` |
 | preamp -3 dB bandwidth (`preamp_bandwidth`) | at least 1.4 GHz | 1.03 GHz, missed | 0.73 GHz, missed | | 0.85 GHz | front end extracted, deck `benches/preamp_ac.sp` |
 | preamp output common mode (`preamp_output_cm_ss_cold`) | at most 0.45 V | 0.388 V | 0.370 V | | 0.367 V | front end extracted, deck `benches/preamp_ac.sp` |
-| slicers whose CAL readings can differ with the offset outside ±6 mV, at the codes about 8 mV either side of zero (`cal_window_outside`) | 0 | 0 | 4, missed | 0 | | front end extracted, bench `cal_window`, `signoff sim` in the session that added it |
+| slicers whose CAL readings can differ with the offset outside ±6 mV, at the codes about 8 mV either side of zero (`cal_window_outside`) | 0 | 0 | 4, missed | 0 | | front end extracted, bench `cal_window`, CI run of 81ecdec |
 | `vmid` settling over one PRBS7 period (`lane_vmid_settled`) | at most 1 mV | 0.10 mV | 0.04 mV | 0.22 mV | | front end extracted, bench `lane` |
 | shortest slicer-clock half period while the deskew code ramps from 111 to 127 (`deskew_ramp_half_period`) | at least 357 ps | | 481 ps | | | slicers extracted, bench `deskew_ramp` |
 | lclk periods not four sclk periods long during that ramp (`deskew_ramp_count`) | 0 | | 0 | | | slicers extracted, bench `deskew_ramp` |
@@ -309,7 +309,7 @@ With the deskew fault the line covered 616 ps at tt and 353 ps at ff instead of 
 | preamp bandwidth (`preamp_bandwidth`) | at least 1.4 GHz | 1.03 GHz, missed | 0.74 GHz, missed | 1.50 GHz | extracted, bench `preamp` |
 | slicer 5 mV decision (`slicer_decision`) | at most 200 ps | 343 ps, missed | 362 ps, missed | 272 ps, missed | extracted, bench `slicer` |
 | wrong slicer decisions (`slicer_correct`) | 0 | 0 | 0 | 0 | extracted, bench `slicer` |
-| wrong slicer decisions over runs of one sign (`slicer_held`) | 0 | 0 | 4, missed | 0 | extracted, bench `slicer`, `signoff run signoff/frontend.toml` in the session of the calibration window bench |
+| wrong slicer decisions over runs of one sign (`slicer_held`) | 0 | 0 | 4, missed | 0 | extracted, bench `slicer`, CI run of 81ecdec |
 
 At ss the drawn slicer leans against its last decision. It decides alternating inputs right, but it reads a 5 mV input that keeps its sign as 1, 0, 1, 0, and at trim codes about 8 mV either side of zero its calibration readings can differ outside the window (row `cal_window_outside`). Three repairs were drawn, and each that mended it decided more than a tenth slower at ss, so the slicer is kept as it was and both rows stand in `signoff/pending` (`doc/notes/slicer_memory_calibration_window.md`). The layout forced small changes in the schematics (`doc/notes/frontend_layout_schematic_changes.md`), and the slicer's latch reset and buffer pull-ups are sized for its drawn loads (`doc/notes/slicer_layout_reset_phase.md`). The drawn wiring costs the preamp bandwidth and the slicer speed, and both rows stand in `signoff/pending`. `make layout` draws and checks the front end and reruns the lane at ss.
 

@@ -6,7 +6,7 @@ The slicer is left as it was, because each repair found makes the 5 mV decision 
 
 ## What the benches give
 
-These figures come from `signoff sim signoff/purlin.toml cal_window --corner X` and from `python3 tools/run_deck.py benches/slicer_decision.sp --corner X` on the merged extraction of the present drawing, run in this session.
+These figures come from one `.ci/run` on a clean clone of 81ecdec, with the present drawing extracted: bench `cal_window` of `signoff/purlin.toml` and bench `slicer` of `signoff/frontend.toml`. That run took 1498 s on an 8-core Intel Xeon host at 2.6 GHz with an empty HOME and exited 0.
 
 | corner | codes and offsets | `outside_differ` | held run wrong | alternating 5 mV decision |
 |---|---|---|---|---|
