@@ -16,7 +16,7 @@ import characterise  # noqa: E402
 import lane  # noqa: E402
 import measure  # noqa: E402
 import offset  # noqa: E402
-from sources import EDGE, SOURCE_OHMS, clock_source, pwl, thermometer  # noqa: E402
+from sources import EDGE, SOURCE_OHMS, pwl, thermometer  # noqa: E402
 
 # Calibration reading
 WINDOW = 15
@@ -207,12 +207,7 @@ def deck(settings, code, vmid):
     lines = characterise.preamble(f"Purlin calibration window at {settings['corner']}, trim code {code}", settings)
 
     # Forwarded clock
-    lines += characterise.clock_tx_lines() + [clock_source("ck1g_clock", characterise.PERIOD, vdd).rstrip(),
-                                              "v_rxclk_vdd rxclk_vdd 0 {vdd}",
-                                              f"v_rst rst_source 0 pwl(0 {vdd} {characterise.RESET_END:.6g} {vdd} "
-                                              f"{characterise.RESET_END + EDGE:.6g} 0)",
-                                              f"r_rst rst_source rst {SOURCE_OHMS}",
-                                              "xclock_rx rx_clock_pad vmid fclk rst rclk250 rxclk_vdd 0 clock_rx"]
+    lines += characterise.forwarded_clock_lines(vdd, "vmid")
 
     # Other lanes' clock loads
     lines += [f"xother_n other fclk 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 "

@@ -549,6 +549,15 @@ def clock_tx_lines():
             "xpackage_clock tx_clock_pad rx_clock_pad 0 package"]
 
 
+def forwarded_clock_lines(vdd, vmid):
+    """Return the forwarded clock from ck1g through clock_tx and the package to clock_rx, giving fclk."""
+    return clock_tx_lines() + [clock_source("ck1g_clock", PERIOD, vdd).rstrip(),
+                               "v_rxclk_vdd rxclk_vdd 0 {vdd}",
+                               f"v_rst rst_source 0 pwl(0 {vdd} {RESET_END:.6g} {vdd} {RESET_END + EDGE:.6g} 0)",
+                               f"r_rst rst_source rst {SOURCE_OHMS}",
+                               f"xclock_rx rx_clock_pad {vmid} fclk rst rclk250 rxclk_vdd 0 clock_rx"]
+
+
 def clock_mean(settings, folder):
     """Return the clock pad's mean over whole periods, the settled vmid.
 
@@ -597,11 +606,7 @@ def clock_path(settings, folder, vmid):
     vdd = settings["vdd"]
     half = vdd / 2
     lines = preamble(f"Purlin clock path at {settings['corner']}", settings)
-    lines += clock_tx_lines() + [clock_source("ck1g_clock", PERIOD, vdd).rstrip(),
-                                 "v_rxclk_vdd rxclk_vdd 0 {vdd}",
-                                 f"v_rst rst_source 0 pwl(0 {vdd} {RESET_END:.6g} {vdd} {RESET_END + EDGE:.6g} 0)",
-                                 f"r_rst rst_source rst {SOURCE_OHMS}",
-                                 "xclock_rx rx_clock_pad vmid_filtered fclk rst rclk250 rxclk_vdd 0 clock_rx"]
+    lines += forwarded_clock_lines(vdd, "vmid_filtered")
     lines += ["v_rx_vdd rx_vdd 0 {vdd}"] + slicer_inputs() + loaded_line("", "fclk", 0)
     lines += [f".ic v(vmid_filtered)={vmid:.6g} v(xclock_rx.xfilter.middle)={vmid:.6g}"]
     vectors = ["v(ck1g_clock)", "v(rx_clock_pad)", "v(vmid_filtered)", "v(fclk)", "v(sclk)", "v(lclk)"]
