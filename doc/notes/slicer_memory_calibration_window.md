@@ -24,7 +24,7 @@ The slicer's reset does not finish within the low half of the slicer clock at ss
 - The 0.6 um middle resets fight that current, so the middle nodes reach only 0.2 to 0.4 V by the next edge. The node on the side that won also drains through its latch node's reset, so it ends lower, and the next decision leans the other way.
 - Each decision kicks about 9 mV into a 2.5 kohm source through the input pair. The kick reverses only when the middle nodes are reset, late in the low phase, so a residue against the last decision is still on the input at the next edge.
 
-The alternating inputs of the decision bench hid the fault, because a slicer that leans against its last decision decides an alternating input faster. With a low phase of 2.5 ns, long enough to reset every node, the same slicer takes 446 ps at ss for 5 mV, against the 362 ps it shows at 1 GHz.
+The alternating inputs of the decision bench hid the fault, because a slicer that leans against its last decision decides an alternating input faster. With a low phase of 2.5 ns, long enough to reset every node, the same extracted slicer takes 446 ps at ss for 5 mV, against the 362 ps it shows at 1 GHz. That figure comes from a scratch deck run with `tools/run_deck.py`, with the same 2.5 kohm source as the decision bench and a clock period of 3 ns.
 
 ## Attempts
 
