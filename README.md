@@ -60,7 +60,7 @@ The two training rows come from a later `.ci/run` on a clean clone of c2ed680, w
 
 The error-rate estimate is the worst lane in use over its statistical eye. It rests on the noise and jitter stated in the row, which are assumptions, and on 170 simulated bits a corner on transistors, which prove no low error rate. The model leaves out the preamp's bandwidth beyond its measured sampling delay, so its eye at the slicer is wider than the transistors' would be. The estimate fell from about 1e-840 to 1e-6124 with the new package, and the whole of that change comes from the fitted pulse: with the pulse of the old package the same model gives 1e-845. The old package at the pulse run's 10 ps steps rang 6.3 mV rms away from its own 1 ps pulse (`doc/notes/package_sections.md`), which the statistical eye took for inter-symbol interference.
 
-In the 30 offset samples the loop stayed at code 64, where it starts, because every sample's untrimmed front end already lay inside the calibration window. No sample was flagged, and the whole front end lay within 1.5 mV of the tables' prediction. These samples differ from those of earlier runs, where the loop chose codes 60 to 64, because the merged netlists draw one mismatch value for each merged device instead of one for each finger. The spread over many seeds is the same (`layout/README.md`). The logic bench ran thirteen scenarios and the firmware's three cases in CI with no failed check, `retrain`, `clockstop` and `toomanybad` among them. In `clockstop` the latest `rx_valid` high came 2,069 ns after a stop, against 2,112 ns allowed. The planted faults of the same run are in the Planted faults section below. The deskew training runs with each lane's threshold moved by 24 trim codes, because at ss the model's fail band between eyes is narrower than one deskew code and half the lanes never saw it at the centre threshold (`doc/notes/deskew_sweep_sub_code_band.md`). With the moved threshold, the `skew` scenario passes at tt, ss and ff.
+In the 30 offset samples the loop stayed at code 64, where it starts, because every sample's untrimmed front end already lay inside the calibration window. At ss a lane whose untrimmed offset lies outside the window can end its trim with the offset about 8 mV from zero, because the drawn slicers alternate there (row `cal_window_outside`, pending). No sample was flagged, and the whole front end lay within 1.5 mV of the tables' prediction. These samples differ from those of earlier runs, where the loop chose codes 60 to 64, because the merged netlists draw one mismatch value for each merged device instead of one for each finger. The spread over many seeds is the same (`layout/README.md`). The logic bench ran thirteen scenarios and the firmware's three cases in CI with no failed check, `retrain`, `clockstop` and `toomanybad` among them. In `clockstop` the latest `rx_valid` high came 2,069 ns after a stop, against 2,112 ns allowed. The planted faults of the same run are in the Planted faults section below. The deskew training runs with each lane's threshold moved by 24 trim codes, because at ss the model's fail band between eyes is narrower than one deskew code and half the lanes never saw it at the centre threshold (`doc/notes/deskew_sweep_sub_code_band.md`). With the moved threshold, the `skew` scenario passes at tt, ss and ff.
 
 The skew check judges each lane's trained code against the centre of the lowest complete run of the model's noise-free eye. The sweep tells whether a lane's lowest run touches the end of the line from one 64-bit PRBS window at code 0, and when the noise-free eye's edge lies at code 0 that read is random. In the CI run of 69dfd29 lane 11 at tt, whose eye spans codes 0.2 to 38.4, read a pass at code 0 and took the next eye, at codes 42 to 78, which failed `model_skew_centre` and the logic bench by one check each. Three changes to the logic did not make the read reliable within the 20 us at ff, so the check now accepts the next eye too for a lane whose slack at code 0 lies within three times the decision's noise, and prints each such lane (`doc/notes/deskew_eye_at_code_zero.md`). In the CI run of f690c00 it took that second eye for lane 11 at tt in bench `model` and in the logic bench, and both rows rest on it. Over seeds 1 to 40 on that run's parameters it accepted two eyes in 10 of 640 lane checks at tt, 24 at ss and none at ff, and a copy of the logic that takes every run from code 0 as complete still fails 13 or 14 checks at each corner.
 
