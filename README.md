@@ -31,7 +31,7 @@ The leaf blocks and their ports are listed in `spice/README.md`. The levels abov
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit f690c00 with 8 cores, which ended SIGNOFF OPEN for `signoff/purlin.toml` and `signoff/frontend.toml` and SIGNOFF PASS for `signoff/review.toml`. Its transistor figures simulate the extracted preamp and slicers (capacitance only, identical parallel fingers merged) with every other block on its schematic, in `signoff/purlin.toml` and in the `ss_cold` lane of `signoff/review.toml`. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters that bench characterised itself at that corner with the extracted front end. The `ss_cold` lane ran in the same CI at trim code 64 and deskew code 14. The rows marked not run by CI stand in `signoff/pending`. Against the CI run of 6d71712 the lane deskew codes at tt and ss, the tt eye height, the model agreement at tt, the training times and the ff error-rate estimate moved, because the registered front-end controls of this release reach the front end a cycle later and so move every later decision to another draw of the model's noise (`doc/notes/registered_controls_noise_draws.md`). Every other figure is the same as there and in the runs of 0bba004, a81469c and eefe7a5. An earlier CI run of this release, at 69dfd29, failed `model_skew_centre` and the logic bench at tt by one check each, as a paragraph below describes. `doc/notes/lane_cost_before_after.md` sets every figure beside the one before the package, solver and netlist changes of the release before. A `.ci/run` on a clean clone of 403bed0, whose receiver is built from lane slices, gave every figure of these tables again unchanged, and `doc/datasheet/datasheet.md` is built from that run's reports.
+The figures below come from one `.ci/run` on a clean clone of commit f690c00 with 8 cores, which ended SIGNOFF OPEN for `signoff/purlin.toml` and `signoff/frontend.toml` and SIGNOFF PASS for `signoff/review.toml`. Its transistor figures simulate the extracted preamp and slicers (capacitance only, identical parallel fingers merged) with every other block on its schematic, in `signoff/purlin.toml` and in the `ss_cold` lane of `signoff/review.toml`. Each lane ran at the trim and deskew codes that the logic found on the link model at its corner. The model figures come from bench `model` in the same run, on parameters that bench characterised itself at that corner with the extracted front end. The `ss_cold` lane ran in the same CI at trim code 64 and deskew code 14. The rows marked not run by CI stand in `signoff/pending`. Against the CI run of 6d71712 the lane deskew codes at tt and ss, the tt eye height, the model agreement at tt, the training times and the ff error-rate estimate moved, because the registered front-end controls of this release reach the front end a cycle later and so move every later decision to another draw of the model's noise (`doc/notes/registered_controls_noise_draws.md`). Every other figure is the same as there and in the runs of 0bba004, a81469c and eefe7a5. An earlier CI run of this release, at 69dfd29, failed `model_skew_centre` and the logic bench at tt by one check each, as a paragraph below describes. `doc/notes/lane_cost_before_after.md` sets every figure beside the one before the package, solver and netlist changes of the release before. A `.ci/run` on a clean clone of 403bed0, whose receiver is built from lane slices, gave every figure of these tables again unchanged. `doc/datasheet/datasheet.md` is built from the reports of a later `.ci/run`, on a clean clone of 07eba19 with 8 cores, and where its figures differ from these tables, the datasheet's are the newer.
 
 The two training rows come from a later `.ci/run` on a clean clone of c2ed680, with an empty HOME on the developers' 8-core host (AMD EPYC), which took 989 s and ended SIGNOFF OPEN for `signoff/purlin.toml` and `signoff/frontend.toml`, each failing only rows listed in `signoff/pending`, and SIGNOFF PASS for `signoff/review.toml`. Its logic trains faster, so the later decisions of every lane fall on other draws of the model's noise, and its other figures were not copied into this table. In that run bench `model` took the training time as the worst over seeds 1 to 10 of `normal`, `repair`, `calfail`, `retrain_spares` with its retrain, and `slowest`, and of `retrain_edge` at seed 1. The worst was `slowest` at every corner, at seeds 2, 2 and 6, with 1,475, 1,230 and 2,025 local cycles. `rtl/README.md` gives the training's cycle table.
 
