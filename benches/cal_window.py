@@ -2,7 +2,6 @@
 """Calibration window bench"""
 
 import concurrent.futures
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -297,8 +296,7 @@ def main():
         print(f"cal_window: {error}", file=sys.stderr)
         return 1
     print(f"outside_differ = {count}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {lane.cpu_seconds():.1f}")
     return 0
 
 

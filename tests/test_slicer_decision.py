@@ -24,8 +24,7 @@ def stand_in(delays_ps, held=HELD_RIGHT):
         points = "0 0 14n 0"
     else:
         level, points = 0.0, ["0 0"]
-        steps = [(edge, delay, 1.8 - level) for edge, delay in zip((2, 3, 4, 5), delays_ps)]
-        for edge, delay, _ in steps:
+        for edge, delay in zip((2, 3, 4, 5), delays_ps):
             crossing = edge * 1e-9 + 20e-12 + delay * 1e-12
             points.append(f"{crossing - 5e-12:.4e} {level}")
             level = 1.8 - level
